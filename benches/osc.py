@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from venfracsynth import osc
-from venfracsynth.ngspice import signoff_paths
+from venfracsynth.measure import MeasurementError
+from venfracsynth.ngspice import SimulationError, signoff_paths
 
 POWER_TARGET_HZ = 800e6
 
@@ -73,4 +74,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"osc failed: {error}", file=sys.stderr)
+        sys.exit(1)

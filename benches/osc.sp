@@ -19,6 +19,10 @@ xtree clk_out 0 0 vdd vdd tree sky130_fd_sc_hd__clkbuf_16
 cw_clk clk_out 0 100f
 cw_tree tree 0 100f
 
+* start the ring from a full swing, not from its balanced operating point, so that the first
+* segment is read after the same settling time as the others
+.ic v(ph)=0
+
 .option method=trap
 .control
 set num_threads=1

@@ -44,9 +44,37 @@ C {devices/lab_pin.sym} 440 120 0 0 {name=l22 lab=bandb3}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l24 lab=vss}
 T {switch scaled with its capacitor, ron*c under 10 ps} 500 160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 380 0 0 {name=MK0 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 350 0 0 {name=l101 lab=node}
+C {devices/lab_pin.sym} 180 380 0 0 {name=l102 lab=band0}
+C {devices/lab_pin.sym} 220 410 0 0 {name=l103 lab=x0}
+C {devices/lab_pin.sym} 220 380 0 0 {name=l104 lab=vss}
+T {keeper, ties the plate to its node while the switch is off so no junction rectifies} 240 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 380 0 0 {name=MK1 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 350 0 0 {name=l105 lab=node}
+C {devices/lab_pin.sym} 440 380 0 0 {name=l106 lab=band1}
+C {devices/lab_pin.sym} 480 410 0 0 {name=l107 lab=x1}
+C {devices/lab_pin.sym} 480 380 0 0 {name=l108 lab=vss}
+T {keeper} 500 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 380 0 0 {name=MK2 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 350 0 0 {name=l109 lab=node}
+C {devices/lab_pin.sym} 700 380 0 0 {name=l110 lab=band2}
+C {devices/lab_pin.sym} 740 410 0 0 {name=l111 lab=x2}
+C {devices/lab_pin.sym} 740 380 0 0 {name=l112 lab=vss}
+T {keeper} 760 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 380 0 0 {name=MK3 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 350 0 0 {name=l113 lab=node}
+C {devices/lab_pin.sym} 960 380 0 0 {name=l114 lab=band3}
+C {devices/lab_pin.sym} 1000 410 0 0 {name=l115 lab=x3}
+C {devices/lab_pin.sym} 1000 380 0 0 {name=l116 lab=vss}
+T {keeper} 1020 420 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=node}
-C {devices/ipin.sym} -200 -360 0 0 {name=p2 lab=bandb0}
-C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=bandb1}
-C {devices/ipin.sym} -200 -280 0 0 {name=p4 lab=bandb2}
-C {devices/ipin.sym} -200 -240 0 0 {name=p5 lab=bandb3}
-C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -200 -360 0 0 {name=p2 lab=band0}
+C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=band1}
+C {devices/ipin.sym} -200 -280 0 0 {name=p4 lab=band2}
+C {devices/ipin.sym} -200 -240 0 0 {name=p5 lab=band3}
+C {devices/ipin.sym} -200 -200 0 0 {name=p6 lab=bandb0}
+C {devices/ipin.sym} -200 -160 0 0 {name=p7 lab=bandb1}
+C {devices/ipin.sym} -200 -120 0 0 {name=p8 lab=bandb2}
+C {devices/ipin.sym} -200 -80 0 0 {name=p9 lab=bandb3}
+C {devices/iopin.sym} -200 -40 0 0 {name=p10 lab=vss}

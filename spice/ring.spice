@@ -7,12 +7,12 @@ xstage1 ph ph_b n1 n1_b vn vp vdd vss ring_stage
 xstage2 n1 n1_b n2 n2_b vn vp vdd vss ring_stage
 xstage3 n2 n2_b ph ph_b vn vp vdd vss ring_stage
 
-xbank1 n1 bandb0 bandb1 bandb2 bandb3 vss ring_bank
-xbank1_b n1_b bandb0 bandb1 bandb2 bandb3 vss ring_bank
-xbank2 n2 bandb0 bandb1 bandb2 bandb3 vss ring_bank
-xbank2_b n2_b bandb0 bandb1 bandb2 bandb3 vss ring_bank
-xbank3 ph bandb0 bandb1 bandb2 bandb3 vss ring_bank
-xbank3_b ph_b bandb0 bandb1 bandb2 bandb3 vss ring_bank
+xbank1 n1 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vss ring_bank
+xbank1_b n1_b band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vss ring_bank
+xbank2 n2 band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vss ring_bank
+xbank2_b n2_b band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vss ring_bank
+xbank3 ph band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vss ring_bank
+xbank3_b ph_b band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 vss ring_bank
 
 * estimated wire loads
 cw_n1 n1 vss 4f

@@ -59,6 +59,94 @@ class Overlap(unittest.TestCase):
             osc.overlap_pct(880e6, 0.0)
 
 
+class Steady(unittest.TestCase):
+    def setUp(self):
+        self.rises = 1e-9 * np.arange(1, 11, dtype=float)
+
+    def test_even_edges_pass(self):
+        osc.check_steady(self.rises)
+
+    def test_spread_inside_the_limit_passes(self):
+        rises = self.rises.copy()
+        rises[0] -= 0.008e-9
+        osc.check_steady(rises)
+
+    def test_a_long_period_fails_at_either_end(self):
+        early, late = self.rises.copy(), self.rises.copy()
+        early[0] -= 0.02e-9
+        late[-1] += 0.02e-9
+        for rises in (early, late):
+            with self.assertRaises(MeasurementError):
+                osc.check_steady(rises)
+
+    def test_a_short_period_fails(self):
+        rises = self.rises.copy()
+        rises[1] -= 0.3e-9
+        with self.assertRaises(MeasurementError):
+            osc.check_steady(rises)
+
+    def test_own_limit_is_used(self):
+        rises = self.rises.copy()
+        rises[-1] += 0.03e-9
+        osc.check_steady(rises, spread=0.05)
+        with self.assertRaises(MeasurementError):
+            osc.check_steady(rises, spread=0.02)
+
+    def test_garbled_input_fails(self):
+        for rises in ([], self.rises[:2], np.append(self.rises, np.nan), self.rises[::-1],
+                      np.append(self.rises, self.rises[-1])):
+            with self.assertRaises(MeasurementError):
+                osc.check_steady(rises)
+
+
+class CurveCrossing(unittest.TestCase):
+    def test_straight_line(self):
+        points = [(0.5, 600e6), (0.9, 700e6), (1.3, 800e6)]
+        self.assertAlmostEqual(osc.curve_crossing(points, 650e6), 0.7, places=9)
+
+    def test_known_parabola_in_any_order(self):
+        def curve(vctrl):
+            return 500e6 + 200e6 * vctrl + 100e6 * vctrl**2
+
+        points = [(0.5, curve(0.5)), (0.9, curve(0.9)), (1.3, curve(1.3))]
+        for order in (points, points[::-1], [points[1], points[2], points[0]]):
+            self.assertAlmostEqual(osc.curve_crossing(order, curve(1.1)), 1.1, places=9)
+            self.assertAlmostEqual(osc.curve_crossing(order, curve(0.6)), 0.6, places=9)
+
+    def test_ends_are_reached(self):
+        points = [(0.5, 600e6), (0.9, 720e6), (1.3, 800e6)]
+        self.assertAlmostEqual(osc.curve_crossing(points, 600e6), 0.5, places=9)
+        self.assertAlmostEqual(osc.curve_crossing(points, 800e6), 1.3, places=9)
+
+    def test_falling_curve_fails(self):
+        with self.assertRaises(MeasurementError):
+            osc.curve_crossing([(0.5, 800e6), (0.9, 700e6), (1.3, 600e6)], 650e6)
+
+    def test_target_outside_fails(self):
+        points = [(0.5, 600e6), (0.9, 700e6), (1.3, 800e6)]
+        for target in (590e6, 810e6):
+            with self.assertRaises(MeasurementError):
+                osc.curve_crossing(points, target)
+
+    def test_garbled_input_fails(self):
+        for points in ([], [(0.5, 600e6), (1.3, 800e6)], [(0.5, 600e6), (0.9, float("nan")), (1.3, 800e6)],
+                       [(0.5, 600e6), (0.5, 700e6), (1.3, 800e6)]):
+            with self.assertRaises(MeasurementError):
+                osc.curve_crossing(points, 700e6)
+
+
+class PlanBetween(unittest.TestCase):
+    def test_step_and_segment(self):
+        step, segment = osc.plan_between(500e6, 1e9)
+        self.assertAlmostEqual(step, 1 / (osc.STEPS_PER_CYCLE * 1e9 * osc.PLAN_MARGIN))
+        self.assertAlmostEqual(segment, osc.SETTLE_S + (osc.CYCLES + 1) * osc.PLAN_MARGIN / 500e6)
+
+    def test_swapped_or_missing_frequencies_fail(self):
+        for low, high in ((1e9, 500e6), (0.0, 1e9), (-1e9, 1e9)):
+            with self.assertRaises(SimulationError):
+                osc.plan_between(low, high)
+
+
 class BandCode(unittest.TestCase):
     def test_bits_land_on_high_or_low(self):
         lines = osc.band_code(5)

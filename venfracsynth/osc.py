@@ -13,12 +13,13 @@ DECK = ROOT / "benches" / "osc.sp"
 LEVELS = ["spice/ring.spice"]
 BANDS = 16
 SETTLE_S = 4e-9
-PRESET_SETTLE_S = 20e-9
 CYCLES = 8
 STEPS_PER_CYCLE = 50
 TOLERANCE = 1e-3
+SPREAD = 0.01
 KVCO_STEP_V = 0.1
 BAND_STEP = 1.08
+PLAN_MARGIN = 1.15
 
 
 def cell_library():
@@ -60,6 +61,13 @@ def run_plan(band, settle=SETTLE_S):
     return 1 / (STEPS_PER_CYCLE * fastest), settle + (CYCLES + 1) / slowest
 
 
+def plan_between(low_hz, high_hz, settle=SETTLE_S):
+    """Time step and segment of a run whose frequencies are expected between low_hz and high_hz."""
+    if not 0 < low_hz <= high_hz:
+        raise SimulationError("expected frequencies must be positive and in order")
+    return 1 / (STEPS_PER_CYCLE * high_hz * PLAN_MARGIN), settle + (CYCLES + 1) * PLAN_MARGIN / low_hz
+
+
 def mean_power(time, current, vdd, start, stop):
     """Mean power drawn from vdd between start and stop, given the current drawn."""
     time = np.asarray(time, dtype=float)
@@ -77,6 +85,18 @@ def mean_power(time, current, vdd, start, stop):
     return vdd * charge / (stop - start)
 
 
+def check_steady(rises, spread=SPREAD):
+    """Raises when the periods between rising edges differ by more than spread, as they do while the ring starts."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 3 or not np.all(np.isfinite(rises)):
+        raise measure.MeasurementError("need three finite edge times or more")
+    periods = np.diff(rises)
+    if np.any(periods <= 0):
+        raise measure.MeasurementError("edge times are not increasing")
+    if periods.max() / periods.min() - 1 > spread:
+        raise measure.MeasurementError(f"periods spread by {100 * (periods.max() / periods.min() - 1):.2f} %")
+
+
 def overlap_pct(upper_of_lower, lower_of_upper):
     """Overlap of two adjacent bands, as a share of the upper band's lowest frequency."""
     if not (np.isfinite(upper_of_lower) and np.isfinite(lower_of_upper)) or lower_of_upper <= 0:
@@ -84,10 +104,11 @@ def overlap_pct(upper_of_lower, lower_of_upper):
     return 100.0 * (upper_of_lower - lower_of_upper) / lower_of_upper
 
 
-def simulate(folder, header, netlist, band, levels, settle=SETTLE_S):
+def simulate(folder, header, netlist, band, levels, settle=SETTLE_S, plan=None):
     """One transient of ring, combiner and loads, with vctrl stepped through up to three levels.
 
-    Returns frequency, duty cycle and power at clk_out for every level.
+    Returns frequency, duty cycle and power at clk_out, and the duty cycle of ph, for every level.
+    plan is a (time step, segment) pair that replaces the band's own.
     """
     levels = [float(level) for level in levels]
     if not 1 <= len(levels) <= 3:
@@ -95,7 +116,7 @@ def simulate(folder, header, netlist, band, levels, settle=SETTLE_S):
     vdd = header_vdd(header)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    step, segment = run_plan(band, settle)
+    step, segment = plan or run_plan(band, settle)
     padded = levels + [levels[-1]] * (3 - len(levels))
     params = {f"vctrl{index}": f"{level:.6f}" for index, level in enumerate(padded)}
     params["segment"] = f"{segment:.4g}"
@@ -119,14 +140,37 @@ def simulate(folder, header, netlist, band, levels, settle=SETTLE_S):
         rises = rises[rises >= start]
         if rises.size < CYCLES // 2:
             raise measure.MeasurementError(f"band {band} at {level} V: clk_out has {rises.size} edges")
+        try:
+            check_steady(rises)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"band {band} at {level} V: clk_out not steady, {error}") from None
         results.append({
             "band": band,
             "vctrl": level,
             "freq_hz": measure.frequency(time[keep], clock[keep], vdd / 2, start=start),
             "duty_pct": measure.duty_cycle(time[keep], clock[keep], vdd / 2, start=start),
+            "ring_duty_pct": measure.duty_cycle(time[keep], data["v(ph)"][keep], vdd / 2, start=start),
             "power_w": mean_power(time, data["i(vsense)"], vdd, rises[0], rises[-1]),
         })
     return results
+
+
+def curve_crossing(points, target_hz):
+    """vctrl where the parabola through three (vctrl, frequency) points of a rising curve meets target_hz."""
+    points = sorted((float(v), float(f)) for v, f in points)
+    if len(points) != 3 or not np.all(np.isfinite(points)):
+        raise measure.MeasurementError("need three finite points")
+    (v0, f0), _, (v2, f2) = points
+    if not (v0 < points[1][0] < v2 and f0 < points[1][1] < f2):
+        raise measure.MeasurementError("the points must rise with vctrl")
+    if not f0 <= target_hz <= f2:
+        raise measure.MeasurementError("target outside the points")
+    coefficients = np.polyfit(*zip(*points), 2)
+    coefficients[-1] -= target_hz
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9 and v0 - 1e-9 <= root.real <= v2 + 1e-9]
+    if len(roots) != 1:
+        raise measure.MeasurementError("the parabola is not monotonic between the points")
+    return float(np.clip(roots[0], v0, v2))
 
 
 def _place(low, high, target_hz):
@@ -139,8 +183,15 @@ def preset(folder, header, netlist, target_hz):
     bottom, middle, top = window(vdd)
     folder = Path(folder)
 
-    def edges(band):
-        return [result["freq_hz"] for result in simulate(folder, header, netlist, band, (bottom, middle, top))]
+    def edges(band, plan=None):
+        levels = (bottom, middle, top)
+        return [result["freq_hz"] for result in simulate(folder, header, netlist, band, levels, plan=plan)]
+
+    # later runs are planned from what earlier ones measured, not from the envelope of every corner
+    def planned(band):
+        near = min(tried, key=lambda other: abs(other - band))
+        scale = BAND_STEP ** (band - near)
+        return plan_between(tried[near][0] * scale, tried[near][2] * scale)
 
     # guess the band from the middle one, then walk to the band that centres the target
     tried = {}
@@ -149,7 +200,7 @@ def preset(folder, header, netlist, target_hz):
     band = int(np.clip(round(band + np.log(target_hz / tried[band][1]) / np.log(BAND_STEP)), 0, BANDS - 1))
     for _ in range(4):
         if band not in tried:
-            tried[band] = edges(band)
+            tried[band] = edges(band, planned(band))
         place = _place(tried[band][0], tried[band][2], target_hz)
         if 0.2 <= place <= 0.8:
             break
@@ -162,14 +213,13 @@ def preset(folder, header, netlist, target_hz):
     if not f_low <= target_hz <= f_high:
         raise SimulationError(f"{target_hz / 1e6:.1f} MHz lies outside every band at this corner")
 
-    # interpolate vctrl, then check it with a run that also gives the gain
+    # vctrl from the band's curve, checked by a run that also gives the gain
     points = list(zip((bottom, middle, top), (f_low, f_middle, f_high)))
+    vctrl = curve_crossing(points, target_hz)
     for _ in range(6):
-        nearest = sorted(points, key=lambda point: abs(point[1] - target_hz))[:2]
-        (v0, f0), (v1, f1) = sorted(nearest)
-        vctrl = float(np.clip(v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0), bottom, top))
         below, centre, above = simulate(folder, header, netlist, band,
-                                        (vctrl - KVCO_STEP_V, vctrl, vctrl + KVCO_STEP_V), PRESET_SETTLE_S)
+                                        (vctrl - KVCO_STEP_V, vctrl, vctrl + KVCO_STEP_V),
+                                        plan=plan_between(0.95 * target_hz, 1.05 * target_hz))
         points += [(vctrl - KVCO_STEP_V, below["freq_hz"]), (vctrl, centre["freq_hz"]),
                    (vctrl + KVCO_STEP_V, above["freq_hz"])]
         if abs(centre["freq_hz"] / target_hz - 1) < TOLERANCE:
@@ -179,4 +229,7 @@ def preset(folder, header, netlist, target_hz):
                 "kvco_hz_per_v": (above["freq_hz"] - below["freq_hz"]) / (2 * KVCO_STEP_V),
                 "freq_hz": centre["freq_hz"],
             }
+        nearest = sorted(points, key=lambda point: abs(point[1] - target_hz))[:2]
+        (v0, f0), (v1, f1) = sorted(nearest)
+        vctrl = float(np.clip(v0 + (target_hz - f0) * (v1 - v0) / (f1 - f0), bottom, top))
     raise SimulationError(f"vctrl search did not reach {target_hz / 1e6:.3f} MHz within 0.1 %")
