@@ -27,11 +27,16 @@ netlists: $(NETLISTS)
 # accumulator for d_cosim (simulation="ivlng")
 COSIM_SOURCES := rtl/accumulator.sv rtl/accumulator_cosim.sv
 
-cosim: build/cosim/accumulator.vvp
+cosim: build/cosim/accumulator.vvp build/cosim/settle.vvp
 
 build/cosim/accumulator.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s accumulator_cosim -o $@ $(COSIM_SOURCES)
+
+# accumulator with the behavioural dividers of the loop's settling run
+build/cosim/settle.vvp: rtl/accumulator.sv spice/behavioural/divider_count.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s settle_cosim -o $@ $^
 
 build: build/setup.stamp netlists cosim
 

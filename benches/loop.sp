@@ -87,15 +87,20 @@ xcode7 code7_x vss vss vdd vdd code7 sky130_fd_sc_hd__inv_1
 * sign loads a logic input
 xsign sign vss vss vdd vdd sign_load sky130_fd_sc_hd__inv_1
 
-.option method=trap
-.save v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold)
+.option method=trap bypass=1 klu
+.save v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold) v(xdut.div) v(xdut.xfilter.zero)
 
 .control
 set num_threads=1
+
+* ngspice drops trtol to 1 when XSPICE devices are present, which halves the time step of
+* the whole transistor deck; at this 25 ps step the default of 7 gave DTC delays within about
+* 5 ps rms of a run at 1 over 40 cycles
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran $&step_value $&stop_value 0 $&step_value uic
-wrdata loop_waves.txt v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold)
+tran $&step_value $&stop_value 0 $&step_value
+wrdata loop_waves.txt v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold) v(xdut.div) v(xdut.xfilter.zero)
 rusage totiter
 quit
 .endc
