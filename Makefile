@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim build test signoff check loop blocks osc pfd_pump dtc clean
+.PHONY: all netlists cosim build test signoff check loop loop-whole blocks osc duty pfd_pump dtc plots clean
 
 all: build
 
@@ -52,11 +52,21 @@ check: test signoff
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-osc pfd_pump dtc: build
+osc duty pfd_pump dtc: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 blocks: build
-	for bench in osc pfd_pump dtc; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	for bench in osc duty pfd_pump dtc; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# the whole transistor deck until it settles, about 45 minutes of CPU at tt
+loop-whole: build
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+
+# plots from the last runs of signoff sim at tt
+SIM := build/signoff/venfracsynth.sim
+plots:
+	$(PYTHON) doc/plots/tuning.py $(SIM).osc/spec/osc/tt/tuning.csv tt
+	$(PYTHON) doc/plots/lock.py $(SIM).loop/spec/loop/tt/lock_transient.csv "settling run, tt"
 
 clean:
 	rm -rf build

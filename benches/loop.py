@@ -77,7 +77,17 @@ def characterise(folder, header, netlist, target_hz):
     }
 
 
-def simulate(deck, folder, header, netlist, levels, presets, timing, initial, params=None, vvp="accumulator.vvp"):
+def bias_guess(prefix, vdd):
+    """Operating-point guess on the bias side of the beta multiplier.
+
+    The loop starts from its operating point, and without a guess Newton can settle in the beta
+    multiplier's unstable low-current state, from which the start-up circuit takes about 0.7 us.
+    """
+    return {f"{prefix}xbias.nb": 0.75, f"{prefix}xbias.pb": vdd - 1.15, f"{prefix}idtc": 0.55, f"{prefix}ipump": 0.65}
+
+
+def simulate(deck, folder, header, netlist, levels, presets, timing, initial, params=None, vvp="accumulator.vvp",
+             guess=None):
     """One transient; returns its waveforms and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(ROOT / "build" / "cosim" / vvp, folder / vvp)
@@ -101,6 +111,8 @@ def simulate(deck, folder, header, netlist, levels, presets, timing, initial, pa
     extra.append(f".csparam step_value={timing['step']}")
     extra.append(f".csparam stop_value={timing['stop']}")
     extra.append(" ".join([".ic"] + [f"v({node})={value}" for node, value in initial.items()]))
+    if guess:
+        extra.append(" ".join([".nodeset"] + [f"v({node})={value:.4f}" for node, value in guess.items()]))
     ngspice.write_setup(folder, header, netlist, levels, values, extra)
     before = child_cpu_seconds()
     ngspice.run_deck(deck, folder)
@@ -113,11 +125,11 @@ def edges(waves, name, vdd):
     return measure.crossings(waves["time"], waves[name], vdd / 2, "rise")
 
 
-def aligned(waves, names, vdd, step, error, cycles):
-    """Timing that puts a reference edge `error` ahead of an fb edge of the first pass."""
+def aligned(waves, names, vdd, step, error, cycles, after):
+    """Timing that puts a reference edge `error` ahead of the first fb edge after `after` in the first pass."""
     reference = edges(waves, names["ref"], vdd)
     feedback = edges(waves, names["fb"], vdd)
-    chosen = feedback[feedback > 45e-9]
+    chosen = feedback[feedback > after]
     if chosen.size == 0 or reference.size == 0:
         raise measure.MeasurementError("no fb or reference edge in the first pass")
     target = chosen[0] - error
@@ -133,11 +145,12 @@ def aligned(waves, names, vdd, step, error, cycles):
     return timing, target
 
 
-def run_from_error(deck, folder, header, netlist, levels, presets, initial, names, vdd, step, error, cycles, **options):
+def run_from_error(deck, folder, header, netlist, levels, presets, initial, names, vdd, step, error, cycles,
+                   first_pass=FIRST_PASS, **options):
     """First pass with the phase detector held, then the run that starts `error` away from lock."""
-    first = {"reference_delay": 5e-9, "hold_release": 2 * FIRST_PASS, "stop": FIRST_PASS, "step": step}
+    first = {"reference_delay": 5e-9, "hold_release": 2 * first_pass, "stop": first_pass, "step": step}
     waves, first_seconds = simulate(deck, folder / "align", header, netlist, levels, presets, first, initial, **options)
-    timing, target = aligned(waves, names, vdd, step, error, cycles)
+    timing, target = aligned(waves, names, vdd, step, error, cycles, first_pass - 25e-9)
     waves, seconds = simulate(deck, folder / "run", header, netlist, levels, presets, timing, initial, **options)
     return waves, target, first_seconds + seconds
 
@@ -227,7 +240,7 @@ def main():
     before = child_cpu_seconds()
     presets = characterise(folder, header, netlist, target_hz)
     characterise_seconds = child_cpu_seconds() - before
-    preset_initial = {"xdut.vctrl": presets["vctrl"], "xdut.xfilter.zero": presets["vctrl"]}
+    preset_initial = {"xdut.vctrl": presets["vctrl"], "xdut.xfilter.zero": presets["vctrl"], "xdut.ph": 0}
     print(f"preset_band = {presets['band']}")
     print(f"preset_vctrl_v = {presets['vctrl']:.4f}")
     print(f"preset_gain = {presets['gain']}")
@@ -237,7 +250,7 @@ def main():
     if whole:
         waves, target, seconds = run_from_error(
             WHOLE_DECK, folder / "whole", header, netlist, WHOLE_LEVELS, presets, preset_initial,
-            WHOLE_NAMES, vdd, STEP, START_ERROR, SETTLE_CYCLES)
+            WHOLE_NAMES, vdd, STEP, START_ERROR, SETTLE_CYCLES, guess=bias_guess("xdut.", vdd))
         figures = settle_report(waves, WHOLE_NAMES, vdd, target)
         start = target + (SETTLE_CYCLES - LOCK_WINDOW) * REFERENCE_PERIOD
         figures["duty_pct"] = measure.duty_cycle(waves["time"], waves["v(clk_out)"], vdd / 2, start=start)
@@ -257,16 +270,17 @@ def main():
     settle_initial = {"vctrl": presets["vctrl"], "xfilter.zero": presets["vctrl"], "phase": -4}
     waves, target, settle_seconds = run_from_error(
         SETTLE_DECK, folder / "settle", header, netlist, [], presets, settle_initial, SETTLE_NAMES, vdd,
-        SETTLE_STEP, START_ERROR, SETTLE_CYCLES, params=params, vvp="settle.vvp")
+        SETTLE_STEP, START_ERROR, SETTLE_CYCLES, params=params, vvp="settle.vvp", guess=bias_guess("", vdd))
     settled = settle_report(waves, SETTLE_NAMES, vdd, target)
     save_transient(folder / "lock_transient.csv", waves, SETTLE_NAMES, vdd, target)
-    end = {"xdut.vctrl": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.xfilter.zero": waves[SETTLE_NAMES["zero"]][-1]}
+    end = {"xdut.vctrl": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.xfilter.zero": waves[SETTLE_NAMES["zero"]][-1],
+           "xdut.ph": 0}
 
     # ten reference cycles of the whole transistor deck, started in lock with fb made late
     start_error = settled["phase_error_ps"] * 1e-12 + TRANSISTOR_OFFSET
     waves, target, transistor_seconds = run_from_error(
         WHOLE_DECK, folder / "transistor", header, netlist, WHOLE_LEVELS, presets, end, WHOLE_NAMES, vdd,
-        STEP, start_error, TRANSISTOR_CYCLES)
+        STEP, start_error, TRANSISTOR_CYCLES, guess=bias_guess("xdut.", vdd))
     checked = transistor_report(waves, vdd, target)
 
     locked = (settled["locked"] == 1 and checked["transistor_count_errors"] == 0

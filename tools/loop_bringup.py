@@ -33,7 +33,7 @@ def netlist_for(folder, behavioural):
 
 def levels_for(behavioural):
     levels = []
-    for level in loop.LEVELS:
+    for level in loop.WHOLE_LEVELS:
         block = Path(level).stem
         levels.append(f"spice/behavioural/{block}.spice" if block in behavioural else level)
     return levels
@@ -47,27 +47,33 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(next(line.split("=")[1] for line in header.read_text().splitlines() if line.startswith(".param vdd")))
     netlist = netlist_for(folder, behavioural)
+
+    # KLU refuses the .ic on the behavioural filter's nodes, so the bring-up deck keeps Sparse, and
+    # the operating point crashes ngspice with the XSPICE oscillator, so it starts from uic
+    deck = folder / "loop.sp"
+    text = loop.WHOLE_DECK.read_text().replace(" klu\n", "\n")
+    deck.write_text(text.replace("0 $&step_value\n", "0 $&step_value uic\n"))
+    loop.WHOLE_DECK = deck
     levels = levels_for(behavioural)
     presets = {
         "band": int(overrides.get("band", 9)),
         "vctrl": float(overrides.get("vctrl", 0.829)),
-        "vctrl_nodes": overrides.get("nodes", "xdut.vctrl,xdut.xfilter.zero").split(","),
         "icp": int(overrides.get("icp", loop.ICP_CODE)),
         "trim": loop.TRIM_CODE,
         "gain": int(overrides.get("gain", 163)),
     }
-    if "settle_cycles" in overrides:
-        loop.SETTLE_CYCLES = int(overrides["settle_cycles"])
-    first = loop.first_pass_timing(70e-9)
-    waves, first_seconds = loop.simulate(folder / "align", header, netlist, levels, presets, first)
-    timing, target = loop.aligned_timing(waves, vdd, first)
-    waves, seconds = loop.simulate(folder / "settle", header, netlist, levels, presets, timing)
-    figures, errors = loop.report(waves, vdd, target, timing)
+    initial = {"xdut.vctrl": presets["vctrl"], "xdut.xfilter.zero": presets["vctrl"]}
+    if "ring" not in behavioural:
+        initial["xdut.ph"] = 0
+    cycles = int(overrides.get("settle_cycles", loop.SETTLE_CYCLES))
+    waves, target, seconds = loop.run_from_error(
+        loop.WHOLE_DECK, folder, header, netlist, levels, presets, initial, loop.WHOLE_NAMES, vdd,
+        loop.STEP, loop.START_ERROR, cycles, first_pass=float(overrides.get("first_pass", loop.FIRST_PASS)))
+    figures = loop.settle_report(waves, loop.WHOLE_NAMES, vdd, target)
+    loop.save_transient(folder / "lock_transient.csv", waves, loop.WHOLE_NAMES, vdd, target)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"align_cpu_s = {first_seconds:.1f}")
-    print(f"loop_cpu_s = {seconds:.1f}")
-    print("errors_ps = " + " ".join(f"{e * 1e12:.1f}" for e in errors[:: max(1, errors.size // 30)]))
+    print(f"cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -159,8 +159,9 @@ def fullscales(folder, header, netlist, gains, vdd):
     folder = _setup(folder, header, netlist)
     lines = code_sources([0, FULL_CODE])
     lines += [f"vgain{index} gain{index}_in 0 dc 0" for index in range(GAIN_BITS)]
-    lines += [f".csparam gain_count={len(gains)}", ".control", f"let gain_list = vector({len(gains)})"]
-    lines += [f"let gain_list[{index}] = {gain}" for index, gain in enumerate(gains)]
+    # ngspice takes a one-element vector for a scalar that can't be indexed, so the list has a spare
+    lines += [f".csparam gain_count={len(gains)}", ".control", f"let gain_list = vector({len(gains) + 1})"]
+    lines += [f"let gain_list[{index}] = {gain}" for index, gain in enumerate(gains + gains[-1:])]
     lines += [".endc"]
     (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
     for old in folder.glob("gain_*.txt"):

@@ -1,0 +1,56 @@
+# Closed-loop bench
+
+benches/loop.py closes the loop at the corner that signoff gives it, at ratio 15.98 (Nint = 15, frac = 64225), and prints `locked`, the settled phase error and the output duty cycle. It first measures its own presets at that corner: `osc.preset` finds the band and vctrl that give 799 MHz and the oscillator gain there, and `dtc.gain_preset` finds the gain code whose full scale is one oscillator period. The Icp code is 2 (50 uA) and the trim code 128. Static codes reach the blocks through kit tie cells (sky130_fd_sc_hd__conb_1), the reference enters through 50 ohm and a kit inverter, clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 100 fF, and the accumulator runs through d_cosim with its outputs through kit inverters.
+
+Every run begins with a first pass in which the phase detector is held. That pass gives the time of an fb edge, and the real run then places a reference edge the chosen error ahead of it and releases hold 5 ns before. Up to the release both runs are the same circuit from the same operating point, so the first comparison sees the chosen error within a few picoseconds. The operating point takes vctrl and the filter's C1 node from `.ic`, holds ph low so that the ring starts at once, and takes a guess for the bias nodes, because Newton otherwise finds the beta multiplier's unstable low-current state, from which the start-up circuit needs about 0.7 us.
+
+## Two runs
+
+The whole transistor deck (benches/loop.sp, about 950 devices) needs 44 minutes of CPU at tt for 150 reference cycles, well over the 25 minutes a corner that the bench may take. The bench therefore uses the two runs that the specification allows.
+
+| Run | Deck | What is transistors | Start | Length | Figures |
+|---|---|---|---|---|---|
+| settling | benches/loop_settle.sp | refbuf, pfd, pump, filter, bias, dtc, and the ring's V-to-I as the load on vctrl | preset vctrl, 1 ns of phase error (fb late) | 150 reference cycles | `settle_*` |
+| transistor | benches/loop.sp | every block | vctrl and C1 node from the end of the settling run, fb 100 ps later than the settled error | 10 reference cycles | `transistor_*`, `duty_pct`, `output_mhz` |
+
+In the settling run the oscillator is a phase integrator whose rate is the frequency that `osc.preset` measured, plus the measured gain times the departure of vctrl from its preset. The dividers are a cycle count kept by the logic beside the accumulator (spice/behavioural/divider_count.sv): div rises where the integrated phase reaches the count, and the count then moves on by 2P + S from the accumulator's p and s at that edge, as the counters do. A constant delay from the oscillator to div is left out, because inside the loop it only moves the oscillator's phase.
+
+`settle_locked` is 1 when, over the last 32 reference edges, each has exactly one fb edge within half a period, every phase error lies within 100 ps, and the mean error of the last 16 edges differs from that of the first 16 by less than 25 ps (`measure.lock_state`). The transistor run checks that every division cycle counts exactly the 15 or 16 clk_out cycles that the accumulator's carries give (`venfracsynth.accumulator`), that no edge slips, that vctrl rises after the first late fb edge, and that the error of the last three cycles is smaller than the first. `locked` is 1 only when the settling run locked and every check of the transistor run holds.
+
+## Simulator settings
+
+ngspice lowers trtol to 1 when XSPICE devices are present. Over 40 cycles of the settling deck the DTC delays, fitted against the code, left these residues:
+
+| Maximum step | trtol | DTC residue, rms | CPU for 800 ns |
+|---|---|---|---|
+| 100 ps | 7 | 18 ps | 187 s |
+| 50 ps | 7 | 13 ps | 186 s |
+| 100 ps | 2 | 7 ps | 210 s |
+| 25 ps | 7 | 3.9 ps | 418 s |
+| 100 ps | 1 | 3.4 ps | 360 s |
+
+The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU and device bypass are on in both.
+
+## Bring-up
+
+The loop was first closed with every block behavioural (spice/behavioural, used only by tools/loop_bringup.py), then with one block at a time as transistors and the rest behavioural, and then with every block as transistors. These runs start from uic, because ngspice 45 stops on the operating point with the XSPICE oscillator, and run 100 cycles unless stated.
+
+| Transistor block | Locked | Phase error (ps) | Spread (ps) | CPU (s) | What changed |
+|---|---|---|---|---|---|
+| none, 150 cycles | yes | -2.3 | 18.8 | 622 | reference for the others |
+| refbuf | yes | +2.5 | 45.5 | 304 | nothing beyond the bridges' time-step jitter |
+| pfd | yes | -3.9 | 33.4 | 975 | the largest CPU cost of any leaf |
+| pump | yes | -2.3 | 41.8 | 745 | needed hold for 400 ns after uic for its cascode bias to settle; with 70 ns it slipped once before locking |
+| filter | yes | -4.5 | 34.3 | 289 | none |
+| bias | yes | -3.8 | 44.1 | 315 | none |
+| ring | no | -84 | 97.5 | 708 | the behavioural combiner loads ph and ph_b with nothing, so the ring ran 2.6 % fast, vctrl fell 115 mV and the loop had not settled after 100 cycles |
+| combiner | yes | -6.4 | 30.0 | 318 | none |
+| prescaler and counters | yes | -4.6 | 44.4 | 846 | none |
+| dtc | yes | -1.3 | 34.9 | 1431 | needed 400 ns of hold after uic for its gain DAC's bias node to charge |
+| every block, 150 cycles | yes | -19.5 | 44.4 | 2618 | started from a preset measured before the ring gained its bank keepers, so it began 2 % slow and slipped cycles before it locked |
+
+The spreads of the runs with behavioural blocks come mostly from the XSPICE bridges, which place an edge on the analog time step. Two faults of the tools shaped the decks: two d_cosim instances in one ngspice 45 run end in a segmentation fault, so the behavioural divider is made of XSPICE gates, and KLU refuses an `.ic` on the behavioural filter, so the bring-up deck uses the default solver.
+
+## Results
+
+RESULTS_LOOP
