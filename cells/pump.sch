@@ -290,310 +290,190 @@ C {devices/lab_pin.sym} 2260 1430 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 2220 1400 0 0 {name=l189 lab=icp2}
 C {devices/lab_pin.sym} 2260 1400 0 0 {name=l190 lab=vss}
 T {code inverter} 2180 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=M50 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=M50 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l191 lab=vctrl}
 C {devices/lab_pin.sym} 20 1710 0 0 {name=l192 lab=sn}
 C {devices/lab_pin.sym} -20 1680 0 0 {name=l193 lab=dn_on}
 C {devices/lab_pin.sym} 20 1680 0 0 {name=l194 lab=vss}
-T {sink to vctrl} -60 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1680 0 0 {name=M51 W=2 L=0.35 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {sink to vctrl, 4 um keeps the drop small at code 7} -60 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1680 0 0 {name=M51 W=4 L=0.35 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 1650 0 0 {name=l195 lab=sn}
 C {devices/lab_pin.sym} 340 1710 0 0 {name=l196 lab=vctrl}
-C {devices/lab_pin.sym} 300 1680 0 0 {name=l197 lab=dn_on_b}
+C {devices/lab_pin.sym} 300 1680 0 0 {name=l197 lab=dn_off}
 C {devices/lab_pin.sym} 340 1680 0 0 {name=l198 lab=vdd}
-T {lvt half conducts at the top of the window} 260 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1680 0 0 {name=M52 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt half carries the top of the window} 260 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1680 0 0 {name=M52 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1650 0 0 {name=l199 lab=dump}
 C {devices/lab_pin.sym} 660 1710 0 0 {name=l200 lab=sn}
-C {devices/lab_pin.sym} 620 1680 0 0 {name=l201 lab=dn_dump}
+C {devices/lab_pin.sym} 620 1680 0 0 {name=l201 lab=dn_off}
 C {devices/lab_pin.sym} 660 1680 0 0 {name=l202 lab=vss}
 T {sink to dump, matches M50} 580 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1680 0 0 {name=M53 W=2 L=0.35 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1680 0 0 {name=M53 W=4 L=0.35 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 1650 0 0 {name=l203 lab=sn}
 C {devices/lab_pin.sym} 980 1710 0 0 {name=l204 lab=dump}
-C {devices/lab_pin.sym} 940 1680 0 0 {name=l205 lab=dn_dump_b}
+C {devices/lab_pin.sym} 940 1680 0 0 {name=l205 lab=dn_on}
 C {devices/lab_pin.sym} 980 1680 0 0 {name=l206 lab=vdd}
 T {matches M51} 900 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1680 0 0 {name=M54 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1680 0 0 {name=M54 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1650 0 0 {name=l207 lab=vctrl}
 C {devices/lab_pin.sym} 1300 1710 0 0 {name=l208 lab=sp}
 C {devices/lab_pin.sym} 1260 1680 0 0 {name=l209 lab=up_on}
 C {devices/lab_pin.sym} 1300 1680 0 0 {name=l210 lab=vss}
 T {source to vctrl, matches M50} 1220 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1680 0 0 {name=M55 W=2 L=0.35 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1680 0 0 {name=M55 W=4 L=0.35 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1650 0 0 {name=l211 lab=sp}
 C {devices/lab_pin.sym} 1620 1710 0 0 {name=l212 lab=vctrl}
-C {devices/lab_pin.sym} 1580 1680 0 0 {name=l213 lab=up_on_b}
+C {devices/lab_pin.sym} 1580 1680 0 0 {name=l213 lab=up_off}
 C {devices/lab_pin.sym} 1620 1680 0 0 {name=l214 lab=vdd}
 T {matches M51} 1540 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1680 0 0 {name=M56 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1680 0 0 {name=M56 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1650 0 0 {name=l215 lab=dump}
 C {devices/lab_pin.sym} 1940 1710 0 0 {name=l216 lab=sp}
-C {devices/lab_pin.sym} 1900 1680 0 0 {name=l217 lab=up_dump}
+C {devices/lab_pin.sym} 1900 1680 0 0 {name=l217 lab=up_off}
 C {devices/lab_pin.sym} 1940 1680 0 0 {name=l218 lab=vss}
 T {source to dump, matches M50} 1860 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1680 0 0 {name=M57 W=2 L=0.35 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1680 0 0 {name=M57 W=4 L=0.35 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1650 0 0 {name=l219 lab=sp}
 C {devices/lab_pin.sym} 2260 1710 0 0 {name=l220 lab=dump}
-C {devices/lab_pin.sym} 2220 1680 0 0 {name=l221 lab=up_dump_b}
+C {devices/lab_pin.sym} 2220 1680 0 0 {name=l221 lab=up_on}
 C {devices/lab_pin.sym} 2260 1680 0 0 {name=l222 lab=vdd}
 T {matches M51} 2180 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=Mup1p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=M60 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l223 lab=vdd}
-C {devices/lab_pin.sym} 20 1990 0 0 {name=l224 lab=up_d1}
+C {devices/lab_pin.sym} 20 1990 0 0 {name=l224 lab=up_on}
 C {devices/lab_pin.sym} -20 1960 0 0 {name=l225 lab=up_b}
 C {devices/lab_pin.sym} 20 1960 0 0 {name=l226 lab=vdd}
-T {delay chain} -60 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1960 0 0 {name=Mup1n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 1930 0 0 {name=l227 lab=up_d1}
+T {sharp edges into one nmos and one pmos gate} -60 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1960 0 0 {name=M61 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1930 0 0 {name=l227 lab=up_on}
 C {devices/lab_pin.sym} 340 1990 0 0 {name=l228 lab=vss}
 C {devices/lab_pin.sym} 300 1960 0 0 {name=l229 lab=up_b}
 C {devices/lab_pin.sym} 340 1960 0 0 {name=l230 lab=vss}
-T {delay chain} 260 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1960 0 0 {name=Mup2p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sharp edges into one nmos and one pmos gate} 260 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1960 0 0 {name=M62 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1930 0 0 {name=l231 lab=vdd}
-C {devices/lab_pin.sym} 660 1990 0 0 {name=l232 lab=up_on_b}
-C {devices/lab_pin.sym} 620 1960 0 0 {name=l233 lab=up_d1}
+C {devices/lab_pin.sym} 660 1990 0 0 {name=l232 lab=up_off}
+C {devices/lab_pin.sym} 620 1960 0 0 {name=l233 lab=up}
 C {devices/lab_pin.sym} 660 1960 0 0 {name=l234 lab=vdd}
-T {vctrl gate, pmos half} 580 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1960 0 0 {name=Mup2n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1930 0 0 {name=l235 lab=up_on_b}
+T {matches M60} 580 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1960 0 0 {name=M63 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1930 0 0 {name=l235 lab=up_off}
 C {devices/lab_pin.sym} 980 1990 0 0 {name=l236 lab=vss}
-C {devices/lab_pin.sym} 940 1960 0 0 {name=l237 lab=up_d1}
+C {devices/lab_pin.sym} 940 1960 0 0 {name=l237 lab=up}
 C {devices/lab_pin.sym} 980 1960 0 0 {name=l238 lab=vss}
-T {vctrl gate, pmos half} 900 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1960 0 0 {name=Mup3p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matches M61} 900 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1960 0 0 {name=M64 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1930 0 0 {name=l239 lab=vdd}
-C {devices/lab_pin.sym} 1300 1990 0 0 {name=l240 lab=up_on}
-C {devices/lab_pin.sym} 1260 1960 0 0 {name=l241 lab=up_on_b}
+C {devices/lab_pin.sym} 1300 1990 0 0 {name=l240 lab=dn_on}
+C {devices/lab_pin.sym} 1260 1960 0 0 {name=l241 lab=dn_b}
 C {devices/lab_pin.sym} 1300 1960 0 0 {name=l242 lab=vdd}
-T {vctrl gate, nmos half} 1220 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1960 0 0 {name=Mup3n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1930 0 0 {name=l243 lab=up_on}
+T {matches M60} 1220 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1960 0 0 {name=M65 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1930 0 0 {name=l243 lab=dn_on}
 C {devices/lab_pin.sym} 1620 1990 0 0 {name=l244 lab=vss}
-C {devices/lab_pin.sym} 1580 1960 0 0 {name=l245 lab=up_on_b}
+C {devices/lab_pin.sym} 1580 1960 0 0 {name=l245 lab=dn_b}
 C {devices/lab_pin.sym} 1620 1960 0 0 {name=l246 lab=vss}
-T {vctrl gate, nmos half} 1540 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 1960 0 0 {name=Mup4p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matches M61} 1540 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1960 0 0 {name=M66 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1930 0 0 {name=l247 lab=vdd}
-C {devices/lab_pin.sym} 1940 1990 0 0 {name=l248 lab=up_d4}
-C {devices/lab_pin.sym} 1900 1960 0 0 {name=l249 lab=up_on}
+C {devices/lab_pin.sym} 1940 1990 0 0 {name=l248 lab=dn_off}
+C {devices/lab_pin.sym} 1900 1960 0 0 {name=l249 lab=dn}
 C {devices/lab_pin.sym} 1940 1960 0 0 {name=l250 lab=vdd}
-T {delay chain} 1860 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1960 0 0 {name=Mup4n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 1930 0 0 {name=l251 lab=up_d4}
+T {matches M60} 1860 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1960 0 0 {name=M67 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1930 0 0 {name=l251 lab=dn_off}
 C {devices/lab_pin.sym} 2260 1990 0 0 {name=l252 lab=vss}
-C {devices/lab_pin.sym} 2220 1960 0 0 {name=l253 lab=up_on}
+C {devices/lab_pin.sym} 2220 1960 0 0 {name=l253 lab=dn}
 C {devices/lab_pin.sym} 2260 1960 0 0 {name=l254 lab=vss}
-T {delay chain} 2180 2010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2240 0 0 {name=Mup5p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2210 0 0 {name=l255 lab=vdd}
-C {devices/lab_pin.sym} 20 2270 0 0 {name=l256 lab=up_d5}
-C {devices/lab_pin.sym} -20 2240 0 0 {name=l257 lab=up_d4}
-C {devices/lab_pin.sym} 20 2240 0 0 {name=l258 lab=vdd}
-T {delay chain} -60 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2240 0 0 {name=Mup5n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2210 0 0 {name=l259 lab=up_d5}
-C {devices/lab_pin.sym} 340 2270 0 0 {name=l260 lab=vss}
-C {devices/lab_pin.sym} 300 2240 0 0 {name=l261 lab=up_d4}
+T {matches M61} 2180 2010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2240 0 0 {name=M80 W=40 L=1 nf=4 mult=1 ad="'int((4+1)/2)*40/4*0.29'" as="'int((4+2)/2)*40/4*0.29'" pd="'2*int((4+1)/2)*(40/4+0.29)'" ps="'2*int((4+2)/2)*(40/4+0.29)'" nrd="'0.29 / 40'" nrs="'0.29 / 40'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2210 0 0 {name=l255 lab=ga}
+C {devices/lab_pin.sym} 20 2270 0 0 {name=l256 lab=tn}
+C {devices/lab_pin.sym} -20 2240 0 0 {name=l257 lab=vctrl}
+C {devices/lab_pin.sym} 20 2240 0 0 {name=l258 lab=vss}
+T {lvt pair for the upper window, 40 um for offset} -60 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 2240 0 0 {name=M81 W=40 L=1 nf=4 mult=1 ad="'int((4+1)/2)*40/4*0.29'" as="'int((4+2)/2)*40/4*0.29'" pd="'2*int((4+1)/2)*(40/4+0.29)'" ps="'2*int((4+2)/2)*(40/4+0.29)'" nrd="'0.29 / 40'" nrs="'0.29 / 40'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 2210 0 0 {name=l259 lab=gb}
+C {devices/lab_pin.sym} 340 2270 0 0 {name=l260 lab=tn}
+C {devices/lab_pin.sym} 300 2240 0 0 {name=l261 lab=dump}
 C {devices/lab_pin.sym} 340 2240 0 0 {name=l262 lab=vss}
-T {delay chain} 260 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2240 0 0 {name=Mup6a W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 2210 0 0 {name=l263 lab=vdd}
-C {devices/lab_pin.sym} 660 2270 0 0 {name=l264 lab=up_dump}
-C {devices/lab_pin.sym} 620 2240 0 0 {name=l265 lab=up}
-C {devices/lab_pin.sym} 660 2240 0 0 {name=l266 lab=vdd}
-T {nand, dump closes once vctrl is open} 580 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 2240 0 0 {name=Mup6b W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2210 0 0 {name=l267 lab=vdd}
-C {devices/lab_pin.sym} 980 2270 0 0 {name=l268 lab=up_dump}
-C {devices/lab_pin.sym} 940 2240 0 0 {name=l269 lab=up_d5}
-C {devices/lab_pin.sym} 980 2240 0 0 {name=l270 lab=vdd}
-T {nand} 900 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 2240 0 0 {name=Mup6c W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2210 0 0 {name=l271 lab=up_dump}
-C {devices/lab_pin.sym} 1300 2270 0 0 {name=l272 lab=up_x}
-C {devices/lab_pin.sym} 1260 2240 0 0 {name=l273 lab=up}
-C {devices/lab_pin.sym} 1300 2240 0 0 {name=l274 lab=vss}
-T {nand, up first so the dump opens at once} 1220 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2240 0 0 {name=Mup6d W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2210 0 0 {name=l275 lab=up_x}
-C {devices/lab_pin.sym} 1620 2270 0 0 {name=l276 lab=vss}
-C {devices/lab_pin.sym} 1580 2240 0 0 {name=l277 lab=up_d5}
-C {devices/lab_pin.sym} 1620 2240 0 0 {name=l278 lab=vss}
-T {nand} 1540 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2240 0 0 {name=Mup7p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2210 0 0 {name=l279 lab=vdd}
-C {devices/lab_pin.sym} 1940 2270 0 0 {name=l280 lab=up_dump_b}
-C {devices/lab_pin.sym} 1900 2240 0 0 {name=l281 lab=up_dump}
-C {devices/lab_pin.sym} 1940 2240 0 0 {name=l282 lab=vdd}
-T {dump gate, pmos half} 1860 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 2240 0 0 {name=Mup7n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 2210 0 0 {name=l283 lab=up_dump_b}
+T {matches M80} 260 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2240 0 0 {name=M82 W=4 L=2 nf=1 mult=8 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 2210 0 0 {name=l263 lab=tn}
+C {devices/lab_pin.sym} 660 2270 0 0 {name=l264 lab=vss}
+C {devices/lab_pin.sym} 620 2240 0 0 {name=l265 lab=ibias}
+C {devices/lab_pin.sym} 660 2240 0 0 {name=l266 lab=vss}
+T {20 uA tail} 580 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2240 0 0 {name=M83 W=40 L=1 nf=4 mult=1 ad="'int((4+1)/2)*40/4*0.29'" as="'int((4+2)/2)*40/4*0.29'" pd="'2*int((4+1)/2)*(40/4+0.29)'" ps="'2*int((4+2)/2)*(40/4+0.29)'" nrd="'0.29 / 40'" nrs="'0.29 / 40'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 2210 0 0 {name=l267 lab=tp}
+C {devices/lab_pin.sym} 980 2270 0 0 {name=l268 lab=fa}
+C {devices/lab_pin.sym} 940 2240 0 0 {name=l269 lab=vctrl}
+C {devices/lab_pin.sym} 980 2240 0 0 {name=l270 lab=tp}
+T {lvt pair in its own well for the lower window} 900 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2240 0 0 {name=M84 W=40 L=1 nf=4 mult=1 ad="'int((4+1)/2)*40/4*0.29'" as="'int((4+2)/2)*40/4*0.29'" pd="'2*int((4+1)/2)*(40/4+0.29)'" ps="'2*int((4+2)/2)*(40/4+0.29)'" nrd="'0.29 / 40'" nrs="'0.29 / 40'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2210 0 0 {name=l271 lab=tp}
+C {devices/lab_pin.sym} 1300 2270 0 0 {name=l272 lab=fb}
+C {devices/lab_pin.sym} 1260 2240 0 0 {name=l273 lab=dump}
+C {devices/lab_pin.sym} 1300 2240 0 0 {name=l274 lab=tp}
+T {matches M83} 1220 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2240 0 0 {name=M85 W=12 L=2 nf=1 mult=8 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29 / 12'" nrs="'0.29 / 12'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2210 0 0 {name=l275 lab=vdd}
+C {devices/lab_pin.sym} 1620 2270 0 0 {name=l276 lab=tp}
+C {devices/lab_pin.sym} 1580 2240 0 0 {name=l277 lab=prough}
+C {devices/lab_pin.sym} 1620 2240 0 0 {name=l278 lab=vdd}
+T {20 uA tail} 1540 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2240 0 0 {name=M86 W=4 L=2 nf=1 mult=12 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2210 0 0 {name=l279 lab=fa}
+C {devices/lab_pin.sym} 1940 2270 0 0 {name=l280 lab=vss}
+C {devices/lab_pin.sym} 1900 2240 0 0 {name=l281 lab=ibias}
+C {devices/lab_pin.sym} 1940 2240 0 0 {name=l282 lab=vss}
+T {30 uA fold, above the pmos tail} 1860 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 2240 0 0 {name=M87 W=4 L=2 nf=1 mult=12 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 2210 0 0 {name=l283 lab=fb}
 C {devices/lab_pin.sym} 2260 2270 0 0 {name=l284 lab=vss}
-C {devices/lab_pin.sym} 2220 2240 0 0 {name=l285 lab=up_dump}
+C {devices/lab_pin.sym} 2220 2240 0 0 {name=l285 lab=ibias}
 C {devices/lab_pin.sym} 2260 2240 0 0 {name=l286 lab=vss}
-T {dump gate, pmos half} 2180 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2520 0 0 {name=Mdn1p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2490 0 0 {name=l287 lab=vdd}
-C {devices/lab_pin.sym} 20 2550 0 0 {name=l288 lab=dn_d1}
-C {devices/lab_pin.sym} -20 2520 0 0 {name=l289 lab=dn_b}
-C {devices/lab_pin.sym} 20 2520 0 0 {name=l290 lab=vdd}
-T {delay chain} -60 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2520 0 0 {name=Mdn1n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2490 0 0 {name=l291 lab=dn_d1}
-C {devices/lab_pin.sym} 340 2550 0 0 {name=l292 lab=vss}
-C {devices/lab_pin.sym} 300 2520 0 0 {name=l293 lab=dn_b}
+T {matches M86} 2180 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2520 0 0 {name=M88 W=12 L=0.5 nf=2 mult=1 ad="'int((2+1)/2)*12/2*0.29'" as="'int((2+2)/2)*12/2*0.29'" pd="'2*int((2+1)/2)*(12/2+0.29)'" ps="'2*int((2+2)/2)*(12/2+0.29)'" nrd="'0.29 / 12'" nrs="'0.29 / 12'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2490 0 0 {name=l287 lab=xa}
+C {devices/lab_pin.sym} 20 2550 0 0 {name=l288 lab=fa}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l289 lab=vcn}
+C {devices/lab_pin.sym} 20 2520 0 0 {name=l290 lab=vss}
+T {cascode at the sink's density} -60 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2520 0 0 {name=M89 W=12 L=0.5 nf=2 mult=1 ad="'int((2+1)/2)*12/2*0.29'" as="'int((2+2)/2)*12/2*0.29'" pd="'2*int((2+1)/2)*(12/2+0.29)'" ps="'2*int((2+2)/2)*(12/2+0.29)'" nrd="'0.29 / 12'" nrs="'0.29 / 12'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2490 0 0 {name=l291 lab=dump}
+C {devices/lab_pin.sym} 340 2550 0 0 {name=l292 lab=fb}
+C {devices/lab_pin.sym} 300 2520 0 0 {name=l293 lab=vcn}
 C {devices/lab_pin.sym} 340 2520 0 0 {name=l294 lab=vss}
-T {delay chain} 260 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2520 0 0 {name=Mdn2p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matches M88} 260 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2520 0 0 {name=M90 W=30 L=0.5 nf=2 mult=1 ad="'int((2+1)/2)*30/2*0.29'" as="'int((2+2)/2)*30/2*0.29'" pd="'2*int((2+1)/2)*(30/2+0.29)'" ps="'2*int((2+2)/2)*(30/2+0.29)'" nrd="'0.29 / 30'" nrs="'0.29 / 30'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 2490 0 0 {name=l295 lab=vdd}
-C {devices/lab_pin.sym} 660 2550 0 0 {name=l296 lab=dn_on_b}
-C {devices/lab_pin.sym} 620 2520 0 0 {name=l297 lab=dn_d1}
+C {devices/lab_pin.sym} 660 2550 0 0 {name=l296 lab=ga}
+C {devices/lab_pin.sym} 620 2520 0 0 {name=l297 lab=xa}
 C {devices/lab_pin.sym} 660 2520 0 0 {name=l298 lab=vdd}
-T {vctrl gate, pmos half} 580 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2520 0 0 {name=Mdn2n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2490 0 0 {name=l299 lab=dn_on_b}
-C {devices/lab_pin.sym} 980 2550 0 0 {name=l300 lab=vss}
-C {devices/lab_pin.sym} 940 2520 0 0 {name=l301 lab=dn_d1}
-C {devices/lab_pin.sym} 980 2520 0 0 {name=l302 lab=vss}
-T {vctrl gate, pmos half} 900 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2520 0 0 {name=Mdn3p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2490 0 0 {name=l303 lab=vdd}
-C {devices/lab_pin.sym} 1300 2550 0 0 {name=l304 lab=dn_on}
-C {devices/lab_pin.sym} 1260 2520 0 0 {name=l305 lab=dn_on_b}
+T {mirror, wide to stay saturated with 0.2 V, short for a fast pole} 580 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2520 0 0 {name=M91 W=30 L=0.5 nf=2 mult=1 ad="'int((2+1)/2)*30/2*0.29'" as="'int((2+2)/2)*30/2*0.29'" pd="'2*int((2+1)/2)*(30/2+0.29)'" ps="'2*int((2+2)/2)*(30/2+0.29)'" nrd="'0.29 / 30'" nrs="'0.29 / 30'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2490 0 0 {name=l299 lab=vdd}
+C {devices/lab_pin.sym} 980 2550 0 0 {name=l300 lab=gb}
+C {devices/lab_pin.sym} 940 2520 0 0 {name=l301 lab=xa}
+C {devices/lab_pin.sym} 980 2520 0 0 {name=l302 lab=vdd}
+T {matches M90} 900 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2520 0 0 {name=M92 W=36 L=0.5 nf=2 mult=1 ad="'int((2+1)/2)*36/2*0.29'" as="'int((2+2)/2)*36/2*0.29'" pd="'2*int((2+1)/2)*(36/2+0.29)'" ps="'2*int((2+2)/2)*(36/2+0.29)'" nrd="'0.29 / 36'" nrs="'0.29 / 36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2490 0 0 {name=l303 lab=ga}
+C {devices/lab_pin.sym} 1300 2550 0 0 {name=l304 lab=xa}
+C {devices/lab_pin.sym} 1260 2520 0 0 {name=l305 lab=vcp}
 C {devices/lab_pin.sym} 1300 2520 0 0 {name=l306 lab=vdd}
-T {vctrl gate, nmos half} 1220 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2520 0 0 {name=Mdn3n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2490 0 0 {name=l307 lab=dn_on}
-C {devices/lab_pin.sym} 1620 2550 0 0 {name=l308 lab=vss}
-C {devices/lab_pin.sym} 1580 2520 0 0 {name=l309 lab=dn_on_b}
-C {devices/lab_pin.sym} 1620 2520 0 0 {name=l310 lab=vss}
-T {vctrl gate, nmos half} 1540 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2520 0 0 {name=Mdn4p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2490 0 0 {name=l311 lab=vdd}
-C {devices/lab_pin.sym} 1940 2550 0 0 {name=l312 lab=dn_d4}
-C {devices/lab_pin.sym} 1900 2520 0 0 {name=l313 lab=dn_on}
-C {devices/lab_pin.sym} 1940 2520 0 0 {name=l314 lab=vdd}
-T {delay chain} 1860 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 2520 0 0 {name=Mdn4n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 2490 0 0 {name=l315 lab=dn_d4}
-C {devices/lab_pin.sym} 2260 2550 0 0 {name=l316 lab=vss}
-C {devices/lab_pin.sym} 2220 2520 0 0 {name=l317 lab=dn_on}
-C {devices/lab_pin.sym} 2260 2520 0 0 {name=l318 lab=vss}
-T {delay chain} 2180 2570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=Mdn5p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2770 0 0 {name=l319 lab=vdd}
-C {devices/lab_pin.sym} 20 2830 0 0 {name=l320 lab=dn_d5}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l321 lab=dn_d4}
-C {devices/lab_pin.sym} 20 2800 0 0 {name=l322 lab=vdd}
-T {delay chain} -60 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2800 0 0 {name=Mdn5n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2770 0 0 {name=l323 lab=dn_d5}
-C {devices/lab_pin.sym} 340 2830 0 0 {name=l324 lab=vss}
-C {devices/lab_pin.sym} 300 2800 0 0 {name=l325 lab=dn_d4}
-C {devices/lab_pin.sym} 340 2800 0 0 {name=l326 lab=vss}
-T {delay chain} 260 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2800 0 0 {name=Mdn6a W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 2770 0 0 {name=l327 lab=vdd}
-C {devices/lab_pin.sym} 660 2830 0 0 {name=l328 lab=dn_dump}
-C {devices/lab_pin.sym} 620 2800 0 0 {name=l329 lab=dn}
-C {devices/lab_pin.sym} 660 2800 0 0 {name=l330 lab=vdd}
-T {nand, dump closes once vctrl is open} 580 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 2800 0 0 {name=Mdn6b W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2770 0 0 {name=l331 lab=vdd}
-C {devices/lab_pin.sym} 980 2830 0 0 {name=l332 lab=dn_dump}
-C {devices/lab_pin.sym} 940 2800 0 0 {name=l333 lab=dn_d5}
-C {devices/lab_pin.sym} 980 2800 0 0 {name=l334 lab=vdd}
-T {nand} 900 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 2800 0 0 {name=Mdn6c W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2770 0 0 {name=l335 lab=dn_dump}
-C {devices/lab_pin.sym} 1300 2830 0 0 {name=l336 lab=dn_x}
-C {devices/lab_pin.sym} 1260 2800 0 0 {name=l337 lab=dn}
-C {devices/lab_pin.sym} 1300 2800 0 0 {name=l338 lab=vss}
-T {nand, dn first so the dump opens at once} 1220 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2800 0 0 {name=Mdn6d W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2770 0 0 {name=l339 lab=dn_x}
-C {devices/lab_pin.sym} 1620 2830 0 0 {name=l340 lab=vss}
-C {devices/lab_pin.sym} 1580 2800 0 0 {name=l341 lab=dn_d5}
-C {devices/lab_pin.sym} 1620 2800 0 0 {name=l342 lab=vss}
-T {nand} 1540 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2800 0 0 {name=Mdn7p W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2770 0 0 {name=l343 lab=vdd}
-C {devices/lab_pin.sym} 1940 2830 0 0 {name=l344 lab=dn_dump_b}
-C {devices/lab_pin.sym} 1900 2800 0 0 {name=l345 lab=dn_dump}
-C {devices/lab_pin.sym} 1940 2800 0 0 {name=l346 lab=vdd}
-T {dump gate, pmos half} 1860 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 2800 0 0 {name=Mdn7n W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 2770 0 0 {name=l347 lab=dn_dump_b}
-C {devices/lab_pin.sym} 2260 2830 0 0 {name=l348 lab=vss}
-C {devices/lab_pin.sym} 2220 2800 0 0 {name=l349 lab=dn_dump}
-C {devices/lab_pin.sym} 2260 2800 0 0 {name=l350 lab=vss}
-T {dump gate, pmos half} 2180 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3080 0 0 {name=M80 W=8 L=1 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 3050 0 0 {name=l351 lab=na}
-C {devices/lab_pin.sym} 20 3110 0 0 {name=l352 lab=tn}
-C {devices/lab_pin.sym} -20 3080 0 0 {name=l353 lab=vctrl}
-C {devices/lab_pin.sym} 20 3080 0 0 {name=l354 lab=vss}
-T {lvt input, upper part of the window} -60 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 3080 0 0 {name=M81 W=8 L=1 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 3050 0 0 {name=l355 lab=dump}
-C {devices/lab_pin.sym} 340 3110 0 0 {name=l356 lab=tn}
-C {devices/lab_pin.sym} 300 3080 0 0 {name=l357 lab=dump}
-C {devices/lab_pin.sym} 340 3080 0 0 {name=l358 lab=vss}
-T {lvt input, matches M80} 260 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 3080 0 0 {name=M82 W=4 L=2 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 3050 0 0 {name=l359 lab=vdd}
-C {devices/lab_pin.sym} 660 3110 0 0 {name=l360 lab=na}
-C {devices/lab_pin.sym} 620 3080 0 0 {name=l361 lab=na}
-C {devices/lab_pin.sym} 660 3080 0 0 {name=l362 lab=vdd}
-T {lvt load keeps M80 saturated at the top} 580 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 3080 0 0 {name=M83 W=4 L=2 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 3050 0 0 {name=l363 lab=vdd}
-C {devices/lab_pin.sym} 980 3110 0 0 {name=l364 lab=dump}
-C {devices/lab_pin.sym} 940 3080 0 0 {name=l365 lab=na}
-C {devices/lab_pin.sym} 980 3080 0 0 {name=l366 lab=vdd}
-T {lvt load, matches M82} 900 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 3080 0 0 {name=M84 W=4 L=2 nf=1 mult=8 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 3050 0 0 {name=l367 lab=tn}
-C {devices/lab_pin.sym} 1300 3110 0 0 {name=l368 lab=vss}
-C {devices/lab_pin.sym} 1260 3080 0 0 {name=l369 lab=ibias}
-C {devices/lab_pin.sym} 1300 3080 0 0 {name=l370 lab=vss}
-T {20 uA tail} 1220 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3080 0 0 {name=M85 W=8 L=1 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3050 0 0 {name=l371 lab=tp}
-C {devices/lab_pin.sym} 1620 3110 0 0 {name=l372 lab=nl}
-C {devices/lab_pin.sym} 1580 3080 0 0 {name=l373 lab=vctrl}
-C {devices/lab_pin.sym} 1620 3080 0 0 {name=l374 lab=tp}
-T {lvt input in its own well, lower part of the window} 1540 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 3080 0 0 {name=M86 W=8 L=1 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1940 3050 0 0 {name=l375 lab=tp}
-C {devices/lab_pin.sym} 1940 3110 0 0 {name=l376 lab=dump}
-C {devices/lab_pin.sym} 1900 3080 0 0 {name=l377 lab=dump}
-C {devices/lab_pin.sym} 1940 3080 0 0 {name=l378 lab=tp}
-T {lvt input, matches M85} 1860 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 3080 0 0 {name=M87 W=4 L=2 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 3050 0 0 {name=l379 lab=nl}
-C {devices/lab_pin.sym} 2260 3110 0 0 {name=l380 lab=vss}
-C {devices/lab_pin.sym} 2220 3080 0 0 {name=l381 lab=nl}
-C {devices/lab_pin.sym} 2260 3080 0 0 {name=l382 lab=vss}
-T {load} 2180 3130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3360 0 0 {name=M88 W=4 L=2 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3330 0 0 {name=l383 lab=dump}
-C {devices/lab_pin.sym} 20 3390 0 0 {name=l384 lab=vss}
-C {devices/lab_pin.sym} -20 3360 0 0 {name=l385 lab=nl}
-C {devices/lab_pin.sym} 20 3360 0 0 {name=l386 lab=vss}
-T {load, matches M87} -60 3410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 3360 0 0 {name=M89 W=12 L=2 nf=1 mult=8 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29 / 12'" nrs="'0.29 / 12'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 3330 0 0 {name=l387 lab=vdd}
-C {devices/lab_pin.sym} 340 3390 0 0 {name=l388 lab=tp}
-C {devices/lab_pin.sym} 300 3360 0 0 {name=l389 lab=prough}
-C {devices/lab_pin.sym} 340 3360 0 0 {name=l390 lab=vdd}
-T {20 uA tail} 260 3410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 3360 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 3330 0 0 {name=l391 lab=dump}
-C {devices/lab_pin.sym} 640 3390 0 0 {name=l392 lab=vss}
-T {0.5 pF, holds dump during pump pulses} 580 3410 0 0 0.2 0.2 {}
+T {cascode at the source's density} 1220 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2520 0 0 {name=M93 W=36 L=0.5 nf=2 mult=1 ad="'int((2+1)/2)*36/2*0.29'" as="'int((2+2)/2)*36/2*0.29'" pd="'2*int((2+1)/2)*(36/2+0.29)'" ps="'2*int((2+2)/2)*(36/2+0.29)'" nrd="'0.29 / 36'" nrs="'0.29 / 36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2490 0 0 {name=l307 lab=gb}
+C {devices/lab_pin.sym} 1620 2550 0 0 {name=l308 lab=dump}
+C {devices/lab_pin.sym} 1580 2520 0 0 {name=l309 lab=vcp}
+C {devices/lab_pin.sym} 1620 2520 0 0 {name=l310 lab=vdd}
+T {matches M92} 1540 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 2520 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2490 0 0 {name=l311 lab=dump}
+C {devices/lab_pin.sym} 1920 2550 0 0 {name=l312 lab=vss}
+T {0.5 pF holds dump while one side pulses alone} 1860 2570 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=up_b}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=dn}

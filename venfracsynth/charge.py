@@ -41,3 +41,45 @@ def zero_offset(offsets, charges):
     if change == 0 or change <= 1e-9 * np.max(np.abs(charges)):
         raise MeasurementError("charge does not move with offset")
     return float(-intercept / slope), float(slope)
+
+
+def pulse_train(starts, width, ramp, high):
+    """PWL corner points of pulses from 0 to high, each rising at a start and falling width later.
+
+    A pulse spans its start to start + width + ramp, as a SPICE pulse with that rise, fall and
+    width - ramp of flat top would.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0 or not np.all(np.isfinite(starts)):
+        raise MeasurementError("starts must be a non-empty finite vector")
+    if not 0 < ramp < width:
+        raise MeasurementError("ramp must be positive and shorter than the width")
+    if starts[0] < 0 or np.any(np.diff(starts) <= width + ramp):
+        raise MeasurementError("pulses overlap or start before zero")
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + ramp, high), (start + width, high), (start + width + ramp, 0.0)]
+    if points[1][0] == 0.0:
+        points.pop(0)
+    return points
+
+
+def steps(levels, times, ramp):
+    """PWL corner points of a level that starts at levels[0] and ramps to levels[k] from times[k - 1]."""
+    levels = np.asarray(levels, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if levels.ndim != 1 or times.shape != (levels.size - 1,):
+        raise MeasurementError("need one step time fewer than levels")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(times)):
+        raise MeasurementError("levels and times must be finite")
+    if ramp <= 0 or (times.size and (times[0] <= 0 or np.any(np.diff(times) <= ramp))):
+        raise MeasurementError("steps overlap or start at zero")
+    points = [(0.0, float(levels[0]))]
+    for time, before, after in zip(times, levels[:-1], levels[1:]):
+        points += [(time, float(before)), (time + ramp, float(after))]
+    return points
+
+
+def pwl(points):
+    """Text of a SPICE pwl() from corner points."""
+    return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"

@@ -56,9 +56,11 @@ Every segment has its own cascode, so the current density in the cascodes does n
 
 ### Steering and the dump buffer
 
-Each side steers its current with two transmission gates of the same size (an nMOS of 2/0.15 um and an lvt pMOS of 2/0.35 um), one to vctrl and one to the dump node, and the sink and the source use identical gates. Near mid-rail neither half of a gate conducts, so gates driven straight from complementary signals would leave the cascode node open around every crossing. A small timing circuit on each side prevents this: an inverter chain from up_b (or dn_b) drives the vctrl gate, and a NAND of up (or dn) with the delayed signal drives the dump gate, so the dump gate opens before the vctrl gate closes and closes only after it has opened. Both sides use the same circuit, so a skew between a PFD output and its complement moves both charges alike and cancels.
+Each side steers its current with two transmission gates of the same size (an nMOS of 4/0.15 um and an lvt pMOS of 4/0.35 um), one to vctrl and one to the dump node, and the sink and the source use identical gates. One inverter on each of up, up_b, dn and dn_b drives the gates. The inverter on up_b gives up_on, which drives the nMOS half of the source's vctrl gate and the pMOS half of its dump gate, and the inverter on up gives up_off for the other two halves, so every inverter carries the same load and both gates of a side change together. Near mid-rail neither half of a gate conducts for part of each edge. The cascode node then floats briefly and recovers through the gate that opens, so each edge of the delivered pulse is set by the gate that closes. Both sides use the same circuit at the same node voltage, so a skew between a PFD output and its complement, or a channel charge released by a closing gate, moves both charges alike and cancels.
 
-The dump buffer is a single-stage follower with two input pairs in parallel: an lvt nMOS pair with an lvt pMOS mirror for the upper part of the window and an lvt pMOS pair (in its own well) with an nMOS mirror for the lower part. The two outputs are tied to the dump node, which carries a 0.5 pF MIM capacitor. Each pair has a 20 uA tail, and a pair whose tail runs out of headroom simply stops contributing, so the follower stays balanced across the whole window. The buffer only has to carry the difference of the two currents in steady state, and the capacitor holds the dump node during a pulse. During acquisition, with one side on for a large part of the cycle, the dump node can leave vctrl, which costs accuracy only while the loop is far from lock.
+Between pulses sn and sp sit at the dump voltage, and during a pulse at vctrl. Every pulse therefore moves the charge of their capacitance (about 100 to 130 fF together, mostly the source cascodes) times the difference between dump and vctrl into vctrl, and the dump buffer must hold dump within a millivolt or two of vctrl across the window. The buffer is a folded cascode with complementary inputs. An lvt nMOS pair (40/1 um, 20 uA tail) covers the upper part of the window and an lvt pMOS pair in its own well covers the lower part. Both pairs fold into cascoded nMOS sinks of 30 uA, and a wide-swing pMOS mirror (30/0.5 um) on the pump's own cascode bias turns the two branches into the single output at dump, which carries a 0.5 pF MIM capacitor. The cascodes hold the drains of each input pair at equal voltages, so the buffer has no systematic offset from the drain voltages, and a pair whose tail runs out of headroom simply stops contributing. The mirror is kept short so that its pole lies well above the buffer's unity-gain frequency, and dump settles within a reference cycle after a disturbance.
+
+At lock both pulses start together, so the source and sink leave the dump node at the same time and it barely moves. While one side pulses alone the capacitor holds dump and the buffer restores it before the next cycle. During acquisition, with one side on for a large part of the cycle, the dump node can leave vctrl, which costs accuracy only while the loop is far from lock.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -71,22 +73,61 @@ The dump buffer is a single-stage follower with two input pairs in parallel: an 
 
 ### Results
 
-The DC figures hold vctrl with a source and set up or dn statically. The net charge and static phase error come from the pfd_pump bench (a stand-in PFD of kit standard cells with the same ports, reset pulse 277 ps at tt, 382 ps at ss and 212 ps at ff, at code 0, no mismatch).
+The DC figures hold vctrl with a source and set up or dn statically, at code 0 with no mismatch (schematic, one ngspice run per corner).
 
 | Figure | Point | tt | ss | ff |
 |---|---|---|---|---|
 | Icp at code 0 (uA) | mid-window | 25.0 | 25.9 | 25.7 |
 | Up/down mismatch at code 0 | whole window | -0.5 to -0.8% | -0.3 to -0.6% | -0.6 to -1.0% |
-| Dump minus vctrl, both sides idle (mV) | 0.5 V, mid, vdd - 0.5 V | +6.2, -1.7, -9.0 | +7.0, -1.6, -10.2 | +6.5, -1.6, -8.3 |
-| Net charge at zero offset (fC a cycle) | 0.5 V, mid, vdd - 0.5 V | 0.48, 0.66, 0.03 | 0.89, 0.63, 0.44 | 0.33, 1.00, -0.14 |
-| Static phase error (ps) | 0.5 V, mid, vdd - 0.5 V | -17.6, -26.7, -2.7 | -34.2, -24.9, -20.9 | -9.5, -38.6, +4.0 |
-| Net charge with hold high (fC over 100 ns) | mid | 0.18 | -0.004 | 0.76 |
-| Pump supply power at code 0 (uW) | mid | 176 | 171 | 191 |
+| Dump minus vctrl, both sides idle (mV) | 0.5 V, mid, vdd - 0.5 V | -0.33, -0.51, -1.01 | -0.12, -0.39, -0.73 | -0.41, -0.57, -1.26 |
 
-A negative static phase error means the loop settles with fb early. The bench takes 180 s (tt), 179 s (ss) and 200 s (ff) of CPU time on one thread.
+Every code stays within 0.7% of 25 uA + 12.5 uA times code at tt over the whole window, for both the source and the sink. At ss the source at vdd - 0.5 V is 3.2% above nominal at code 3 and 2.2% above at code 7, the sink 3.8% above at both, so all eight codes work at the top of the window. These figures follow the bias current, which is about 3.5% high at ss.
+
+The charge figures come from the pfd_pump bench run by signoff sim on the schematics of bias, pfd and pump, with eight mismatch samples at each corner, the pump at code 0 and the pfd at trim code 128. The range given is over the eight samples.
+
+| Figure | Point | tt | ss | ff |
+|---|---|---|---|---|
+| Net charge at zero offset (fC a cycle) | 0.5 V | -0.68 to 0.90 | -0.97 to 1.10 | -0.62 to 0.73 |
+| | mid | -0.77 to 0.43 | -1.01 to 0.47 | -0.62 to 0.39 |
+| | vdd - 0.5 V | -0.78 to 0.51 | -0.99 to 0.63 | -0.60 to 0.61 |
+| Charge slope against offset (uA) | 0.5 V | 23.7 to 25.6 | 24.7 to 26.6 | 24.3 to 26.3 |
+| | mid | 25.2 to 26.9 | 26.6 to 27.9 | 25.0 to 26.8 |
+| | vdd - 0.5 V | 24.4 to 27.0 | 26.2 to 28.1 | 24.3 to 26.4 |
+| Worst static phase error, magnitude (ps) | any | 33.0 | 40.3 | 27.1 |
+| Change of charge over an offset's cycles (fC) | any | 0.047 | 0.042 | 0.082 |
+| Net charge with hold high (fC over 100 ns) | mid | -0.0004 to 0.0002 | -0.009 to -0.008 | -0.0004 to 0.0001 |
+| Reset pulse on dn at zero offset (ps) | any | 195 to 215 | 272 to 301 | 146 to 161 |
+| Pump supply power at code 0 (uW) | mid | 233 to 247 | 231 to 242 | 250 to 268 |
+
+Static phase error of each sample (ps) is given below. A negative value means the loop settles with fb early.
+
+| Sample | tt 0.5 V | tt mid | tt top | ss 0.5 V | ss mid | ss top | ff 0.5 V | ff mid | ff top |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | +18.5 | +29.6 | +19.4 | +23.3 | +36.8 | +21.6 | +16.0 | +23.6 | +12.2 |
+| 2 | +29.1 | +28.6 | +31.4 | +37.3 | +37.3 | +37.3 | +27.1 | +23.2 | +23.3 |
+| 3 | -17.1 | -13.4 | -20.9 | -24.5 | -15.4 | -18.3 | -10.3 | -10.9 | -26.6 |
+| 4 | +1.8 | +0.9 | +6.1 | +1.7 | -0.9 | +8.1 | +4.5 | +5.0 | +0.4 |
+| 5 | -10.2 | -6.1 | -9.4 | -12.5 | -5.5 | -5.9 | -6.4 | -4.6 | -17.6 |
+| 6 | -0.6 | -2.9 | +5.9 | -3.9 | -3.5 | +8.3 | +4.8 | +0.0 | -2.1 |
+| 7 | -33.0 | -16.8 | -20.8 | -40.3 | -17.5 | -22.9 | -24.8 | -14.8 | -25.4 |
+| 8 | -4.4 | +3.2 | -8.6 | -5.8 | +5.9 | -7.2 | +2.1 | +1.9 | -12.1 |
+
+The static phase error row (60 ps) is met at every corner, with 20 ps of margin at ss and more elsewhere. Each sample keeps nearly the same error across the window and across the corners, so the spread comes from mismatch that does not depend on vctrl. Over eight samples of a DC run at tt, the dump buffer's offset spreads with a standard deviation of 3.9 mV and the idle sink current exceeds the source current by 1.4% on average, with a standard deviation of 1.6%. The offset, times the capacitance of sn and sp, accounts for about 0.45 fC (18 ps) of spread, and the current ratio for about 4 ps, so the buffer offset sets most of the remaining error.
+
+### Testbench
+
+benches/pfd_pump.py first runs benches/pfd_pump_bias.sp, which ramps the supply from zero and checks that the bias starts. It then runs benches/pfd_pump.sp once. ref comes from a 50 ohm source through sky130_fd_sc_hd__inv_4, and fb and hold the same way (hold through sky130_fd_sc_hd__inv_2). sign drives a sky130_fd_sc_hd__dfxtp_1, and an ideal source holds vctrl. The script writes the fb, vctrl and hold sources into stimulus.spice, so that one transient covers every point:
+
+1. vctrl at 0.5 V, then vdd - 0.5 V, then vdd/2.
+2. At each point, fb late by -40 ps, 0 and +40 ps for three reference cycles each, and the net charge of each cycle is taken from the vctrl current.
+3. Hold high at vdd/2 while fb runs at 49 MHz, and the charge over 100 ns is taken one cycle after hold rises.
+
+The static phase error is the zero of a straight line fitted to charge against offset. The measurement starts five cycles after the start of the run and six cycles after each vctrl step, because the cascode gate lines take that long to recover from the disturbance. drift_fc is the change between the first and last measured cycle of an offset, so a run that has not settled shows. The solver uses KLU with reltol = 3e-5 and a 1 ns step limit. For tt sample 7 with the present pump, a step limit of 50 ps moved every phase error by less than 0.1 ps. One run takes 160 to 255 s of CPU time on one thread with other work on the machine.
 
 ### Known limits
 
-The net charge at the lowest code reaches 1.0 fC at ff in mid-window, at the edge of its 1 fC budget, and stays positive at almost every point. It comes from the overlap of the two gates of a side, during which the share of current that each gate takes depends on how far its halves are turned on. The nMOS half of the sink's vctrl gate, whose source sits below vctrl, turns on only near the top of its gate swing, so the sink gives less charge to vctrl during the overlap than the source does. Wider gates make this worse and narrower gates move it around the window without removing it.
+The spread of the static phase error is set mostly by the random offset of the dump buffer, whose folding sinks and top mirror carry more current than the input pairs and so add their own mismatch. The up/down current ratio spreads by 1.6% (one standard deviation) over the tt samples, which is not yet well under 2%. The reference devices of the two mirrors (four units each) dominate it and were not enlarged in this version.
 
-At ss the source side loses current at the top of the window for codes 4 and above (-4.8% at code 4, -19% at code 7 at 1.21 V), because the lvt half of the gate and the cascode share the last 0.5 V. The codes in use at ss are expected to be lower, since Icp times R is high there.
+The pump draws 230 to 270 uW at code 0, about 70 uW more than the version with the single-stage buffer, because the folded cascode carries 80 uA.
+
+The pump's inputs are now one inverter each (4/0.15 um pMOS and 2/0.15 um nMOS on every one of up, up_b, dn and dn_b), so the copy of the pump's input gates in the pfd bench no longer matches the pump.
