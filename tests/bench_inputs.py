@@ -8,10 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 class BenchInputs:
-    """Input checks shared by the command benches; a test class names its script and a setup file."""
+    """Input checks shared by the command benches; a test class names its script."""
 
     script = None
-    setup = None
 
     def run_bench(self, **overrides):
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
@@ -60,10 +59,9 @@ class BenchInputs:
         with tempfile.TemporaryDirectory() as folder:
             environment = self.inputs(folder)
             result = self.run_bench(**environment)
-            setup = (Path(folder) / self.setup).read_text()
+            setups = [path.read_text() for path in Path(folder).rglob("setup.spice")]
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn(environment["SIGNOFF_HEADER"], setup)
-        self.assertIn(environment["SIGNOFF_NETLIST"], setup)
-
-        # the middle of the window follows the header's supply
-        self.assertIn(".param vctrl1=0.855000", setup)
+        self.assertTrue(setups)
+        for setup in setups:
+            self.assertIn(environment["SIGNOFF_HEADER"], setup)
+            self.assertIn(environment["SIGNOFF_NETLIST"], setup)

@@ -1,7 +1,4 @@
 import importlib.util
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -34,46 +31,6 @@ class Words(unittest.TestCase):
             lines = path.read_text().splitlines()
         self.assertEqual(lines, ["0 1s 1s 1s 0s 1s 0 -> 1", "0 1s 1s 1s 0s 1s 1 -> 1",
                                  "1 0s 0s 0s 1s 0s 0 -> 0", "1 0s 0s 0s 1s 0s 1 -> 0"])
-
-
-class BenchInputs(unittest.TestCase):
-    def run_bench(self, **overrides):
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        environment.update(overrides)
-        return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
-                              capture_output=True, text=True, timeout=120)
-
-    def test_needs_the_signoff_header(self):
-        with tempfile.TemporaryDirectory() as folder:
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text("* empty\n")
-            result = self.run_bench(SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt",
-                                    SIGNOFF_VDD="1.8")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("SIGNOFF_HEADER", result.stderr)
-
-    def test_fails_on_a_header_of_another_kit(self):
-        with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(".lib /opt/nokit/models.lib tt\n.param vdd=1.8\n")
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text("* empty\n")
-            result = self.run_bench(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=folder,
-                                    SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
-        self.assertNotEqual(result.returncode, 0)
-
-    def test_writes_the_corner_header_and_netlist_into_its_setup(self):
-        with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(".param vdd=1.71\n")
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text("* empty\n")
-            result = self.run_bench(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=folder,
-                                    SIGNOFF_CORNER="ss", SIGNOFF_VDD="1.71")
-            setup = (Path(folder) / "nominal" / "setup.spice").read_text()
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(str(header), setup)
-        self.assertIn(str(netlist), setup)
 
 
 if __name__ == "__main__":

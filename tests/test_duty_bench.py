@@ -5,7 +5,6 @@ from tests.bench_inputs import BenchInputs
 
 class DutyBenchInputs(BenchInputs, unittest.TestCase):
     script = "benches/duty.py"
-    setup = "preset/setup.spice"
 
 
 if __name__ == "__main__":

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -25,45 +23,6 @@ def source_lines(folder):
 def corner_points(line):
     words = line[line.index("pwl(") + 4:line.rindex(")")].split()
     return [(float(time), float(value)) for time, value in zip(words[::2], words[1::2])]
-
-
-class BenchInputs(unittest.TestCase):
-    def run_bench(self, **overrides):
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        environment.update(overrides)
-        return subprocess.run([sys.executable, str(ROOT / "benches/pfd_pump.py")], cwd=ROOT, env=environment,
-                              capture_output=True, text=True, timeout=120)
-
-    def test_needs_the_signoff_header(self):
-        with tempfile.TemporaryDirectory() as folder:
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text("* empty\n")
-            result = self.run_bench(SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt",
-                                    SIGNOFF_VDD="1.8")
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("SIGNOFF_HEADER", result.stderr)
-
-    def test_fails_on_a_header_of_another_kit(self):
-        with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(".lib /opt/nokit/models.lib tt\n.param vdd=1.8\n")
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text("* empty\n")
-            result = self.run_bench(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=folder,
-                                    SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
-        self.assertNotEqual(result.returncode, 0)
-
-    def test_writes_the_corner_supply_and_netlist_into_its_setup(self):
-        with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(".param vdd=1.71\n")
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text("* empty\n")
-            self.run_bench(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=folder,
-                           SIGNOFF_CORNER="ss", SIGNOFF_VDD="1.71")
-            setup = (Path(folder) / "setup.spice").read_text()
-        self.assertIn(str(header), setup)
-        self.assertIn(str(netlist), setup)
 
 
 class Plan(unittest.TestCase):
