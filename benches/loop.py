@@ -82,6 +82,8 @@ def bias_guess(prefix, vdd):
 
     The loop starts from its operating point, and without a guess Newton can settle in the beta
     multiplier's unstable low-current state, from which the start-up circuit takes about 0.7 us.
+    The pump's dump node is also given vctrl by .ic, without which gmin stepping ended on a point
+    that was not a solution (inverters half way with their inputs at a rail).
     """
     return {f"{prefix}xbias.nb": 0.75, f"{prefix}xbias.pb": vdd - 1.15, f"{prefix}idtc": 0.55, f"{prefix}ipump": 0.65}
 
@@ -240,7 +242,8 @@ def main():
     before = child_cpu_seconds()
     presets = characterise(folder, header, netlist, target_hz)
     characterise_seconds = child_cpu_seconds() - before
-    preset_initial = {"xdut.vctrl": presets["vctrl"], "xdut.xfilter.zero": presets["vctrl"], "xdut.ph": 0}
+    preset_initial = {"xdut.vctrl": presets["vctrl"], "xdut.xfilter.zero": presets["vctrl"],
+                      "xdut.xpump.dump": presets["vctrl"], "xdut.ph": 0}
     print(f"preset_band = {presets['band']}")
     print(f"preset_vctrl_v = {presets['vctrl']:.4f}")
     print(f"preset_gain = {presets['gain']}")
@@ -267,14 +270,15 @@ def main():
         "oscillator_vctrl": presets["vctrl"],
         "divider_sharpness": DIVIDER_SHARPNESS,
     }
-    settle_initial = {"vctrl": presets["vctrl"], "xfilter.zero": presets["vctrl"], "phase": -4}
+    settle_initial = {"vctrl": presets["vctrl"], "xfilter.zero": presets["vctrl"], "xpump.dump": presets["vctrl"],
+                      "phase": -4}
     waves, target, settle_seconds = run_from_error(
         SETTLE_DECK, folder / "settle", header, netlist, [], presets, settle_initial, SETTLE_NAMES, vdd,
         SETTLE_STEP, START_ERROR, SETTLE_CYCLES, params=params, vvp="settle.vvp", guess=bias_guess("", vdd))
     settled = settle_report(waves, SETTLE_NAMES, vdd, target)
     save_transient(folder / "lock_transient.csv", waves, SETTLE_NAMES, vdd, target)
     end = {"xdut.vctrl": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.xfilter.zero": waves[SETTLE_NAMES["zero"]][-1],
-           "xdut.ph": 0}
+           "xdut.xpump.dump": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.ph": 0}
 
     # ten reference cycles of the whole transistor deck, started in lock with fb made late
     start_error = settled["phase_error_ps"] * 1e-12 + TRANSISTOR_OFFSET

@@ -61,14 +61,17 @@ The last column names the test or run that covers each case, or the later work t
      - serious
      - Kvco/f of 0.20 to 0.25 per volt, so each band spans at least 15 % of the window, and a degenerated
        V-to-I if the spread exceeds 2.2 to 1. The bank stays 4-bit.
-     - osc rows range_low, range_high and band_overlap, run at every corner by signoff.
+     - osc rows range_low, range_high and band_overlap at every corner. The band code switches both
+       the MIM bank and matching starving-current legs, so the bands step evenly (doc/ring.md); the
+       schematic meets the rows at tt, ss and ff, the closest margin being a 6.0 % overlap at ss.
    * - DR-7
      - ss at 800 MHz and ff at 400 MHz. The DTC gain DAC must span 4.7 to 1, where an 8-bit DAC steps
        0.59 %, and an INL of 2 LSB gives -31 to -29 dBc.
      - serious
      - A 9-bit gain DAC over at least 5.2 to 1, monotonic, with INL within 1 LSB after extraction.
-     - dtc bench (gain range, monotonicity and INL). Pending: model runs at 400 and 800 MHz at ss and
-       ff, and the spur row on the extracted DTC.
+     - dtc bench: at tt the gain range is 6.56 to 1, the DAC is monotonic at the codes checked, and
+       the INL is +0.49 LSB on the schematic. Pending: mismatch on the gain DAC, model runs at 400 and
+       800 MHz at ss and ff, and the spur row on the extracted DTC.
    * - DR-8
      - A lock near a band's top while cold, followed by a 30 to 50 °C rise. Windows read 62 or 63, which
        is neither lock nor lost, and the output runs off frequency with locked still set.
@@ -88,14 +91,14 @@ The last column names the test or run that covers each case, or the later work t
      - serious
      - A 17-bit frac, so that frac = 2¹⁶ gives a carry on every cycle and N = 16.
      - Accumulator testbench cases at frac = 65536 with Nint 15 and 8 (tests/test_accumulator.py).
-       Pending: power and duty benches at N = 16.
+       The duty bench tunes to 800 MHz. Pending: the power bench at N = 16.
    * - DR-11
      - Band search at tt. The phase detector beats during the 128-cycle trials and drives about Icp/2
        into vctrl against the preset divider, moving vctrl by up to two band steps.
      - serious
      - A hold input on the phase detector keeps up and dn low until the preset is released.
-     - pfd_pump bench, hold_charge_fc with ref and fb at different frequencies. Pending: logic bench
-       check of hold through the search.
+     - pfd_pump bench, hold_charge_fc with ref and fb at different frequencies: under 0.01 fC over
+       100 ns at every corner and sample. Pending: logic bench check of hold through the search.
    * - DR-12
      - ss at the lowest Icp code. A 10 fF pump node 0.3 to 1 V away from vctrl shares 3 to 10 fC a
        cycle, which is 107 to 357 ps of static phase error at 28 µA.
@@ -103,7 +106,7 @@ The last column names the test or run that covers each case, or the later work t
      - A current-steering pump whose dump node is held at vctrl by a unity-gain buffer, with a net
        charge within 1 fC at the lowest code.
      - pfd_pump row static_phase_error at code 0 (25 µA), with vctrl at both ends and the middle of the
-       window, at every corner with mismatch.
+       window, at every corner with 8 mismatch samples: worst 33 ps at tt, 40 ps at ss, 27 ps at ff.
    * - DR-13
      - 775 MHz (N = 15.5) at a slow or fast corner. The sense flip-flop's output changes one
        clock-to-output delay after the reference edge, and a register clocked in the fb domain takes

@@ -31,8 +31,8 @@ cw_up_b up_b vss 4f
 cw_dn dn vss 4f
 cw_dn_b dn_b vss 4f
 cw_vctrl vctrl vss 15f
-cw_ph ph vss 6f
-cw_ph_b ph_b vss 6f
+cw_ph ph vss 3f
+cw_ph_b ph_b vss 3f
 cw_clk clk_out vss 10f
 cw_prescaled prescaled vss 5f
 cw_mc mc vss 4f
