@@ -83,7 +83,8 @@ def bias_guess(prefix, vdd):
     The loop starts from its operating point, and without a guess Newton can settle in the beta
     multiplier's unstable low-current state, from which the start-up circuit takes about 0.7 us.
     The pump's dump node is also given vctrl by .ic, without which gmin stepping ended on a point
-    that was not a solution (inverters half way with their inputs at a rail).
+    that was not a solution (inverters half way with their inputs at a rail); an .ic on a ring node
+    did the same, so the ring starts from its operating point.
     """
     return {f"{prefix}xbias.nb": 0.75, f"{prefix}xbias.pb": vdd - 1.15, f"{prefix}idtc": 0.55, f"{prefix}ipump": 0.65}
 
@@ -243,7 +244,7 @@ def main():
     presets = characterise(folder, header, netlist, target_hz)
     characterise_seconds = child_cpu_seconds() - before
     preset_initial = {"xdut.vctrl": presets["vctrl"], "xdut.xfilter.zero": presets["vctrl"],
-                      "xdut.xpump.dump": presets["vctrl"], "xdut.ph": 0}
+                      "xdut.xpump.dump": presets["vctrl"]}
     print(f"preset_band = {presets['band']}")
     print(f"preset_vctrl_v = {presets['vctrl']:.4f}")
     print(f"preset_gain = {presets['gain']}")
@@ -278,7 +279,7 @@ def main():
     settled = settle_report(waves, SETTLE_NAMES, vdd, target)
     save_transient(folder / "lock_transient.csv", waves, SETTLE_NAMES, vdd, target)
     end = {"xdut.vctrl": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.xfilter.zero": waves[SETTLE_NAMES["zero"]][-1],
-           "xdut.xpump.dump": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.ph": 0}
+           "xdut.xpump.dump": waves[SETTLE_NAMES["vctrl"]][-1]}
 
     # ten reference cycles of the whole transistor deck, started in lock with fb made late
     start_error = settled["phase_error_ps"] * 1e-12 + TRANSISTOR_OFFSET

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the
-specification and the plan. They worked concrete cases through it by hand and reported only faults they
-could show. Every finding was accepted and the architecture carries its fix. A second reading of the plan
-and the specification later added DR-13. No requirement was eased.
+The plan was reviewed before design work against the specification alone. Concrete cases were worked
+through it by reading and calculation, and only faults with a failing case were kept. Every finding was
+accepted and the architecture carries its fix. A second reading of the plan and the specification later
+added DR-13. No requirement was eased.
 
 The last column names the test or run that covers each case, or the later work that will cover it.
 "pending" means the case stands on signoff/pending until that work lands.

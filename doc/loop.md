@@ -2,7 +2,7 @@
 
 benches/loop.py closes the loop at the corner that signoff gives it, at ratio 15.98 (Nint = 15, frac = 64225), and prints `locked`, the settled phase error and the output duty cycle. It first measures its own presets at that corner: `osc.preset` finds the band and vctrl that give 799 MHz and the oscillator gain there, and `dtc.gain_preset` finds the gain code whose full scale is one oscillator period. The Icp code is 2 (50 uA) and the trim code 128. Static codes reach the blocks through kit tie cells (sky130_fd_sc_hd__conb_1), the reference enters through 50 ohm and a kit inverter, clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 100 fF, and the accumulator runs through d_cosim with its outputs through kit inverters.
 
-Every run begins with a first pass in which the phase detector is held. That pass gives the time of an fb edge, and the real run then places a reference edge the chosen error ahead of it and releases hold 5 ns before. Up to the release both runs are the same circuit from the same operating point, so the first comparison sees the chosen error within a few picoseconds. The operating point takes vctrl and the filter's C1 node from `.ic`, holds ph low so that the ring starts at once, and takes a guess for the bias nodes, because Newton otherwise finds the beta multiplier's unstable low-current state, from which the start-up circuit needs about 0.7 us.
+Every run begins with a first pass in which the phase detector is held. That pass gives the time of an fb edge, and the real run then places a reference edge the chosen error ahead of it and releases hold 5 ns before. Up to the release both runs are the same circuit from the same operating point, so the first comparison sees the chosen error within a few picoseconds. The operating point takes vctrl, the filter's C1 node and the pump's dump node from `.ic`, and a guess for the bias nodes, because Newton otherwise finds the beta multiplier's unstable low-current state, from which the start-up circuit needs about 0.7 us (doc/failures/loop-bias-operating-point.md). The ring starts from its operating point within a few nanoseconds, well inside the first pass.
 
 ## Two runs
 

@@ -4,4 +4,4 @@ The first ten-cycle transistor runs released hold with the DTC's delay growing f
 
 The operating point of the whole deck had not converged. ngspice's dynamic gmin stepping failed, true gmin stepping reported success, and the transient started from a state with kit inverters half way between the rails while their inputs sat at a rail. Two slow nodes kept the damage: the beta multiplier stayed in its low-current state (idtc at 13 mV instead of 0.55 V), from which the start-up circuit and the gain DAC's several picofarads of gate need hundreds of nanoseconds, and the pump's dump node sat at 1.6 V, so the first pulse shared its charge into vctrl.
 
-The loop bench now gives the operating point a guess (`.nodeset`) on the beta multiplier's gate nodes and its two consumer nodes, and an `.ic` of vctrl on the dump node, which is where the dump buffer holds it. With both, dynamic gmin stepping converges and both decks start with the bias on. Forcing the bias nodes by `.ic` instead of guessing them made gmin stepping fail again.
+The loop bench now gives the operating point a guess (`.nodeset`) on the beta multiplier's gate nodes and its two consumer nodes, and an `.ic` of vctrl on the dump node, which is where the dump buffer holds it. With both, dynamic gmin stepping converges and both decks start with the bias on. Forcing the bias nodes by `.ic` instead of guessing them made gmin stepping fail again, and so did an `.ic` that held one ring node low, so the ring now starts from its operating point.
