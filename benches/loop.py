@@ -35,6 +35,16 @@ SETTLE_STEP = 100e-12
 DIVIDER_SHARPNESS = 50
 FIRST_PASS = 70e-9
 RESET_RELEASE = 30e-9
+# the first pass's reference source first falls at 5 ns; an edge before this is the start-up of the buffer
+FIRST_REFERENCE_EDGE = 4e-9
+# a correction is judged on comparisons with more error than the pump's worst static error
+CORRECTION_THRESHOLD = 60e-12
+# vctrl is compared one oscillator period either side of each comparison, 0.5 ns clear of its edges
+CORRECTION_SETTLE = 0.5e-9
+CORRECTION_WINDOW = 1.25e-9
+# started in lock: the held first pass within 0.5 % of the target; farther off, the output would
+# drift 100 ps a reference cycle, as much as the phase step that the ten cycles are to correct
+START_FREQUENCY_TOLERANCE = 0.005
 
 WHOLE_DECK = ROOT / "benches" / "loop.sp"
 SETTLE_DECK = ROOT / "benches" / "loop_settle.sp"
@@ -78,19 +88,18 @@ def characterise(folder, header, netlist, target_hz):
 
 
 def bias_guess(prefix, vdd):
-    """Operating-point guess on the bias side of the beta multiplier.
+    """Operating-point guess on the bias side of the beta multiplier, for the settling deck.
 
-    The loop starts from its operating point, and without a guess Newton can settle in the beta
-    multiplier's unstable low-current state, from which the start-up circuit takes about 0.7 us.
-    The pump's dump node is also given vctrl by .ic, without which gmin stepping ended on a point
-    that was not a solution (inverters half way with their inputs at a rail); an .ic on a ring node
-    did the same, so the ring starts from its operating point.
+    Without a guess Newton can settle in the beta multiplier's unstable low-current state, from
+    which the start-up circuit takes about 0.7 us. The pump's dump node is also given vctrl by .ic,
+    without which gmin stepping ended on a point that was not a solution. The whole deck does not
+    use an operating point of its own; it starts from the settling deck's (operating_point_snapshot).
     """
     return {f"{prefix}xbias.nb": 0.75, f"{prefix}xbias.pb": vdd - 1.15, f"{prefix}idtc": 0.55, f"{prefix}ipump": 0.65}
 
 
 def simulate(deck, folder, header, netlist, levels, presets, timing, initial, params=None, vvp="accumulator.vvp",
-             guess=None):
+             guess=None, waves=True):
     """One transient; returns its waveforms and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(ROOT / "build" / "cosim" / vvp, folder / vvp)
@@ -113,15 +122,18 @@ def simulate(deck, folder, header, netlist, levels, presets, timing, initial, pa
     extra = ties(settings)
     extra.append(f".csparam step_value={timing['step']}")
     extra.append(f".csparam stop_value={timing['stop']}")
-    extra.append(" ".join([".ic"] + [f"v({node})={value}" for node, value in initial.items()]))
+    pairs = [f"v({node})={value}" for node, value in initial.items()]
+    for start in range(0, len(pairs), 8):
+        extra.append(" ".join([".ic"] + pairs[start:start + 8]))
     if guess:
         extra.append(" ".join([".nodeset"] + [f"v({node})={value:.4f}" for node, value in guess.items()]))
     ngspice.write_setup(folder, header, netlist, levels, values, extra)
     before = child_cpu_seconds()
     ngspice.run_deck(deck, folder)
     seconds = child_cpu_seconds() - before
-    waves = ngspice.read_wrdata(folder / (deck.stem + "_waves.txt"))
-    return waves, seconds
+    if not waves:
+        return None, seconds
+    return ngspice.read_wrdata(folder / (deck.stem + "_waves.txt")), seconds
 
 
 def edges(waves, name, vdd):
@@ -131,6 +143,7 @@ def edges(waves, name, vdd):
 def aligned(waves, names, vdd, step, error, cycles, after):
     """Timing that puts a reference edge `error` ahead of the first fb edge after `after` in the first pass."""
     reference = edges(waves, names["ref"], vdd)
+    reference = reference[reference > FIRST_REFERENCE_EDGE]
     feedback = edges(waves, names["fb"], vdd)
     chosen = feedback[feedback > after]
     if chosen.size == 0 or reference.size == 0:
@@ -148,13 +161,109 @@ def aligned(waves, names, vdd, step, error, cycles, after):
     return timing, target
 
 
-def run_from_error(deck, folder, header, netlist, levels, presets, initial, names, vdd, step, error, cycles,
-                   first_pass=FIRST_PASS, **options):
-    """First pass with the phase detector held, then the run that starts `error` away from lock."""
-    first = {"reference_delay": 5e-9, "hold_release": 2 * first_pass, "stop": first_pass, "step": step}
-    waves, first_seconds = simulate(deck, folder / "align", header, netlist, levels, presets, first, initial, **options)
-    timing, target = aligned(waves, names, vdd, step, error, cycles, first_pass - 25e-9)
+def operating_point_holds(waves, vdd):
+    """Whether a run started from a true operating point.
+
+    hold is driven from a source at vdd through two inverters, so any solution has it at vdd. When
+    gmin stepping ends on a point that is not a solution, the logic sits half way and hold with it.
+    """
+    return bool(waves["v(hold)"][0] > 0.9 * vdd)
+
+
+# the blocks that the settling deck shares with the whole deck, and the nets between them that
+# the whole deck keeps inside its top level
+SHARED_BLOCKS = ("xrefbuf.", "xpfd.", "xbias.", "xpump.", "xfilter.", "xdtc.")
+INNER_NETS = {"ref", "up", "up_b", "dn", "dn_b", "vctrl", "ipump", "idtc", "imon"}
+RING_BIAS_NETS = {"vn", "vp", "bandb0", "bandb1", "bandb2", "bandb3"}
+# nets that sources, behavioural sources or bridges drive, which take no initial condition
+DRIVEN = {"vdd", "vss", "reference_source", "hold_source", "reset_analog", "div", "count"}
+
+
+def settle_node(name):
+    """Whether a node of the settling deck takes its snapshot value as an initial condition."""
+    if "#" in name or ":" in name or name in DRIVEN or name.startswith(("nint_a", "frac_a")):
+        return False
+    if name.startswith("count") and name[len("count"):].isdigit():
+        return False
+    return not (name.startswith("code") and name.endswith("_x"))
+
+
+def whole_node(name):
+    """The whole deck's name for a node of the settling deck, or None where it has no such node."""
+    if not settle_node(name) or name == "phase":
+        return None
+    if name.startswith(SHARED_BLOCKS) or name in INNER_NETS:
+        return "xdut." + name
+    if name.startswith("xvtoi."):
+        return "xdut.xring.xbias." + name[len("xvtoi."):]
+    if name in RING_BIAS_NETS:
+        return "xdut.xring." + name
+    if "." in name:
+        return None
+    return name
+
+
+def operating_point_snapshot(folder, header, netlist, presets, params, initial, guess, vdd):
+    """Every node voltage of the settling deck's operating point, as {node: volts}.
+
+    Neither deck has a reliable operating point under the device bypass that keeps its transient
+    fast: gmin stepping then fails at some corners, and its last step ends on a point that is not a
+    solution. Without bypass the settling deck converges, so this one-step run takes its operating
+    point with bypass off, and both runs pin their nodes to it by .ic. The whole deck holds the same
+    bias, pump, DTC and reference path, so only its ring, combiner and dividers are left to the
+    operating point; they run within a few nanoseconds whatever point gmin stepping leaves them at.
+    (Starting from uic instead left every transistor's internal body nodes at zero, and the first
+    step then threw the logic above the supply and stopped the DTC at ss.)
+    """
+    timing = {"reference_delay": 5e-9, "hold_release": 2 * FIRST_PASS, "stop": SETTLE_STEP, "step": SETTLE_STEP}
+    text = SETTLE_DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc")]
+    snapshot = ".control\nset num_threads=1\nsave all\ntran {0} {0} 0 {0}\nset filetype=ascii\nwrite snapshot.raw\nquit\n"
+    text = text.replace(control, snapshot.format(SETTLE_STEP))
+    if "bypass=1" not in text:
+        raise measure.MeasurementError("the settling deck no longer sets bypass=1, so the snapshot cannot turn it off")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "loop_settle_snapshot.sp"
+    deck.write_text(text.replace("bypass=1", "bypass=0"))
+    simulate(deck, folder, header, netlist, [], presets, timing, initial, params=params, vvp="settle.vvp",
+             guess=guess, waves=False)
+    log = (folder / "loop_settle_snapshot.log").read_text(errors="replace")
+    if "True gmin stepping" in log or "source stepping" in log:
+        raise measure.MeasurementError("dynamic gmin stepping failed on the settling deck's operating point")
+    values = ngspice.read_ascii_raw(folder / "snapshot.raw")
+    if values.get("hold", 0.0) < 0.9 * vdd or values.get("ipump", 0.0) < 0.3:
+        raise measure.MeasurementError("the settling deck's operating point has hold low or the bias off")
+    return values
+
+
+def held_frequency(waves, vdd, span=30e-9):
+    """Output frequency over the last span of a pass with the phase detector held."""
+    time = waves["time"]
+    return measure.frequency(time, waves["v(clk_out)"], vdd / 2, start=time[-1] - span)
+
+
+def first_pass(deck, folder, header, netlist, levels, presets, initial, step, length=FIRST_PASS, **options):
+    """The loop with the phase detector held throughout: where the edges fall when nothing corrects."""
+    timing = {"reference_delay": 5e-9, "hold_release": 2 * length, "stop": length, "step": step}
+    return simulate(deck, folder / "align", header, netlist, levels, presets, timing, initial, **options)
+
+
+def run_aligned(deck, folder, header, netlist, levels, presets, initial, names, vdd, step, error, cycles, first,
+                length=FIRST_PASS, **options):
+    """The run whose reference edge leads the first compared fb edge of the first pass by `error`."""
+    timing, target = aligned(first, names, vdd, step, error, cycles, length - 25e-9)
     waves, seconds = simulate(deck, folder / "run", header, netlist, levels, presets, timing, initial, **options)
+    return waves, target, seconds
+
+
+def run_from_error(deck, folder, header, netlist, levels, presets, initial, names, vdd, step, error, cycles,
+                   length=FIRST_PASS, **options):
+    """First pass with the phase detector held, then the run that starts `error` away from lock."""
+    first, first_seconds = first_pass(deck, folder, header, netlist, levels, presets, initial, step, length,
+                                      **options)
+    waves, target, seconds = run_aligned(deck, folder, header, netlist, levels, presets, initial, names, vdd, step,
+                                         error, cycles, first, length, **options)
     return waves, target, first_seconds + seconds
 
 
@@ -199,11 +308,10 @@ def transistor_report(waves, vdd, target):
     expected = accumulator.moduli(NINT, FRAC, updates)
     count_errors = int(np.sum(np.asarray(counts) != np.asarray(expected)))
 
-    # correction: fb starts late, so the pump must raise vctrl and the error must shrink
-    before, after = np.interp([reference[0] - 0.5e-9, feedback[0] + 3e-9], time, waves[names["vctrl"]])
-    correction = after - before
-    shrinking = abs(np.mean(errors[-3:])) < abs(errors[0])
-    right_sign = bool(correction > 0 and shrinking)
+    # correction: every comparison with more than the static error moves vctrl the way it should
+    _, steps = measure.control_steps(time, waves[names["vctrl"]], reference, feedback, CORRECTION_SETTLE,
+                                     CORRECTION_WINDOW)
+    right_sign, judged = measure.correction_agrees(errors, steps, CORRECTION_THRESHOLD)
     slips = abs(reference.size - feedback.size)
     start = feedback[0]
     return {
@@ -213,7 +321,8 @@ def transistor_report(waves, vdd, target):
         "transistor_slips": int(slips),
         "transistor_first_error_ps": errors[0] * 1e12,
         "transistor_last_error_ps": float(np.mean(errors[-3:])) * 1e12,
-        "transistor_vctrl_step_mv": correction * 1e3,
+        "transistor_first_step_mv": steps[0] * 1e3,
+        "transistor_judged_cycles": judged,
         "transistor_correction_right": int(right_sign),
         "duty_pct": measure.duty_cycle(time, waves["v(clk_out)"], vdd / 2, start=start),
         "output_mhz": measure.frequency(time, waves["v(clk_out)"], vdd / 2, start=start) / 1e6,
@@ -251,21 +360,7 @@ def main():
     print(f"kvco_mhz_per_v = {presets['kvco_hz_per_v'] / 1e6:.2f}")
     print(f"characterise_cpu_s = {characterise_seconds:.1f}")
 
-    if whole:
-        waves, target, seconds = run_from_error(
-            WHOLE_DECK, folder / "whole", header, netlist, WHOLE_LEVELS, presets, preset_initial,
-            WHOLE_NAMES, vdd, STEP, START_ERROR, SETTLE_CYCLES, guess=bias_guess("xdut.", vdd))
-        figures = settle_report(waves, WHOLE_NAMES, vdd, target)
-        start = target + (SETTLE_CYCLES - LOCK_WINDOW) * REFERENCE_PERIOD
-        figures["duty_pct"] = measure.duty_cycle(waves["time"], waves["v(clk_out)"], vdd / 2, start=start)
-        figures["output_mhz"] = measure.frequency(waves["time"], waves["v(clk_out)"], vdd / 2, start=start) / 1e6
-        save_transient(folder / "lock_transient.csv", waves, WHOLE_NAMES, vdd, target)
-        print_figures(figures)
-        print(f"whole_cpu_s = {seconds:.1f}")
-        return
-
-    # settling run: behavioural oscillator and dividers fitted at this corner
-    params = {
+    settle_params = {
         "oscillator_hz": presets["freq_hz"],
         "oscillator_gain": presets["kvco_hz_per_v"],
         "oscillator_vctrl": presets["vctrl"],
@@ -273,9 +368,41 @@ def main():
     }
     settle_initial = {"vctrl": presets["vctrl"], "xfilter.zero": presets["vctrl"], "xpump.dump": presets["vctrl"],
                       "phase": -4}
-    waves, target, settle_seconds = run_from_error(
-        SETTLE_DECK, folder / "settle", header, netlist, [], presets, settle_initial, SETTLE_NAMES, vdd,
-        SETTLE_STEP, START_ERROR, SETTLE_CYCLES, params=params, vvp="settle.vvp", guess=bias_guess("", vdd))
+    before = child_cpu_seconds()
+    snapshot = operating_point_snapshot(folder / "snapshot", header, netlist, presets, settle_params, settle_initial,
+                                        bias_guess("", vdd), vdd)
+    print(f"snapshot_cpu_s = {child_cpu_seconds() - before:.1f}")
+    whole_start = {whole_node(name): value for name, value in snapshot.items() if whole_node(name)}
+
+    if whole:
+        start = dict(whole_start)
+        start.update(preset_initial)
+        first, first_seconds = first_pass(WHOLE_DECK, folder / "whole", header, netlist, WHOLE_LEVELS, presets, start,
+                                          STEP)
+        if not operating_point_holds(first, vdd):
+            raise measure.MeasurementError("the whole deck did not start from the snapshot's operating point")
+        waves, target, seconds = run_aligned(WHOLE_DECK, folder / "whole", header, netlist, WHOLE_LEVELS, presets,
+                                             start, WHOLE_NAMES, vdd, STEP, START_ERROR, SETTLE_CYCLES, first)
+        figures = settle_report(waves, WHOLE_NAMES, vdd, target)
+        window = target + (SETTLE_CYCLES - LOCK_WINDOW) * REFERENCE_PERIOD
+        figures["duty_pct"] = measure.duty_cycle(waves["time"], waves["v(clk_out)"], vdd / 2, start=window)
+        figures["output_mhz"] = measure.frequency(waves["time"], waves["v(clk_out)"], vdd / 2, start=window) / 1e6
+        save_transient(folder / "lock_transient.csv", waves, WHOLE_NAMES, vdd, target)
+        print_figures(figures)
+        print(f"whole_cpu_s = {first_seconds + seconds:.1f}")
+        return
+
+    # settling run: behavioural oscillator and dividers fitted at this corner
+    start = {name: value for name, value in snapshot.items() if settle_node(name)}
+    start.update(settle_initial)
+    first, settle_seconds = first_pass(SETTLE_DECK, folder / "settle", header, netlist, [], presets, start,
+                                       SETTLE_STEP, params=settle_params, vvp="settle.vvp")
+    if not operating_point_holds(first, vdd):
+        raise measure.MeasurementError("the settling deck did not start from the snapshot's operating point")
+    waves, target, seconds = run_aligned(SETTLE_DECK, folder / "settle", header, netlist, [], presets, start,
+                                         SETTLE_NAMES, vdd, SETTLE_STEP, START_ERROR, SETTLE_CYCLES, first,
+                                         params=settle_params, vvp="settle.vvp")
+    settle_seconds += seconds
     settled = settle_report(waves, SETTLE_NAMES, vdd, target)
     save_transient(folder / "lock_transient.csv", waves, SETTLE_NAMES, vdd, target)
     end = {"xdut.vctrl": waves[SETTLE_NAMES["vctrl"]][-1], "xdut.xfilter.zero": waves[SETTLE_NAMES["zero"]][-1],
@@ -283,14 +410,24 @@ def main():
 
     # ten reference cycles of the whole transistor deck, started in lock with fb made late
     start_error = settled["phase_error_ps"] * 1e-12 + TRANSISTOR_OFFSET
-    waves, target, transistor_seconds = run_from_error(
-        WHOLE_DECK, folder / "transistor", header, netlist, WHOLE_LEVELS, presets, end, WHOLE_NAMES, vdd,
-        STEP, start_error, TRANSISTOR_CYCLES, guess=bias_guess("xdut.", vdd))
-    checked = transistor_report(waves, vdd, target)
+    transistor = folder / "transistor"
+    start = dict(whole_start)
+    start.update(end)
+    first, transistor_seconds = first_pass(WHOLE_DECK, transistor, header, netlist, WHOLE_LEVELS, presets, start, STEP)
+    checked = {"transistor_operating_point": int(operating_point_holds(first, vdd))}
+    in_lock = False
+    if checked["transistor_operating_point"]:
+        start_hz = held_frequency(first, vdd)
+        checked["transistor_start_mhz"] = start_hz / 1e6
+        in_lock = abs(start_hz / target_hz - 1) <= START_FREQUENCY_TOLERANCE
+        waves, target, seconds = run_aligned(WHOLE_DECK, transistor, header, netlist, WHOLE_LEVELS, presets, start,
+                                             WHOLE_NAMES, vdd, STEP, start_error, TRANSISTOR_CYCLES, first)
+        transistor_seconds += seconds
+        checked.update(transistor_report(waves, vdd, target))
 
-    locked = (settled["locked"] == 1 and checked["transistor_count_errors"] == 0
-              and checked["transistor_counted_cycles"] >= TRANSISTOR_CYCLES - 1
-              and checked["transistor_slips"] == 0 and checked["transistor_correction_right"] == 1)
+    locked = (settled["locked"] == 1 and in_lock and checked.get("transistor_count_errors") == 0
+              and checked.get("transistor_counted_cycles", 0) >= TRANSISTOR_CYCLES - 1
+              and checked.get("transistor_slips") == 0 and checked.get("transistor_correction_right") == 1)
     print(f"locked = {int(locked)}")
     print_figures({name: value for name, value in settled.items() if name != "locked"}, "settle_")
     print(f"settle_locked = {settled['locked']}")

@@ -99,6 +99,8 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+* setup.spice pins every node that this deck shares with the settling deck by .ic, at that deck's
+* operating point; gmin stepping then has only the ring, combiner and dividers left to solve
 tran $&step_value $&stop_value 0 $&step_value
 wrdata loop_waves.txt v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold) v(xdut.div) v(xdut.xfilter.zero)
 rusage totiter

@@ -120,6 +120,8 @@ set num_threads=1
 set xtrtol=2
 set wr_singlescale
 set wr_vecnames
+* setup.spice pins every node by .ic at the operating point that benches/loop.py took with device
+* bypass off, as gmin stepping under bypass does not converge at every corner
 tran $&step_value $&stop_value 0 $&step_value
 wrdata loop_settle_waves.txt v(ref) v(fb) v(vctrl) v(hold) v(div) v(xfilter.zero)
 rusage totiter

@@ -4,6 +4,8 @@ import numpy as np
 
 from venfracsynth.measure import (
     MeasurementError,
+    control_steps,
+    correction_agrees,
     crossings,
     duty_cycle,
     frequency,
@@ -284,3 +286,60 @@ class GarbledInput(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ControlSteps(unittest.TestCase):
+    """vctrl with 800 MHz ripple of 3 mV, stepping by 20 mV per ns of error after each comparison."""
+
+    period = 20e-9
+    errors = np.array([100e-12, 60e-12, -40e-12, -120e-12, 10e-12])
+
+    def waveform(self, gain=20e6):
+        reference = 10e-9 + self.period * np.arange(self.errors.size)
+        feedback = reference + self.errors
+        time = np.linspace(0, reference[-1] + 10e-9, 40001)
+        vctrl = 0.8 + 3e-3 * np.sin(2 * np.pi * 800e6 * time)
+        for ref, fb, error in zip(reference, feedback, self.errors):
+            vctrl = vctrl + gain * error * (time > max(ref, fb) + 0.2e-9)
+        return time, vctrl, reference, feedback
+
+    def test_steps_follow_the_error(self):
+        time, vctrl, reference, feedback = self.waveform()
+        errors, steps = control_steps(time, vctrl, reference, feedback, 0.5e-9, 1.25e-9)
+        np.testing.assert_allclose(errors, self.errors, atol=1e-15)
+        np.testing.assert_allclose(steps, 20e6 * self.errors, atol=0.2e-3)
+
+    def test_agrees_when_late_raises(self):
+        time, vctrl, reference, feedback = self.waveform()
+        errors, steps = control_steps(time, vctrl, reference, feedback, 0.5e-9, 1.25e-9)
+        self.assertEqual(correction_agrees(errors, steps, 30e-12), (True, 4))
+
+    def test_reversed_pump_disagrees(self):
+        time, vctrl, reference, feedback = self.waveform(gain=-20e6)
+        errors, steps = control_steps(time, vctrl, reference, feedback, 0.5e-9, 1.25e-9)
+        self.assertEqual(correction_agrees(errors, steps, 30e-12), (False, 4))
+
+    def test_one_wrong_cycle_in_either_place_disagrees(self):
+        errors = np.array([100e-12, -80e-12])
+        self.assertFalse(correction_agrees(errors, np.array([2e-3, 1e-3]), 30e-12)[0])
+        self.assertFalse(correction_agrees(errors, np.array([-2e-3, -1e-3]), 30e-12)[0])
+
+    def test_small_errors_are_not_judged(self):
+        self.assertEqual(correction_agrees(np.array([10e-12, -20e-12]), np.array([-1e-3, 1e-3]), 30e-12), (False, 0))
+
+    def test_comparison_at_the_end_raises(self):
+        time, vctrl, reference, feedback = self.waveform()
+        with self.assertRaises(MeasurementError):
+            control_steps(time[time < feedback[-1] + 1e-9], vctrl[time < feedback[-1] + 1e-9], reference, feedback,
+                          0.5e-9, 1.25e-9)
+
+    def test_missing_or_garbled_input_raises(self):
+        time, vctrl, reference, feedback = self.waveform()
+        with self.assertRaises(MeasurementError):
+            control_steps(time, vctrl, reference, [], 0.5e-9, 1.25e-9)
+        with self.assertRaises(MeasurementError):
+            control_steps(time, vctrl[:-1], reference, feedback, 0.5e-9, 1.25e-9)
+        with self.assertRaises(MeasurementError):
+            correction_agrees(np.array([1e-10]), np.array([np.nan]), 30e-12)
+        with self.assertRaises(MeasurementError):
+            correction_agrees(np.array([1e-10, 2e-10]), np.array([1e-3]), 30e-12)

@@ -68,7 +68,7 @@ def main():
     cycles = int(overrides.get("settle_cycles", loop.SETTLE_CYCLES))
     waves, target, seconds = loop.run_from_error(
         loop.WHOLE_DECK, folder, header, netlist, levels, presets, initial, loop.WHOLE_NAMES, vdd,
-        loop.STEP, loop.START_ERROR, cycles, first_pass=float(overrides.get("first_pass", loop.FIRST_PASS)))
+        loop.STEP, loop.START_ERROR, cycles, length=float(overrides.get("first_pass", loop.FIRST_PASS)))
     figures = loop.settle_report(waves, loop.WHOLE_NAMES, vdd, target)
     loop.save_transient(folder / "lock_transient.csv", waves, loop.WHOLE_NAMES, vdd, target)
     for name, value in figures.items():

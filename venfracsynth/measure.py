@@ -163,3 +163,50 @@ def lock_state(reference_edges, feedback_edges, window, tolerance_s):
     drift = abs(np.mean(errors[-half:]) - np.mean(errors[:half]))
     locked = bool(np.all(np.abs(errors) <= tolerance_s) and drift < tolerance_s / 4)
     return locked, mean_error, spread
+
+
+def control_steps(time, vctrl, reference_edges, feedback_edges, settle_s, window_s):
+    """Step of the control voltage across each comparison of a reference and a feedback edge.
+
+    Each feedback edge is paired with its nearest reference edge. The step is the mean of vctrl
+    over window_s starting settle_s after the later of the two edges, less its mean over window_s
+    ending settle_s before the earlier one. A window of one oscillator period averages out the
+    ripple that the oscillator couples onto vctrl. Returns (phase errors, steps), both in the
+    order of the feedback edges; a pair whose windows leave the waveform is an error.
+    """
+    time, vctrl = _checked(time, vctrl)
+    reference = _edges(reference_edges, "reference")
+    feedback = _edges(feedback_edges, "feedback")
+    settle_s, window_s = float(settle_s), float(window_s)
+    if not (np.isfinite(settle_s) and settle_s >= 0 and np.isfinite(window_s) and window_s > 0):
+        raise MeasurementError("settle time must be zero or more and the window positive")
+    errors = phase_errors(reference, feedback)
+    nearest = feedback - errors
+    first = np.minimum(nearest, feedback) - settle_s
+    last = np.maximum(nearest, feedback) + settle_s
+    if first[0] - window_s < time[0] or last[-1] + window_s > time[-1]:
+        raise MeasurementError("a comparison lies too near the start or the end of the waveform")
+    grid = np.linspace(0.0, window_s, 64)
+    before = np.array([np.mean(np.interp(start - window_s + grid, time, vctrl)) for start in first])
+    after = np.array([np.mean(np.interp(end + grid, time, vctrl)) for end in last])
+    return errors, after - before
+
+
+def correction_agrees(errors, steps, threshold_s):
+    """Whether the loop corrects in the right direction, as (agrees, cycles judged).
+
+    A late feedback edge (positive error) must raise the control voltage and an early one lower
+    it. Only comparisons with an error larger than threshold_s are judged, as the pump's own
+    static error and the ripple decide the smaller ones; agrees is False when none is judged.
+    """
+    errors = np.asarray(errors, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if errors.ndim != 1 or steps.shape != errors.shape or errors.size == 0:
+        raise MeasurementError("errors and steps must be equal, non-empty vectors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(steps))):
+        raise MeasurementError("errors or steps hold nan or inf")
+    judged = np.abs(errors) > float(threshold_s)
+    count = int(np.sum(judged))
+    if count == 0:
+        return False, 0
+    return bool(np.all(np.sign(steps[judged]) == np.sign(errors[judged]))), count

@@ -116,3 +116,67 @@ def read_wrdata(path):
     # ngspice writes a breakpoint's time twice; keep the later sample
     keep = np.append(step > 0, True)
     return {name: data[keep, index] for index, name in enumerate(names)}
+
+
+def read_ascii_raw(path, point=0):
+    """Node voltages at one point of an ASCII rawfile (the first by default, -1 the last), as {node: volts}.
+
+    Only variables of type voltage are kept, named as the nodes themselves. A file that is missing,
+    is not ASCII, or whose point does not hold every variable is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing rawfile {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"rawfile {path} gives no variable or point count") from None
+    if "complex" in header.get("Flags", "") or index == len(lines):
+        raise SimulationError(f"rawfile {path} is not a real ASCII rawfile")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        parts = line.split()
+        if len(parts) < 3 or not parts[0].isdigit():
+            raise SimulationError(f"garbled variable line '{line}' in {path}")
+        names.append((parts[1], parts[2]))
+    body = lines[index + 1 + count:]
+    if len(names) != count or not body or not body[0].startswith("Values:"):
+        raise SimulationError(f"rawfile {path} has no values section")
+    if not -points <= point < points:
+        raise SimulationError(f"rawfile {path} has {points} points, not point {point}")
+    point %= points
+    starts = [number for number, line in enumerate(body) if line[:1] != "\t" and len(line.split()) == 2]
+    if len(starts) != points:
+        raise SimulationError(f"rawfile {path} announces {points} points and holds {len(starts)}")
+    for begin, finish in zip(starts, starts[1:] + [len(body)]):
+        if sum(1 for line in body[begin:finish] if line.strip()) != count:
+            raise SimulationError(f"a point of {path} does not hold {count} values")
+    block = body[starts[point]:starts[point] + count]
+    first = block[0].split() if block else []
+    numbers = [first[1]] if first and first[0] == str(point) else []
+    for line in block[1:]:
+        parts = line.split()
+        if len(parts) != 1 or line[:1] != "\t":
+            break
+        numbers.append(parts[0])
+    if len(numbers) != count:
+        raise SimulationError(f"point {point} of {path} holds {len(numbers)} of {count} values")
+    values = {}
+    for (name, kind), text in zip(names, numbers):
+        if kind != "voltage":
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise SimulationError(f"'{text}' for {name} in {path} is not a number") from None
+    return values

@@ -31,7 +31,31 @@ bias (beta multiplier) ─► pump, dtc, monitor
 
 Every figure below comes from the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), none yet from an extracted layout or from the model. The run that made each is named.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest band, bottom of the window (MHz) | 263.7 | 206.5 | 359.3 | 400 max | osc bench |
+| Highest band, top of the window (MHz) | 1027.1 | 879.2 | 1291.9 | 800 min | osc bench |
+| Worst overlap of adjacent bands (%) | 9.99 | 6.00 | 12.99 | 5 min | osc bench |
+| Kvco/f over the 16 bands (per volt) | 0.225 to 0.246 | 0.211 to 0.242 | 0.230 to 0.245 | 0.20 to 0.25, design | osc bench |
+| Output duty cycle at 800 MHz, 8 mismatch samples (%) | 49.1 to 50.1 | 49.6 to 50.5 | 48.5 to 49.7 | 46 to 54 | duty bench |
+| Static phase error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | pfd_pump bench |
+| Net charge with hold high, ref and fb beating, 100 ns (fC) | 0.0004 | 0.009 | 0.0004 | none | pfd_pump bench |
+| DTC gain range, full scale at gain 0 to 511 | 6.56 (0.85 to 5.57 ns) | 6.06 | 6.06 | 5.2 min, design | dtc bench |
+| DTC LSB at the 799 MHz gain code (ps) | 4.89 | 4.90 | 4.89 | Tvco / 256 | dtc bench |
+| DTC INL, endpoint, all 256 codes (LSB) | +0.48 | +0.31 (12 codes) | +0.43 (12 codes) | 1, design | dtc bench |
+| Divider count errors, N = 8 to 16 and 15/16 alternating | 0 | 0 | 0 | 0 | divider bench |
+| Ring and combiner power near 800 MHz (mW) | 2.49 | 2.16 | 2.97 | 7 of 22, budget | osc bench |
+| Closed loop at ratio 15.98: locked | 1 | 1 | 1 | 1 | loop bench |
+| Settled phase error, settling run (ps) | -10.2 | -13.7 | -6.1 | none | loop bench |
+| Output duty cycle, transistor run (%) | 49.4 | 49.9 | 48.8 | none | loop bench |
+| Settled phase error spread, last 32 cycles, settling run (ps) | 34.6 | 27.9 | 35.9 | none | loop bench |
+| Transistor run: count errors in 10 division cycles, slips | 0, 0 | 0, 0 | 0, 0 | 0, bench | loop bench |
+| Transistor run: output of the held first pass (MHz) | 800.18 | 799.15 | 800.20 | 799 ± 0.5 %, bench | loop bench |
+| Transistor run: comparisons over 60 ps with vctrl stepping the right way | 9 of 9 | 9 of 9 | 8 of 8 | all, bench | loop bench |
+| Loop bench CPU time, whole bench (min) | 29.7 | 29.0 | 27.9 | none for two runs | loop bench |
+| of which settling run, transistor run (min) | 16.7, 10.4 | 16.5, 9.1 | 17.4, 7.7 | | loop bench |
+
+Every figure above comes from the schematics. The osc, dtc (tt) and loop figures are from `signoff sim` runs of the committed benches at each corner. The ss and ff osc and duty figures and the pfd_pump figures are from the same benches run through `signoff sim` with mismatch samples where the row has them, as recorded in doc/ring.md and doc/pump.md. The divider figures are from its bench run with each corner's header outside signoff (doc/divider.md). The ss and ff DTC figures are from a reduced run of 12 codes recorded in doc/dtc.md. The whole transistor deck run until it settles (`make loop-whole`) is not part of these figures; its last complete run, from an earlier preset, is in the bring-up table of doc/loop.md.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -54,10 +78,10 @@ The project needs the `signoff` command, which is installed on the machine (`sig
 
 ## Closed-loop bench
 
-The whole transistor deck of the loop takes about 45 minutes of CPU at tt, more than the 25 minutes a corner that the bench may take. The `loop` bench therefore judges lock by two runs, as the specification allows, and every figure it prints is named after its run:
+The whole transistor deck of the loop takes about 45 minutes of CPU at tt for 150 reference cycles, more than the 25 minutes a corner that the bench may take. The `loop` bench therefore judges lock by two runs, as the specification allows, and every figure it prints is named after its run:
 
 - The settling run (`settle_*`) keeps the reference buffer, phase detector, pump, filter, bias and DTC as transistors and replaces the oscillator and dividers with a phase integrator and a cycle counter, fitted to the oscillator bench at that corner. It starts from the preset band, vctrl and DTC gain with 1 ns of phase error at ratio 15.98 and runs 150 reference cycles.
-- The transistor run (`transistor_*`) runs the whole transistor deck for ten reference cycles, started from the settled vctrl with fb 100 ps late. Every division cycle must hold the count that the accumulator's carries give, no edge may slip, and the pump must raise vctrl and shrink the error.
+- The transistor run (`transistor_*`) runs the whole transistor deck for ten reference cycles, started in lock from the settled vctrl with fb 100 ps late. Its held first pass must run within 0.5 % of the target, every division cycle must hold the count that the accumulator's carries give, no edge may slip, and at every comparison with more than 60 ps of error vctrl must step the way that corrects it.
 
 `locked` is 1 only when both hold. doc/loop.md describes the bench, the bring-up of the loop and the simulator settings.
 
