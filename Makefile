@@ -58,15 +58,15 @@ osc duty pfd_pump dtc: build
 blocks: build
 	for bench in osc duty pfd_pump dtc; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# the whole transistor deck until it settles, about 45 minutes of CPU at tt
+# the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt in the runs so far
 loop-whole: build
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
-# plots from the last runs of signoff sim at tt
+# plots from the last runs of signoff sim at tt (make osc and make loop-whole)
 SIM := build/signoff/venfracsynth.sim
 plots:
 	$(PYTHON) doc/plots/tuning.py $(SIM).osc/spec/osc/tt/tuning.csv tt
-	$(PYTHON) doc/plots/lock.py $(SIM).loop/spec/loop/tt/lock_transient.csv "settling run, tt"
+	$(PYTHON) doc/plots/lock.py $(SIM).loop_whole/spec/loop_whole/tt/lock_transient.csv "whole transistor deck, tt"
 
 clean:
 	rm -rf build

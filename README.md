@@ -55,7 +55,7 @@ Every figure below comes from the schematics (transistor netlists written by xsc
 | Loop bench CPU time, whole bench (min) | 29.7 | 29.0 | 27.9 | none for two runs | loop bench |
 | of which settling run, transistor run (min) | 16.7, 10.4 | 16.5, 9.1 | 17.4, 7.7 | | loop bench |
 
-Every figure above comes from the schematics. The osc, dtc (tt) and loop figures are from `signoff sim` runs of the committed benches at each corner. The ss and ff osc and duty figures and the pfd_pump figures are from the same benches run through `signoff sim` with mismatch samples where the row has them, as recorded in doc/ring.md and doc/pump.md. The divider figures are from its bench run with each corner's header outside signoff (doc/divider.md). The ss and ff DTC figures are from a reduced run of 12 codes recorded in doc/dtc.md. The whole transistor deck run until it settles (`make loop-whole`) is not part of these figures; its last complete run, from an earlier preset, is in the bring-up table of doc/loop.md.
+Every figure above comes from the schematics. The osc, dtc (tt) and loop figures are from `signoff sim` runs of the committed benches at each corner. The ss and ff osc and duty figures and the pfd_pump figures are from the same benches run through `signoff sim` with mismatch samples where the row has them, as recorded in doc/ring.md and doc/pump.md. The divider figures are from its bench run with each corner's header outside signoff (doc/divider.md). The ss and ff DTC figures are from a reduced run of 12 codes recorded in doc/dtc.md. At tt the whole transistor deck was also run until it settled (`signoff sim signoff/venfracsynth.toml loop_whole --corner tt`, 150 reference cycles from 1 ns of phase error): it locked with a settled error of -18.0 ps and a spread of 32.2 ps over the last 32 cycles, 49.4 % duty and 799.01 MHz, in 50.6 minutes of CPU; doc/plots/lock.png shows that run.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -68,7 +68,7 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop CORNER=tt` | installs the Python packages, netlists the schematics, builds the accumulator for d_cosim, and runs the closed loop at the corner (tt, ss or ff) |
 | `make check` | the same set-up, then the unit tests, `signoff run` on signoff/venfracsynth.toml, and a print of signoff/pending; `.ci/run` calls it |
 
-Other targets: `make osc`, `make duty`, `make pfd_pump` and `make dtc` run one bench at `CORNER`, `make blocks` runs the block benches, `make loop-whole CORNER=tt` runs the whole transistor deck until it settles (about 45 minutes of CPU at tt), and `make plots` redraws doc/plots from the last runs.
+Other targets: `make osc`, `make duty`, `make pfd_pump` and `make dtc` run one bench at `CORNER`, `make blocks` runs the block benches, `make loop-whole CORNER=tt` runs the whole transistor deck until it settles (44 to 51 minutes of CPU at tt in the runs so far), and `make plots` redraws doc/plots from the last runs.
 
 The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
 

@@ -75,4 +75,15 @@ Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on the committed
 
 The ten cycles of the transistor run end with the mean error 115 to 150 ps early at every corner. At tt and ff the transistor ring's held first pass runs 0.15 % fast at the settled vctrl, which moves fb by about 30 ps a cycle; the loop's steps follow the sign of each error, and the output averaged over the ten cycles is within 0.05 % of 799 MHz, but ten cycles are short of what the settling run needs: it came within 40 ps of its settled error only after about 100 cycles, and on the way the 1 ns step overshot to -156 ps at tt and -256 ps at ff (cycle 25).
 
-doc/plots/lock.png shows the phase error and vctrl of the tt settling run above, drawn by doc/plots/lock.py from the lock_transient.csv that the bench writes in its run folder.
+The whole transistor deck was also run at tt until it settled (`signoff sim signoff/venfracsynth.toml loop_whole --corner tt`, beside the three runs above), from the same snapshot with the preset vctrl and 1 ns of phase error, for 150 reference cycles:
+
+| Figure | Whole deck, tt | Settling run, tt |
+|---|---|---|
+| locked | 1 | 1 |
+| Error after 10, 25, 50, 100 cycles (ps) | -105, -203, -100, -24 | +55, -156, -71, -36 |
+| Settled error, spread over the last 32 cycles (ps) | -18.0, 32.2 | -10.2, 34.6 |
+| vctrl at the end (V) | 0.8522 | 0.8585 |
+| Duty cycle (%), output over the last 32 cycles (MHz) | 49.4, 799.01 | (behavioural oscillator) |
+| CPU (s) | 3035 | 999 |
+
+The whole deck settles 6 mV lower in vctrl than the settling run, as its ring runs faster than the fitted oscillator at the same vctrl, and it reaches the same settled error within 8 ps. doc/plots/lock.png shows its phase error and vctrl, drawn by doc/plots/lock.py from the lock_transient.csv that the bench writes in its run folder.
