@@ -295,7 +295,6 @@ def transistor_report(waves, vdd, target):
     """Counts, correction and output of the whole transistor deck started near lock."""
     names = WHOLE_NAMES
     reference, feedback = compared_edges(waves, names, vdd, target)
-    errors = measure.phase_errors(reference, feedback)
     time = waves["time"]
 
     # every division cycle against the accumulator's carries
@@ -309,8 +308,8 @@ def transistor_report(waves, vdd, target):
     count_errors = int(np.sum(np.asarray(counts) != np.asarray(expected)))
 
     # correction: every comparison with more than the static error moves vctrl the way it should
-    _, steps = measure.control_steps(time, waves[names["vctrl"]], reference, feedback, CORRECTION_SETTLE,
-                                     CORRECTION_WINDOW)
+    errors, steps = measure.control_steps(time, waves[names["vctrl"]], reference, feedback, CORRECTION_SETTLE,
+                                          CORRECTION_WINDOW)
     right_sign, judged = measure.correction_agrees(errors, steps, CORRECTION_THRESHOLD)
     slips = abs(reference.size - feedback.size)
     start = feedback[0]
@@ -372,7 +371,8 @@ def main():
     snapshot = operating_point_snapshot(folder / "snapshot", header, netlist, presets, settle_params, settle_initial,
                                         bias_guess("", vdd), vdd)
     print(f"snapshot_cpu_s = {child_cpu_seconds() - before:.1f}")
-    whole_start = {whole_node(name): value for name, value in snapshot.items() if whole_node(name)}
+    renamed = ((whole_node(name), value) for name, value in snapshot.items())
+    whole_start = {name: value for name, value in renamed if name is not None}
 
     if whole:
         start = dict(whole_start)
@@ -414,20 +414,19 @@ def main():
     start = dict(whole_start)
     start.update(end)
     first, transistor_seconds = first_pass(WHOLE_DECK, transistor, header, netlist, WHOLE_LEVELS, presets, start, STEP)
-    checked = {"transistor_operating_point": int(operating_point_holds(first, vdd))}
-    in_lock = False
-    if checked["transistor_operating_point"]:
-        start_hz = held_frequency(first, vdd)
-        checked["transistor_start_mhz"] = start_hz / 1e6
-        in_lock = abs(start_hz / target_hz - 1) <= START_FREQUENCY_TOLERANCE
-        waves, target, seconds = run_aligned(WHOLE_DECK, transistor, header, netlist, WHOLE_LEVELS, presets, start,
-                                             WHOLE_NAMES, vdd, STEP, start_error, TRANSISTOR_CYCLES, first)
-        transistor_seconds += seconds
-        checked.update(transistor_report(waves, vdd, target))
+    if not operating_point_holds(first, vdd):
+        raise measure.MeasurementError("the whole deck did not start from the snapshot's operating point")
+    start_hz = held_frequency(first, vdd)
+    in_lock = abs(start_hz / target_hz - 1) <= START_FREQUENCY_TOLERANCE
+    waves, target, seconds = run_aligned(WHOLE_DECK, transistor, header, netlist, WHOLE_LEVELS, presets, start,
+                                         WHOLE_NAMES, vdd, STEP, start_error, TRANSISTOR_CYCLES, first)
+    transistor_seconds += seconds
+    checked = {"transistor_start_mhz": start_hz / 1e6}
+    checked.update(transistor_report(waves, vdd, target))
 
-    locked = (settled["locked"] == 1 and in_lock and checked.get("transistor_count_errors") == 0
-              and checked.get("transistor_counted_cycles", 0) >= TRANSISTOR_CYCLES - 1
-              and checked.get("transistor_slips") == 0 and checked.get("transistor_correction_right") == 1)
+    locked = (settled["locked"] == 1 and in_lock and checked["transistor_count_errors"] == 0
+              and checked["transistor_counted_cycles"] >= TRANSISTOR_CYCLES - 1
+              and checked["transistor_slips"] == 0 and checked["transistor_correction_right"] == 1)
     print(f"locked = {int(locked)}")
     print_figures({name: value for name, value in settled.items() if name != "locked"}, "settle_")
     print(f"settle_locked = {settled['locked']}")
