@@ -343,6 +343,10 @@ def print_figures(figures, prefix=""):
 
 
 def main():
+    if "--model" in sys.argv[1:]:
+        from venfracsynth import model
+        return model.bench()
+
     header, netlist, folder = ngspice.signoff_paths()
     vdd = ngspice.corner_vdd()
     whole = "--whole" in sys.argv[1:]
@@ -436,4 +440,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
