@@ -1,0 +1,151 @@
+`timescale 1ns / 1ps
+
+module fb_domain (
+    input  logic        fb,
+    input  logic        clk_ref,
+    input  logic        reset_n,
+    input  logic [3:0]  nint,
+    input  logic [16:0] frac,
+    input  logic        sign,
+    input  logic        lms_en,
+    input  logic        offset_en,
+    input  logic [8:0]  gain_preset,
+    input  logic [7:0]  trim_preset,
+    input  logic        load,
+    output logic [3:0]  p,
+    output logic        s,
+    output logic [7:0]  code,
+    output logic [8:0]  gain,
+    output logic [7:0]  trim,
+    output logic        cal_fail
+);
+
+    localparam logic [22:0] GAIN_MAX  = '1;
+    localparam logic [22:0] GAIN_STEP = 23'd512;
+    localparam int          RAIL_UPDATES = 1 << 14;
+    localparam logic signed [9:0] OFFSET_THRESHOLD = 10'sd16;
+
+    logic        reset_fb_n;
+    logic        lms_on;
+    logic        offset_on;
+    logic        sign_captured;
+
+    reset_synchronizer reset_sync (.clk(fb), .reset_n(reset_n), .synced_n(reset_fb_n));
+
+    synchronizer #(.WIDTH(2)) enable_sync (
+        .clk(fb), .reset_n(reset_fb_n), .d({lms_en, offset_en}), .q({lms_on, offset_on})
+    );
+
+    accumulator core (
+        .fb(fb), .reset_n(reset_fb_n), .nint(nint), .frac(frac), .p(p), .s(s), .code(code)
+    );
+
+    // sign settles about a nanosecond after the reference edge, and in lock the fb edge lies
+    // within tens of picoseconds of that same edge. it is captured on the falling reference
+    // edge instead, so the fb domain reads it half a period later (a half-period path).
+    always_ff @(negedge clk_ref or negedge reset_n) begin
+        if (!reset_n) sign_captured <= 1'b0;
+        else          sign_captured <= sign;
+    end
+
+    // high-pass of the residue, h = (r - r_prev) + h_prev - h_prev / 4
+    logic signed [7:0]  residue;
+    logic signed [7:0]  residue_previous;
+    logic signed [11:0] highpass;
+    logic signed [11:0] highpass_next;
+
+    assign residue       = {~code[7], code[6:0]};
+    assign highpass_next = (12'(residue) - 12'(residue_previous)) + highpass - (highpass >>> 2);
+
+    always_ff @(posedge fb or negedge reset_fb_n) begin
+        if (!reset_fb_n) begin
+            residue_previous <= -8'sd128;
+            highpass         <= '0;
+        end else begin
+            residue_previous <= residue;
+            highpass         <= highpass_next;
+        end
+    end
+
+    // sign-LMS on the gain; highpass still holds h of the edge whose sign was captured
+    logic        fractional;
+    logic        update;
+    logic        raise;
+    logic [22:0] weight;
+    logic [22:0] weight_next;
+    logic        at_rail;
+    logic [14:0] rail_count;
+    logic        take_presets;
+
+    assign fractional = frac != 17'd0 && frac != 17'd65536;
+    assign update     = lms_on && fractional && highpass != 12'sd0;
+    assign raise      = sign_captured == (highpass > 12'sd0);
+
+    always_comb begin
+        if (raise) weight_next = weight > GAIN_MAX - GAIN_STEP ? GAIN_MAX : weight + GAIN_STEP;
+        else       weight_next = weight < GAIN_STEP ? '0 : weight - GAIN_STEP;
+    end
+
+    assign at_rail = weight_next[22:14] == 9'd0 || weight_next[22:14] == 9'd511;
+    assign gain    = weight[22:14];
+
+    // the presets are taken on the first edge after reset, since a reset value must be a constant
+    always_ff @(posedge fb or negedge reset_fb_n) begin
+        if (!reset_fb_n) take_presets <= 1'b1;
+        else             take_presets <= 1'b0;
+    end
+
+    always_ff @(posedge fb or negedge reset_fb_n) begin
+        if (!reset_fb_n) begin
+            weight     <= '0;
+            rail_count <= '0;
+            cal_fail   <= 1'b0;
+        end else if (load || take_presets) begin
+            weight     <= {gain_preset, 14'd0};
+            rail_count <= '0;
+            cal_fail   <= 1'b0;
+        end else if (update) begin
+            weight <= weight_next;
+            if (!at_rail)
+                rail_count <= '0;
+            else if (rail_count != RAIL_UPDATES[14:0])
+                rail_count <= rail_count + 15'd1;
+            if (at_rail && rail_count == RAIL_UPDATES[14:0] - 15'd1)
+                cal_fail <= 1'b1;
+        end
+    end
+
+    // offset loop, one trim step per 256-edge window
+    logic [7:0]        window;
+    logic signed [9:0] tally;
+    logic signed [9:0] tally_next;
+
+    assign tally_next = tally + (sign_captured ? 10'sd1 : -10'sd1);
+
+    always_ff @(posedge fb or negedge reset_fb_n) begin
+        if (!reset_fb_n) begin
+            trim   <= '0;
+            window <= '0;
+            tally  <= '0;
+        end else if (load || take_presets) begin
+            trim   <= trim_preset;
+            window <= '0;
+            tally  <= '0;
+        end else if (!offset_on) begin
+            window <= '0;
+            tally  <= '0;
+        end else begin
+            window <= window + 8'd1;
+            if (window == 8'd255) begin
+                tally <= '0;
+                if (tally_next >= OFFSET_THRESHOLD && trim != 8'd0)
+                    trim <= trim - 8'd1;
+                else if (tally_next <= -OFFSET_THRESHOLD && trim != 8'd255)
+                    trim <= trim + 8'd1;
+            end else begin
+                tally <= tally_next;
+            end
+        end
+    end
+
+endmodule

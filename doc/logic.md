@@ -1,29 +1,236 @@
 # Logic
 
-The logic runs at the reference rate in two clock domains. The fb domain is clocked by the DTC output, so that the DTC code changes only after its edge has left the DTC. The clk_ref domain holds the register port, the start-up sequencer, the band search, lock detection and the monitor search. Only the accumulator is built so far. The rest of this page gives the rules that the other parts must keep.
+The logic is synthesisable SystemVerilog in rtl/, with venfracsynth_logic as its top. It runs in two clock domains. The clk_ref domain, clocked by the 50 MHz reference, holds the register port, the start-up sequencer with the band search and lock detection, and the monitor search. The fb domain is clocked by the DTC output, so the DTC code changes only after its edge has left the DTC. It holds the accumulator, the high-pass of the residue, the sign-LMS on the DTC gain and the offset loop on the sense trim. The fb domain runs through the band search, because the counters take P and S from the accumulator while the search counts fb.
 
-## Accumulator
+| Module | Domain | Contents |
+|---|---|---|
+| venfracsynth_logic | both | top, crossings between the domains |
+| registers | clk_ref | register port, channel checks, preset requests |
+| sequencer | clk_ref | start-up, band search, lock, loss of lock, acquisition time-out |
+| monitor_search | clk_ref | swapped successive-approximation search of the duty monitor |
+| fb_domain | fb | accumulator, high-pass, sign-LMS, cal_fail, offset loop, sign capture |
+| accumulator | fb | first-order accumulator and the DTC code |
+| edge_counter | fb to clk_ref | Gray count of fb edges |
+| handshake | either way | toggle handshake for a word |
+| synchronizer, reset_synchronizer | either | two-stage synchronisers |
 
-rtl/accumulator.sv is the fb-domain first-order accumulator. At every rising edge of fb it adds frac to a 16-bit residue. The carry selects the modulus of the divider, N = nint + carry, split as N = 2P + S for the counters. The DTC code is the top byte of the residue from before the update.
+## Ports
 
 | Port | Direction | Bits | Function |
 |---|---|---|---|
-| fb | in | 1 | clock, the DTC output |
-| reset_n | in | 1 | asynchronous reset, active low; clears residue, carry and code |
-| nint | in | 4 | integer part, 8 to 15 |
-| frac | in | 17 | F = frac / 2^16, 0 to 2^16 |
-| p | out | 4 | program count, N / 2 |
-| s | out | 1 | swallow count, N mod 2 |
+| clk_ref | in | 1 | reference clock from refbuf |
+| reset_n | in | 1 | asynchronous reset, active low, released through a synchroniser in each domain |
+| fb | in | 1 | DTC output, clock of the fb domain |
+| sign | in | 1 | sense flip-flop output, high when fb rose before the sampling edge |
+| mon_cmp | in | 1 | StrongARM latch output of the duty monitor |
+| reg_write | in | 1 | write strobe, sampled on the rising edge of clk_ref |
+| reg_address | in | 4 | register address |
+| reg_write_data | in | 17 | write data |
+| reg_read_data | out | 17 | read data of the addressed register, combinational |
+| en | out | 1 | bias enable |
+| hold | out | 1 | holds the PFD's up and dn low |
+| preset | out | 1 | ties vctrl to the mid-window divider |
+| band | out | 4 | ring band |
+| icp | out | 3 | pump current code |
+| p, s | out | 4, 1 | program and swallow counts of the divider, N = 2P + S |
 | code | out | 8 | DTC code |
+| gain | out | 9 | DTC gain code |
+| trim | out | 8 | sense trim code |
+| mon_en | out | 1 | monitor bias, high only during a reading |
+| mon_swap | out | 1 | swaps the clock phases at the monitor's integrators |
+| mon_dac | out | 6 | monitor offset DAC |
+| mon_start | out | 1 | high resets the integrators, its rising edge fires the latch |
 
-The counters load p and s at the rising edge of div, a DTC delay before the fb edge that clocks the accumulator. The division cycle that ends at div edge k therefore takes its modulus from the carry set at fb edge k-2, and its edge is early by the residue r(k-2) times one oscillator period. fb edge k-1 writes exactly that residue into the DTC code, so the code is one register stage behind the carry. A slip of one stage would leave the whole sawtooth of F·Tvco at the phase detector.
+## Registers
 
-frac is 17 bits wide so that frac = 2^16 gives a carry on every cycle. Nint = 15 with F = 1 is then the 800 MHz integer channel, N = 16. p and s come straight from the carry register, so they read N = nint while reset is held, which the band search needs. nint may change only while reset is held.
+A write takes effect at the rising edge of clk_ref on which reg_write is high. Reads are combinational from reg_address.
 
-tests/test_accumulator.py runs the Icarus testbench tests/accumulator_tb.sv. It checks the carry sequence, the code and the modulus against a reference model at every edge for nint and frac pairs that include frac = 0, 1, 32768, 64225, 65535 and 65536, checks that the code is one stage behind the carry, and checks that no output is unknown after reset. In the loop benches the accumulator runs through ngspice's d_cosim with Icarus (build/cosim/accumulator.vvp), with 1 ns standing in for the clock-to-output delay of the synthesized logic, and its outputs reach the DTC and the counters through kit inverters.
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | ctrl | 4:0 | 0 | enable (0), lms_en (1), mon_en (2), mon_start (3), manual (4) |
+| 1 | nint | 3:0 | 15 | integer part, 8 to 15 |
+| 2 | frac | 16:0 | 64225 | F = frac / 2^16, 0 to 2^16 |
+| 3 | band | 3:0 | 0 | writes the band used in manual mode, reads the band in use |
+| 4 | icp | 2:0 | 2 | pump code |
+| 5 | gain | 8:0 | 96 | writes the gain preset, reads the gain code in use |
+| 6 | trim | 7:0 | 128 | writes the trim preset, reads the trim code in use |
+| 7 | mon_window | 13:0 | 48, 80 | low limit (6:0) and high limit (13:7) of mon_code, 46 to 54 % |
+| 8 | status | 13:0 | 0 | read only, see below |
 
-## Rules for the parts not yet built
+| status bit | Name | Meaning |
+|---|---|---|
+| 0 | locked | the sequencer is in lock |
+| 1 | lost | lock was lost since the last channel write or enable |
+| 2 | cal_fail | the gain code rested at 0 or 511 for 2^14 consecutive LMS updates |
+| 3 | acq_fail | three acquisitions in a row failed to lock |
+| 4 | bad_setting | the last write of nint or frac was refused |
+| 5 | mon_done | a monitor reading has finished |
+| 6 | mon_flag | mon_code of the last reading lies outside mon_window |
+| 13:7 | mon_code | result of the last reading |
 
-The LMS must capture sign(e) in the middle of the reference cycle, well clear of both the reference and the fb edge, and only then pass it to the fb domain. The sense flip-flop's output changes one clock-to-output delay after the reference edge (228 ps at tt, 313 ps at ss from the trim-delayed clock, doc/pfd.md), while an fb-domain register would sample it one clock-tree delay after the fb edge, and in lock the two edges lie within tens of picoseconds. Which edge's sign a register clocked by fb takes would then depend on the corner. At F = 0.5 the residue alternates every cycle, a one-cycle slip inverts every product, and the gain runs to the end of its range. The capture path must carry a timing constraint, and the LMS bench needs a case at F = 0.5 with real delays at the slow and fast corners (DR-13 in doc/design_review.rst).
+The whole write word is checked, so nint must lie between 8 and 15 and frac must not exceed 2^16. A refused write keeps the old value, sets bad_setting and does not disturb the loop. The next accepted write of nint or frac clears bad_setting. Any accepted write of nint or frac while enable is set restarts the sequence from any state. The ctrl bit mon_start reads back as busy while a reading runs, and a write of mon_start starts a reading only if mon_en is set in the same write. lms_en enables the LMS and the offset loop together, and both run only while locked. Clearing enable resets the fb domain, so gain and trim return to their last presets.
 
-The other rules are those of the design review: the LMS is held on integer channels and while the high-passed residue is zero (DR-3), the band search checks the neighbouring band after its fourth trial (DR-5), lock uses running totals with an acquisition time-out (DR-8), the monitor code is c1 - c2 + 64 (DR-9), and hold is asserted through the band search (DR-11).
+A write of gain or trim sends one preset word across to the fb domain with a select bit for each field. The fb domain loads the selected field and reloads the other with its present code, so a trim write drops the LMS fraction below one gain code and nothing more. gain and trim read back the codes in use through a second handshake that runs continuously.
+
+## Start-up sequencer
+
+| State | en | hold, preset | Leaves when |
+|---|---|---|---|
+| OFF | 0 | 1 | enable is set |
+| LOAD | 1 | 1 | the channel has crossed to the fb domain and the wait is over (256 cycles after enable, 192 after any other restart, at most 1024) |
+| SETTLE | 1 | 1 | 8 cycles after each band change |
+| COUNT | 1 | 1 | 128 cycles of counting fb |
+| ACQUIRE | 1 | 0 | three 64-cycle windows in a row count 64 fb edges, or 4096 cycles have passed |
+| LOCKED | 1 | 0 | the running difference of fb and reference edges exceeds two |
+| FAILED | 1 | 1 | a channel write or enable cleared |
+
+At each restart LOAD copies nint and frac into shadow registers and sends them to the fb domain, and the accumulator changes channel at one fb edge. The wait in LOAD lets the preset pull vctrl to mid-window. The preset pulls an empty filter to within 35 mV of mid-window in 3.4 us at tt, which suggests a time constant near 1 us, so 192 cycles (3.84 us) should leave about 25 mV of a start at a rail. This is an estimate, not a run.
+
+The band search counts fb over 128 reference cycles with preset and hold high. Four binary trials set one band bit each, from band 8 down, and keep the bit when the count is below 128. The band next to the last trial is then counted, above it when the last trial was slow and below it when it was fast, and the band whose count lies nearer 128 is kept, the lower one on a tie (DR-5). The band settles for 8 cycles with hold still high before preset and hold are released (DR-11). In manual mode the search is skipped and the band register is used.
+
+Lock is declared after three 64-cycle windows in a row count exactly 64 fb edges. From lock on, the difference between fb and reference edges is kept as a running total, and a difference of more than two sets lost and restarts the search (DR-8). An acquisition that has not locked within 4096 cycles restarts the search, and the third failure in a row sets acq_fail and holds the loop with preset and hold high. Lock clears the attempt count.
+
+fb is counted by an 8-bit Gray counter in its own domain. The count is captured on the falling edge of clk_ref and synchronised by two flip-flops on the rising edge. In lock the fb edges sit on the rising reference edge, so a count taken on that edge would read one edge more or less from cycle to cycle and no window would read 64 for long.
+
+## fb domain
+
+rtl/accumulator.sv adds frac to a 16-bit residue at every rising edge of fb. The carry sets the modulus of the divider, N = nint + carry, split as N = 2P + S. The DTC code is the top byte of the residue from before the update. The counters load P and S at the div edge, a DTC delay before the fb edge that clocks the accumulator, so the division cycle ending at div edge k takes its modulus from the carry set at fb edge k-2. Its edge is early by the residue r(k-2) times one oscillator period, and fb edge k-1 writes exactly that residue into the code. A code one stage earlier would leave the whole sawtooth of F·Tvco at the phase detector. frac is 17 bits wide, so frac = 2^16 gives a carry on every cycle and N = 16.
+
+The other rules are shared exactly with the model's replica (venfracsynth.model.FbLogic):
+
+- The residue is r(k) = code(k) - 128, where code(k) is the code applied to fb edge k.
+- The high-pass gives h(k) = (r(k) - r(k-1)) + h(k-1) - (h(k-1) >>> 2) in 12 bits, which cannot overflow.
+- The sign s(k) of edge k is captured on the falling reference edge after it and used at fb edge k+1 together with h(k).
+- The sign-LMS updates only on fractional channels (frac other than 0 and 2^16), with the LMS enabled and h(k) not zero. The 23-bit weight g rises by 2^9 when s(k) equals (h(k) > 0) and falls by 2^9 otherwise, saturating at 0 and 2^23 - 1, and the gain code is g[22:14].
+- cal_fail is set on the 2^14-th consecutive LMS update whose new gain code is 0 or 511, and stays set until reset or a preset load.
+- The offset loop sums s as +1 or -1 over windows of 256 fb edges. At the end of a window a sum of +16 or more lowers trim by one (an earlier sampling edge), and a sum of -16 or less raises it, saturating at 0 and 255.
+
+After reset the high-pass starts from r = -128 and h = 0, and gain and trim take their presets on the first fb edge. While load is high they take the presets on every edge. Integer channels leave the gain untouched, so the static sense offset cannot drive it into a rail (DR-3).
+
+The fb_domain module is also the logic of the transistor loop's d_cosim.
+
+| fb_domain port | Direction | Bits | Function |
+|---|---|---|---|
+| fb | in | 1 | clock |
+| clk_ref | in | 1 | falling edge captures sign |
+| reset_n | in | 1 | asynchronous reset, released on the second fb edge |
+| nint, frac | in | 4, 17 | channel, changed only between fb edges |
+| sign | in | 1 | sense flip-flop output |
+| lms_en, offset_en | in | 1, 1 | synchronised inside, two fb edges of latency |
+| gain_preset, trim_preset | in | 9, 8 | presets |
+| load | in | 1 | synchronous to fb; high makes gain and trim take the presets |
+| p, s, code | out | 4, 1, 8 | divider counts and DTC code |
+| gain, trim | out | 9, 8 | DTC gain code and sense trim code |
+| cal_fail | out | 1 | calibration failure |
+
+## Monitor search
+
+A reading starts from a ctrl write with mon_en and mon_start set. mon_en rises, and mon_start stays high for one cycle to reset the integrators. Each comparison then integrates for two reference cycles with mon_start low (the parameter MON_INTEGRATE_CYCLES, 2 to 4), and the rising edge of mon_start fires the latch, whose output is taken at the end of that cycle while the integrators reset again. A high mon_cmp means that the duty seen by the integrators lies above the offset DAC's point, and the bit under trial is kept. Six comparisons with mon_swap low give c1 and six with mon_swap high give c2. mon_code = c1 - c2 + 64, the duty is 34 % + 0.25 % × mon_code, and mon_flag is set when mon_code lies outside mon_window (DR-9). A reading takes 37 reference cycles (0.74 us), and mon_en falls with mon_done.
+
+## Clock-domain crossings
+
+| Signal | From, to | Crossing |
+|---|---|---|
+| reset_n | pin, both | reset synchroniser in each domain, asynchronous assertion |
+| nint, frac shadows | clk_ref, fb | toggle handshake, loaded at each restart |
+| gain and trim presets | clk_ref, fb | toggle handshake with a select bit for each field |
+| gain and trim in use | fb, clk_ref | toggle handshake, repeated continuously |
+| lms_en and offset_en (lms_en and locked, registered) | clk_ref, fb | two-stage synchroniser |
+| cal_fail | fb, clk_ref | two-stage synchroniser |
+| fb edge count | fb, clk_ref | Gray code captured on the falling clk_ref edge, then two stages |
+| sign | sense flip-flop, fb | captured on the falling clk_ref edge, read by the next fb edge |
+
+A handshake's source holds its word until the acknowledge returns, so the destination never copies a changing word. The sequencer does not start the search before the channel has arrived, and a second restart during a transfer waits for it.
+
+The sense flip-flop's output settles one ref-to-sign delay after the reference edge (0.58 ns at ff to 1.18 ns at ss), and in lock the fb edge lies within tens of picoseconds of that same edge. A register clocked by fb would take the sign of the present edge or of the one before depending on the corner, and at F = 0.5 a slip of one edge inverts every product of the LMS (DR-13). The capture register on the falling reference edge removes the race. The path from it to the fb domain must be constrained as a half-period path (10 ns less the clock skew between the reference and fb trees), and the path from the sign pin to the capture register has the same half period.
+
+## Synthesis
+
+`make synth` runs tools/synth.tcl in Yosys with read_slang on every file in rtl/ except the d_cosim wrappers. It synthesises venfracsynth_logic flattened, fails if any latch remains or if `check` reports a problem, maps to sky130_fd_sc_hd at tt without the low-power and probe cells, writes build/synth/venfracsynth_logic.v and prints the cell count. The only warnings in the log are ABC's notes on a combinational network and on multi-output cells. The OpenROAD flow is not run yet.
+
+## Bench
+
+benches/logic.py (`make logic`, and the bench logic of signoff/venfracsynth.toml with no corners) runs the reset test and then the cocotb cases in one Icarus run, and prints reset_unknowns, failures and cases. A case that fails counts in failures. The bench exits non-zero when Icarus or cocotb cannot build or run, when the results file is missing or unreadable, or when the reset test does not report.
+
+The reset test (tests/logic/reset_tb.sv) pulses reset_n low with both clocks running and counts the output bits that are X or Z while reset is held and 20 cycles after its release, with reg_read_data read at all 16 addresses each time (642 bits).
+
+The cocotb bench (tests/logic/cases.py, tests/logic/harness.py) closes the logic around the model's per-edge plant (venfracsynth.model.Plant) with the block parameters of a corner from tests/cases/params_tt.json, params_ss.json or params_ff.json. clk_ref is generated in the testbench with rising edges at k × 20 ns. The plant gives each divider edge from the modulus read after the fb edge before last and each fb edge from the DTC code read after the last one, as the accumulator section describes. Each fb edge is paired with a reference edge as the tri-state detector pairs them, so edges that arrive while the other input is awaited are swallowed and nothing is paired while hold is high. sign takes each comparison's decision one ref-to-sign delay of the corner after the reference edge, and falls to 0 for a reference edge without an fb edge in time. fb does not run while en is low, because the DTC takes its current from the bias block. The cold start begins from vctrl at the bottom of the control window, the lowest point of the band table. The monitor cases answer each latch decision from a model of the integrators and latch with an offset (tests/logic/monitor_model.py).
+
+| Case | Shows |
+|---|---|
+| cold_start_tt, _ss, _ff | lock at 15.98 from enable with each corner's band table, the band nearest the target at the preset, five or six band settings with hold high, vctrl inside the window, output frequency within 10 ppm, phase error spread under 40 ps |
+| band_edges_ss, _ff | targets just under the upper band and just over the lower band of an adjacent pair, each kept in the nearer band (DR-5) |
+| lms_098_gain_high_offset_high, lms_098_gain_low_offset_low | F = 0.98 from +10 % gain with +60 ps sense offset and from -10 % with -60 ps: mean gain error of the last 2048 edges within 0.5 % and the decision point within 3 ps of the pump's zero after 20000 cycles (DR-1, DR-2) |
+| lms_030_gain_high_offset_low, lms_030_gain_low_offset_high | the same at F = 0.30 with the offsets the other way |
+| lms_1_64_gain_high_offset_high, lms_1_128_gain_low_offset_low | the same at F = 1/64 and 1/128, residue patterns of 781 and 391 kHz, after 30000 cycles |
+| sign_delay_ss, _ff | F = 0.5 from +5 % gain with the ref-to-sign delay and block parameters of ss and ff (DR-13) |
+| integer_8_0, integer_16_0 | 2^16 cycles at 8.0 and 16.0 with +60 ps of sense offset: no cal_fail, the gain code never moves, lock held (DR-3, DR-10) |
+| drift_lost_relock | lock in manual mode 20 mV under the top of a band's window, manual cleared, then every band 2 % slower: lost, a new search and lock in another band (DR-8) |
+| acquisition_fails | every band too slow for 16.0: acq_fail after three released attempts, hold high afterwards (DR-8) |
+| dtc_short_of_period | DTC full scale scaled so that gain 511 falls 30 % short of one period: the gain reaches 511 and cal_fail follows after 2^14 to 1.05 × 2^14 edges |
+| refused_writes | nint 7 and 16 and frac 2^16 + 1 while locked: refused, flagged, registers unchanged, no restart |
+| channel_written_twice | from lock at 15.98, nint = 8 and 250 cycles (5 us) later frac = 32768, the second write landing in the band search: lock at 425.0 MHz (DR-20) |
+| presets_written_in_lock | gain and trim writes while locked take effect without a restart |
+| monitor_47, monitor_53 | swapped reading of 47 % and 53 % with latch offsets of +0.4 % and -0.6 %: the model's code exactly, no flag, 37 cycles of bias (DR-9) |
+| monitor_outside_window, monitor_narrow_window | 56.6 % with the default window, and 47 % with a window of 48 to 52 %: flag set |
+
+tests/test_logic_bench.py checks that the reset test passes, that a flip-flop left out of the reset is caught, that RTL which does not build fails the bench, that a case missing from or failing in the results counts as failed, that an unreadable results file fails, the monitor model's known answers, and that adding the two readings in place of c1 - c2 + 64 fails monitor_47.
+
+Slips were planted on copies of the RTL, each copy marked as a deliberate test bug, and the cases named below were run on each with the committed parameters. The cases that caught them:
+
+| Slip | Cases run | Caught by |
+|---|---|---|
+| DTC code taken from the residue after the update (no one-stage delay) | cold_start_tt, lms_098_gain_high_offset_high, sign_delay_ss | all three (spread 1429, 1491 and 1139 ps) |
+| LMS correlating with the raw residue instead of h | lms_098_gain_high_offset_high, lms_1_64_gain_high_offset_high | lms_1_64_gain_high_offset_high (+67.6 % gain error); at F = 0.98 it converges as the high-pass does |
+| sign captured by the fb edge | sign_delay_ss, sign_delay_ff | both (gain error +249 % and +175 %) |
+| last trial kept without counting the neighbour | band_edges_ss, band_edges_ff | both |
+| the two monitor readings added | monitor_47, monitor_53 | both |
+
+## Results
+
+The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json, which the model bench measured on the schematics. They are from one run of `python3 benches/logic.py` from the project's root on one core. The cell count is from one run of `make synth`.
+
+| Figure | Value | Run |
+|---|---|---|
+| reset_unknowns | 0 of 642 bits | benches/logic.py |
+| cases | 25 | benches/logic.py |
+| failures | 2 (lms_1_128_gain_low_offset_low, drift_lost_relock) | benches/logic.py |
+| CPU, reset test and all cases | 132 s | benches/logic.py |
+| Cells after synthesis | 2248, of which 540 flip-flops (9 on the falling clk_ref edge) | make synth |
+| Area after synthesis | 24740 um^2 | make synth |
+
+| Case | Result | Figures |
+|---|---|---|
+| cold_start_tt | pass | lock 1169 cycles after enable in band 13 (trials 8, 12, 14, 13, neighbour 12), vctrl 0.857 V, 798.9998 MHz, spread 7.3 ps |
+| cold_start_ss | pass | band 15 (8, 12, 14, 15, neighbour 14), vctrl 0.753 V, spread 5.8 ps |
+| cold_start_ff | pass | band 9 (8, 12, 10, 9, neighbour 10), vctrl 1.053 V, spread 6.7 ps |
+| band_edges_ss | pass | 476.30 MHz in band 9 at 0.782 V, 455.28 MHz in band 8 at 0.917 V |
+| band_edges_ff | pass | 457.83 MHz in band 2 at 0.859 V, 437.08 MHz in band 1 at 0.997 V |
+| lms_098_gain_high_offset_high | pass | +9.57 % to +0.01 %, within 0.5 % after 13813 edges, trim 76, decision -0.43 ps from the pump's zero |
+| lms_098_gain_low_offset_low | pass | -9.83 % to +0.04 %, after 14800 edges, trim 185, -0.53 ps |
+| lms_030_gain_high_offset_low | pass | +9.61 % to +0.01 %, after 13691 edges, trim 186, +0.57 ps |
+| lms_030_gain_low_offset_high | pass | -10.08 % to +0.00 %, after 12471 edges, trim 76, -0.43 ps |
+| lms_1_64_gain_high_offset_high | pass | +9.96 % to -0.02 %, after 15584 edges, trim 76, -0.43 ps |
+| lms_1_128_gain_low_offset_low | FAIL | -10.18 % to -15.3 %, spread 239 ps |
+| sign_delay_ss | pass | +4.57 % to +0.03 %, after 355 edges |
+| sign_delay_ff | pass | +4.61 % to +0.08 %, after 508 edges |
+| integer_8_0 | pass | gain code 295 throughout, trim 76 |
+| integer_16_0 | pass | gain code 96 throughout, trim 76 |
+| drift_lost_relock | FAIL | 751.23 MHz locked in band 11 at 1.280 V, still locked at 1.368 V 4096 cycles after the drift |
+| acquisition_fails | pass | every band 37.1 % slow, acq_fail 14624 cycles after enable, three releases |
+| dtc_short_of_period | pass | DTC scaled by 0.157, gain 511 from edge 2977, cal_fail seen 16659 edges later |
+| refused_writes | pass | status 0x11 (locked, bad_setting) after each write, channel unchanged |
+| channel_written_twice | pass | second write during the search, lock 1104 cycles later at 425.0000 MHz |
+| presets_written_in_lock | pass | gain 120 and trim 140 read back, no restart |
+| monitor_47, monitor_53 | pass | mon_code 52 and 76 (47.00 and 53.00 %), no flag |
+| monitor_outside_window, monitor_narrow_window | pass | mon_code 90 and 52, flag set |
+
+The spread is the peak-to-peak phase error of the last 1024 comparisons. The gain errors are means over the last 2048 edges, and the decision point is the sense offset plus the trim's share less the pump's zero offset.
+
+## Limits
+
+The LMS does not converge at F = 1/128: from -10 % it ends at -15.3 % with a phase error spread of 239 ps (lms_1_128_gain_low_offset_low). At F = 1/256 it also diverges from either side, while F = 3/256 and above converge. When the residue pattern lies far inside the loop bandwidth the loop follows the ramp, and only the few edges after each wrap carry the gain error. The offset loop then nulls the mean sign with those edges included. Channels whose F lies within about 0.01 of 0 or 1 are therefore not calibrated by the rules above. doc/failures/logic-lms-slow-residue.md gives the runs.
+
+drift_lost_relock fails with the present plant. Its pump keeps its full current outside the control window, so the loop follows the drift to 1.368 V, 68 mV above the window, and never loses lock. The real pump's cascodes leave saturation there (the window is set by them), so the case needs a plant whose pump current falls outside the window.
+
+The monitor circuit is not built, so the reading's timing (reset cycle, latch fired by mon_start, output held until the next decision) is an assumption that the monitor bench must confirm.
