@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "venfracsynth.toml"
+FOLDER = ROOT / "build" / "crossings"
+
+# slow and cold, fast and hot at the low supply, then each transistor corner with the other
+# end of the passives at its own supply and temperature
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "fast_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "slow_low_rc": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "fast_high_rc": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+
+# the shortest bench of each block; the divider already ran at the first two crossings
+BENCHES = {
+    "pfd": ("python3 benches/pfd.py", list(CROSSINGS)),
+    "pfd_pump": ("python3 benches/pfd_pump.py", list(CROSSINGS)),
+    "osc": ("python3 benches/osc.py", list(CROSSINGS)),
+    "duty": ("python3 benches/duty.py", list(CROSSINGS)),
+    "divider": ("python3 benches/divider.py", ["slow_low_rc", "fast_high_rc"]),
+    "dtc_inl": ("python3 benches/dtc.py --inl", list(CROSSINGS)),
+    "dtc_range": ("python3 tools/crossings.py dtc-range", list(CROSSINGS)),
+}
+
+# full scales that the DTC must reach: one oscillator period at each end of the range
+DTC_PERIODS = {"800mhz": 1.25e-9, "400mhz": 2.5e-9}
+
+PASSIVES = {"typ": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+def kit():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("PDK_ROOT unset")
+    path = Path(pdk) / "sky130A" / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise SystemExit(f"no combined SPICE models under {path}")
+    return path
+
+
+def header(name, process, vdd, temp, res, cap, seed=1):
+    """Corner header in the form that signoff writes for a command bench."""
+    if process not in ("tt", "ss", "ff", "sf", "fs") or res not in PASSIVES or cap not in PASSIVES:
+        raise ValueError(f"unknown corner {process}, res {res}, cap {cap}")
+    models = kit()
+    res_parameters, res_name = PASSIVES[res]
+    cap_parameters, cap_name = PASSIVES[cap]
+    includes = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{res_parameters}.spice",
+        f"continuous/parameters_cap_{cap_parameters}.spice",
+        *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/res_{res_name}__cap_{cap_name}.spice",
+        f"rescap/res_{res_name}__cap_{cap_name}__lin.spice",
+    ]
+    lines = [f"* {name}"]
+    lines += [f".param {switch}=0" for switch in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {factor}=1" for factor in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    for include in includes:
+        if not (models / include).is_file():
+            raise SystemExit(f"the kit has no {include}")
+        lines.append(f".include {models / include}")
+    lines += [f".option seed={seed} ", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlists():
+    config = tomllib.loads(CONFIG.read_text())
+    library = config["library"]
+    paths = [ROOT / library["netlist"].format(cell=cell) for cell in library["cells"]]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SystemExit("netlists missing, run make netlists: " + ", ".join(missing))
+    return paths
+
+
+def prepare(crossing, bench, folder=FOLDER):
+    """Run folder, header, cell netlist and the SIGNOFF_* variables of one bench at one crossing."""
+    corner = CROSSINGS[crossing]
+    base = Path(folder) / crossing / bench
+    work = base / "run"
+    work.mkdir(parents=True, exist_ok=True)
+    (base / "header.spice").write_text(header(crossing, **corner))
+    lines = [f"* The cells of bench {bench}"] + [f'.include "{path}"' for path in cell_netlists()]
+    (base / "cells.spice").write_text("\n".join(lines) + "\n")
+    (base / "spice").mkdir(exist_ok=True)
+    (base / "spice" / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({
+        "SIGNOFF_HEADER": str(base / "header.spice"),
+        "SIGNOFF_NETLIST": str(base / "cells.spice"),
+        "SIGNOFF_DIR": str(work),
+        "SIGNOFF_CORNER": crossing,
+        "SIGNOFF_PROCESS": corner["process"],
+        "SIGNOFF_VDD": f"{corner['vdd']:g}",
+        "SIGNOFF_TEMP": f"{corner['temp']:g}",
+        "SIGNOFF_SEED": "",
+        "SIGNOFF_RES": corner["res"],
+        "SIGNOFF_CAP": corner["cap"],
+        "SIGNOFF_HBT": "typ",
+        "SPICE_USERINIT_DIR": str(base / "spice"),
+        "OMP_NUM_THREADS": "1",
+    })
+    return base, environment
+
+
+def run(crossing, bench, folder=FOLDER):
+    """Run one bench at one crossing; its output goes to run.log beside the run folder."""
+    command, _ = BENCHES[bench]
+    base, environment = prepare(crossing, bench, folder)
+    started = time.monotonic()
+    with open(base / "run.log", "w") as log:
+        result = subprocess.run(command, shell=True, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    print(f"{bench} at {crossing}: exit {result.returncode}, {time.monotonic() - started:.0f} s wall, "
+          f"see {base / 'run.log'}")
+    return result.returncode
+
+
+def dtc_range():
+    """Full scale at the lowest and highest gain code, at the corner that the SIGNOFF variables give."""
+    sys.path.insert(0, str(ROOT))
+    from venfracsynth import dtc, measure, ngspice
+
+    highest = dtc.GAIN_CODES - 1
+    try:
+        header, netlist, folder = ngspice.signoff_paths()
+        vdd = ngspice.corner_vdd()
+        scales = dtc.fullscales(folder / "range", header, netlist, [0, highest], vdd)
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        print(f"dtc-range failed: {error}", file=sys.stderr)
+        return 1
+    share = dtc.FULL_CODE / 2**dtc.CODE_BITS
+    print(f"fullscale_ps_gain0 = {scales[0] * 1e12:.1f}")
+    print(f"fullscale_ps_gain{highest} = {scales[highest] * 1e12:.1f}")
+    print(f"gain_range = {scales[highest] / scales[0]:.3f}")
+    for name, period in DTC_PERIODS.items():
+        print(f"reaches_{name} = {int(scales[0] <= share * period <= scales[highest])}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+    show = commands.add_parser("header", help="print the corner header of a crossing")
+    show.add_argument("crossing", choices=CROSSINGS)
+    one = commands.add_parser("run", help="run one bench at one crossing")
+    one.add_argument("crossing", choices=CROSSINGS)
+    one.add_argument("bench", choices=BENCHES)
+    every = commands.add_parser("all", help="run every bench at its crossings, one at a time")
+    commands.add_parser("dtc-range", help="DTC full scale at gain codes 0 and 511, under SIGNOFF variables")
+    for command in (one, every):
+        command.add_argument("--folder", type=Path, default=FOLDER, help="where the runs go")
+    arguments = parser.parse_args()
+
+    if arguments.command == "header":
+        sys.stdout.write(header(arguments.crossing, **CROSSINGS[arguments.crossing]))
+        return 0
+    if arguments.command == "dtc-range":
+        return dtc_range()
+    if arguments.command == "run":
+        return run(arguments.crossing, arguments.bench, arguments.folder)
+    failed = [(bench, crossing) for bench, (_, crossings) in BENCHES.items() for crossing in crossings
+              if run(crossing, bench, arguments.folder) != 0]
+    for bench, crossing in failed:
+        print(f"failed: {bench} at {crossing}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
