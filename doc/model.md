@@ -1,0 +1,161 @@
+# Loop model
+
+venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, scipy and python-control). Every parameter it uses is measured at the corner from the schematics by venfracsynth/params.py, through the same runs and measurement code that the block benches use. The model gives three things: the bandwidth and phase margin of every channel, a per-reference-cycle run of the fractional loop with its calibration logic (the LMS convergence and the spur), and the closed-loop shapes that the jitter estimate of venfracsynth/jitter.py integrates. The same per-edge plant serves the cocotb bench of the logic and the model's half of the loop bench's step comparison.
+
+## Parameters
+
+`params.measure(folder, header, netlist, vdd)` runs the characterisation at the corner of the header and returns a dict that `params.save` and `params.load` write and read as JSON. It takes about nine minutes of CPU at a corner, most of it in the band table.
+
+| Key | Meaning | Measured by |
+|---|---|---|
+| bands | frequency at vctrl = 0.5 V, vdd/2 and vdd - 0.5 V in each of the 16 bands | `osc.simulate`, one run a band as the osc bench makes it |
+| icp_a, icp_code | slope of the pump's net charge against the phase offset at code 2, within 40 ps of zero | benches/pump_icp.sp: pfd and pump with vctrl held at vdd/2, nine offsets from -800 to +800 ps and the sense sweep, a straight line through the charge of every cycle within 40 ps |
+| pump_offset_s | fb - ref at which that line crosses zero charge | same run |
+| pump_charge | net charge a cycle at -800, -400, -100, +100, +400 and +800 ps, with the line's values at -40, 0 and +40 ps | same run |
+| pfd_reset_s | dn pulse at zero offset | same run |
+| sense.offset_s | decision point of the sense flip-flop at trim 128, less pump_offset_s | same run: fb from 14 ps early to 14 ps late in 2 ps steps, sign read 2 ns before the next cycle |
+| sense.clk_to_sign_s | ref pin to the first change of sign, median | same run |
+| sense.trim_step_s | trim step | not measured here; the largest step of the pfd bench at the corner (1.10, 1.50 and 0.84 ps at tt, ss and ff) |
+| r_ohm, c1_f, c2_f | loop filter | benches/filter.sp: admittance at vctrl from 10 kHz to 500 MHz, fitted by R, C1 and C2 within 2 % at every point |
+| vpreset_v, preset_ohm | preset voltage and the preset's resistance at mid-window | benches/filter.sp, operating point |
+| dtc | full scale at gain codes 0, 128, 256, 384, 511 and around the 799 MHz preset, the preset's LSB and INL over all 256 codes, the base delay | `dtc.characterise`, the DTC bench's fast INL measurement |
+
+The gain curve between the measured codes follows the DAC's unit-count shape, log((230 + g)/(741 - g)), with the measured residue interpolated. `venfracsynth/data/dtc_gain_steps.json`, when present, holds the DAC's one-code steps under mismatch at its carries, and each sample's steps replace the shape's there.
+
+tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of model bench runs, and each names its command in its generator key. They serve the cocotb bench and the unit tests. The tt and ff files come from the runs in the results below. The ss file comes from an earlier run of the same code, because the last ss run stopped in the DTC's characterisation (see Results).
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| Icp at code 2, within 40 ps (uA) | 53.32 | 55.09 | 53.61 |
+| Pump zero-charge offset (ps) | +10.3 | +14.1 | +7.4 |
+| Charge at +800 ps and -800 ps (fC) | +38.4, -38.3 | +39.7, -40.2 | +39.4, -38.9 |
+| R (kohm) | 14.00 | 16.77 | 11.70 |
+| C1, C2 (pF) | 35.00, 1.756 | 39.28, 1.971 | 30.95, 1.553 |
+| Preset voltage (V) | 0.886 | 0.845 | 0.927 |
+| Minimum pulse (ps) | 207 | 289 | 155 |
+| Sense offset at trim 128 (ps) | -3.3 | -1.1 | -2.4 |
+| ref pin to sign (ps) | 838 | 1176 | 585 |
+| DTC preset gain, LSB (ps) | 97, 4.901 | 92, 4.896 | 121, 4.884 |
+| DTC INL, lowest and highest (LSB) | -0.34, +0.43 | -0.38, +0.47 | -0.16, +0.48 |
+| DTC base delay (ns) | 2.262 | 2.749 | 1.932 |
+| Parameter CPU: pump, DTC, bands, all (s) | 126, 131, 291, 552 | all 642 | 138, 223, 409, 775 |
+
+These are schematic figures from the runs that wrote the committed files. The slope of the charge near zero runs 7 to 10 % above the nominal 50 uA at every corner, while over ±800 ps it is about 48 uA at tt (doc/failures/model-pump-large-signal.md). The loop figures use the slope near zero and the plant follows the whole curve. The sense offset is resolved to 2 ps by the sweep.
+
+## Loop equations
+
+The pump delivers a charge Icp times the phase error once a reference period. Between comparisons the filter and the oscillator give the continuous open loop
+
+    L(s) = Icp Z(s) Kvco / (N s),    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+with Kvco in Hz/V, whose impulse response is
+
+    h(t) = K (t + tz - tp + (tp - tz) exp(-t / tp)),    K = Icp Kvco / (N (C1 + C2)),  tz = R C1,  tp = R C1 C2 / (C1 + C2).
+
+Each comparison lands half a reference period after its sampling instant, so the sampled open loop is the impulse-invariant transform
+
+    L(z) = Tref * sum over n >= 1 of h((n - 1/2) Tref) z^-n
+
+built as one rational function over (z - 1)^2 (z - exp(-Tref / tp)). The bandwidth is the first frequency at which |L/(1 + L)| on the unit circle falls to -3 dB, which is the closed-loop response of output phase to reference phase. The phase margin is 180° plus the angle of L at its unity-gain crossing, and the closed loop's poles must lie inside the unit circle.
+
+For each channel the band is the one the logic's search keeps (four binary trials at the preset voltage, then the nearer neighbour), vctrl is where that band's parabola through its three points meets the target, and Kvco is the parabola's slope there. The sweep runs every 1 MHz from 400 to 800 MHz, 401 channels that include every integer channel and 800 MHz (Nint = 15, F = 1).
+
+## Per-edge plant
+
+`model.Plant(params, seed=0, gain_steps=None)` is the analog loop seen from the logic, one edge at a time.
+
+| Call or attribute | Function |
+|---|---|
+| enable, band, hold, preset, icp, gain, trim | controls, set before each call |
+| drift | fractional change of every band's frequency |
+| dtc_scale | scales the DTC full scale at every gain code |
+| sense_offset | decision point at trim 128 less the pump zero (s), from the parameters |
+| code_error | 256 delays (s) added to the DTC delay, zero unless a code-correlated error is given |
+| start(time, vctrl, zero) | places the last divider edge and the filter state |
+| next_div(modulus) | time of the divider edge `modulus` periods after the last one |
+| dtc_delay(code) | base + (code + INL) x LSB(gain) x dtc_scale + code_error |
+| compare(ref, fb) | applies the pump charge and returns the sense decision, 1 when fb is early |
+| vctrl, frequency | at the last divider edge |
+
+The oscillator's phase is integrated exactly over vctrl(t). Between pump events vctrl is a constant plus a ramp plus one exponential (two with preset high), and the band's curve is a parabola, so the phase has a closed form and the divider edge is found by Newton's method to 1e-10 of a period. The filter is solved exactly between events. A comparison delivers the charge that the measured curve gives at fb - ref (extended by its end slopes, and scaled by the pump code), as a pulse of Icp(code) clamped to one reference period, ending at the later edge, or starting at the last divider edge or the previous pulse's end if those are later. With hold high or enable low the pump gives no charge. With preset high vctrl is pulled towards vpreset through the measured preset resistance. The sense flip-flop decides 1 when fb - ref lies below pump_offset + sense_offset + (trim - 128) x trim_step. Against a stiff numerical solution of the same equations the divider edge agrees within 1e-16 s. A reference cycle with the Python logic takes about 140 us, most of it in next_div.
+
+The plant leaves out the pump's current mismatch beyond its offset, the ripple that the pump's reset pulse puts on vctrl, the DTC's dependence of base delay on gain, and every noise source.
+
+## Calibration logic
+
+`model.FbLogic` is a replica of rtl/fb_domain.sv from the edge after its presets are loaded, bit for bit where the logic is concerned:
+
+| Part | Rule |
+|---|---|
+| accumulator | acc + frac each fb edge, the carry sets N = nint + carry, the code is acc[15:8] from before the update |
+| high-pass | h_k = (r_k - r_k-1) + h_k-1 - (h_k-1 >>> 2), r_k = code_k - 128 |
+| LMS | on fb edge k + 1, with sign s_k and h_k: the 23-bit weight moves by 2^9, up when s_k equals (h_k > 0), only on fractional channels and when h_k is not zero; gain = weight[22:14] |
+| cal_fail | the gain at 0 or 511 for 2^14 consecutive updates |
+| offset loop | sum of +1 (fb early) and -1 over 256 edges; +16 or more steps trim down, -16 or less steps it up |
+
+`model.LoopRun` closes the plant and the logic edge by edge. At fb edge k the plant compares it with reference edge k, the logic updates with the sign of edge k - 1, the next divider edge is placed with the modulus read after fb edge k - 1, and fb edge k + 1 follows it by the DTC delay of the new code.
+
+## Spur measurement
+
+The output phase at each divider edge is 2π N fref times the edge's departure from an ideal clock at N fref, which counts the same oscillator periods. `model.spur_dbc` removes its mean and slope, applies a flat-top window and reads the largest bin from six bins above zero to 25 MHz. A phase sine of amplitude A gives sidebands of A/2 against the carrier, so the bin's amplitude over the window's sum is the sideband level in dBc. The flat-top window reads a tone within 0.02 dB wherever it falls between bins, and the known-answer tests hold a sine to 0.1 dB, a doubled amplitude to 6.02 dB and the larger of two tones in either order.
+
+The spur run starts at 799 MHz (15 + 64225/65536) from the preset gain and trim 128 with the LMS and the offset loop on, runs 40 000 reference cycles and reads the last 16 384. With DAC step samples present it runs once per sample and keeps the worst.
+
+## LMS runs
+
+Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest ±10 % and a sense offset moved by ±60 ps, with the offset loop on, for 60 000 cycles. The gain error is the DTC LSB at the gain code over Tvco/256, less one. Convergence is the first cycle from which the error averaged over 1024 cycles stays within 0.5 %, because the sign-LMS dithers its code across one or two steps for good (doc/failures/model-lms-dither.md). The final error is the mean over the last 8192 cycles. The runs cover F = 0.98 and 0.30 with the four combinations of start error and offset (DR-1, DR-2), and the fractional channels nearest the ends (400.5 and 799.5 MHz) from the 799 MHz preset gain, for cal_fail (DR-7).
+
+## Step response
+
+`model.step_run(params, nint, frac_before, frac_after, cycles_before, cycles_after, vctrl0, ...)` starts the logic from reset at a divider edge with the filter at vctrl0, lets held_cycles division cycles pass with the pump held, places the next reference edge start_error before its fb edge, and steps frac after cycles_before comparisons. It returns the output frequency averaged over each division cycle, which is what the loop bench measures on transistors. `params.loop_parameters` builds its parameters from the loop bench's own presets, one pump run and the filter run, with a straight-line curve for the preset band alone.
+
+## Bench
+
+`python3 benches/loop.py --model` is the model bench (`signoff sim signoff/venfracsynth.toml model --corner C`). It measures the parameters and writes params.json in its run folder, then prints the loop sweep (and writes loop_sweep.csv), the LMS runs, the spur and, at tt, the jitter estimate. It exits non-zero when a simulation or a measurement fails. MODEL_STAGE=params stops it after the parameters, and MODEL_RATIO moves the spur run to another ratio.
+
+| Figure | Meaning |
+|---|---|
+| bandwidth_mhz | lowest and highest bandwidth over the 401 channels, printed twice |
+| phase_margin_deg | lowest margin over the channels |
+| channel400_*, channel600_*, channel800_* | bandwidth, margin, band and vctrl of those channels |
+| spur_dbc, spur_offset_mhz | worst spur within 25 MHz at 799 MHz after the LMS, and where it lies |
+| lms_cycles, lms_convergence_us, lms_final_error_pct | slowest convergence and largest final error over the eight LMS runs |
+| lms_cal_fail | runs near 400 and 800 MHz that raised cal_fail |
+| jitter_ps, jitter_SOURCE_ps | integrated jitter estimate, 10 kHz to 25 MHz, and each source's part (tt only) |
+
+`make blocks CORNER=c` runs the osc, duty, pfd_pump and dtc benches and then the bench's parameter stage, and copies its params.json to build/params/c.json. signoff sim reports the model rows as not measured in that stage and exits non-zero, so the target checks for the fresh params.json instead. `make model RATIO=15.98 CORNER=c` runs the whole bench and then prints the model against the last transistor step run, from the step_frequency.csv of the loop bench's run folder at that corner, or says that there is none. doc/plots/step.py draws doc/plots/step.png from that file.
+
+## Results
+
+Runs of `signoff sim signoff/venfracsynth.toml model --corner C` with the DTC's measured INL, made before the gain DAC's mismatch samples were committed, so with the nominal DAC except in the row that names the samples. Every figure is from the model with parameters measured on the schematics.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.112, 2.244 | 2.445, 2.709 | 1.846, 1.912 |
+| Lowest phase margin (deg) | 60.6 (400 MHz) | 58.6 (400 MHz) | 58.4 (800 MHz) |
+| 400 MHz: bandwidth (MHz), margin (deg), band | 2.244, 60.6, 4 | 2.709, 58.6, 7 | 1.906, 58.6, 0 |
+| 600 MHz: bandwidth (MHz), margin (deg), band | 2.176, 60.7, 9 | 2.576, 59.1, 11 | 1.876, 58.5, 5 |
+| 800 MHz: bandwidth (MHz), margin (deg), band | 2.112, 60.7, 13 | 2.445, 59.6, 15 | 1.846, 58.4, 9 |
+| Channels with vctrl outside the window | 0 | 0 | 0 |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles, us) | 15 348, 307 | 14 882, 298 | 19 471, 389 |
+| LMS: largest final gain error (%) | 0.24 | 0.28 | 0.26 |
+| cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
+| Worst spur within 25 MHz at 799 MHz (dBc) | -52.8 at 0.998 MHz | -49.9 at 0.998 MHz | -58.0 at 1.001 MHz |
+| Gain error and trim at the end of the spur run | -0.21 %, 131 | -0.06 %, 129 | -0.12 %, 131 |
+| Worst spur over the gain DAC's 8 mismatch samples (dBc) | -52.4 (sample 2) | -49.7 (sample 5) | no samples |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | 49.9 | not run | not run |
+| CPU: parameters, model, jitter, whole bench (s) | 552, 67, 418, 1037 | 642, 69, none, 712 | 775, 59, none, 833 |
+
+The DAC samples' row comes from `model.report_spur` run on the committed params_tt.json and params_ss.json with venfracsynth/data/dtc_gain_steps.json, after the bench runs (36 s of CPU a corner); the bench runs the same code when that file is present. Its spread over the samples is 4.3 dB at tt and 0.7 dB at ss. The ss column is the run that wrote params_ss.json. A later ss run with the DTC's present characterisation stopped after it with "codes off the weights of the others by more than 0.3 LSB: code 1 -0.384, code 4 -0.384, code 16 -0.384" and printed no figure, and an earlier ff run stopped in the same check at codes 127, 128 and 192. The model bench fails whenever that check does, as it must, so the ss rows stand on the earlier run until the check passes there.
+
+The spur at every corner is the 1 MHz fractional spur that the INL leaves after the LMS, 17 to 26 dB under the specification's -32 dBc with the DAC samples counted. With the INL taken as zero, runs before the INL measurement was in place gave -53.7 dBc at 55 kHz at tt and -56.1 dBc at 85 kHz at ss, from the gain code's dither. Every LMS run converged, and the four runs of one fraction end with the same gain error, because once the offset loop has nulled the sense offset the runs follow the same sequence. At tt the offset loop ends at trim 76 for +60 ps and at 185 for -60 ps. The bandwidth sits 10 to 20 % above the 1.9, 2.3 and 1.7 MHz that a hand calculation with Icp = 50 uA gives, mostly because the measured Icp near zero is 7 to 10 % above 50 uA.
+
+The jitter estimate is venfracsynth/jitter.py's, shaped by this model's sampled loop (doc/jitter.md). It misses the specification's 15 ps by a wide margin, 49.0 ps of it from the flicker noise of the ring's bias chain.
+
+The parameter measurement takes 9 to 13 minutes of CPU a corner, over the 8 minutes aimed at. The band runs take 291 s at tt and 409 s at ff on the osc bench's own plan. A plan taken from each band's neighbour halved them at ff but read the ff bands 0.15 to 0.22 % low (doc/failures/model-band-plan.md), so it was not kept.
+
+## Limits
+
+The spur row asks for the extracted DTC's gain and nonlinearity. The DTC is not drawn yet, so every spur above comes from the schematic's INL. The gain DAC's steps under mismatch are measured at tt and ss only, so the ff spur uses the nominal DAC. The DTC's INL measurement has stopped on its additivity check at ss and at ff in some runs, and the model bench fails at a corner whenever it does. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
+
+The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. No measurement of its part that follows the DTC code had been recorded in the closed-loop notes when these runs were made, so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.
