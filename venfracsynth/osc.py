@@ -20,6 +20,8 @@ SPREAD = 0.01
 KVCO_STEP_V = 0.1
 BAND_STEP = 1.08
 PLAN_MARGIN = 1.15
+# trap's crossing scatter at a 41.7 ps step reached 1 % of a band-0 period at ff, so no band runs coarser
+MAX_STEP_S = 25e-12
 
 
 def cell_library():
@@ -58,7 +60,7 @@ def run_plan(band, settle=SETTLE_S):
     # envelope of the tt, ss and ff sweeps with about 10 % margin; refit it when the ring changes
     fastest = 480e6 * 1.088**band
     slowest = 200e6 * 1.086**band
-    return 1 / (STEPS_PER_CYCLE * fastest), settle + (CYCLES + 1) / slowest
+    return min(1 / (STEPS_PER_CYCLE * fastest), MAX_STEP_S), settle + (CYCLES + 1) / slowest
 
 
 def plan_between(low_hz, high_hz, settle=SETTLE_S):
