@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Command bench for the DTC."""
 
+import argparse
+import json
+import os
 import resource
 import sys
 from pathlib import Path
@@ -15,9 +18,11 @@ TVCO_800 = 1.25e-9
 TVCO_400 = 2.5e-9
 INL_LIMIT = 1.0
 GAIN_RANGE_MIN = 5.2
+GAIN_STEP_LIMIT = 0.01
 POWER_LIMIT_W = 1e-3
-COARSE_GAINS = [0, 128, 256, 384, 511]
 CARRY_GAINS = [gain for step in range(64, 512, 64) for gain in (step - 1, step)]
+STEPS_FILE = "gain_steps.json"
+STEPS_DATA = dtc.ROOT / "venfracsynth" / "data" / "dtc_gain_steps.json"
 
 
 def cpu_seconds():
@@ -26,14 +31,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
-    header, netlist, folder = ngspice.signoff_paths()
-    vdd = ngspice.corner_vdd()
-    started = cpu_seconds()
+def full_sweep(header, netlist, folder, vdd):
     failures = []
 
     # gain dac: coarse codes and every carry into bits 6 to 8
-    gains = sorted(set(COARSE_GAINS + CARRY_GAINS))
+    gains = sorted(set(dtc.COARSE_GAINS + CARRY_GAINS))
     scales = dtc.fullscales(folder / "gain", header, netlist, gains, vdd)
     values = np.array([scales[gain] for gain in gains])
     monotonic = bool(np.all(np.diff(values) > 0))
@@ -90,7 +92,116 @@ def main():
     print(f"fb_fall_ps = {np.mean(fall) * 1e12:.1f}")
     print(f"ramp_v_per_ns_slowest = {0.2 / np.max(ramp) * 1e-9:.3f}")
     print(f"ramp_v_per_ns_fastest = {0.2 / np.min(ramp) * 1e-9:.3f}")
+    return failures
 
+
+def fast_inl(header, netlist, folder, vdd):
+    failures = []
+    try:
+        found = dtc.inl_measurement(folder / "inl", header, netlist, vdd, dtc.TVCO_799)
+    except dtc.AdditivityError as error:
+        found = error.result
+        failures.append(str(error))
+
+    # gain search
+    preset = found["preset"]
+    print(f"preset_gain = {preset['gain']}")
+    print(f"preset_fullscale_ps = {preset['fullscale_s'] * 1e12:.2f}")
+    print(f"gain_codes_run = {len(preset['scales'])}")
+
+    # weights, checks and the INL they give
+    for bit, weight in enumerate(found["weights_s"]):
+        print(f"weight_ps_bit{bit} = {weight * 1e12:.3f}")
+    for code, error in found["checks_lsb"].items():
+        print(f"check_lsb_code{code} = {error:.3f}")
+    inl = found["inl_lsb"]
+    worst_code = int(np.argmax(np.abs(inl)))
+    print(f"base_delay_ps = {found['base_s'] * 1e12:.1f}")
+    print(f"lsb_ps = {found['lsb_s'] * 1e12:.4f}")
+    print(f"fullscale_ps = {found['lsb_s'] * dtc.FULL_CODE * 1e12:.2f}")
+    print(f"inl_signed_lsb = {inl[worst_code]:.3f}")
+    print(f"inl_code = {worst_code}")
+    print(f"inl_lsb = {abs(inl[worst_code]):.3f}")
+    print(f"power_mw = {found['power_w'] * 1e3:.4f}")
+    return failures
+
+
+def gain_mismatch(header, netlist, folder, vdd):
+    gains = dtc.carry_gains()
+    scales = dtc.fullscales(folder / "gain", header, netlist, gains, vdd)
+    steps = dtc.one_code_steps(scales)
+    for gain in gains:
+        print(f"fullscale_ps_gain{gain} = {scales[gain] * 1e12:.2f}")
+    for gain, step in steps.items():
+        print(f"gain_step_pct_{gain} = {100 * step:.3f}")
+    carries = [steps[carry] for carry in dtc.GAIN_CARRIES]
+    worst = measure.worst(list(steps.values()))
+    print(f"gain_carry_step_pct_max = {100 * max(carries):.3f}")
+    print(f"gain_carry_step_pct_min = {100 * min(carries):.3f}")
+    print(f"gain_step_pct_worst = {100 * worst:.3f}")
+
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+              "fullscale_s": {str(gain): scales[gain] for gain in gains},
+              "step": {str(gain): step for gain, step in steps.items()}}
+    (folder / STEPS_FILE).write_text(json.dumps(record, indent=1) + "\n")
+    if abs(worst) > GAIN_STEP_LIMIT:
+        return [f"a one-code step of {100 * worst:+.2f} % of the gain, over {100 * GAIN_STEP_LIMIT:.0f} %"]
+    return []
+
+
+def collect_gain_steps(folder, output, command):
+    """Every sample's gain_steps.json under folder, by corner, into one data file."""
+    corners = {}
+    for path in sorted(Path(folder).rglob(STEPS_FILE)):
+        record = json.loads(path.read_text())
+        for key in ("corner", "seed", "fullscale_s", "step"):
+            if key not in record:
+                raise measure.MeasurementError(f"{path} lacks {key}")
+        corners.setdefault(record["corner"], []).append(
+            {"seed": record["seed"], "fullscale_s": record["fullscale_s"], "step": record["step"]})
+    if not corners:
+        raise measure.MeasurementError(f"no {STEPS_FILE} under {folder}")
+    for samples in corners.values():
+        samples.sort(key=lambda sample: int(sample["seed"]))
+    data = {
+        "generator": command,
+        "source": "schematic, mismatch samples of signoff sim signoff/dtc.toml dtc_gain",
+        "carries": dtc.GAIN_CARRIES,
+        "step_limit": GAIN_STEP_LIMIT,
+        "corners": corners,
+    }
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="DTC bench, run by signoff")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--inl", action="store_true", help="gain search and INL from bit weights")
+    mode.add_argument("--gain-mismatch", action="store_true", help="full scale around the gain DAC's carries")
+    mode.add_argument("--collect-gain-steps", metavar="FOLDER",
+                      help="gather the --gain-mismatch samples under FOLDER into the data file")
+    parser.add_argument("--output", default=str(STEPS_DATA), help="data file for --collect-gain-steps")
+    args = parser.parse_args(argv)
+
+    if args.collect_gain_steps:
+        command = " ".join(["python3", "benches/dtc.py"] + argv)
+        data = collect_gain_steps(args.collect_gain_steps, args.output, command)
+        for corner, samples in data["corners"].items():
+            print(f"{corner}: {len(samples)} samples")
+        return 0
+
+    header, netlist, folder = ngspice.signoff_paths()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = ngspice.corner_vdd()
+    started = cpu_seconds()
+    if args.inl:
+        failures = fast_inl(header, netlist, folder, vdd)
+    elif args.gain_mismatch:
+        failures = gain_mismatch(header, netlist, folder, vdd)
+    else:
+        failures = full_sweep(header, netlist, folder, vdd)
     print(f"cpu_s = {cpu_seconds() - started:.0f}")
     if failures:
         print("FAIL: " + "; ".join(failures), file=sys.stderr)
@@ -99,4 +210,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -75,7 +75,7 @@ while index < gain_count
   alter vgain7 dc = $&level
   let level = vdd_level*(1 - floor(gain/256) + 2*floor(gain/512))
   alter vgain8 dc = $&level
-  tran 10p 34n 0 1n
+  tran 10p $&tstop 0 1n
   set suffix = "$&index"
   wrdata gain_{$suffix}.txt v(div) v(fb)
   let index = index + 1

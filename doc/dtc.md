@@ -7,9 +7,9 @@ The DTC delays the rising edge of the divider output `div` to `fb` by a fixed ba
 | Port | Direction | Function |
 |---|---|---|
 | div | in | divider output, one rising edge per reference period |
-| code0..code7 | in | residue, code0 is the LSB; must be static from 2 ns after fb rises until the next div edge |
+| code0..code7 | in | residue with code0 as the LSB, static from 2 ns after fb rises until the next div edge |
 | gain0..gain8 | in | gain DAC code; a higher code gives a longer full scale |
-| ibias | in | 10 uA sourced into the pin by the bias block, into the DAC's diode side (about 0.5 V) |
+| ibias | in | 10 uA sourced into the pin by the bias block, into the DAC's diode side (about 0.43 V) |
 | fb | out | delayed edge, high for about 1.45 ns; drives the PFD and the fb-domain clock |
 | vdd, vss | supply | |
 
@@ -31,45 +31,118 @@ The cells fire in the order c7a c6a c7b fine c5 c7c c6b c7d dum. Every cell that
 
 A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through a 2 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the first cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. Three inverters after `fb` reset the latch, which clears every cell at once and holds them cleared until the next `div` edge. A code that changes 2 to 8 ns after `fb` rises therefore switches capacitors that are held at ground.
 
+With neither input of the latch active, the DC operating point has three solutions, and ngspice can settle on the one halfway between the two states. Every deck therefore lets one `div` edge pass before it measures.
+
 ## Gain DAC
 
-The DAC sets the ratio of one current mirror. Its nMOS units (0.42/3 um) share the gate node `ibias`, which takes the 10 uA from the bias block. 230 units are always diode-connected, 230 always feed the output, and gain bit b moves a group of 2^b units from the output side (bit low) to the diode side (bit high). The output current is
+The DAC sets the ratio of one current mirror. Its nMOS units (6.72/3 um) share the gate node `ibias`, which takes the 10 uA from the bias block. 230 units are always diode-connected, 230 always feed the output, and gain bit b moves a group of 2^b units from the output side (bit low) to the diode side (bit high). The output current is
 
     Iout = 10 uA x (230 + 511 - g) / (230 + g)
 
-so the full scale, close to 1/Iout, follows (230 + g)/(741 - g). This curve is close to exponential, so a step of one code changes the full scale by 0.33 to 0.41% over the whole range at tt. Every step of the code moves a net one unit from the output side to the diode side, so with matched units the DAC is monotonic. The steering switches are sized per unit so every group sees the same drop. Iout feeds a pMOS diode (0.8/0.15 um) that sets `vbp` for the nine starving sources (1:50), and `vbp` is held by 1.6 pF of MIM to vdd against the kick of each firing cell.
+so the full scale, close to 1/Iout, follows (230 + g)/(741 - g). This curve is close to exponential, so a step of one code changes the full scale by about 0.4 % over the whole range. Every step of the code moves a net one unit from the output side to the diode side, so with matched units the DAC is monotonic. The steering switches are sized per unit so every group sees the same drop. Iout feeds a pMOS diode (0.8/0.15 um) that sets `vbp` for the nine starving sources (1:50), and `vbp` is held by 1.6 pF of MIM to vdd against the kick of each firing cell. The DAC part of the schematic is drawn with wires from `ibias` on the left to `vbp` on the right.
 
-## Results
-
-Schematic with junction areas, no wire load inside the cell. The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit inv_1 cells, takes ibias from the `bias` cell, and loads `fb` with 10 fF of MIM and two kit inv_2 inputs.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| full scale at gain 0 (ns) | 0.849 | 0.932 | 0.780 |
-| full scale at gain 511 (ns) | 5.57 | 5.65 | 4.72 |
-| gain range | 6.56 | 6.06 | 6.06 |
-| gain DAC monotonic at the checked codes | yes | yes | yes |
-| one-code step at the checked carries (%) | 0.33 to 0.39 | 0.27 to 0.42 | 0.24 to 0.42 |
-| gain code for 1.25 ns / 2.5 ns | 96 / not run | 93 / 295 | 118 / 328 |
-| LSB at the 1.25 ns preset (ps) | 4.890 | 4.901 | 4.890 |
-| INL, endpoint (LSB) | +0.49 (code 128) | +0.31 (12 codes) | +0.43 (12 codes) |
-| DNL (LSB) | +0.64 (127 to 128) | not run | not run |
-| settling after a 255-code jump (ps) | 0.70 | not run | not run |
-| base delay at the preset (ns) | 2.26 | 2.74 | 1.97 |
-| power at 50 MHz, DTC supply (mW) | 0.73 | 0.89 | 0.44 |
-| fb rise / fall, 10 to 90% (ps) | 109 / 71 | not run | not run |
-| starved ramp at the trip point (V/ns) | 4.0 to 16.6 | not run | not run |
-
-At tt the whole bench ran, with all 256 codes. At ss and ff the gain codes above, both presets and twelve codes (0, 1, 2, 31, 32, 63, 64, 127, 128, 191, 192, 255) were run, so their INL is over those codes only. The power does not include the 10 uA that the bias block sources into `ibias`.
-
-The bench takes 25 minutes of CPU at tt on one thread, about 21 of them in the 260-period code sweep. This is over the 10 minutes aimed at. `gain_preset` alone takes 105 s at tt.
+At a carry into bit b the DAC swaps a group of 2^b units for the 2^b - 1 units of the lower groups, so the threshold mismatch of about 2^(b+1) units lands on a one-code step. The LMS dithers across one code and leaves a gain error of up to half that step, so the largest step under mismatch must stay within 1 % of the gain. The units run in weak inversion, where threshold mismatch costs most current, and their area is set by this limit. Units of 0.42/3 um stepped by up to 1.37 % (doc/failures/dtc-gain-dac-mismatch.md), and the 6.72/3 um units step by at most 0.73 %. Their gate area, about 15000 um^2 in all, sits on `ibias`.
 
 ## Bench
 
-`python3 benches/dtc.py` runs under signoff or with the SIGNOFF variables set. It measures the full scale at gain codes 0, 128, 256, 384 and 511 and on both sides of every carry into bits 6 to 8, each from its own operating point (benches/dtc_gain.sp). It then finds the gain code closest to a 1.25 ns full scale and steps the code from 0 to 255, one code per 50 MHz period, followed by jumps 255 to 0 to 255 to 0 that show the delay settles within one period (benches/dtc.sp). It prints `delay_ps_codeN` relative to code 0, `inl_lsb`, `dnl_lsb`, `lsb_ps`, `fullscale_ps_gain0`, `fullscale_ps_gain511`, `gain_range`, `gain_monotonic`, the power and the edge rates, and exits non-zero when the gain range is below 5.2, the DAC is not monotonic, the full scale cannot reach 1.25 and 2.5 ns, the INL exceeds 1 LSB, the delay steps backwards, a period holds a second fb edge or the power exceeds 1 mW.
+`python3 benches/dtc.py` runs under signoff or with the SIGNOFF variables set, in one of three modes.
 
-The decks run with trtol=1 and reltol=3e-4, which keeps the delays of codes 0 to 8 within 0.4 ps of a run at reltol=1e-4. `venfracsynth.dtc.gain_preset` serves the loop bench with the same gain search at any Tvco.
+| Mode | Configuration and bench | Runs |
+|---|---|---|
+| full sweep (no option) | signoff/venfracsynth.toml, dtc; `make dtc` | full scale at gain 0, 128, 256, 384, 511 and both sides of every carry into bits 6 to 8, the gain code for 1.25 ns, then every code 0 to 255 one per 50 MHz period and jumps 255 to 0 to 255 to 0 |
+| `--inl` | signoff/dtc.toml, dtc (row dtc_inl) | the gain code for 799 MHz, then 17 codes in one transient, INL over all 256 codes from bit weights |
+| `--gain-mismatch` | signoff/dtc.toml, dtc_gain (read by no row) | full scale at 63, 64, 65 and likewise around every carry into bits 6 to 8, 21 gain codes in one run |
+
+The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit inv_1 cells, takes ibias from the `bias` cell, and loads `fb` with 10 fF of MIM and two kit inv_2 inputs. The configuration of the drawn block (signoff/dtc.toml) gives a netlist that holds the dtc cell alone, so the bench includes build/xschem/bias.spice whenever the netlist it is given has no `bias` subcircuit. The decks run with trtol=1 and reltol=3e-4, which keeps the delays of codes 0 to 8 within 0.4 ps of a run at reltol=1e-4.
+
+### Full scale and gain code
+
+Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. The search for a target full scale starts from the unit-count shape fitted to the tt full scale at gain 0, 97 and 511, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. Without mismatch at tt one run is enough, and under mismatch it takes two or three runs of four to six codes in all. `venfracsynth.dtc.gain_preset` is the same search, used by the loop and power benches with the coarse grid measured first.
+
+### INL from bit weights
+
+The `--inl` mode takes codes 0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 85, 127, 128, 170, 191, 192 and 255 in rising order, one per 50 MHz period, after one period at code 0. The delay of a code depends slightly on the codes fired just before it, and in a rising order each code follows one near it, as in the full sweep. A least-squares fit of the base delay and the eight bit weights to all 17 delays gives the delay of every other code as the sum of its bits' weights. The INL is the endpoint INL over all 256 codes of that table, with the measured delay in place of the weighted sum at each measured code.
+
+Every measured code is also predicted from the fit to the other 16, and a code whose delay lies more than 0.5 LSB from that prediction fails the run. In the full sweeps each delay lies about 0.08 LSB rms off a least-squares fit of bit weights, mostly from the simulator's time step (doc/failures/dtc-timestep.md), which puts the largest of 17 such checks near 0.3 LSB without any fault, and the carries of bits 6 and 7 add up to 0.2 LSB of their own in the runs without mismatch. The checks therefore catch a bit that is off by half an LSB or more, but not the smaller non-additivity that both the full sweep and the fast bench see. A first tolerance of 0.3 LSB failed the ss run without mismatch and 10 of the 24 mismatch runs below (doc/failures/dtc-inl-check-tolerance.md).
+
+The bench prints the preset gain and its full scale, the eight weights in ps, each check in LSB, the base delay, the LSB and full scale of the run, the signed worst INL and its code, and `inl_lsb`, its magnitude, which the row holds to 1 LSB. `venfracsynth.dtc.characterise` makes the same measurement for the model's parameters, with the coarse grid of gain codes measured first so that the model also gets the gain curve.
+
+### Gain DAC under mismatch
+
+The `--gain-mismatch` mode prints the full scale at each of its 21 gain codes and the one-code step of every adjacent pair in percent of the gain, and fails when a step lies more than 1 % either way. Each sample also writes `gain_steps.json` in its run folder. `python3 benches/dtc.py --collect-gain-steps build/signoff/dtc.sim.dtc_gain` gathers them into venfracsynth/data/dtc_gain_steps.json, which the model's LMS run reads.
+
+## Results
+
+Every figure comes from the schematic, with junction areas and no wire load inside the cell.
+
+### Gain DAC
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| full scale at gain 0 (ns) | 0.841 | 0.928 | 0.759 |
+| full scale at gain 511 (ns) | 5.72 | 5.80 | 4.84 |
+| gain range | 6.80 | 6.25 | 6.38 |
+
+These come from a run of the gain deck at gain 0 and 511 at each corner without mismatch, made before the gain deck gained its first period. Both 1.25 ns and 2.5 ns lie inside the range at every corner. The full sweep at tt, with three periods a gain code, gives 0.841 and 5.72 ns and a range of 6.80, and its one-code steps at the checked carries lie between 0.35 and 0.40 %.
+
+| Mismatch, 8 samples, one-code step (% of gain) | tt | ss |
+|---|---|---|
+| units 0.42/3 um: largest step | +1.37 | +1.10 |
+| units 0.42/3 um: smallest step | -0.85 | -0.63 |
+| units 0.42/3 um: samples with a step over 1 % | 4 | 3 |
+| units 6.72/3 um: largest step | +0.73 | +0.62 |
+| units 6.72/3 um: smallest step | +0.08 | +0.14 |
+| units 6.72/3 um: samples with a step over 1 % | 0 | 0 |
+| CPU a sample, units 6.72/3 um (s) | 301 to 331 | 243 to 338 |
+
+The runs are `signoff sim signoff/dtc.toml dtc_gain --corner tt,ss --samples 8 -j 2`, one ngspice run of 21 gain codes a sample. The first DAC was run with two periods a gain code and the present one with three. The steps of the present DAC are in venfracsynth/data/dtc_gain_steps.json.
+
+### INL
+
+Without mismatch at tt, the fast bench and the full sweep agree on the magnitude of the worst INL within 0.01 LSB, although the full sweep finds it at code 110 and the fast bench at code 128 (+0.36 LSB in the full sweep). On mismatch sample 1 at tt they agree within 0.07 LSB, where the full sweep also finds the delay stepping backwards in code.
+
+| Run | Gain code | LSB (ps) | Worst INL (LSB) | Largest check (LSB) | CPU (s) |
+|---|---|---|---|---|---|
+| full sweep, tt, no mismatch | 96 (1.25 ns) | 4.886 | -0.44 (code 110) | | 1510 |
+| fast, tt, no mismatch | 97 (799 MHz) | 4.901 | +0.43 (code 128) | 0.21 | 98 |
+| full sweep, tt, sample 1 | 89 (1.25 ns) | 4.881 | +1.81 (code 144) | | 1505 |
+| fast, tt, sample 1 | 90 (799 MHz) | 4.899 | +1.88 (code 151) | 0.26 | 167 |
+| fast, ss, no mismatch | 93 (799 MHz) | 4.897 | +0.52 (code 140) | 0.38 | 148 |
+| fast, ff, no mismatch | 121 (799 MHz) | 4.884 | +0.48 (code 128) | 0.28 | 146 |
+
+The full sweeps are `signoff sim signoff/venfracsynth.toml dtc --corner tt` and the same bench run by hand with the header of tt sample 1. The fast runs are `signoff sim signoff/dtc.toml dtc --corner C --samples 0` and sample 1 of the run below. The 17 codes of the full sweep put through the fast bench's fit give -0.41 LSB without mismatch and +1.79 LSB on sample 1, and its checks reach 0.24 LSB. Code by code, the weighted table and the full sweep differ by up to 0.39 LSB, while the full sweep's own delays scatter by 0.08 LSB rms about a least-squares fit of bit weights.
+
+| `signoff sim signoff/dtc.toml dtc --samples 8` | tt | ss | ff |
+|---|---|---|---|
+| worst INL over the 8 samples (LSB) | 0.29 to 1.88 | 0.33 to 1.41 | 0.60 to 2.11 |
+| samples with INL over 1 LSB | 2 | 2 | 4 |
+| runs with a check over 0.3 LSB | 1 | 5 | 4 |
+| largest check (LSB) | 0.44 | 0.38 | 0.49 |
+| rms error of the bit 5, 6 and 7 weights (LSB) | 0.43, 0.56, 0.79 | 0.32, 0.44, 0.62 | 0.55, 0.73, 0.97 |
+| gain code for 799 MHz | 78 to 115 | 77 to 108 | 99 to 143 |
+| LSB (ps) | 4.886 to 4.901 | 4.886 to 4.900 | 4.884 to 4.897 |
+| CPU a run (s) | 110 to 176, mean 154 | 157 to 204, mean 178 | 151 to 184, mean 165 |
+
+These runs were made with the first tolerance of 0.3 LSB, so the 10 runs with a check over it exited non-zero and signoff counted no value from them. Their INL in the table is the figure they printed before failing. No check in the 24 runs exceeds the present 0.5 LSB, and the runs have not been repeated with it. The CPU a run is above the two minutes planned because under mismatch the gain search takes two or three runs of the gain deck, where tt without mismatch takes one.
+
+### Other figures
+
+The tt column comes from the full sweep of the present DAC above, with the 1.25 ns preset. The base delay and power at ss and ff come from the fast runs of the present DAC without mismatch, at the 799 MHz code. The gain codes at ss and ff come from the first DAC (units of 0.42/3 um) and were not run again.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| gain code for 1.25 ns / 2.5 ns | 96 / not run | 93 / 295 (first DAC) | 118 / 328 (first DAC) |
+| DNL (LSB) | +0.68 | not run | not run |
+| settling after a 255-code jump (ps) | -1.0 | not run | not run |
+| base delay at the preset (ns) | 2.26 | 2.75 | 1.93 |
+| power at 50 MHz, DTC supply (mW) | 0.71 | 0.88 | 0.43 |
+| fb rise / fall, 10 to 90% (ps) | 109 / 71 | not run | not run |
+| starved ramp at the trip point (V/ns) | 4.0 to 16.7 | not run | not run |
+
+The power does not include the 10 uA that the bias block sources into `ibias`.
 
 ## Limits
 
-The DAC is monotonic in the nominal schematic only. Its units are 0.42/3 um in weak inversion, and an estimate from that area puts the spread of the MSB carry step at a few units against a nominal step of one, so under mismatch the carry can step backwards. No mismatch run has been made. The power at ss (0.89 mW) leaves little of the 1 mW budget. Random jitter has not been estimated, and the bench reports the ramp rates for that estimate. All figures are from the schematic.
+The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff) is not met. Under mismatch the coarse bits are off by up to 1.9 LSB (bit 7 at ff), because each of the seven coarse cells has its own starving source and its own watching inverter, and the delay per unit capacitance of a cell (trip voltage over starving current) differs from cell to cell. The spread of the bit 5, 6 and 7 weights (one, two and four cells of 32 units) matches a delay per unit that varies by about 1.2 % rms from cell to cell at tt and up to 1.6 % at ff. The kit gives the starving source (40 x 1/0.15 um) a threshold spread of about 2.4 mV and the watching inverter's devices (1/0.15 and 0.42/0.15 um) about 20 mV each, so the trip point is the likely larger part, but the two have not been separated by simulation. By the same scaling the cells would have to match to about 0.5 % rms for 8 samples to stay within 1 LSB. Larger watching inverters and starving sources, or all coarse loads of a bit on one cell, are the ways open, and neither has been tried. Under mismatch the checks reach 0.49 LSB, so at a code that the fast bench does not measure its INL may be off by about that much.
+
+At three of the four crossings of the specification's ranges outside the corners, the full scale reaches only one of 1.25 ns and 2.5 ns, because the bias current spreads by 2.6 to 1 there (doc/failures/dtc-crossing-range.md, measured with the first DAC). The power at ss (0.88 mW) leaves little of the 1 mW budget. Random jitter has not been estimated, and the full sweep reports the ramp rates for that estimate. The row dtc_inl is meant for the extracted DTC, but the DTC is not drawn yet, so signoff/dtc.toml simulates the schematic. All figures are from the schematic.
