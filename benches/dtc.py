@@ -25,6 +25,39 @@ STEPS_FILE = "gain_steps.json"
 STEPS_DATA = dtc.ROOT / "venfracsynth" / "data" / "dtc_gain_steps.json"
 
 
+def pulse_widths(time, value, level, period, start=None):
+    """High time of every pulse that rises at or after start, up to the falling crossing after it."""
+    if not (np.isfinite(period) and period > 0):
+        raise measure.MeasurementError("period must be positive")
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    if start is not None:
+        rises = rises[rises >= start]
+    if rises.size == 0:
+        raise measure.MeasurementError("no pulse")
+    place = np.searchsorted(falls, rises, side="right")
+    if np.any(place >= falls.size):
+        raise measure.MeasurementError("a pulse is still high at the end of the run")
+    widths = falls[place] - rises
+    if np.any(widths >= period):
+        raise measure.MeasurementError("a pulse is high for a whole period")
+    return widths
+
+
+def print_fb_pulse(wave, vdd):
+    """Narrowest and widest fb pulse after the second div edge, the first following the operating point."""
+    for name in ("time", "v(div)", "v(fb)"):
+        if name not in wave:
+            raise measure.MeasurementError(f"waveform lacks {name}")
+    edges = measure.crossings(wave["time"], wave["v(div)"], 0.5 * vdd, "rise")
+    if edges.size < 2:
+        raise measure.MeasurementError("fewer than two div edges")
+    widths = pulse_widths(wave["time"], wave["v(fb)"], 0.5 * vdd, dtc.PERIOD, start=edges[1])
+    print(f"fb_pulse_ns = {np.min(widths) * 1e9:.3f}")
+    print(f"fb_pulse_widest_ns = {np.max(widths) * 1e9:.3f}")
+    return widths
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -92,11 +125,14 @@ def full_sweep(header, netlist, folder, vdd):
     print(f"fb_fall_ps = {np.mean(fall) * 1e12:.1f}")
     print(f"ramp_v_per_ns_slowest = {0.2 / np.max(ramp) * 1e-9:.3f}")
     print(f"ramp_v_per_ns_fastest = {0.2 / np.min(ramp) * 1e-9:.3f}")
+    print_fb_pulse(wave, vdd)
     return failures
 
 
 def fast_inl(header, netlist, folder, vdd):
     failures = []
+    waves = folder / "inl" / "inl" / "dtc_sweep.txt"
+    waves.unlink(missing_ok=True)
     try:
         found = dtc.inl_measurement(folder / "inl", header, netlist, vdd, dtc.TVCO_799)
     except dtc.AdditivityError as error:
@@ -123,6 +159,9 @@ def fast_inl(header, netlist, folder, vdd):
     print(f"inl_code = {worst_code}")
     print(f"inl_lsb = {abs(inl[worst_code]):.3f}")
     print(f"power_mw = {found['power_w'] * 1e3:.4f}")
+
+    # the sense flip-flop samples the level of fb, so its pulse must outlast the largest early error
+    print_fb_pulse(ngspice.read_wrdata(waves), vdd)
     return failures
 
 
