@@ -74,17 +74,19 @@ The static phase error holds at every crossing. The bench's start-up figure, the
 
 ### Ring and combiner
 
+These runs are of the ring as redrawn for flicker noise (resistor-fed fixed current and degenerated mirrors, commit 8c7a759), with the lead's runs of `python3 tools/crossings.py run CROSSING osc` and `duty`.
+
 | Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
 |---|---|---|---|---|---|
-| Lowest band, bottom of the window (MHz) | 148.2 | 410.7 | 336.8 | 215.7 | 400 max |
-| Highest band, top of the window (MHz) | 673.3 | 1321.0 | 1055.3 | 1036.4 | 800 min |
-| Worst overlap of adjacent bands (%) | 11.75 (11 and 12) | 5.77 (7 and 8) | 7.55 (7 and 8) | 11.07 (11 and 12) | 5 min |
-| Kvco/f over the 16 bands (per volt) | 0.293 to 0.311 | 0.181 to 0.217 | 0.199 to 0.241 | 0.233 to 0.241 | 0.20 to 0.25, design |
-| Output duty cycle at 800 MHz, duty bench (%) | - | 49.77 | 50.06 | 48.91 | 46 to 54 |
-| Band and vctrl for 800 MHz (V) | - | 8, 0.844 | 11, 1.018 | 13, 1.111 | |
-| Ring and combiner power near 800 MHz (mW) | 1.72 at 673 MHz | 2.67 | 2.36 | 2.81 | |
+| Lowest band, bottom of the window (MHz) | 161.3 | 408.8 | 362.9 | 206.4 | 400 max |
+| Highest band, top of the window (MHz) | 723.1 | 1287.6 | 1058.1 | 1047.1 | 800 min |
+| Worst overlap of adjacent bands (%) | 8.37 | 6.77 | 6.21 | 11.73 | 5 min |
+| Kvco/f over the 16 bands (per volt) | 0.250 to 0.276 | 0.186 to 0.227 | 0.171 to 0.223 | 0.240 to 0.261 | 0.20 to 0.25, design |
+| Output duty cycle at 800 MHz, duty bench (%) | - | 49.84 | 50.02 | 48.73 | 46 to 54 |
+| Ring and combiner power near 800 MHz (mW) | 1.82 at 723 MHz | 2.62 | 2.32 | 2.66 | |
+| CPU of the osc run (s) | 363 | 389 | 364 | 415 | |
 
-At slow_cold no band reaches 800 MHz, so the duty bench stops at its preset. At fast_hot the lowest band starts 2.7 % above 400 MHz (doc/failures/ring-crossing-range.md).
+At slow_cold no band reaches 800 MHz, so the duty bench stops at its preset. At fast_hot the lowest band starts 2.2 % above 400 MHz (doc/failures/ring-crossing-range.md). The older ring (before 8c7a759) gave 673.3 MHz at slow_cold and 410.7 MHz at fast_hot, so the redraw moved both ends the right way without closing either.
 
 ### Divider
 
@@ -97,43 +99,31 @@ At slow_cold no band reaches 800 MHz, so the duty bench stops at its preset. At 
 
 ### DTC
 
+These runs are of the DTC with the gain DAC's units at 6.72/3 um (commit 41312d0), before fb's pulse was lengthened.
+
 | Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
 |---|---|---|---|---|---|
-| Full scale at gain code 0 (ps) | 1590 | 478 | 568 | 1524 | 1245 max |
-| Full scale at gain code 511 (ps) | no edge | 2254 | 2738 | no edge | 2490 min |
-| Gain code for 799 MHz | - | - | 305 | - | |
-| INL over all 256 codes (LSB) | - | - | 0.464 | - | 1 max |
+| Full scale at gain code 0 (ps) | no end edge | 474.7 | 562.7 | no end edge | 1245 max |
+| Full scale at gain code 511 (ps) | - | 2283.2 | 2798.4 | - | 2490 min |
+| Gain range | - | 4.81 | 4.97 | - | 5.2, design |
+| Gain code and INL over all 256 codes at 799 MHz (LSB) | - | 128, 0.529 | 134, 0.371 | - | 1 max |
+| DTC power in the INL run (mW) | - | 0.468 | 0.747 | - | |
+| CPU of the INL run (s) | - | 172 | 213 | - | |
 
-"No edge" means that fb did not rise within the 20 ns period at code 255. At slow_cold the full scale at gain code 256 was 4834 ps and from gain code 384 there was no edge, and at fast_high_rc the full scale was 3854 ps at gain code 256 and 8017 ps at 480 (runs of `dtc.fullscales` one gain code at a time). The fast INL bench stops at three crossings: at slow_cold and fast_high_rc because 1245 ps lies below the full scale at gain code 0, and at fast_hot because its gain search did not bracket 1245 ps within six trials. At slow_low_rc the LSB was 4.914 ps and the gain range 4.82, under the 5.2 of the design (doc/failures/dtc-crossing-range.md).
+At slow_cold and fast_high_rc the range run found a start edge with no end edge within the period, and the INL bench's gain search stopped because 1247 ps lies below the full scale at gain code 0 (doc/failures/dtc-crossing-range.md). Both crossings that fail have high R and C, where the bias current falls to 6.6 uA, and the gain DAC's current with it (doc/failures/bias-crossing-current.md). The ring and DAC changes since the first crossing runs left these figures within 3 % of those runs.
 
 ## Misses
 
-| Block | Crossing | Figure | Reason |
-|---|---|---|---|
-| ring | slow_cold | highest band 673.3 MHz, 800 MHz out of reach | doc/failures/ring-crossing-range.md |
-| ring | fast_hot | lowest band 410.7 MHz, 400 MHz out of reach | doc/failures/ring-crossing-range.md |
-| ring, combiner | slow_cold | duty cycle at 800 MHz not measured | no band reaches 800 MHz |
-| bias, pump | slow_low_rc | model bandwidth 3.09 to 3.53 MHz, over 3 MHz | doc/failures/bias-crossing-current.md |
-| DTC | slow_cold, fast_high_rc | full scale at gain code 0 over 1245 ps, no edge at the top codes | doc/failures/dtc-crossing-range.md |
-| DTC | fast_hot | full scale at gain code 511 under 2490 ps | doc/failures/dtc-crossing-range.md |
-| DTC | slow_cold, fast_hot, fast_high_rc | INL not measured | the fast INL bench's gain search stops |
-| pfd | fast_high_rc | minimum pulse 147.0 ps, under the 150 ps design floor | doc/failures/pfd-crossing-min-pulse.md |
-| pfd bench | slow_cold | stopped in its first cycle | doc/failures/pfd-crossing-start-state.md |
+Each miss below stands on signoff/pending under a key of its own.
 
-The model's parameter measurement ran at slow_low_rc only to a result. At the other three crossings it stopped, at the DTC's full scale (slow_cold, fast_high_rc) and at the sense sweep of the parameter code (fast_hot), so the bandwidth there is not known. No bench ran with mismatch at the crossings, and the loop, power and monitor benches did not run there.
-
-## CPU time
-
-Each bench runs on one thread. The CPU time of a run is its `cpu_s` where the bench prints one, and otherwise its wall time on a machine shared with other runs.
-
-| Bench | slow_cold | fast_hot | slow_low_rc | fast_high_rc |
+| Block | Crossing | Figure | Reason | Pending key |
 |---|---|---|---|---|
-| pfd (s) | 64, stopped (copy: 247) | 257 | 344 | 331 |
-| pfd_pump (s) | 145 | 142 | 118 | 164 |
-| osc (s) | 272 | 285 | 290 | 345 |
-| duty (s) | 31, stopped | 35 | 52 | 89 |
-| divider (s) | | | 179 | 253 |
-| dtc_range (s) | 25 | 25 | 22 | 23 |
-| dtc_inl (s) | 48, stopped | 146, stopped | 267 | 27, stopped |
-
-The runs above took 66 minutes in all, and the stopped runs would add about 15 minutes once they run through.
+| ring | slow_cold | highest band 723.1 MHz, 800 MHz out of reach | doc/failures/ring-crossing-range.md | crossing_ring_range |
+| ring | fast_hot | lowest band 408.8 MHz, 400 MHz out of reach | doc/failures/ring-crossing-range.md | crossing_ring_range |
+| ring, combiner | slow_cold | duty cycle at 800 MHz not measured | no band reaches 800 MHz | crossing_ring_range |
+| bias, pump | slow_low_rc | model bandwidth 3.09 to 3.53 MHz, over 3 MHz | doc/failures/bias-crossing-current.md | crossing_bias_bandwidth |
+| DTC | slow_cold, fast_high_rc | full scale at gain code 0 over 1245 ps, no end edge at the top codes | doc/failures/dtc-crossing-range.md | crossing_dtc_range |
+| DTC | fast_hot | full scale at gain code 511 under 2490 ps | doc/failures/dtc-crossing-range.md | crossing_dtc_range |
+| DTC | slow_cold, fast_high_rc | INL not measured | the fast INL bench's gain search stops | crossing_dtc_range |
+| pfd | fast_high_rc | minimum pulse 147.0 ps, under the 150 ps design floor | doc/failures/pfd-crossing-min-pulse.md | crossing_pfd_min_pulse |
+| pfd bench | slow_cold | the bench as committed stops in its first cycle | doc/failures/pfd-crossing-start-state.md | crossing_pfd_bench_start |
