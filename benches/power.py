@@ -201,7 +201,9 @@ def write_setup(folder, header, netlist, presets, timing, initial, guess=None):
     for begin in range(0, len(pairs), 8):
         extra.append(" ".join([".ic"] + pairs[begin:begin + 8]))
     if guess:
-        extra.append(" ".join([".nodeset"] + [f"v({node})={value:.4f}" for node, value in guess.items()]))
+        pairs = [f"v({node})={value:.6g}" for node, value in guess.items()]
+        for begin in range(0, len(pairs), 8):
+            extra.append(" ".join([".nodeset"] + pairs[begin:begin + 8]))
     params = {"reference_delay": f"{timing['reference_delay']:.6g}", "hold_release": f"{timing['hold_release']:.6g}"}
     ngspice.write_setup(folder, header, netlist, LEVELS, params, extra)
 
@@ -214,12 +216,14 @@ def run(folder, header, netlist, presets, timing, initial):
     return ngspice.read_wrdata(folder / "power_waves.txt")
 
 
-def operating_point(folder, header, netlist, presets, vctrl, vdd):
+def operating_point(folder, header, netlist, presets, vctrl, vdd, previous=None):
     """Every node voltage at the operating point, taken with device bypass off.
 
     Under bypass, gmin stepping can end on a point that is not a solution, so this one-step run
     takes the point without it. The beta multiplier is guessed on, and the filter and the pump's
-    dump node are held at vctrl.
+    dump node are held at vctrl. With a previous point, taken a few millivolts of vctrl away,
+    every node is guessed there, because dynamic gmin stepping from the bias guesses alone failed
+    at tt on the second pass.
     """
     folder.mkdir(parents=True, exist_ok=True)
     text = DECK.read_text()
@@ -231,9 +235,11 @@ def operating_point(folder, header, netlist, presets, vctrl, vdd):
     deck = folder / "power_snapshot.sp"
     deck.write_text(text.replace(control, snapshot).replace("bypass=1", "bypass=0"))
     timing = {"step": STEP, "stop": STEP, "reference_delay": 5e-9, "hold_release": 1e-6}
+    held = {"xdut.vctrl": vctrl, "xdut.xfilter.zero": vctrl, "xdut.xpump.dump": vctrl}
     guess = {"xdut.xbias.nb": 0.75, "xdut.xbias.pb": vdd - 1.15, "xdut.idtc": 0.55, "xdut.ipump": 0.65}
-    write_setup(folder, header, netlist, presets, timing,
-                {"xdut.vctrl": vctrl, "xdut.xfilter.zero": vctrl, "xdut.xpump.dump": vctrl}, guess)
+    if previous:
+        guess = {name: value for name, value in pinned(previous).items() if name not in held}
+    write_setup(folder, header, netlist, presets, timing, held, guess)
     log = ngspice.run_deck(deck, folder)
     if "True gmin stepping" in log or "source stepping" in log:
         raise SimulationError("dynamic gmin stepping failed on the power deck's operating point")
@@ -273,8 +279,10 @@ def main():
     # pass starts from its own operating point, because nodes pinned at another vctrl kicked it.
     vctrl = presets["vctrl"]
     held = {"step": STEP, "stop": FIRST_PASS, "reference_delay": 5e-9, "hold_release": 2 * FIRST_PASS}
+    point = None
     for attempt in range(HELD_PASSES):
-        initial = pinned(operating_point(folder / f"snapshot{attempt}", header, netlist, presets, vctrl, vdd))
+        point = operating_point(folder / f"snapshot{attempt}", header, netlist, presets, vctrl, vdd, point)
+        initial = pinned(point)
         first = run(folder / f"held{attempt}", header, netlist, presets, held, initial)
         if first["v(hold)"][0] < 0.9 * vdd:
             raise SimulationError("the held pass did not start from the operating point")

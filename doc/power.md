@@ -24,28 +24,30 @@ Taking the operating point with the ring and dividers left free, and bypass on, 
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` on the schematics (xschem netlists with junction areas and the top's estimated wire loads, no extracted layout). The second held pass ran at 799.87 MHz (vctrl 0.8565 V, band 13, gain code 96). Over the window the largest phase error was 46.5 ps, every division cycle counted 16 and the output averaged 799.93 MHz.
+The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` on the schematics (xschem netlists with junction areas and the top's estimated wire loads, no extracted layout), with the ring as redrawn for flicker noise, the gain DAC's enlarged units and the DTC's lengthened latch reset. The second held pass ran at 800.32 MHz (vctrl 0.7770 V, band 13, gain code 96). Over the window the largest phase error was 8.5 ps, every division cycle counted 16 and the output averaged 800.01 MHz.
 
 | Block | Power (mW) | Budget (mW) |
 |---|---|---|
-| ring | 1.897 | |
-| combiner (with the output load) | 0.625 | |
-| ring and combiner | 2.522 | 2.5 |
+| ring | 1.850 | |
+| combiner (with the output load) | 0.626 | |
+| ring and combiner | 2.476 | 2.5 |
 | prescaler | 0.069 | |
 | counters | 0.072 | |
 | divider | 0.141 | 0.2 |
-| DTC (code 0, gain code 96) | 0.625 | 0.8 |
-| pump | 0.291 | |
-| PFD and sense flip-flop | 0.089 | |
+| DTC (code 0, gain code 96) | 0.613 | 0.8 |
+| pump | 0.290 | |
+| PFD and sense flip-flop | 0.090 | |
 | bias | 0.077 | |
 | refbuf | 0.007 | |
 | filter (preset off) | 0.000 | |
-| pump, PFD, buffer and bias | 0.463 | 0.5 |
+| pump, PFD, buffer and bias | 0.464 | 0.5 |
 | monitor | absent | off |
 | logic | not included | 1 |
-| total | 3.752 | 22 (limit) |
+| total | 3.694 | 22 (limit) |
 
-The ring and combiner exceed their share by 0.9 %, which the other shares leave room for. For comparison, the oscillator bench gave 2.49 mW for the same pair in the same band (doc/ring.md), the divider bench 0.136 mW (doc/divider.md) and the DTC bench 0.73 mW averaged over its code sweep (doc/dtc.md). The bench took 473 s of CPU, of which 168 s went to the presets and 305 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns.
+Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 451 s of CPU, of which 175 s went to the presets and 276 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns. The same bench on the ring before its redraw gave 3.752 mW, with 2.522 mW in the ring and combiner.
+
+From the second held pass on, the operating point starts from every node of the pass before, because at tt the DTC's lengthened reset left dynamic gmin stepping failing from the bias guesses alone on the second pass.
 
 ## Not included
 
