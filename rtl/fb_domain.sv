@@ -24,6 +24,7 @@ module fb_domain (
     localparam logic [22:0] GAIN_STEP = 23'd512;
     localparam int          RAIL_UPDATES = 1 << 14;
     localparam logic signed [9:0] OFFSET_THRESHOLD = 10'sd16;
+    localparam logic signed [11:0] LMS_THRESHOLD = 12'sd24;
 
     logic        reset_fb_n;
     logic        lms_on;
@@ -67,7 +68,10 @@ module fb_domain (
         end
     end
 
-    // sign-LMS on the gain; highpass still holds h of the edge whose sign was captured
+    // sign-LMS on the gain; highpass still holds h of the edge whose sign was captured.
+    // only |h| above LMS_THRESHOLD updates it. a residue ramp of up to 6 codes an edge settles h
+    // at 24 or less and the loop follows it, so its edges carry the offset loop's dither and not
+    // the gain error, which shows only on the edges just after each wrap.
     logic        fractional;
     logic        update;
     logic        raise;
@@ -78,7 +82,7 @@ module fb_domain (
     logic        take_presets;
 
     assign fractional = frac != 17'd0 && frac != 17'd65536;
-    assign update     = lms_on && fractional && highpass != 12'sd0;
+    assign update     = lms_on && fractional && (highpass > LMS_THRESHOLD || highpass < -LMS_THRESHOLD);
     assign raise      = sign_captured == (highpass > 12'sd0);
 
     always_comb begin

@@ -1,9 +1,52 @@
+import random
+import subprocess
 import tempfile
 import unittest
 from pathlib import Path
 
 from benches import logic as bench
 from tests.logic.monitor_model import MonitorModel, code_to_duty
+from venfracsynth import model
+
+REPLICA_BENCH = """`timescale 1ns / 1ps
+module replica_tb;
+    logic        fb = 1'b0;
+    logic        clk_ref = 1'b1;
+    logic        reset_n = 1'b1;
+    logic        sign = 1'b0;
+    logic [16:0] frac = '0;
+    logic [3:0]  p;
+    logic        s;
+    logic [7:0]  code, trim;
+    logic [8:0]  gain;
+    logic        cal_fail;
+    integer      stimulus, response, next_frac, next_sign;
+
+    fb_domain dut (
+        .fb(fb), .clk_ref(clk_ref), .reset_n(reset_n), .nint(4'd15), .frac(frac), .sign(sign),
+        .lms_en(1'b1), .offset_en(1'b1), .gain_preset(9'd200), .trim_preset(8'd128), .load(1'b0),
+        .p(p), .s(s), .code(code), .gain(gain), .trim(trim), .cal_fail(cal_fail)
+    );
+
+    initial begin
+        stimulus = $fopen("stimulus.txt", "r");
+        response = $fopen("response.txt", "w");
+        #1 reset_n = 1'b0;
+        #4 reset_n = 1'b1;
+        while ($fscanf(stimulus, "%d %d", next_frac, next_sign) == 2) begin
+            frac = next_frac;
+            sign = next_sign;
+            #2 clk_ref = 1'b0;
+            #2 clk_ref = 1'b1;
+            #2 fb = 1'b1;
+            #2 fb = 1'b0;
+            $fwrite(response, "%0d %0d %0d %0d %0d %0d\\n", p, s, code, gain, trim, cal_fail);
+        end
+        $fclose(response);
+        $finish;
+    end
+endmodule
+"""
 
 
 def planted_copy(folder, file_name, old, new, label):
@@ -80,6 +123,72 @@ class Results(unittest.TestCase):
                 bench.read_results(path, ["first"])
             with self.assertRaises(bench.BenchError):
                 bench.read_results(Path(folder) / "absent.xml", ["first"])
+
+
+class FbDomainReplica(unittest.TestCase):
+    """rtl/fb_domain.sv against venfracsynth.model.FbLogic, edge by edge, on the same captured signs."""
+
+    def stimulus(self):
+        """(frac, sign) of every fb edge and the replica's outputs after it, from the edge that loads the presets."""
+        chooser = random.Random(7)
+        segments = [(512, 0.5, 3000), (1536, 0.5, 2000), (1792, 0.5, 1000), (64225, 0.6, 3000), (0, 0.7, 500),
+                    (65536, 0.7, 500), (65024, 0.35, 3000), (32768, None, 30000), (19661, 0.5, 1000)]
+        logic = model.FbLogic(15, segments[0][0], 200, 128, lms=False, offset=False)
+        edges, expected = [], []
+
+        # two edges of the reset synchroniser, then the preset edge and one of enable synchronisation
+        for index in range(4):
+            edges.append((segments[0][0], 0))
+            if index >= 2:
+                logic.edge(None)
+                expected.append(self.outputs(logic))
+            else:
+                expected.append(None)
+        logic.lms, logic.offset = True, True
+        for frac, share, count in segments:
+            for _ in range(count):
+                # share None drives the gain up on every update, into the rail and cal_fail
+                sign = int(logic.highpass > 0) if share is None else int(chooser.random() < share)
+                logic.frac = frac
+                logic.edge(sign)
+                edges.append((frac, sign))
+                expected.append(self.outputs(logic))
+        return edges, expected, logic
+
+    @staticmethod
+    def outputs(logic):
+        return (logic.modulus >> 1, logic.modulus & 1, logic.code, logic.gain, logic.trim, int(logic.cal_fail))
+
+    def mismatches(self, sources):
+        """fb edges at which the RTL's outputs differ from the replica's."""
+        edges, expected, logic = self.stimulus()
+        self.assertTrue(logic.cal_fail)
+        self.assertGreater(logic.updates, 10000)
+        names = ("accumulator.sv", "synchronizer.sv", "reset_synchronizer.sv", "fb_domain.sv")
+        sources = [path for path in sources if path.name in names]
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "replica_tb.sv").write_text(REPLICA_BENCH)
+            (folder / "stimulus.txt").write_text("".join(f"{frac} {sign}\n" for frac, sign in edges))
+            build = subprocess.run([bench.tool("iverilog"), "-g2012", "-s", "replica_tb", "-o", "replica.vvp",
+                                    "replica_tb.sv", *map(str, sources)], cwd=folder, capture_output=True, text=True)
+            self.assertEqual(build.returncode, 0, build.stdout + build.stderr)
+            run = subprocess.run([bench.tool("vvp"), "-n", "replica.vvp"], cwd=folder, capture_output=True, text=True)
+            self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+            lines = (folder / "response.txt").read_text().splitlines()
+        self.assertEqual(len(lines), len(edges))
+        found = [tuple(int(value) if value.isdigit() else -1 for value in line.split()) for line in lines]
+        return [index for index, (seen, wanted) in enumerate(zip(found, expected)) if wanted not in (None, seen)]
+
+    def test_rtl_follows_the_replica_bit_for_bit(self):
+        self.assertEqual(self.mismatches(bench.RTL)[:5], [])
+
+    def test_lms_on_every_nonzero_highpass_differs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sources = planted_copy(folder, "fb_domain.sv",
+                                   "(highpass > LMS_THRESHOLD || highpass < -LMS_THRESHOLD)", "highpass != 12'sd0",
+                                   "LMS on every edge with a nonzero high-pass")
+            self.assertGreater(len(self.mismatches(sources)), 100)
 
 
 class Monitor(unittest.TestCase):

@@ -229,34 +229,50 @@ class Logic(unittest.TestCase):
 
     def test_lms_raises_the_gain_when_fb_is_early_with_positive_highpass(self):
         logic = model.FbLogic(15, 64225, 100, 128, offset=False)
-        logic.highpass = 5
+        logic.highpass = 40
         logic.edge(1)
         self.assertEqual(logic.weight, (100 << 14) + 512)
-        logic.highpass = 5
+        logic.highpass = 40
         logic.edge(0)
-        logic.highpass = -5
+        logic.highpass = -40
         logic.edge(0)
         self.assertEqual(logic.weight, (100 << 14) + 512)
-        logic.highpass = -5
+        logic.highpass = -40
         logic.edge(1)
         self.assertEqual(logic.weight, 100 << 14)
 
-    def test_lms_holds_on_integer_channels_and_zero_highpass(self):
+    def test_lms_holds_on_integer_channels(self):
         for frac in (0, 65536):
             logic = model.FbLogic(15, frac, 100, 128, offset=False)
-            logic.highpass = 7
+            logic.highpass = 40
             logic.edge(1)
             self.assertEqual(logic.weight, 100 << 14)
-        logic = model.FbLogic(15, 64225, 100, 128, offset=False)
-        logic.highpass = 0
-        logic.edge(1)
-        self.assertEqual(logic.weight, 100 << 14)
+
+    def test_lms_updates_only_beyond_the_threshold(self):
+        for highpass, moved in ((0, False), (24, False), (-24, False), (25, True), (-25, True), (250, True)):
+            logic = model.FbLogic(15, 64225, 100, 128, offset=False)
+            logic.highpass = highpass
+            logic.edge(1)
+            self.assertEqual(logic.weight != 100 << 14, moved, highpass)
+            self.assertEqual(logic.updates, int(moved), highpass)
+
+    def test_slow_residue_updates_only_after_each_wrap(self):
+        logic = model.FbLogic(15, 512, 100, 128, lms=True, offset=False)
+        updated = []
+        for _ in range(512):
+            before = logic.updates
+            logic.edge(1)
+            updated.append(logic.updates > before)
+
+        # the code wraps every 128 edges, and h runs -248, -184, -136, -100, -73, -52, -37, -25, -16 after it
+        self.assertEqual(sum(updated[256:384]), 8)
+        self.assertEqual(sum(updated[384:]), 8)
 
     def test_cal_fail_after_two_to_the_fourteen_updates_at_a_rail(self):
         logic = model.FbLogic(15, 64225, 0, 128, offset=False)
         for update in range(1 << 14):
             self.assertFalse(logic.cal_fail, update)
-            logic.highpass = 3
+            logic.highpass = 40
             logic.edge(0)
         self.assertTrue(logic.cal_fail)
         self.assertEqual(logic.weight, 0)
@@ -264,7 +280,7 @@ class Logic(unittest.TestCase):
     def test_gain_saturates_at_the_top(self):
         logic = model.FbLogic(15, 64225, 511, 128, offset=False)
         logic.weight = (1 << 23) - 100
-        logic.highpass = 3
+        logic.highpass = 40
         logic.edge(1)
         self.assertEqual(logic.weight, (1 << 23) - 1)
         self.assertEqual(logic.gain, 511)

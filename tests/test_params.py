@@ -197,5 +197,45 @@ class Files(unittest.TestCase):
                 params.load(Path(folder) / "absent.json")
 
 
+class RingOutside(unittest.TestCase):
+    bands = [{"vctrl": [0.5, 0.9, 1.3], "freq_hz": [270e6, 300e6, 330e6]}]
+
+    def record(self, failures):
+        """Plans of every osc run, with the first `failures` runs not steady."""
+        plans = []
+
+        def simulate(folder, header, netlist, band, levels, settle, plan):
+            plans.append((settle, plan[0]))
+            if len(plans) <= failures:
+                raise params.MeasurementError("clk_out not steady")
+            return [{"vctrl": level, "freq_hz": 250e6 + 10e6 * index} for index, level in enumerate(levels)]
+
+        original = params.osc.simulate
+        params.osc.simulate = simulate
+        try:
+            table = params.ring_outside("unused", "header", "netlist", 1.8, self.bands)
+        finally:
+            params.osc.simulate = original
+        return plans, table
+
+    def test_third_run_takes_the_bench_step(self):
+        plans, table = self.record(2)
+        self.assertEqual(len(plans), 4)
+        self.assertEqual([settle for settle, _ in plans[:3]],
+                         [params.osc.SETTLE_S, params.RING_OUTSIDE_SETTLE_S, params.RING_OUTSIDE_SETTLE_S])
+        self.assertGreater(plans[1][1], params.osc.MAX_STEP_S)
+        self.assertLessEqual(plans[2][1], params.osc.MAX_STEP_S)
+        self.assertEqual(len(table[0]["vctrl"]), 4)
+
+    def test_steady_run_keeps_its_plan(self):
+        plans, _ = self.record(0)
+        self.assertEqual(len(plans), 2)
+        self.assertGreater(plans[0][1], params.osc.MAX_STEP_S)
+
+    def test_three_unsteady_runs_fail(self):
+        with self.assertRaises(params.MeasurementError):
+            self.record(3)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -24,12 +24,22 @@ GAIN_CODES = 512
 TRIM_MID = 128
 DAC_FIXED_UNITS = 230
 
+# the LMS updates only where |h| exceeds this, above the h of a slow residue ramp
+LMS_THRESHOLD = 24
+
+# the control window lies this far inside each rail
+WINDOW_MARGIN_V = 0.5
+
 # channels and cases of the bench runs
 SPUR_RATIO = 15 + 64225 / FRAC_ONE
 LMS_FRACTIONS = (64225, 19661)
 LMS_CASES = ((10, 60e-12), (-10, -60e-12), (10, -60e-12), (-10, 60e-12))
 LMS_CYCLES = 60000
 END_CHANNELS = ((8, 655), (15, 64880))
+
+# near an integer channel only the edges after each wrap update the gain, so the pull-in from the
+# 799 MHz preset at 400.5 MHz takes about 80 000 cycles
+END_CYCLES = 120000
 SPUR_CYCLES = 40000
 FFT_CYCLES = 16384
 NAMED_CHANNELS = (400e6, 600e6, 800e6)
@@ -49,6 +59,51 @@ def band_curves(bands):
         c, b, a = np.polyfit(band["vctrl"], band["freq_hz"], 2)
         curves.append((float(a), float(b), float(c)))
     return curves
+
+
+def parabola(points):
+    """(a, b, c) of the parabola through three (vctrl, frequency) points."""
+    volts, freqs = zip(*points)
+    c, b, a = np.polyfit(volts, freqs, 2)
+    return float(a), float(b), float(c)
+
+
+def band_pieces(bands, outside=None):
+    """Frequency curve of every band as pieces (highest vctrl of the piece, (a, b, c)), lowest first.
+
+    Inside the control window a band follows the parabola through its three points. With the ring
+    measured beyond the window (outside), a parabola through the window's end and the two points
+    outside it continues each side, held flat past its vertex, so no piece falls as vctrl rises.
+    Without them the window's parabola covers every vctrl.
+    """
+    pieces = []
+    for index, band in enumerate(bands):
+        if band is None:
+            pieces.append(None)
+            continue
+        inside = parabola(list(zip(band["vctrl"], band["freq_hz"])))
+        entry = outside[index] if outside else None
+        if entry is None:
+            pieces.append([(math.inf, inside)])
+            continue
+        points = list(zip(entry["vctrl"], entry["freq_hz"]))
+        low = parabola(points[:2] + [(band["vctrl"][0], band["freq_hz"][0])])
+        high = parabola([(band["vctrl"][-1], band["freq_hz"][-1])] + points[2:])
+        bottom, top = band["vctrl"][0], band["vctrl"][-1]
+        own = []
+        a, b, c = low
+        if c > 0:
+            vertex = min(-b / (2 * c), bottom)
+            own.append((vertex, (a + b * vertex + c * vertex * vertex, 0.0, 0.0)))
+        own += [(bottom, low), (top, inside)]
+        a, b, c = high
+        if c < 0:
+            vertex = max(-b / (2 * c), top)
+            own += [(vertex, high), (math.inf, (a + b * vertex + c * vertex * vertex, 0.0, 0.0))]
+        else:
+            own.append((math.inf, high))
+        pieces.append(own)
+    return pieces
 
 
 def dac_shape(gain):
@@ -140,6 +195,7 @@ class Plant:
         self.vdd = float(params["vdd"])
         self.reference_period = 1 / float(params["fref_hz"])
         self.curves = band_curves(params["bands"])
+        self.pieces = band_pieces(params["bands"], params.get("ring_outside"))
 
         self.resistance = float(params["r_ohm"])
         self.c1 = float(params["c1_f"])
@@ -152,6 +208,14 @@ class Plant:
         self.charge_offsets = [float(value) for value in curve["offset_s"]] if curve else None
         self.charge_values = [float(value) for value in curve["charge_c"]] if curve else None
         self.reference_current = float(params["icp_a"])
+        rails = params.get("pump_rails")
+        self.rails = None
+        if rails:
+            self.rails = (np.asarray(rails["vctrl_v"], float),
+                          np.asarray([rails["source_a"], rails["sink_a"], rails["zero_charge_c"]], float))
+            for edge in (WINDOW_MARGIN_V, self.vdd - WINDOW_MARGIN_V):
+                if min(self.rail_values(edge)[:2]) <= 0:
+                    raise PlantError(f"the pump's rail currents give no current at {edge:.2f} V")
 
         converter = params["dtc"]
         self.fullscales = fullscale_table(converter["gain_codes"], converter["fullscale_s"], gain_steps)
@@ -193,13 +257,21 @@ class Plant:
         return self.band_frequency(self.band, self.v2)
 
     def band_frequency(self, band, vctrl):
-        a, b, c = self.curve(band)
+        a, b, c = self.piece(band, vctrl)
         return (a + b * vctrl + c * vctrl * vctrl) * (1 + self.drift)
 
     def curve(self, band):
         if not 0 <= band < len(self.curves) or self.curves[band] is None:
             raise PlantError(f"band {band} has no measured curve")
         return self.curves[band]
+
+    def piece(self, band, vctrl):
+        """(a, b, c) of the band's curve at vctrl."""
+        self.curve(band)
+        for top, coefficients in self.pieces[band]:
+            if vctrl < top:
+                return coefficients
+        return self.pieces[band][-1][1]
 
     def pump_current(self, code=None):
         return self.icp_unit * (2 + (self.icp if code is None else code))
@@ -275,11 +347,12 @@ class Plant:
         """Time of the divider edge `modulus` oscillator periods after the last one."""
         if modulus <= 0:
             raise PlantError(f"modulus {modulus} must be positive")
-        curve = self.curve(self.band)
         scale = 1 + self.drift
-        curve = (curve[0] * scale, curve[1] * scale, curve[2] * scale)
         remaining = float(modulus)
         for _ in range(1000):
+
+            # the piece is chosen where the segment starts; the pieces meet, so a crossing costs little
+            curve = tuple(value * scale for value in self.piece(self.band, self.v2))
             current, change = self._current_until(self.time)
             segment = self._segment(current)
             span = change - self.time
@@ -346,11 +419,57 @@ class Plant:
         share = (error - offsets[index]) / (offsets[index + 1] - offsets[index])
         return values[index] + share * (values[index + 1] - values[index])
 
+    def pump_charge(self, error, vctrl=None):
+        """Net charge of one comparison at fb - ref = error with vctrl (that of the last divider edge by default).
+
+        Inside the control window this is the charge curve. Outside it the source's or the sink's
+        part is scaled by that current over its value at the window's nearer end, and the change of
+        the charge at zero offset is added, both from the pump's currents near the rails.
+        """
+        charge = self.charge(error)
+        if self.rails is None:
+            return charge
+        vctrl = self.v2 if vctrl is None else vctrl
+        edge = min(max(vctrl, WINDOW_MARGIN_V), self.vdd - WINDOW_MARGIN_V)
+        if vctrl == edge:
+            return charge
+        source, sink, zero = self.rail_values(vctrl)
+        source_edge, sink_edge, zero_edge = self.rail_values(edge)
+        return charge * (source / source_edge if charge > 0 else sink / sink_edge) + zero - zero_edge
+
+    def rail_values(self, vctrl):
+        """Source and sink current and zero-offset charge at vctrl, from the rail table."""
+        volts, table = self.rails
+        if volts[0] <= vctrl <= volts[-1]:
+            source, sink, zero = (float(np.interp(vctrl, volts, row)) for row in table)
+        else:
+            first, last = (0, 1) if vctrl < volts[0] else (-2, -1)
+            share = (vctrl - volts[first]) / (volts[last] - volts[first])
+            source, sink, zero = (float(row[first] + share * (row[last] - row[first])) for row in table)
+        return max(source, 0.0), max(sink, 0.0), zero
+
+    def holding_range(self):
+        """Lowest and highest vctrl at which the pump can still move vctrl towards the middle with fb a
+        whole reference period off; the supply's ends without rail currents."""
+        if self.rails is None:
+            return 0.0, self.vdd
+        grid = np.linspace(0.0, self.vdd, int(round(self.vdd / 1e-3)) + 1)
+        period = self.reference_period
+        up = [self.pump_charge(period, volts) > 0 for volts in grid]
+        down = [self.pump_charge(-period, volts) < 0 for volts in grid]
+        middle = len(grid) // 2
+        high = next((grid[index - 1] for index in range(middle, len(grid)) if not up[index]), grid[-1])
+        low = next((grid[index + 1] for index in range(middle, -1, -1) if not down[index]), grid[0])
+        return float(low), float(high)
+
     def compare(self, ref_time, fb_time):
-        """Pump charge of one comparison, and the sense decision (1 when fb rose before the sampling edge)."""
+        """Pump charge of one comparison, and the sense decision (1 when fb rose before the sampling edge).
+
+        Near the rails the charge follows the pump's measured currents at vctrl of the last divider edge.
+        """
         error = fb_time - ref_time
         if self.enable and not self.hold:
-            width = self.charge(error) / self.reference_current
+            width = self.pump_charge(error) / self.reference_current
             width = max(-self.reference_period, min(self.reference_period, width))
             if width:
                 later = max(ref_time, fb_time)
@@ -393,7 +512,7 @@ class FbLogic:
         captured = 0 if sign is None else sign
 
         # lms on the highpass value of the edge whose sign was captured
-        if self.lms and self.frac not in (0, FRAC_ONE) and self.highpass != 0:
+        if self.lms and self.frac not in (0, FRAC_ONE) and abs(self.highpass) > LMS_THRESHOLD:
             if captured == (self.highpass > 0):
                 weight = min(self.weight + 512, (1 << 23) - 1)
             else:
@@ -875,9 +994,12 @@ def report_lms(params, gain_steps=None, code_error=None):
     for nint, frac in END_CHANNELS:
         plant = start_plant(params, nint, frac, gain_steps=gain_steps)
         logic = FbLogic(nint, frac, params["dtc"]["preset_gain"], TRIM_MID)
-        record = run_loop(plant, logic, LMS_CYCLES)
+        record = run_loop(plant, logic, END_CYCLES)
         errors = np.array([gain_error(plant, nint, frac, code) for code in record["gain"]])
+        record["gain_error"] = errors
+        cycles = lms_summary(record)["cycles"]
         name = f"lms_channel{(nint + frac / FRAC_ONE) * params['fref_hz'] / 1e6:.1f}".replace(".", "p")
+        print(f"{name}_cycles = {END_CYCLES if cycles is None else cycles}")
         print(f"{name}_gain = {logic.gain}")
         print(f"{name}_final_error_pct = {100 * np.mean(errors[-8192:]):.4f}")
         print(f"{name}_cal_fail = {int(logic.cal_fail)}")

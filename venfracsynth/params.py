@@ -30,6 +30,15 @@ RAMP = 100e-12
 SENSE_OFFSETS = [sign * step * 1e-12 for step in range(14, 0, -2) for sign in (-1, 1)] + [0.0]
 SIGN_READ_BEFORE_EDGE = 2e-9
 
+# levels from each rail at which the pump's currents and the ring are read beyond the control window
+RAIL_LEVELS_V = (0.1, 0.2, 0.3, 0.4, 0.5)
+RAIL_OFFSET_S = 800e-12
+RAIL_SETTLE = 2
+RAIL_CYCLES = 2
+RAIL_AGREEMENT = 0.1
+RING_OUTSIDE_V = (0.1, 0.3)
+RING_OUTSIDE_SETTLE_S = 20e-9
+
 FILTER_BAND_HZ = (1e4, 5e8)
 PRESET_STEP_V = 0.1
 
@@ -162,6 +171,139 @@ def pump_figures(wave, vdd):
         "decision_resolution_s": float(late - early),
         "clk_to_sign_s": float(np.median(delays)),
     }
+
+
+def rail_plan(vdd):
+    """vctrl levels of the rail run, and the vctrl and fb offset of each cycle.
+
+    The levels go out from the middle towards each rail in turn, because the pump recovers slowly
+    from a large step near the bottom rail. Each level takes RAIL_SETTLE cycles at zero offset after
+    vctrl steps, then RAIL_CYCLES at zero offset, RAIL_CYCLES with fb late by RAIL_OFFSET_S and
+    RAIL_CYCLES with fb early by it. Returns the levels in run order, the offsets, the vctrl of each
+    cycle and, for each level, its cycles at zero, late and early.
+    """
+    outwards = sorted(RAIL_LEVELS_V, reverse=True)
+    levels = [vdd / 2] + outwards + [vdd - level for level in outwards]
+    offsets = [0.0] * SETTLE_CYCLES
+    volts = [vdd / 2] * SETTLE_CYCLES
+    groups = []
+    for level in levels:
+        offsets += [0.0] * RAIL_SETTLE
+        volts += [level] * RAIL_SETTLE
+        cycles = []
+        for offset in (0.0, RAIL_OFFSET_S, -RAIL_OFFSET_S):
+            cycles.append(list(range(len(offsets), len(offsets) + RAIL_CYCLES)))
+            offsets += [offset] * RAIL_CYCLES
+            volts += [level] * RAIL_CYCLES
+        groups.append(cycles)
+    return levels, offsets, volts, groups
+
+
+def pump_rails(folder, header, netlist, vdd):
+    """The pump's currents at code 2 from the middle of the window to RAIL_LEVELS_V[0] from each rail."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    levels, offsets, volts, _ = rail_plan(vdd)
+    fb = charge.pulse_train([edge(cycle) + offset for cycle, offset in enumerate(offsets)], PERIOD / 2, RAMP, vdd)
+    changes = [cycle for cycle in range(1, len(volts)) if volts[cycle] != volts[cycle - 1]]
+    vctrl = charge.steps([volts[0]] + [volts[cycle] for cycle in changes], [edge(cycle) for cycle in changes], 1e-9)
+    (folder / "stimulus.spice").write_text(f"vfb fbsrc 0 {charge.pwl(fb)}\nvctrl vctrl 0 {charge.pwl(vctrl)}\n")
+    extra = [f'.include "{dtc.standard_cells()}"', f".csparam run_stop={edge(len(offsets)) + 0.5e-9:.6g}"]
+    write_setup(folder, header, netlist, params={"period": PERIOD, "start": START}, extra=extra)
+    (folder / "pump_icp.txt").unlink(missing_ok=True)
+    run_deck(ROOT / "benches" / "pump_icp.sp", folder)
+    return rail_figures(read_wrdata(folder / "pump_icp.txt"), vdd)
+
+
+def rail_currents(zero_charge, late_charge, early_charge, offset):
+    """Source and sink currents, and the charge at zero offset, from the net charge of a cycle at zero
+    offset, one with fb late by offset and one with fb early by it.
+
+    fb late widens the source's pulse by offset and fb early the sink's, so each current is the
+    change of charge over the offset. What the pump gives at zero offset stays as a charge a cycle.
+    """
+    values = np.array([zero_charge, late_charge, early_charge], dtype=float)
+    if not np.all(np.isfinite(values)) or not (np.isfinite(offset) and offset > 0):
+        raise MeasurementError("charges must be finite and the offset positive")
+    return (late_charge - zero_charge) / offset, (zero_charge - early_charge) / offset, float(zero_charge)
+
+
+def rail_figures(wave, vdd):
+    """Source and sink currents and the zero-offset charge at every level of the rail run.
+
+    i(vctrl) is the current into vctrl. Every level's cycles of one offset must agree within
+    RAIL_AGREEMENT of the charge at the late offset in the middle of the window.
+    """
+    levels, _, _, groups = rail_plan(vdd)
+    for name in ("time", "i(vctrl)"):
+        if name not in wave:
+            raise SimulationError(f"rail run wrote no {name}")
+    time, current = wave["time"], wave["i(vctrl)"]
+
+    def charges(cycles):
+        return [charge.net_charge(time, current, edge(cycle), edge(cycle + 1)) for cycle in cycles]
+
+    middle = levels.index(vdd / 2)
+    scale = abs(np.mean(charges(groups[middle][1])))
+    found = []
+    for level, cycles in zip(levels, groups):
+        measured = [charges(part) for part in cycles]
+        for values in measured:
+            if np.ptp(values) > RAIL_AGREEMENT * scale:
+                raise MeasurementError(f"charge at {level:.2f} V moves by {np.ptp(values) * 1e15:.2f} fC "
+                                       "between cycles")
+        found.append((level, *rail_currents(*(np.mean(values) for values in measured), RAIL_OFFSET_S)))
+    if not (found[middle][1] > 0 and found[middle][2] > 0):
+        raise MeasurementError("the pump gives no current in the middle of the window")
+    found.sort()
+    return {"vctrl_v": [float(item[0]) for item in found], "source_a": [float(item[1]) for item in found],
+            "sink_a": [float(item[2]) for item in found], "zero_charge_c": [float(item[3]) for item in found],
+            "offset_s": RAIL_OFFSET_S}
+
+
+def ring_outside(folder, header, netlist, vdd, bands):
+    """Frequency of every band at RING_OUTSIDE_V from each rail, beyond the window's ends in bands.
+
+    A run whose ring has not settled within the osc bench's settling time is run again with
+    RING_OUTSIDE_SETTLE_S, because low in the supply the ring's bias settles slowly after a step.
+    If that fails too, a third run takes the osc bench's largest step, osc.MAX_STEP_S.
+    """
+    def read(run, index, levels, low, high):
+        for settle, capped in ((osc.SETTLE_S, False), (RING_OUTSIDE_SETTLE_S, False), (RING_OUTSIDE_SETTLE_S, True)):
+
+            # plan_between has no cap on the step, and in the slowest bands trap's crossing scatter at
+            # its step can fail the steadiness check on its own
+            step, segment = osc.plan_between(low, high, settle)
+            if capped:
+                step = min(step, osc.MAX_STEP_S)
+            try:
+                return osc.simulate(Path(folder) / run, header, netlist, index, levels, settle=settle,
+                                    plan=(step, segment))
+            except MeasurementError as error:
+                failure = error
+        raise failure
+
+    table = []
+    for index, band in enumerate(bands):
+        low, high = band["freq_hz"][0], band["freq_hz"][-1]
+        below = read(f"band{index}_below", index, RING_OUTSIDE_V, 0.7 * low, low)
+        above = read(f"band{index}_above", index, [vdd - level for level in reversed(RING_OUTSIDE_V)],
+                     high, 1.2 * high)
+        points = below + above
+        table.append({"vctrl": [float(point["vctrl"]) for point in points],
+                      "freq_hz": [float(point["freq_hz"]) for point in points]})
+    return table
+
+
+def limits(folder, header, netlist, vdd, bands):
+    """The pump's currents near the rails and the ring beyond the window, with their CPU seconds."""
+    folder = Path(folder)
+    before = child_cpu_seconds()
+    rails = pump_rails(folder / "rails", header, netlist, vdd)
+    middle = child_cpu_seconds()
+    outside = ring_outside(folder / "outside", header, netlist, vdd, bands)
+    return {"pump_rails": rails, "ring_outside": outside,
+            "limits_cpu_s": {"pump": round(middle - before, 1), "ring": round(child_cpu_seconds() - middle, 1)}}
 
 
 def admittance(frequency, resistance, c1, c2):
@@ -377,6 +519,32 @@ def check(params):
     for key in ("offset_s", "trim_step_s", "clk_to_sign_s"):
         if key not in params["sense"] or not np.isfinite(params["sense"][key]):
             raise ParameterError(f"sense parameters lack {key}")
+    if "pump_rails" in params:
+        rails = params["pump_rails"]
+        vdd = params["vdd"]
+        try:
+            volts = np.asarray(rails["vctrl_v"], float)
+            currents = np.asarray([rails["source_a"], rails["sink_a"], rails["zero_charge_c"]], float)
+        except (KeyError, TypeError, ValueError):
+            raise ParameterError("pump rail currents lack vctrl_v, source_a, sink_a or zero_charge_c") from None
+        if volts.ndim != 1 or volts.size < 3 or currents.shape != (3, volts.size) or np.any(np.diff(volts) <= 0) \
+                or not np.all(np.isfinite(currents)) or not 0 < volts[0] < vdd / 2 < volts[-1] < vdd:
+            raise ParameterError("pump rail currents must span both halves of the supply over rising vctrl")
+    if "ring_outside" in params:
+        outside = params["ring_outside"]
+        if len(outside) != len(params["bands"]):
+            raise ParameterError("ring_outside needs one entry a band")
+        for index, (entry, band) in enumerate(zip(outside, params["bands"])):
+            if entry is None or band is None:
+                continue
+            try:
+                volts, freqs = np.asarray(entry["vctrl"], float), np.asarray(entry["freq_hz"], float)
+            except (KeyError, TypeError, ValueError):
+                raise ParameterError(f"ring_outside of band {index} lacks vctrl or freq_hz") from None
+            if volts.shape != (4,) or freqs.shape != (4,) or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0) \
+                    or np.any(np.diff(volts) <= 0) or not volts[1] < band["vctrl"][0] < band["vctrl"][-1] < volts[2]:
+                raise ParameterError(f"ring_outside of band {index} must hold two levels below the window "
+                                     "and two above")
     return params
 
 
@@ -397,11 +565,31 @@ def load(path):
     return check(params)
 
 
+def add_limits(path, generator):
+    """Measures the limits at the corner of the signoff variables and adds them to the parameter file at path."""
+    from venfracsynth.ngspice import corner_vdd, signoff_paths
+
+    header, netlist, folder = signoff_paths()
+    params = load(path)
+    corner = corner_name(header)
+    if params["corner"] != corner or abs(params["vdd"] - corner_vdd()) > 1e-6:
+        raise ParameterError(f"{path} holds corner {params['corner']}, the signoff variables give {corner}")
+    params.update(limits(folder / "limits", header, netlist, params["vdd"], params["bands"]))
+    params["generator"] = params.get("generator", "unknown") + "; " + generator
+    save(path, params)
+
+
 def main(argv):
     from venfracsynth.ngspice import corner_vdd, signoff_paths
 
+    if len(argv) == 3 and argv[1] == "--limits":
+        command = "python3 -m venfracsynth.params --limits " + argv[2]
+        add_limits(argv[2], os.environ.get("PARAMS_GENERATOR", f"pump_rails and ring_outside added by {command}"))
+        return 0
     if len(argv) != 2:
-        print("usage: python3 -m venfracsynth.params OUTPUT.json (with the signoff variables set)", file=sys.stderr)
+        print("usage: python3 -m venfracsynth.params OUTPUT.json (with the signoff variables set)\n"
+              "       python3 -m venfracsynth.params --limits FILE.json (adds the pump's rails and the ring "
+              "beyond the window)", file=sys.stderr)
         return 2
     header, netlist, folder = signoff_paths()
     params = measure(folder / "params", header, netlist, corner_vdd())

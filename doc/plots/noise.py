@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/noise.png from the noise.csv that python3 -m venfracsynth.jitter writes in its run folder.
+"""Generates doc/plots/noise.png from the noise.csv that python3 -m venfracsynth.jitter or the model bench at tt
+writes in its run folder.
 
-Usage: python3 doc/plots/noise.py RUN_FOLDER/jitter/noise.csv [TITLE]
+Usage: python3 doc/plots/noise.py RUN_FOLDER/noise.csv [TITLE]
 """
 import csv
 import sys

@@ -25,6 +25,9 @@ SLOW_PATTERN_CYCLES = 30000
 SIGN_DELAY_CYCLES = 12000
 INTEGER_CYCLES = 1 << 16
 RAIL_UPDATES = 1 << 14
+DRIFT_CYCLES = 2048
+DRIFT = -0.02
+HEADROOM = 0.01
 
 GAIN_TOLERANCE = 0.005
 OFFSET_TOLERANCE = 3e-12
@@ -288,6 +291,12 @@ async def lms_1_64_gain_high_offset_high(dut):
 async def lms_1_128_gain_low_offset_low(dut):
     await calibration(dut, "lms_1_128_gain_low_offset_low", "tt", 15, 512, -0.10, -60e-12, SLOW_PATTERN_CYCLES)
 
+
+@cocotb.test()
+async def lms_127_128_gain_high_offset_high(dut):
+    await calibration(dut, "lms_127_128_gain_high_offset_high", "tt", 15, 65024, +0.10, +60e-12, SLOW_PATTERN_CYCLES)
+
+
 @cocotb.test()
 async def sign_delay_ss(dut):
     params = corner("ss")
@@ -346,36 +355,71 @@ def top_band_channel(plant, params):
     raise AssertionError("no band reaches a channel near the top of the control window")
 
 
+async def drift_to(loop, target, cycles, step=16):
+    """Moves the plant's drift in a straight line to target over the given reference cycles."""
+    begin = loop.plant.drift
+    for index in range(1, cycles // step + 1):
+        await harness.cycles(step)
+        loop.plant.drift = begin + (target - begin) * index * step / cycles
+
+
 @cocotb.test()
 async def drift_lost_relock(dut):
     params = corner("tt")
     view = model.Plant(params)
+    assert view.rails is not None and "ring_outside" in params, \
+        "the parameters lack the pump's currents near the rails or the ring outside the window"
     band, nint, frac = top_band_channel(view, params)
     frequency = channel_frequency(nint, frac)
+    top = params["bands"][band]["vctrl"][-1]
+    _, highest = view.holding_range()
+    reach = view.band_frequency(band, highest) / frequency - 1
     port, loop = await start(dut, params, nint, frac, manual_band=band)
     await lock(port, loop)
     await harness.cycles(SETTLED)
     vctrl_locked = loop.plant.vctrl
-    top = params["bands"][band]["vctrl"][-1]
     assert top - 0.05 < vctrl_locked < top, f"locked at {vctrl_locked:.3f} V, not just under {top:.3f} V"
 
-    # leave manual mode without a restart, then warm the part up
+    # leave manual mode without a restart, then slow the ring until the band reaches only 1 % above the
+    # channel at the highest vctrl that the pump holds
     await port.write(CTRL, ENABLE)
-    loop.plant.drift = -0.02
+    warmed = (1 + HEADROOM) / (1 + reach) - 1
+    assert warmed < 0, f"band {band} reaches only {reach * 100:.1f} % above the channel"
+    await drift_to(loop, warmed, DRIFT_CYCLES)
+
+    # the pump's source is weaker up there, so the loop takes longer to settle
+    await harness.cycles(4 * SETTLED + 16)
+    loop.check()
+    status = await port.status()
+    tracked = loop.trace.frequency(SETTLED)
+    vctrl_tracked = loop.plant.vctrl
+    tracked_band = loop.trace.changes["band"][-1][1]
+    text = (f"{frequency / 1e6:.2f} MHz locked in band {band} at {vctrl_locked:.3f} V, the pump holds up to "
+            f"{highest:.3f} V, {reach * 100:.1f} % above the channel; drift {warmed * 100:+.1f} %: "
+            f"{tracked / 1e6:.4f} MHz at {vctrl_tracked:.3f} V, status {status:#x}")
+    summary(dut, "drift_lost_relock", text)
+    assert status & LOCKED and not status & LOST, f"status {status:#x} after a drift of {warmed * 100:+.1f} %"
+    assert tracked_band == band, f"band {tracked_band} after a drift that band {band} can follow"
+    assert abs(tracked / frequency - 1) < 1e-5, f"output {tracked / 1e6:.4f} MHz after a drift that vctrl can follow"
+    assert top < vctrl_tracked < highest, f"vctrl {vctrl_tracked:.3f} V, between {top:.3f} and {highest:.3f} V expected"
+
+    # then 2 % more, which that band can't follow
+    beyond = (1 + warmed) * (1 + DRIFT) - 1
+    await drift_to(loop, beyond, DRIFT_CYCLES)
     lost_after = await wait_status(port, LOST, 4096, step=16)
     if lost_after is None:
-        summary(dut, "drift_lost_relock", f"{frequency / 1e6:.2f} MHz locked in band {band} at {vctrl_locked:.3f} V; "
-                                          f"4096 cycles after the drift still locked at {loop.plant.vctrl:.3f} V")
-    assert lost_after is not None, "lost not raised after a 2 % drift"
+        summary(dut, "drift_lost_relock", f"{text}; a further {DRIFT * 100:+.0f} %: still locked at "
+                                          f"{loop.plant.vctrl:.3f} V 4096 cycles after the ramp")
+    assert lost_after is not None, f"lost not raised after a further drift of {DRIFT * 100:+.0f} %"
     relocked = await lock(port, loop)
     await harness.cycles(SETTLED + 16)
     loop.check()
     status = await port.status()
     final_band = loop.trace.changes["band"][-1][1]
     measured = loop.trace.frequency(SETTLED)
-    summary(dut, "drift_lost_relock", f"{frequency / 1e6:.2f} MHz locked in band {band} at {vctrl_locked:.3f} V; "
-                 f"lost {lost_after} cycles after the drift, relocked {relocked} cycles later in band {final_band} "
-                 f"at {loop.plant.vctrl:.3f} V, {measured / 1e6:.4f} MHz")
+    summary(dut, "drift_lost_relock", f"{text}; a further {DRIFT * 100:+.0f} %: lost within {lost_after} cycles of "
+                 f"the ramp's end, relocked {relocked} cycles later in band {final_band} at {loop.plant.vctrl:.3f} V, "
+                 f"{measured / 1e6:.4f} MHz")
     assert status & LOST and status & LOCKED, f"status {status:#x} after relock"
     assert final_band != band, "relocked in the band that could not hold the channel"
     settled_checks(loop, frequency, cancelled=False)
@@ -416,20 +460,23 @@ async def dtc_short_of_period(dut):
     port, loop = await start(dut, params, nint, frac, lms=True, gain=448)
     loop.plant.dtc_scale = scale
     await lock(port, loop)
-    limit = 2 * RAIL_UPDATES + 4096
+
+    # only the edges just after each wrap update the gain, one in seven at this channel
+    limit = 12 * RAIL_UPDATES
     waited = await wait_status(port, CAL_FAIL, limit, step=32)
     loop.check()
-    gains = loop.trace.gains
+    gains, updates = loop.trace.gains, loop.trace.updates
     reached = gains.index(511) if 511 in gains else None
-    held = len(gains) - reached if reached is not None else None
+    held = sum(updates[reached:]) if reached is not None else None
+    edges = len(gains) - reached if reached is not None else None
     summary(dut, "dtc_short_of_period", f"DTC scaled by {scale:.3f}: gain 511 from edge {reached}, "
-                 f"cal_fail seen {held} edges later")
+                 f"cal_fail seen {edges} edges and {held} updates later")
     assert waited is not None, f"no cal_fail within {limit} cycles of lock"
     assert reached is not None, "gain never reached 511"
     assert set(gains[reached:]) == {511}, "gain left 511 before cal_fail"
 
-    # an edge whose high-passed residue is zero makes no update, so up to 5 % more edges than updates
-    assert RAIL_UPDATES <= held <= RAIL_UPDATES * 1.05, f"cal_fail seen {held} edges after the gain reached 511"
+    # the status poll and the synchroniser let a few more updates pass before cal_fail is seen
+    assert RAIL_UPDATES <= held <= RAIL_UPDATES * 1.01, f"cal_fail seen {held} updates after the gain reached 511"
 
 
 # register writes (DR-20)

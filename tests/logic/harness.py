@@ -83,6 +83,7 @@ class Trace:
         self.pairs = []
         self.changes = {"band": [], "hold": [], "gain": [], "trim": []}
         self.gains = []
+        self.updates = []
         self.order_faults = 0
         self.band_moves_released = 0
 
@@ -120,6 +121,7 @@ class ClosedLoop:
         self.clk_to_sign = float(params["sense"]["clk_to_sign_s"] if clk_to_sign is None else clk_to_sign)
         self.vctrl_start = float(params["bands"][0]["vctrl"][0] if vctrl_start is None else vctrl_start)
         self.trace = Trace()
+        self.lms_update = dut.dut.loop_logic.update
         self.task = None
         self.failure = None
 
@@ -189,6 +191,7 @@ class ClosedLoop:
                     await wait_until(when)
                     dut.sign.value = value
                 await wait_until(target)
+                updating = int(self.lms_update.value)
                 dut.fb.value = 1
                 await Timer(1, "ps")
                 self.now += 1
@@ -202,6 +205,7 @@ class ClosedLoop:
                 if not controls.hold and trace.changes["band"] and trace.changes["band"][-1][1] != controls.band:
                     trace.band_moves_released += 1
                 trace.gains.append(controls.gain)
+                trace.updates.append(updating)
                 trace.note("band", time, controls.band)
                 trace.note("hold", time, controls.hold)
                 trace.note("gain", time, controls.gain)

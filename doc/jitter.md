@@ -56,54 +56,58 @@ The model bench applies its own sampled loop to the same sources at tt. `loop_tr
 
 ## Results
 
-Run: `python3 -m venfracsynth.jitter tests/cases/params_tt.json` with the signoff variables set to the tt header of tests/cases/header_tt.spice and the leaf netlists of build/xschem, outside signoff, one thread. The loop is the closed form above. Every figure is an estimate from the schematic.
+Run: the model bench at tt, `signoff sim signoff/venfracsynth.toml model --corner tt`, on the present ring and DTC. Its jitter stage runs `sources()` with the parameters that the same run measured, shapes them with the model's sampled loop at 15 + 64225/65536 (doc/model.md) and integrates them. Every figure is an estimate from the schematic.
 
 | Source | Jitter, 10 kHz to 25 MHz (ps rms) |
 |---|---|
-| ring_bias (vn diode and vp mirror flicker) | 51.94 |
-| ring_flicker | 8.21 |
-| ring_white | 5.09 |
-| pump | 1.06 |
-| bias_dtc | 0.95 |
-| filter | 0.66 |
-| bias_pump | 0.56 |
-| dtc | 0.45 |
+| ring_bias (flicker of the bias chain) | 10.59 |
+| ring_white | 3.72 |
+| ring_flicker | 3.23 |
+| pump | 0.99 |
+| bias_dtc | 0.66 |
+| filter | 0.62 |
+| bias_pump | 0.52 |
+| dtc | 0.34 |
 | refbuf | 0.04 |
-| Total | 52.86 |
+| Total | 11.78 |
 
-The specification's limit is 15 ps (12 ps stretch), so the estimate misses the jitter row at tt. Of the ring bias's noise at 1 MHz, 78 % comes from the flicker of the vn diode (XMDN, 8.7/0.3 µm) and 16 % from the vp mirror (XMMP, 8.7/0.3 µm). These devices set the current of all six starved halves at once, so their noise is not averaged over the stages. Referred to vctrl it is 6.9 µV/√Hz at 10 kHz and 1.03 µV/√Hz at 1 MHz. The free-running ring reaches -76.3 dBc/Hz at 1 MHz with the bias and -91.2 dBc/Hz from its stages alone. doc/plots/noise.png shows L(f) of each shaped source and the total, drawn by doc/plots/noise.py from the noise.csv of this run.
+The estimate meets the specification's 15 ps and the 12 ps stretch row at tt, the latter by 0.22 ps. The ring bias still gives most of it, referred to vctrl 1.39 µV/√Hz at 10 kHz and 0.23 µV/√Hz at 1 MHz. Because it drives all six starved halves at once, its noise is not averaged over the stages. doc/plots/noise.png shows L(f) of each shaped source and the total, drawn by doc/plots/noise.py from the noise.csv of this run.
+
+The figures below come from `python3 -m venfracsynth.jitter` with the signoff variables set to the header, netlist and params.json of that run, outside signoff, one thread. It runs the same decks at the same points, so its spectra are the model bench's, and its closed-form loop gives 12.08 ps in total.
 
 | ISF figure | Inner node (n1) | Output node (ph) |
 |---|---|---|
 | Kicks at 1 fC, at 2 fC | 20, 4 | 20, 4 |
-| Node capacitance (fF) | 55.7 | 70.9 |
-| qmax = C·VDD (fC) | 100 | 128 |
+| Node capacitance (fF) | 54.4 | 69.0 |
+| qmax = C·VDD (fC) | 97.9 | 124.2 |
 | Kick charge over qmax | 1.0 % | 0.8 % |
-| Γ rms, Γ mean, largest Γ | 0.657, -0.042, 1.40 | 0.794, 0.025, 1.55 |
-| 2 fC sensitivity over 1 fC at the same phase | 0.988 | 1.002 |
-| Largest difference between the pairs, over the largest h | 3.5 % | 3.6 % |
+| Γ rms, Γ mean, largest Γ | 0.684, 0.026, 1.33 | 0.879, -0.037, 1.69 |
+| 2 fC sensitivity over 1 fC at the same phase | 0.986 | 0.974 |
+| Largest difference between the pairs, over the largest h | 5.4 % | 3.7 % |
 
 | Run figure | tt |
 |---|---|
-| Band, vctrl (V) | 13, 0.858 |
-| Ring frequency in the kick run (MHz) | 799.14 |
-| Fit residual of the clk_out edges (fs rms) | 24 |
-| Oscillator gain from the ISF and held stages (MHz/V) | 207.7 |
-| Oscillator gain from osc.preset (MHz/V) | 188.1 |
+| Band, vctrl (V) | 13, 0.772 |
+| Ring frequency in the kick run (MHz) | 798.97 |
+| Fit residual of the clk_out edges (fs rms) | 27 |
+| Oscillator gain from the ISF and held stages (MHz/V) | 184.4 |
+| Oscillator gain from osc.preset (MHz/V) | 185.7 |
 | DTC trip threshold (V), cell current (µA) | 0.772, 740 |
-| DTC ramps, loaded and unloaded cells, sum at code 128 (ps) | 184, 58, 1030 |
+| DTC ramps, loaded and unloaded cells, sum at code 128 (ps) | 185, 58, 1033 |
 
-The ISF predicts an oscillator gain 10 % above the measured one, so the ring_bias figure may be about 10 % high.
+The ISF predicts an oscillator gain within 1 % of the measured one.
 
 | Step | CPU (s) |
 |---|---|
-| osc.preset | 45.2 |
-| kick run | 130.4 |
-| held ring stage, 64 points | 1.8 |
-| ring bias | 1.7 |
-| pump, bias and filter | 2.5 |
-| refbuf and DTC edges | 57.0 |
-| Whole estimate, with Python | 244 |
+| osc.preset | 47.2 |
+| kick run | 142.7 |
+| held ring stage, 64 points | 1.6 |
+| ring bias | 1.1 |
+| pump, bias and filter | 1.8 |
+| refbuf and DTC edges | 33.3 |
+| Whole estimate, with Python | 228 |
+
+The model bench's jitter stage took 428 s of CPU in its run, on a machine loaded well beyond its cores, so the same steps cost more there. The split of the ring bias's noise between its devices and the free-running ring's L(f) were not taken out of these runs.
 
 ## Not included
 

@@ -101,11 +101,13 @@ The other rules are shared exactly with the model's replica (venfracsynth.model.
 - The residue is r(k) = code(k) - 128, where code(k) is the code applied to fb edge k.
 - The high-pass gives h(k) = (r(k) - r(k-1)) + h(k-1) - (h(k-1) >>> 2) in 12 bits, which cannot overflow.
 - The sign s(k) of edge k is captured on the falling reference edge after it and used at fb edge k+1 together with h(k).
-- The sign-LMS updates only on fractional channels (frac other than 0 and 2^16), with the LMS enabled and h(k) not zero. The 23-bit weight g rises by 2^9 when s(k) equals (h(k) > 0) and falls by 2^9 otherwise, saturating at 0 and 2^23 - 1, and the gain code is g[22:14].
+- The sign-LMS updates only on fractional channels (frac other than 0 and 2^16), with the LMS enabled and |h(k)| above 24. The 23-bit weight g rises by 2^9 when s(k) equals (h(k) > 0) and falls by 2^9 otherwise, saturating at 0 and 2^23 - 1, and the gain code is g[22:14].
 - cal_fail is set on the 2^14-th consecutive LMS update whose new gain code is 0 or 511, and stays set until reset or a preset load.
 - The offset loop sums s as +1 or -1 over windows of 256 fb edges. At the end of a window a sum of +16 or more lowers trim by one (an earlier sampling edge), and a sum of -16 or less raises it, saturating at 0 and 255.
 
 After reset the high-pass starts from r = -128 and h = 0, and gain and trim take their presets on the first fb edge. While load is high they take the presets on every edge. Integer channels leave the gain untouched, so the static sense offset cannot drive it into a rail (DR-3).
+
+The threshold of 24 on |h| matters when F lies within 6/256 of 0 or 1, F = 0.98 included. The residue then ramps by 6 codes an edge or less and wraps every 43 edges or more, a pattern of 1.2 MHz or less, which the 2 MHz loop follows. Along the ramp h settles at four times the step or less and the phase error carries only the offset loop's dither, so those edges are left out and the gain is trimmed on the edges just after each wrap, where |h| is large. At F = 1/128 one edge in sixteen updates, at F = 0.98 one in seven, at F = 0.30 seven in ten and at F = 0.5 every edge. cal_fail counts updates, so it follows 2^14 updates after the gain reaches a rail, about 117 000 edges at F = 0.98 and 2^18 at F = 1/128. doc/failures/logic-lms-slow-residue.md gives the rules tried.
 
 The fb_domain module is also the logic of the transistor loop's d_cosim.
 
@@ -154,7 +156,7 @@ benches/logic.py (`make logic`, and the bench logic of signoff/venfracsynth.toml
 
 The reset test (tests/logic/reset_tb.sv) pulses reset_n low with both clocks running and counts the output bits that are X or Z while reset is held and 20 cycles after its release, with reg_read_data read at all 16 addresses each time (642 bits).
 
-The cocotb bench (tests/logic/cases.py, tests/logic/harness.py) closes the logic around the model's per-edge plant (venfracsynth.model.Plant) with the block parameters of a corner from tests/cases/params_tt.json, params_ss.json or params_ff.json. clk_ref is generated in the testbench with rising edges at k × 20 ns. The plant gives each divider edge from the modulus read after the fb edge before last and each fb edge from the DTC code read after the last one, as the accumulator section describes. Each fb edge is paired with a reference edge as the tri-state detector pairs them, so edges that arrive while the other input is awaited are swallowed and nothing is paired while hold is high. sign takes each comparison's decision one ref-to-sign delay of the corner after the reference edge, and falls to 0 for a reference edge without an fb edge in time. fb does not run while en is low, because the DTC takes its current from the bias block. The cold start begins from vctrl at the bottom of the control window, the lowest point of the band table. The monitor cases answer each latch decision from a model of the integrators and latch with an offset (tests/logic/monitor_model.py).
+The cocotb bench (tests/logic/cases.py, tests/logic/harness.py) closes the logic around the model's per-edge plant (venfracsynth.model.Plant) with the block parameters of a corner from tests/cases/params_tt.json, params_ss.json or params_ff.json. clk_ref is generated in the testbench with rising edges at k × 20 ns. The plant gives each divider edge from the modulus read after the fb edge before last and each fb edge from the DTC code read after the last one, as the accumulator section describes. Each fb edge is paired with a reference edge as the tri-state detector pairs them, so edges that arrive while the other input is awaited are swallowed and nothing is paired while hold is high. sign takes each comparison's decision one ref-to-sign delay of the corner after the reference edge, and falls to 0 for a reference edge without an fb edge in time. fb does not run while en is low, because the DTC takes its current from the bias block. The cold start begins from vctrl at the bottom of the control window, the lowest point of the band table. Outside the control window the plant's pump and ring follow their measured currents and frequencies (doc/model.md), so vctrl can leave the window only as far as the real pump takes it. The monitor cases answer each latch decision from a model of the integrators and latch with an offset (tests/logic/monitor_model.py).
 
 | Case | Shows |
 |---|---|
@@ -162,25 +164,25 @@ The cocotb bench (tests/logic/cases.py, tests/logic/harness.py) closes the logic
 | band_edges_ss, _ff | targets just under the upper band and just over the lower band of an adjacent pair, each kept in the nearer band (DR-5) |
 | lms_098_gain_high_offset_high, lms_098_gain_low_offset_low | F = 0.98 from +10 % gain with +60 ps sense offset and from -10 % with -60 ps: mean gain error of the last 2048 edges within 0.5 % and the decision point within 3 ps of the pump's zero after 20000 cycles (DR-1, DR-2) |
 | lms_030_gain_high_offset_low, lms_030_gain_low_offset_high | the same at F = 0.30 with the offsets the other way |
-| lms_1_64_gain_high_offset_high, lms_1_128_gain_low_offset_low | the same at F = 1/64 and 1/128, residue patterns of 781 and 391 kHz, after 30000 cycles |
+| lms_1_64_gain_high_offset_high, lms_1_128_gain_low_offset_low, lms_127_128_gain_high_offset_high | the same at F = 1/64, 1/128 and 1 - 1/128, residue patterns of 781 and 391 kHz, after 30000 cycles |
 | sign_delay_ss, _ff | F = 0.5 from +5 % gain with the ref-to-sign delay and block parameters of ss and ff (DR-13) |
 | integer_8_0, integer_16_0 | 2^16 cycles at 8.0 and 16.0 with +60 ps of sense offset: no cal_fail, the gain code never moves, lock held (DR-3, DR-10) |
-| drift_lost_relock | lock in manual mode 20 mV under the top of a band's window, manual cleared, then every band 2 % slower: lost, a new search and lock in another band (DR-8) |
+| drift_lost_relock | lock in manual mode 20 mV under the top of a band's window, manual cleared. Every band is then slowed over 2048 cycles until the band reaches only 1 % above the channel at the highest vctrl that the pump holds: lock held in the same band within 10 ppm, with vctrl between the window's top and that vctrl. A further 2 % over 2048 cycles: lost, a new search and lock in another band (DR-8) |
 | acquisition_fails | every band too slow for 16.0: acq_fail after three released attempts, hold high afterwards (DR-8) |
-| dtc_short_of_period | DTC full scale scaled so that gain 511 falls 30 % short of one period: the gain reaches 511 and cal_fail follows after 2^14 to 1.05 × 2^14 edges |
+| dtc_short_of_period | DTC full scale scaled so that gain 511 falls 30 % short of one period: the gain reaches 511 and cal_fail follows 2^14 to 1.01 × 2^14 LMS updates later, counted on the fb domain's update signal |
 | refused_writes | nint 7 and 16 and frac 2^16 + 1 while locked: refused, flagged, registers unchanged, no restart |
 | channel_written_twice | from lock at 15.98, nint = 8 and 250 cycles (5 us) later frac = 32768, the second write landing in the band search: lock at 425.0 MHz (DR-20) |
 | presets_written_in_lock | gain and trim writes while locked take effect without a restart |
 | monitor_47, monitor_53 | swapped reading of 47 % and 53 % with latch offsets of +0.4 % and -0.6 %: the model's code exactly, no flag, 37 cycles of bias (DR-9) |
 | monitor_outside_window, monitor_narrow_window | 56.6 % with the default window, and 47 % with a window of 48 to 52 %: flag set |
 
-tests/test_logic_bench.py checks that the reset test passes, that a flip-flop left out of the reset is caught, that RTL which does not build fails the bench, that a case missing from or failing in the results counts as failed, that an unreadable results file fails, the monitor model's known answers, and that adding the two readings in place of c1 - c2 + 64 fails monitor_47.
+tests/test_logic_bench.py checks that the reset test passes, that a flip-flop left out of the reset is caught, that RTL which does not build fails the bench, that a case missing from or failing in the results counts as failed, that an unreadable results file fails, the monitor model's known answers, and that adding the two readings in place of c1 - c2 + 64 fails monitor_47. It also runs rtl/fb_domain.sv in Icarus against the model's replica (venfracsynth.model.FbLogic) on the same captured signs over 43 000 fb edges of nine channels, with random and steered signs that reach the threshold's edges, the integer channels and cal_fail, and requires the same p, s, code, gain, trim and cal_fail after every edge. The fb domain with the LMS on every nonzero h, as before the threshold, must fail that comparison.
 
-Slips were planted on copies of the RTL, each copy marked as a deliberate test bug, and the cases named below were run on each with the committed parameters. The cases that caught them:
+Slips were planted on copies of the RTL, each copy marked as a deliberate test bug, and the cases named below were run on each with the committed parameters. The first row is `make logic` in a copy of the project with the patch applied, run on the present RTL and parameter files, while the same command in the project reports no failure. The other rows come from runs made before the LMS threshold and the plant's limits. The cases that caught them:
 
 | Slip | Cases run | Caught by |
 |---|---|---|
-| DTC code taken from the residue after the update (no one-stage delay) | cold_start_tt, lms_098_gain_high_offset_high, sign_delay_ss | all three (spread 1429, 1491 and 1139 ps) |
+| DTC code taken from the residue after the update (no one-stage delay), tests/faults/dtc_code_stage.patch | all 26 | 13: cold_start_tt, _ss, _ff (spread 1409 to 1421 ps), the seven LMS cases and sign_delay_ss, _ff (spread 1058 to 1611 ps), and refused_writes (799.0143 MHz against 798.9998 MHz) |
 | LMS correlating with the raw residue instead of h | lms_098_gain_high_offset_high, lms_1_64_gain_high_offset_high | lms_1_64_gain_high_offset_high (+67.6 % gain error); at F = 0.98 it converges as the high-pass does |
 | sign captured by the fb edge | sign_delay_ss, sign_delay_ff | both (gain error +249 % and +175 %) |
 | last trial kept without counting the neighbour | band_edges_ss, band_edges_ff | both |
@@ -188,39 +190,40 @@ Slips were planted on copies of the RTL, each copy marked as a deliberate test b
 
 ## Results
 
-The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json, which the model bench measured on the schematics. They are from one run of `python3 benches/logic.py` from the project's root on one core. The cell count is from one run of `make synth`.
+The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json, which the model bench measured on the schematics of the present ring, with the pump's rail currents and the ring beyond the window added. They are from one run of `make logic` (benches/logic.py) from the project's root on one core. The cell count is from one run of `make synth` on the same RTL.
 
 | Figure | Value | Run |
 |---|---|---|
 | reset_unknowns | 0 of 642 bits | benches/logic.py |
-| cases | 25 | benches/logic.py |
-| failures | 2 (lms_1_128_gain_low_offset_low, drift_lost_relock) | benches/logic.py |
-| CPU, reset test and all cases | 132 s | benches/logic.py |
-| Cells after synthesis | 2248, of which 540 flip-flops (9 on the falling clk_ref edge) | make synth |
-| Area after synthesis | 24740 um^2 | make synth |
+| cases | 26 | benches/logic.py |
+| failures | 0 | benches/logic.py |
+| CPU, reset test and all cases | 195 s | benches/logic.py |
+| Cells after synthesis | 2239, of which 540 flip-flops (9 on the falling clk_ref edge) | make synth |
+| Area after synthesis | 24814 um^2 | make synth |
 
 | Case | Result | Figures |
 |---|---|---|
-| cold_start_tt | pass | lock 1169 cycles after enable in band 13 (trials 8, 12, 14, 13, neighbour 12), vctrl 0.857 V, 798.9998 MHz, spread 7.3 ps |
-| cold_start_ss | pass | band 15 (8, 12, 14, 15, neighbour 14), vctrl 0.753 V, spread 5.8 ps |
-| cold_start_ff | pass | band 9 (8, 12, 10, 9, neighbour 10), vctrl 1.053 V, spread 6.7 ps |
-| band_edges_ss | pass | 476.30 MHz in band 9 at 0.782 V, 455.28 MHz in band 8 at 0.917 V |
-| band_edges_ff | pass | 457.83 MHz in band 2 at 0.859 V, 437.08 MHz in band 1 at 0.997 V |
-| lms_098_gain_high_offset_high | pass | +9.57 % to +0.01 %, within 0.5 % after 13813 edges, trim 76, decision -0.43 ps from the pump's zero |
-| lms_098_gain_low_offset_low | pass | -9.83 % to +0.04 %, after 14800 edges, trim 185, -0.53 ps |
-| lms_030_gain_high_offset_low | pass | +9.61 % to +0.01 %, after 13691 edges, trim 186, +0.57 ps |
-| lms_030_gain_low_offset_high | pass | -10.08 % to +0.00 %, after 12471 edges, trim 76, -0.43 ps |
-| lms_1_64_gain_high_offset_high | pass | +9.96 % to -0.02 %, after 15584 edges, trim 76, -0.43 ps |
-| lms_1_128_gain_low_offset_low | FAIL | -10.18 % to -15.3 %, spread 239 ps |
-| sign_delay_ss | pass | +4.57 % to +0.03 %, after 355 edges |
-| sign_delay_ff | pass | +4.61 % to +0.08 %, after 508 edges |
-| integer_8_0 | pass | gain code 295 throughout, trim 76 |
+| cold_start_tt | pass | lock 1234 cycles after enable in band 13 (trials 8, 12, 14, 13, neighbour 12), vctrl 0.774 V, 798.9999 MHz, spread 10.1 ps |
+| cold_start_ss | pass | band 15 (8, 12, 14, 15, neighbour 14), vctrl 0.771 V, spread 10.8 ps |
+| cold_start_ff | pass | band 9 (8, 12, 10, 9, neighbour 10), vctrl 0.959 V, spread 7.9 ps |
+| band_edges_ss | pass | 470.21 MHz in band 9 at 0.770 V, 449.90 MHz in band 8 at 0.915 V |
+| band_edges_ff | pass | 465.99 MHz in band 2 at 0.850 V, 444.77 MHz in band 1 at 1.004 V |
+| lms_098_gain_high_offset_high | pass | +10.18 % to -0.08 %, within 0.5 % after 13116 edges, trim 76, decision -0.45 ps from the pump's zero |
+| lms_098_gain_low_offset_low | pass | -10.43 % to -0.05 %, after 14814 edges, trim 186, +0.55 ps |
+| lms_030_gain_high_offset_low | pass | +9.52 % to -0.12 %, after 14069 edges, trim 186, +0.55 ps |
+| lms_030_gain_low_offset_high | pass | -9.91 % to -0.10 %, after 12328 edges, trim 76, -0.45 ps |
+| lms_1_64_gain_high_offset_high | pass | +9.92 % to -0.13 %, after 12756 edges, trim 77, +0.65 ps |
+| lms_1_128_gain_low_offset_low | pass | -9.97 % to -0.06 %, after 13724 edges, trim 185, -0.55 ps, spread 6.0 ps |
+| lms_127_128_gain_high_offset_high | pass | +9.85 % to +0.03 %, after 16315 edges, trim 77, +0.65 ps |
+| sign_delay_ss | pass | +4.62 % to -0.18 %, after 355 edges |
+| sign_delay_ff | pass | +4.59 % to -0.38 %, after 11995 edges |
+| integer_8_0 | pass | gain code 290 throughout, trim 76 |
 | integer_16_0 | pass | gain code 96 throughout, trim 76 |
-| drift_lost_relock | FAIL | 751.23 MHz locked in band 11 at 1.280 V, still locked at 1.368 V 4096 cycles after the drift |
-| acquisition_fails | pass | every band 37.1 % slow, acq_fail 14624 cycles after enable, three releases |
-| dtc_short_of_period | pass | DTC scaled by 0.157, gain 511 from edge 2977, cal_fail seen 16659 edges later |
+| drift_lost_relock | pass | 760.99 MHz locked in band 11 at 1.280 V, the pump holds up to 1.728 V, where band 11 runs 9.7 % above the channel. Drift -7.9 %: 760.9894 MHz at 1.676 V, still locked. A further -2 %: lost, relocked 650 cycles later in band 13 at 1.014 V, 760.9892 MHz |
+| acquisition_fails | pass | every band 37.6 % slow, acq_fail 14624 cycles after enable, three releases |
+| dtc_short_of_period | pass | DTC scaled by 0.152, gain 511 from edge 15404, cal_fail seen 16384 updates (117006 edges) later |
 | refused_writes | pass | status 0x11 (locked, bad_setting) after each write, channel unchanged |
-| channel_written_twice | pass | second write during the search, lock 1104 cycles later at 425.0000 MHz |
+| channel_written_twice | pass | second write during the search, lock 1169 cycles later at 425.0000 MHz |
 | presets_written_in_lock | pass | gain 120 and trim 140 read back, no restart |
 | monitor_47, monitor_53 | pass | mon_code 52 and 76 (47.00 and 53.00 %), no flag |
 | monitor_outside_window, monitor_narrow_window | pass | mon_code 90 and 52, flag set |
@@ -229,8 +232,6 @@ The spread is the peak-to-peak phase error of the last 1024 comparisons. The gai
 
 ## Limits
 
-The LMS does not converge at F = 1/128: from -10 % it ends at -15.3 % with a phase error spread of 239 ps (lms_1_128_gain_low_offset_low). At F = 1/256 it also diverges from either side, while F = 3/256 and above converge. When the residue pattern lies far inside the loop bandwidth the loop follows the ramp, and only the few edges after each wrap carry the gain error. The offset loop then nulls the mean sign with those edges included. Channels whose F lies within about 0.01 of 0 or 1 are therefore not calibrated by the rules above. doc/failures/logic-lms-slow-residue.md gives the runs.
-
-drift_lost_relock fails with the present plant. Its pump keeps its full current outside the control window, so the loop follows the drift to 1.368 V, 68 mV above the window, and never loses lock. The real pump's cascodes leave saturation there (the window is set by them), so the case needs a plant whose pump current falls outside the window.
+The DTC section of the parameter files was measured on the DTC before its latch reset was lengthened. Against the model bench's runs on the lengthened DTC its INL differs by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff and its LSB by less than 0.02 %. The logic bench was not run again on parameters of the lengthened DTC.
 
 The monitor circuit is not built, so the reading's timing (reset cycle, latch fired by mon_start, output held until the next decision) is an assumption that the monitor bench must confirm.

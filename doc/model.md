@@ -4,7 +4,7 @@ venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, 
 
 ## Parameters
 
-`params.measure(folder, header, netlist, vdd)` runs the characterisation at the corner of the header and returns a dict that `params.save` and `params.load` write and read as JSON. It takes about nine minutes of CPU at a corner, most of it in the band table.
+`params.measure(folder, header, netlist, vdd)` runs the characterisation at the corner of the header and returns a dict that `params.save` and `params.load` write and read as JSON. It takes 11 to 19 minutes of CPU at a corner on the present ring, depending on the machine's load, about half of it in the band table.
 
 | Key | Meaning | Measured by |
 |---|---|---|
@@ -19,10 +19,25 @@ venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, 
 | r_ohm, c1_f, c2_f | loop filter | benches/filter.sp: admittance at vctrl from 10 kHz to 500 MHz, fitted by R, C1 and C2 within 2 % at every point |
 | vpreset_v, preset_ohm | preset voltage and the preset's resistance at mid-window | benches/filter.sp, operating point |
 | dtc | full scale at gain codes 0, 128, 256, 384, 511 and around the 799 MHz preset, the preset's LSB and INL over all 256 codes, the base delay | `dtc.characterise`, the DTC bench's fast INL measurement |
+| pump_rails | the pump's source and sink currents at code 2 and its charge at zero offset, at vdd/2 and 0.1 to 0.5 V from each rail | benches/pump_icp.sp with vctrl stepped out from the middle: at each level two settling cycles, then two cycles each at zero offset and with fb 800 ps late and early; each current is the change of charge over 800 ps |
+| ring_outside | frequency of every band at 0.1 and 0.3 V from each rail | `osc.simulate`, two levels a run, rerun with 20 ns of settling where the ring has not settled in the bench's 4 ns, and then at a 25 ps step |
 
 The gain curve between the measured codes follows the DAC's unit-count shape, log((230 + g)/(741 - g)), with the measured residue interpolated. `venfracsynth/data/dtc_gain_steps.json`, when present, holds the DAC's one-code steps under mismatch at its carries, and each sample's steps replace the shape's there.
 
-tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of model bench runs, and each names its command in its generator key. They serve the cocotb bench and the unit tests. The tt and ff files come from the runs in the results below. The ss file comes from an earlier run of the same code, because the last ss run stopped in the DTC's characterisation (see Results).
+tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of runs of the bench's parameter stage (MODEL_STAGE=params) on the present ring, with the limits below added, and each names its commands in its generator key. They serve the cocotb bench and the unit tests. Their DTC section was measured before the DTC's latch reset was lengthened. The model bench's runs below, on the lengthened DTC, give the same LSB within 0.02 % and an INL that differs by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff.
+
+pump_rails and ring_outside are not part of `params.measure`, because only the logic bench's drift case needs them and they take 11 to 14 minutes of CPU a corner. `python3 -m venfracsynth.params --limits FILE` adds them to a parameter file at the corner of the signoff variables, taken from the run that wrote the file, and the generator key says so. When the files are measured again, the limits must be added again.
+
+| Limit (schematic) | tt | ss | ff |
+|---|---|---|---|
+| Source current at vdd - 0.5, - 0.2, - 0.1 V (uA) | 46.7, 37.1, 8.9 | 49.0, 32.2, 4.8 | 49.6, 42.0, 14.1 |
+| Sink current at 0.5, 0.2, 0.1 V (uA) | 47.1, 42.5, 24.9 | 48.4, 40.2, 16.7 | 48.9, 45.8, 32.4 |
+| Highest vctrl that the pump holds (V) | 1.728 | 1.623 | 1.838 |
+| Ring at vdd - 0.3 and vdd - 0.1 V, over the window's top (%) | 4.2 to 4.6, 8.0 to 9.3 | 3.9 to 4.7, 7.5 to 9.3 | 4.5 to 4.7, 8.7 to 9.3 |
+| Ring at 0.3 and 0.1 V, under the window's bottom (%) | -2.6 to -2.7, -2.7 to -2.9 | -3.2 to -3.4, -3.8 to -4.2 | -1.9 to -2.0, -2.0 |
+| CPU: pump, ring (s) | 267, 433 | 293, 382 | 262, 560 |
+
+The ranges run over the 16 bands. Below about 0.3 V the ring runs on its fixed current alone and hardly slows further, so at the bottom the ring sets the reach, while at the top the pump's source runs out of headroom first. A ring run beyond the window that is not steady at its planned step is run again at the osc bench's largest step of 25 ps (doc/failures/model-ring-outside-step.md); Without it the tt and ff runs stopped at band 0 at 0.1 V.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
@@ -35,10 +50,11 @@ tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.jso
 | Minimum pulse (ps) | 207 | 289 | 155 |
 | Sense offset at trim 128 (ps) | -3.3 | -1.1 | -2.4 |
 | ref pin to sign (ps) | 838 | 1176 | 585 |
-| DTC preset gain, LSB (ps) | 97, 4.901 | 92, 4.896 | 121, 4.884 |
-| DTC INL, lowest and highest (LSB) | -0.34, +0.43 | -0.38, +0.47 | -0.16, +0.48 |
-| DTC base delay (ns) | 2.262 | 2.749 | 1.932 |
-| Parameter CPU: pump, DTC, bands, all (s) | 126, 131, 291, 552 | all 642 | 138, 223, 409, 775 |
+| DTC preset gain, LSB (ps) | 97, 4.901 | 93, 4.897 | 121, 4.884 |
+| DTC INL, lowest and highest (LSB) | -0.34, +0.43 | -0.32, +0.52 | -0.16, +0.48 |
+| DTC base delay (ns) | 2.262 | 2.750 | 1.932 |
+| Band 0 at 0.5 V, band 15 at vdd - 0.5 V (MHz) | 270.1, 1049.9 | 208.4, 873.9 | 367.2, 1347.7 |
+| Parameter CPU: pump, DTC, bands, all (s) | 155, 233, 487, 880 | 141, 309, 454, 908 | 163, 247, 697, 1112 |
 
 These are schematic figures from the runs that wrote the committed files. The slope of the charge near zero runs 7 to 10 % above the nominal 50 uA at every corner, while over ±800 ps it is about 48 uA at tt (doc/failures/model-pump-large-signal.md). The loop figures use the slope near zero and the plant follows the whole curve. The sense offset is resolved to 2 ps by the sweep.
 
@@ -75,9 +91,13 @@ For each channel the band is the one the logic's search keeps (four binary trial
 | next_div(modulus) | time of the divider edge `modulus` periods after the last one |
 | dtc_delay(code) | base + (code + INL) x LSB(gain) x dtc_scale + code_error |
 | compare(ref, fb) | applies the pump charge and returns the sense decision, 1 when fb is early |
+| pump_charge(error, vctrl) | net charge of one comparison, with the rail currents outside the window |
+| holding_range() | lowest and highest vctrl at which the pump still pulls vctrl back with fb a whole reference period off |
 | vctrl, frequency | at the last divider edge |
 
 The oscillator's phase is integrated exactly over vctrl(t). Between pump events vctrl is a constant plus a ramp plus one exponential (two with preset high), and the band's curve is a parabola, so the phase has a closed form and the divider edge is found by Newton's method to 1e-10 of a period. The filter is solved exactly between events. A comparison delivers the charge that the measured curve gives at fb - ref (extended by its end slopes, and scaled by the pump code), as a pulse of Icp(code) clamped to one reference period, ending at the later edge, or starting at the last divider edge or the previous pulse's end if those are later. With hold high or enable low the pump gives no charge. With preset high vctrl is pulled towards vpreset through the measured preset resistance. The sense flip-flop decides 1 when fb - ref lies below pump_offset + sense_offset + (trim - 128) x trim_step. Against a stiff numerical solution of the same equations the divider edge agrees within 1e-16 s. A reference cycle with the Python logic takes about 140 us, most of it in next_div.
+
+With pump_rails and ring_outside in the parameters, the plant also follows the pump and the ring outside the control window. A comparison's charge at vctrl outside the window is the curve's charge with the source's share (fb late) or the sink's share (fb early) scaled by that current over its value at the window's nearer end, plus the change of the zero-offset charge from that end. The currents are taken at vctrl of the last divider edge and extended past the measured levels along their last two points, never below zero. Each band continues outside the window along the parabola through the window's end and its two points beyond it, held flat past that parabola's vertex, so no band falls as vctrl rises. The pieces meet at the window's ends, and the piece of a segment is chosen where the segment starts. Inside the window nothing changes, and without these keys the window's parabola and the mid-window charge hold everywhere.
 
 The plant leaves out the pump's current mismatch beyond its offset, the ripple that the pump's reset pulse puts on vctrl, the DTC's dependence of base delay on gain, and every noise source.
 
@@ -89,7 +109,7 @@ The plant leaves out the pump's current mismatch beyond its offset, the ripple t
 |---|---|
 | accumulator | acc + frac each fb edge, the carry sets N = nint + carry, the code is acc[15:8] from before the update |
 | high-pass | h_k = (r_k - r_k-1) + h_k-1 - (h_k-1 >>> 2), r_k = code_k - 128 |
-| LMS | on fb edge k + 1, with sign s_k and h_k: the 23-bit weight moves by 2^9, up when s_k equals (h_k > 0), only on fractional channels and when h_k is not zero; gain = weight[22:14] |
+| LMS | on fb edge k + 1, with sign s_k and h_k: the 23-bit weight moves by 2^9, up when s_k equals (h_k > 0), only on fractional channels and when \|h_k\| exceeds LMS_THRESHOLD (THRESHOLD_VALUE); gain = weight[22:14] |
 | cal_fail | the gain at 0 or 511 for 2^14 consecutive updates |
 | offset loop | sum of +1 (fb early) and -1 over 256 edges; +16 or more steps trim down, -16 or less steps it up |
 
@@ -103,7 +123,7 @@ The spur run starts at 799 MHz (15 + 64225/65536) from the preset gain and trim 
 
 ## LMS runs
 
-Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest ±10 % and a sense offset moved by ±60 ps, with the offset loop on, for 60 000 cycles. The gain error is the DTC LSB at the gain code over Tvco/256, less one. Convergence is the first cycle from which the error averaged over 1024 cycles stays within 0.5 %, because the sign-LMS dithers its code across one or two steps for good (doc/failures/model-lms-dither.md). The final error is the mean over the last 8192 cycles. The runs cover F = 0.98 and 0.30 with the four combinations of start error and offset (DR-1, DR-2), and the fractional channels nearest the ends (400.5 and 799.5 MHz) from the 799 MHz preset gain, for cal_fail (DR-7).
+Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest ±10 % and a sense offset moved by ±60 ps, with the offset loop on, for 60 000 cycles. The gain error is the DTC LSB at the gain code over Tvco/256, less one. Convergence is the first cycle from which the error averaged over 1024 cycles stays within 0.5 %, because the sign-LMS dithers its code across one or two steps for good (doc/failures/model-lms-dither.md). The final error is the mean over the last 8192 cycles. The runs cover F = 0.98 and 0.30 with the four combinations of start error and offset (DR-1, DR-2), and the fractional channels nearest the ends (400.5 and 799.5 MHz) from the 799 MHz preset gain, for cal_fail (DR-7). Those two run for 120 000 cycles, because at 400.5 MHz (F = 0.01) only the edges after each wrap update the gain and the pull-in from a preset 46 % low takes about 80 000. The same runs over 38 fractions from 1/256 to 1 - 1/256 at each corner are recorded in doc/failures/logic-lms-slow-residue.md. They are not part of the bench.
 
 ## Step response
 
@@ -127,35 +147,35 @@ Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml model --corner C` with the DTC's measured INL, made before the gain DAC's mismatch samples were committed, so with the nominal DAC except in the row that names the samples. Every figure is from the model with parameters measured on the schematics.
+Runs of `signoff sim signoff/venfracsynth.toml model --corner C` on the present ring and the lengthened DTC, each measuring its own parameters, with the DTC's measured INL and, at tt and ss, the gain DAC's eight mismatch samples (the worst sample is given). Every figure is from the model with parameters measured on the schematics. signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.112, 2.244 | 2.445, 2.709 | 1.846, 1.912 |
-| Lowest phase margin (deg) | 60.6 (400 MHz) | 58.6 (400 MHz) | 58.4 (800 MHz) |
-| 400 MHz: bandwidth (MHz), margin (deg), band | 2.244, 60.6, 4 | 2.709, 58.6, 7 | 1.906, 58.6, 0 |
-| 600 MHz: bandwidth (MHz), margin (deg), band | 2.176, 60.7, 9 | 2.576, 59.1, 11 | 1.876, 58.5, 5 |
-| 800 MHz: bandwidth (MHz), margin (deg), band | 2.112, 60.7, 13 | 2.445, 59.6, 15 | 1.846, 58.4, 9 |
+| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.064 (791 MHz), 2.177 | 2.379 (800 MHz), 2.638 | 1.839 (400 MHz), 1.875 |
+| Lowest phase margin (deg) | 60.7 (422 MHz) | 58.9 (406 MHz) | 58.4 (400 MHz) |
+| 400 MHz: bandwidth (MHz), margin (deg), band | 2.174, 60.7, 4 | 2.638, 58.9, 7 | 1.839, 58.4, 0 |
+| 600 MHz: bandwidth (MHz), margin (deg), band | 2.125, 60.7, 9 | 2.518, 59.3, 12 | 1.859, 58.4, 5 |
+| 800 MHz: bandwidth (MHz), margin (deg), band | 2.067, 60.8, 13 | 2.379, 59.8, 15 | 1.864, 58.5, 9 |
 | Channels with vctrl outside the window | 0 | 0 | 0 |
-| LMS from ±10 % with ±60 ps: slowest convergence (cycles, us) | 15 348, 307 | 14 882, 298 | 19 471, 389 |
-| LMS: largest final gain error (%) | 0.24 | 0.28 | 0.26 |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles, us) | 15 147, 303 | 12 393, 248 | 19 319, 386 |
+| Slowest LMS run | F = 0.98 from -10 % and -60 ps | F = 0.98 from -10 % and -60 ps | F = 0.98 from -10 % and -60 ps |
+| LMS: largest final gain error (%) | 0.10 | 0.21 | 0.20 |
+| 400.5 MHz from the 799 MHz preset: convergence (cycles), final error (%) | 88 368, -0.02 | 90 460, -0.05 | 93 646, -0.08 |
 | cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
-| Worst spur within 25 MHz at 799 MHz (dBc) | -52.8 at 0.998 MHz | -49.9 at 0.998 MHz | -58.0 at 1.001 MHz |
-| Gain error and trim at the end of the spur run | -0.21 %, 131 | -0.06 %, 129 | -0.12 %, 131 |
-| Worst spur over the gain DAC's 8 mismatch samples (dBc) | -52.4 (sample 2) | -49.7 (sample 5) | no samples |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | 49.9 | not run | not run |
-| CPU: parameters, model, jitter, whole bench (s) | 552, 67, 418, 1037 | 642, 69, none, 712 | 775, 59, none, 833 |
+| Worst spur within 25 MHz at 799 MHz (dBc) | -52.9 at 0.501 MHz (DAC sample 6) | -53.2 at 1.001 MHz (DAC sample 3) | -58.5 at 0.043 MHz (nominal DAC) |
+| Spur over the DAC samples, best to worst (dBc) | -55.4 to -52.9 | -56.0 to -53.2 | no samples |
+| Gain error and trim at the end of the spur run | +0.09 %, 131 | +0.11 %, 128 | -0.05 %, 131 |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | 11.78 | not run | not run |
+| CPU: parameters, model, jitter, whole bench (s) | 696, 107, 428, 1231 | 648, 91, none, 739 | 667, 73, none, 740 |
 
-The DAC samples' row comes from `model.report_spur` run on the committed params_tt.json and params_ss.json with venfracsynth/data/dtc_gain_steps.json, after the bench runs (36 s of CPU a corner); the bench runs the same code when that file is present. Its spread over the samples is 4.3 dB at tt and 0.7 dB at ss. The ss column is the run that wrote params_ss.json. A later ss run with the DTC's present characterisation stopped after it with "codes off the weights of the others by more than 0.3 LSB: code 1 -0.384, code 4 -0.384, code 16 -0.384" and printed no figure, and an earlier ff run stopped in the same check at codes 127, 128 and 192. The model bench fails whenever that check does, as it must, so the ss rows stand on the earlier run until the check passes there.
+The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.66, filter 0.62, bias_pump 0.52, dtc 0.34 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter.
 
-The spur at every corner is the 1 MHz fractional spur that the INL leaves after the LMS, 17 to 26 dB under the specification's -32 dBc with the DAC samples counted. With the INL taken as zero, runs before the INL measurement was in place gave -53.7 dBc at 55 kHz at tt and -56.1 dBc at 85 kHz at ss, from the gain code's dither. Every LMS run converged, and the four runs of one fraction end with the same gain error, because once the offset loop has nulled the sense offset the runs follow the same sequence. At tt the offset loop ends at trim 76 for +60 ps and at 185 for -60 ps. The bandwidth sits 10 to 20 % above the 1.9, 2.3 and 1.7 MHz that a hand calculation with Icp = 50 uA gives, mostly because the measured Icp near zero is 7 to 10 % above 50 uA.
+The spur at every corner lies 21 to 27 dB under the specification's -32 dBc. At ss the largest bin is the 1 MHz fractional spur that the INL and the DAC sample's steps leave after the LMS. At tt it lies at 0.50 MHz and at ff at 43 kHz, and what sets those bins was not traced. Every LMS run converged, and the two runs of one fraction with the same sense offset end with the same gain error whatever their start, because once the offset loop has nulled the offset they follow the same sequence. At tt the offset loop ends at trim 76 for +60 ps and at 185 for -60 ps.
 
-The jitter estimate is venfracsynth/jitter.py's, shaped by this model's sampled loop (doc/jitter.md). It misses the specification's 15 ps by a wide margin, 49.0 ps of it from the flicker noise of the ring's bias chain.
-
-The parameter measurement takes 9 to 13 minutes of CPU a corner, over the 8 minutes aimed at. The band runs take 291 s at tt and 409 s at ff on the osc bench's own plan. A plan taken from each band's neighbour halved them at ff but read the ff bands 0.15 to 0.22 % low (doc/failures/model-band-plan.md), so it was not kept.
+The bench took 20.5 minutes of CPU at tt and 12.3 at ss and ff, so tt lies over the 17 minutes aimed at, and on the machine as loaded during these runs its wall time came to 21 minutes against the bench's 30-minute limit. An earlier tt run under heavier load was stopped by that limit in its jitter stage. The parameters take about 11 minutes of CPU a corner, the band table 5 to 7 of them, because the redrawn ring is run at no coarser than 25 ps. The same measurement took up to 1.7 times as long in the parameter-stage runs that wrote the committed files, which ran beside other work on a loaded machine.
 
 ## Limits
 
-The spur row asks for the extracted DTC's gain and nonlinearity. The DTC is not drawn yet, so every spur above comes from the schematic's INL. The gain DAC's steps under mismatch are measured at tt and ss only, so the ff spur uses the nominal DAC. The DTC's INL measurement has stopped on its additivity check at ss and at ff in some runs, and the model bench fails at a corner whenever it does. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
+The spur row asks for the extracted DTC's gain and nonlinearity. The DTC is not drawn yet, so every spur above comes from the schematic's INL. The gain DAC's steps under mismatch are measured at tt and ss only, so the ff spur uses the nominal DAC. The model bench fails at a corner whenever the DTC's INL measurement stops on its additivity check, as it did at ss and ff in earlier runs. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
 
 The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. No measurement of its part that follows the DTC code had been recorded in the closed-loop notes when these runs were made, so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.
