@@ -6,12 +6,19 @@ from venfracsynth.measure import (
     MeasurementError,
     control_steps,
     correction_agrees,
+    correlated_part,
     crossings,
+    cycle_frequencies,
     duty_cycle,
     frequency,
+    highpassed,
     inl_lsb,
     lock_state,
+    model_error_pct,
     phase_errors,
+    repeat_difference,
+    sign_agreement,
+    step_settled,
     worst,
 )
 
@@ -284,10 +291,6 @@ class GarbledInput(unittest.TestCase):
                     worst(values)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class ControlSteps(unittest.TestCase):
     """vctrl with 800 MHz ripple of 3 mV, stepping by 20 mV per ns of error after each comparison."""
 
@@ -343,3 +346,211 @@ class ControlSteps(unittest.TestCase):
             correction_agrees(np.array([1e-10]), np.array([np.nan]), 30e-12)
         with self.assertRaises(MeasurementError):
             correction_agrees(np.array([1e-10, 2e-10]), np.array([1e-3]), 30e-12)
+
+
+class CycleFrequencies(unittest.TestCase):
+    """A clock at 799 MHz that steps to 791 MHz, marked every 16 edges with a delay after the edge."""
+
+    def setUp(self):
+        periods = np.concatenate([np.full(80, 1 / 799e6), np.full(80, 1 / 791e6)])
+        self.clock = np.concatenate([[0.0], np.cumsum(periods)])
+        self.marker = self.clock[::16][:10] + 0.4e-9
+
+    def test_known_frequencies(self):
+        measured = cycle_frequencies(self.clock, self.marker)
+        expected = np.array([799e6] * 5 + [791e6] * 4)
+        np.testing.assert_allclose(measured, expected, rtol=1e-9)
+
+    def test_marker_delay_drops_out(self):
+        later = cycle_frequencies(self.clock, self.marker + 0.5e-9)
+        np.testing.assert_allclose(later, cycle_frequencies(self.clock, self.marker), rtol=1e-9)
+
+    def test_fifteen_and_sixteen_edge_cycles(self):
+        clock = np.arange(200) / 800e6
+        marker = clock[[0, 15, 31, 46, 62]] + 0.1e-9
+        np.testing.assert_allclose(cycle_frequencies(clock, marker), 800e6, rtol=1e-9)
+
+    def test_missing_or_garbled_input_raises(self):
+        cases = [
+            (self.clock, self.marker[:1]),
+            (self.clock, np.concatenate([[-1e-9], self.marker])),
+            (self.clock, [self.marker[0], self.marker[0] + 0.1e-9]),
+            (self.clock[::-1], self.marker),
+            ([], self.marker),
+            (self.clock, np.append(self.marker, np.nan)),
+        ]
+        for clock, marker in cases:
+            with self.subTest(marker=len(marker)):
+                with self.assertRaises(MeasurementError):
+                    cycle_frequencies(clock, marker)
+
+
+class SignAgreement(unittest.TestCase):
+    errors = np.array([-40e-12, 25e-12, -5e-12, 8e-12, 300e-12, -12e-12])
+
+    def test_early_reads_one(self):
+        signs = np.array([1, 0, 0, 1, 0, 1])
+        self.assertEqual(sign_agreement(self.errors, signs, 10e-12), (True, 4, 0))
+
+    def test_swapped_sign_fails_every_judged_cycle(self):
+        signs = np.array([0, 1, 1, 0, 1, 0])
+        self.assertEqual(sign_agreement(self.errors, signs, 10e-12), (False, 4, 4))
+
+    def test_one_wrong_cycle_in_either_place(self):
+        self.assertEqual(sign_agreement([-40e-12, 30e-12], [0, 0], 10e-12), (False, 2, 1))
+        self.assertEqual(sign_agreement([-40e-12, 30e-12], [1, 1], 10e-12), (False, 2, 1))
+
+    def test_small_errors_are_not_judged(self):
+        self.assertEqual(sign_agreement([5e-12, -9e-12], [1, 0], 10e-12), (False, 0, 0))
+
+    def test_garbled_input_raises(self):
+        for errors, signs in (([], []), ([1e-11], [2]), ([1e-11, 2e-11], [1]), ([np.nan], [1])):
+            with self.subTest(errors=errors, signs=signs):
+                with self.assertRaises(MeasurementError):
+                    sign_agreement(errors, signs, 10e-12)
+
+
+class ModelError(unittest.TestCase):
+    step = -8e6
+
+    def test_largest_difference_over_the_step(self):
+        measured = np.array([799e6, 795e6, 792e6, 791e6])
+        model = np.array([799e6, 796e6, 791.6e6, 791e6])
+        self.assertAlmostEqual(model_error_pct(measured, model, self.step), 12.5, places=9)
+
+    def test_worst_in_either_order(self):
+        first = model_error_pct([1e6, 0.0], [0.0, 0.0], 8e6)
+        second = model_error_pct([0.0, -1.6e6], [0.0, 0.0], 8e6)
+        self.assertAlmostEqual(first, 12.5, places=9)
+        self.assertAlmostEqual(second, 20.0, places=9)
+        self.assertAlmostEqual(model_error_pct([1e6, -1.6e6], [0.0, 0.0], 8e6), 20.0, places=9)
+        self.assertAlmostEqual(model_error_pct([-1.6e6, 1e6], [0.0, 0.0], 8e6), 20.0, places=9)
+
+    def test_garbled_input_raises(self):
+        cases = [([], [], 8e6), ([1.0], [1.0, 2.0], 8e6), ([np.nan], [1.0], 8e6), ([1.0], [1.0], 0.0)]
+        for measured, model, step in cases:
+            with self.subTest(measured=measured, model=model, step=step):
+                with self.assertRaises(MeasurementError):
+                    model_error_pct(measured, model, step)
+
+
+class StepSettled(unittest.TestCase):
+    target = 791e6
+    step = -8e6
+
+    def test_mean_inside_the_tolerance(self):
+        record = np.array([799e6, 792e6, 790e6, 791.3e6, 790.6e6, 791.2e6])
+        settled, share = step_settled(record, self.target, self.step, 3, 0.05)
+        self.assertTrue(settled)
+        self.assertAlmostEqual(share, 0.1e6 / 3 / 8e6, places=9)
+
+    def test_one_jittery_cycle_does_not_decide(self):
+        record = np.array([791.8e6, 790.5e6, 790.9e6, 790.8e6])
+        self.assertTrue(step_settled(record, self.target, self.step, 4, 0.05)[0])
+
+    def test_undershoot_has_not_settled(self):
+        record = self.target - 0.6e6 + 0.2e6 * (-1.0) ** np.arange(20)
+        settled, share = step_settled(record, self.target, self.step, 8, 0.05)
+        self.assertFalse(settled)
+        self.assertAlmostEqual(share, -0.075, places=9)
+
+    def test_sign_of_the_departure(self):
+        self.assertAlmostEqual(step_settled([792e6, 792e6], self.target, self.step, 2, 0.05)[1], 0.125)
+        self.assertAlmostEqual(step_settled([790e6, 790e6], self.target, self.step, 2, 0.05)[1], -0.125)
+
+    def test_garbled_input_raises(self):
+        for record, cycles in (([791e6], 2), ([np.nan, 791e6], 2), ([791e6, 791e6], 0), ([791e6], 1.5)):
+            with self.subTest(record=record, cycles=cycles):
+                with self.assertRaises(MeasurementError):
+                    step_settled(record, self.target, self.step, cycles, 0.05)
+
+
+class Highpassed(unittest.TestCase):
+    def test_step_decays_by_a_quarter_each_edge(self):
+        codes = np.array([128, 128, 136, 136, 136, 136, 136, 128])
+        np.testing.assert_array_equal(highpassed(codes), [0, 0, 8, 6, 5, 4, 3, -5])
+
+    def test_negative_values_round_down(self):
+        codes = np.array([128, 120, 120, 120])
+        np.testing.assert_array_equal(highpassed(codes), [0, -8, -6, -4])
+
+    def test_garbled_input_raises(self):
+        for codes in (np.array([], dtype=int), np.array([1.5, 2.0]), np.array([128, 256]), np.array([-1, 3])):
+            with self.subTest(codes=codes):
+                with self.assertRaises(MeasurementError):
+                    highpassed(codes)
+
+
+class CorrelatedPart(unittest.TestCase):
+    """A 0.12 ps/code sawtooth under a trend, a mean and a known alternating remainder."""
+
+    def setUp(self):
+        cycle = np.arange(80)
+        self.codes = (128 - 5 * cycle) % 256
+        self.times = cycle * 20e-9
+        self.remainder = 3e-12 * (-1.0) ** cycle
+
+    def test_known_slope_and_spread(self):
+        errors = -15e-12 + 0.12e-12 * self.codes + 0.5e-12 * cycle_trend(self.times) + self.remainder
+        slope, spread, rms = correlated_part(errors, self.codes, self.times)
+        self.assertAlmostEqual(slope / 0.12e-12, 1.0, delta=0.02)
+        self.assertAlmostEqual(spread / (0.12e-12 * np.ptp(self.codes)), 1.0, delta=0.02)
+        self.assertAlmostEqual(rms / 3e-12, 1.0, delta=0.05)
+
+    def test_negative_slope(self):
+        errors = -0.2e-12 * self.codes + self.remainder
+        slope, spread, _ = correlated_part(errors, self.codes)
+        self.assertAlmostEqual(slope / -0.2e-12, 1.0, delta=0.02)
+        self.assertAlmostEqual(spread / (0.2e-12 * np.ptp(self.codes)), 1.0, delta=0.02)
+
+    def test_uncorrelated_record(self):
+        _, spread, rms = correlated_part(self.remainder, self.codes, self.times)
+        self.assertLess(spread, 1e-12)
+        self.assertAlmostEqual(rms / 3e-12, 1.0, delta=0.05)
+
+    def test_garbled_input_raises(self):
+        errors = self.remainder
+        cases = [
+            (errors[:3], self.codes[:3], None),
+            (errors, self.codes[:-1], None),
+            (errors, np.full(80, 128), None),
+            (np.append(errors[:-1], np.nan), self.codes, None),
+            (errors, self.codes, self.times[:-1]),
+            (errors, self.times, self.times),
+        ]
+        for record, regressor, times in cases:
+            with self.subTest(size=len(record)):
+                with self.assertRaises(MeasurementError):
+                    correlated_part(record, regressor, times)
+
+
+class RepeatDifference(unittest.TestCase):
+    """A 50-cycle sawtooth of 20 ps under an alternating 3 ps: the pattern repeats, the alternation does not."""
+
+    cycle = np.arange(150)
+    pattern = 20e-12 * (cycle % 50) / 49
+    alternation = 3e-12 * (-1.0) ** (cycle // 50)
+
+    def test_repeating_pattern_drops_out(self):
+        self.assertAlmostEqual(repeat_difference(self.pattern, 50), 0.0, places=20)
+        self.assertAlmostEqual(repeat_difference(self.pattern + self.alternation, 50) / 6e-12, 1.0, places=9)
+
+    def test_step_from_cycle_to_cycle(self):
+        steps = np.full(149, 20e-12 / 49)
+        steps[49::50] = -20e-12
+        expected = np.sqrt(np.mean(steps ** 2))
+        self.assertAlmostEqual(repeat_difference(self.pattern, 1) / expected, 1.0, places=9)
+
+    def test_garbled_input_raises(self):
+        for record, lag in ((self.pattern[:51], 50), (self.pattern, 0), (self.pattern, 1.5), ([np.nan] * 5, 1)):
+            with self.subTest(size=len(record), lag=lag):
+                with self.assertRaises(MeasurementError):
+                    repeat_difference(record, lag)
+
+
+def cycle_trend(times):
+    return (times - times.mean()) / np.ptp(times)
+
+
+if __name__ == "__main__":
+    unittest.main()

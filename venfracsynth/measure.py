@@ -210,3 +210,145 @@ def correction_agrees(errors, steps, threshold_s):
     if count == 0:
         return False, 0
     return bool(np.all(np.sign(steps[judged]) == np.sign(errors[judged]))), count
+
+
+def cycle_frequencies(clock_edges, marker_edges):
+    """Mean clock frequency over each interval between consecutive marker edges.
+
+    Each marker is moved back to the last clock edge at or before it, so an interval holds whole
+    clock periods and a marker's own delay from the clock drops out. A marker before the first
+    clock edge, an interval with no clock edge, or fewer than two markers is an error.
+    """
+    clock = _edges(clock_edges, "clock")
+    marker = _edges(marker_edges, "marker")
+    if marker.size < 2:
+        raise MeasurementError("fewer than two marker edges")
+    index = np.searchsorted(clock, marker, side="right") - 1
+    if index[0] < 0:
+        raise MeasurementError("a marker edge comes before the first clock edge")
+    periods = np.diff(index)
+    if np.any(periods < 1):
+        raise MeasurementError("an interval between markers holds no clock edge")
+    return periods / np.diff(clock[index])
+
+
+def sign_agreement(errors, signs, threshold_s):
+    """Whether a sense flip-flop's sign matches the measured phase error, as (agrees, judged, wrong).
+
+    signs are 1 where the flip-flop found fb early, so a negative error (fb before ref) must read 1
+    and a positive one 0. Only errors larger than threshold_s are judged; agrees is False when
+    none is.
+    """
+    errors = np.asarray(errors, dtype=float)
+    signs = np.asarray(signs)
+    if errors.ndim != 1 or signs.shape != errors.shape or errors.size == 0:
+        raise MeasurementError("errors and signs must be equal, non-empty vectors")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors hold nan or inf")
+    if not np.all(np.isin(signs, (0, 1))):
+        raise MeasurementError("signs must be 0 or 1")
+    judged = np.abs(errors) > float(threshold_s)
+    count = int(np.sum(judged))
+    wrong = int(np.sum(signs[judged].astype(int) != (errors[judged] < 0).astype(int)))
+    return count > 0 and wrong == 0, count, wrong
+
+
+def model_error_pct(measured_hz, model_hz, step_hz):
+    """Largest difference between two per-cycle frequency records, as a percentage of the step."""
+    measured = np.asarray(measured_hz, dtype=float)
+    model = np.asarray(model_hz, dtype=float)
+    if measured.ndim != 1 or model.shape != measured.shape or measured.size == 0:
+        raise MeasurementError("the two records must be equal, non-empty vectors")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise MeasurementError("a record holds nan or inf")
+    step_hz = float(step_hz)
+    if not np.isfinite(step_hz) or step_hz == 0:
+        raise MeasurementError("the step must be finite and non-zero")
+    return float(100 * np.max(np.abs(measured - model)) / abs(step_hz))
+
+
+def step_settled(frequencies, target_hz, step_hz, cycles, tolerance):
+    """Whether the mean of the last `cycles` per-cycle frequencies lies within tolerance * |step| of target_hz.
+
+    The mean is judged, not each cycle, because a single cycle's frequency carries the edge
+    placement of a transient run. Returns (settled, departure of the mean as a share of the step).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or not np.all(np.isfinite(frequencies)):
+        raise MeasurementError("frequencies must be a finite vector")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasurementError("cycles must be a whole number of one or more")
+    if frequencies.size < cycles:
+        raise MeasurementError(f"{frequencies.size} cycles, fewer than the {cycles} judged")
+    step_hz = float(step_hz)
+    if not np.isfinite(step_hz) or step_hz == 0 or not float(tolerance) > 0:
+        raise MeasurementError("the step must be non-zero and the tolerance positive")
+    share = float((np.mean(frequencies[-cycles:]) - float(target_hz)) / abs(step_hz))
+    return abs(share) <= float(tolerance), share
+
+
+def highpassed(codes):
+    """The LMS's high-pass of the residue r = code - 128: h_k = r_k - r_(k-1) + h_(k-1) - (h_(k-1) >>> 2).
+
+    Integer arithmetic with an arithmetic shift, as the logic does it. h starts at zero and the
+    residue before the first code is taken equal to the first, so the record starts without a step.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise MeasurementError("codes must be a non-empty vector of integers")
+    if np.any((codes < 0) | (codes > 255)):
+        raise MeasurementError("codes must lie in 0 to 255")
+    result = np.empty(codes.size, dtype=int)
+    previous_residue, previous = int(codes[0]) - 128, 0
+    for index, code in enumerate(codes.tolist()):
+        residue = code - 128
+        previous = residue - previous_residue + previous - (previous >> 2)
+        previous_residue = residue
+        result[index] = previous
+    return result
+
+
+def correlated_part(errors, regressor, times=None):
+    """Least-squares part of a phase-error record that follows a regressor, with a mean and a trend.
+
+    Fits errors = a + b * t + c * x, the trend b * t only when times are given. Returns
+    (c, peak-to-peak of c * x over the record, rms of what the fit leaves).
+    """
+    errors = np.asarray(errors, dtype=float)
+    regressor = np.asarray(regressor, dtype=float)
+    if errors.ndim != 1 or regressor.shape != errors.shape:
+        raise MeasurementError("errors and regressor must be equal vectors")
+    columns = [np.ones(errors.size), regressor]
+    if times is not None:
+        times = np.asarray(times, dtype=float)
+        if times.shape != errors.shape:
+            raise MeasurementError("times must match the errors")
+        columns.append((times - times.mean()) / max(np.ptp(times), 1e-30))
+    if errors.size < len(columns) + 2:
+        raise MeasurementError("too few points for the fit")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(regressor))
+            and (times is None or np.all(np.isfinite(times)))):
+        raise MeasurementError("a record holds nan or inf")
+    if np.ptp(regressor) == 0:
+        raise MeasurementError("the regressor does not vary")
+    matrix = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, errors, rcond=None)
+    if rank < len(columns):
+        raise MeasurementError("the regressor cannot be told from the trend")
+    remainder = errors - matrix @ solution
+    coefficient = float(solution[1])
+    return coefficient, abs(coefficient) * float(np.ptp(regressor)), float(np.sqrt(np.mean(remainder ** 2)))
+
+
+def repeat_difference(errors, lag):
+    """Rms of the change of a record over lag samples.
+
+    A lag of 1 gives the step from one cycle to the next, and the length of a repeating pattern
+    gives what does not repeat with it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if isinstance(lag, bool) or not isinstance(lag, (int, np.integer)) or lag < 1:
+        raise MeasurementError("lag must be a whole number of one or more")
+    if errors.ndim != 1 or errors.size < lag + 2 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("need a finite record longer than the lag by two")
+    return float(np.sqrt(np.mean((errors[lag:] - errors[:-lag]) ** 2)))

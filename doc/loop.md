@@ -1,23 +1,68 @@
 # Closed-loop bench
 
-benches/loop.py closes the loop at the corner that signoff gives it, at ratio 15.98 (Nint = 15, frac = 64225), and prints `locked`, the settled phase error and the output duty cycle. It first measures its own presets at that corner: `osc.preset` finds the band and vctrl that give 799 MHz and the oscillator gain there, and `dtc.gain_preset` finds the gain code whose full scale is one oscillator period. The Icp code is 2 (50 uA) and the trim code 128. Static codes reach the blocks through kit tie cells (sky130_fd_sc_hd__conb_1), the reference enters through 50 ohm and a kit inverter, clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 100 fF, and the accumulator runs through d_cosim with its outputs through kit inverters.
+benches/loop.py closes the loop at the corner that signoff gives it, at ratio 15.98 (Nint = 15, frac = 64225), and prints `locked`, the settled phase error, the output duty cycle and `model_error_pct`. It first measures its own presets at that corner, with the two measurements side by side: `osc.preset` finds the band and vctrl that give 799 MHz and the oscillator gain there, and `dtc.gain_preset` finds the gain code whose full scale is one oscillator period. The Icp code is 2 (50 uA) and the trim code 128. Static codes reach the blocks through kit tie cells (sky130_fd_sc_hd__conb_1), the reference enters through 50 ohm and a kit inverter, clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 100 fF, and the logic runs through d_cosim with its outputs through kit inverters.
 
-Every run begins with a first pass in which the phase detector is held. That pass gives the time of an fb edge, and the real run then places a reference edge the chosen error ahead of it and releases hold 5 ns before. Up to the release both runs are the same circuit from the same starting point, so the first comparison sees the chosen error within a few picoseconds.
+## Runs
 
-Neither deck has a reliable operating point of its own under ngspice's device bypass, which keeps the transient fast: gmin stepping fails at some corners, and its last step ends on a point that is not a solution (doc/failures/loop-bias-operating-point.md). The bench therefore first takes the settling deck's operating point once with bypass off, in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. Both runs pin their nodes to it by `.ic`: the settling deck all of them, the whole deck the 345 that it shares (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes), with vctrl and the filter's C1 node from the end of the settling run. Only the ring, combiner and dividers are left to the whole deck's operating point, and they run within a few nanoseconds of the first pass.
-
-## Two runs
-
-The whole transistor deck (benches/loop.sp, about 950 devices) needs 44 minutes of CPU at tt for 150 reference cycles, well over the 25 minutes a corner that the bench may take. The bench therefore uses the two runs that the specification allows.
+The whole transistor deck (benches/loop.sp, about 950 devices) needs about 1.2 s of CPU for each nanosecond of a run at tt, so settling from 1 ns of phase error takes 45 to 50 minutes. The bench therefore uses the two runs that the specification allows. They do not depend on each other and run side by side, one ngspice process each.
 
 | Run | Deck | What is transistors | Start | Length | Figures |
 |---|---|---|---|---|---|
-| settling | benches/loop_settle.sp | refbuf, pfd, pump, filter, bias, dtc, and the ring's V-to-I as the load on vctrl | preset vctrl, 1 ns of phase error (fb late) | 150 reference cycles | `settle_*` |
-| transistor | benches/loop.sp | every block | vctrl and C1 node from the end of the settling run, fb 100 ps later than the settled error | 10 reference cycles | `transistor_*`, `duty_pct`, `output_mhz` |
+| settling | benches/loop_settle.sp | refbuf, pfd, pump, filter, bias, dtc, and the ring's V-to-I as the load on vctrl | preset vctrl, 1 ns of phase error (fb late) | 100 reference cycles | `settle_*` |
+| step | benches/loop.sp | every block, with the fb-domain logic in d_cosim | in lock at 15.98, vctrl corrected from a held pass | 5 cycles at 15.98, then 50 at 15.82 | `step_*`, `model_error_pct` |
 
-In the settling run the oscillator is a phase integrator whose rate is the frequency that `osc.preset` measured, plus the measured gain times the departure of vctrl from its preset. The dividers are a cycle count kept by the logic beside the accumulator (spice/behavioural/divider_count.sv): div rises where the integrated phase reaches the count, and the count then moves on by 2P + S from the accumulator's p and s at that edge, as the counters do. A constant delay from the oscillator to div is left out, because inside the loop it only moves the oscillator's phase.
+`locked` is 1 only when the settling run locked and every check of the step run holds. When the settling run has finished, its process measures the model's parameters at the corner (`params.loop_parameters`: a pump and sense run at code 2, the filter's AC run and the DTC's base delay), which the comparison with the model needs.
 
-`settle_locked` is 1 when, over the last 32 reference edges, each has exactly one fb edge within half a period, every phase error lies within 100 ps, and the mean error of the last 16 edges differs from that of the first 16 by less than 25 ps (`measure.lock_state`). The transistor run checks that it started in lock, that is with the output of its held first pass within 0.5 % of 799 MHz (farther off, the output would drift 100 ps a reference cycle, as much as the phase step); that every division cycle counts exactly the 15 or 16 clk_out cycles that the accumulator's carries give (`venfracsynth.accumulator`); that no edge slips; and that the correction has the right sign: at every comparison whose error exceeds 60 ps (beyond the pump's worst static error), vctrl, averaged over one oscillator period 0.5 ns clear of both edges, steps up when fb is late and down when it is early (`measure.control_steps`, `measure.correction_agrees`). The error itself is not required to shrink over the ten cycles: the fitted oscillator of the settling run and the transistor ring differ by up to 0.3 % at the same vctrl, so the transistor run starts up to 60 ps a cycle off in frequency, and ten cycles show the loop turning that drift round, not its end. `locked` is 1 only when the settling run locked and every check of the transistor run holds.
+## Settling run
+
+The oscillator is a phase integrator whose rate is the frequency that `osc.preset` measured, plus the measured gain times the departure of vctrl from its preset. The dividers are a cycle count kept by the logic beside the accumulator (spice/behavioural/divider_count.sv): div rises where the integrated phase reaches the count, and the count then moves on by 2P + S from the accumulator's p and s at that edge, as the counters do. A constant delay from the oscillator to div is left out, because inside the loop it only moves the oscillator's phase. The gain and trim codes are tied at their presets.
+
+`settle_locked` is 1 when, over the last 32 reference edges, each has exactly one fb edge within half a period, every phase error lies within 100 ps, and the mean error of the last 16 edges differs from that of the first 16 by less than 25 ps (`measure.lock_state`).
+
+The run was 150 reference cycles long and is now 100. In a 150-cycle run at tt, `measure.lock_state` over the 32 cycles that end at cycle 60, 65, 70 and 75 found no lock, and from cycle 80 on it found lock at every 5-cycle step to cycle 150. In the 100-cycle runs of the results below it holds for the cycles up to every end from 83 on at tt, 80 at ff and 41 at ss. At tt the 150-cycle run took 999 s of CPU (an earlier ring, a lighter machine load), and the 100-cycle run of the results took 865 s with 10 to 17 simulations on the machine.
+
+## Step run
+
+### Start in lock
+
+The step run starts from held first passes of 50 ns, in which the phase detector is held and nothing corrects. The output frequency over the last 40 ns of a pass is compared with 799 MHz, vctrl is corrected by the oscillator gain that `osc.preset` measured, and the pass is repeated, up to four passes, until the frequency lies within 0.05 % (a drift of 10 ps a reference cycle). A run that cannot get there fails. The whole deck's ring runs 0.09 to 0.20 % faster than the oscillator bench at the same vctrl, so two passes are the rule.
+
+The real run then places a reference edge on the first fb edge after 25 ns of the last pass, with zero phase error, and releases hold and the logic's preset load 5 ns before it. Up to the release both runs are the same circuit from the same starting point. The chosen error is not met exactly: moving the reference source moves ngspice's time points, and the ring's edges then drift apart by up to 25 ps within 40 ns (the first error was -1.3 ps at tt).
+
+frac changes from 64225 to 53740 halfway between compared fb edges 4 and 5, so fb edge 5 adds the new value. The division cycle that ends at div edge 7 takes its modulus from that carry (doc/logic.md), so the output frequency steps from the division cycle after fb edge 7. The run stops 5 ns after the 55th compared edge.
+
+### Logic
+
+The fb-domain logic is rtl/fb_domain.sv as built, inside the d_cosim wrapper rtl/fb_domain_cosim.sv: the accumulator, the high-pass, the sign-LMS and the offset loop. The LMS and the offset loop are enabled, and the gain and trim presets are loaded until hold is released. fb, the buffered reference (for the sign capture on its falling edge) and the sense flip-flop's sign enter through adc_bridges. p, s, code, gain and trim leave through dac_bridges and kit inverters, as static codes would from registers. Three features of the wrapper and the deck are workarounds:
+
+- d_cosim passes at most 32 bits to a Verilog port through ivlng, so the 45 inputs come as two vectors (doc/failures/loop-cosim-port-width.md).
+- The logic clears its gain while reset is held, and the DTC's gain DAC then needs about 400 ns to recover. The wrapper therefore resets the logic and clocks it three times within 8 ps of reset_n's first rise, which the deck raises at 1 ps, so the presets are on the DTC from about 10 ps on. That start-up adds one accumulator update before the first fb edge (doc/failures/loop-logic-reset-gain.md).
+- d_cosim's own delay is 1 ps, because it shows every output as 0 until the delay has passed. XSPICE buffers add 1 ns, standing for the logic's clock-to-output delay, on p, s and code. gain and trim go on after 1 ps. They change at most once a reference cycle, and the DTC and sense flip-flop use them at the next edge.
+
+### Checks
+
+| Check | Rule |
+|---|---|
+| start | the held pass within 0.05 % of 799 MHz |
+| count | every division cycle, from the first div edge to the last, counts exactly the clk_out cycles that the accumulator's carries give, with frac changing where the run changes it and the wrapper's start-up update included |
+| slips | as many compared fb edges as reference edges |
+| correction | at every comparison whose error exceeds 60 ps (beyond the pump's worst static error), vctrl, averaged over one oscillator period 0.5 ns clear of both edges, steps up when fb is late and down when it is early (`measure.control_steps`, `measure.correction_agrees`) |
+| sense sign | at every comparison whose error exceeds 10 ps, the sense flip-flop's sign read at the next falling reference edge, where the logic captures it, is 1 when fb was early and 0 when late (`measure.sign_agreement`); the untrimmed decision point lies within 5.3 ps of the pump's zero at every corner (doc/pfd.md) |
+| settled | the mean output frequency over the last 8 division cycles lies within 10 % of the step from the new channel's 791.0 MHz (`measure.step_settled`) |
+
+The settled band is 10 % because the filter's zero leaves a tail of about 25 reference cycles a time constant. At tt the output undershoots by 21 % of the step (5-cycle mean, 27 cycles after the step), and over the last 8 cycles it is still 8.2 % of the step below the new channel. The model's output is 7.6 % below there.
+
+### Output frequency and the model
+
+The output frequency of each division cycle is the number of clk_out cycles between the clk_out edges that last precede two consecutive div edges, over their interval (`measure.cycle_frequencies`), so the divider's own delay drops out. Cycle k is the division cycle that starts at the div edge of compared fb edge k. The bench writes these from cycle 5 on to step_frequency.csv in its run folder, beside the model's figure for the same cycle.
+
+The model's figures come from `model.step_run` with the parameters measured at the corner. It starts from reset with the same number of accumulator updates before the first compared edge (the start-up update and the fb edges before it), the same first phase error, the LMS and the offset loop enabled, and a vctrl at which its oscillator runs at the frequency of the last held pass. The model's oscillator is the straight line through the preset point with the measured gain, so starting it at the transistor run's vctrl would start it 0.09 to 0.20 % off lock. `model_error_pct` is the largest difference between the two per-cycle frequencies over the cycles from 5 on, as a percentage of the step, 50 MHz times (53740 - 64225) / 65536 = -7.9994 MHz (`measure.model_error_pct`).
+
+## Operating point
+
+Neither deck has a reliable operating point under ngspice's device bypass, which keeps the transient fast: gmin stepping fails at some corners, and its last step ends on a point that is not a solution (doc/failures/loop-bias-operating-point.md). The bench first takes the settling deck's operating point with bypass off, in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. The settling run pins all its nodes to it by `.ic`.
+
+The whole deck's operating point takes 110 s of CPU at tt under bypass, with true gmin stepping, in every run. The step run therefore takes it once with bypass off (140 s), from the settling deck's nodes, and every whole-deck run then pins all its nodes by `.ic`, leaving about 5 s of operating point. The nodes shared with the settling deck (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes) come from a settling-deck operating point taken again at each pass's vctrl, so that the ring's V-to-I starts at its own vctrl. Left to the whole deck's operating point under bypass instead, the V-to-I started away from a solution and the ring's frequency fell by 0.18 % over a 50 ns pass.
 
 ## Simulator settings
 
@@ -31,7 +76,64 @@ ngspice lowers trtol to 1 when XSPICE devices are present. Over 40 cycles of the
 | 25 ps | 7 | 3.9 ps | 418 s |
 | 100 ps | 1 | 3.4 ps | 360 s |
 
-The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU and device bypass are on in both.
+The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU and device bypass are on in both. Device bypass scatters the DTC's edges by a few picoseconds at any step and makes the ring's frequency wander, and with the settling deck's step it shortens the DTC's full scale by up to 5 %, as the section on the settled error shows. It saves little time. At tt a 70-cycle whole-deck run took 2043 s of CPU without it against 1904 s with it, and the settling run 856 s against 865 s.
+
+The whole deck's ring frequency depends on the time step. A held pass at tt from the same operating point and vctrl (0.8515 V) ran at 798.77 MHz with 25 ps and trtol 7, and at 800.73 MHz with 10 ps and trtol 1, 0.25 % faster. At 25 ps its period also varies by about 0.2 % from cycle to cycle, and frequencies measured over different windows of 20 to 45 ns in one held pass differed by up to 0.06 %.
+
+## Settled error against the DTC code
+
+In lock at 15.98 the settled phase error of the whole deck wandered by about 32 ps peak to peak over 50 cycles. An error that follows the residue pattern repeats every 50 reference cycles and is a 1 MHz spur, so its part that follows the applied DTC code was measured, at the bench's time step and at a finer one.
+
+### Wander runs
+
+`make loop-whole LOOP_MODE=wander` runs the whole deck through the loop_whole bench in a mode of its own. Two runs start in lock from the same operating point, as the step run does, one at the bench's 25 ps and trtol 7 and one at 10 ps and trtol 1, side by side. Each corrects its own vctrl in held passes, because the ring runs 0.25 % faster at the finer step. The LMS and the offset loop are disabled, so the gain and trim codes stay at 97 and 128, and the runs go on for 70 compared cycles at 15.98. The code applied to each fb edge is read from the logic's code outputs at the div edge before it. The bench fits the error of the last 51 cycles, one residue pattern with its wrap, as a mean, a linear trend and a multiple of the code (`measure.correlated_part`), and repeats the fit with the LMS's high-pass value and with the codes of the neighbouring edges in place of the code. The DTC's own delay is fb minus div at each edge, fitted against the code in the same way.
+
+The first two columns below come from one such run at tt (`LOOP_MODE=wander signoff sim signoff/venfracsynth.toml loop_whole --corner tt`), with the DTC as it was before its reset path was resized, which changed the fb pulse and not the delays. It took 102 minutes of CPU and 85 minutes of wall time. The third column is the run at 25 ps repeated with the whole deck's device bypass off, with the resized DTC, outside signoff with the header and netlist of the tt run of the results (`wander_run` as the bench calls it, with `bypass=0` in the deck's options). Its presets came from the bench's own characterisation outside signoff (vctrl 0.7720 V, 3.3 mV below the 0.7753 V of the signoff runs).
+
+| Figure, last 51 cycles | 25 ps, trtol 7 | 10 ps, trtol 1 | 25 ps, trtol 7, no bypass |
+|---|---|---|---|
+| Settled error: mean, peak to peak, rms (ps) | -12.1, 32.3, 6.5 | -3.4, 32.4, 6.8 | -12.5, 20.3, 3.5 |
+| Peak to peak over the last 32 cycles (ps) | 26.9 | 19.9 | 12.3 |
+| Change from one cycle to the next, rms (ps) | 4.2 | 4.7 | 3.2 |
+| Correlation of the error with that of the cycle before | 0.78 | 0.75 | 0.60 |
+| Part that follows the code: slope (fs a code), peak to peak (ps) | 5.2, 1.3 | 34.0, 8.5 | 5.2, 1.3 |
+| Rest after the fit, rms (ps) | 5.1 | 5.9 | 3.2 |
+| Part that follows the high-pass value, peak to peak (ps) | 8.9 | 1.5 | 6.2 |
+| Part that follows the code of the edge before, of the edge after (ps) | 2.6, 1.3 | 10.1, 8.5 | 0.7, 1.5 |
+| DTC delay against the code (ps a code), departure from the ideal T/256 | 4.864, -0.51 % | 4.921, +0.66 % | 4.929, +0.81 % |
+| DTC delay about its line: rms, peak to peak (ps) | 3.1, 15.5 | 3.2, 16.7 | 2.3, 10.2 |
+| The same after a fit of each code bit's own weight, rms (ps) | 3.0 | 2.2 | 1.4 |
+| Ring frequency over a division cycle about its line against vctrl, rms (%) | 0.008 | 0.018 | 0.002 |
+| CPU of the run with its held passes (s) | 1904 | 3879 | 2043 |
+
+The same 51 edges differ between the first two runs by 10.4 ps rms about a mean of -8.7 ps.
+
+### Findings
+
+A finer time step does not reduce the wander. It has the same size at both steps, and it is slow, with each error correlated by 0.75 to 0.78 with the one before.
+
+It does not follow the residue pattern. The part that follows the code is 1.3 ps peak to peak at one step and 8.5 ps at the other, the part that follows the high-pass value moves the other way (8.9 and 1.5 ps), and the codes of the neighbouring edges fit as well as the code itself. None of these holds between the two runs, so none is a property of the circuit, and a code-correlated part larger than about 9 ps peak to peak is ruled out. A longer run settles it. It ran 110 cycles at 25 ps and trtol 7 with the resized DTC, outside signoff with the header and netlist of the tt run of the results (`wander_run` as the bench calls it, 41 minutes of CPU), and was fitted over its last 91 cycles, 1.8 residue patterns. Its error spans 38.4 ps with 7.7 ps rms and each error correlated by 0.79 with the one before. The part that follows the code is 1.9 ps peak to peak, a sine and cosine of the pattern's phase (2π code / 256) take 1.7 ps, and both together 3.0 ps, leaving 5.4 ps rms. Edges 50 cycles apart differ by 13.2 ps rms, no less than unrelated errors of that rms would (10.9 ps), so the wander does not repeat with the pattern. In the model a DTC gain error of 1 % shows as 4.1 ps peak to peak of this fit, so the bound is a gain error of about 2 %, which the LMS removes (doc/model.md).
+
+With bypass the DTC's delay scatters about its line by 3.1 to 3.2 ps rms inside the whole deck at either step, 2.2 to 3.0 ps rms after a fit of each code bit's own weight. The DTC alone scatters as much at the finer run's own settings (10 ps, trtol 1, device bypass and KLU), by 0.9 ps rms at code 0 and 4.1 ps at code 255, and repeats its delays within 0.4 ps at the same step with bypass off (the table below). Device bypass, which both decks use, therefore places the DTC's edges a few picoseconds apart from one edge to the next, and a finer step does not remove that. The pump corrects linearly through zero (19 to 23 uV of vctrl a picosecond, no dead zone, zero at -13 ps), and the ring's frequency over each division cycle departs from its line against vctrl by 0.008 to 0.018 % rms, 1.6 to 3.6 ps of phase a cycle.
+
+Device bypass is the main source of the wander. With bypass off the settled error's rms halves (3.5 ps, 12.3 ps peak to peak over the last 32 cycles), the ring's frequency follows vctrl within 0.002 % (0.4 ps of phase a cycle), and the DTC's delay departs from its line by 2.3 ps rms, of which a fit of the bits' own weights leaves 1.4 ps, so the rest is the DTC's own nonlinearity. The run took 7 % more CPU than with bypass, within what the machine's load changes from run to run. What remains is within a factor of two of what the model gives for the same run (below).
+
+At tt the settling run's larger spread (54 ps over the last 32 cycles in the results) does follow the pattern, and it is the simulator's. At its 100 ps step with trtol 2 the DTC's delay in that run rises by 4.658 ps a code, 4.7 % less than T/256, so the error jumps by 34 to 55 ps at every wrap of the residue (cycles 50 and 100) and the loop then pulls it back. Its error against the code has a slope of -229 fs a code over its last 50 cycles. At ff the settling run's DTC rises by 4.857 ps a code (-0.65 %) and 10.9 ps peak to peak of its error follows the code. At ss the DTC's delays of the settling run did not line up with the accumulator's codes by the method used here (the edges were counted from the run and the code sequence searched for the best fit), so no figure is given there. The DTC alone shows the same compression with the time step, from runs of the DTC gain deck of `dtc.gain_preset` at gain code 97 and tt with five pairs of codes 0 and 255 (the spread is the standard deviation of one code's five delays):
+
+| Time step, solver settings | DTC full scale (ps) | Departure from T/256 a code | Spread of one code's delay (ps) |
+|---|---|---|---|
+| 10 ps, trtol 1, reltol 3e-4 (the DTC bench) | 1249.2 | +0.20 % | 0.1 to 0.4 |
+| 10 ps, trtol 1, KLU, no bypass | 1254.2 | +0.61 % | 0.1 to 0.4 |
+| 10 ps, trtol 1, bypass, KLU (the finer wander run) | 1250.6 | +0.31 % | 0.9 to 4.1 |
+| 25 ps, trtol 7, bypass, KLU (the whole deck) | 1242.1 | -0.37 % | 1.1 to 5.2 |
+| 100 ps, trtol 2, bypass, KLU (the settling deck) | 1223.0 | -1.9 % | 2.5 to 6.8 |
+| 100 ps, trtol 2, KLU, no bypass | 1231.3 | -1.2 % | 1.3 to 1.7 |
+
+The settling run was repeated at tt at a 25 ps step, trtol 2 as before, outside signoff with the same header and netlist (the settling run's own code, `settle_run`, with its step changed). Its DTC rose by 4.780 ps a code (-2.2 %), the jumps at the wraps fell to 24 and 26 ps, and the spread over the last 32 cycles to 34.9 ps, with lock found as before. It took 1061 s of CPU against 865 s at 100 ps. The DTC alone loses only 0.37 % at 25 ps. Repeated instead at 100 ps with device bypass off, the settling run's DTC rose by 4.837 ps a code (-1.1 %), the jumps at the wraps were 22 and 19 ps, the spread 30.6 ps, and the run took 856 s of CPU against 865 s with bypass in the run of the results. Most of the settling deck's shortfall therefore comes from bypass, and the rest from its step. The whole deck shows no such jump at its wrap (4 ps at 25 ps and 1 ps at 10 ps, against 3 to 4 ps from one cycle to the next). The settling run's spread is therefore not a figure of the circuit, and its lock check (errors within 100 ps) holds with that error included.
+
+### The model
+
+The model's DTC takes its full scale and INL from the DTC's own decks (10 ps, trtol 1, reltol 3e-4), which agree with the whole deck at 10 ps within 0.5 %. Run per edge like the wander runs (params_tt.json, gain code 97 and trim 128 held, the last 50 of 400 cycles), the model's settled error spans 7.0 ps peak to peak and 1.9 ps rms, of which 1.6 ps peak to peak follows the code. The transistor runs put 1.3 ps (both runs at 25 ps) and 1.9 ps (the longer run) peak to peak on the code, and 8.5 ps in the 10 ps run, which no other run repeats, so the model's INL and gain steps already cover the part that follows the code, and `code_error` stays zero in its spur runs. The rest of the transistors' wander (3.2 ps rms without bypass, 5 to 6 ps with it) does not repeat with the residue pattern and has no counterpart in the noiseless per-edge model. It is not a spur of the fractional pattern.
 
 ## Bring-up
 
@@ -55,35 +157,35 @@ The spreads of the runs with behavioural blocks come mostly from the XSPICE brid
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on the committed bench, the three corners side by side on one machine, one thread each. All figures come from the schematics.
+Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, three corners side by side, each into its own folder, after `make netlists` and `make cosim` took the DTC with its lengthened fb pulse (doc/dtc.md). The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 10 to 17 simulations on its 8 cores during the tt and ff runs and about 6 during most of the ss run. All figures come from the schematics.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), gain code | 13, 0.858 | 15, 0.755 | 9, 1.053 |
-| Oscillator gain at the preset (MHz/V) | 188.0 | 172.6 | 191.7 |
-| Settling run: error after 10, 25, 50, 100 cycles (ps) | +55, -156, -71, -36 | -60, +23, +4, -8 | +9, -256, -33, +1 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | -10.2, 34.6 | -13.7, 27.9 | -6.1, 35.9 |
-| Settling run: vctrl at the end (V) | 0.8585 | 0.7568 | 1.0515 |
-| Transistor run: output of the held first pass (MHz) | 800.18 | 799.15 | 800.20 |
-| Transistor run: first and mean of the last three errors (ps) | +75.9, -128.5 | +66.1, -114.0 | +89.3, -149.0 |
-| Transistor run: vctrl step at the first comparison (mV) | +1.83 | +1.63 | +1.96 |
-| Transistor run: comparisons judged, all the right way | 9 | 9 | 8 |
-| Transistor run: count errors, slips | 0, 0 | 0, 0 | 0, 0 |
-| Transistor run: duty cycle (%), output (MHz) | 49.4, 799.8 | 49.9, 799.6 | 48.8, 799.9 |
+| Preset band, vctrl (V), gain code | 13, 0.775, 97 | 15, 0.773, 93 | 9, 0.959, 121 |
+| Oscillator gain at the preset (MHz/V) | 185.6 | 169.3 | 195.9 |
 | locked | 1 | 1 | 1 |
-| CPU: characterise, snapshot, settling, transistor (s) | 159, 4, 999, 623 | 195, 4, 991, 548 | 160, 6, 1043, 463 |
+| Settling run: error after 10, 25, 50, 100 cycles (ps) | +106, -128, -99, -53 | -95, +28, -1, -4 | +11, -215, -20, -1 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | -11.8, 54.1 | -10.3, 33.3 | -0.9, 32.4 |
+| Step run: output of the last held pass (MHz), passes | 799.07, 2 | 798.95, 2 | 799.00, 2 |
+| Step run: first error, peak error, last error (ps) | -1.3, -1214, -161 | -0.6, -1146, -246 | -1.9, -1162, -28 |
+| Step run: count errors in division cycles, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
+| Step run: comparisons judged for the correction, all the right way | 49, yes | 49, yes | 47, yes |
+| Step run: comparisons judged for the sense sign, wrong | 54, 0 | 49, 0 | 48, 0 |
+| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.37, -8.2 | 790.48, -6.8 | 790.26, -9.4 |
+| Step run: duty cycle (%) | 49.31 | 49.84 | 48.65 |
+| Step run: gain and trim codes at the end | 96, 128 | 92, 128 | 120, 128 |
+| model_error_pct, limit 20 (cycle of the largest difference) | 11.3 (13) | 13.0 (40) | 4.8 (11) |
+| CPU: characterise, snapshot, settling, parameters, step run (s) | 219, 5, 865, 137, 1707 | 202, 4, 779, 101, 1256 | 266, 9, 861, 151, 2058 |
+| CPU of the whole bench (min), wall time (min) | 49.0, 42.8 | 39.1, 27.0 | 55.8, 49.6 |
 
-The ten cycles of the transistor run end with the mean error 115 to 150 ps early at every corner. At tt and ff the transistor ring's held first pass runs 0.15 % fast at the settled vctrl, which moves fb by about 30 ps a cycle; the loop's steps follow the sign of each error, and the output averaged over the ten cycles is within 0.05 % of 799 MHz, but ten cycles are short of what the settling run needs: it came within 40 ps of its settled error only after about 100 cycles, and on the way the 1 ns step overshot to -156 ps at tt and -256 ps at ff (cycle 25).
+Every check held at every corner. The sense flip-flop read the right sign at every judged comparison, including the 25 at ff where fb was more than 620 ps early (13 of them more than 1 ns), which the 0.72 ns fb pulse of the earlier DTC had misread (doc/failures/loop-sense-short-fb-pulse.md). In these runs fb was high for 3.53 to 3.59 ns at tt, 6.63 to 7.21 ns at ss and 2.19 to 2.21 ns at ff, measured on every fb edge of the step run. At ff the mean over the last 8 cycles lies 9.4 % of the step below the new channel, inside the 10 % band but with the least margin of the three. Over the 55 cycles the gain code moved by one code at most.
 
-The whole transistor deck was also run at tt until it settled (`signoff sim signoff/venfracsynth.toml loop_whole --corner tt`, beside the three runs above), from the same snapshot with the preset vctrl and 1 ns of phase error, for 150 reference cycles:
+The model agrees within the specification's 20 % at every corner. Its largest differences fall 6 to 8 cycles after the step at tt and ff, where the transistors' output runs up to 0.9 MHz away from the model, and at cycle 40 at ss, in the tail, where the transistors' output scatters by about 0.4 MHz from cycle to cycle. Over all 50 cycles after the step the two differ by 0.34, 0.35 and 0.18 MHz rms at tt, ss and ff, with means within 0.02 MHz. The transistors undershoot a little more than the model (by 21, 17 and 21 % of the step at tt, ss and ff against 17, 14 and 22 %, 5-cycle means). doc/plots/step.png shows the tt run against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL`).
 
-| Figure | Whole deck, tt | Settling run, tt |
-|---|---|---|
-| locked | 1 | 1 |
-| Error after 10, 25, 50, 100 cycles (ps) | -105, -203, -100, -24 | +55, -156, -71, -36 |
-| Settled error, spread over the last 32 cycles (ps) | -18.0, 32.2 | -10.2, 34.6 |
-| vctrl at the end (V) | 0.8522 | 0.8585 |
-| Duty cycle (%), output over the last 32 cycles (MHz) | 49.4, 799.01 | (behavioural oscillator) |
-| CPU (s) | 3035 | 999 |
+Earlier runs of this bench, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
 
-The whole deck settles 6 mV lower in vctrl than the settling run, as its ring runs faster than the fitted oscillator at the same vctrl, and it reaches the same settled error within 8 ps. doc/plots/lock.png shows its phase error and vctrl, drawn by doc/plots/lock.py from the lock_transient.csv that the bench writes in its run folder.
+### Run time
+
+The bench takes 39 to 56 minutes of CPU and 27 to 50 minutes of wall time a corner in the runs above, against 41 to 57 and 26 to 40 in the earlier ones at a lighter load. Three corners side by side take about 145 CPU-minutes of the 450 that CI has in all. The wall time follows one chain. At tt it was 5.7 minutes of characterisation (`dtc.gain_preset` is the longer of the two, with a five-code grid of full-scale runs at a 10 ps step), 5 minutes for the whole deck's operating point, two held passes of about 1.4 minutes each and 29 minutes for the step run. The settling run and the parameters finished on the other core 14 minutes before the step run.
+
+No part of that chain can be shortened without weakening a check. The step run is 5 cycles at 15.98 and the 50 cycles after the step that the model comparison and the settled check need, and its lead-in of 25 to 45 ns is about 3 % of it. The held passes measure the frequency over 40 ns to the 0.05 % that the start needs, and frequencies over windows of 20 to 45 ns in one pass differ by up to 0.06 %. The operating point is taken once, without bypass, and every later run starts from it in about 5 s. The settling run needs 83 cycles at tt and runs 100 on the core that is not on the chain, so a shorter one would save about 9 s of CPU a cycle and no wall time. It stays at 100 for margin.

@@ -7,3 +7,5 @@ The sense flip-flop samples the level of fb with the trim-delayed reference, and
 In lock the errors are tens of picoseconds and the sign is right. During a step or an acquisition the LMS and the offset loop take wrong signs for as long as the error lies beyond the window. Either fb must stay high longer than the largest error the loop meets at every corner, or the sense path must capture the edge of fb instead of its level. The loop bench's sign check is unchanged.
 
 Fix: the DTC's latch reset is slower in the direction that resets the latch. The second inverter after fb has a 0.42/2 um pull-up and the third a 0.42/2.5 um pull-down, so fb now stays high for 2.18 ns at ff, 3.50 ns at tt and 6.62 to 7.21 ns at ss (4.78 ns at ff, 1.71 V, 125 °C). The other two devices of those inverters stay short, so the reset lets go soon after fb falls. The DTC's delays, INL and gain code are unchanged (doc/dtc.md). At ss the pulse is longer than the 6 ns aimed at, for a reason outside the reset path (doc/failures/dtc-clear-ripple.md).
+
+Confirmed: the loop bench was run again at tt, ss and ff with the resized reset path (`signoff sim signoff/venfracsynth.toml loop --corner C`, the runs of the results in doc/loop.md). fb stayed high for 3.53 to 3.59 ns at tt, 6.63 to 7.21 ns at ss and 2.19 to 2.21 ns at ff on every edge of the step run. The sense sign was right at every judged comparison (54, 49 and 48), among them 25 at ff with fb more than 620 ps early and down to -1162 ps, and `locked` read 1 at every corner.
