@@ -24,14 +24,21 @@ build/xschem/%.spice: cells/%.sch
 
 netlists: $(NETLISTS)
 
-# accumulator for d_cosim (simulation="ivlng")
+# logic for d_cosim (simulation="ivlng")
 COSIM_SOURCES := rtl/accumulator.sv rtl/accumulator_cosim.sv
+FB_DOMAIN_SOURCES := rtl/accumulator.sv rtl/synchronizer.sv rtl/reset_synchronizer.sv rtl/fb_domain.sv \
+  rtl/fb_domain_cosim.sv
 
-cosim: build/cosim/accumulator.vvp build/cosim/settle.vvp
+cosim: build/cosim/accumulator.vvp build/cosim/settle.vvp build/cosim/fb_domain.vvp
 
 build/cosim/accumulator.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s accumulator_cosim -o $@ $(COSIM_SOURCES)
+
+# fb-domain logic of the whole transistor deck
+build/cosim/fb_domain.vvp: $(FB_DOMAIN_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s fb_domain_cosim -o $@ $(FB_DOMAIN_SOURCES)
 
 # accumulator with the behavioural dividers of the loop's settling run
 build/cosim/settle.vvp: rtl/accumulator.sv spice/behavioural/divider_count.sv
@@ -43,8 +50,13 @@ build: build/setup.stamp netlists cosim
 test: build
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# every configuration, each whole. The DTC's runs are short and go at low priority beside the
+# loop's, so they fill the cores that the long runs and the faults leave idle.
 signoff: build
-	signoff run $(CONFIG)
+	@mkdir -p build
+	nice -n 10 signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1 & dtc=$$!; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait $$dtc || status=1; cat build/signoff-dtc.log; exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"; cat signoff/pending
@@ -55,18 +67,54 @@ loop: build
 osc duty pfd_pump dtc: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# block benches, then the model's parameters from the model bench's first stage at the corner. signoff
+# sim exits non-zero there because the stage prints none of the model's rows, so the fresh params.json
+# that the stage writes only after a complete measurement decides.
+PARAMS_RUN = build/signoff/params.$(CORNER)/spec/model/$(CORNER)/params.json
 blocks: build
 	for bench in osc duty pfd_pump dtc; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	MODEL_STAGE=params signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/params.$(CORNER) \
+	  || test -f $(PARAMS_RUN)
+	@mkdir -p build/params
+	cp $(PARAMS_RUN) build/params/$(CORNER).json
 
-# the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt in the runs so far
+# model bench at the corner, then the step response against the loop bench's last step run there
+RATIO ?= 15.98
+.PHONY: model
+model: build
+	MODEL_RATIO=$(RATIO) signoff sim $(CONFIG) model --corner $(CORNER); status=$$?; \
+	$(PYTHON) -m venfracsynth.model step $(SIM).loop/spec/loop/$(CORNER)/step_frequency.csv && exit $$status
+
+# the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt in the runs so far;
+# LOOP_MODE=wander runs it in lock for the settled error against the DTC code, into its own folder
+LOOP_MODE ?= whole
 loop-whole: build
-	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+	LOOP_MODE=$(LOOP_MODE) signoff sim $(CONFIG) loop_whole --corner $(CORNER) \
+	  $(if $(filter wander,$(LOOP_MODE)),--out build/signoff/loop_wander)
+
+# logic bench (reset test and cocotb cases), and synthesis to kit cells with the cell count
+.PHONY: logic synth
+logic: build/setup.stamp
+	$(PYTHON) benches/logic.py
+
+synth:
+	yosys -q -c tools/synth.tcl
+
+# supply power at 800 MHz on the whole transistor deck, about 8 minutes of CPU at tt
+.PHONY: power crossings
+power: build
+	signoff sim $(CONFIG) power --corner $(CORNER)
+
+# each block's shortest bench once at the four crossings, outside signoff, one run at a time
+crossings: build
+	$(PYTHON) tools/crossings.py all
 
 # plots from the last runs of signoff sim at tt (make osc and make loop-whole)
 SIM := build/signoff/venfracsynth.sim
 plots:
 	$(PYTHON) doc/plots/tuning.py $(SIM).osc/spec/osc/tt/tuning.csv tt
 	$(PYTHON) doc/plots/lock.py $(SIM).loop_whole/spec/loop_whole/tt/lock_transient.csv "whole transistor deck, tt"
+	$(PYTHON) doc/plots/step.py $(SIM).loop/spec/loop/tt/step_frequency.csv "tt"
 
 clean:
 	rm -rf build
