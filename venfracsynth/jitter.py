@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from venfracsynth import measure, osc
-from venfracsynth.ngspice import ROOT, SimulationError, figures, read_wrdata, run_deck, write_setup
+from venfracsynth.ngspice import ROOT, SimulationError, figures, raw_header, read_wrdata, run_deck, write_setup
 
 CARRIER_HZ = 799e6
 FREF_HZ = 50e6
@@ -174,20 +174,7 @@ def isf_run(folder, header, netlist, band, vctrl, period, steps_per_cycle=ISF_ST
 def read_noise_raw(path):
     """Every vector of an ASCII rawfile written after a noise analysis, as {name: array}."""
     path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing rawfile {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    header = {}
-    index = 0
-    while index < len(lines) and not lines[index].startswith("Variables:"):
-        key, _, value = lines[index].partition(":")
-        header[key.strip()] = value.strip()
-        index += 1
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise SimulationError(f"rawfile {path} gives no variable or point count") from None
+    lines, header, index, count, points = raw_header(path)
     if header.get("Flags") != "real" or index == len(lines) or points < 2:
         raise SimulationError(f"rawfile {path} is not a real ASCII noise rawfile")
     names = []

@@ -7,6 +7,8 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
 from pathlib import Path
 
 import control
@@ -1064,8 +1066,17 @@ def jitter_transfer(params, ratio, kvco_hz_per_v):
     return transfer
 
 
-def report_jitter(params, ratio, folder, header, netlist, vdd):
-    sources = jitter.sources(folder / "jitter", header, netlist, vdd, params)
+def jitter_sources(folder, header, netlist, vdd, params):
+    """The jitter estimate's sources at the corner, and the CPU seconds of their runs with their Python."""
+    before = sum(item.ru_utime + item.ru_stime for item in
+                 (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    found = jitter.sources(folder / "jitter", header, netlist, vdd, params)
+    after = sum(item.ru_utime + item.ru_stime for item in
+                (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    return found, after - before
+
+
+def report_jitter(params, ratio, folder, sources):
     nint, frac = channel(ratio * params["fref_hz"], params["fref_hz"])
     curves = band_curves(params["bands"])
     band = band_search(curves, params["vpreset_v"], ratio * params["fref_hz"])
@@ -1095,18 +1106,23 @@ def bench():
         if os.environ.get("MODEL_STAGE") == "params":
             return 0
 
+        # the jitter row stands at tt alone; its runs go beside the model's own
         ratio = float(os.environ.get("MODEL_RATIO", SPUR_RATIO))
-        started = cpu()
-        report_loop(params, folder)
-        report_lms(params)
-        report_spur(params, ratio)
-        print(f"model_cpu_s = {cpu() - started:.1f}")
-
-        # the jitter row stands at tt alone
-        if params["corner"] == "tt":
+        sys.stdout.flush()
+        with ProcessPoolExecutor(max_workers=1, mp_context=get_context("fork")) as pool:
+            noise = None
+            if params["corner"] == "tt":
+                noise = pool.submit(jitter_sources, folder, header, netlist, vdd, params)
             started = cpu()
-            report_jitter(params, ratio, folder, header, netlist, vdd)
-            print(f"jitter_cpu_s = {cpu() - started:.1f}")
+            report_loop(params, folder)
+            report_lms(params)
+            report_spur(params, ratio)
+            print(f"model_cpu_s = {cpu() - started:.1f}")
+            if noise is not None:
+                sources, seconds = noise.result()
+                started = cpu()
+                report_jitter(params, ratio, folder, sources)
+                print(f"jitter_cpu_s = {seconds + cpu() - started:.1f}")
     except (ngspice.SimulationError, MeasurementError, parameters.ParameterError, PlantError,
             jitter.JitterError) as error:
         print(f"model failed: {error}", file=sys.stderr)
@@ -1144,9 +1160,6 @@ def compare_step(path):
 
 def main(argv):
     if len(argv) == 3 and argv[1] == "step":
-        if not Path(argv[2]).is_file():
-            print(f"step response not compared: no transistor step run at {argv[2]}")
-            return 0
         try:
             return compare_step(argv[2])
         except (PlantError, ValueError) as error:

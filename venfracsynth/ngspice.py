@@ -118,12 +118,9 @@ def read_wrdata(path):
     return {name: data[keep, index] for index, name in enumerate(names)}
 
 
-def read_ascii_raw(path, point=0):
-    """Node voltages at one point of an ASCII rawfile (the first by default, -1 the last), as {node: volts}.
-
-    Only variables of type voltage are kept, named as the nodes themselves. A file that is missing,
-    is not ASCII, or whose point does not hold every variable is an error.
-    """
+def raw_header(path):
+    """Lines of an ASCII rawfile, its header fields, the index of its Variables line, and its
+    variable and point counts."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing rawfile {path}")
@@ -139,6 +136,17 @@ def read_ascii_raw(path, point=0):
         points = int(header["No. Points"])
     except (KeyError, ValueError):
         raise SimulationError(f"rawfile {path} gives no variable or point count") from None
+    return lines, header, index, count, points
+
+
+def read_ascii_raw(path, point=0):
+    """Node voltages at one point of an ASCII rawfile (the first by default, -1 the last), as {node: volts}.
+
+    Only variables of type voltage are kept, named as the nodes themselves. A file that is missing,
+    is not ASCII, or whose point does not hold every variable is an error.
+    """
+    path = Path(path)
+    lines, header, index, count, points = raw_header(path)
     if "complex" in header.get("Flags", "") or index == len(lines):
         raise SimulationError(f"rawfile {path} is not a real ASCII rawfile")
     names = []

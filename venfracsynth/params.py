@@ -4,6 +4,8 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +42,7 @@ RING_OUTSIDE_V = (0.1, 0.3)
 RING_OUTSIDE_SETTLE_S = 20e-9
 
 FILTER_BAND_HZ = (1e4, 5e8)
+STAGE_WORKERS = 2
 PRESET_STEP_V = 0.1
 
 # The sense trim step is not measured here, because a step needs the trim code moved across a carry,
@@ -417,21 +420,25 @@ def measure(folder, header, netlist, vdd):
     if abs(header_vdd - vdd) > 1e-6:
         raise ParameterError(f"vdd {vdd} V is not the header's {header_vdd} V")
 
-    seconds = {}
-
-    def timed(name, function, *arguments):
-        before = child_cpu_seconds()
-        result = function(*arguments)
-        seconds[name] = round(child_cpu_seconds() - before, 1)
-        return result
-
-    pump = timed("pump", pump_and_sense, folder / "pump", header, netlist, vdd)
-    filter_values = timed("filter", loop_filter, folder / "filter", header, netlist, vdd)
-    converter_values = timed("dtc", converter, folder / "dtc", header, netlist, vdd)
-    bands = timed("bands", band_table, folder / "bands", header, netlist, vdd)
-    result = assemble(corner, vdd, pump, filter_values, converter_values, bands)
-    result["cpu_s"] = seconds
+    # the band table runs beside the other stages, one ngspice run each. stdout is flushed first,
+    # because a forked worker flushes what it inherited when it exits.
+    sys.stdout.flush()
+    stages = {"bands": band_table, "pump": pump_and_sense, "dtc": converter, "filter": loop_filter}
+    with ProcessPoolExecutor(max_workers=STAGE_WORKERS, mp_context=get_context("fork")) as pool:
+        futures = {name: pool.submit(timed_stage, function, folder / name, header, netlist, vdd)
+                   for name, function in stages.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    values = {name: value for name, (value, _) in done.items()}
+    result = assemble(corner, vdd, values["pump"], values["filter"], values["dtc"], values["bands"])
+    result["cpu_s"] = {name: done[name][1] for name in ("pump", "filter", "dtc", "bands")}
     return result
+
+
+def timed_stage(function, *arguments):
+    """A stage's result and the CPU seconds of the simulations it ran."""
+    before = child_cpu_seconds()
+    value = function(*arguments)
+    return value, round(child_cpu_seconds() - before, 1)
 
 
 def child_cpu_seconds():

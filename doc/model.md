@@ -133,6 +133,8 @@ Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest
 
 `python3 benches/loop.py --model` is the model bench (`signoff sim signoff/venfracsynth.toml model --corner C`). It measures the parameters and writes params.json in its run folder, then prints the loop sweep (and writes loop_sweep.csv), the LMS runs, the spur and, at tt, the jitter estimate. It exits non-zero when a simulation or a measurement fails. MODEL_STAGE=params stops it after the parameters, and MODEL_RATIO moves the spur run to another ratio.
 
+The bench runs two processes at a time. The band table runs beside the pump, DTC and filter stages, and at tt the jitter estimate's runs go beside the loop sweep, LMS and spur runs. Each stage's CPU is measured in its own process, and cpu_s holds them all. A tt run with this split took 12.2 minutes of wall time for 18.8 minutes of CPU (`signoff sim signoff/venfracsynth.toml model --corner tt`, on a machine running about 20 simulations on 8 cores), with every figure as in the results below, against 21 minutes of wall time one stage after another.
+
 | Figure | Meaning |
 |---|---|
 | bandwidth_mhz | lowest and highest bandwidth over the 401 channels, printed twice |
@@ -143,7 +145,7 @@ Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest
 | lms_cal_fail | runs near 400 and 800 MHz that raised cal_fail |
 | jitter_ps, jitter_SOURCE_ps | integrated jitter estimate, 10 kHz to 25 MHz, and each source's part (tt only) |
 
-`make blocks CORNER=c` runs the osc, duty, pfd_pump and dtc benches and then the bench's parameter stage, and copies its params.json to build/params/c.json. signoff sim reports the model rows as not measured in that stage and exits non-zero, so the target checks for the fresh params.json instead. `make model RATIO=15.98 CORNER=c` runs the whole bench and then prints the model against the last transistor step run, from the step_frequency.csv of the loop bench's run folder at that corner, or says that there is none. doc/plots/step.py draws doc/plots/step.png from that file.
+`make blocks CORNER=c` runs the osc, duty, pfd_pump and dtc benches and then the bench's parameter stage, and copies its params.json to build/params/c.json. signoff sim reports the model rows as not measured in that stage and exits non-zero, so the target checks for the fresh params.json instead. `make model RATIO=15.98 CORNER=c` runs the whole bench and then prints the model against the last transistor step run, from the step_frequency.csv of the loop bench's run folder at that corner, and fails when there is none. doc/plots/step.py draws doc/plots/step.png from that file.
 
 ## Results
 
