@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work against the specification alone. Concrete cases were worked
 through it by reading and calculation, and only faults with a failing case were kept. Every finding was
 accepted and the architecture carries its fix. A second reading of the plan and the specification later
-added DR-13. No requirement was eased.
+added DR-13. The first closed loop and a reading of the revised plan added DR-14 to DR-20. No
+requirement was eased.
 
-The last column names the test or run that covers each case, or the later work that will cover it.
-"pending" means the case stands on signoff/pending until that work lands.
+The last column names the test or run that covers each case now, or the later work that will cover
+it. "Pending" means the case stands on signoff/pending until that work lands.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +27,8 @@ The last column names the test or run that covers each case, or the later work t
      - A trim delay of ±80 ps in steps of 2 ps or less ahead of the sense flip-flop, moved by an offset
        loop that nulls the mean of sign(e), leaving at most 3 ps.
      - The trim delay is built in the pfd cell and its range and step are measured by the pfd
-       development bench. The offset loop, the LMS and the model run are pending (logic and model).
+       development bench. Logic bench cases lms_098_* and lms_030_* (±10 % gain, ±60 ps of sense offset,
+       offset loop on, converging within 0.5 %), and the model bench's LMS runs at every corner.
    * - DR-2
      - 799 MHz. The 1 MHz residue pattern lies inside the loop bandwidth, so the loop follows it and the
        phase detector sees mostly the wrap steps. Correlating sign(e) with the raw residue settles at an
@@ -34,13 +36,15 @@ The last column names the test or run that covers each case, or the later work t
      - blocker
      - sign(e) is correlated with the sign of the residue after a first-order high-pass near the loop
        bandwidth, with μ = 2⁻¹⁴.
-     - Pending: model run at F = 0.98 and 0.30, and the spur row.
+     - Logic bench cases lms_098_* and lms_030_*, the model bench's LMS runs at F = 0.98 and 0.30,
+       and the spur row at every corner.
    * - DR-3
      - Any integer channel. The residue is always zero, the LMS integrates the static offset into a
        rail, and cal_fail rises about 120 µs after lock on a healthy part.
      - blocker
      - The LMS is held on integer channels and while the high-passed residue is zero.
-     - Pending: logic bench case of 2¹⁶ cycles at 8.0 and 16.0 with an offset.
+     - Logic bench cases integer_8_0 and integer_16_0: 2¹⁶ cycles with a 60 ps offset, no cal_fail and
+       the gain unchanged.
    * - DR-4
      - tt, N = 16. 100 µA, 14 kΩ, 25 pF and C1/16 cross over at 1.96 MHz with 48.6° of margin and a
        closed-loop bandwidth of 3.0 to 3.9 MHz. Icp·R from a beta multiplier varies as 1/(µR).
@@ -48,57 +52,61 @@ The last column names the test or run that covers each case, or the later work t
      - Icp of 50 µA in 12.5 µA steps, C1 = 35 pF, C2 = C1/20, R = 14 kΩ, bandwidth defined as the
        closed-loop -3 dB point, an Icp table indexed by band and Nint, and an impulse-invariant sampled
        model with 55° of design margin.
-     - The pump and filter are built to these values. Pending: model rows bandwidth and phase_margin.
+     - Model rows bandwidth and phase_margin at every corner and channel (doc/model.md).
    * - DR-5
      - ss at 450 MHz. Four binary band trials end on one side of the target and leave vctrl at 1.33 V,
        where the pump lacks headroom and the static phase error reaches 75 ps.
      - serious
      - After the fourth trial the neighbouring band is counted and the nearer one kept.
-     - Pending: logic bench case at the band edges of each corner's measured band table.
+     - Logic bench cases band_edges_ss and band_edges_ff, with targets at the band edges of each
+       corner's measured band table.
    * - DR-6
      - ff at 400 MHz and ss at 800 MHz. With a 2.33 spread between ss and ff the 16 bands must span 4.7
        to 1, but 14 % bands with 5 % overlap give 4.0 to 1.
      - serious
      - Kvco/f of 0.20 to 0.25 per volt, so each band spans at least 15 % of the window, and a degenerated
        V-to-I if the spread exceeds 2.2 to 1. The bank stays 4-bit.
-     - osc rows range_low, range_high and band_overlap at every corner. The band code switches both
-       the MIM bank and matching starving-current legs, so the bands step evenly (doc/ring.md); the
-       schematic meets the rows at tt, ss and ff, the closest margin being a 6.0 % overlap at ss.
+     - osc rows range_low, range_high and band_overlap at every corner. The band code switches the
+       MIM bank and matching fixed-current legs, so the bands step evenly (doc/ring.md). At the crossings
+       the ring misses 800 MHz at slow_cold and 400 MHz at fast_hot (doc/crossings.md, listed on
+       signoff/pending).
    * - DR-7
      - ss at 800 MHz and ff at 400 MHz. The DTC gain DAC must span 4.7 to 1, where an 8-bit DAC steps
        0.59 %, and an INL of 2 LSB gives -31 to -29 dBc.
      - serious
      - A 9-bit gain DAC over at least 5.2 to 1, monotonic, with INL within 1 LSB after extraction.
-     - dtc bench: at tt the gain range is 6.56 to 1, the DAC is monotonic at the codes checked, and
-       the INL is +0.49 LSB on the schematic. Pending: mismatch on the gain DAC, model runs at 400 and
-       800 MHz at ss and ff, and the spur row on the extracted DTC.
+     - dtc bench at 3 corners with 8 samples (signoff/dtc.toml): gain range and INL. The DAC's steps at
+       its carries under mismatch (dtc_gain bench) feed the model's LMS run. The INL under mismatch is
+       over 1 LSB on the schematic and stands on signoff/pending until the DTC is drawn.
    * - DR-8
      - A lock near a band's top while cold, followed by a 30 to 50 °C rise. Windows read 62 or 63, which
        is neither lock nor lost, and the output runs off frequency with locked still set.
      - serious
      - Running totals since lock with lost at a difference of more than two, an acquisition time-out of
        4096 cycles and acq_fail after three attempts.
-     - Pending: logic bench cases of a 2 % drift after lock and of a loop that can't lock.
+     - Logic bench cases drift_lost_relock (2 % drift after lock: lost, search, relock) and
+       acquisition_fails (acq_fail after three attempts).
    * - DR-9
      - make bist DUTY=47. The swapped search returns the mirror code and the average of the two readings
        is 50.0 %, so a 50 % input hides the fault.
      - serious
      - mon_code = c1 - c2 + 64 and duty = 34 % + 0.25 % × mon_code.
-     - Pending: monitor known-answer tests at 47 and 53 % and the monitor row.
+     - Logic bench cases monitor_47, monitor_53 and monitor_outside_window against a monitor model
+       with a latch offset. Pending: the monitor cell and the monitor row.
    * - DR-10
      - 800 MHz, where the power and duty rows are set. With F below 1 the highest channel is
        799.9992 MHz, a fractional channel whose pattern sweeps the whole DTC at 763 Hz.
      - serious
      - A 17-bit frac, so that frac = 2¹⁶ gives a carry on every cycle and N = 16.
-     - Accumulator testbench cases at frac = 65536 with Nint 15 and 8 (tests/test_accumulator.py).
-       The duty bench tunes to 800 MHz. Pending: the power bench at N = 16.
+     - Accumulator testbench cases at frac = 65536 with Nint 15 and 8 (tests/test_accumulator.py), the
+       logic bench case integer_16_0, the duty bench at 800 MHz and the power bench at N = 16.
    * - DR-11
      - Band search at tt. The phase detector beats during the 128-cycle trials and drives about Icp/2
        into vctrl against the preset divider, moving vctrl by up to two band steps.
      - serious
      - A hold input on the phase detector keeps up and dn low until the preset is released.
      - pfd_pump bench, hold_charge_fc with ref and fb at different frequencies: under 0.01 fC over
-       100 ns at every corner and sample. Pending: logic bench check of hold through the search.
+       100 ns at every corner and sample. The logic bench checks hold through every band search.
    * - DR-12
      - ss at the lowest Icp code. A 10 fF pump node 0.3 to 1 V away from vctrl shares 3 to 10 fC a
        cycle, which is 107 to 357 ps of static phase error at 28 µA.
@@ -118,4 +126,77 @@ The last column names the test or run that covers each case, or the later work t
      - serious
      - sign(e) is captured mid-cycle, well clear of both edges, before the fb domain uses it, and that
        path is constrained.
-     - Pending (LMS not built): LMS case at F = 0.5 with real delays at the slow and fast corners.
+     - Logic bench cases sign_delay_ss and sign_delay_ff at F = 0.5 with the sense flip-flop's
+       measured clock-to-output delays. In the loop bench's step run the fb-domain logic captures sign on
+       the reference's falling edge, and the sense sign must agree with the measured error at every
+       comparison beyond 10 ps.
+   * - DR-14
+     - 799 MHz, tt, whole transistor deck and settling run. The settled phase error wanders 32 to
+       35 ps peak to peak over the last 32 cycles. If it follows the 1 MHz residue pattern it is a
+       spur near -32 dBc in the transistor loop itself, while the model predicts about -48 dBc.
+     - serious
+     - Find its source on the whole deck with the code applied to each edge: the settled error against
+       the DTC code, its correlated part, and the same window at a finer time step. A correlated part
+       is fixed in the circuit or carried into the model's spur.
+     - loop_whole bench in its wander mode (``make loop-whole LOOP_MODE=wander``) and the runs recorded
+       in doc/loop.md under the settled error against the DTC code, at tt only: the part that follows
+       the code is 1.3 to 1.9 ps peak to peak, against 1.6 ps from the model at the same gain, so
+       the model's INL and gain steps carry it into the spur row. The rest is slow and does not
+       repeat with the residue; it shrank from 6.5 to 3.5 ps rms with device bypass off, which
+       makes it the simulator's (doc/failures/loop-settled-wander-bypass.md). ss and ff were not
+       run.
+   * - DR-15
+     - Every corner. The ten-cycle transistor run started from the settling run's vctrl, where the
+       transistor ring runs 0.15 to 0.3 % faster than the fitted oscillator, so it drifted 30 to 60 ps
+       a cycle, and a model comparison started there would compare a drifting start.
+     - serious
+     - The whole-deck run corrects vctrl from its held first pass by the measured Kvco until it is
+       within 0.05 % of 799 MHz, then runs a 1 % step (15.98 to 15.82). It does not depend on the
+       settling run, and the two run side by side.
+     - Loop bench at every corner: start frequency, count, slips, correction sign, sense sign and
+       model_error_pct (row model_agreement).
+   * - DR-16
+     - CI at 42 to 47 minutes of wall time and about 200 CPU-minutes with 7 of 20 rows met, before the
+       model, the step run, power, the monitor, the flow, the drawn DTC and the faults. signoff starts
+       runs in the order of the rows, so the long loop runs started last.
+     - serious
+     - Rows reordered, longest runs first. The DTC's INL is measured from bit weights in about two
+       minutes a run, so that its row runs at 3 corners with 8 samples.
+     - CI wall time and every bench's CPU a corner, recorded with each landing. The dtc bench's
+       fast INL against the full sweep at tt (doc/dtc.md).
+   * - DR-17
+     - 799 MHz with the LMS dithering about one gain code. The 9-bit DAC's units (0.42/3 µm, weak
+       inversion) were never run under mismatch, and one part in forty may step 1.9 % of the gain at
+       its 255/256 carry, which costs about 8 dB of spur.
+     - serious
+     - Mismatch samples of the DAC at its carries into bits 6 to 8; the largest step within 1 % of the
+       gain, units enlarged if not; the model's LMS run uses the measured steps.
+     - dtc_gain bench, 8 samples at tt and ss: with units of 6.72/3 µm every step lies within
+       +0.08 to +0.73 % of the gain (doc/dtc.md). The model's LMS and spur runs read those steps
+       (venfracsynth/data/dtc_gain_steps.json).
+   * - DR-18
+     - The band-and-Nint Icp table rests on Icp·R varying as 1/(µR), but the bias current is flat over
+       the corners, so Icp·R follows R alone and Kvco/N is nearly equal on every channel.
+     - plan change
+     - One Icp code (2) for every corner and channel; the table is dropped.
+     - Model rows bandwidth and phase_margin at every corner and channel (doc/model.md).
+   * - DR-19
+     - The monitor row runs 72 readings. With 64 reference cycles a comparison the row alone would
+       take 900 to 2800 CPU-minutes.
+     - blocker
+     - Integrate over two to four reference cycles a comparison, so that a reading is under 1 µs and
+       40 s of CPU. CI budget of 450 CPU-minutes with the faults and 75 minutes of wall time.
+     - Pending: the monitor cell and its bench, with its CPU a reading. CI wall time and CPU with each
+       landing.
+   * - DR-20
+     - Locked at 15.98, nint = 8 is written and, 5 µs later during the band search, frac = 32768. The
+       second write neither restarts nor transfers, and the loop locks at 449.0 MHz instead of
+       425.0 MHz with the registers reading back the new channel.
+     - serious
+     - Shadow registers loaded at each restart, and any write to nint or frac restarts the sequence in
+       any state after enable; gain and trim cross by a handshake.
+     - Logic bench cases channel_written_twice (locks at 425.0 MHz) and presets_written_in_lock.
+
+The same reading found that the leaf schematics were grids of devices joined only by net labels.
+New leaves are drawn with wires in signal flow, and a grid leaf is redrawn when it is next changed:
+ring_bias and ring_stage so far, and the DTC with the change to its fb pulse.

@@ -1,6 +1,6 @@
 # venfracsynth
 
-venfracsynth is a fractional-N clock generator IP for SKY130. It multiplies a 50 MHz crystal reference to any frequency from 400 to 800 MHz at 1.8 V ±5 % over -40 to 125 °C. A first-order accumulator sets the ratio N = Nint + F between 8 and 16, and a digital-to-time converter (DTC) delays each divided edge by the accumulator's residue, so the phase detector sees the fractional error cancelled before it reaches the loop. The loop is a charge-pump PLL with a current-starved ring oscillator of 16 bands, a pulse-swallow divider of TSPC logic and a passive second-order filter. Every analog block is a transistor circuit of the kit's devices.
+venfracsynth is a fractional-N clock generator IP for SKY130. It multiplies a 50 MHz crystal reference to any frequency from 400 to 800 MHz at 1.8 V ±5 % over -40 to 125 °C. A first-order accumulator sets the ratio N = Nint + F between 8 and 16, and a digital-to-time converter (DTC) delays each divided edge by the accumulator's residue, so the phase detector sees the fractional error cancelled before it reaches the loop. A sign-LMS calibrates the DTC's gain against the oscillator period, and an offset loop trims the sense flip-flop that gives it the sign of the phase error. The loop is a charge-pump PLL with a current-starved ring oscillator of 16 bands, a pulse-swallow divider of TSPC logic and a passive second-order filter. Every analog block is a transistor circuit of the kit's devices, and the control logic is synthesisable SystemVerilog.
 
 ## Block diagram
 
@@ -10,7 +10,8 @@ ref_in ─► refbuf ─► pfd + sense flip-flop (trim) ─► pump ─► filt
                          │      sign                                                     │
                         dtc ◄─────────── counters (P, S) ◄── prescaler ÷2/3 ◄────────────┘
                          ▲ code[7:0], gain[8:0]     ▲ p[3:0], s
-                         └──── accumulator (fb domain, SystemVerilog) ──┘
+                         └──── logic: fb domain (accumulator, LMS, offset loop) ──┘
+                               logic: clk_ref domain (registers, sequencer, band search, lock, monitor search)
 bias (beta multiplier) ─► pump, dtc, monitor
 ```
 
@@ -23,67 +24,103 @@ bias (beta multiplier) ─► pump, dtc, monitor
 | combiner | leaf | cells/combiner.sch | doc/ring.md |
 | prescaler | leaf | cells/prescaler.sch | doc/divider.md |
 | counters | SPICE of leaves | spice/counters.spice, cells/counter_*.sch | doc/divider.md |
-| dtc | leaf | cells/dtc.sch | doc/dtc.md |
-| accumulator | SystemVerilog | rtl/accumulator.sv | doc/logic.md |
+| dtc | leaf, written by tools/dtc_schematic.py | cells/dtc.sch | doc/dtc.md |
+| logic | SystemVerilog | rtl/venfracsynth_logic.sv with registers, sequencer, fb_domain, accumulator, monitor_search, edge_counter, handshake, synchronizer, reset_synchronizer | doc/logic.md |
 | venfracsynth | SPICE top | spice/venfracsynth.spice | |
+| model | Python | venfracsynth/model.py, params.py, jitter.py | doc/model.md, doc/jitter.md |
 
 ## Results
 
-Every figure below comes from the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), none yet from an extracted layout or from the model. The run that made each is named.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads) or the model (venfracsynth/model.py with parameters measured on the schematics at the same corner). No figure comes from an extracted layout yet. Runs named `signoff sim CONFIG BENCH` were made one corner at a time on today's cells unless the row says otherwise.
 
-| Figure | tt | ss | ff | Limit | Run |
+### Rows of the specification
+
+| Row | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Lowest band, bottom of the window (MHz) | 263.7 | 206.5 | 359.3 | 400 max | osc bench |
-| Highest band, top of the window (MHz) | 1027.1 | 879.2 | 1291.9 | 800 min | osc bench |
-| Worst overlap of adjacent bands (%) | 9.99 | 6.00 | 12.99 | 5 min | osc bench |
-| Kvco/f over the 16 bands (per volt) | 0.225 to 0.246 | 0.211 to 0.242 | 0.230 to 0.245 | 0.20 to 0.25, design | osc bench |
-| Output duty cycle at 800 MHz, 8 mismatch samples (%) | 49.1 to 50.1 | 49.6 to 50.5 | 48.5 to 49.7 | 46 to 54 | duty bench |
-| Static phase error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | pfd_pump bench |
-| Net charge with hold high, ref and fb beating, 100 ns (fC) | 0.0004 | 0.009 | 0.0004 | none | pfd_pump bench |
-| DTC gain range, full scale at gain 0 to 511 | 6.56 (0.85 to 5.57 ns) | 6.06 | 6.06 | 5.2 min, design | dtc bench |
-| DTC LSB at the 799 MHz gain code (ps) | 4.89 | 4.90 | 4.89 | Tvco / 256 | dtc bench |
-| DTC INL, endpoint, all 256 codes (LSB) | +0.48 | +0.31 (12 codes) | +0.43 (12 codes) | 1, design | dtc bench |
-| Divider count errors, N = 8 to 16 and 15/16 alternating | 0 | 0 | 0 | 0 | divider bench |
-| Ring and combiner power near 800 MHz (mW) | 2.49 | 2.16 | 2.97 | 7 of 22, budget | osc bench |
-| Closed loop at ratio 15.98: locked | 1 | 1 | 1 | 1 | loop bench |
-| Settled phase error, settling run (ps) | -10.2 | -13.7 | -6.1 | none | loop bench |
-| Output duty cycle, transistor run (%) | 49.4 | 49.9 | 48.8 | none | loop bench |
-| Settled phase error spread, last 32 cycles, settling run (ps) | 34.6 | 27.9 | 35.9 | none | loop bench |
-| Transistor run: count errors in 10 division cycles, slips | 0, 0 | 0, 0 | 0, 0 | 0, bench | loop bench |
-| Transistor run: output of the held first pass (MHz) | 800.18 | 799.15 | 800.20 | 799 ± 0.5 %, bench | loop bench |
-| Transistor run: comparisons over 60 ps with vctrl stepping the right way | 9 of 9 | 9 of 9 | 8 of 8 | all, bench | loop bench |
-| Loop bench CPU time, whole bench (min) | 29.7 | 29.0 | 27.9 | none for two runs | loop bench |
-| of which settling run, transistor run (min) | 16.7, 10.4 | 16.5, 9.1 | 17.4, 7.7 | | loop bench |
+| lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematic; `signoff sim signoff/venfracsynth.toml loop --corner C` |
+| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 11.3 | 13.0 | 4.8 | 20 max | model against schematic; same loop runs |
+| bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model; `signoff sim signoff/venfracsynth.toml model --corner C` |
+| phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model; same runs |
+| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -52.9 | -53.2 | -58.5 | -32 max | model; same runs, with the DTC's measured INL and the gain DAC's mismatch samples at tt and ss |
+| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics; model run at tt (doc/jitter.md) |
+| power at 800 MHz, N = 16 (mW) | 3.694 | | | 22 max, tt | schematic; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
+| range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
+| band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
+| duty_cycle at 800 MHz, 8 mismatch samples (%) | 48.93 to 49.94 | 49.43 to 50.51 | 48.28 to 49.26 | 46 to 54 (48 to 52 stretch) | schematic; duty bench in `signoff run signoff/venfracsynth.toml` on these cells |
+| static_phase_error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | schematic; pfd_pump bench runs in doc/pump.md |
+| logic_bench, logic_cases: failures of the cases | 0 of 26 | | | 0, at least 8 cases | model plant with parameters of the schematics; `make logic` (doc/logic.md) |
+| logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `make logic` |
+| monitor_error, logic_setup_slack, logic_hold_slack, logic_route | not built | | | | signoff/pending |
 
-Every figure above comes from the schematics. The osc, dtc (tt) and loop figures are from `signoff sim` runs of the committed benches at each corner. The ss and ff osc and duty figures and the pfd_pump figures are from the same benches run through `signoff sim` with mismatch samples where the row has them, as recorded in doc/ring.md and doc/pump.md. The divider figures are from its bench run with each corner's header outside signoff (doc/divider.md). The ss and ff DTC figures are from a reduced run of 12 codes recorded in doc/dtc.md. At tt the whole transistor deck was also run until it settled (`signoff sim signoff/venfracsynth.toml loop_whole --corner tt`, 150 reference cycles from 1 ns of phase error): it locked with a settled error of -18.0 ps and a spread of 32.2 ps over the last 32 cycles, 49.4 % duty and 799.01 MHz, in 50.6 minutes of CPU; doc/plots/lock.png shows that run.
+### DTC (signoff/dtc.toml)
 
-The rows of the specification that are not met yet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+| Figure | tt | ss | ff | Limit | Source, run |
+|---|---|---|---|---|---|
+| dtc_inl, 8 mismatch samples (LSB) | 0.29 to 1.88 | 0.33 to 1.41 | 0.60 to 2.11 | 1 max, extracted | schematic; `signoff sim signoff/dtc.toml dtc --samples 8`, before fb's pulse was lengthened (doc/dtc.md); the row waits for the drawn DTC and stands on signoff/pending |
+| INL without mismatch, LSB at the 799 MHz gain code | +0.43, 4.901 ps | +0.57, 4.898 ps | +0.48, 4.885 ps | | schematic; `signoff sim signoff/dtc.toml dtc --corner C --samples 0` (doc/dtc.md) |
+| gain range, full scale at gain 511 over gain 0 | 6.80 | 6.25 | 6.38 | 5.2 min, design | schematic; gain deck runs in doc/dtc.md |
+| largest one-code step at the carries, 8 samples (% of gain) | +0.73 | +0.62 | | 1 max, design | schematic; dtc_gain bench (doc/dtc.md) |
+| fb pulse width (ns) | 3.50 to 3.53 | 6.62 to 7.22 | 2.18 to 2.19 | above the largest early error, design | schematic; DTC runs in doc/dtc.md |
+
+### Loop at 400, 600 and 800 MHz (model)
+
+| Channel | tt: bandwidth (MHz), margin (deg) | ss | ff |
+|---|---|---|---|
+| 400 MHz | 2.174, 60.7 | 2.638, 58.9 | 1.839, 58.4 |
+| 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
+| 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
+
+The LMS converges from ±10 % of gain with ±60 ps of sense offset within 15 147, 12 393 and 19 319 cycles (303, 248 and 386 us) at tt, ss and ff, to a final gain error of at most 0.10, 0.21 and 0.20 % (model runs above). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.66, filter 0.62, bias_pump 0.52, dtc 0.34 and refbuf 0.04 ps.
+
+### Closed-loop runs (schematic)
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band, vctrl (V), DTC gain code | 13, 0.775, 97 | 15, 0.773, 93 | 9, 0.959, 121 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | -11.8, 54.1 | -10.3, 33.3 | -0.9, 32.4 |
+| Step run: output of the last held pass (MHz) | 799.07 | 798.95 | 799.00 |
+| Step run: peak error after the step (ps) | -1214 | -1146 | -1162 |
+| Step run: count errors, slips | 0, 0 | 0, 0 | 0, 0 |
+| Step run: sense-sign comparisons judged, wrong | 54, 0 | 49, 0 | 48, 0 |
+| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.2 | -6.8 | -9.4 |
+| CPU, wall time of the bench (min) | 49.0, 42.8 | 39.1, 27.0 | 55.8, 49.6 |
+
+The settled spreads are mostly the simulator's device bypass, not the circuit: with bypass off the whole deck's settled error fell from 6.5 to 3.5 ps rms at tt, and its part that follows the DTC code is 1.3 to 1.9 ps peak to peak (doc/loop.md). The loop runs were made on a machine running 10 to 17 simulations on 8 cores.
+
+The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
+
+Plots: doc/plots/tuning.png (tuning curves at tt, osc bench), doc/plots/step.png (the 1 % frequency step, model against transistors at tt, loop bench), doc/plots/noise.png (phase noise by source at tt, jitter estimate), doc/plots/lock.png (the whole transistor deck settling from 1 ns at tt, an earlier run of the loop_whole bench).
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the tools listed below:
-
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | installs the Python packages, netlists the schematics, builds the accumulator for d_cosim, and runs the closed loop at the corner (tt, ss or ff) |
-| `make check` | the same set-up, then the unit tests, `signoff run` on signoff/venfracsynth.toml, and a print of signoff/pending; `.ci/run` calls it |
+| `make check` | installs the Python packages, netlists the schematics, builds the logic for d_cosim, runs the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending; `.ci/run` calls it |
+| `make loop CORNER=tt` | the same set-up, then the closed loop at the corner (tt, ss or ff) |
+| `make osc`, `make duty`, `make pfd_pump`, `make dtc`, `make power` | one bench at `CORNER` |
+| `make blocks CORNER=tt` | the block benches, then the model's parameters at the corner in build/params/tt.json |
+| `make model CORNER=tt RATIO=15.98` | the model bench: bandwidth and phase margin of every channel, LMS convergence, spur, jitter estimate at tt, and the step response against the last loop run at the corner |
+| `make logic` | the logic's reset test and cocotb bench in Icarus |
+| `make synth` | Yosys synthesis of the logic to kit cells, with the cell count |
+| `make crossings` | each block's shortest bench at the four crossings of corner and passives (doc/crossings.md) |
+| `make loop-whole CORNER=tt` | the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt |
+| `make plots` | redraws doc/plots from the last runs |
 
-Other targets: `make osc`, `make duty`, `make pfd_pump` and `make dtc` run one bench at `CORNER`, `make blocks` runs the block benches, `make loop-whole CORNER=tt` runs the whole transistor deck until it settles (44 to 51 minutes of CPU at tt in the runs so far), and `make plots` redraws doc/plots from the last runs.
-
-The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
+The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of signoff/venfracsynth.limits.toml, a locked copy of the specification's limits, and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending.
+The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Two planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the jitter row catches through the model, and the DTC code taken after the accumulator's update, which the logic bench catches.
 
 ## Closed-loop bench
 
-The whole transistor deck of the loop takes about 45 minutes of CPU at tt for 150 reference cycles, more than the 25 minutes a corner that the bench may take. The `loop` bench therefore judges lock by two runs, as the specification allows, and every figure it prints is named after its run:
+The whole transistor deck of the loop takes about 1.2 s of CPU for each nanosecond of a run at tt, so the `loop` bench uses two runs side by side, as the specification allows, and every figure it prints is named after its run:
 
-- The settling run (`settle_*`) keeps the reference buffer, phase detector, pump, filter, bias and DTC as transistors and replaces the oscillator and dividers with a phase integrator and a cycle counter, fitted to the oscillator bench at that corner. It starts from the preset band, vctrl and DTC gain with 1 ns of phase error at ratio 15.98 and runs 150 reference cycles.
-- The transistor run (`transistor_*`) runs the whole transistor deck for ten reference cycles, started in lock from the settled vctrl with fb 100 ps late. Its held first pass must run within 0.5 % of the target, every division cycle must hold the count that the accumulator's carries give, no edge may slip, and at every comparison with more than 60 ps of error vctrl must step the way that corrects it.
+- The settling run (`settle_*`) keeps the reference buffer, phase detector, pump, filter, bias and DTC as transistors and replaces the oscillator and dividers with a phase integrator and a cycle counter, fitted to the oscillator bench at that corner. It starts from the preset band, vctrl and DTC gain with 1 ns of phase error at ratio 15.98 and runs 100 reference cycles.
+- The step run (`step_*`) runs the whole transistor deck with the fb-domain logic in d_cosim. It starts in lock at 15.98, with vctrl corrected from held passes until the output is within 0.05 % of 799 MHz, and after 5 cycles steps the ratio to 15.82 through the accumulator for 50 cycles. Every division cycle must hold the count that the accumulator's carries give, no edge may slip, vctrl must step the way that corrects every error over 60 ps, and the sense flip-flop's sign must agree with every error over 10 ps. `model_error_pct` is the largest difference of the per-cycle output frequency between the model and the transistors after the step, as a share of the step.
 
-`locked` is 1 only when both hold. doc/loop.md describes the bench, the bring-up of the loop and the simulator settings.
+`locked` is 1 only when both runs hold. doc/loop.md describes the bench, the bring-up of the loop and the simulator settings.
 
 ## Repository
 
@@ -93,8 +130,8 @@ The whole transistor deck of the loop takes about 45 minutes of CPU at tt for 15
 | spice | hand-written SPICE above the leaves; spice/behavioural holds the bring-up models |
 | rtl | SystemVerilog |
 | benches | bench scripts and their ngspice decks |
-| venfracsynth | Python: measurements and the runs the benches share |
-| tests | unit tests; tests/cases holds inputs written here |
-| signoff | configuration, locked limits and the pending list |
+| venfracsynth | Python: measurements, the model, its parameters and the jitter estimate |
+| tests | unit tests; tests/cases holds inputs written here, tests/logic the cocotb bench, tests/faults the planted slips |
+| signoff | configurations, locked limits and the pending list |
 | doc | design notes, the design review, failures met, plots |
-| tools | bring-up tools |
+| tools | the DTC's schematic generator, synthesis script, crossings runner and bring-up tools |
