@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim build test signoff check loop loop-whole blocks osc duty pfd_pump dtc plots clean
+.PHONY: all netlists cosim build test signoff check loop loop-whole blocks osc duty pfd_pump dtc plots clean layout extraction
 
 all: build
 
@@ -45,7 +45,7 @@ build/cosim/settle.vvp: rtl/accumulator.sv spice/behavioural/divider_count.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s settle_cosim -o $@ $^
 
-build: build/setup.stamp netlists cosim
+build: build/setup.stamp netlists cosim extraction
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -108,6 +108,27 @@ power: build
 # each block's shortest bench once at the four crossings, outside signoff, one run at a time
 crossings: build
 	$(PYTHON) tools/crossings.py all
+
+# drawn DTC: GDS from Magic in batch, its plot through KLayout's Python module
+layout: build/layout/dtc.gds
+	$${PYTHON_EXE:-$(PYTHON)} doc/plots/layout.py build/layout/dtc.gds doc/plots/layout.png
+
+build/layout/dtc.gds: layout/dtc.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dtc.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^dtc' build/layout/magic.log
+	@test -s $@
+
+# simulated netlist of the drawn DTC: Magic's extraction through signoff, parallel fingers merged.
+# -D simulated= empties the configuration's extracted key, which names this very file.
+extraction: build/layout/dtc.spice
+
+build/layout/dtc.spice: build/layout/dtc.gds build/xschem/dtc.spice tools/merge_fingers.py
+	rm -f $@
+	signoff extract signoff/dtc.toml dtc -D simulated= --to build/layout/magic
+	$(PYTHON) tools/merge_fingers.py build/layout/magic/dtc.spice $@
 
 # plots from the last runs of signoff sim at tt (make osc and make loop-whole)
 SIM := build/signoff/venfracsynth.sim

@@ -20,7 +20,7 @@ INL_LIMIT = 1.0
 GAIN_RANGE_MIN = 5.2
 GAIN_STEP_LIMIT = 0.01
 POWER_LIMIT_W = 1e-3
-CARRY_GAINS = [gain for step in range(64, 512, 64) for gain in (step - 1, step)]
+CARRY_GAINS = [gain for step in range(64, max(dtc.COARSE_GAINS) + 1, 64) for gain in (step - 1, step)]
 STEPS_FILE = "gain_steps.json"
 STEPS_DATA = dtc.ROOT / "venfracsynth" / "data" / "dtc_gain_steps.json"
 
@@ -74,9 +74,10 @@ def full_sweep(header, netlist, folder, vdd):
     monotonic = bool(np.all(np.diff(values) > 0))
     per_code = (values[1:] / values[:-1]) ** (1 / np.diff(gains)) - 1
     carry_steps = [scales[gain] / scales[gain - 1] - 1 for gain in CARRY_GAINS[1::2]]
-    gain_range = scales[511] / scales[0]
+    top = max(gains)
+    gain_range = scales[top] / scales[0]
     print(f"fullscale_ps_gain0 = {scales[0] * 1e12:.1f}")
-    print(f"fullscale_ps_gain511 = {scales[511] * 1e12:.1f}")
+    print(f"fullscale_ps_gain{top} = {scales[top] * 1e12:.1f}")
     print(f"gain_range = {gain_range:.3f}")
     print(f"gain_monotonic = {int(monotonic)}")
     print(f"gain_carry_step_pct_max = {100 * max(carry_steps):.3f}")
@@ -86,7 +87,7 @@ def full_sweep(header, netlist, folder, vdd):
         failures.append("gain dac not monotonic")
     if gain_range < GAIN_RANGE_MIN:
         failures.append(f"gain range {gain_range:.2f} below {GAIN_RANGE_MIN}")
-    if scales[0] > dtc.FULL_CODE / 256 * TVCO_800 or scales[511] < dtc.FULL_CODE / 256 * TVCO_400:
+    if scales[0] > dtc.FULL_CODE / 256 * TVCO_800 or scales[top] < dtc.FULL_CODE / 256 * TVCO_400:
         failures.append("full scale range misses 1.25 to 2.5 ns")
 
     # preset for 800 MHz, then the code sweep

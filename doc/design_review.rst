@@ -75,9 +75,13 @@ it. "Pending" means the case stands on signoff/pending until that work lands.
        0.59 %, and an INL of 2 LSB gives -31 to -29 dBc.
      - serious
      - A 9-bit gain DAC over at least 5.2 to 1, monotonic, with INL within 1 LSB after extraction.
-     - dtc bench at 3 corners with 8 samples (signoff/dtc.toml): gain range and INL. The DAC's steps at
-       its carries under mismatch (dtc_gain bench) feed the model's LMS run. The INL under mismatch is
-       over 1 LSB on the schematic and stands on signoff/pending until the DTC is drawn.
+     - dtc bench at 3 corners with 8 samples on the extracted DTC (signoff/dtc.toml): INL, which is over
+       1 LSB and stands on signoff/pending with three recorded attempts. The model bench at tt, ss and ff
+       (LMS runs at 400 and 800 MHz with no cal_fail, and the spur row) runs on the DTC's schematic, and
+       the extraction in the clock generator's benches stands on signoff/pending (dtc_in_loop). The DAC's
+       steps at its carries under mismatch (dtc_gain bench, schematic's DAC) feed the model's LMS run.
+       The extracted DTC uses the DAC only up to code 384, where its delay still fits a reference period,
+       about 4 to 5 to 1 (signoff/pending, dtc_gain_range).
    * - DR-8
      - A lock near a band's top while cold, followed by a 30 to 50 °C rise. Windows read 62 or 63, which
        is neither lock nor lost, and the output runs off frequency with locked still set.

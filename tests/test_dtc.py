@@ -210,9 +210,11 @@ class GainPreset(unittest.TestCase):
         return result, calls
 
     def test_search_without_anchors_finds_the_closest_code_at_slow_and_fast_corners(self):
+        nominal = sorted(dtc.NOMINAL_FULLSCALE)
+        residue = np.log([dtc.NOMINAL_FULLSCALE[gain] for gain in nominal]) - dtc._dac_shape(nominal)
         for factor in (0.9, 1.0, 1.1):
             def scale(gain):
-                return factor * 0.849e-9 * np.exp(0.75 * (dtc._dac_shape(gain) - dtc._dac_shape(0)))
+                return factor * np.exp(dtc._dac_shape(gain) + np.interp(gain, nominal, residue))
 
             result, calls = self.run_fast_search(scale, dtc.TVCO_799)
             target = 255 / 256 * dtc.TVCO_799
@@ -222,7 +224,7 @@ class GainPreset(unittest.TestCase):
             self.assertTrue(all(len(call) <= 2 for call in calls))
 
     def test_search_reaches_a_target_far_from_the_nominal_curve(self):
-        # a range compressed to 478 to 2254 ps puts the 799 MHz code near 322, far from the nominal 97
+        # a range compressed to 478 to 2254 ps puts the 799 MHz code near 322, far from the nominal 102
         slope = np.log(2254 / 478) / (dtc._dac_shape(511) - dtc._dac_shape(0))
 
         def scale(gain):
@@ -386,6 +388,38 @@ class WeightedInl(unittest.TestCase):
         for bit in range(5, 8):
             self.assertIn((1 << bit) - 1, measured)
         self.assertIn(255, measured)
+
+
+class Characterise(unittest.TestCase):
+    def measured(self, delays):
+        preset = {"gain": 97, "scales": {96: 1.24e-9, 97: 1.25e-9}}
+        return {"preset": preset, "delays": delays, "power_w": 1e-3}
+
+    def run_with(self, delays):
+        def fake(*args, **kwargs):
+            found = self.measured(delays)
+            try:
+                found.update(dtc.weighted_inl(delays))
+            except dtc.AdditivityError as error:
+                found.update(error.result)
+                raise dtc.AdditivityError(str(error), found) from None
+            return found
+        with mock.patch.object(dtc, "inl_measurement", fake):
+            return dtc.characterise("unused", "header", "netlist", 1.8)
+
+    def test_off_check_code_is_carried_not_raised(self):
+        delays = ideal_delays()
+        delays[85] += 0.8 * 4.9e-12
+        found = self.run_with(delays)
+        self.assertAlmostEqual(found["check_lsb"], 0.8, places=6)
+        self.assertEqual(len(found["inl_lsb"]), 256)
+        self.assertEqual(found["preset_gain"], 97)
+
+    def test_additive_delays_give_a_small_check(self):
+        delays = ideal_delays()
+        delays[170] -= 0.2 * 4.9e-12
+        found = self.run_with(delays)
+        self.assertAlmostEqual(found["check_lsb"], 0.2, places=6)
 
 
 class GainSteps(unittest.TestCase):

@@ -420,3 +420,20 @@ class ResistorNoiseInTheKit(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CellDevices(unittest.TestCase):
+    def test_devices_found_by_drain_or_source_through_include(self):
+        from venfracsynth.jitter import cell_devices
+        top = Path(__file__).resolve().parent / "cases" / "dtc_cell_devices_top.spice"
+        found = cell_devices(top, "dtc", ["a_c7a", "x_c7a", "y1_c7a"])
+        self.assertEqual(found, {"x0", "x1", "x3"})
+
+    def test_no_device_or_missing_file_fails(self):
+        from venfracsynth.jitter import cell_devices
+        from venfracsynth.ngspice import SimulationError
+        case = Path(__file__).resolve().parent / "cases" / "dtc_cell_devices.spice"
+        with self.assertRaises(SimulationError):
+            cell_devices(case, "dtc", ["x_c5"])
+        with self.assertRaises(SimulationError):
+            cell_devices(case.with_name("absent.spice"), "dtc", ["x_c7a"])

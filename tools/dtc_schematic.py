@@ -18,6 +18,19 @@ CODE_UNITS = {bit: 2**bit if bit < 5 else 32 for bit in range(8)}
 # off switches that keep the junction load of the fine and dummy cells equal to a coded cell
 DUMMY_SWITCH = {"fine": 1, "dum": 32}
 
+# delay cell sizes in um: width, length and, for the source and fire switch, fingers
+# the source keeps the 0.15 um length of the diode Mdio it mirrors, because a longer one loses most
+# of its current (doc/failures/dtc-starving-source-length.md)
+SOURCE = (1, 0.15, 40)
+FIRE_SWITCH = (5, 0.15, 4)
+# watching inverter (nMOS, pMOS), the nMOS about 2.4 times the pMOS for a low trip point. Larger
+# devices match better but lower the trip point, which lengthens the clear and raises the power
+# (doc/failures/dtc-inl-long-watching-inverter.md).
+WATCH_N = (1, 0.15)
+WATCH_P = (0.42, 0.15)
+# second inverter, widths then lengths of nMOS and pMOS
+SHARPEN = ((1, 1), (0.15, 0.15))
+
 # second stage of the code buffers, sized by the number of switches each bit drives
 CODE_DRIVER = {0: (0.42, 0.84), 1: (0.42, 0.84), 2: (0.42, 0.84), 3: (0.84, 1.68), 4: (1.68, 3.36),
                5: (3.36, 6.72), 6: (3.36, 6.72), 7: (3.36, 6.72)}
@@ -191,7 +204,7 @@ def start_path(sheet):
 
     # clear while the latch is reset
     sheet.wire((1260, 260), (1260, 560), (1340, 560))
-    sheet.inverter("Mk", 1360, 560, (1, 2), "clear", "clear driver, nine clear devices")
+    sheet.inverter("Mk", 1360, 560, (6, 6), "clear", "clear driver, lets go of nine 8 um clear devices before in0 falls")
     sheet.wire((1380, 560), (1460, 560))
     sheet.label(1460, 560, "clear", right=True)
 
@@ -204,7 +217,7 @@ def start_path(sheet):
     sheet.wire((500, 760), (660, 760))
     sheet.inverter("Mr2", 680, 760, (0.42, 0.42), "r2", "long r2p, slow rise", lengths=(0.15, 2))
     sheet.wire((700, 760), (860, 760))
-    sheet.inverter("Mr3", 880, 760, (0.42, 0.84), "rst_b", "long r3n, slow fall", lengths=(2.5, 0.15))
+    sheet.inverter("Mr3", 880, 760, (0.42, 0.84), "rst_b", "long r3n, slow fall", lengths=(3, 0.15))
     sheet.text(440, 900, "r2p and r3n hold fb high for 2 ns or more at ff, where the sense flip-flop samples its level")
     sheet.text(440, 930, "short r2n and r3p release the reset soon after fb falls")
     sheet.wire((900, 760), (960, 760), (960, 590), (1000, 590))
@@ -225,8 +238,8 @@ def delay_cell(sheet, cell, bits, x, first):
     note = (lambda words: words) if first else (lambda words: None)
 
     # starving source, fire switch and idle pull-down
-    source = sheet.fet("p", f"Msrc_{cell}", x, -150, 1, 0.15, 40)
-    fire = sheet.fet("p", f"Mpsw_{cell}", x, -60, 5, 0.15, 4)
+    source = sheet.fet("p", f"Msrc_{cell}", x, -150, *SOURCE)
+    fire = sheet.fet("p", f"Mpsw_{cell}", x, -60, *FIRE_SWITCH)
     hold = sheet.fet("n", f"Mpdn_{cell}", x, 60, 2, 0.15)
     sheet.label(*source["s"], "vdd", right=True)
     sheet.label(*hold["s"], "vss", right=True)
@@ -236,8 +249,11 @@ def delay_cell(sheet, cell, bits, x, first):
     sheet.wire(fire["d"], (x + 20, 0), hold["d"])
     sheet.wire(source["g"], (x - 20, -220))
     if first:
-        sheet.text(x - 220, -270, "starving source 40 x 1/0.15, one per cell so every unit cap adds the same delay")
-        sheet.text(x + 40, -110, "fire switch 4 x 5 um, node a sits low")
+        width, length, fingers = SOURCE
+        sheet.text(x - 220, -270, f"starving source {fingers} x {width:g}/{length:g}, one per cell so every unit cap "
+                   "adds the same delay")
+        width, length, fingers = FIRE_SWITCH
+        sheet.text(x + 40, -110, f"fire switch {fingers} x {width:g} um, node a sits low")
         sheet.text(x + 40, 110, "holds x low while idle")
 
     # loads on x, one tap each
@@ -256,7 +272,7 @@ def delay_cell(sheet, cell, bits, x, first):
                 sheet.text(column + 20, 190, "fixed 8 units")
         else:
             name = {"clear": f"Mclr_{cell}", "switch": f"Msw_{cell}_{bit}", "dummy": f"Msd_{cell}"}[kind]
-            width, mult = {"clear": (2, 1), "switch": (0.84, CODE_UNITS.get(bit)), "dummy": (0.84, DUMMY_SWITCH.get(cell))}[kind]
+            width, mult = {"clear": (8, 1), "switch": (0.84, CODE_UNITS.get(bit)), "dummy": (0.84, DUMMY_SWITCH.get(cell))}[kind]
             device = sheet.fet("n", name, column - 20, 150, width, 0.15, mult)
             gate = {"clear": "clear", "switch": f"cb{bit}", "dummy": "vss"}[kind]
             sheet.label(*device["g"], gate)
@@ -268,8 +284,8 @@ def delay_cell(sheet, cell, bits, x, first):
             else:
                 sheet.label(*device["s"], "vss", right=True)
             if first and kind == "clear":
-                sheet.text(column - 60, 230, "clear 2 um, holds x low")
-                sheet.text(column - 60, 255, "until the next start")
+                sheet.text(column - 60, 230, "clear 8 um, beats the source")
+                sheet.text(column - 60, 255, "and holds x low until the next start")
             if first and kind == "switch":
                 sheet.text(column - 60, 320, "one 0.84 um finger")
                 sheet.text(column - 60, 345, "per 1x1 um unit")
@@ -281,9 +297,10 @@ def delay_cell(sheet, cell, bits, x, first):
     # watching inverter, then two that sharpen the edge and drive the next fire switch
     start = tap + 180
     sheet.wire((tap, 0), (start - 20, 0))
-    sheet.inverter(f"Mo1_{cell}", start, 0, (1, 0.42), names["y1"], note("low threshold"))
+    sheet.inverter(f"Mo1_{cell}", start, 0, (WATCH_N[0], WATCH_P[0]), names["y1"], note("low threshold"),
+                   lengths=(WATCH_N[1], WATCH_P[1]))
     sheet.wire((start + 20, 0), (start + 180, 0))
-    sheet.inverter(f"Mo2_{cell}", start + 200, 0, (1, 1), names["y2"], note("sharpens"))
+    sheet.inverter(f"Mo2_{cell}", start + 200, 0, SHARPEN[0], names["y2"], note("sharpens"), lengths=SHARPEN[1])
     sheet.wire((start + 220, 0), (start + 380, 0))
     sheet.inverter(f"Mo3_{cell}", start + 400, 0, (3, 3), names["o"], note("drives the next cell"))
     sheet.text(x - 20, -330, f"cell {cell}" + (f", code bits {', '.join(map(str, bits))}" if bits else ", dummy"), 0.3)
@@ -386,9 +403,9 @@ def gain_dac(sheet):
         sheet.text(column - 60, top + 420, f"bit {bit}, {units} unit{'s' if units > 1 else ''}")
     sheet.text(fixed + 360, top + 470, "steering switches 0.42/0.15 per unit, so every group sees the same drop")
 
-    # vbp: pMOS diode for the nine sources (1:50) and its decoupling
+    # vbp: pMOS diode for the nine sources (1:71, for the drawn cells' wiring) and its decoupling
     end = vbp_points[-1][0] + 160
-    mirror = sheet.fet("p", "Mdio", end, top - 60, 0.8, 0.15)
+    mirror = sheet.fet("p", "Mdio", end, top - 60, 0.56, 0.15)
     sheet.label(*mirror["s"], "vdd", right=True)
     sheet.wire(mirror["g"], (end - 20, top - 10), (end + 20, top - 10))
     sheet.wire(mirror["d"], (end + 20, top - 10))
@@ -399,7 +416,7 @@ def gain_dac(sheet):
     sheet.label(*decoupling["bottom"], "vdd", right=True)
     sheet.wire((end + 140, rail_vbp), (end + 240, rail_vbp))
     sheet.label(end + 240, rail_vbp, "vbp", right=True)
-    sheet.text(end - 40, top + 200, "diode 0.8/0.15, 1.6 pF to vdd against the kick of each firing cell")
+    sheet.text(end - 40, top + 200, "diode 0.56/0.15, 1.6 pF to vdd against the kick of each firing cell")
 
     for points in (ibias_points, vbp_points, gate_points):
         for first, second in zip(points, points[1:]):

@@ -37,11 +37,13 @@ INL_SEQUENCE = [0] + INL_CODES
 # add up to about 0.2 LSB of their own
 CHECK_TOLERANCE_LSB = 0.5
 
-# gain search
-COARSE_GAINS = [0, 128, 256, 384, GAIN_CODES - 1]
+# gain curve of the model. It stops at 384, because above it the drawn DTC's delay at code 255 and its
+# fb pulse no longer fit in one reference period at ss; 400 MHz needs a code near 270 to 300
+COARSE_GAINS = [0, 192, 384]
 GAIN_CARRIES = [64 * step for step in range(1, 8)]
-# full scale at tt by gain code (s), which with the unit-count shape gives the search its first guess
-NOMINAL_FULLSCALE = {0: 0.841e-9, 97: 1.248e-9, GAIN_CODES - 1: 5.72e-9}
+# full scale of the extracted DTC at tt by gain code (s), which with the unit-count shape gives the
+# search its first guess
+NOMINAL_FULLSCALE = {0: 0.821e-9, 102: 1.248e-9, 384: 4.008e-9}
 SEARCH_ROUNDS = 6
 EXTRAPOLATION_SPAN = 8
 # mismatch can reverse the one-code step at a carry, so only codes this far apart must rise
@@ -429,8 +431,15 @@ def inl_measurement(folder, header, netlist, vdd, tvco_s=TVCO_799, curve_gains=(
 
 
 def characterise(folder, header, netlist, vdd, tvco_s=TVCO_799, curve_gains=COARSE_GAINS):
-    """DTC parameters at the corner that header gives: preset gain for tvco_s, LSB, INL, base delay, gain curve."""
-    found = inl_measurement(folder, header, netlist, vdd, tvco_s, curve_gains)
+    """DTC parameters at the corner that header gives: preset gain for tvco_s, LSB, INL, base delay, gain curve.
+
+    A check code off its bit weights does not stop the model. The table is then off by about that much
+    at the codes that were not measured, and check_lsb carries the largest such error.
+    """
+    try:
+        found = inl_measurement(folder, header, netlist, vdd, tvco_s, curve_gains)
+    except AdditivityError as error:
+        found = error.result
     scales = found["preset"]["scales"]
     codes = sorted(scales)
     return {
@@ -440,6 +449,7 @@ def characterise(folder, header, netlist, vdd, tvco_s=TVCO_799, curve_gains=COAR
         "lsb_s": found["lsb_s"],
         "inl_lsb": [float(value) for value in found["inl_lsb"]],
         "base_delay_s": found["base_s"],
+        "check_lsb": float(max(abs(value) for value in found["checks_lsb"].values())),
     }
 
 

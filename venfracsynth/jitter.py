@@ -539,6 +539,43 @@ def dtc_ramps(wave, vdd, trip):
     return cells
 
 
+def cell_devices(netlist, subckt, nets):
+    """Transistors of a subcircuit with a drain or source on one of nets, by instance name.
+
+    An extracted netlist renumbers its devices, so a cell's devices are found by their nets.
+    """
+    lines, pending, seen = [], [Path(netlist)], set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.exists():
+            raise SimulationError(f"netlist {path} is missing")
+        for line in path.read_text(errors="replace").splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+                continue
+            lines.append(line)
+            match = re.match(r'\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', line, re.I)
+            if match:
+                pending.append((path.parent / match.group(1)).resolve())
+    inside, found = False, set()
+    wanted = {net.lower() for net in nets}
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x") and len(words) > 5 and re.search(r"[np]fet", words[5]):
+            if words[1] in wanted or words[3] in wanted:
+                found.add(words[0])
+    if not found:
+        raise SimulationError(f"no transistor of {subckt} on {', '.join(nets)} in {netlist}")
+    return found
+
+
 def edge_noise(folder, header, netlist, vdd, gain, code=DTC_CODE):
     """Refbuf and DTC edges: one transient for their switching points, then their held noise runs."""
     folder = Path(folder)
@@ -571,7 +608,8 @@ def edge_noise(folder, header, netlist, vdd, gain, code=DTC_CODE):
         stage["freq"] = data["frequency"]
     data = read_noise_raw(folder / "noise_dtc.raw")
     spectra = device_spectra(data)
-    own = {path: value for path, value in spectra.items() if path.startswith("xdtc.") and "_c7a." in path}
+    first = cell_devices(netlist, "dtc", [f"{net}_c7a" for net in ("a", "x", "y1", "y2", "o")] + ["m_c7a_7"])
+    own = {path: value for path, value in spectra.items() if path.startswith("xdtc.") and path.split(".")[1] in first}
     shared = {path: value for path, value in spectra.items() if path.startswith("xdtc.") and path not in own}
     dtc = {"freq": data["frequency"], "current": abs(found["current_dtc"]), "trip": found["dtc_trip"],
            "cells": dtc_ramps(wave, vdd, found["dtc_trip"]),

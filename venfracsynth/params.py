@@ -376,6 +376,7 @@ def converter(folder, header, netlist, vdd):
     """DTC gain curve, the gain code whose full scale is one 799 MHz period, its LSB, INL and base delay."""
     found = dtc.characterise(Path(folder), header, netlist, vdd, tvco_s=1 / (15 + 64225 / 65536) / FREF_HZ)
     found["inl_source"] = "venfracsynth.dtc.characterise: bit weights at the preset gain, checked by check codes"
+    print(f"dtc_check_lsb = {found['check_lsb']:.3f}")
     return found
 
 

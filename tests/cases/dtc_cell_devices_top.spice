@@ -1,0 +1,2 @@
+* top
+.include "dtc_cell_devices.spice"

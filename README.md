@@ -24,14 +24,14 @@ bias (beta multiplier) ─► pump, dtc, monitor
 | combiner | leaf | cells/combiner.sch | doc/ring.md |
 | prescaler | leaf | cells/prescaler.sch | doc/divider.md |
 | counters | SPICE of leaves | spice/counters.spice, cells/counter_*.sch | doc/divider.md |
-| dtc | leaf, written by tools/dtc_schematic.py | cells/dtc.sch | doc/dtc.md |
+| dtc | leaf, written by tools/dtc_schematic.py, drawn in Magic and simulated from its extraction | cells/dtc.sch, layout/dtc.tcl | doc/dtc.md |
 | logic | SystemVerilog | rtl/venfracsynth_logic.sv with registers, sequencer, fb_domain, accumulator, monitor_search, edge_counter, handshake, synchronizer, reset_synchronizer | doc/logic.md |
 | venfracsynth | SPICE top | spice/venfracsynth.spice | |
 | model | Python | venfracsynth/model.py, params.py, jitter.py | doc/model.md, doc/jitter.md |
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads) or the model (venfracsynth/model.py with parameters measured on the schematics at the same corner). No figure comes from an extracted layout yet. Runs named `signoff sim CONFIG BENCH` were made one corner at a time on today's cells unless the row says otherwise.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC's own row simulates its extraction. The clock generator's benches still run the DTC's schematic, because the extraction's slower fb edge moves the sense flip-flop's decision point past the loop bench's sign check at ss (doc/dtc.md, Limits, and signoff/pending). The rows below that hold the DTC were measured on its schematic before its clear devices were widened and its mirror raised to 1:71; CI's `signoff run` judges them on today's schematic, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
 
 ### Rows of the specification
 
@@ -57,11 +57,15 @@ Each figure names the run that made it and says where it comes from: the schemat
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| dtc_inl, 8 mismatch samples (LSB) | 0.29 to 1.88 | 0.33 to 1.41 | 0.60 to 2.11 | 1 max, extracted | schematic; `signoff sim signoff/dtc.toml dtc --samples 8`, before fb's pulse was lengthened (doc/dtc.md); the row waits for the drawn DTC and stands on signoff/pending |
-| INL without mismatch, LSB at the 799 MHz gain code | +0.43, 4.901 ps | +0.57, 4.898 ps | +0.48, 4.885 ps | | schematic; `signoff sim signoff/dtc.toml dtc --corner C --samples 0` (doc/dtc.md) |
-| gain range, full scale at gain 511 over gain 0 | 6.80 | 6.25 | 6.38 | 5.2 min, design | schematic; gain deck runs in doc/dtc.md |
-| largest one-code step at the carries, 8 samples (% of gain) | +0.73 | +0.62 | | 1 max, design | schematic; dtc_gain bench (doc/dtc.md) |
-| fb pulse width (ns) | 3.50 to 3.53 | 6.62 to 7.22 | 2.18 to 2.19 | above the largest early error, design | schematic; DTC runs in doc/dtc.md |
+| dtc_inl without mismatch, worst (LSB) | 1.66 | 1.35 | 1.96 | 1 max over 8 samples, extracted | extracted; `signoff sim signoff/dtc.toml dtc --corner C --samples 0`; the row stands on signoff/pending, and CI's run gives its 8 samples |
+| INL without mismatch, schematic (LSB) | 0.65 | 0.55 | 0.69 | | schematic of the same circuit; the same bench with `--schematic` |
+| gain code for 799 MHz, extracted (schematic) | 102 (194) | 117 (194) | 100 (208) | | the same runs |
+| gain range used, full scale at 384 over gain 0, extracted | 4.88 | 4.00 | 4.92 | 5.2 min, design | gain deck on the extraction (doc/dtc.md); signoff/pending |
+| fb pulse width at 799 MHz, extracted (ns) | 5.42 to 5.44 | 7.92 to 7.94 | 3.82 | 2 min at ff, design | the same runs |
+| power at 50 MHz, extracted (mW) | 0.718 | 0.822 | 0.656 | 1 max, design | the same runs |
+| area (um^2), wiring (fF) | 73 681, 6985 | | | | layout; `signoff run signoff/dtc.toml --only drc,lvs,pex,faults` |
+| DRC errors (Magic full rules, KLayout deck), LVS | 0, 0, match | | | 0, match | the same run |
+| largest one-code step at the carries, 8 samples (% of gain) | +0.73 | +0.62 | | 1 max, design | schematic's DAC; dtc_gain bench (doc/dtc.md) |
 
 ### Loop at 400, 600 and 800 MHz (model)
 
@@ -90,13 +94,13 @@ The settled spreads are mostly the simulator's device bypass, not the circuit: w
 
 The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
 
-Plots: doc/plots/tuning.png (tuning curves at tt, osc bench), doc/plots/step.png (the 1 % frequency step, model against transistors at tt, loop bench), doc/plots/noise.png (phase noise by source at tt, jitter estimate), doc/plots/lock.png (the whole transistor deck settling from 1 ns at tt, an earlier run of the loop_whole bench).
+Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png (tuning curves at tt, osc bench), doc/plots/step.png (the 1 % frequency step, model against transistors at tt, loop bench), doc/plots/noise.png (phase noise by source at tt, jitter estimate), doc/plots/lock.png (the whole transistor deck settling from 1 ns at tt, an earlier run of the loop_whole bench).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make check` | installs the Python packages, netlists the schematics, builds the logic for d_cosim, runs the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending; `.ci/run` calls it |
+| `make check` | installs the Python packages, netlists the schematics, builds the logic for d_cosim, draws and extracts the DTC, runs the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending; `.ci/run` calls it |
 | `make loop CORNER=tt` | the same set-up, then the closed loop at the corner (tt, ss or ff) |
 | `make osc`, `make duty`, `make pfd_pump`, `make dtc`, `make power` | one bench at `CORNER` |
 | `make blocks CORNER=tt` | the block benches, then the model's parameters at the corner in build/params/tt.json |
@@ -106,12 +110,14 @@ Plots: doc/plots/tuning.png (tuning curves at tt, osc bench), doc/plots/step.png
 | `make crossings` | each block's shortest bench at the four crossings of corner and passives (doc/crossings.md) |
 | `make loop-whole CORNER=tt` | the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt |
 | `make plots` | redraws doc/plots from the last runs |
+| `make layout` | draws the DTC in Magic (build/layout/dtc.gds) and its plot doc/plots/layout.png |
+| `make extraction` | the DTC's extraction through `signoff extract`, with its fingers merged (build/layout/dtc.spice); part of every build |
 
-The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys with read_slang, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
+The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Icarus Verilog, Yosys with read_slang, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Two planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the jitter row catches through the model, and the DTC code taken after the accumulator's update, which the logic bench catches.
+The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the jitter row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
 
 ## Closed-loop bench
 
@@ -132,6 +138,7 @@ The whole transistor deck of the loop takes about 1.2 s of CPU for each nanoseco
 | benches | bench scripts and their ngspice decks |
 | venfracsynth | Python: measurements, the model, its parameters and the jitter estimate |
 | tests | unit tests; tests/cases holds inputs written here, tests/logic the cocotb bench, tests/faults the planted slips |
-| signoff | configurations, locked limits and the pending list |
+| layout | the DTC's Magic script |
+| signoff | configurations, locked limits, the pending list and the records of attempts |
 | doc | design notes, the design review, failures met, plots |
-| tools | the DTC's schematic generator, synthesis script, crossings runner and bring-up tools |
+| tools | the DTC's schematic generator, the extraction's finger merger, synthesis script, crossings runner and bring-up tools |

@@ -1,6 +1,6 @@
 # Digital-to-time converter
 
-The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors. The schematic is written by tools/dtc_schematic.py (see Schematic below).
+The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, written by tools/dtc_schematic.py (see Schematic below), and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches still run its schematic, for the reason given under Limits.
 
 ## Ports
 
@@ -10,7 +10,7 @@ The DTC delays the rising edge of the divider output `div` to `fb` by a fixed ba
 | code0..code7 | in | residue with code0 as the LSB, changed once after fb rises and static until the next div edge |
 | gain0..gain8 | in | gain DAC code; a higher code gives a longer full scale |
 | ibias | in | 10 uA sourced into the pin by the bias block, into the DAC's diode side (about 0.43 V) |
-| fb | out | delayed edge, high for 2.2 ns (ff) to 7.2 ns (ss); drives the PFD, the sense flip-flop and the fb-domain clock |
+| fb | out | delayed edge, high for 3.8 ns (ff) to 7.9 ns (ss) in the extraction at the 799 MHz gain code; drives the PFD, the sense flip-flop and the fb-domain clock |
 | vdd, vss | supply | |
 
 ## Delay chain
@@ -29,20 +29,19 @@ The cells fire in the order c7a c6a c7b fine c5 c7c c6b c7d dum. Every cell that
 
 ## Start and clear
 
-A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through a 2 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the first cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. Three inverters after `fb` (the reset path) reset the latch, which asserts the clear and holds every cell cleared until the next `div` edge.
+A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through an 8 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the first cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. The clear driver is 6/6 um, because with a weaker one the clear was still partly on while the first cell's ramp began, and the first cell's code load counted about 4 % short (doc/failures/dtc-first-cell-clear-release.md). Three inverters after `fb` (the reset path) reset the latch, which asserts the clear and holds every cell cleared until the next `div` edge.
 
-The reset path sets how long `fb` stays high, and the sense flip-flop samples the level of `fb` with the trim-delayed reference (doc/pfd.md). An `fb` edge that comes earlier than the pulse width before the sampling edge has fallen again when the flip-flop decides, and reads as late. The loop's frequency step drives `fb` up to 1.18 ns early, so the pulse must last at least 2 ns at ff (doc/failures/loop-sense-short-fb-pulse.md). The second and third inverters are therefore slow only in the direction that resets the latch: r2 has a 0.42/2 um pull-up and rst_b a 0.42/2.5 um pull-down, while their other devices are short. The reset reaches the latch 1.8 ns (ff), 2.5 ns (tt) or 3.7 ns (ss) after `fb` rises and lets go within a few hundred picoseconds of `fb` falling.
+The reset path sets how long `fb` stays high, and the sense flip-flop samples the level of `fb` with the trim-delayed reference (doc/pfd.md). An `fb` edge that comes earlier than the pulse width before the sampling edge has fallen again when the flip-flop decides, and reads as late. The loop's frequency step drives `fb` up to 1.18 ns early, so the pulse must last at least 2 ns at ff (doc/failures/loop-sense-short-fb-pulse.md). The second and third inverters are therefore slow only in the direction that resets the latch: r2 has a 0.42/2 um pull-up and rst_b a 0.42/3 um pull-down, while their other devices are short.
 
-The clear does not end the pulse at once. While the latch is set every fire switch is on, and a clear device cannot pull its `x` below the trip point of the watching inverter against the starving source. Each cell is cleared only after the cell before it, when that cell's output turns its fire switch off, so the clear ripples along the nine cells and `fb` falls when it reaches the dummy cell. The ripple takes about 0.4 ns at ff, 1 ns at tt and 2.9 to 3.5 ns at ss with the 799 MHz gain code, which puts the pulse at ss above the 6 ns aimed at (doc/failures/dtc-clear-ripple.md).
+Every fire switch is still on when the clear rises, so each clear device must pull its `x` below the watching inverter's trip point against the starving source. The clear devices are 8 um wide for that reason. With 2 um devices a cell cleared only after the cell before it had cleared and turned its fire switch off, the clear rippled along the nine cells, and in the extraction `fb` stayed high for 7.1 to 8.0 ns at tt and 10.9 to 11.7 ns at ss, which at the 400 MHz gain code would have run into the next reference period (doc/failures/dtc-clear-ripple.md).
 
-| Pulse width of `fb` (ns) | tt | ss | ff | ff, 1.71 V, 125 °C | ss, 1.71 V, -40 °C |
-|---|---|---|---|---|---|
-| fast bench, 17 codes, narrowest to widest | 3.50 to 3.53 | 6.62 to 7.22 | 2.18 to 2.19 | not run | not run |
-| short deck, codes changed 1.1 ns after `fb` rises | 3.50 to 3.52 | 6.62 to 7.21 | 2.18 to 2.19 | | 3.78 to 3.79 |
-| short deck, codes changed 9 ns after `div` | | | | 4.78 to 5.11 | |
-| before the change, short deck | 1.36 to 1.38 | 3.38 to 3.96 | 0.70 | 2.35 to 2.67 | 1.24 (gain 93) |
+| Pulse width of `fb` (ns), 799 MHz gain code, no mismatch | tt | ss | ff |
+|---|---|---|---|
+| extraction, narrowest to widest of the INL run | 5.42 to 5.44 | 7.92 to 7.94 | 3.82 |
+| schematic, the same bench | 3.23 to 3.24 | 4.75 to 4.76 | 2.28 |
+| extraction, 2 um clear devices | 7.14 to 8.02 | 10.94 to 11.74 | 4.19 to 4.20 |
 
-The fast bench row gives its `fb_pulse_ns` and `fb_pulse_widest_ns` at the 799 MHz gain code. The short deck is a copy of the fast bench's deck with the clear, latch and reset nodes saved, run outside the project and not committed. It ran at the 799 MHz gain code of each corner (97, 93 and 121). At the two crossings no gain code was searched: ff, 1.71 V, 125 °C ran at 121 and ss, 1.71 V, -40 °C at 120, where no gain code reaches 799 MHz. It changed the codes either 9 ns after each `div` edge, as the benches do, or 1.1 ns after each `fb` edge, as the loop deck's logic does, which is before the clear at every corner. With the early change it saw exactly one `fb` edge in every period, and the delays of the periods that followed were within 2 ps of the runs with the late change (the deck printed them to 1 ps). In every run the latch's reset input was back high at least 8.5 ns before the next `div` edge, also at ss with code 255 at gain code 295 (the 400 MHz code that the first DAC needed), where `fb` rises 5.8 ns after `div`, and the clear let go 0.22 to 0.36 ns after the `div` edge, as before the change.
+The rows come from `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, with `--schematic` for the schematic, the last row before the clear devices were widened.
 
 With neither input of the latch active, the DC operating point has three solutions, and ngspice can settle on the one halfway between the two states. Every deck therefore lets one `div` edge pass before it measures.
 
@@ -52,7 +51,7 @@ The DAC sets the ratio of one current mirror. Its nMOS units (6.72/3 um) share t
 
     Iout = 10 uA x (230 + 511 - g) / (230 + g)
 
-so the full scale, close to 1/Iout, follows (230 + g)/(741 - g). This curve is close to exponential, so a step of one code changes the full scale by about 0.4 % over the whole range. Every step of the code moves a net one unit from the output side to the diode side, so with matched units the DAC is monotonic. The steering switches are sized per unit so every group sees the same drop. Iout feeds a pMOS diode (0.8/0.15 um) that sets `vbp` for the nine starving sources (1:50), and `vbp` is held by 1.6 pF of MIM to vdd against the kick of each firing cell.
+so the full scale, close to 1/Iout, follows (230 + g)/(741 - g). This curve is close to exponential, so a step of one code changes the full scale by about 0.4 % over the whole range. Every step of the code moves a net one unit from the output side to the diode side, so with matched units the DAC is monotonic. The steering switches are sized per unit so every group sees the same drop. Iout feeds a pMOS diode (0.56/0.15 um) that sets `vbp` for the nine starving sources (1:71, raised from 1:50 for the extraction's heavier loads), and `vbp` is held by 1.6 pF of MIM to vdd against the kick of each firing cell.
 
 At a carry into bit b the DAC swaps a group of 2^b units for the 2^b - 1 units of the lower groups, so the threshold mismatch of about 2^(b+1) units lands on a one-code step. The LMS dithers across one code and leaves a gain error of up to half that step, so the largest step under mismatch must stay within 1 % of the gain. The units run in weak inversion, where threshold mismatch costs most current, and their area is set by this limit. Units of 0.42/3 um stepped by up to 1.37 % (doc/failures/dtc-gain-dac-mismatch.md), and the 6.72/3 um units step by at most 0.73 %. Their gate area, about 15000 um^2 in all, sits on `ibias`.
 
@@ -62,21 +61,57 @@ tools/dtc_schematic.py writes cells/dtc.sch, with the sizes as constants and loo
 
 The redraw was checked by netlisting the schematic before it (with the resized reset path) and after it with the project's xschem command (`make build/xschem/dtc.spice`) and comparing the two netlists with `diff`. They are identical apart from the comment line that names the schematic's path.
 
+## Layout
+
+layout/dtc.tcl draws the DTC in Magic from the kit's device procedures, with every size and spacing a named constant. `make build/layout/dtc.gds` runs it in batch (about 8 s of CPU) and `make layout` also draws doc/plots/layout.png from the GDS. The block is 292.8 x 251.5 um (73 681 um^2). It holds three parts, each drawn as its own Magic cell and placed by the top cell `dtc`.
+
+![DTC layout](plots/layout.png)
+
+| Part | Size (um) | Contents |
+|---|---|---|
+| dtc_chain | 135.6 x 70.2 | the nine delay cells abutted in firing order, the fb driver, the code and fixed MIM units over the cells |
+| dtc_start | 61.2 x 21.0 | input buffer, set pulse, latch, clear driver, start delay, reset path, code buffers |
+| dtc_dac | 279.6 x 160.4 | gain buffers, the 971 DAC units in one common-centroid array, steering switches, Mdio and the vbp decoupling MIM |
+
+The chain lies along the top with the start part to its left, so `div` enters at the left edge and `fb` leaves at the right edge. clear, vbp and cb0..cb7 run as met2 tracks along the chain's bottom and each cell taps them. The DAC lies under both and gives vbp at its top edge. gain0..gain8, ibias and the code inputs enter at the left edge. vss runs as a met4 ring and strap and vdd as a met5 ring and strap, and a ptap guard ring surrounds the block. The 22 ports are labelled on metal in the top cell.
+
+In each delay cell the transistors sit in two rows inside their own tap rings: the starving source, the fire switch and the inverters' pMOS in an n-well, and the idle pull-down, the 8 um clear device (two 4 um fingers) and the inverters' nMOS below them. Over the cell lie 42 places for MIM units, 7 across and 6 up. Every code unit is the same unit cell: one 1 x 1 um MIM unit over its own 0.84/0.15 um switch finger, a via stack straight down from the top plate to the finger through a hole in the met3 vss plate, and one met4 strap segment to its neighbour. A code bit's wiring therefore grows with its unit count, about 1.46 fF a unit on every coarse net and within 0.12 unit of its share on every fine bit, and met4 vss shields between the columns keep the code nets apart (at most 0.054 fF between any two). The first drawing did not do this and made bit 0 weigh about 2.3 LSB (doc/failures/dtc-layout-fine-code-wiring.md). The fine cell keeps each bit's units together. The eight fixed units of each cell join x directly, and shorted dummy units (both plates on vss) fill the spare places and ring the whole array.
+
+The DAC's units are two-finger islands (source, drain, source) of 6.72/3 um, 29 by 17 sites with a ring of shorted dummies. Each site and its point reflection about the centre belong to the same group, the 1-unit group sits at the centre and the 2-unit group and single fingers of the fixed groups around it, so every group's centroid is at the centre (the script prints each offset, all 0.000 um). Each row carries one met2 drain track per group, collected by met1 columns at the array's left edge where the steering switches sit, one lane for each gain bit. The decoupling capacitor (8 units of 10 x 10 um) sits beside the array.
+
+| Extracted wiring (Magic, capacitance only) | fF |
+|---|---|
+| whole block, every wire (signoff's dtc.wiring_fF) | 6985 |
+| each coded cell's x | 35.4 to 35.7 |
+| x of the dummy cell | 32.8 |
+| each coarse code net (32 units) | 46.9 |
+| fine code nets, bits 0 and 4 | 1.42, 23.7 |
+| clear | 105.7 |
+| fb | 36.8 |
+| vbp | 995 |
+| ibias | 2809 |
+
+signoff's checks on signoff/dtc.toml pass: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of all 244 devices and 22 ports, and the extraction (`signoff run signoff/dtc.toml --only drc,lvs,pex,faults`, about 2.5 CPU-minutes). The planted slip tests/faults/dtc_coarse_unit.patch draws each coarse cell with 31 code units, and LVS catches it.
+
+### Simulated netlist
+
+Magic writes every drawn gate as a device, so the extraction holds 1777 transistor fingers where the schematic has 222 transistors, and the simulation time more than doubled (doc/failures/dtc-extracted-simulation-time.md). `make build/layout/dtc.spice` runs `signoff extract` and then tools/merge_fingers.py, which merges fingers that share gate, body and the pair of drain and source nets, at the same model, length and width, into one device with m and mult equal to the count, as the schematic writes them. The wiring capacitors pass through unchanged. signoff/dtc.toml names this file as the DTC's `extracted` netlist, and signoff checks that it matches the schematic and holds Magic's capacitance before it simulates it. signoff/dtc.toml takes it through a [vars] entry, which the make target empties to get Magic's own netlist first.
+
 ## Bench
 
 `python3 benches/dtc.py` runs under signoff or with the SIGNOFF variables set, in one of three modes.
 
 | Mode | Configuration and bench | Runs |
 |---|---|---|
-| full sweep (no option) | signoff/venfracsynth.toml, dtc; `make dtc` | full scale at gain 0, 128, 256, 384, 511 and both sides of every carry into bits 6 to 8, the gain code for 1.25 ns, then every code 0 to 255 one per 50 MHz period and jumps 255 to 0 to 255 to 0 |
+| full sweep (no option) | signoff/venfracsynth.toml, dtc; `make dtc` | full scale at gain 0, 64, 128, 192, 256 and both sides of every carry into bits 6 to 8 up to 256, the gain code for 1.25 ns, then every code 0 to 255 one per 50 MHz period and jumps 255 to 0 to 255 to 0 |
 | `--inl` | signoff/dtc.toml, dtc (row dtc_inl) | the gain code for 799 MHz, then 17 codes in one transient, INL over all 256 codes from bit weights |
-| `--gain-mismatch` | signoff/dtc.toml, dtc_gain (read by no row) | full scale at 63, 64, 65 and likewise around every carry into bits 6 to 8, 21 gain codes in one run |
+| `--gain-mismatch` | signoff/dtc.toml, dtc_gain (read by no row) | full scale at 63, 64, 65 and likewise around every carry into bits 6 to 8, 21 gain codes in one run; on the extraction the codes above 256 do not fit in a reference period (see Limits) |
 
 The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit inv_1 cells, takes ibias from the `bias` cell, and loads `fb` with 10 fF of MIM and two kit inv_2 inputs. The configuration of the drawn block (signoff/dtc.toml) gives a netlist that holds the dtc cell alone, so the bench includes build/xschem/bias.spice whenever the netlist it is given has no `bias` subcircuit. The decks run with trtol=1 and reltol=3e-4, which keeps the delays of codes 0 to 8 within 0.4 ps of a run at reltol=1e-4.
 
 ### Full scale and gain code
 
-Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. The search for a target full scale starts from the unit-count shape fitted to the tt full scale at gain 0, 97 and 511, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. Without mismatch at tt one run is enough, and under mismatch it takes two or three runs of four to six codes in all. `venfracsynth.dtc.gain_preset` is the same search, used by the loop and power benches with the coarse grid measured first.
+Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. The search for a target full scale starts from the unit-count shape fitted to the extraction's tt full scale at gain 0, 102 and 384, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. Without mismatch at tt one run is enough, and under mismatch it takes two or three runs of four to six codes in all. `venfracsynth.dtc.gain_preset` is the same search, which the loop and power benches and the model's characterisation run after measuring gain codes 0, 192 and 384 first.
 
 ### INL from bit weights
 
@@ -92,7 +127,28 @@ The `--gain-mismatch` mode prints the full scale at each of its 21 gain codes an
 
 ## Results
 
-Every figure comes from the schematic, with junction areas and no wire load inside the cell.
+### Extraction against schematic
+
+The table compares the extraction with the schematic of the same circuit, without mismatch, at the 799 MHz gain code. Each column comes from one run of `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, with `--schematic` for the schematic, and the full scales from the same gain deck run on their netlists at the codes given.
+
+| Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| gain code for 799 MHz | 102 | 194 | 117 | 194 | 100 | 208 |
+| LSB (ps) | 4.897 | 4.892 | 4.879 | 4.900 | 4.882 | 4.884 |
+| base delay (ns) | 3.389 | 2.411 | 4.110 | 2.920 | 2.933 | 2.073 |
+| worst INL (LSB, code) | 1.66 (192) | 0.65 (128) | 1.35 (140) | 0.55 (128) | 1.96 (192) | 0.69 (128) |
+| largest check (LSB) | 0.68 | 0.28 | 0.61 | 0.32 | 0.70 | 0.38 |
+| bit 7 over 4 x bit 5 | 0.989 | 1.006 | 0.989 | 1.008 | 0.995 | 1.004 |
+| full scale at gain 0 (ns) | 0.821 | 0.657 | 0.896 | 0.778 | 0.790 | 0.588 |
+| full scale at gain 384 (ns) | 4.008 | 2.410 | 3.587 | 2.354 | 3.883 | 2.263 |
+| gain range, 384 over 0 (511 over 0) | 4.88 | 3.67 (6.09) | 4.00 | 3.03 (5.04) | 4.92 | 3.85 (6.23) |
+| `fb` pulse (ns) | 5.42 to 5.44 | 3.23 to 3.24 | 7.92 to 7.94 | 4.75 to 4.76 | 3.82 | 2.28 |
+| power at 50 MHz (mW) | 0.718 | 0.430 | 0.822 | 0.489 | 0.656 | 0.387 |
+| CPU a run (s) | 345 | 215 | 373 | 237 | 326 | 230 |
+
+The extraction's loads are heavier than the schematic's. Each code unit carries about 1.46 fF of wiring over its 2.76 fF and each x about 35 fF, so the sources run about 45 % harder for the same LSB. The mirror from the DAC to the sources is therefore 1:71 (Mdio 0.56/0.15 um), which puts the extraction's 799 MHz code near 100 and leaves the schematic's near 200. The first cell still counts about 1 % short in the extraction (bit 7 against four times bit 5), which bows the INL by about 1 LSB at codes 128 to 192, and the fine bits are non-additive by up to 0.7 LSB, over the bench's 0.5 LSB check, so these runs exit with a failure after printing their figures. The CPU figures are from a machine running 8 to 10 simulations on 8 cores, and most of the extraction's runs spent 4 to 5 rounds in the gain search, whose first guess was then the schematic's curve. Under mismatch the row's figures come from CI (signoff/dtc.toml, 8 samples at each corner).
+
+At 400 MHz (a 2.5 ns full scale) at ss the extraction took gain code 188 before the mirror was raised, with a base delay of 4.86 ns, and `fb` fell 15.2 ns after `div` at code 255, inside the 20 ns reference period (the `--inl` run with the target changed, outside the project). The tables below are the schematic's before the clear devices were widened and the mirror raised.
 
 ### Gain DAC
 
@@ -179,6 +235,10 @@ The power does not include the 10 uA that the bias block sources into `ibias`.
 
 ## Limits
 
-The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff) is not met. Under mismatch the coarse bits are off by up to 1.9 LSB (bit 7 at ff), because each of the seven coarse cells has its own starving source and its own watching inverter, and the delay per unit capacitance of a cell (trip voltage over starving current) differs from cell to cell. The spread of the bit 5, 6 and 7 weights (one, two and four cells of 32 units) matches a delay per unit that varies by about 1.2 % rms from cell to cell at tt and up to 1.6 % at ff. The kit gives the starving source (40 x 1/0.15 um) a threshold spread of about 2.4 mV and the watching inverter's devices (1/0.15 and 0.42/0.15 um) about 20 mV each, so the trip point is the likely larger part, but the two have not been separated by simulation. By the same scaling the cells would have to match to about 0.5 % rms for 8 samples to stay within 1 LSB. Larger watching inverters and starving sources, or all coarse loads of a bit on one cell, are the ways open, and neither has been tried. Under mismatch the checks reach 0.49 LSB, so at a code that the fast bench does not measure its INL may be off by about that much.
+The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Without mismatch the extraction already reaches 1.35, 1.66 and 1.96 LSB at ss, tt and ff, because the first delay cell counts about 1 % short and the fine cell's bits are non-additive by up to 0.7 LSB. Under mismatch the schematic reached 1.88 LSB at tt and 2.11 LSB at ff, because the delay per unit capacitance spreads by about 1.2 % from cell to cell: the watching inverter's trip point by about 1.1 %, the starving source's current by 0.9 to 1.2 %, and in simulation each 32-unit MIM group by 0.47 %, since the schematic's m = 32 instance draws a single unit's spread (the extraction has 32 instances and draws about 0.08 %). Three attempts on the cell sizes (the record) lowered the schematic's worst sample to 1.35 to 1.48 LSB at a cost in power that broke the DTC's 1 mW at ss, so the sizes stayed. The ways still open are a starving source matched through a longer mirror diode, and a first cell preceded by a dummy cell as the last one is followed by one.
 
-At three of the four crossings of the specification's ranges outside the corners, the full scale reaches only one of 1.25 ns and 2.5 ns, because the bias current spreads by 2.6 to 1 there (doc/failures/dtc-crossing-range.md, measured with the first DAC). The power at ss (0.88 mW) leaves little of the 1 mW budget. Random jitter has not been estimated, and the full sweep reports the ramp rates for that estimate. The row dtc_inl is meant for the extracted DTC, but the DTC is not drawn yet, so signoff/dtc.toml simulates the schematic. All figures are from the schematic.
+The clock generator's benches (signoff/venfracsynth.toml) run the DTC's schematic, not its extraction. With the extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71) the settling runs locked and the model agreed within 13.7 % (ss) and 6.3 % (ff) of the step, but both step runs failed their sense-sign check: the sense flip-flop read fb late at phase errors of -12.1 to -16.3 ps (fb early) four times at ss, and at -16.1 ps once at ff, against the check's 10 ps. The bench also took 51 and 68 CPU-minutes at ss and ff, against 42 and 55 on the schematic. In the drawing fb leaves the chain at the block's right edge and runs back across the block to the reset path at the left, about 37 fF of wire, and the 1.5/3 um fb driver then rises in 298 ps at ss and 230 ps at ff (10 to 90 %), against 144 ps at ss on the schematic. The phase detector and the sense flip-flop take the slower edge at different points, which moves the untrimmed decision point beyond 16 ps. The fb driver sits in the chain's 3.3 um end margin, where a larger one does not fit, so the fix (a larger driver, or the reset path taken from the chain's end) waits for the next drawing, and the spur row is still judged on the schematic's INL. An earlier extraction (INL 1.9 LSB without mismatch) gave -48.3 dBc at ff in the model bench against the row's -32 dBc, with no cal_fail at 400 and 800 MHz and the LMS settled 0.6 to 0.9 % from the endpoint gain.
+
+The extraction's code-255 delay and `fb` pulse fit in one 20 ns reference period only up to a gain code of about 384 at ss, because the base delay grows with the full scale (3.4 ns at a 1.25 ns full scale at tt). The gain search and the model's gain curve therefore measure codes 0 to 384, and 400 MHz needs a code near 270 to 300, where `fb` falls about 15 ns after `div` at ss. The DAC still spans 6.8 to 1 in current, but the DTC uses 4.0 (ss) to 4.9 (ff) to 1 of it, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in the extraction that code lies between 100 and 117. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
+
+The `--inl` run took 326 to 373 CPU-seconds on the extraction against 215 to 237 on the schematic, much of it in the gain search; its first guess now comes from the extraction's curve at tt. The power is 0.72 mW at tt and 0.82 mW at ss, within the DTC's 1 mW. Random jitter has not been estimated for the DTC alone; the clock generator's estimate includes the DTC's cells (doc/jitter.md).
