@@ -92,10 +92,15 @@ loop-whole: build
 	LOOP_MODE=$(LOOP_MODE) signoff sim $(CONFIG) loop_whole --corner $(CORNER) \
 	  $(if $(filter wander,$(LOOP_MODE)),--out build/signoff/loop_wander)
 
-# logic bench (reset test and cocotb cases), and synthesis to kit cells with the cell count
-.PHONY: logic synth
+# logic bench (reset test and cocotb cases) and then the flow, and synthesis to kit cells with the cell count
+.PHONY: logic flow synth
 logic: build/setup.stamp
 	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/flow.py
+
+# the logic through the kit's OpenROAD flow into build/flow, on NUM_CORES cores (default 1)
+flow:
+	$(PYTHON) benches/flow.py
 
 synth:
 	yosys -q -c tools/synth.tcl
@@ -139,3 +144,9 @@ plots:
 
 clean:
 	rm -rf build
+
+# datasheet from the last signoff run of each configuration (make signoff first)
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py
+

@@ -24,6 +24,13 @@ CARRY_GAINS = [gain for step in range(64, max(dtc.COARSE_GAINS) + 1, 64) for gai
 STEPS_FILE = "gain_steps.json"
 STEPS_DATA = dtc.ROOT / "venfracsynth" / "data" / "dtc_gain_steps.json"
 
+# mismatch moves the 799 MHz code by up to about 25 codes from the nominal curve's, so the search first
+# measures a code this far either side of it, which gives the sample's slope as well as its offset
+SEARCH_SPAN = 12
+# the shape through those two codes put the crossing within 0.2 of a code in the five runs tried, so
+# a predicted crossing this close to a code gets the codes either side of that one as well
+SEARCH_MARGIN = 0.3
+
 
 def pulse_widths(time, value, level, period, start=None):
     """High time of every pulse that rises at or after start, up to the falling crossing after it."""
@@ -56,6 +63,16 @@ def print_fb_pulse(wave, vdd):
     print(f"fb_pulse_ns = {np.min(widths) * 1e9:.3f}")
     print(f"fb_pulse_widest_ns = {np.max(widths) * 1e9:.3f}")
     return widths
+
+
+def check_latch_reset(wave, vdd):
+    """The start latch's q at the operating point, which the decks' nodeset holds low."""
+    if "v(xdtc.q)" not in wave:
+        raise measure.MeasurementError("waveform lacks v(xdtc.q)")
+    start = float(wave["v(xdtc.q)"][0])
+    if not start < 0.1 * vdd:
+        raise measure.MeasurementError(f"start latch not reset at the operating point (q at {start:.3f} V)")
+    return start
 
 
 def cpu_seconds():
@@ -127,7 +144,60 @@ def full_sweep(header, netlist, folder, vdd):
     print(f"ramp_v_per_ns_slowest = {0.2 / np.max(ramp) * 1e-9:.3f}")
     print(f"ramp_v_per_ns_fastest = {0.2 / np.min(ramp) * 1e-9:.3f}")
     print_fb_pulse(wave, vdd)
+    check_latch_reset(wave, vdd)
     return failures
+
+
+def span_crossing(scales, target):
+    """Code, with its fraction, where the unit-count shape through two measured codes meets target."""
+    low, high = sorted(scales)
+    shape = dtc._dac_shape(np.arange(dtc.GAIN_CODES))
+    slope = np.log(scales[high] / scales[low]) / (shape[high] - shape[low])
+    if not (np.isfinite(slope) and slope > 0):
+        raise measure.MeasurementError(f"full scale does not rise from gain {low} to gain {high}")
+    model = np.log(scales[low]) + slope * (shape - shape[low])
+    return float(np.interp(np.log(target), model, np.arange(dtc.GAIN_CODES)))
+
+
+def search_window(crossing, top=dtc.GAIN_CODES - 1):
+    """The two codes around a predicted crossing, or three around the nearest code when it lies close to one."""
+    low = int(np.floor(crossing))
+    if SEARCH_MARGIN <= crossing - low <= 1 - SEARCH_MARGIN:
+        window = [low, low + 1]
+    else:
+        centre = int(np.round(crossing))
+        window = [centre - 1, centre, centre + 1]
+    return [gain for gain in window if 0 <= gain <= top]
+
+
+def gain_search(folder, header, netlist, tvco_s, vdd):
+    """Gain code whose full scale is closest to 255/256 of tvco_s, in two runs of the gain deck as a rule.
+
+    The first run takes the codes SEARCH_SPAN either side of the nominal curve's guess, and the second
+    the codes around the crossing that the unit-count shape through those two predicts.
+    dtc.gain_preset goes on from there with pairs of codes when they do not bracket the target.
+    """
+    target = dtc.FULL_CODE / 2**dtc.CODE_BITS * tvco_s
+    top = dtc.GAIN_CODES - 1
+    nominal, _ = dtc._model_guess({}, target)
+    span = sorted({min(max(nominal + step, 0), top) for step in (-SEARCH_SPAN, SEARCH_SPAN)})
+    scales = dtc.fullscales(Path(folder) / "span", header, netlist, span, vdd)
+    window = search_window(span_crossing(scales, target), top)
+    return dtc.gain_preset(folder, header, netlist, tvco_s, vdd, known=scales, anchors=window)
+
+
+def inl_measurement(folder, header, netlist, vdd, tvco_s=dtc.TVCO_799):
+    """dtc.inl_measurement with the bench's own gain search."""
+    folder = Path(folder)
+    preset = gain_search(folder / "preset", header, netlist, tvco_s, vdd)
+    delays, power = dtc.inl_run(folder / "inl", header, netlist, preset["gain"], vdd)
+    found = {"preset": preset, "delays": delays, "power_w": power}
+    try:
+        found.update(dtc.weighted_inl(delays))
+    except dtc.AdditivityError as error:
+        found.update(error.result)
+        raise dtc.AdditivityError(str(error), found) from None
+    return found
 
 
 def fast_inl(header, netlist, folder, vdd):
@@ -135,7 +205,7 @@ def fast_inl(header, netlist, folder, vdd):
     waves = folder / "inl" / "inl" / "dtc_sweep.txt"
     waves.unlink(missing_ok=True)
     try:
-        found = dtc.inl_measurement(folder / "inl", header, netlist, vdd, dtc.TVCO_799)
+        found = inl_measurement(folder / "inl", header, netlist, vdd, dtc.TVCO_799)
     except dtc.AdditivityError as error:
         found = error.result
         failures.append(str(error))
@@ -162,7 +232,9 @@ def fast_inl(header, netlist, folder, vdd):
     print(f"power_mw = {found['power_w'] * 1e3:.4f}")
 
     # the sense flip-flop samples the level of fb, so its pulse must outlast the largest early error
-    print_fb_pulse(ngspice.read_wrdata(waves), vdd)
+    wave = ngspice.read_wrdata(waves)
+    print_fb_pulse(wave, vdd)
+    check_latch_reset(wave, vdd)
     return failures
 
 

@@ -47,8 +47,13 @@ xclkin fb 0 0 vdd vdd fb_clk sky130_fd_sc_hd__inv_2
 
 .csparam vdd_level={vdd}
 
-* trtol=1 with reltol=3e-4 keeps delays within 0.4 ps of a reltol=1e-4 run
-.option method=trap reltol=3e-4 trtol=1
+* the start latch has a third DC solution halfway between its states, whose first firing disturbs
+* the next two periods by several ps, so the operating point is taken with the latch reset
+.nodeset v(xdtc.q)=0 v(xdtc.qb)={vdd}
+
+* trtol=1 with reltol=3e-4 keeps delays within 0.4 ps of a reltol=1e-4 run, and klu moves them by
+* less than that
+.option method=trap reltol=3e-4 trtol=1 klu
 
 .control
 set num_threads=1
@@ -77,7 +82,7 @@ while index < gain_count
   alter vgain8 dc = $&level
   tran 10p $&tstop 0 1n
   set suffix = "$&index"
-  wrdata gain_{$suffix}.txt v(div) v(fb)
+  wrdata gain_{$suffix}.txt v(div) v(fb) v(xdtc.q)
   let index = index + 1
 end
 .endc

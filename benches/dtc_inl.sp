@@ -45,15 +45,20 @@ xwire fb 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xpfdin fb 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_2
 xclkin fb 0 0 vdd vdd fb_clk sky130_fd_sc_hd__inv_2
 
-* trtol=1 with reltol=3e-4 keeps delays within 0.4 ps of a reltol=1e-4 run
-.option method=trap reltol=3e-4 trtol=1
+* the start latch has a third DC solution halfway between its states, whose first firing disturbs
+* the next two periods by several ps, so the operating point is taken with the latch reset
+.nodeset v(xdtc.q)=0 v(xdtc.qb)={vdd}
+
+* trtol=1 with reltol=3e-4 keeps delays within 0.4 ps of a reltol=1e-4 run, and klu moves them by
+* less than that
+.option method=trap reltol=3e-4 trtol=1 klu
 
 .control
 set num_threads=1
 tran 10p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata dtc_sweep.txt v(div) v(fb)
+wrdata dtc_sweep.txt v(div) v(fb) v(xdtc.q)
 let idd = i(vdtc)
 meas tran idd_avg avg idd from=$&tpower to=$&tstop
 print idd_avg

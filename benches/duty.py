@@ -12,7 +12,9 @@ from venfracsynth.ngspice import SimulationError, signoff_paths  # noqa: E402
 
 TARGET_HZ = 800e6
 CYCLES = 8
-STEPS_PER_CYCLE = 200
+
+# 100 steps a cycle read the duty cycle 0.01 to 0.02 points below a run at 200, at half the cost of the run
+STEPS_PER_CYCLE = 100
 
 # the duty run shares the preset's deck, so both draw the same mismatch sample; a larger
 # frequency error than this means they did not

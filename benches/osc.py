@@ -22,6 +22,22 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def sweep_plan(band, table, measured=None):
+    """Time step of the band's own plan, and a segment of CYCLES and the margin at the lowest frequency
+    expected, from a band measured before (the one below unless measured is given).
+
+    The band's own plan sizes its segment for the slowest corner and its step for the fastest. Only the
+    segment is shortened, so that every band keeps the step its frequencies were checked at.
+    """
+    step, segment = osc.run_plan(band)
+    known = band - 1 if measured is None else measured
+    if known not in table:
+        return step, segment
+    expected = table[known][0] * osc.BAND_STEP ** (band - known)
+    _, planned = osc.plan_between(expected, expected)
+    return step, min(segment, planned)
+
+
 def main():
     header, netlist, folder = signoff_paths()
     folder.mkdir(parents=True, exist_ok=True)
@@ -29,10 +45,11 @@ def main():
     points = osc.window(vdd)
     wall = time.monotonic()
 
-    # tuning curves
+    # tuning curves, each band's run as long as the band below it says it needs
     table = {}
     for band in range(osc.BANDS):
-        table[band] = [result["freq_hz"] for result in osc.simulate(folder / "sweep", header, netlist, band, points)]
+        table[band] = [result["freq_hz"] for result in
+                       osc.simulate(folder / "sweep", header, netlist, band, points, plan=sweep_plan(band, table))]
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "freq_mhz"])
@@ -63,7 +80,7 @@ def main():
         band, index = min(((band, index) for band in table for index in range(3)),
                           key=lambda pair: abs(table[pair[0]][pair[1]] - POWER_TARGET_HZ))
         vctrl = points[index]
-    result = osc.simulate(folder / "power", header, netlist, band, [vctrl])[0]
+    result = osc.simulate(folder / "power", header, netlist, band, [vctrl], plan=sweep_plan(band, table, band))[0]
     print(f"power_band = {band}")
     print(f"power_vctrl_v = {vctrl:.4f}")
     print(f"power_freq_mhz = {result['freq_hz'] / 1e6:.2f}")

@@ -324,7 +324,7 @@ def main():
         print(f"{block}_mw = {powers[block] * 1e3:.4f}")
     for group, members in BUDGET_GROUPS.items():
         print(f"group_{group}_mw = {sum(powers[block] for block in members) * 1e3:.4f}")
-    print("logic power not included: it comes from the OpenROAD flow, which has not run")
+    print("logic power not included: the flow bench prints it as flow.power_mw")
     print("monitor absent: not built")
     print(f"total_mw = {powers['total'] * 1e3:.4f}")
     print(f"run_cpu_s = {cpu_seconds() - before:.1f}")

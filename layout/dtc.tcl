@@ -22,8 +22,9 @@ namespace eval chain {
     variable o2p_w 1.0
     variable o3n_w 3.0
     variable o3p_w 3.0
-    variable fbn_w 1.5
-    variable fbp_w 3.0
+    variable fbn_w 2.0          ;# fb driver, three fingers each
+    variable fbp_w 4.0
+    variable fb_fingers 3
     variable sw_unit_w 0.84     ;# one code switch finger under every load unit
     variable sw_vias {viasrc 1 viadrn +1}  ;# met1 only at the x line and the island, less x to m
     variable l_min 0.15
@@ -80,7 +81,7 @@ namespace eval chain {
     variable track_right 0.73
     variable plate_margin 0.30
     variable ring_margin 3.30   ;# chain edge to the first column: guard ring and one ring unit
-    variable fb_width 3.30
+    variable fb_width 4.80      ;# right end beyond the last cell: fb driver, its lanes and the guard ring
 }
 
 proc chain::u {v} {
@@ -847,28 +848,44 @@ proc chain::label_rect {name layer x1 y1 x2 y2 {port 0}} {
     if {$port} {port make}
 }
 
-# fb driver after the dummy cell
+# fb driver after the dummy cell: sources on met2 buses up or down to their rails, drains on a
+# bus to the output lane, since the far gate bar of the fingers blocks a met1 strip to the rail
 proc chain::fb_driver {g x0} {
     variable fbn_w
     variable fbp_w
+    variable fb_fingers
     variable l_min
     variable lane_gap
     variable tap_h
     set p2 [dict get $g p2]
     set n1_top [dict get $g n1_top]
     set gate [expr {$x0 + [dict get $g in]}]
-    set source [expr {$gate + $lane_gap}]
-    set drain [expr {$source + $l_min + 0.29}]
-    set out [expr {$drain + $lane_gap}]
-    set xc [expr {($source + $drain) / 2.0}]
-    set dp [mos p $fbp_w $l_min 1 $xc $p2 s]
-    strip_to $dp $source [dict get $g vdd_mid]
-    drain_stub $dp $drain $out
+    set first [expr {$gate + $lane_gap}]
+    set pitch [expr {$l_min + 0.33}]
+    set xc [expr {$first + $fb_fingers * $pitch / 2.0}]
+    set out [expr {$first + $fb_fingers * $pitch + $lane_gap}]
+
+    set dp [mos p $fbp_w $l_min $fb_fingers $xc $p2 s]
+    set rail [expr {[dict get $g vdd_mid] + $tap_h / 2.0}]
+    set y [expr {$p2 + $fbp_w - 0.6}]
+    foreach s [bus $dp 0 $y] {
+        vwire metal2 $s $y $rail
+        via1 $s $rail
+    }
+    bus $dp 1 [expr {$p2 + 0.6}] [list $out]
     gate_stub $dp $gate
-    set dn [mos n $fbn_w $l_min 1 $xc [expr {$n1_top - $fbn_w}] n]
-    strip_to $dn $source [expr {[dict get $g vss_mid] + $tap_h}]
-    drain_stub $dn $drain $out
+
+    set yb [expr {$n1_top - $fbn_w}]
+    set dn [mos n $fbn_w $l_min $fb_fingers $xc $yb n]
+    set rail [expr {[dict get $g vss_mid] + $tap_h / 2.0}]
+    set y [expr {$yb + 0.6}]
+    foreach s [bus $dn 0 $y] {
+        vwire metal2 $s $rail $y
+        via1 $s $rail
+    }
+    bus $dn 1 [expr {$n1_top - 0.6}] [list $out]
     gate_stub $dn $gate
+
     vwire metal2 $gate [expr {$p2 - 0.48}] [expr {$n1_top + 0.45}]
     vwire metal2 $out [expr {$p2 - 0.48}] [expr {$n1_top + 0.45}]
     return $out
@@ -900,7 +917,8 @@ proc dtc_chain {} {
     set pitch [dict get $g pitch]
     set w [expr {$pitch / $columns}]
     set order {c7a c6a c7b fine c5 c7c c6b c7d dum}
-    set x_right [expr {2 * $ring + 9 * $pitch}]
+    set x_array [expr {2 * $ring + 9 * $pitch}]
+    set x_right [expr {$ring + 9 * $pitch + $::chain::fb_width}]
     set p2 [dict get $g p2]
     set vss_top [dict get $g vss_top]
 
@@ -936,7 +954,7 @@ proc dtc_chain {} {
     set x_left [expr {$ring - round($w / 2.0 * 100) / 100.0}]
     for {set r -1} {$r <= $rows} {incr r} {
         chain::dummy_at $g $x_left $r
-        chain::dummy_at $g [expr {$x_right - $x_left}] $r
+        chain::dummy_at $g [expr {$x_array - $x_left}] $r
         if {$r == -1 || $r == $rows} {
             for {set k 0} {$k < 9} {incr k} {
                 for {set j 0} {$j < $columns} {incr j} {

@@ -126,12 +126,12 @@ class FastModePulse(unittest.TestCase):
         def measured(*arguments):
             if write_wave:
                 wave = wave_with_fb([1.0e-9, 2.3e-9, 2.1e-9])
-                columns = np.column_stack([wave["time"], wave["v(div)"], wave["v(fb)"]])
-                np.savetxt(waves, columns, header="time v(div) v(fb)", comments="")
+                columns = np.column_stack([wave["time"], wave["v(div)"], wave["v(fb)"], np.zeros_like(wave["time"])])
+                np.savetxt(waves, columns, header="time v(div) v(fb) v(xdtc.q)", comments="")
             return self.found()
 
         output = io.StringIO()
-        with mock.patch.object(dtc, "inl_measurement", side_effect=measured), contextlib.redirect_stdout(output):
+        with mock.patch.object(bench, "inl_measurement", side_effect=measured), contextlib.redirect_stdout(output):
             failures = bench.fast_inl("header", "netlist", Path(folder), VDD)
         return failures, ngspice.figures(output.getvalue())
 

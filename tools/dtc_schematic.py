@@ -30,6 +30,10 @@ WATCH_N = (1, 0.15)
 WATCH_P = (0.42, 0.15)
 # second inverter, widths then lengths of nMOS and pMOS
 SHARPEN = ((1, 1), (0.15, 0.15))
+# fb driver fingers (width, count) of nMOS and pMOS. In the drawing fb runs across the block to the
+# reset path, about 37 fF of wire, and a 1.5/3 um driver rose in 298 ps at ss, slow enough to move the
+# sense flip-flop's decision point (doc/failures/dtc-layout-fb-edge.md).
+FB_DRIVER = ((2, 3), (4, 3))
 
 # second stage of the code buffers, sized by the number of switches each bit drives
 CODE_DRIVER = {0: (0.42, 0.84), 1: (0.42, 0.84), 2: (0.42, 0.84), 3: (0.84, 1.68), 4: (1.68, 3.36),
@@ -104,11 +108,11 @@ class Sheet:
                           f"{{name={name} model=cap_mim_m3_1 W={width:g} L={length:g} MF={units} spiceprefix=X}}")
         return {"top": (x, y - 30), "bottom": (x, y + 30)}
 
-    def inverter(self, name, x, y, sizes, output, note=None, lengths=(0.15, 0.15)):
+    def inverter(self, name, x, y, sizes, output, note=None, lengths=(0.15, 0.15), fingers=(1, 1)):
         """Inverter on signal row y: input at (x - 20, y), output at (x + 20, y), named output net."""
-        (wn, wp), (ln, lp) = sizes, lengths
-        up = self.fet("p", f"{name}p", x, y - 50, wp, lp)
-        down = self.fet("n", f"{name}n", x, y + 50, wn, ln)
+        (wn, wp), (ln, lp), (fn, fp) = sizes, lengths, fingers
+        up = self.fet("p", f"{name}p", x, y - 50, wp, lp, fp)
+        down = self.fet("n", f"{name}n", x, y + 50, wn, ln, fn)
         self.label(*up["s"], "vdd", right=True)
         self.label(*down["s"], "vss", right=True)
         self.wire(up["g"], (x - 20, y), down["g"])
@@ -324,7 +328,9 @@ def chain(sheet, start):
         sheet.wire(left, right)
 
     sheet.wire(point, (x - 20, 0))
-    sheet.inverter("Mfb", x, 0, (1.5, 3), "fb", "output driver")
+    (wn, fn), (wp, fp) = FB_DRIVER
+    sheet.inverter("Mfb", x, 0, (wn, wp), "fb", f"fb driver, pMOS {fp} x {wp:g} um, nMOS {fn} x {wn:g} um", fingers=(fn, fp))
+    sheet.text(x - 40, 125, "drives fb across the block to the reset path")
     sheet.wire((x + 20, 0), (x + 140, 0))
     sheet.pin("opin", x + 140, 0, "fb")
 

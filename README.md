@@ -31,7 +31,7 @@ bias (beta multiplier) ─► pump, dtc, monitor
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC's own row simulates its extraction. The clock generator's benches still run the DTC's schematic, because the extraction's slower fb edge moves the sense flip-flop's decision point past the loop bench's sign check at ss (doc/dtc.md, Limits, and signoff/pending). The rows below that hold the DTC were measured on its schematic before its clear devices were widened and its mirror raised to 1:71; CI's `signoff run` judges them on today's schematic, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC's own row simulates its extraction. The clock generator's benches still run the DTC's schematic: on the extraction with its enlarged fb driver the loop locked at ss, but at ff its step run settled 10.6 % of the step from the new channel against the bench's 10 %, and the model's LMS missed 0.5 % at tt and ff (doc/dtc.md, Limits, and signoff/pending). The rows below that hold the DTC were measured on its schematic before its clear devices were widened and its mirror raised to 1:71; CI's `signoff run` judges them on today's schematic, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
 
 ### Rows of the specification
 
@@ -51,7 +51,10 @@ Each figure names the run that made it and says where it comes from: the schemat
 | static_phase_error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | schematic; pfd_pump bench runs in doc/pump.md |
 | logic_bench, logic_cases: failures of the cases | 0 of 26 | | | 0, at least 8 cases | model plant with parameters of the schematics; `make logic` (doc/logic.md) |
 | logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `make logic` |
-| monitor_error, logic_setup_slack, logic_hold_slack, logic_route | not built | | | | signoff/pending |
+| logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.405 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `signoff sim signoff/venfracsynth.toml flow` (doc/flow.md) |
+| logic_hold_slack, worse of the two corners (ns) | 0.101 | | | 0 min | the same run |
+| logic_route: routing DRC and antenna violations | 0 | | | 0 | the same run |
+| monitor_error | not in CI | | | 1 max | signoff/pending |
 
 ### DTC (signoff/dtc.toml)
 
@@ -105,7 +108,9 @@ Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png
 | `make osc`, `make duty`, `make pfd_pump`, `make dtc`, `make power` | one bench at `CORNER` |
 | `make blocks CORNER=tt` | the block benches, then the model's parameters at the corner in build/params/tt.json |
 | `make model CORNER=tt RATIO=15.98` | the model bench: bandwidth and phase margin of every channel, LMS convergence, spur, jitter estimate at tt, and the step response against the last loop run at the corner |
-| `make logic` | the logic's reset test and cocotb bench in Icarus |
+| `make logic` | the logic's reset test and cocotb bench in Icarus, then the OpenROAD flow |
+| `make flow` | the logic through the kit's stock OpenROAD flow on sky130hd into build/flow, with its slack, violations and power (doc/flow.md) |
+| `make datasheet` | doc/datasheet.md from the last `make signoff` (tools/datasheet.py); no PDF is made, because the machine has no stock Markdown-to-PDF tool |
 | `make synth` | Yosys synthesis of the logic to kit cells, with the cell count |
 | `make crossings` | each block's shortest bench at the four crossings of corner and passives (doc/crossings.md) |
 | `make loop-whole CORNER=tt` | the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt |
@@ -113,7 +118,7 @@ Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png
 | `make layout` | draws the DTC in Magic (build/layout/dtc.gds) and its plot doc/plots/layout.png |
 | `make extraction` | the DTC's extraction through `signoff extract`, with its fingers merged (build/layout/dtc.spice); part of every build |
 
-The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Icarus Verilog, Yosys with read_slang, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
+The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are in requirements.txt.
 
 ## Sign-off
 
@@ -141,4 +146,4 @@ The whole transistor deck of the loop takes about 1.2 s of CPU for each nanoseco
 | layout | the DTC's Magic script |
 | signoff | configurations, locked limits, the pending list and the records of attempts |
 | doc | design notes, the design review, failures met, plots |
-| tools | the DTC's schematic generator, the extraction's finger merger, synthesis script, crossings runner and bring-up tools |
+| tools | the OpenROAD flow's configuration and constraints (tools/flow), the datasheet generator, the DTC's schematic generator, the extraction's finger merger, synthesis script, crossings runner and bring-up tools |

@@ -1,6 +1,6 @@
 # Digital-to-time converter
 
-The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, written by tools/dtc_schematic.py (see Schematic below), and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches still run its schematic, for the reason given under Limits.
+The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, written by tools/dtc_schematic.py (see Schematic below), and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches take its schematic or, through a [[cell]] entry in signoff/venfracsynth.toml, the same extraction (see Limits).
 
 ## Ports
 
@@ -10,7 +10,7 @@ The DTC delays the rising edge of the divider output `div` to `fb` by a fixed ba
 | code0..code7 | in | residue with code0 as the LSB, changed once after fb rises and static until the next div edge |
 | gain0..gain8 | in | gain DAC code; a higher code gives a longer full scale |
 | ibias | in | 10 uA sourced into the pin by the bias block, into the DAC's diode side (about 0.43 V) |
-| fb | out | delayed edge, high for 3.8 ns (ff) to 7.9 ns (ss) in the extraction at the 799 MHz gain code; drives the PFD, the sense flip-flop and the fb-domain clock |
+| fb | out | delayed edge, high for 3.8 ns (ff) to 7.8 ns (ss) in the extraction at the 799 MHz gain code; drives the PFD, the sense flip-flop and the fb-domain clock |
 | vdd, vss | supply | |
 
 ## Delay chain
@@ -69,29 +69,31 @@ layout/dtc.tcl draws the DTC in Magic from the kit's device procedures, with eve
 
 | Part | Size (um) | Contents |
 |---|---|---|
-| dtc_chain | 135.6 x 70.2 | the nine delay cells abutted in firing order, the fb driver, the code and fixed MIM units over the cells |
+| dtc_chain | 137.1 x 70.2 | the nine delay cells abutted in firing order, the fb driver, the code and fixed MIM units over the cells |
 | dtc_start | 61.2 x 21.0 | input buffer, set pulse, latch, clear driver, start delay, reset path, code buffers |
 | dtc_dac | 279.6 x 160.4 | gain buffers, the 971 DAC units in one common-centroid array, steering switches, Mdio and the vbp decoupling MIM |
 
-The chain lies along the top with the start part to its left, so `div` enters at the left edge and `fb` leaves at the right edge. clear, vbp and cb0..cb7 run as met2 tracks along the chain's bottom and each cell taps them. The DAC lies under both and gives vbp at its top edge. gain0..gain8, ibias and the code inputs enter at the left edge. vss runs as a met4 ring and strap and vdd as a met5 ring and strap, and a ptap guard ring surrounds the block. The 22 ports are labelled on metal in the top cell.
+The chain lies along the top with the start part to its left, so `div` enters at the left edge and `fb` leaves at the right edge. From the chain's right end `fb` also runs down to a met2 track along the top of the DAC and back across the block to the reset path in the start part. clear, vbp and cb0..cb7 run as met2 tracks along the chain's bottom and each cell taps them. The DAC lies under both and gives vbp at its top edge. gain0..gain8, ibias and the code inputs enter at the left edge. vss runs as a met4 ring and strap and vdd as a met5 ring and strap, and a ptap guard ring surrounds the block. The 22 ports are labelled on metal in the top cell.
 
 In each delay cell the transistors sit in two rows inside their own tap rings: the starving source, the fire switch and the inverters' pMOS in an n-well, and the idle pull-down, the 8 um clear device (two 4 um fingers) and the inverters' nMOS below them. Over the cell lie 42 places for MIM units, 7 across and 6 up. Every code unit is the same unit cell: one 1 x 1 um MIM unit over its own 0.84/0.15 um switch finger, a via stack straight down from the top plate to the finger through a hole in the met3 vss plate, and one met4 strap segment to its neighbour. A code bit's wiring therefore grows with its unit count, about 1.46 fF a unit on every coarse net and within 0.12 unit of its share on every fine bit, and met4 vss shields between the columns keep the code nets apart (at most 0.054 fF between any two). The first drawing did not do this and made bit 0 weigh about 2.3 LSB (doc/failures/dtc-layout-fine-code-wiring.md). The fine cell keeps each bit's units together. The eight fixed units of each cell join x directly, and shorted dummy units (both plates on vss) fill the spare places and ring the whole array.
+
+The fb driver follows the dummy cell in a 4.8 um margin at the chain's right end. It has three fingers each of 4 um (pMOS) and 2 um (nMOS), because `fb` carries about 39 fF of wire across the block. With the 1.5/3 um driver that the first drawing fitted into a 3.3 um margin, the extracted `fb` rose in 297 ps at ss and the loop's sense flip-flop misread the sign (doc/failures/dtc-layout-fb-edge.md). The far gate bar of the fingers blocks a met1 strip to the rail, so the sources reach their rails through met2 buses and the drains join on a met2 bus to the output lane.
 
 The DAC's units are two-finger islands (source, drain, source) of 6.72/3 um, 29 by 17 sites with a ring of shorted dummies. Each site and its point reflection about the centre belong to the same group, the 1-unit group sits at the centre and the 2-unit group and single fingers of the fixed groups around it, so every group's centroid is at the centre (the script prints each offset, all 0.000 um). Each row carries one met2 drain track per group, collected by met1 columns at the array's left edge where the steering switches sit, one lane for each gain bit. The decoupling capacitor (8 units of 10 x 10 um) sits beside the array.
 
 | Extracted wiring (Magic, capacitance only) | fF |
 |---|---|
-| whole block, every wire (signoff's dtc.wiring_fF) | 6985 |
+| whole block, every wire (signoff's dtc.wiring_fF) | 6995 |
 | each coded cell's x | 35.4 to 35.7 |
 | x of the dummy cell | 32.8 |
 | each coarse code net (32 units) | 46.9 |
 | fine code nets, bits 0 and 4 | 1.42, 23.7 |
-| clear | 105.7 |
-| fb | 36.8 |
+| clear | 106.0 |
+| fb | 39.4 |
 | vbp | 995 |
 | ibias | 2809 |
 
-signoff's checks on signoff/dtc.toml pass: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of all 244 devices and 22 ports, and the extraction (`signoff run signoff/dtc.toml --only drc,lvs,pex,faults`, about 2.5 CPU-minutes). The planted slip tests/faults/dtc_coarse_unit.patch draws each coarse cell with 31 code units, and LVS catches it.
+signoff's checks on signoff/dtc.toml pass with the enlarged fb driver: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of all 244 devices and 22 ports, and the extraction (`signoff run signoff/dtc.toml --only drc,lvs,pex`, 2.5 CPU-minutes, after `make build/layout/dtc.spice`). The planted slip tests/faults/dtc_coarse_unit.patch draws each coarse cell with 31 code units, and LVS catches it (`signoff run signoff/dtc.toml --only faults`, 1.7 CPU-minutes).
 
 ### Simulated netlist
 
@@ -107,11 +109,13 @@ Magic writes every drawn gate as a device, so the extraction holds 1777 transist
 | `--inl` | signoff/dtc.toml, dtc (row dtc_inl) | the gain code for 799 MHz, then 17 codes in one transient, INL over all 256 codes from bit weights |
 | `--gain-mismatch` | signoff/dtc.toml, dtc_gain (read by no row) | full scale at 63, 64, 65 and likewise around every carry into bits 6 to 8, 21 gain codes in one run; on the extraction the codes above 256 do not fit in a reference period (see Limits) |
 
-The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit inv_1 cells, takes ibias from the `bias` cell, and loads `fb` with 10 fF of MIM and two kit inv_2 inputs. The configuration of the drawn block (signoff/dtc.toml) gives a netlist that holds the dtc cell alone, so the bench includes build/xschem/bias.spice whenever the netlist it is given has no `bias` subcircuit. The decks run with trtol=1 and reltol=3e-4, which keeps the delays of codes 0 to 8 within 0.4 ps of a run at reltol=1e-4.
+The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit inv_1 cells, takes ibias from the `bias` cell, and loads `fb` with 10 fF of MIM and two kit inv_2 inputs. The configuration of the drawn block (signoff/dtc.toml) gives a netlist that holds the dtc cell alone, so the bench includes build/xschem/bias.spice whenever the netlist it is given has no `bias` subcircuit. The decks run with trtol=1 and reltol=3e-4, which keeps the delays of codes 0 to 8 within 0.4 ps of a run at reltol=1e-4. The INL and gain decks use KLU. Every deck takes its operating point with a nodeset that puts the start latch in its reset state (q low, qb high), because from the latch's middle DC solution the first firing still moved the next two periods by 7 to 12 ps (doc/failures/dtc-latch-operating-point-residue.md). The decks write v(xdtc.q), so a netlist without that node fails the run, and the `--inl` and full-sweep modes fail when q starts above a tenth of vdd.
 
 ### Full scale and gain code
 
-Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. The search for a target full scale starts from the unit-count shape fitted to the extraction's tt full scale at gain 0, 102 and 384, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. Without mismatch at tt one run is enough, and under mismatch it takes two or three runs of four to six codes in all. `venfracsynth.dtc.gain_preset` is the same search, which the loop and power benches and the model's characterisation run after measuring gain codes 0, 192 and 384 first.
+Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. `venfracsynth.dtc.gain_preset` searches for a target full scale. It starts from the unit-count shape fitted to the extraction's tt full scale at gain 0, 102 and 384, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. The loop and power benches and the model's characterisation run it after measuring gain codes 0, 192 and 384 first.
+
+The `--inl` mode searches in two runs of the gain deck as a rule. Mismatch moves the 799 MHz code by up to about 25 codes, and the model above, corrected at one or two adjacent codes, was still up to two codes off, so that search took two to four runs of four to seven codes. The first run measures the codes 12 either side of the model's guess (90 and 114). The unit-count shape scaled and offset through those two put the crossing within 0.2 of a code in the five runs tried (tt, tt samples 1 and 2, ss and ff sample 3). The second run takes the two codes around the predicted crossing, or three when it lies within 0.3 of a code, and `gain_preset` goes on from there with pairs should they not bracket the target. The bench prints the number of codes measured as `gain_codes_run`.
 
 ### INL from bit weights
 
@@ -124,6 +128,23 @@ The bench prints the preset gain and its full scale, the eight weights in ps, ea
 ### Gain DAC under mismatch
 
 The `--gain-mismatch` mode prints the full scale at each of its 21 gain codes and the one-code step of every adjacent pair in percent of the gain, and fails when a step lies more than 1 % either way. Each sample also writes `gain_steps.json` in its run folder. `python3 benches/dtc.py --collect-gain-steps build/signoff/dtc.sim.dtc_gain` gathers them into venfracsynth/data/dtc_gain_steps.json, which the model's LMS run reads.
+
+### CPU of the `--inl` mode
+
+Most of a run goes into the INL transient (18 periods, about 8000 accepted steps and 41 000 Newton iterations on the extraction, two thirds of it in device evaluation) and the rest into the gain deck, 10 to 14 s of CPU a gain code plus 2 to 6 s to read the netlist each run. KLU halves the factoring time in both decks and leaves the full scale at codes 0 to 102 unchanged to 0.01 ps (0.7 ps at code 384). Tolerances looser than trtol=1 and reltol=3e-4 cost accuracy at once: trtol=2 moved single delays by up to 5.8 ps and reltol=1e-3 by up to 9.4 ps.
+
+The table compares the bench before and after KLU, the latch nodeset and the two-run search, each pair run side by side on the same inputs outside signoff (signoff's tt, ss and ff headers of the extraction, with its sample headers, and its ngspice start-up file), on a machine with 5 to 8 of its 8 cores busy. At tt and ss sample 3 the pair's new run measured five gain codes, where the final search measures four (in brackets) and gave the same figures; the CPU row is the pair's.
+
+| Extraction, 799 MHz | tt | tt sample 1 | tt sample 2 | ss sample 3 | ff sample 3 |
+|---|---|---|---|---|---|
+| gain code, before / after | 102 / 102 | 88 / 88 | 99 / 99 | 107 / 106 | 88 / 88 |
+| full scale (ps) | 1248.13 / 1248.13 | 1251.64 / 1246.33 | 1247.70 / 1247.70 | 1248.88 / 1244.25 | 1247.94 / 1247.95 |
+| worst INL (LSB) | 1.655 / 1.659 | 1.561 / 1.056 | 1.197 / 1.146 | 1.275 / 1.136 | 1.843 / 1.736 |
+| largest check (LSB) | 0.683 / 0.684 | 0.974 / 0.490 | 0.471 / 0.544 | 0.421 / 0.466 | 0.727 / 0.613 |
+| gain codes measured | 2 / 5 (4) | 7 / 5 | 4 / 5 | 5 / 5 (4) | 6 / 5 |
+| CPU of the pair (s) | 244 / 265 | 394 / 257 | 297 / 254 | 313 / 244 | 400 / 298 |
+
+Where the operating point before the change was sound, the gain code and full scale are unchanged and the worst INL moves by 0.004 to 0.11 LSB. Single delays move by up to 1.2 ps (0.24 LSB) and the checks by up to 0.27 LSB, the time-step scatter described above, which took tt sample 2 over the 0.5 LSB check. On tt sample 1, and at two of the gain codes of ss sample 3, the old operating point had the latch halfway, which the failure note gives. At ss sample 3 the target lay within 0.2 ps of the middle of codes 106 and 107, and the scatter of the full scale at 107 (1248.88 ps measured alone, 1249.21 ps after two other codes) chose the other one. At tt without mismatch the old search's first pair was the answer, because its model is fitted to exactly that run, and the new one measures two codes more. Over the five pairs the bench used 20 % less CPU, and 25 % less over the four mismatch samples, which are what CI runs. Repeated later with 3 to 4 cores busy, tt sample 2 took 306 against 269 s and ff sample 3 383 against 303 s, and a run of tt sample 2 on its own spent 48 and 72 s in its two gain runs and 139 s in the INL transient. CPU on this machine follows its load closely: the same INL deck took 54 s in one run and 134 s in another.
 
 ## Results
 
@@ -233,12 +254,77 @@ The tt column comes from the full sweep of the present DAC above, with the 1.25 
 
 The power does not include the 10 uA that the bias block sources into `ibias`.
 
+### Enlarged fb driver
+
+The fb driver grew from 1.5/3 um to 12/6 um (see Layout). The edges below come from a deck outside the project, without mismatch: the DTC and the bias block at the 799 MHz gain code (the extraction's 102, 117 and 100 and the schematic's 194, 194 and 208 at tt, ss and ff) and code 128, three reference periods, with `fb` loaded by the phase detector and 15 fF as in the loop. Each figure is from the second `fb` edge.
+
+| 10 to 90 % rise / fall of `fb` (ps) | tt | ss | ff |
+|---|---|---|---|
+| extraction, 1.5/3 um driver | 259 / 160 | 297 / 229 | 231 / 121 |
+| extraction, 12/6 um driver | 79 / 69 | 95 / 93 | 67 / 56 |
+| schematic, 1.5/3 um driver | 123 / 75 | 142 / 106 | 108 / 57 |
+| schematic, 12/6 um driver | 46 / 43 | 57 / 57 | 38 / 35 |
+
+In the extraction the larger driver shortened the delay from `div` to `fb` by 54 to 59 ps and the `fb` pulse by 46 to 88 ps (to 7.85 ns at ss and 3.79 ns at ff). In the schematic the delay fell by 11 to 14 ps and the pulse by 2 to 12 ps. The deck's supply current (the DTC, the bias block and the phase detector) rose by 1.3 to 2.8 uA. The loop bench's step runs below measured the same edges on every `fb` edge of their waveforms: 96 to 101 ps at ss and 67 to 74 ps at ff on the extraction, and 40 to 50 ps at ff on the schematic.
+
+The fast bench was run once on the new extraction (`signoff sim signoff/dtc.toml dtc --corner tt --samples 0`, with benches/dtc.py as it stood before the changes under CPU of the `--inl` mode). The first column repeats the tt extraction column of the table under Extraction against schematic.
+
+| Fast bench, tt, extraction | 1.5/3 um driver | 12/6 um driver |
+|---|---|---|
+| gain code for 799 MHz | 102 | 102 |
+| LSB (ps) | 4.897 | 4.895 |
+| base delay (ns) | 3.389 | 3.333 |
+| worst INL (LSB, code) | 1.66 (192) | 1.51 (192) |
+| largest check (LSB) | 0.68 | 0.61 (code 255) |
+| `fb` pulse (ns) | 5.42 to 5.44 | 5.36 to 5.38 |
+| power at 50 MHz (mW) | 0.718 | 0.723 |
+| CPU (s) | 345 | 130 (164 for signoff sim) |
+
+The gain code and LSB are unchanged. The worst INL fell by 0.15 LSB and the largest check by 0.07 LSB, of the size of the time-step scatter of single delays described under INL. The run still exits with a failure on its 0.5 LSB check (code 255 at +0.61 LSB), as the runs before it did. Its gain search needed two codes, against four to five rounds in the earlier run, so the CPU figures are not comparable.
+
+### In the clock generator's benches
+
+These runs gave the DTC its layout and extraction in the clock generator's configuration, through a [[cell]] entry for the dtc with `netlist = ""` and the layout, schematic and extracted keys of signoff/dtc.toml (`signoff sim signoff/venfracsynth.toml BENCH --corner C` with that entry). The loop runs were made before the duty-cycle monitor joined the top level. The machine ran 5 to 9 simulations on its 8 cores.
+
+| Loop bench | ss, extraction | ff, extraction | ff, schematic |
+|---|---|---|---|
+| preset band, vctrl (V), gain code | 15, 0.773, 117 | 9, 0.959, 100 | 9, 0.959, 209 |
+| locked | 1 | 0 | 1 |
+| settling run: settled error, spread over the last 32 cycles (ps) | +8.7, 30.5 | -2.3, 44.7 | +8.8, 56.8 |
+| step run: first, peak and last error (ps) | -12.8, -1140, -242 | +1.0, -1160, +21.8 | -0.4, -1168, -21.2 |
+| step run: count errors, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
+| step run: sense sign judged, wrong | 50, 0 | 52, 0 | 49, 0 |
+| step run: correction judged, all the right way | 49, yes | 47, yes | 45, yes |
+| step run: output over the last 8 cycles, departure (% of the step, limit 10) | 790.55 MHz, -6.1 | 790.17 MHz, -10.6 | 790.38 MHz, -7.9 |
+| model_error_pct, limit 20 | 11.8 | 5.7 | 6.2 |
+| `fb` rise on every edge of the step run (ps), pulse (ns) | 96 to 101, 7.84 to 7.85 | 67 to 74, 3.78 to 3.79 | 40 to 50, 2.28 to 2.29 |
+| CPU: characterise, snapshot, settling, parameters, step run (s) | 163, 4, 710, 107, 1240 | 147, 5, 1136, 226, 2739 | 314, 7, 1070, 183, 2577 |
+| CPU of the whole bench (min), wall time (min) | 37.7, 23.5 | 71.5, 55.2 | 69.5, 52.1 |
+
+At ss every check held. At ff the sense sign was right at all 52 judged comparisons and the model agreed within 5.7 %, but the output over the last 8 cycles lay 10.6 % of the step below the new channel, over the bench's 10 %, so `locked` read 0. The extraction's and the schematic's outputs at ff follow each other within the cycle-to-cycle scatter of about 0.2 MHz up to cycle 40, after which the extraction's stays 0.2 to 0.3 MHz lower (see Limits). The CPU figures are those of /usr/bin/time around signoff sim. Under the same load the extraction's loop bench at ff took 3 % more CPU than the schematic's, and at ss it took less than the schematic's 39 to 43 minutes of earlier runs, so the extraction adds no cost worth cutting there.
+
+| Model bench, extraction | tt | ss | ff |
+|---|---|---|---|
+| bandwidth over the 401 channels, lowest and highest (MHz) | 2.064, 2.177 | 2.379, 2.638 | 1.839, 1.875 |
+| lowest phase margin (deg) | 60.7 | 58.9 | 58.4 |
+| DTC INL in the model's table, worst (LSB, code) | 1.38 (192) | 1.09 (192) | 1.84 (192) |
+| worst spur within 25 MHz at 799 MHz (dBc) | -50.2 at 0.049 MHz (DAC sample 6) | -47.1 at 1.001 MHz (DAC sample 7) | -52.3 at 0.018 MHz (nominal DAC) |
+| LMS from ±10 % with ±60 ps: largest final gain error (%), runs not within 0.5 % | 0.67, 8 of 8 | 0.55, 0 of 8 | 0.80, 8 of 8 |
+| 400.5 MHz and 799.5 MHz: gain code, final error (%) | 271, 0.38; 102, 0.41 | 295, 0.17; 117, 0.18 | 273, 0.60; 102, 0.65 |
+| cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
+| jitter estimate (ps rms) | 11.78 | not run | not run |
+| CPU: parameters, model, jitter (s); whole bench (min) | 1042, 125, 751; 32.8 | 995, 121, none; 19.4 | 1281, 94, none; 23.7 |
+
+The spur row (at most -32 dBc) and the bandwidth and phase margin rows held at every corner run, and at tt both jitter rows. No LMS run raised cal_fail. At tt the eight LMS runs from ±10 % end 0.64 to 0.67 % from the endpoint gain and at ff up to 0.80 %, outside the 0.5 % band in which the bench counts a run as converged, and at ff the runs at 400.5 and 799.5 MHz end 0.60 and 0.65 % off. The extraction's INL bows the delay by 1.4 (tt) to 1.8 LSB (ff) at code 192, and the sign-LMS settles where the residue's errors balance, which for such a bow lies off the endpoint line. On the schematic the same runs ended within 0.21 % (doc/model.md). At ff the INL's largest check was 0.96 LSB, so the model's table is off by up to about that much at the codes it did not measure.
+
+The jitter estimate at tt is 11.78 ps, as on the schematic, with the DTC's own part at 0.38 ps and its bias at 0.76 ps against 0.34 and 0.66 ps there (doc/model.md).
+
 ## Limits
 
-The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Without mismatch the extraction already reaches 1.35, 1.66 and 1.96 LSB at ss, tt and ff, because the first delay cell counts about 1 % short and the fine cell's bits are non-additive by up to 0.7 LSB. Under mismatch the schematic reached 1.88 LSB at tt and 2.11 LSB at ff, because the delay per unit capacitance spreads by about 1.2 % from cell to cell: the watching inverter's trip point by about 1.1 %, the starving source's current by 0.9 to 1.2 %, and in simulation each 32-unit MIM group by 0.47 %, since the schematic's m = 32 instance draws a single unit's spread (the extraction has 32 instances and draws about 0.08 %). Three attempts on the cell sizes (the record) lowered the schematic's worst sample to 1.35 to 1.48 LSB at a cost in power that broke the DTC's 1 mW at ss, so the sizes stayed. The ways still open are a starving source matched through a longer mirror diode, and a first cell preceded by a dummy cell as the last one is followed by one.
+The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Without mismatch the extraction already reaches 1.35, 1.66 and 1.96 LSB at ss, tt and ff (1.51 LSB at tt after the fb driver was enlarged), because the first delay cell counts about 1 % short and the fine cell's bits are non-additive by up to 0.7 LSB. Under mismatch the schematic reached 1.88 LSB at tt and 2.11 LSB at ff, because the delay per unit capacitance spreads by about 1.2 % from cell to cell: the watching inverter's trip point by about 1.1 %, the starving source's current by 0.9 to 1.2 %, and in simulation each 32-unit MIM group by 0.47 %, since the schematic's m = 32 instance draws a single unit's spread (the extraction has 32 instances and draws about 0.08 %). Three attempts on the cell sizes (the record) lowered the schematic's worst sample to 1.35 to 1.48 LSB at a cost in power that broke the DTC's 1 mW at ss, so the sizes stayed. The ways still open are a starving source matched through a longer mirror diode, and a first cell preceded by a dummy cell as the last one is followed by one.
 
-The clock generator's benches (signoff/venfracsynth.toml) run the DTC's schematic, not its extraction. With the extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71) the settling runs locked and the model agreed within 13.7 % (ss) and 6.3 % (ff) of the step, but both step runs failed their sense-sign check: the sense flip-flop read fb late at phase errors of -12.1 to -16.3 ps (fb early) four times at ss, and at -16.1 ps once at ff, against the check's 10 ps. The bench also took 51 and 68 CPU-minutes at ss and ff, against 42 and 55 on the schematic. In the drawing fb leaves the chain at the block's right edge and runs back across the block to the reset path at the left, about 37 fF of wire, and the 1.5/3 um fb driver then rises in 298 ps at ss and 230 ps at ff (10 to 90 %), against 144 ps at ss on the schematic. The phase detector and the sense flip-flop take the slower edge at different points, which moves the untrimmed decision point beyond 16 ps. The fb driver sits in the chain's 3.3 um end margin, where a larger one does not fit, so the fix (a larger driver, or the reset path taken from the chain's end) waits for the next drawing, and the spur row is still judged on the schematic's INL. An earlier extraction (INL 1.9 LSB without mismatch) gave -48.3 dBc at ff in the model bench against the row's -32 dBc, with no cal_fail at 400 and 800 MHz and the LMS settled 0.6 to 0.9 % from the endpoint gain.
+The clock generator's benches (signoff/venfracsynth.toml) run the DTC's schematic, not its extraction. The first drawing's small fb driver rose in 297 ps at ss under the loop's load, and the loop bench's step run on that extraction read the sense sign wrong at -12.1 to -16.3 ps (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver fb rises in 95 ps at ss, and the loop bench on the new extraction (`signoff sim` of the clock generator's configuration with the DTC's layout, schematic and extraction in a [[cell]] entry) locked at ss with the sign right at all 50 judged comparisons, model_error_pct 11.8 and 37 CPU-minutes. At ff the settling run locked and the sign was right at all 52 comparisons, with model_error_pct 5.7, but the step run's last 8 cycles lay 10.6 % of the step from the new channel, past the bench's 10 % settled check, so the bench printed locked = 0 (the schematic with the same driver gave 9.4 % and locked = 1 in the run beside it). That run took 71 CPU-minutes against 69 on the schematic. The model bench on the extraction gave spurs of -50.2, -47.1 and -52.3 dBc at tt, ss and ff with no cal_fail at 400 and 800 MHz, but its LMS missed 0.5 % within 60 000 cycles in 8 runs at tt and at ff (final errors 0.80 and 0.67 %), against none on the schematic. Until both are mended the spur row is judged on the schematic's INL, and the item stands on signoff/pending as dtc_in_loop. The tt loop run on the extraction was not made.
 
 The extraction's code-255 delay and `fb` pulse fit in one 20 ns reference period only up to a gain code of about 384 at ss, because the base delay grows with the full scale (3.4 ns at a 1.25 ns full scale at tt). The gain search and the model's gain curve therefore measure codes 0 to 384, and 400 MHz needs a code near 270 to 300, where `fb` falls about 15 ns after `div` at ss. The DAC still spans 6.8 to 1 in current, but the DTC uses 4.0 (ss) to 4.9 (ff) to 1 of it, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in the extraction that code lies between 100 and 117. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
 
-The `--inl` run took 326 to 373 CPU-seconds on the extraction against 215 to 237 on the schematic, much of it in the gain search; its first guess now comes from the extraction's curve at tt. The power is 0.72 mW at tt and 0.82 mW at ss, within the DTC's 1 mW. Random jitter has not been estimated for the DTC alone; the clock generator's estimate includes the DTC's cells (doc/jitter.md).
+The `--inl` run's CPU is given under Bench (CPU of the `--inl` mode). The power is 0.72 mW at tt and 0.82 mW at ss, within the DTC's 1 mW. Random jitter has not been estimated for the DTC alone; the clock generator's estimate includes the DTC's cells (doc/jitter.md).

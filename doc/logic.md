@@ -148,7 +148,11 @@ The sense flip-flop's output settles one ref-to-sign delay after the reference e
 
 ## Synthesis
 
-`make synth` runs tools/synth.tcl in Yosys with read_slang on every file in rtl/ except the d_cosim wrappers. It synthesises venfracsynth_logic flattened, fails if any latch remains or if `check` reports a problem, maps to sky130_fd_sc_hd at tt without the low-power and probe cells, writes build/synth/venfracsynth_logic.v and prints the cell count. The only warnings in the log are ABC's notes on a combinational network and on multi-output cells. The OpenROAD flow is not run yet.
+`make synth` runs tools/synth.tcl in Yosys with read_slang on every file in rtl/ except the d_cosim wrappers. It synthesises venfracsynth_logic flattened, fails if any latch remains or if `check` reports a problem, maps to sky130_fd_sc_hd at tt without the low-power and probe cells, writes build/synth/venfracsynth_logic.v and prints the cell count. The only warnings in the log are ABC's notes on a combinational network and on multi-output cells.
+
+### Flow
+
+`make flow` takes the same sources through the kit's stock OpenROAD flow to a routed layout on sky130hd, timed at the slow and fast corners with a 5 % derate, and `make logic` runs it after the bench. Its settings, the constraints with the reason for each timing exception (the half-period sign path among them), and its slack, violations, area and power are in doc/flow.md.
 
 ## Bench
 

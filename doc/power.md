@@ -42,7 +42,7 @@ The figures come from one run of `signoff sim signoff/venfracsynth.toml power --
 | filter (preset off) | 0.000 | |
 | pump, PFD, buffer and bias | 0.464 | 0.5 |
 | monitor | absent | off |
-| logic | not included | 1 |
+| logic, from the flow (slow, fast kit corners) | 3.270, 4.750 | 1 |
 | total | 3.694 | 22 (limit) |
 
 Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 451 s of CPU, of which 175 s went to the presets and 276 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns. The same bench on the ring before its redraw gave 3.752 mW, with 2.522 mW in the ring and combiner.
@@ -51,7 +51,7 @@ From the second held pass on, the operating point starts from every node of the 
 
 ## Not included
 
-- The logic's power comes from the OpenROAD flow, which has not run, so the total holds no logic. The architecture budgets 1 mW for it.
+- The logic's power comes from the OpenROAD flow's report (OpenSTA's report_power at 50 MHz on both clocks, with its default input activity, on the routed layout), 3.270 mW at the slow kit corner and 4.750 mW at the fast one in the flow bench's run (doc/flow.md). The power bench's total holds no logic, and the row is judged on that total. With the logic added the sum is about 8.4 mW at the fast corner's figure, within the 22 mW limit, but over the architecture's 1 mW share for the logic: 37 % of it is flip-flops and 27 % the clock tree.
 - The monitor is not built and is absent from the deck. The bias's imon output drives no load.
 - The bench cells are outside the figure: the reference inverter, the output clock buffer's own supply, the tie cells, and the hold and sign inverters.
 - The DTC sits at code 0, which the 800 MHz channel holds. On a fractional channel the code sweeps and the DTC's power changes with it.

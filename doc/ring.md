@@ -96,7 +96,7 @@ Start-up from the operating point is slower in the slow bands at ss. In band 9 a
 
 ## Oscillator bench
 
-The bench runs one transient for each band. The band code is held by one sky130_fd_sc_hd__conb_1 tie cell a bit. The operating point is found with ph held low (.ic), so the ring starts from a full swing at the first time step and the first segment settles as fast as the others. The bench's own vctrl source steps from the bottom to the middle and then the top of the window, and each step is measured 4 ns after it, over at least eight cycles. A reading whose periods spread by more than 1 % is rejected as unsettled. The time step gives 50 steps a cycle at the fastest frequency that the band reaches at any corner.
+The bench runs one transient for each band. The band code is held by one sky130_fd_sc_hd__conb_1 tie cell a bit. The operating point is found with ph held low (.ic), so the ring starts from a full swing at the first time step and the first segment settles as fast as the others. The bench's own vctrl source steps from the bottom to the middle and then the top of the window, and each step is measured 4 ns after it, over at least eight cycles. A reading whose periods spread by more than 1 % is rejected as unsettled. The time step gives 50 steps a cycle at the fastest frequency that the band reaches at any corner. Band 0's segments are long enough for nine cycles at the slowest corner, and every later band's for nine cycles, with 15 % margin, at the lowest frequency that the band below it measured at this corner times the band step. At tt this sizing took the bench from 594 to 528 s of CPU, the two run side by side on a machine with 5 to 8 of its 8 cores busy, and moved the frequencies by at most 0.04 %, Kvco by 0.14 % and the overlaps by 0.03 points. At ss, whose frequencies set the band's own segments, every run and figure is unchanged (523 against 517 s of CPU). The rest of the time goes into the 25 ps and finer steps, which the crossing scatter needs.
 
 venfracsynth/osc.py holds the runs that the oscillator, duty-cycle and closed-loop benches use. preset() chooses the band for a target frequency from one run of the middle band and the measured band step, moves to a neighbour until the target lies in the middle 60 % of the band, finds vctrl on the parabola through the band's three readings, and checks the result with a run at vctrl and 100 mV either side. It returns the band, vctrl, the measured frequency (within 0.1 % of the target) and Kvco from the two side points. A reading 4 ns after a step lies up to 0.1 % below one 20 ns after it (tt band 11, ss bands 0, 14 and 15), because the degenerated vn diode settles more slowly than the old one. fmax and the overlaps therefore read at most 0.1 % and 0.1 point low.
 
@@ -106,7 +106,7 @@ doc/plots/tuning.png shows the tt tuning curves of the ring before its bias was 
 
 ## Duty-cycle bench
 
-benches/duty.py tunes the ring to 800 MHz with preset() at the corner and mismatch sample that it is given. It then runs the same deck once more at that band and vctrl, with 200 steps a cycle, and reads the duty cycle of clk_out at vdd/2 over eight whole periods that begin 4 ns after the start. Both runs use one deck, so they draw the same mismatch sample, and the bench fails if the second run lands more than 0.5 % away from 800 MHz. The loads are those of the oscillator bench: the prescaler with mc low, one sky130_fd_sc_hd__clkbuf_16 input and 100 fF. No trim is applied. Beside duty_pct the bench prints the high time in ps and the duty cycle of ph, both of which mismatch moves.
+benches/duty.py tunes the ring to 800 MHz with preset() at the corner and mismatch sample that it is given. It then runs the same deck once more at that band and vctrl, with 100 steps a cycle, and reads the duty cycle of clk_out at vdd/2 over eight whole periods that begin 4 ns after the start. Both runs use one deck, so they draw the same mismatch sample, and the bench fails if the second run lands more than 0.5 % away from 800 MHz. The loads are those of the oscillator bench: the prescaler with mc low, one sky130_fd_sc_hd__clkbuf_16 input and 100 fF. No trim is applied. Beside duty_pct the bench prints the high time in ps and the duty cycle of ph, both of which mismatch moves. At 100 steps a cycle duty_pct reads 0.010 to 0.021 points lower than at 200 (tt, tt sample 1 and ss sample 2), and a run takes 7 to 13 % less CPU (68 against 73 s at tt, side by side on a busy machine). Most of a run is preset(): one run of the middle band, one or more of the bands towards the target, and the check at vctrl and 100 mV either side.
 
 The bench was run with eight mismatch samples at ff, the corner whose nominal duty cycle lies furthest from 50 % (`signoff sim signoff/venfracsynth.toml duty --corner ff --samples 8`), and once without mismatch at tt and ss (benches/duty.py with the signoff variables of each corner's nominal header).
 
