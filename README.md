@@ -66,7 +66,7 @@ Each figure names the run that made it and says where it comes from: the schemat
 | gain range used, full scale at 384 over gain 0, extracted | 4.88 | 4.00 | 4.92 | 5.2 min, design | gain deck on the extraction (doc/dtc.md); signoff/pending |
 | fb pulse width at 799 MHz, extracted (ns) | 5.42 to 5.44 | 7.92 to 7.94 | 3.82 | 2 min at ff, design | the same runs |
 | power at 50 MHz, extracted (mW) | 0.718 | 0.822 | 0.656 | 1 max, design | the same runs |
-| area (um^2), wiring (fF) | 73 681, 6985 | | | | layout; `signoff run signoff/dtc.toml --only drc,lvs,pex,faults` |
+| area (um^2), wiring (fF) | 73 681, 6995 | | | | layout; `signoff run signoff/dtc.toml --only drc,lvs,pex,faults` |
 | DRC errors (Magic full rules, KLayout deck), LVS | 0, 0, match | | | 0, match | the same run |
 | largest one-code step at the carries, 8 samples (% of gain) | +0.73 | +0.62 | | 1 max, design | schematic's DAC; dtc_gain bench (doc/dtc.md) |
 

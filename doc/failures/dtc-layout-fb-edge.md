@@ -6,4 +6,4 @@ Cause: in the drawing fb leaves the chain at the block's right edge and runs bac
 
 Fix: the fb driver has three fingers of 4 um (pMOS) and 2 um (nMOS), 12/6 um in all, in an end margin widened from 3.3 to 4.8 um. Its sources reach their rails on met2, because the fingers' far gate bar blocks a met1 strip, and its drains join on a met2 bus to the output lane. The block keeps its size, because the gain DAC sets the width. fb now carries 39.4 fF of wiring. A deck outside the project measured the edges without mismatch: the DTC with the bias block at the 799 MHz gain code and code 128, with fb loaded by the phase detector and 15 fF as in the loop, run on the extraction before and after the change and on both schematics. In the extraction fb now rises in 79 ps at tt, 95 ps at ss and 67 ps at ff, and in the schematic with the same driver in 46, 57 and 38 ps. The extraction's base delay fell by 54 to 59 ps and its fb pulse by 46 to 88 ps, and the deck's supply current rose by 1.3 to 2.8 uA (0.2 to 0.6 %).
 
-Confirmed: the loop bench with the new extraction (the configuration of the clock generator with the DTC's layout, schematic and extraction in a [[cell]] entry) locked at ss with the sense sign right at all 50 judged comparisons and model_error_pct at 11.8. fb rose in 96 to 101 ps on every edge of that step run.
+Confirmed: the loop bench with the new extraction (the clock generator's configuration with a [[cell]] entry that gives the DTC its layout, schematic and extraction) read the sense sign right at all 50 judged comparisons at ss and all 52 at ff, with model_error_pct at 11.8 and 5.7. fb rose in 96 to 101 ps at ss and 67 to 74 ps at ff on every edge of those step runs. The ss run locked. The ff run missed its settled check for another reason (doc/failures/dtc-extracted-loop-ff-settled.md).
