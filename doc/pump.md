@@ -83,19 +83,19 @@ The DC figures hold vctrl with a source and set up or dn statically, at code 0 w
 
 Every code stays within 0.7% of 25 uA + 12.5 uA times code at tt over the whole window, for both the source and the sink. At ss the source at vdd - 0.5 V is 3.2% above nominal at code 3 and 2.2% above at code 7, the sink 3.8% above at both, so all eight codes work at the top of the window. These figures follow the bias current, which is about 3.5% high at ss.
 
-The charge figures come from the pfd_pump bench run by signoff sim on the schematics of bias, pfd and pump, with eight mismatch samples at each corner, the pump at code 0 and the pfd at trim code 128. The range given is over the eight samples.
+The charge figures come from the pfd_pump bench on the schematics of bias, pfd and pump, with the pump at code 0 and the pfd at trim code 128, in one run of `signoff sim signoff/venfracsynth.toml pfd_pump --corner tt,ss,ff --samples 8 -j 1` (eight mismatch samples at each corner). The range given is over the eight samples.
 
 | Figure | Point | tt | ss | ff |
 |---|---|---|---|---|
-| Net charge at zero offset (fC a cycle) | 0.5 V | -0.68 to 0.90 | -0.97 to 1.10 | -0.62 to 0.73 |
-| | mid | -0.77 to 0.43 | -1.01 to 0.47 | -0.62 to 0.39 |
-| | vdd - 0.5 V | -0.78 to 0.51 | -0.99 to 0.63 | -0.60 to 0.61 |
-| Charge slope against offset (uA) | 0.5 V | 23.7 to 25.6 | 24.7 to 26.6 | 24.3 to 26.3 |
-| | mid | 25.2 to 26.9 | 26.6 to 27.9 | 25.0 to 26.8 |
-| | vdd - 0.5 V | 24.4 to 27.0 | 26.2 to 28.1 | 24.3 to 26.4 |
-| Worst static phase error, magnitude (ps) | any | 33.0 | 40.3 | 27.1 |
-| Change of charge over an offset's cycles (fC) | any | 0.047 | 0.042 | 0.082 |
-| Net charge with hold high (fC over 100 ns) | mid | -0.0004 to 0.0002 | -0.009 to -0.008 | -0.0004 to 0.0001 |
+| Net charge at zero offset (fC a cycle) | 0.5 V | -0.69 to 0.88 | -0.97 to 1.10 | -0.62 to 0.73 |
+| | mid | -0.77 to 0.43 | -1.03 to 0.45 | -0.61 to 0.39 |
+| | vdd - 0.5 V | -0.66 to 0.73 | -0.98 to 0.66 | -0.56 to 0.68 |
+| Charge slope against offset (uA) | 0.5 V | 23.7 to 25.6 | 24.6 to 26.6 | 24.2 to 26.3 |
+| | mid | 25.3 to 26.9 | 26.8 to 28.1 | 25.0 to 26.8 |
+| | vdd - 0.5 V | 24.3 to 26.5 | 26.0 to 27.8 | 24.2 to 26.7 |
+| Worst static phase error, magnitude (ps) | any | 32.1 | 40.3 | 28.2 |
+| Change of charge over an offset's cycles (fC) | any | 0.019 | 0.027 | 0.082 |
+| Net charge with hold high (fC over 40 ns) | mid | 0.0000 to 0.0001 | -0.0031 to -0.0030 | 0.0000 to 0.0001 |
 | Reset pulse on dn at zero offset (ps) | any | 195 to 215 | 272 to 301 | 146 to 161 |
 | Pump supply power at code 0 (uW) | mid | 233 to 247 | 231 to 242 | 250 to 268 |
 
@@ -103,26 +103,42 @@ Static phase error of each sample (ps) is given below. A negative value means th
 
 | Sample | tt 0.5 V | tt mid | tt top | ss 0.5 V | ss mid | ss top | ff 0.5 V | ff mid | ff top |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | +18.5 | +29.6 | +19.4 | +23.3 | +36.8 | +21.6 | +16.0 | +23.6 | +12.2 |
-| 2 | +29.1 | +28.6 | +31.4 | +37.3 | +37.3 | +37.3 | +27.1 | +23.2 | +23.3 |
-| 3 | -17.1 | -13.4 | -20.9 | -24.5 | -15.4 | -18.3 | -10.3 | -10.9 | -26.6 |
-| 4 | +1.8 | +0.9 | +6.1 | +1.7 | -0.9 | +8.1 | +4.5 | +5.0 | +0.4 |
-| 5 | -10.2 | -6.1 | -9.4 | -12.5 | -5.5 | -5.9 | -6.4 | -4.6 | -17.6 |
-| 6 | -0.6 | -2.9 | +5.9 | -3.9 | -3.5 | +8.3 | +4.8 | +0.0 | -2.1 |
-| 7 | -33.0 | -16.8 | -20.8 | -40.3 | -17.5 | -22.9 | -24.8 | -14.8 | -25.4 |
-| 8 | -4.4 | +3.2 | -8.6 | -5.8 | +5.9 | -7.2 | +2.1 | +1.9 | -12.1 |
+| 1 | +17.6 | +29.6 | +14.1 | +23.3 | +37.5 | +21.2 | +16.0 | +23.5 | +11.2 |
+| 2 | +29.4 | +28.6 | +26.3 | +37.4 | +37.9 | +37.0 | +27.1 | +23.1 | +22.1 |
+| 3 | -17.8 | -13.4 | -26.5 | -24.7 | -14.4 | -19.4 | -10.5 | -11.0 | -27.9 |
+| 4 | +1.9 | +1.0 | +0.7 | +1.7 | -0.1 | +7.5 | +4.5 | +4.9 | -0.8 |
+| 5 | -10.3 | -5.8 | -17.0 | -12.5 | -4.7 | -6.8 | -6.4 | -5.0 | -20.1 |
+| 6 | -0.3 | -2.6 | -0.9 | -3.8 | -2.6 | +7.6 | +4.9 | +0.1 | -3.6 |
+| 7 | -32.1 | -16.5 | -29.1 | -40.3 | -16.7 | -24.5 | -24.7 | -14.8 | -28.2 |
+| 8 | -4.1 | +3.2 | -14.0 | -5.9 | +6.6 | -8.1 | +2.2 | +1.8 | -13.8 |
 
-The static phase error row (60 ps) is met at every corner, with 20 ps of margin at ss and more elsewhere. Each sample keeps nearly the same error across the window and across the corners, so the spread comes from mismatch that does not depend on vctrl. Over eight samples of a DC run at tt, the dump buffer's offset spreads with a standard deviation of 3.9 mV and the idle sink current exceeds the source current by 1.4% on average, with a standard deviation of 1.6%. The offset, times the capacitance of sn and sp, accounts for about 0.45 fC (18 ps) of spread, and the current ratio for about 4 ps, so the buffer offset sets most of the remaining error.
+The static phase error row (60 ps) is met at every corner, with 20 ps of margin at ss and more elsewhere. Each sample keeps nearly the same error across the corners. Across the window it moves by up to 24 ps (ss sample 7), well under the 78 ps spread between samples, so most of the spread comes from mismatch that does not depend on vctrl. Over eight samples of a DC run at tt, the dump buffer's offset spreads with a standard deviation of 3.9 mV and the idle sink current exceeds the source current by 1.4% on average, with a standard deviation of 1.6%. The offset, times the capacitance of sn and sp, accounts for about 0.45 fC (18 ps) of spread, and the current ratio for about 4 ps, so the buffer offset sets most of the remaining error.
 
 ### Testbench
 
-benches/pfd_pump.py first runs benches/pfd_pump_bias.sp, which ramps the supply from zero and checks that the bias starts. It then runs benches/pfd_pump.sp once. ref comes from a 50 ohm source through sky130_fd_sc_hd__inv_4, and fb and hold the same way (hold through sky130_fd_sc_hd__inv_2). sign drives a sky130_fd_sc_hd__dfxtp_1, and an ideal source holds vctrl. The script writes the fb, vctrl and hold sources into stimulus.spice, so that one transient covers every point:
+benches/pfd_pump.py first runs benches/pfd_pump_bias.sp, which ramps the supply from zero and checks that the bias starts. It then runs benches/pfd_pump.sp, in which an ideal source holds vctrl and one transient is made for each point: 0.5 V, vdd - 0.5 V and vdd/2, in that order. alter sets the source before each transient, so every point starts from its own operating point. ref comes from a 50 ohm source through sky130_fd_sc_hd__inv_4, and fb and hold the same way (hold through sky130_fd_sc_hd__inv_2). sign drives a sky130_fd_sc_hd__dfxtp_1. The script writes the fb and hold sources, which the three transients share, into stimulus.spice:
 
-1. vctrl at 0.5 V, then vdd - 0.5 V, then vdd/2.
-2. At each point, fb late by -40 ps, 0 and +40 ps for three reference cycles each, and the net charge of each cycle is taken from the vctrl current.
-3. Hold high at vdd/2 while fb runs at 49 MHz, and the charge over 100 ns is taken one cycle after hold rises.
+1. Hold is high at the operating point, so the phase detector starts reset, and falls 2 ns after the first source edge, 8 ns before the first active edges.
+2. fb is late by -40 ps for three reference cycles, then by 0 and by +40 ps for two cycles each. The net charge of each cycle is taken from the vctrl current, and the first cycle is not measured.
+3. After the last point only, hold rises again while fb runs at 49 MHz. The charge over 40 ns is taken one cycle after hold rises, and up and dn must not pulse between the rise of hold and the end of that window.
 
-The static phase error is the zero of a straight line fitted to charge against offset. The measurement starts five cycles after the start of the run and six cycles after each vctrl step, because the cascode gate lines take that long to recover from the disturbance. drift_fc is the change between the first and last measured cycle of an offset, so a run that has not settled shows. The solver uses KLU with reltol = 3e-5 and a 1 ns step limit. For tt sample 7 with the present pump, a step limit of 50 ps moved every phase error by less than 0.1 ps. One run takes 160 to 255 s of CPU time on one thread with other work on the machine.
+The static phase error is the zero of a straight line fitted to the mean charge a cycle against the offset, and icp_ua is the slope of that line. drift_fc is the change between the first and last measured cycle of an offset. The solver uses KLU with reltol = 3e-5 and a 1 ns step limit.
+
+Each point has a transient of its own because a step of vctrl leaves the mirror drains of the segments that are switched off charging through their cascodes for about 30 cycles at tt and longer at ff. The charging current is nearly constant, so it moves the charge a cycle without showing in drift_fc (failure note "Pump charge that depended on the bench's history"). Holding the phase detector reset at the operating point removes the random start state of its dynamic flip-flops, after which one cycle of pulses brings the cascode gate lines to their periodic state.
+
+| Comparison (static phase error) | Runs | Largest change (ps) |
+|---|---|---|
+| Six settling cycles and three measured cycles an offset, same transients | tt and ss without mismatch, tt samples 1 and 7, ss samples 1 and 2 | 0.16 |
+| Forty settling cycles, same transients | ff without mismatch | 0.21 |
+| Former bench at 0.5 V, one transient with three cycles an offset after five settling cycles | tt, ss and ff, without mismatch and samples 1 to 8 | 0.92 |
+| Former bench at mid-window, six settling cycles after a step from vdd - 0.5 V | the same | 1.02 (ss) |
+| Former bench at vdd - 0.5 V, six settling cycles after a step from 0.5 V | the same | -5.1 to -8.3 at tt, -0.3 to -1.6 at ss, -1.0 to -2.8 at ff |
+
+With sixty cycles after each step in place of six, the former bench came within 0.12 ps of this one at vdd - 0.5 V and mid-window at tt without mismatch (2.30 and 8.70 ps, against 8.54 and 8.54 ps with six and 2.22 and 8.78 ps here) and at ss sample 7 (-24.42 and -16.83 ps, against -22.9 and -17.5 ps with six and -24.49 and -16.71 ps here). At ff without mismatch sixty cycles were not enough, and the charge at -40 ps was still moving towards the value of a transient started at that point. For the ss and ff samples the former bench's figures are the one-decimal values of the table that this section gave before, except ss samples 1 and 2, which were rerun.
+
+One run takes 28 to 42 s of CPU time on one thread (mean 34 s) in the 24 runs of the results above, made while other simulations kept the load average of the eight cores at 5 to 7. The former bench took 57 to 84 s at the eight tt samples in a run of `signoff sim signoff/venfracsynth.toml pfd_pump --corner tt -j 1` under a similar load, and 160 to 255 s had been recorded for it under a heavier one. Run back to back at tt without mismatch, the former bench took 49.3 and 46.8 s and this one 27.5 and 23.8 s. ngspice took 9 550 time points (accepted and rejected) and 37 300 iterations for this bench at tt without mismatch, against 19 700 and 74 900 for the former one.
+
+The solver settings were kept. On the former bench at tt without mismatch, reltol = 1e-4 took 37% fewer time points and moved the phase errors by up to 1.1 ps, and a 4 ns step limit took 2% fewer and moved them by up to 0.4 ps. On the former bench a step limit of 50 ps moved every phase error of tt sample 7 by less than 0.1 ps.
 
 ### Known limits
 
