@@ -276,13 +276,26 @@ def whole_node(name):
     return name
 
 
+def require_no_bypass(text, name):
+    """Raise unless every .option line of a deck turns device bypass off, and one of them says so.
+
+    Device bypass scatters the DTC's edges and the ring's frequency in these decks, and gmin
+    stepping under it can end on a point that is not a solution.
+    """
+    settings = [token.lower() for line in text.splitlines() if line.lower().startswith((".option", ".options"))
+                for token in line.split()[1:]]
+    values = [token.split("=", 1)[1] for token in settings if token.startswith("bypass=")]
+    if not values or any(value != "0" for value in values) or "bypass" in settings:
+        raise measure.MeasurementError(f"{name} does not set bypass=0")
+
+
 def operating_point_snapshot(folder, header, netlist, presets, params, initial, guess, vdd):
     """Every node voltage of the settling deck's operating point, as {node: volts}.
 
-    Neither deck has a reliable operating point under the device bypass that keeps its transient
-    fast: gmin stepping then fails at some corners, and its last step ends on a point that is not a
-    solution. Without bypass the settling deck converges, so this one-step run takes its operating
-    point with bypass off, and both runs pin their nodes to it by .ic. The whole deck holds the same
+    Neither deck has a reliable operating point under device bypass: gmin stepping then fails at
+    some corners, and its last step ends on a point that is not a solution. Without bypass the
+    settling deck converges, so this one-step run takes its operating point, and both runs pin
+    their nodes to it by .ic. The whole deck holds the same
     bias, pump, DTC and reference path, so only its ring, combiner and dividers are left to the
     operating point; they run within a few nanoseconds whatever point gmin stepping leaves them at.
     (Starting from uic instead left every transistor's internal body nodes at zero, and the first
@@ -293,12 +306,11 @@ def operating_point_snapshot(folder, header, netlist, presets, params, initial, 
     control = text[text.index(".control"):text.index(".endc")]
     snapshot = ".control\nset num_threads=1\nsave all\ntran {0} {0} 0 {0}\nset filetype=ascii\nwrite snapshot.raw\nquit\n"
     text = text.replace(control, snapshot.format(SETTLE_STEP))
-    if "bypass=1" not in text:
-        raise measure.MeasurementError("the settling deck no longer sets bypass=1, so the snapshot cannot turn it off")
+    require_no_bypass(text, "the settling deck")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop_settle_snapshot.sp"
-    deck.write_text(text.replace("bypass=1", "bypass=0"))
+    deck.write_text(text)
     simulate(deck, folder, header, netlist, [], presets, timing, initial, params=params, vvp="settle.vvp",
              guess=guess, waves=False)
     log = (folder / "loop_settle_snapshot.log").read_text(errors="replace")
@@ -333,23 +345,22 @@ WHOLE_DRIVEN_PREFIXES = ("nint_a", "frac_a", "gain_preset_a", "trim_preset_a")
 
 
 def whole_operating_point(folder, header, netlist, presets, start, vdd):
-    """Every node voltage of the whole deck's operating point, taken once with device bypass off.
+    """Every node voltage of the whole deck's operating point, taken once.
 
-    Under bypass the whole deck's operating point needs true gmin stepping, about 110 s of CPU at
-    tt in every run. Taken once without bypass, from the settling deck's nodes, and given to every
-    later run by .ic, it leaves each run about 5 s of operating point.
+    Left to each run, the whole deck's operating point needs true gmin stepping under bypass, about
+    110 s of CPU at tt. Taken once, from the settling deck's nodes, and given to every later run by
+    .ic, it leaves each run about 5 s of operating point.
     """
     text = WHOLE_DECK.read_text()
     control = text[text.index(".control"):text.index(".endc")]
     snapshot = (".control\nset num_threads=1\nsave all\ntran {0} {0} 0 {0}\nset filetype=ascii\n"
                 "write whole_op.raw\nquit\n")
     text = text.replace(control, snapshot.format(STEP))
-    if "bypass=1" not in text:
-        raise measure.MeasurementError("the whole deck no longer sets bypass=1, so bypass can't be turned off")
+    require_no_bypass(text, "the whole deck")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop_operating_point.sp"
-    deck.write_text(text.replace("bypass=1", "bypass=0"))
+    deck.write_text(text)
     timing = {"reference_delay": 5e-9, "hold_release": 2 * START_PASS, "stop": STEP, "step": STEP}
     simulate(deck, folder, header, netlist, WHOLE_LEVELS, presets, timing, start, vvp=WHOLE_VVP, tied=WHOLE_TIES,
              waves=False)

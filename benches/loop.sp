@@ -159,7 +159,8 @@ xtrim7 trim7_x vss vss vdd vdd trim7 sky130_fd_sc_hd__inv_1
 * sign also loads a kit logic input
 xsign sign vss vss vdd vdd sign_load sky130_fd_sc_hd__inv_1
 
-.option method=trap bypass=1 klu
+* device bypass scatters the DTC's edges by up to 7 ps a period and makes the ring wander
+.option method=trap bypass=0 klu
 .save v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold) v(xdut.div) v(xdut.xfilter.zero) v(sign)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(gain5) v(gain6) v(gain7) v(gain8) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 
@@ -171,8 +172,8 @@ set num_threads=1
 set xtrtol=$&trtol_value
 set wr_singlescale
 set wr_vecnames
-* setup.spice pins every node by .ic, from the whole deck's operating point taken without device
-* bypass and the settling deck's at this run's vctrl
+* setup.spice pins every node by .ic, from the whole deck's operating point and the settling
+* deck's at this run's vctrl
 tran $&step_value $&stop_value 0 $&step_value
 wrdata loop_waves.txt v(xdut.ref) v(fb) v(clk_out) v(xdut.vctrl) v(hold) v(xdut.div) v(xdut.xfilter.zero) v(sign) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(gain0) v(gain1) v(gain2) v(gain3) v(gain4) v(gain5) v(gain6) v(gain7) v(gain8) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 rusage totiter

@@ -109,7 +109,8 @@ xcode5 code5_x vss vss vdd vdd code5 sky130_fd_sc_hd__inv_1
 xcode6 code6_x vss vss vdd vdd code6 sky130_fd_sc_hd__inv_1
 xcode7 code7_x vss vss vdd vdd code7 sky130_fd_sc_hd__inv_1
 
-.option method=trap bypass=1 klu
+* device bypass shortens the DTC's full scale at this deck's step and scatters its edges
+.option method=trap bypass=0 klu
 .save v(ref) v(fb) v(vctrl) v(hold) v(div) v(xfilter.zero)
 
 .control
@@ -120,8 +121,8 @@ set num_threads=1
 set xtrtol=2
 set wr_singlescale
 set wr_vecnames
-* setup.spice pins every node by .ic at the operating point that benches/loop.py took with device
-* bypass off, as gmin stepping under bypass does not converge at every corner
+* setup.spice pins every node by .ic at the operating point that benches/loop.py took in a
+* one-step run of this deck
 tran $&step_value $&stop_value 0 $&step_value
 wrdata loop_settle_waves.txt v(ref) v(fb) v(vctrl) v(hold) v(div) v(xfilter.zero)
 rusage totiter

@@ -23,7 +23,8 @@ xcounters prescaled p0 p1 p2 p3 s mc div vdd vss counters
 xdtc div code0 code1 code2 code3 code4 code5 code6 code7
 + gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 gain8 idtc fb vdd vss dtc
 
-* estimated wire loads, about 0.1 fF/um of route plus vias
+* estimated wire loads of the routes between blocks, about 0.1 fF/um plus vias. The drawn dtc's
+* extraction carries its wiring up to its pins, so fb, div and idtc keep their routes here.
 cw_ref ref vss 8f
 cw_fb fb vss 15f
 cw_up up vss 4f

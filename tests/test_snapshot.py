@@ -109,6 +109,28 @@ class SnapshotNames(unittest.TestCase):
         self.assertEqual(self.loop.whole_node("gain3"), "gain3")
 
 
+class NoBypass(unittest.TestCase):
+    """Both loop decks, and the operating points taken from them, run with device bypass off."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.loop = loop_bench()
+
+    def test_both_loop_decks_turn_bypass_off(self):
+        for deck in (self.loop.WHOLE_DECK, self.loop.SETTLE_DECK):
+            self.loop.require_no_bypass(deck.read_text(), deck.name)
+
+    def test_bypass_on_or_unset_raises(self):
+        for text in (".option method=trap bypass=1 klu\n", ".option method=trap klu\n", "* bypass=0\n",
+                     ".option bypass=0\n.options bypass=1\n", ".option BYPASS=2\n", ".option bypass=0 bypass\n"):
+            with self.assertRaises(self.loop.measure.MeasurementError, msg=text):
+                self.loop.require_no_bypass(text, "case")
+
+    def test_bypass_off_in_either_spelling_passes(self):
+        self.loop.require_no_bypass(".OPTION method=trap BYPASS=0 klu\n", "case")
+        self.loop.require_no_bypass(".options klu\n.option bypass=0\n", "case")
+
+
 class ExpectedModuli(unittest.TestCase):
     """The accumulator's division ratios when frac changes between two fb updates."""
 
