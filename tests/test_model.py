@@ -447,6 +447,69 @@ class Convergence(unittest.TestCase):
             self.assertFalse(logic.cal_fail)
 
 
+class LmsBalance(unittest.TestCase):
+    """Where the sign-LMS settles against the endpoint gain, with the DTC's nonlinearity given."""
+
+    def tilted(self, slope):
+        measured = synthetic_params()
+        measured["dtc"]["inl_lsb"] = [slope * code for code in range(256)]
+        return measured
+
+    def test_votes_raise_a_low_gain_and_lower_a_high_one(self):
+        measured = synthetic_params()
+        self.assertGreater(model.lms_vote(measured, 15, 64225, -0.01), 0.5)
+        self.assertLess(model.lms_vote(measured, 15, 64225, 0.01), -0.5)
+
+    def test_gain_is_held(self):
+        record, logic = model.held_gain_run(synthetic_params(), 15, 64225, 0.02, 2000)
+        self.assertTrue(np.all(record["gain"] == 96))
+        self.assertGreater(len(logic.votes), 200)
+
+    def test_a_linear_dtc_balances_at_the_endpoint_gain(self):
+        self.assertAlmostEqual(model.lms_balance(synthetic_params(), 15, 64225), 0.0, delta=0.001)
+
+    def test_a_tilt_moves_the_balance_by_its_slope(self):
+        # a delay of code x 1.01 LSB needs an LSB 1/1.01 of Tvco/256, and code x 0.98 one 1/0.98
+        self.assertAlmostEqual(model.lms_balance(self.tilted(0.01), 15, 64225), 1 / 1.01 - 1, delta=0.001)
+        self.assertAlmostEqual(model.lms_balance(self.tilted(-0.02), 15, 64225, -0.04, 0.04), 1 / 0.98 - 1,
+                               delta=0.001)
+
+    def test_integer_channel_and_bad_ranges_raise(self):
+        measured = synthetic_params()
+        with self.assertRaises(model.PlantError):
+            model.lms_vote(measured, 15, 0, 0.0, cycles=500, skip=100)
+        with self.assertRaises(model.PlantError):
+            model.lms_balance(measured, 15, 64225, 0.01, -0.01)
+        with self.assertRaises(model.PlantError):
+            model.lms_balance(measured, 15, 64225, 0.01, 0.02, cycles=2000)
+
+    def test_fitted_slope_of_tilts_and_bows(self):
+        codes = np.arange(256)
+        self.assertEqual(model.fitted_slope_error(np.zeros(256)), 0.0)
+        self.assertAlmostEqual(model.fitted_slope_error(0.01 * codes), 0.01, places=12)
+        self.assertAlmostEqual(model.fitted_slope_error(-0.02 * codes), -0.02, places=12)
+        # a bow with both ends at zero, symmetric about the middle, leaves the slope alone
+        self.assertAlmostEqual(model.fitted_slope_error(codes * (255 - codes) / 16256), 0.0, places=12)
+        # the same bow leaning towards the top codes steepens it
+        self.assertGreater(model.fitted_slope_error(codes**2 * (255 - codes) / 2.5e6), 0.001)
+        for broken in (np.zeros(255), np.full(256, np.nan)):
+            with self.assertRaises(model.PlantError):
+                model.fitted_slope_error(broken)
+
+    def test_balance_command_fails_on_a_missing_file(self):
+        result = subprocess.run([sys.executable, "-m", "venfracsynth.model", "balance", str(CASES / "absent.json")],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("absent.json", result.stderr)
+
+    def test_held_gain_spur_grows_with_the_gain_error(self):
+        measured = synthetic_params()
+        right, _ = model.held_gain_spur(measured, 15, 64225, 0.0, 12000, 8192)
+        wrong, offset = model.held_gain_spur(measured, 15, 64225, 0.01, 12000, 8192)
+        self.assertGreater(wrong - right, 15)
+        self.assertAlmostEqual(offset, 1e6, delta=0.02e6)
+
+
 class Corners(unittest.TestCase):
     def test_loop_locks_where_the_pump_charge_is_zero(self):
         for corner in ("tt", "ss", "ff"):

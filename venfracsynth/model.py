@@ -46,6 +46,10 @@ SPUR_CYCLES = 40000
 FFT_CYCLES = 16384
 NAMED_CHANNELS = (400e6, 600e6, 800e6)
 
+# the LMS's balance point: votes counted over the last 6000 of 8000 cycles with the gain held
+BALANCE_CYCLES = 8000
+BALANCE_SKIP = 2000
+
 
 class PlantError(RuntimeError):
     pass
@@ -864,6 +868,72 @@ def lms_summary(record, tolerance=0.005, tail=8192, span=1024):
     }
 
 
+class VotingLogic(FbLogic):
+    """The fb-domain logic with its gain held, recording the step that the sign-LMS would take at each edge.
+
+    A vote of +1 would raise the gain, -1 would lower it, under the same rule and threshold as the LMS.
+    """
+
+    def __init__(self, nint, frac, gain_preset, trim_preset, offset=True):
+        super().__init__(nint, frac, gain_preset, trim_preset, lms=False, offset=offset)
+        self.votes = []
+
+    def edge(self, sign):
+        captured = 0 if sign is None else sign
+        if self.frac not in (0, FRAC_ONE) and abs(self.highpass) > LMS_THRESHOLD:
+            self.votes.append(1 if captured == (self.highpass > 0) else -1)
+        super().edge(sign)
+
+
+def held_gain_run(params, nint, frac, error, cycles):
+    """Loop run with the DTC's gain held at a fractional error from Tvco/256 over the endpoint LSB.
+
+    The full scale of the preset gain code is scaled to give the error exactly, and the offset loop
+    runs as it does beside the LMS. Returns the record and the voting logic.
+    """
+    plant = start_plant(params, nint, frac)
+    plant.dtc_scale = (1 + error) * ideal_lsb(nint, frac, params["fref_hz"]) / plant.lsb()
+    logic = VotingLogic(nint, frac, plant.gain, TRIM_MID)
+    record = run_loop(plant, logic, cycles)
+    return record, logic
+
+
+def lms_vote(params, nint, frac, error, cycles=BALANCE_CYCLES, skip=BALANCE_SKIP):
+    """Mean LMS vote over the edges after skip, with the gain held at a fractional error."""
+    _, logic = held_gain_run(params, nint, frac, error, cycles)
+    counted = logic.votes[int(len(logic.votes) * skip / cycles):]
+    if not counted:
+        raise PlantError(f"no LMS update at {nint} + {frac}/65536")
+    return float(np.mean(counted))
+
+
+def lms_balance(params, nint, frac, low=-0.02, high=0.02, resolution=2e-4, cycles=BALANCE_CYCLES):
+    """Gain error (fraction, endpoint LSB against Tvco/256) at which the sign-LMS's mean vote changes sign.
+
+    This is where a sign-LMS settles with the DTC's nonlinearity as measured. It is found by
+    bisection between low and high, where the votes must raise and lower the gain respectively.
+    """
+    if not low < high:
+        raise PlantError("the search needs low below high")
+    if lms_vote(params, nint, frac, low, cycles) <= 0 or lms_vote(params, nint, frac, high, cycles) >= 0:
+        raise PlantError(f"the LMS votes do not change sign between {100 * low:+.2f} and {100 * high:+.2f} %")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if lms_vote(params, nint, frac, middle, cycles) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def held_gain_spur(params, nint, frac, error, cycles=SPUR_CYCLES, fft_cycles=FFT_CYCLES):
+    """Worst spur (dBc) and its offset (Hz) with the gain held at a fractional error, as spur_run reads it."""
+    record, _ = held_gain_run(params, nint, frac, error, cycles)
+    ratio = nint + frac / FRAC_ONE
+    phase = output_phase(record["div_s"][-fft_cycles:], record["count"][-fft_cycles:], ratio, params["fref_hz"])
+    return spur_dbc(phase, params["fref_hz"])
+
+
 def spur_run(params, nint, frac, cycles, fft_cycles, gain_steps=None, code_error=None):
     """Fractional run from the preset gain with LMS and offset loop, spur over the last fft_cycles."""
     plant = start_plant(params, nint, frac, gain_steps=gain_steps)
@@ -1158,14 +1228,48 @@ def compare_step(path):
     return 0
 
 
+def fitted_slope_error(inl_lsb):
+    """Slope of the least-squares line through code + INL over every code, less one (fraction)."""
+    inl = np.asarray(inl_lsb, dtype=float)
+    if inl.shape != (CODES,) or not np.all(np.isfinite(inl)):
+        raise PlantError(f"need {CODES} finite INL values")
+    codes = np.arange(CODES)
+    return float(np.polyfit(codes, codes + inl, 1)[0] - 1)
+
+
+def report_balance(params, channels=((15, LMS_FRACTIONS[0]), (15, LMS_FRACTIONS[1]))):
+    """Where the sign-LMS settles against the endpoint gain, with the measured INL, none and twice it."""
+    inl = list(params["dtc"]["inl_lsb"])
+    print(f"corner = {params['corner']}")
+    print(f"inl_worst_lsb = {max(inl, key=abs):.3f}")
+    print(f"inl_worst_code = {int(np.argmax(np.abs(inl)))}")
+    print(f"fitted_slope_error_pct = {100 * fitted_slope_error(inl):.4f}")
+    for nint, frac in channels:
+        name = f"f{100 * frac / FRAC_ONE:.0f}"
+        for label, scale in (("measured", 1), ("linear", 0), ("doubled", 2)):
+            varied = json.loads(json.dumps(params))
+            varied["dtc"]["inl_lsb"] = [scale * value for value in inl]
+            balance = lms_balance(varied, nint, frac)
+            print(f"{name}_balance_{label}_pct = {100 * balance:.4f}")
+            if label == "measured":
+                measured = balance
+        for label, error in (("endpoint", 0.0), ("balance", measured)):
+            spur, offset = held_gain_spur(params, nint, frac, error)
+            print(f"{name}_spur_{label}_dbc = {spur:.3f}")
+            print(f"{name}_spur_{label}_offset_mhz = {offset / 1e6:.4f}")
+    return 0
+
+
 def main(argv):
-    if len(argv) == 3 and argv[1] == "step":
-        try:
+    try:
+        if len(argv) == 3 and argv[1] == "step":
             return compare_step(argv[2])
-        except (PlantError, ValueError) as error:
-            print(f"step response not compared: {error}", file=sys.stderr)
-            return 1
-    print("usage: python3 -m venfracsynth.model step STEP_FREQUENCY_CSV", file=sys.stderr)
+        if len(argv) == 3 and argv[1] == "balance":
+            return report_balance(parameters.load(argv[2]))
+    except (PlantError, parameters.ParameterError, ValueError, OSError) as error:
+        print(f"{argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    print("usage: python3 -m venfracsynth.model step STEP_FREQUENCY_CSV | balance PARAMS_JSON", file=sys.stderr)
     return 2
 
 
