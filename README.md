@@ -31,19 +31,19 @@ bias (beta multiplier) ─► pump, dtc, monitor
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC's own row simulates its extraction. The clock generator's benches still run the DTC's schematic: on the extraction with its enlarged fb driver the loop locked at ss, but at ff its step run settled 10.6 % of the step from the new channel against the bench's 10 %, and the model's LMS missed 0.5 % at tt and ff (doc/dtc.md, Limits, and signoff/pending). The rows below that hold the DTC were measured on its schematic before its clear devices were widened and its mirror raised to 1:71; CI's `signoff run` judges them on today's schematic, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own; every other block runs from its schematic. The loop, model and power rows below were measured on the extracted DTC, with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
 
 ### Rows of the specification
 
 | Row | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematic; `signoff sim signoff/venfracsynth.toml loop --corner C` |
-| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 11.3 | 13.0 | 4.8 | 20 max | model against schematic; same loop runs |
-| bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model; `signoff sim signoff/venfracsynth.toml model --corner C` |
-| phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model; same runs |
-| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -52.9 | -53.2 | -58.5 | -32 max | model; same runs, with the DTC's measured INL and the gain DAC's mismatch samples at tt and ss |
-| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics; model run at tt (doc/jitter.md) |
-| power at 800 MHz, N = 16 (mW) | 3.694 | | | 22 max, tt | schematic; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml loop --corner C` |
+| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 4.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
+| bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
+| phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model with the extracted DTC; same runs |
+| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.2 | -47.1 | -52.3 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
+| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
+| power at 800 MHz, N = 16 (mW) | 3.729 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
 | range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
 | range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
 | band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
@@ -70,7 +70,7 @@ Each figure names the run that made it and says where it comes from: the schemat
 | DRC errors (Magic full rules, KLayout deck), LVS | 0, 0, match | | | 0, match | the same run |
 | largest one-code step at the carries, 8 samples (% of gain) | +0.73 | +0.62 | | 1 max, design | schematic's DAC; dtc_gain bench (doc/dtc.md) |
 
-### Loop at 400, 600 and 800 MHz (model)
+### Loop at 400, 600 and 800 MHz (model, extracted DTC)
 
 | Channel | tt: bandwidth (MHz), margin (deg) | ss | ff |
 |---|---|---|---|
@@ -78,22 +78,22 @@ Each figure names the run that made it and says where it comes from: the schemat
 | 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
 | 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
 
-The LMS converges from ±10 % of gain with ±60 ps of sense offset within 15 147, 12 393 and 19 319 cycles (303, 248 and 386 us) at tt, ss and ff, to a final gain error of at most 0.10, 0.21 and 0.20 % (model runs above). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.66, filter 0.62, bias_pump 0.52, dtc 0.34 and refbuf 0.04 ps.
+In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.64 to 0.80 % from the endpoint gain at tt and ff and 0.33 to 0.55 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. Each run ends within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.60 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps.
 
-### Closed-loop runs (schematic)
+### Closed-loop runs (schematics with the extracted DTC)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), DTC gain code | 13, 0.775, 97 | 15, 0.773, 93 | 9, 0.959, 121 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | -11.8, 54.1 | -10.3, 33.3 | -0.9, 32.4 |
-| Step run: output of the last held pass (MHz) | 799.07 | 798.95 | 799.00 |
-| Step run: peak error after the step (ps) | -1214 | -1146 | -1162 |
+| Preset band, vctrl (V), DTC gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
+| Step run: output of the last held pass (MHz) | 799.01 | 798.83 | 798.88 |
+| Step run: peak error after the step (ps) | -1158 | -1110 | -1167 |
 | Step run: count errors, slips | 0, 0 | 0, 0 | 0, 0 |
-| Step run: sense-sign comparisons judged, wrong | 54, 0 | 49, 0 | 48, 0 |
-| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.2 | -6.8 | -9.4 |
-| CPU, wall time of the bench (min) | 49.0, 42.8 | 39.1, 27.0 | 55.8, 49.6 |
+| Step run: sense-sign comparisons judged, wrong | 48, 0 | 51, 0 | 51, 0 |
+| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.0 | -7.0 | -6.4 |
+| CPU, wall time of the bench (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
 
-The settled spreads are mostly the simulator's device bypass, not the circuit: with bypass off the whole deck's settled error fell from 6.5 to 3.5 ps rms at tt, and its part that follows the DTC code is 1.3 to 1.9 ps peak to peak (doc/loop.md). The loop runs were made on a machine running 10 to 17 simulations on 8 cores.
+Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the extracted DTC's step run at ff settled 10.6 % of the step from the new channel, past the bench's 10 % (doc/loop.md). The loop runs were made on a machine running 4 to 6 simulations on 8 cores.
 
 The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
 
@@ -126,7 +126,7 @@ The project needs the `signoff` command, which is installed on the machine (`sig
 
 ## Closed-loop bench
 
-The whole transistor deck of the loop takes about 1.2 s of CPU for each nanosecond of a run at tt, so the `loop` bench uses two runs side by side, as the specification allows, and every figure it prints is named after its run:
+The whole transistor deck of the loop takes about 1 s of CPU for each nanosecond of a run at tt, so the `loop` bench uses two runs side by side, as the specification allows, and every figure it prints is named after its run:
 
 - The settling run (`settle_*`) keeps the reference buffer, phase detector, pump, filter, bias and DTC as transistors and replaces the oscillator and dividers with a phase integrator and a cycle counter, fitted to the oscillator bench at that corner. It starts from the preset band, vctrl and DTC gain with 1 ns of phase error at ratio 15.98 and runs 100 reference cycles.
 - The step run (`step_*`) runs the whole transistor deck with the fb-domain logic in d_cosim. It starts in lock at 15.98, with vctrl corrected from held passes until the output is within 0.05 % of 799 MHz, and after 5 cycles steps the ratio to 15.82 through the accumulator for 50 cycles. Every division cycle must hold the count that the accumulator's carries give, no edge may slip, vctrl must step the way that corrects every error over 60 ps, and the sense flip-flop's sign must agree with every error over 10 ps. `model_error_pct` is the largest difference of the per-cycle output frequency between the model and the transistors after the step, as a share of the step.

@@ -1,6 +1,6 @@
 # Digital-to-time converter
 
-The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, written by tools/dtc_schematic.py (see Schematic below), and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches still run its schematic, for the reason given under Limits.
+The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, written by tools/dtc_schematic.py (see Schematic below), and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches simulate its extraction too (see In the clock generator's benches).
 
 ## Ports
 
@@ -284,48 +284,45 @@ The gain code and LSB are unchanged. The worst INL fell by 0.15 LSB and the larg
 
 ### In the clock generator's benches
 
-These runs gave the DTC its layout and extraction in the clock generator's configuration, through a [[cell]] entry for the dtc with `netlist = ""` and the layout, schematic and extracted keys of signoff/dtc.toml (`signoff sim signoff/venfracsynth.toml BENCH --corner C` with that entry). The loop runs were made before the duty-cycle monitor joined the top level. The machine ran 5 to 9 simulations on its 8 cores.
+signoff/venfracsynth.toml gives the DTC its layout, schematic and extracted keys in a [[cell]] entry with `netlist = ""`, so every bench of the clock generator that holds the DTC (loop, loop_whole, model, power and the full sweep of the dtc bench) simulates build/layout/dtc.spice, the extraction with its fingers merged. Every other cell runs from its schematic. The top level keeps its estimated wire loads on `fb`, `div` and `idtc`, because they stand for the routes between the DTC's pins and the blocks around it, which no layout draws yet, while the extraction carries the DTC's own wiring up to its pins (39.4 fF on `fb`). The DTC's schematic holds no estimated wire loads of its own, so none were removed.
 
-| Loop bench | ss, extraction | ff, extraction | ff, schematic | ff, extraction, bypass off |
-|---|---|---|---|---|
-| preset band, vctrl (V), gain code | 15, 0.773, 117 | 9, 0.959, 100 | 9, 0.959, 209 | 9, 0.959, 100 |
-| locked | 1 | 0 | 1 | 1 |
-| settling run: settled error, spread over the last 32 cycles (ps) | +8.7, 30.5 | -2.3, 44.7 | +8.8, 56.8 | +3.1, 27.1 |
-| step run: first, peak and last error (ps) | -12.8, -1140, -242 | +1.0, -1160, +21.8 | -0.4, -1168, -21.2 | +4.3, -1163, +10.0 |
-| step run: count errors, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
-| step run: sense sign judged, wrong | 50, 0 | 52, 0 | 49, 0 | 52, 0 |
-| step run: correction judged, all the right way | 49, yes | 47, yes | 45, yes | 45, yes |
-| step run: output over the last 8 cycles, departure (% of the step, limit 10) | 790.55 MHz, -6.1 | 790.17 MHz, -10.6 | 790.38 MHz, -7.9 | 790.50 MHz, -6.5 |
-| model_error_pct, limit 20 | 11.8 | 5.7 | 6.2 | 4.2 |
-| `fb` rise on every edge of the step run (ps), pulse (ns) | 96 to 101, 7.84 to 7.85 | 67 to 74, 3.78 to 3.79 | 40 to 50, 2.28 to 2.29 | 68 to 75, 3.78 to 3.79 |
-| CPU: characterise, snapshot, settling, parameters, step run (s) | 163, 4, 710, 107, 1240 | 147, 5, 1136, 226, 2739 | 314, 7, 1070, 183, 2577 | 251, 6, 1462, 163, 3150 |
-| CPU of the whole bench (min), wall time (min) | 37.7, 23.5 | 71.5, 55.2 | 69.5, 52.1 | 84.7, 58.5 |
+The runs below are `signoff sim signoff/venfracsynth.toml BENCH --corner C`, one corner at a time, with both loop decks running without device bypass (doc/loop.md, Results, has the whole loop table). The machine ran 4 to 6 simulations on its 8 cores.
 
-The last column is the same bench on a copy of the project outside it, with device bypass off in benches/loop.sp and benches/loop_settle.sp and the bench's check for the bypass option removed. At ss every check held. At ff the sense sign was right at all 52 judged comparisons and the model agreed within 5.7 %, but the output over the last 8 cycles lay 10.6 % of the step below the new channel, over the bench's 10 %, so `locked` read 0. The extraction's and the schematic's outputs at ff follow each other within the cycle-to-cycle scatter of about 0.2 MHz up to cycle 40, after which the extraction's stays 0.2 to 0.3 MHz lower. Without device bypass the extraction locked at ff with 6.5 %, so the miss is the simulator's (see Limits). The CPU figures are those of /usr/bin/time around signoff sim. Under the same load the extraction's loop bench at ff took 3 % more CPU than the schematic's, and at ss it took less than the schematic's 39 to 43 minutes of earlier runs, so the extraction adds no cost worth cutting there.
-
-The model bench below took 32.8 CPU-minutes at tt on the extraction. A run on the schematic at tt made later (`signoff sim signoff/venfracsynth.toml model --corner tt`) took 20.3, but its band table, which holds no DTC, took 375 s against 548 s, so the machine was about 1.5 times lighter then. Scaled by that, the extraction costs about 10 % more, most of it in the DTC's characterisation (310 s, or about 210 s scaled, against 115 s), which measured seven gain codes on the extraction against five on the schematic. That run on the schematic gave a spur of -49.2 dBc and a jitter estimate of 11.78 ps.
+| Loop bench, extraction | tt | ss | ff |
+|---|---|---|---|
+| preset band, vctrl (V), gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
+| locked | 1 | 1 | 1 |
+| settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
+| step run: count errors, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
+| step run: sense sign judged, wrong | 48, 0 | 51, 0 | 51, 0 |
+| step run: output over the last 8 cycles, departure (% of the step, limit 10) | -8.0 | -7.0 | -6.4 |
+| model_error_pct, limit 20 | 4.6 | 6.3 | 3.6 |
+| `fb` rise on every edge of the step run (ps), pulse (ns) | 80 to 86, 5.37 | 96 to 101, 7.84 | 67 to 75, 3.78 to 3.79 |
+| CPU (min), wall time (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
 
 | Model bench, extraction | tt | ss | ff |
 |---|---|---|---|
 | bandwidth over the 401 channels, lowest and highest (MHz) | 2.064, 2.177 | 2.379, 2.638 | 1.839, 1.875 |
 | lowest phase margin (deg) | 60.7 | 58.9 | 58.4 |
-| DTC INL in the model's table, worst (LSB, code) | 1.38 (192) | 1.09 (192) | 1.84 (192) |
+| DTC INL in the model's table, worst (LSB, code) | -1.38 (192) | -1.09 (192) | -1.84 (192) |
 | worst spur within 25 MHz at 799 MHz (dBc) | -50.2 at 0.049 MHz (DAC sample 6) | -47.1 at 1.001 MHz (DAC sample 7) | -52.3 at 0.018 MHz (nominal DAC) |
 | LMS from ±10 % with ±60 ps: largest final gain error (%), runs counted as not converged | 0.67, 8 of 8 | 0.55, 0 of 8 | 0.80, 8 of 8 |
 | 400.5 MHz and 799.5 MHz: gain code, final error (%) | 271, 0.38; 102, 0.41 | 295, 0.17; 117, 0.18 | 273, 0.60; 102, 0.65 |
 | cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
 | jitter estimate (ps rms) | 11.78 | not run | not run |
-| CPU: parameters, model, jitter (s); whole bench (min) | 1042, 125, 751; 32.8 | 995, 121, none; 19.4 | 1281, 94, none; 23.7 |
+| CPU (min), wall time (min) | 11.8, 8.9 | 7.0, 4.6 | 9.4, 6.3 |
 
-The spur row (at most -32 dBc) and the bandwidth and phase margin rows held at every corner run, and at tt both jitter rows. No LMS run raised cal_fail. At tt the eight LMS runs from ±10 % end 0.64 to 0.67 % from the endpoint gain and at ff up to 0.80 %, outside the 0.5 % band in which the bench counts a run as converged, and at ff the runs at 400.5 and 799.5 MHz end 0.60 and 0.65 % off. The extraction's INL bows the delay by 1.4 (tt) to 1.8 LSB (ff) at code 192, and the sign-LMS settles where the residue's errors balance, which for such a bow lies off the endpoint line. On the schematic the same runs ended within 0.21 % (doc/model.md), and within 0.16 % at tt in the schematic's run above. At ff the INL's largest check was 0.96 LSB, so the model's table is off by up to about that much at the codes it did not measure.
+Every check of the loop bench held at every corner, so lock_typical and lock_corners hold on the extraction. The spur, bandwidth and phase margin rows held at every corner and both jitter rows at tt, with the DTC's own jitter at 0.38 ps and its bias at 0.76 ps. The power bench at tt (`signoff sim signoff/venfracsynth.toml power --corner tt`) gave 3.729 mW in all, with 0.645 mW in the DTC at code 0 and gain code 101 (doc/power.md). The spur runs take the gain DAC's mismatch steps from the schematic's DAC, because the `--gain-mismatch` mode does not reach the extraction's codes above 256 (see Limits).
 
-The jitter estimate at tt is 11.78 ps, as on the schematic, with the DTC's own part at 0.38 ps and its bias at 0.76 ps, against 0.39 and 0.68 ps in the schematic's run above.
+No LMS run raised cal_fail. At tt and ff the runs end 0.6 to 0.8 % from the endpoint gain, outside the 0.5 % band in which the model bench counts a run as converged. That is where the sign-LMS balances with the extraction's INL, which lies 1.1 to 1.8 LSB below the endpoint line at code 192: the runs end within 0.14 % of the balance, which moves to within 0.04 % of the endpoint gain with the INL removed, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL; doc/failures/model-lms-extracted-inl.md).
+
+Earlier runs on the same extraction with device bypass on in both loop decks, made while the machine ran 5 to 9 simulations, locked at ss but read `locked = 0` at ff, where the step run's last 8 cycles lay 10.6 % of the step below the new channel. The schematic with the same driver lay at 7.9 % under bypass, and the extraction at 6.5 % with bypass off, in 84.7 CPU-minutes against 71.5 with bypass (doc/failures/dtc-extracted-loop-ff-settled.md). Both loop decks have run without bypass since.
 
 ## Limits
 
 The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Without mismatch the extraction already reaches 1.35, 1.66 and 1.96 LSB at ss, tt and ff (1.51 LSB at tt after the fb driver was enlarged), because the first delay cell counts about 1 % short and the fine cell's bits are non-additive by up to 0.7 LSB. Under mismatch the schematic reached 1.88 LSB at tt and 2.11 LSB at ff, because the delay per unit capacitance spreads by about 1.2 % from cell to cell: the watching inverter's trip point by about 1.1 %, the starving source's current by 0.9 to 1.2 %, and in simulation each 32-unit MIM group by 0.47 %, since the schematic's m = 32 instance draws a single unit's spread (the extraction has 32 instances and draws about 0.08 %). Three attempts on the cell sizes (the record) lowered the schematic's worst sample to 1.35 to 1.48 LSB at a cost in power that broke the DTC's 1 mW at ss, so the sizes stayed. The ways still open are a starving source matched through a longer mirror diode, and a first cell preceded by a dummy cell as the last one is followed by one.
 
-With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver the sense sign was right at every judged comparison at ss and ff, the model agreed within 11.8 % (ss) and 5.7 % (ff) of the step, and the spur row holds on the extraction's INL at tt, ss and ff with 15 dB or more to spare (Results, In the clock generator's benches). At ff the step run still missed one check, the output over the last 8 cycles (10.6 % of the step below the new channel against the bench's 10 %), so `locked` read 0. The schematic with the same driver lay at 7.9 %, and the model at ff gives 7.7 % with the extraction's INL table and without it, so the INL does not explain the difference. The same bench on the extraction with device bypass off in both loop decks (a copy of the project outside it, `signoff sim` at ff) locked, with the output 6.5 % of the step below the channel, the sense sign right at 52 of 52 comparisons and model_error_pct 4.2, in 84.7 CPU-minutes against 71.5 with bypass. The miss therefore points to the device bypass that doc/loop.md already blames for the ring's frequency wander rather than to the circuit (doc/failures/dtc-extracted-loop-ff-settled.md). The loop bench has not been run on the extraction at tt. While the loop decks keep bypass on, the extraction in the clock generator's configuration would fail lock_corners at ff by that margin, so signoff/venfracsynth.toml keeps the schematic and the spur row is still judged on the schematic's INL. On the extraction the LMS also settles 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % convergence band, because of the INL's bow (Results), where the schematic's runs end within 0.21 %. No row reads that figure and no run raised cal_fail. Both items stand on signoff/pending as dtc_in_loop.
+With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve and INL with 15 dB or more to spare (Results, In the clock generator's benches). Two items of the extraction in the loop remain on signoff/pending as dtc_in_loop. The spur runs still take the gain DAC's one-code steps under mismatch from the schematic (tt and ss, measured before the mirror went to 1:71), because the `--gain-mismatch` mode cannot measure the extraction's gain codes above 256 (below). And the model's LMS ends 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, where the schematic's runs ended within 0.21 %. That is the gain at which the sign-LMS balances with the extraction's INL, so the figure follows the INL and not the calibration's convergence. No row reads it and no run raised cal_fail.
 
 The extraction's code-255 delay and `fb` pulse fit in one 20 ns reference period only up to a gain code of about 384 at ss, because the base delay grows with the full scale (3.4 ns at a 1.25 ns full scale at tt). The gain search and the model's gain curve therefore measure codes 0 to 384, and 400 MHz needs a code near 270 to 300, where `fb` falls about 15 ns after `div` at ss. The DAC still spans 6.8 to 1 in current, but the DTC uses 4.0 (ss) to 4.9 (ff) to 1 of it, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in the extraction that code lies between 100 and 117. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
 

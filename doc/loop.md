@@ -1,10 +1,10 @@
 # Closed-loop bench
 
-benches/loop.py closes the loop at the corner that signoff gives it, at ratio 15.98 (Nint = 15, frac = 64225), and prints `locked`, the settled phase error, the output duty cycle and `model_error_pct`. It first measures its own presets at that corner, with the two measurements side by side: `osc.preset` finds the band and vctrl that give 799 MHz and the oscillator gain there, and `dtc.gain_preset` finds the gain code whose full scale is one oscillator period. The Icp code is 2 (50 uA) and the trim code 128. Static codes reach the blocks through kit tie cells (sky130_fd_sc_hd__conb_1), the reference enters through 50 ohm and a kit inverter, clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 100 fF, and the logic runs through d_cosim with its outputs through kit inverters.
+benches/loop.py closes the loop at the corner that signoff gives it, with every block from its schematic except the DTC, which is its extraction (doc/dtc.md), at ratio 15.98 (Nint = 15, frac = 64225), and prints `locked`, the settled phase error, the output duty cycle and `model_error_pct`. It first measures its own presets at that corner, with the two measurements side by side: `osc.preset` finds the band and vctrl that give 799 MHz and the oscillator gain there, and `dtc.gain_preset` finds the gain code whose full scale is one oscillator period. The Icp code is 2 (50 uA) and the trim code 128. Static codes reach the blocks through kit tie cells (sky130_fd_sc_hd__conb_1), the reference enters through 50 ohm and a kit inverter, clk_out drives one sky130_fd_sc_hd__clkbuf_16 input and 100 fF, and the logic runs through d_cosim with its outputs through kit inverters.
 
 ## Runs
 
-The whole transistor deck (benches/loop.sp, about 950 devices) needs about 1.2 s of CPU for each nanosecond of a run at tt, so settling from 1 ns of phase error takes 45 to 50 minutes. The bench therefore uses the two runs that the specification allows. They do not depend on each other and run side by side, one ngspice process each.
+The whole transistor deck (benches/loop.sp, about 950 devices) needs about 1 s of CPU for each nanosecond of a run at tt, so settling from 1 ns of phase error takes 45 to 50 minutes. The bench therefore uses the two runs that the specification allows. They do not depend on each other and run side by side, one ngspice process each.
 
 | Run | Deck | What is transistors | Start | Length | Figures |
 |---|---|---|---|---|---|
@@ -19,15 +19,15 @@ The oscillator is a phase integrator whose rate is the frequency that `osc.prese
 
 `settle_locked` is 1 when, over the last 32 reference edges, each has exactly one fb edge within half a period, every phase error lies within 100 ps, and the mean error of the last 16 edges differs from that of the first 16 by less than 25 ps (`measure.lock_state`).
 
-The run was 150 reference cycles long and is now 100. In a 150-cycle run at tt, `measure.lock_state` over the 32 cycles that end at cycle 60, 65, 70 and 75 found no lock, and from cycle 80 on it found lock at every 5-cycle step to cycle 150. In the 100-cycle runs of the results below it holds for the cycles up to every end from 83 on at tt, 80 at ff and 41 at ss. At tt the 150-cycle run took 999 s of CPU (an earlier ring, a lighter machine load), and the 100-cycle run of the results took 865 s with 10 to 17 simulations on the machine.
+The run was 150 reference cycles long and is now 100. In a 150-cycle run at tt, `measure.lock_state` over the 32 cycles that end at cycle 60, 65, 70 and 75 found no lock, and from cycle 80 on it found lock at every 5-cycle step to cycle 150. In the 100-cycle runs of the results below, on the extracted DTC without device bypass, it holds for the cycles up to every end from 70 on at tt, 68 at ff and 42 at ss (83, 80 and 41 in earlier runs on the schematic with bypass). At tt the 150-cycle run took 999 s of CPU (an earlier ring, a lighter machine load), and the 100-cycle run of the results took 606 s.
 
 ## Step run
 
 ### Start in lock
 
-The step run starts from held first passes of 50 ns, in which the phase detector is held and nothing corrects. The output frequency over the last 40 ns of a pass is compared with 799 MHz, vctrl is corrected by the oscillator gain that `osc.preset` measured, and the pass is repeated, up to four passes, until the frequency lies within 0.05 % (a drift of 10 ps a reference cycle). A run that cannot get there fails. The whole deck's ring runs 0.09 to 0.20 % faster than the oscillator bench at the same vctrl, so two passes are the rule.
+The step run starts from held first passes of 50 ns, in which the phase detector is held and nothing corrects. The output frequency over the last 40 ns of a pass is compared with 799 MHz, vctrl is corrected by the oscillator gain that `osc.preset` measured, and the pass is repeated, up to four passes, until the frequency lies within 0.05 % (a drift of 10 ps a reference cycle). A run that cannot get there fails. Under device bypass the whole deck's ring ran 0.09 to 0.20 % faster than the oscillator bench at the same vctrl. Without it, on the extracted DTC, the first pass ran 0.11 % slow at tt and within 0.02 % at ss and ff, so one or two passes are the rule.
 
-The real run then places a reference edge on the first fb edge after 25 ns of the last pass, with zero phase error, and releases hold and the logic's preset load 5 ns before it. Up to the release both runs are the same circuit from the same starting point. The chosen error is not met exactly: moving the reference source moves ngspice's time points, and the ring's edges then drift apart by up to 25 ps within 40 ns (the first error was -1.3 ps at tt).
+The real run then places a reference edge on the first fb edge after 25 ns of the last pass, with zero phase error, and releases hold and the logic's preset load 5 ns before it. Up to the release both runs are the same circuit from the same starting point. The chosen error is not met exactly: moving the reference source moves ngspice's time points, and the ring's edges then drift apart by up to 25 ps within 40 ns (the first error was -0.9 ps at tt).
 
 frac changes from 64225 to 53740 halfway between compared fb edges 4 and 5, so fb edge 5 adds the new value. The division cycle that ends at div edge 7 takes its modulus from that carry (doc/logic.md), so the output frequency steps from the division cycle after fb edge 7. The run stops 5 ns after the 55th compared edge.
 
@@ -50,7 +50,7 @@ The fb-domain logic is rtl/fb_domain.sv as built, inside the d_cosim wrapper rtl
 | sense sign | at every comparison whose error exceeds 10 ps, the sense flip-flop's sign read at the next falling reference edge, where the logic captures it, is 1 when fb was early and 0 when late (`measure.sign_agreement`); the untrimmed decision point lies within 5.3 ps of the pump's zero at every corner (doc/pfd.md) |
 | settled | the mean output frequency over the last 8 division cycles lies within 10 % of the step from the new channel's 791.0 MHz (`measure.step_settled`) |
 
-The settled band is 10 % because the filter's zero leaves a tail of about 25 reference cycles a time constant. At tt the output undershoots by 21 % of the step (5-cycle mean, 27 cycles after the step), and over the last 8 cycles it is still 8.2 % of the step below the new channel. The model's output is 7.6 % below there.
+The settled band is 10 % because the filter's zero leaves a tail of about 25 reference cycles a time constant. At tt on the extracted DTC the output undershoots by 18.6 % of the step (5-cycle mean, 25 cycles after the step), and over the last 8 cycles it is still 8.0 % of the step below the new channel. The model's output is 7.5 % below there.
 
 ### Output frequency and the model
 
@@ -60,9 +60,9 @@ The model's figures come from `model.step_run` with the parameters measured at t
 
 ## Operating point
 
-Neither deck has a reliable operating point under ngspice's device bypass, which keeps the transient fast: gmin stepping fails at some corners, and its last step ends on a point that is not a solution (doc/failures/loop-bias-operating-point.md). The bench first takes the settling deck's operating point with bypass off, in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. The settling run pins all its nodes to it by `.ic`.
+Under ngspice's device bypass neither deck had a reliable operating point: gmin stepping failed at some corners, and its last step ended on a point that was not a solution (doc/failures/loop-bias-operating-point.md). Both decks now run without bypass (below), and `require_no_bypass` fails the bench before either deck's operating point is taken unless its options set bypass=0. The bench first takes the settling deck's operating point in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. The settling run pins all its nodes to it by `.ic`.
 
-The whole deck's operating point takes 110 s of CPU at tt under bypass, with true gmin stepping, in every run. The step run therefore takes it once with bypass off (140 s), from the settling deck's nodes, and every whole-deck run then pins all its nodes by `.ic`, leaving about 5 s of operating point. The nodes shared with the settling deck (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes) come from a settling-deck operating point taken again at each pass's vctrl, so that the ring's V-to-I starts at its own vctrl. Left to the whole deck's operating point under bypass instead, the V-to-I started away from a solution and the ring's frequency fell by 0.18 % over a 50 ns pass.
+Left to each run, the whole deck's operating point took 110 s of CPU at tt with true gmin stepping. The step run therefore takes it once, from the settling deck's nodes (110 s at tt and 7 s at ss on the extraction), and every whole-deck run then pins all its nodes by `.ic`, leaving about 5 s of operating point. The nodes shared with the settling deck (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes) come from a settling-deck operating point taken again at each pass's vctrl, so that the ring's V-to-I starts at its own vctrl. Left to the whole deck's operating point under bypass instead, the V-to-I started away from a solution and the ring's frequency fell by 0.18 % over a 50 ns pass.
 
 ## Simulator settings
 
@@ -76,13 +76,13 @@ ngspice lowers trtol to 1 when XSPICE devices are present. Over 40 cycles of the
 | 25 ps | 7 | 3.9 ps | 418 s |
 | 100 ps | 1 | 3.4 ps | 360 s |
 
-The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU and device bypass are on in both. Device bypass scatters the DTC's edges by a few picoseconds at any step and makes the ring's frequency wander, and with the settling deck's step it shortens the DTC's full scale by up to 5 %, as the section on the settled error shows. It saves little time. At tt a 70-cycle whole-deck run took 2043 s of CPU without it against 1904 s with it, and the settling run 856 s against 865 s.
+The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU is on in both, and device bypass is off in both (DR-24). Bypass scattered the DTC's edges by a few picoseconds at any step and made the ring's frequency wander, and with the settling deck's step it shortened the DTC's full scale by up to 5 %, as the section on the settled error shows. On the extracted DTC at ff it left the step run's last 8 cycles 10.6 % of the step from the new channel, past the settled check, where a run without it gave 6.5 % (doc/failures/dtc-extracted-loop-ff-settled.md). It saved little time. At tt a 70-cycle whole-deck run took 2043 s of CPU without it against 1904 s with it, and the settling run 856 s against 865 s, each pair under the same load.
 
 The whole deck's ring frequency depends on the time step. A held pass at tt from the same operating point and vctrl (0.8515 V) ran at 798.77 MHz with 25 ps and trtol 7, and at 800.73 MHz with 10 ps and trtol 1, 0.25 % faster. At 25 ps its period also varies by about 0.2 % from cycle to cycle, and frequencies measured over different windows of 20 to 45 ns in one held pass differed by up to 0.06 %.
 
 ## Settled error against the DTC code
 
-In lock at 15.98 the settled phase error of the whole deck wandered by about 32 ps peak to peak over 50 cycles. An error that follows the residue pattern repeats every 50 reference cycles and is a 1 MHz spur, so its part that follows the applied DTC code was measured, at the bench's time step and at a finer one.
+In lock at 15.98 the settled phase error of the whole deck wandered by about 32 ps peak to peak over 50 cycles. An error that follows the residue pattern repeats every 50 reference cycles and is a 1 MHz spur, so its part that follows the applied DTC code was measured, at the bench's time step and at a finer one. These runs were made on the DTC's schematic while both decks still ran with device bypass.
 
 ### Wander runs
 
@@ -114,7 +114,7 @@ A finer time step does not reduce the wander. It has the same size at both steps
 
 It does not follow the residue pattern. The part that follows the code is 1.3 ps peak to peak at one step and 8.5 ps at the other, the part that follows the high-pass value moves the other way (8.9 and 1.5 ps), and the codes of the neighbouring edges fit as well as the code itself. None of these holds between the two runs, so none is a property of the circuit, and a code-correlated part larger than about 9 ps peak to peak is ruled out. A longer run settles it. It ran 110 cycles at 25 ps and trtol 7 with the resized DTC, outside signoff with the header and netlist of the tt run of the results (`wander_run` as the bench calls it, 41 minutes of CPU), and was fitted over its last 91 cycles, 1.8 residue patterns. Its error spans 38.4 ps with 7.7 ps rms and each error correlated by 0.79 with the one before. The part that follows the code is 1.9 ps peak to peak, a sine and cosine of the pattern's phase (2π code / 256) take 1.7 ps, and both together 3.0 ps, leaving 5.4 ps rms. Edges 50 cycles apart differ by 13.2 ps rms, no less than unrelated errors of that rms would (10.9 ps), so the wander does not repeat with the pattern. In the model a DTC gain error of 1 % shows as 4.1 ps peak to peak of this fit, so the bound is a gain error of about 2 %, which the LMS removes (doc/model.md).
 
-With bypass the DTC's delay scatters about its line by 3.1 to 3.2 ps rms inside the whole deck at either step, 2.2 to 3.0 ps rms after a fit of each code bit's own weight. The DTC alone scatters as much at the finer run's own settings (10 ps, trtol 1, device bypass and KLU), by 0.9 ps rms at code 0 and 4.1 ps at code 255, and repeats its delays within 0.4 ps at the same step with bypass off (the table below). Device bypass, which both decks use, therefore places the DTC's edges a few picoseconds apart from one edge to the next, and a finer step does not remove that. The pump corrects linearly through zero (19 to 23 uV of vctrl a picosecond, no dead zone, zero at -13 ps), and the ring's frequency over each division cycle departs from its line against vctrl by 0.008 to 0.018 % rms, 1.6 to 3.6 ps of phase a cycle.
+With bypass the DTC's delay scatters about its line by 3.1 to 3.2 ps rms inside the whole deck at either step, 2.2 to 3.0 ps rms after a fit of each code bit's own weight. The DTC alone scatters as much at the finer run's own settings (10 ps, trtol 1, device bypass and KLU), by 0.9 ps rms at code 0 and 4.1 ps at code 255, and repeats its delays within 0.4 ps at the same step with bypass off (the table below). Device bypass, which both decks used in these runs, therefore places the DTC's edges a few picoseconds apart from one edge to the next, and a finer step does not remove that. The pump corrects linearly through zero (19 to 23 uV of vctrl a picosecond, no dead zone, zero at -13 ps), and the ring's frequency over each division cycle departs from its line against vctrl by 0.008 to 0.018 % rms, 1.6 to 3.6 ps of phase a cycle.
 
 Device bypass is the main source of the wander. With bypass off the settled error's rms halves (3.5 ps, 12.3 ps peak to peak over the last 32 cycles), the ring's frequency follows vctrl within 0.002 % (0.4 ps of phase a cycle), and the DTC's delay departs from its line by 2.3 ps rms, of which a fit of the bits' own weights leaves 1.4 ps, so the rest is the DTC's own nonlinearity. The run took 7 % more CPU than with bypass, within what the machine's load changes from run to run. What remains is within a factor of two of what the model gives for the same run (below).
 
@@ -157,35 +157,38 @@ The spreads of the runs with behavioural blocks come mostly from the XSPICE brid
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, three corners side by side, each into its own folder, after `make netlists` and `make cosim` took the DTC with its lengthened fb pulse (doc/dtc.md). The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 10 to 17 simulations on its 8 cores during the tt and ff runs and about 6 during most of the ss run. All figures come from the schematics.
+Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, one corner at a time, each into its own folder (build/signoff/ext_loop_C), after `make build` drew and extracted the DTC with its 12/6 um fb driver. The DTC is its extraction with its fingers merged, through its layout key in signoff/venfracsynth.toml, and every other block is its schematic. Both decks ran without device bypass. The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 4 to 6 simulations on its 8 cores.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), gain code | 13, 0.775, 97 | 15, 0.773, 93 | 9, 0.959, 121 |
+| Preset band, vctrl (V), gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
 | Oscillator gain at the preset (MHz/V) | 185.6 | 169.3 | 195.9 |
 | locked | 1 | 1 | 1 |
-| Settling run: error after 10, 25, 50, 100 cycles (ps) | +106, -128, -99, -53 | -95, +28, -1, -4 | +11, -215, -20, -1 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | -11.8, 54.1 | -10.3, 33.3 | -0.9, 32.4 |
-| Step run: output of the last held pass (MHz), passes | 799.07, 2 | 798.95, 2 | 799.00, 2 |
-| Step run: first error, peak error, last error (ps) | -1.3, -1214, -161 | -0.6, -1146, -246 | -1.9, -1162, -28 |
+| Settling run: error after 10, 25, 50, 100 cycles (ps) | -25, +96, +15, -4 | -89, +31, +15, +8 | -111, +64, +21, +12 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
+| Step run: output of the last held pass (MHz), passes | 799.01, 2 | 798.83, 1 | 798.88, 1 |
+| Step run: first error, peak error, last error (ps) | -0.9, -1158, -172 | +0.3, -1110, -285 | +6.8, -1167, +3.4 |
 | Step run: count errors in division cycles, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
-| Step run: comparisons judged for the correction, all the right way | 49, yes | 49, yes | 47, yes |
-| Step run: comparisons judged for the sense sign, wrong | 54, 0 | 49, 0 | 48, 0 |
-| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.37, -8.2 | 790.48, -6.8 | 790.26, -9.4 |
-| Step run: duty cycle (%) | 49.31 | 49.84 | 48.65 |
-| Step run: gain and trim codes at the end | 96, 128 | 92, 128 | 120, 128 |
-| model_error_pct, limit 20 (cycle of the largest difference) | 11.3 (13) | 13.0 (40) | 4.8 (11) |
-| CPU: characterise, snapshot, settling, parameters, step run (s) | 219, 5, 865, 137, 1707 | 202, 4, 779, 101, 1256 | 266, 9, 861, 151, 2058 |
-| CPU of the whole bench (min), wall time (min) | 49.0, 42.8 | 39.1, 27.0 | 55.8, 49.6 |
+| Step run: comparisons judged for the correction, all the right way | 49, yes | 49, yes | 45, yes |
+| Step run: comparisons judged for the sense sign, wrong | 48, 0 | 51, 0 | 51, 0 |
+| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.36, -8.0 | 790.44, -7.0 | 790.50, -6.4 |
+| Step run: duty cycle (%) | 49.32 | 49.85 | 48.66 |
+| Step run: gain and trim codes at the end | 102, 128 | 116, 128 | 99, 128 |
+| Step run: `fb` rise, 10 to 90 %, on every edge (ps), `fb` pulse (ns) | 80 to 86, 5.37 | 96 to 101, 7.84 | 67 to 75, 3.78 to 3.79 |
+| model_error_pct, limit 20 (cycle of the largest difference) | 4.6 (10) | 6.3 (10) | 3.6 (30) |
+| CPU: characterise, snapshot, settling, parameters, step run (s) | 67, 3, 599, 79, 1283 | 68, 3, 514, 68, 975 | 127, 4, 655, 65, 1484 |
+| CPU of signoff sim (min), wall time (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
 
-Every check held at every corner. The sense flip-flop read the right sign at every judged comparison, including the 25 at ff where fb was more than 620 ps early (13 of them more than 1 ns), which the 0.72 ns fb pulse of the earlier DTC had misread (doc/failures/loop-sense-short-fb-pulse.md). In these runs fb was high for 3.53 to 3.59 ns at tt, 6.63 to 7.21 ns at ss and 2.19 to 2.21 ns at ff, measured on every fb edge of the step run. At ff the mean over the last 8 cycles lies 9.4 % of the step below the new channel, inside the 10 % band but with the least margin of the three. Over the 55 cycles the gain code moved by one code at most.
+Every check held at every corner, so lock_typical and lock_corners hold on the extracted DTC. The `fb` edges come from the step runs' waveforms, measured after the runs. At ff the output over the last 8 cycles now lies 6.4 % of the step below the new channel, where the same extraction under device bypass lay at 10.6 % and missed the settled check (doc/failures/dtc-extracted-loop-ff-settled.md).
 
-The model agrees within the specification's 20 % at every corner. Its largest differences fall 6 to 8 cycles after the step at tt and ff, where the transistors' output runs up to 0.9 MHz away from the model, and at cycle 40 at ss, in the tail, where the transistors' output scatters by about 0.4 MHz from cycle to cycle. Over all 50 cycles after the step the two differ by 0.34, 0.35 and 0.18 MHz rms at tt, ss and ff, with means within 0.02 MHz. The transistors undershoot a little more than the model (by 21, 17 and 21 % of the step at tt, ss and ff against 17, 14 and 22 %, 5-cycle means). doc/plots/step.png shows the tt run against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL`).
+The model agrees within 6.3 % of the step at every corner, against 4.8 to 13.0 % on the DTC's schematic under bypass. Over all 50 cycles after the step the two differ by 0.14, 0.17 and 0.16 MHz rms at tt, ss and ff, with means within 0.02 MHz, where the schematic's runs under bypass differed by 0.34, 0.35 and 0.18 MHz. The transistors undershoot a little more than the model (by 18.6, 15.4 and 23.7 % of the step at tt, ss and ff against 17.5, 14.0 and 21.3 %, 5-cycle means). doc/plots/step.png shows an earlier tt run on the schematic against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL` redraws it).
 
-Earlier runs of this bench, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
+The runs before these, on the DTC's schematic with bypass in both decks, locked at every corner with model_error_pct 11.3, 13.0 and 4.8 %, settled 8.2, 6.8 and 9.4 % of the step below the new channel, and took 49.0, 39.1 and 55.8 CPU-minutes on a machine running 10 to 17 simulations. Earlier runs still, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
 
 ### Run time
 
-The bench takes 39 to 56 minutes of CPU and 27 to 50 minutes of wall time a corner in the runs above, against 41 to 57 and 26 to 40 in the earlier ones at a lighter load. Three corners side by side take about 145 CPU-minutes of the 450 that CI has in all. The wall time follows one chain. At tt it was 5.7 minutes of characterisation (`dtc.gain_preset` is the longer of the two, with a five-code grid of full-scale runs at a 10 ps step), 5 minutes for the whole deck's operating point, two held passes of about 1.4 minutes each and 29 minutes for the step run. The settling run and the parameters finished on the other core 14 minutes before the step run.
+The bench took 34.3, 27.5 and 39.4 minutes of CPU at tt, ss and ff, 101 CPU-minutes for the three corners against the 210 that the CI budget gives the row, and 17.5 to 27.5 minutes of wall time a corner. CPU on this machine follows its load closely: the same bench on the extraction took 84.7 CPU-minutes at ff without bypass and 71.5 with it while 5 to 9 simulations ran, and the schematic's runs above 39 to 56 minutes under 10 to 17.
 
-No part of that chain can be shortened without weakening a check. The step run is 5 cycles at 15.98 and the 50 cycles after the step that the model comparison and the settled check need, and its lead-in of 25 to 45 ns is about 3 % of it. The held passes measure the frequency over 40 ns to the 0.05 % that the start needs, and frequencies over windows of 20 to 45 ns in one pass differ by up to 0.06 %. The operating point is taken once, without bypass, and every later run starts from it in about 5 s. The settling run needs 83 cycles at tt and runs 100 on the core that is not on the chain, so a shorter one would save about 9 s of CPU a cycle and no wall time. It stays at 100 for margin.
+The wall time follows one chain. At tt it was 1.2 minutes of characterisation, 1.8 minutes for the whole deck's operating point, two held passes of about one minute each and 18.3 minutes for the step run (22.9 minutes at ff, with 1.7 for the operating point and one held pass). The settling run (8.6 to 11.7 minutes of wall time with its first pass) and the parameters finished on the other core 7 to 13 minutes before the step run. Of the CPU, the step run with its operating point and held passes takes 60 to 64 % and the settling run 28 to 32 %.
+
+No part of that chain can be shortened without weakening a check. The step run is 5 cycles at 15.98 and the 50 cycles after the step that the model comparison and the settled check need, and its lead-in of 25 to 45 ns is about 3 % of it. The held passes measure the frequency over 40 ns to the 0.05 % that the start needs, and frequencies over windows of 20 to 45 ns in one pass differ by up to 0.06 %. The operating point is taken once and every later run starts from it in about 5 s. The settling run needs 70 cycles at tt and 68 at ff, and runs 100 on the core that is not on the chain, so a shorter one would save 5 to 6 s of CPU a cycle and no wall time. It stays at 100 for margin, which the row's budget allows.

@@ -1,6 +1,6 @@
 # Loop model
 
-venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, scipy and python-control). Every parameter it uses is measured at the corner from the schematics by venfracsynth/params.py, through the same runs and measurement code that the block benches use. The model gives three things: the bandwidth and phase margin of every channel, a per-reference-cycle run of the fractional loop with its calibration logic (the LMS convergence and the spur), and the closed-loop shapes that the jitter estimate of venfracsynth/jitter.py integrates. The same per-edge plant serves the cocotb bench of the logic and the model's half of the loop bench's step comparison.
+venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, scipy and python-control). Every parameter it uses is measured at the corner, from the schematics and the DTC's extraction, by venfracsynth/params.py, through the same runs and measurement code that the block benches use. The model gives three things: the bandwidth and phase margin of every channel, a per-reference-cycle run of the fractional loop with its calibration logic (the LMS convergence and the spur), and the closed-loop shapes that the jitter estimate of venfracsynth/jitter.py integrates. The same per-edge plant serves the cocotb bench of the logic and the model's half of the loop bench's step comparison.
 
 ## Parameters
 
@@ -149,7 +149,7 @@ The bench runs two processes at a time. The band table runs beside the pump, DTC
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml model --corner C` on the present ring and the lengthened DTC, each measuring its own parameters, with the DTC's measured INL and, at tt and ss, the gain DAC's eight mismatch samples (the worst sample is given). Every figure is from the model with parameters measured on the schematics. signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt.
+Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/ext_model_C), one corner at a time, each measuring its own parameters. The DTC is its extraction, with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's eight mismatch samples at tt and ss (the worst sample is given), whose steps were measured on the DTC's schematic (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -159,25 +159,49 @@ Runs of `signoff sim signoff/venfracsynth.toml model --corner C` on the present 
 | 600 MHz: bandwidth (MHz), margin (deg), band | 2.125, 60.7, 9 | 2.518, 59.3, 12 | 1.859, 58.4, 5 |
 | 800 MHz: bandwidth (MHz), margin (deg), band | 2.067, 60.8, 13 | 2.379, 59.8, 15 | 1.864, 58.5, 9 |
 | Channels with vctrl outside the window | 0 | 0 | 0 |
-| LMS from ±10 % with ±60 ps: slowest convergence (cycles, us) | 15 147, 303 | 12 393, 248 | 19 319, 386 |
-| Slowest LMS run | F = 0.98 from -10 % and -60 ps | F = 0.98 from -10 % and -60 ps | F = 0.98 from -10 % and -60 ps |
-| LMS: largest final gain error (%) | 0.10 | 0.21 | 0.20 |
-| 400.5 MHz from the 799 MHz preset: convergence (cycles), final error (%) | 88 368, -0.02 | 90 460, -0.05 | 93 646, -0.08 |
+| DTC preset gain, LSB (ps), base delay (ns) | 102, 4.891, 3.333 | 117, 4.894, 4.043 | 100, 4.882, 2.882 |
+| DTC INL, worst (LSB, code) | -1.38 (192) | -1.09 (192) | -1.84 (192) |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | not within 60 000 | 59 579 (F = 0.30), 421 before the end | not within 60 000 |
+| LMS: final gain error, F = 0.98 and F = 0.30 (%) | 0.64 to 0.67, 0.67 | 0.33, 0.55 | 0.78 to 0.80, 0.65 to 0.66 |
+| LMS runs counted as not converged | 8 of 8 | 0 of 8 | 8 of 8 |
+| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 76 920, 271, 0.38 | 81 732, 295, 0.17 | not within 120 000, 273, 0.60 |
+| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 102, 0.41 | 1024, 117, 0.18 | not within 120 000, 102, 0.65 |
 | cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
-| Worst spur within 25 MHz at 799 MHz (dBc) | -52.9 at 0.501 MHz (DAC sample 6) | -53.2 at 1.001 MHz (DAC sample 3) | -58.5 at 0.043 MHz (nominal DAC) |
-| Spur over the DAC samples, best to worst (dBc) | -55.4 to -52.9 | -56.0 to -53.2 | no samples |
-| Gain error and trim at the end of the spur run | +0.09 %, 131 | +0.11 %, 128 | -0.05 %, 131 |
+| Worst spur within 25 MHz at 799 MHz (dBc) | -50.2 at 0.049 MHz (DAC sample 6) | -47.1 at 1.001 MHz (DAC sample 7) | -52.3 at 0.018 MHz (nominal DAC) |
+| Spur over the DAC samples, best to worst (dBc) | -52.1 to -50.2 | -49.2 to -47.1 | no samples |
+| Gain error and trim at the end of the spur run | +0.96 %, 130 | +0.41 %, 129 | +0.83 %, 128 |
 | Jitter estimate, 10 kHz to 25 MHz (ps rms) | 11.78 | not run | not run |
-| CPU: parameters, model, jitter, whole bench (s) | 696, 107, 428, 1231 | 648, 91, none, 739 | 667, 73, none, 740 |
+| CPU: parameters, model, jitter, whole bench (s) | 317, 67, 293, 677 | 327, 72, none, 399 | 493, 53, none, 546 |
+| CPU and wall time of signoff sim (min) | 11.8, 8.9 | 7.0, 4.6 | 9.4, 6.3 |
 
-The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.66, filter 0.62, bias_pump 0.52, dtc 0.34 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter.
+The convergence time in microseconds is the cycle count over 50 MHz (76 920 cycles are 1.54 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine running 4 to 6 simulations on its 8 cores.
 
-The spur at every corner lies 21 to 27 dB under the specification's -32 dBc. At ss the largest bin is the 1 MHz fractional spur that the INL and the DAC sample's steps leave after the LMS. At tt it lies at 0.50 MHz and at ff at 43 kHz, and what sets those bins was not traced. Every LMS run converged, and the two runs of one fraction with the same sense offset end with the same gain error whatever their start, because once the offset loop has nulled the offset they follow the same sequence. At tt the offset loop ends at trim 76 for +60 ps and at 185 for -60 ps.
+The spur at every corner lies 15 to 20 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run ends within 0.14 % of the gain at which its votes balance (below). The runs that the bench counts as not converged are those whose balance lies 0.59 % or more from the endpoint gain, and at ss the F = 0.30 runs, whose balance lies at +0.54 %, entered the 0.5 % band only 421 cycles before their end. On the DTC's schematic, whose INL stays within 0.7 LSB, the same bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
 
-The bench took 20.5 minutes of CPU at tt and 12.3 at ss and ff, so tt lies over the 17 minutes aimed at, and on the machine as loaded during these runs its wall time came to 21 minutes against the bench's 30-minute limit. An earlier tt run under heavier load was stopped by that limit in its jitter stage. The parameters take about 11 minutes of CPU a corner, the band table 5 to 7 of them, because the redrawn ring is run at no coarser than 25 ps. The same measurement took up to 1.7 times as long in the parameter-stage runs that wrote the committed files, which ran beside other work on a loaded machine.
+`MODEL_RATIO` (`make model RATIO=R`) moves only the spur run to the channel of ratio R, and the spur run starts from the 799 MHz preset gain whatever the channel. The LMS runs stay at the channels above. The 400.5 MHz end channel, from the same preset, is what DR-7 asks of the LMS at the bottom of the range.
+
+### LMS against the DTC's INL
+
+The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from 255 down to about 210. The extraction's INL lies below its endpoint line there (-1.4 LSB at code 192 at tt), so at the endpoint gain those delays fall short of their share of the period and the LMS raises the gain until they do not.
+
+`model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above.
+
+| Extracted DTC | tt | ss | ff |
+|---|---|---|---|
+| F = 0.98: balance with the INL, without it, with twice it (%) | +0.59, -0.04, +1.10 | +0.30, -0.01, +0.66 | +0.73, -0.02, +1.45 |
+| F = 0.98: final error of the LMS runs (%) | 0.64 to 0.67 | 0.33 | 0.78 to 0.80 |
+| F = 0.30: balance with the INL, without it, with twice it (%) | +0.66, +0.01, +1.51 | +0.54, -0.01, +1.16 | +0.79, -0.01, +1.59 |
+| F = 0.30: final error of the LMS runs (%) | 0.67 | 0.55 | 0.65 to 0.66 |
+| 400.5 and 799.5 MHz: balance, final error (%) | +0.38, 0.38; +0.40, 0.41 | +0.20, 0.17; +0.15, 0.18 | +0.60, 0.60; +0.62, 0.65 |
+| F = 0.98: spur with the gain held at the endpoint gain, at the balance (dBc) | -40.8, -50.8 | -42.3, -47.2 | -42.3, -57.3 |
+| F = 0.30: the same (dBc) | -61.6, -59.5 | -61.8, -62.1 | -61.4, -59.7 |
+
+The INL moves the gain that the sign-LMS settles on, in proportion: without it the balance lies within 0.04 % of the endpoint gain, and with twice it about twice as far. The LMS converges to its balance at every corner and channel, and the final errors of 0.6 to 0.8 % at tt and ff are the INL's bow, not a slow or failed convergence. The balance is also the better gain for the fractional spur: at 799 MHz the spur with the gain held there lies 5 to 15 dB under the spur at the endpoint gain, and at F = 0.30 both lie under -59 dBc. The 0.5 % band is therefore measured against a reference that only a linear DTC shares with the LMS. The band is left as it is, and the runs at tt and ff stay counted as not converged. Measuring the convergence against the balance point, or by the spur, would judge what the calibration is for. The known-answer tests hold the balance of a linear DTC at the endpoint gain and a DTC whose delay runs 1.01 and 0.98 LSB a code at -0.99 and +2.04 %.
+
+On the DTC's schematic (tests/cases/params_C.json) the balance at F = 0.98 and 0.30 lies at -0.07 and -0.16 % (tt), -0.15 and -0.20 % (ss) and -0.12 and -0.15 % (ff), where those runs ended within 0.21 %.
 
 ## Limits
 
-The spur row asks for the extracted DTC's gain and nonlinearity. The DTC is not drawn yet, so every spur above comes from the schematic's INL. The gain DAC's steps under mismatch are measured at tt and ss only, so the ff spur uses the nominal DAC. The model bench fails at a corner whenever the DTC's INL measurement stops on its additivity check, as it did at ss and ff in earlier runs. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
+The spur row asks for the extracted DTC's gain and nonlinearity. The gain curve and INL above are the extraction's, but the gain DAC's steps under mismatch come from the DTC's schematic, measured at tt and ss only before its mirror went to 1:71, because the DTC's gain-mismatch bench cannot reach the extraction's codes above 256 (doc/dtc.md, Limits). The ff spur uses the nominal DAC. The model bench fails at a corner whenever the DTC's INL measurement stops on its additivity check, as it did at ss and ff in earlier runs. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
 
 The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. No measurement of its part that follows the DTC code had been recorded in the closed-loop notes when these runs were made, so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.

@@ -24,7 +24,7 @@ Taking the operating point with the ring and dividers left free, and bypass on, 
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` on the schematics (xschem netlists with junction areas and the top's estimated wire loads, no extracted layout), with the ring as redrawn for flicker noise, the gain DAC's enlarged units and the DTC's lengthened latch reset. The second held pass ran at 800.32 MHz (vctrl 0.7770 V, band 13, gain code 96). Over the window the largest phase error was 8.5 ps, every division cycle counted 16 and the output averaged 800.01 MHz.
+The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` (out folder build/signoff/ext_power_tt) with the DTC's extraction and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads). The second held pass ran at 799.89 MHz (vctrl 0.7765 V, band 13, gain code 101). Over the window the largest phase error was 2.5 ps, every division cycle counted 16 and the output averaged 800.01 MHz.
 
 | Block | Power (mW) | Budget (mW) |
 |---|---|---|
@@ -32,20 +32,20 @@ The figures come from one run of `signoff sim signoff/venfracsynth.toml power --
 | combiner (with the output load) | 0.626 | |
 | ring and combiner | 2.476 | 2.5 |
 | prescaler | 0.069 | |
-| counters | 0.072 | |
-| divider | 0.141 | 0.2 |
-| DTC (code 0, gain code 96) | 0.613 | 0.8 |
+| counters | 0.073 | |
+| divider | 0.142 | 0.2 |
+| DTC, extracted (code 0, gain code 101) | 0.645 | 0.8 |
 | pump | 0.290 | |
-| PFD and sense flip-flop | 0.090 | |
+| PFD and sense flip-flop | 0.092 | |
 | bias | 0.077 | |
 | refbuf | 0.007 | |
 | filter (preset off) | 0.000 | |
-| pump, PFD, buffer and bias | 0.464 | 0.5 |
+| pump, PFD, buffer and bias | 0.466 | 0.5 |
 | monitor | absent | off |
 | logic, from the flow (slow, fast kit corners) | 3.270, 4.750 | 1 |
-| total | 3.694 | 22 (limit) |
+| total | 3.729 | 22 (limit) |
 
-Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 451 s of CPU, of which 175 s went to the presets and 276 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns. The same bench on the ring before its redraw gave 3.752 mW, with 2.522 mW in the ring and combiner.
+Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 258 s of CPU by its own count, of which 62 s went to the presets and 196 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns, and signoff sim took 280 s of CPU and 4.7 minutes of wall time on a machine running about 5 simulations on its 8 cores. The same bench on the DTC's schematic, before its clear devices were widened and its mirror raised to 1:71, gave 3.694 mW with 0.613 mW in the DTC, and on the ring before its redraw 3.752 mW.
 
 From the second held pass on, the operating point starts from every node of the pass before, because at tt the DTC's lengthened reset left dynamic gmin stepping failing from the bias guesses alone on the second pass.
 
