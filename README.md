@@ -97,7 +97,7 @@ Both decks run without ngspice's device bypass, which had scattered the DTC's ed
 
 The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
 
-Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png (tuning curves at tt, osc bench), doc/plots/step.png (the 1 % frequency step, model against transistors at tt, loop bench), doc/plots/noise.png (phase noise by source at tt, jitter estimate), doc/plots/lock.png (the whole transistor deck settling from 1 ns at tt, an earlier run of the loop_whole bench).
+Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png (tuning curves at tt, osc bench), doc/plots/step.png (the 1 % frequency step, model against transistors with the extracted DTC at tt, loop bench), doc/plots/noise.png (phase noise by source at tt, jitter estimate), doc/plots/lock.png (the whole transistor deck settling from 1 ns at tt, an earlier run of the loop_whole bench).
 
 ## Use
 

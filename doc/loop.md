@@ -181,7 +181,7 @@ Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, o
 
 Every check held at every corner, so lock_typical and lock_corners hold on the extracted DTC. The `fb` edges come from the step runs' waveforms, measured after the runs. At ff the output over the last 8 cycles now lies 6.4 % of the step below the new channel, where the same extraction under device bypass lay at 10.6 % and missed the settled check (doc/failures/dtc-extracted-loop-ff-settled.md).
 
-The model agrees within 6.3 % of the step at every corner, against 4.8 to 13.0 % on the DTC's schematic under bypass. Over all 50 cycles after the step the two differ by 0.14, 0.17 and 0.16 MHz rms at tt, ss and ff, with means within 0.02 MHz, where the schematic's runs under bypass differed by 0.34, 0.35 and 0.18 MHz. The transistors undershoot a little more than the model (by 18.6, 15.4 and 23.7 % of the step at tt, ss and ff against 17.5, 14.0 and 21.3 %, 5-cycle means). doc/plots/step.png shows an earlier tt run on the schematic against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL` redraws it).
+The model agrees within 6.3 % of the step at every corner, against 4.8 to 13.0 % on the DTC's schematic under bypass. Over all 50 cycles after the step the two differ by 0.14, 0.17 and 0.16 MHz rms at tt, ss and ff, with means within 0.02 MHz, where the schematic's runs under bypass differed by 0.34, 0.35 and 0.18 MHz. The transistors undershoot a little more than the model (by 18.6, 15.4 and 23.7 % of the step at tt, ss and ff against 17.5, 14.0 and 21.3 %, 5-cycle means). doc/plots/step.png shows the tt run against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL`).
 
 The runs before these, on the DTC's schematic with bypass in both decks, locked at every corner with model_error_pct 11.3, 13.0 and 4.8 %, settled 8.2, 6.8 and 9.4 % of the step below the new channel, and took 49.0, 39.1 and 55.8 CPU-minutes on a machine running 10 to 17 simulations. Earlier runs still, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
 
