@@ -182,7 +182,7 @@ The spur at every corner lies 15 to 20 dB under the specification's -32 dBc. No 
 
 ### LMS against the DTC's INL
 
-The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from 255 down to about 210. The extraction's INL lies below its endpoint line there (-1.4 LSB at code 192 at tt), so at the endpoint gain those delays fall short of their share of the period and the LMS raises the gain until they do not.
+The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from about 250 down to 225, where the extraction's INL lies 0.5 to 1.2 LSB below its endpoint line at tt (1.4 LSB at code 192), while the codes just before each wrap, near 0, lie on it. At the endpoint gain the delays after the wrap therefore fall short of their share of the period, and the LMS raises the gain until their errors are early as often as late.
 
 `model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above.
 
