@@ -76,7 +76,9 @@ ngspice lowers trtol to 1 when XSPICE devices are present. Over 40 cycles of the
 | 25 ps | 7 | 3.9 ps | 418 s |
 | 100 ps | 1 | 3.4 ps | 360 s |
 
-The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU is on in both, and device bypass is off in both (DR-24). Bypass scattered the DTC's edges by a few picoseconds at any step and made the ring's frequency wander, and with the settling deck's step it shortened the DTC's full scale by up to 5 %, as the section on the settled error shows. On the extracted DTC at ff it left the step run's last 8 cycles 10.6 % of the step from the new channel, past the settled check, where a run without it gave 6.5 % (doc/failures/dtc-extracted-loop-ff-settled.md). It saved little time. At tt a 70-cycle whole-deck run took 2043 s of CPU without it against 1904 s with it, and the settling run 856 s against 865 s, each pair under the same load.
+The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU is on in both, and device bypass is off in both (DR-24). Bypass scattered the DTC's edges by a few picoseconds at any step and made the ring's frequency wander, and with the settling deck's step it shortened the DTC's full scale by up to 5 %, as the section on the settled error shows. On the extracted DTC at ff it left the step run's last 8 cycles 10.6 % of the step from the new channel, past the settled check, where a run without it gave 6.5 % (doc/failures/dtc-extracted-loop-ff-settled.md). Bypass costs about 30 % of CPU. The tt runs of the results, repeated by hand from their own folders with and without it, side by side under the same machine load, took 314 s against 240 s (settling run) and 564 s against 442 s (step run), with the same time points and Newton iterations within 0.1 %. Earlier pairs on the schematic, under loads that differed, gave 2043 s against 1904 s (a 70-cycle whole-deck run) and 856 s against 865 s (settling run).
+
+The same bench at tt on the extraction with bypass on in both decks, from a copy of the project outside it, locked with model_error_pct 13.4 against 4.6, a settling spread of 59.1 ps over the last 32 cycles against 20.8 ps, and the step run's last 8 cycles 9.1 % of the step from the new channel against 8.0 %.
 
 The whole deck's ring frequency depends on the time step. A held pass at tt from the same operating point and vctrl (0.8515 V) ran at 798.77 MHz with 25 ps and trtol 7, and at 800.73 MHz with 10 ps and trtol 1, 0.25 % faster. At 25 ps its period also varies by about 0.2 % from cycle to cycle, and frequencies measured over different windows of 20 to 45 ns in one held pass differed by up to 0.06 %.
 
@@ -187,7 +189,7 @@ The runs before these, on the DTC's schematic with bypass in both decks, locked 
 
 ### Run time
 
-The bench took 34.3, 27.5 and 39.4 minutes of CPU at tt, ss and ff, 101 CPU-minutes for the three corners against the 210 that the CI budget gives the row, and 17.5 to 27.5 minutes of wall time a corner. CPU on this machine follows its load closely: the same bench on the extraction took 84.7 CPU-minutes at ff without bypass and 71.5 with it while 5 to 9 simulations ran, and the schematic's runs above 39 to 56 minutes under 10 to 17.
+The bench took 34.3, 27.5 and 39.4 minutes of CPU at tt, ss and ff, 101 CPU-minutes for the three corners against the 210 that the CI budget gives the row, and 17.5 to 27.5 minutes of wall time a corner. CPU on this machine follows its load closely, beyond what the load average shows. The tt step run's transient ran for 1096 s of wall time inside the bench and 570 s when repeated by hand from its folder at a similar load average, the same bench on the extraction took 84.7 CPU-minutes at ff while 5 to 9 simulations ran, and the schematic's runs with bypass above 39 to 56 minutes under 10 to 17. The bench with bypass on at tt, from the copy above, took 14.5 CPU-minutes and 9.4 minutes of wall time.
 
 The wall time follows one chain. At tt it was 1.2 minutes of characterisation, 1.8 minutes for the whole deck's operating point, two held passes of about one minute each and 18.3 minutes for the step run (22.9 minutes at ff, with 1.7 for the operating point and one held pass). The settling run (8.6 to 11.7 minutes of wall time with its first pass) and the parameters finished on the other core 7 to 13 minutes before the step run. Of the CPU, the step run with its operating point and held passes takes 60 to 64 % and the settling run 28 to 32 %.
 
