@@ -40,7 +40,10 @@ def stimulus(cycles, vdd):
     # every source is inverted by its kit inverter
     ref = [(0.0, vdd)]
     fb = [(0.0, vdd)]
-    hold = [(0.0, vdd)]
+
+    # hold is high at the operating point and falls before the first cycle, so both flip-flops start
+    # reset as they do in the loop; with hold low the operating point can leave qb_u and qb_d half way
+    hold = [(0.0, 0.0)]
     trims = [[(0.0, vdd)] for _ in range(8)]
 
     def pulse(points, start):

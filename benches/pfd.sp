@@ -1,7 +1,9 @@
 pfd and sense flip-flop testbench
 .include setup.spice
 .include stimulus.spice
-.option method=trap trtol=1 reltol=1e-4
+* the search places decisions 0.16 ps apart, finer than the edge timing error at reltol=1e-4, which at
+* ff with high R and C gave a decision out of order
+.option method=trap trtol=1 reltol=1e-5
 
 vdd vdd 0 {vdd}
 vdd_refbuf vdd_refbuf 0 {vdd}

@@ -23,7 +23,10 @@ meas tran bias_ipump avg i(vpumpin) from=5u to=5.9u
 meas tran bias_idtc avg i(vdtcin) from=5u to=5.9u
 meas tran bias_imon avg i(vmonin) from=5u to=5.9u
 meas tran bias_ipump_off avg i(vpumpin) from=7.5u to=8u
-meas tran bias_start when i(vpumpin)=9e-6 rise=1
+* the pump's current follows vdd over its reference resistor, so start-up is timed to 90 % of its own
+* settled value
+let start_level = 0.9 * bias_ipump
+meas tran bias_start when i(vpumpin)=$&start_level rise=1
 print bias_ipump bias_idtc bias_imon bias_ipump_off bias_start
 .endc
 .end

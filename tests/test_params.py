@@ -132,6 +132,20 @@ class PumpRun(unittest.TestCase):
         self.assertAlmostEqual(found["icp_a"] / 100e-6, 1, places=3)
         self.assertAlmostEqual(found["pump_offset_s"], -10e-12, delta=0.05e-12)
 
+    def test_slope_alone_needs_no_sense_waveforms(self):
+        wave = self.wave(50e-6, 10e-12, decision=30e-12)
+        for name in ("v(ref)", "v(dn)", "v(sign)"):
+            del wave[name]
+        _, _, zero, slope = params.pump_slope(wave)
+        self.assertAlmostEqual(slope / 50e-6, 1, places=3)
+        self.assertAlmostEqual(zero, 10e-12, delta=0.05e-12)
+        _, _, zero, slope = params.pump_slope(self.wave(100e-6, -10e-12))
+        self.assertAlmostEqual(slope / 100e-6, 1, places=3)
+        self.assertAlmostEqual(zero, -10e-12, delta=0.05e-12)
+        del wave["i(vctrl)"]
+        with self.assertRaises(params.SimulationError):
+            params.pump_slope(wave)
+
     def test_missing_or_broken_runs_fail(self):
         wave = self.wave(50e-6, 10e-12)
         del wave["v(sign)"]

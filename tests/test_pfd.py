@@ -128,3 +128,43 @@ class DecisionBracket(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def pfd_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "pfd.py"
+    spec = importlib.util.spec_from_file_location("pfd_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class BenchStimulus(unittest.TestCase):
+    """The bench's sources drive kit inverters, so a source at 0 V holds a pin high."""
+
+    vdd = 1.8
+
+    def source(self, text, name):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        values = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+        return np.array(values[0::2]), np.array(values[1::2])
+
+    def test_hold_is_high_at_the_start_and_falls_before_the_first_edge(self):
+        bench = pfd_bench()
+        text = bench.stimulus([bench.Cycle(0.0), bench.Cycle(0.0)], self.vdd)
+        times, levels = self.source(text, "vhold_source")
+        self.assertEqual(levels[0], 0.0)
+        release = times[np.argmax(levels > self.vdd / 2)]
+        ref_times, ref_levels = self.source(text, "vref_source")
+        first_edge = ref_times[np.argmax(ref_levels < self.vdd / 2)]
+        self.assertLess(release, first_edge - 1e-9)
+        self.assertTrue(np.all(levels[times > release] == self.vdd))
+
+    def test_a_held_first_cycle_keeps_hold_high(self):
+        bench = pfd_bench()
+        text = bench.stimulus([bench.Cycle(0.0, hold=True), bench.Cycle(0.0)], self.vdd)
+        times, levels = self.source(text, "vhold_source")
+        self.assertTrue(np.all(levels[times < bench.START + bench.PERIOD / 2] == 0.0))
+        self.assertEqual(levels[-1], self.vdd)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -29,6 +30,7 @@ BENCHES = {
     "divider": ("python3 benches/divider.py", ["slow_low_rc", "fast_high_rc"]),
     "dtc_inl": ("python3 benches/dtc.py --inl", list(CROSSINGS)),
     "dtc_range": ("python3 tools/crossings.py dtc-range", list(CROSSINGS)),
+    "loop": ("python3 tools/crossings.py loop-gain", list(CROSSINGS)),
 }
 
 # full scales that the DTC must reach: one oscillator period at each end of the range
@@ -157,6 +159,41 @@ def dtc_range():
     return 0
 
 
+def loop_gain():
+    """The model's bandwidth and phase margin over the channels at the corner of the SIGNOFF variables.
+
+    The band table, the pump's slope and the filter are measured by the model's own parameter code.
+    The model bench's parameter stage also characterises the DTC and the sense flip-flop, which take no
+    part in the loop gain, and it stops where either misses its range, so it is not run here.
+    """
+    sys.path.insert(0, str(ROOT))
+    from venfracsynth import measure, model, ngspice, params
+
+    started = time.process_time()
+    try:
+        header, netlist, folder = ngspice.signoff_paths()
+        vdd = ngspice.corner_vdd()
+        folder.mkdir(parents=True, exist_ok=True)
+        _, _, zero, slope = params.pump_slope(params.pump_run(folder / "pump", header, netlist, vdd))
+        found = {"vdd": vdd, "fref_hz": params.FREF_HZ, "icp_code": params.ICP_CODE, "icp_a": slope,
+                 "pump_offset_s": zero}
+        found.update(params.loop_filter(folder / "filter", header, netlist, vdd))
+        found["bands"] = params.band_table(folder / "bands", header, netlist, vdd)
+        (folder / "loop_params.json").write_text(json.dumps(found, indent=1) + "\n")
+        print(f"icp_ua = {slope * 1e6:.3f}")
+        print(f"r_kohm = {found['r_ohm'] / 1e3:.3f}")
+        print(f"icp_r_v = {slope * found['r_ohm']:.4f}")
+        print(f"c1_pf = {found['c1_f'] * 1e12:.3f}")
+        print(f"c2_pf = {found['c2_f'] * 1e12:.4f}")
+        model.report_loop(found, folder)
+    except (ngspice.SimulationError, measure.MeasurementError, model.PlantError) as error:
+        print(f"loop-gain failed: {error}", file=sys.stderr)
+        return 1
+    children = os.times()
+    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.0f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="command", required=True)
@@ -167,6 +204,7 @@ def main():
     one.add_argument("bench", choices=BENCHES)
     every = commands.add_parser("all", help="run every bench at its crossings, one at a time")
     commands.add_parser("dtc-range", help="DTC full scale at gain codes 0 and 511, under SIGNOFF variables")
+    commands.add_parser("loop-gain", help="the model's bandwidth and phase margin, under SIGNOFF variables")
     for command in (one, every):
         command.add_argument("--folder", type=Path, default=FOLDER, help="where the runs go")
     arguments = parser.parse_args()
@@ -176,6 +214,8 @@ def main():
         return 0
     if arguments.command == "dtc-range":
         return dtc_range()
+    if arguments.command == "loop-gain":
+        return loop_gain()
     if arguments.command == "run":
         return run(arguments.crossing, arguments.bench, arguments.folder)
     failed = [(bench, crossing) for bench, (_, crossings) in BENCHES.items() for crossing in crossings

@@ -124,15 +124,33 @@ def decisions(time, sign, vdd, cycles):
 
 def pump_and_sense(folder, header, netlist, vdd):
     """Icp at code 2, the zero-charge offset, the minimum pulse and the sense decision point, from one run."""
+    return pump_figures(pump_run(folder, header, netlist, vdd), vdd)
+
+
+def pump_run(folder, header, netlist, vdd):
+    """Waveforms of the pump and sense run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    offsets, charged, sensed = pump_plan()
+    offsets, _, _ = pump_plan()
     pump_stimulus(folder, vdd, offsets)
     extra = [f'.include "{dtc.standard_cells()}"', f".csparam run_stop={edge(len(offsets)) + 0.5e-9:.6g}"]
     write_setup(folder, header, netlist, params={"period": PERIOD, "start": START}, extra=extra)
     (folder / "pump_icp.txt").unlink(missing_ok=True)
     run_deck(ROOT / "benches" / "pump_icp.sp", folder)
-    return pump_figures(read_wrdata(folder / "pump_icp.txt"), vdd)
+    return read_wrdata(folder / "pump_icp.txt")
+
+
+def pump_slope(wave):
+    """Net charge of every charge cycle, their offsets, and the zero and slope of the line within 40 ps."""
+    offsets, charged, _ = pump_plan()
+    if "i(vctrl)" not in wave:
+        raise SimulationError("pump run wrote no i(vctrl)")
+    charges = np.array([charge.net_charge(wave["time"], wave["i(vctrl)"], edge(cycle), edge(cycle + 1))
+                        for cycle in charged])
+    applied = np.array([offsets[cycle] for cycle in charged])
+    small = np.abs(applied) <= SMALL_SIGNAL_S + 1e-15
+    zero, slope = charge.zero_offset(applied[small], charges[small])
+    return charges, applied, zero, slope
 
 
 def pump_figures(wave, vdd):
@@ -143,10 +161,7 @@ def pump_figures(wave, vdd):
             raise SimulationError(f"pump run wrote no {name}")
     time = wave["time"]
 
-    charges = np.array([charge.net_charge(time, wave["i(vctrl)"], edge(cycle), edge(cycle + 1)) for cycle in charged])
-    applied = np.array([offsets[cycle] for cycle in charged])
-    small = np.abs(applied) <= SMALL_SIGNAL_S + 1e-15
-    zero, slope = charge.zero_offset(applied[small], charges[small])
+    charges, applied, zero, slope = pump_slope(wave)
     # the curve takes the fitted line near zero, so that its zero and slope there are those of Icp
     curve = [float(slope * (offset - zero)) if abs(offset) <= SMALL_SIGNAL_S + 1e-15
              else float(np.mean(charges[applied == offset])) for offset in CHARGE_OFFSETS]
