@@ -25,6 +25,7 @@ CROSSINGS = {
 BENCHES = {
     "pfd": ("python3 benches/pfd.py", list(CROSSINGS)),
     "pfd_pump": ("python3 benches/pfd_pump.py", list(CROSSINGS)),
+    "pump_dc": ("python3 benches/pump_dc.py", list(CROSSINGS)),
     "osc": ("python3 benches/osc.py", list(CROSSINGS)),
     "duty": ("python3 benches/duty.py", list(CROSSINGS)),
     "divider": ("python3 benches/divider.py", ["slow_low_rc", "fast_high_rc"]),
