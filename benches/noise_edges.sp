@@ -25,6 +25,8 @@ xwire fb 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 xpfdin fb 0 0 vdd vdd fb_pfd sky130_fd_sc_hd__inv_2
 xclkin fb 0 0 vdd vdd fb_clk sky130_fd_sc_hd__inv_2
 
+* the start latch has three operating points with div and fb low; lead it to its reset state
+.nodeset v(xdtc.q)=0 v(xdtc.qb)={vdd}
 .option method=trap reltol=1e-4
 .control
 set num_threads=1
