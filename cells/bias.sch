@@ -213,7 +213,7 @@ T {vref = 0.463 vdd, so that vr/R4-R9 is 10 uA at tt} 2240 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l12 lab=vrb}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 30 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 30 0 0 {name=l13 lab=en}
-T {en low: divider off, wide so its drop is 0.1% of vref} 2260 90 0 0 0.2 0.2 {}
+T {en low: divider off; wide, so R3 sets the ratio} 2260 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2980 -170 0 1 {name=l14 lab=vref}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -300 0 0 {name=M20 W=8 L=2 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2660 -220 0 0 {name=l15 lab=da}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 3020 -300 0 0 {name=l20 lab=en}
 T {en low: pump current off} 2980 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3160 -150 0 1 {name=l21 lab=pg}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=M22 W=8 L=2 nf=1 mult=2 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives vr, low gm for the loop's second pole} 3240 -360 0 0 0.2 0.2 {}
+T {drives vr; M5 copies it, long for matching} 3240 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 -90 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3040 -20 0 0 {name=l22 lab=cz}
 C {sky130_fd_pr/res_high_po.sym} 3040 10 0 0 {name=R10 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}

@@ -6,7 +6,7 @@ The pfd cell holds the tri-state phase-frequency detector that drives the pump a
 
 Each of the two flip-flops is a two-stage dynamic circuit with its data input tied high. Node a is precharged through a pMOS stack while the buffered input is low, and reset or hold pulls it low. The output node qb is pulled down through two series nMOS devices (input next to qb, a at the foot) when the input rises with a high, and is pulled up by a pMOS as soon as a falls. A flip-flop that has been reset while its input is still high stays reset until the input has fallen and risen again. Both dynamic nodes hold their state for at most half a reference period.
 
-The reset is the AND of both outputs, taken as a NOR of the two qb nodes and delayed by four inverters. The NOR's pull-up is split into two half-width stacks with the inputs in opposite order, so that up and dn see the same reset delay whichever arrives last. The minimum pulse on up and dn (both high at zero phase error) is what keeps the pump free of a dead zone.
+The reset is the AND of both outputs, taken as a NOR of the two qb nodes and delayed by four inverters. The NOR's pull-up is split into two half-width stacks with the inputs in opposite order, so that up and dn see the same reset delay whichever arrives last. The minimum pulse on up and dn (both high at zero phase error) is what keeps the pump free of a dead zone, and its design window is 150 to 300 ps. The second inverter of the delay (M33/M34, 0.42/0.84 um) is half the width of the other three, which puts the shortest pulse at 153 ps with ff devices and high R and C and the longest at 293 ps at ss.
 
 Hold is a third input of each precharge stack and a second pull-down on each a node. While hold is high both flip-flops stay reset, so up and dn are low and up_b and dn_b are high whatever ref and fb do. After hold falls, each flip-flop responds to the next rising edge of its input.
 
@@ -45,33 +45,32 @@ refbuf is a six-transistor Schmitt trigger followed by three inverters of rising
 
 ## Results
 
-The figures below come from the schematic (benches/pfd.py, one run of the command bench at each corner). Offsets are fb minus ref at the pfd pins, so a positive offset is a late fb.
+The figures below come from the schematic without mismatch, one run of benches/pfd.py at each corner by `signoff sim CONFIG pfd --corner C --samples 0 -j 1`, where CONFIG includes signoff/venfracsynth.toml and adds the bench as a command bench on refbuf and pfd (the sign-off configuration holds no row that reads it). Offsets are fb minus ref at the pfd pins, so a positive offset is a late fb. The crossings of corner and passives are in Crossings, section Reference buffer and phase detector.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Minimum up or dn pulse, over offsets (ps) | 202.6 to 206.3 | 278.7 to 287.4 | 154.7 to 156.1 |
-| Reset delay, later flip-flop to the reset node (ps) | 151.6 | 200.2 | 120.6 |
-| Gain of up minus dn width against offset | 1.0028 | 1.0034 | 1.0023 |
-| Worst departure from a straight line, -500 to 500 ps (ps) | 0.91 | 1.19 | 0.62 |
-| Offset where up and dn are equal (ps) | -1.54 | -1.14 | -2.67 |
-| Worst skew, up against up_b (ps) | -1.16 | -2.40 | -3.11 |
-| Worst skew, dn against dn_b (ps) | -1.16 | -2.44 | -3.10 |
+| Minimum up or dn pulse, over offsets (ps) | 205.6 to 209.5 | 284.2 to 293.3 | 154.4 to 155.6 |
+| Reset delay, later flip-flop to the reset node (ps) | 158.4 | 207.9 | 124.6 |
+| Gain of up minus dn width against offset | 1.0027 | 1.0037 | 1.0021 |
+| Worst departure from a straight line, -500 to 500 ps (ps) | 0.87 | 1.12 | 0.70 |
+| Offset where up and dn are equal (ps) | -1.55 | -1.17 | -2.55 |
+| Skew of up_b against up at the pulse's start and end, dn_b against dn within 0.02 ps (ps) | -0.30, 4.57 | -0.31, 6.10 | -1.16, 3.10 |
 | up or dn pulses while hold is high | 0 | 0 | 0 |
-| Trim range about code 128, smaller side (ps) | 135.4 | 178.6 | 101.9 |
-| Trim step, largest of 0-1, 127-128, 128-129 and 254-255 (ps) | 1.10 | 1.50 | 0.84 |
-| Decision point at code 128 less the equal-pulse offset (ps) | 0.72 | 5.31 | -0.31 |
-| Latch decision time, 5 ps or more from the point (ps) | 47.3 | 76.7 | 32.5 |
-| Slowest latch decision seen (ps) | 204 | 448 | 104 |
-| Offset band with more than twice the decision time (ps) | 1.28 | 2.40 | 0.96 |
-| Sense clock to sign, median (ps) | 228 | 313 | 140 |
-| ref pin to sign, median (ps) | 859 | 1214 | 611 |
-| ref rise and fall, 10 to 90% (ps) | 31.6, 24.4 | 41.9, 33.9 | 25.1, 19.4 |
+| Trim range about code 128, smaller side (ps) | 136.2 | 177.9 | 101.4 |
+| Trim step, largest of 0-1, 127-128, 128-129 and 254-255 (ps) | 1.09 | 1.50 | 0.81 |
+| Decision point at code 128 less the equal-pulse offset (ps) | 0.82 | 5.62 | -0.18 |
+| Latch decision time, 5 ps or more from the point (ps) | 47.2 | 76.6 | 32.5 |
+| Slowest latch decision seen (ps) | 208 | 471 | 96 |
+| Offset band with more than twice the decision time (ps) | 2.24 | 3.04 | 0.80 |
+| Sense clock to sign, median (ps) | 228 | 313 | 171 |
+| ref pin to sign, median (ps) | 851 | 1231 | 649 |
+| ref rise and fall, 10 to 90% (ps) | 31.3, 24.2 | 41.3, 33.7 | 24.9, 19.1 |
 | refbuf power at 50 MHz (uW) | 11.4 | 10.5 | 12.5 |
-| pfd power at 50 MHz (uW) | 156.5 | 143.9 | 177.7 |
+| pfd power at 50 MHz (uW) | 160.7 | 148.0 | 181.0 |
 
-The residual sense offset at tt is below one trim step. At ss the decision point moves 5.3 ps later, which the offset loop takes out along with the pump's own offset. The latch never decided wrongly in the runs: every decision of the search lay on the correct side of the point found, down to 0.08 ps from it. Within 1 to 2.4 ps of the point it takes more than twice its usual time, and the slowest decision seen took 448 ps at ss, well inside the reference period. The regeneration time constant, from the decision time against the logarithm of the offset, is about 29 ps at tt, 60 ps at ss and 15 ps at ff.
+The residual sense offset at tt is below one trim step. At ss the decision point moves 5.6 ps later, which the offset loop takes out along with the pump's own offset. The latch never decided wrongly in the runs: every decision of the search lay on the correct side of the point found. Within 1 to 3 ps of the point it takes more than twice its usual time, and the slowest decision seen took 471 ps at ss, well inside the reference period. The regeneration time constant, from the decision time against the logarithm of the offset, is about 24 ps at tt, 43 ps at ss and 15 ps at ff.
 
-The minimum pulse spreads by 1.84 between ss and ff. The ff value (155 ps) is the one closest to its 150 ps limit, and ss stays 13 ps under 300 ps. Delays built from gates alone spread by about 1.8 over these corners, and the kit's resistors and MIM capacitors move with the gates (up about 15 to 20% at ss, down as much at ff), so an RC delay does not narrow the spread.
+Over the corners and the four crossings the minimum pulse runs from 153.1 ps (ff devices with high R and C) to 293.4 ps (ss devices at 125 °C with low R and C), a ratio of 1.92 against the 2.0 that the window allows. Delays built from gates alone spread by about 1.8 to 1.9 over these corners, and the kit's resistors and MIM capacitors move with the gates at the sign-off corners (up about 15 to 20% at ss, down as much at ff), so an RC delay would not narrow the spread. The reset delay was lengthened only until the fast end cleared 150 ps, which leaves about 3 ps at the fast end and 7 ps at the slow end. Before the change the same bench gave 147.0 ps with ff devices and high R and C, and its pulse run gave at most 285.7 ps at ss (failure note "PFD: minimum pulse under 150 ps with ff devices and high R and C"). The pulse into the pump itself, under mismatch, is given in the pump notes.
 
 ## Testbench
 
@@ -84,6 +83,8 @@ The runs are:
 3. Nine trim codes with fb 1 ns late, which give the sense clock delay and the steps.
 4. Four search runs for the decision point. The first brackets code 128 within 80 ps of the equal-pulse offset, the next two narrow codes 0, 128 and 255 together, and the last places seven points within the remaining 1.3 ps at code 128. Every run checks that the decisions fall from 1 to 0 as the offset grows.
 
-The measurements are in venfracsynth/pfd.py with known-answer tests in tests/test_pfd.py. The bench took 291 s of CPU at tt, 262 s at ss and 338 s at ff.
+Every run starts from its operating point with hold high, and hold falls 2.5 ns before the first cycle, so both flip-flops start reset as they do in the loop. With hold low at the operating point, the ss devices at -40 °C left both dynamic output nodes half way between the rails and the first cycle was lost (failure note "PFD bench: first cycle lost at the slow and cold crossing"). The solver uses reltol = 1e-5, because the last search run places decisions 0.16 ps apart and at reltol = 1e-4 the edge timing error reordered one of them at ff with high R and C (failure note "PFD bench: search decisions out of order at reltol 1e-4").
 
-Not covered: mismatch samples, an extracted layout, the crossing corners and the Schmitt thresholds of refbuf. The equal-pulse offset depends on the fb edge, which here comes from a kit inverter and not from the DTC. The trim steps are measured at the major carries and the ends only.
+The measurements are in venfracsynth/pfd.py with known-answer tests in tests/test_pfd.py, which also hold the bench's start with hold high. The bench took 168 s of CPU at tt, 166 s at ss and 180 s at ff on one thread. At ff with high R and C the run at reltol = 1e-4 had taken 85 s up to its last search run, where it stopped, and the whole run at reltol = 1e-5 took 176 s.
+
+Not covered: mismatch samples, an extracted layout and the Schmitt thresholds of refbuf. The equal-pulse offset depends on the fb edge, which here comes from a kit inverter and not from the DTC. The trim steps are measured at the major carries and the ends only.
