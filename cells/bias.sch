@@ -205,11 +205,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M6 W=8 L=2 nf=1 mult=4 ad="'8
 T {output, matches M3, 1.5% over 0.3-1.3 V} 1760 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M7 W=8 L=2 nf=1 mult=4 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29 / 8'" nrs="'0.29 / 8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {output, matches M3, 1.5% over 0.3-1.3 V} 2060 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2420 -230 0 0 {name=R2 W=0.35 L=117.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2420 -230 0 0 {name=R2 W=0.35 L=115.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2380 -230 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2420 -110 0 0 {name=R3 W=0.35 L=102.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2420 -110 0 0 {name=R3 W=0.35 L=104.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2380 -110 0 0 {name=l11 lab=vss}
-T {vref = 0.463 vdd, so that vr/R4-R9 is 10 uA at tt} 2240 -330 0 0 0.2 0.2 {}
+T {vref = 0.475 vdd, so that vr over R4 to R9 is 10.2 uA at tt} 2240 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l12 lab=vrb}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 30 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 30 0 0 {name=l13 lab=en}
