@@ -39,38 +39,60 @@ Every run below was made once with `python3 tools/crossings.py run CROSSING BENC
 
 ### Reference buffer and phase detector
 
-The slow_cold column comes from a copy of benches/pfd.py that starts both phase-detector flip-flops in their reset state by `.ic`, because the bench as committed stopped in its first cycle there (doc/failures/pfd-crossing-start-state.md).
-
-| Figure | slow_cold (copy) | fast_hot | slow_low_rc | fast_high_rc | Limit |
-|---|---|---|---|---|---|
-| Minimum up or dn pulse over the offsets (ps) | 246.7 to 251.2 | 196.0 to 202.9 | 276.8 to 285.9 | 147.0 to 148.4 | 150 to 300, design |
-| Reset delay (ps) | 200.4 | 143.3 | 200.5 | 118.8 | |
-| Gain of up minus dn against offset | 1.0032 | 1.0042 | 1.0038 | 1.0028 | |
-| Worst departure from a line (ps) | 0.87 | 1.41 | 1.26 | 0.84 | |
-| Offset where up and dn are equal (ps) | -3.21 | -2.54 | -1.21 | -2.53 | |
-| Worst skew of an output against its complement (ps) | 9.02 | 2.59 | 5.88 | 4.41 | |
-| up or dn pulses while hold is high | 0 | 0 | 0 | 0 | 0 |
-| Decision point at trim 128 less the equal-pulse offset (ps) | 1.39 | 5.18 | 5.69 | -0.21 | |
-| Trim range about code 128, smaller side (ps) | 153.7 | 122.7 | 178.0 | 100.9 | 80 min, design |
-| Largest trim step (ps) | 1.38 | 0.99 | 1.47 | 0.82 | 2, design |
-| Slowest latch decision seen (ps) | 364.9 | 207.1 | 460.3 | 103.1 | |
-| ref pin to sign, median (ps) | 1109 | 849 | 1257 | 678 | |
-| refbuf and pfd power at 50 MHz (uW) | 9.9, 139.3 | 11.6, 170.5 | 10.4, 147.2 | 12.8, 183.4 | |
-
-The minimum pulse at fast_high_rc lies 3 ps under its design floor (doc/failures/pfd-crossing-min-pulse.md). The largest sense clock to sign delay seen at slow_cold was 2564 ps, in a search cycle next to the decision point, against 10 ns before the logic captures sign on the falling reference edge.
-
-### Pump, bias and filter path
+These runs are of the phase detector with the second inverter of its reset delay at half width, with the bench starting every run with hold high and its solver at reltol = 1e-5 (Phase-frequency detector, sense flip-flop and reference buffer).
 
 | Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
 |---|---|---|---|---|---|
-| Bias current into the pump (uA) | 6.66 | 16.04 | 17.11 | 6.59 | |
-| Icp at code 0, mid-window (uA) | 17.7 | 42.2 | 45.6 | 17.1 | |
-| Static phase error, worst of three vctrl points (ps) | 14.5 | 8.1 | 16.5 | 8.2 | 60 max |
-| Reset pulse into the pump (ps) | 256.3 | 207.6 | 289.4 | 155.1 | |
+| Minimum up or dn pulse over the offsets (ps) | 261.3 to 265.2 | 199.4 to 206.6 | 284.4 to 293.4 | 153.1 to 154.3 | 150 to 300, design |
+| Reset delay (ps) | 214.4 | 146.6 | 207.9 | 124.6 | |
+| Gain of up minus dn against offset | 1.0028 | 1.0039 | 1.0035 | 1.0023 | |
+| Worst departure from a line (ps) | 0.80 | 1.29 | 1.07 | 0.75 | |
+| Offset where up and dn are equal (ps) | -3.18 | -2.56 | -1.18 | -2.55 | |
+| Worst skew of an output against its complement (ps) | 8.98 | 2.62 | 5.84 | 4.37 | |
 | up or dn pulses while hold is high | 0 | 0 | 0 | 0 | 0 |
-| Pump power mid-window, bias power (uW) | 156.9, 60.1 | 368.7, 141.5 | 390.3, 150.0 | 173.8, 69.0 | |
+| Decision point at trim 128 less the equal-pulse offset (ps) | 1.23 | 5.07 | 5.68 | -0.07 | |
+| Trim range about code 128, smaller side (ps) | 153.9 | 122.3 | 177.9 | 101.4 | 80 min, design |
+| Largest trim step (ps) | 1.29 | 0.98 | 1.52 | 0.81 | 2, design |
+| Slowest latch decision seen (ps) | 347.2 | 273.8 | 486.9 | 101.2 | |
+| ref pin to sign, median (ps) | 1083 | 807 | 1251 | 648 | |
+| refbuf and pfd power at 50 MHz (uW) | 9.9, 139.4 | 11.6, 169.9 | 10.4, 146.8 | 12.8, 182.4 | |
+| Wall time of the run on one thread (s) | 182 | 163 | 173 | 198 | |
 
-The static phase error holds at every crossing. The bench's start-up figure, the first rise of the pump's bias current through 9 uA, came 0.68 to 0.78 us after the supply started at every crossing. Where the current settles under 9 uA (slow_cold, fast_high_rc) that rise is the start-up kick: a rerun of the bench's start-up deck at slow_cold that also wrote the current showed a 14.4 uA peak at 0.78 us and the settled 6.66 uA from 1.2 us. The bias current, 10.0 to 10.35 uA over the corners, spreads from 6.59 to 17.11 uA here, and Icp with it (doc/failures/bias-crossing-current.md). With the model's parameters measured at slow_low_rc, the model puts the loop bandwidth at 3.09 to 3.53 MHz over the channels, above the specification's 3 MHz.
+The minimum pulse holds its window at every crossing, with 3.1 ps to spare at ff with high R and C and 6.6 ps at ss with low R and C. Before the change the bench gave 147.0 to 148.4 ps at fast_high_rc (failure note "PFD: minimum pulse under 150 ps with ff devices and high R and C"). The bench now runs through at slow_cold without an `.ic` on the flip-flops (failure note "PFD bench: first cycle lost at the slow and cold crossing"). The largest sense clock to sign delay seen at slow_cold was 2142 ps, in a search cycle next to the decision point, against 10 ns before the logic captures sign on the falling reference edge.
+
+### Pump, bias and filter path
+
+These runs are of the bias with the pump's current referred to six units of the filter's resistor (Charge pump, loop filter and bias, section Bias). The pfd_pump and pump_dc rows come from `python3 tools/crossings.py run CROSSING pfd_pump` and `pump_dc`, without mismatch.
+
+| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|
+| Bias current into the pump (uA) | 8.81 | 10.64 | 10.81 | 9.60 | |
+| idtc, from the beta multiplier (uA) | 6.65 | 16.00 | 17.06 | 6.58 | |
+| Icp at code 0, mid-window, from the charge (uA) | 23.5 | 27.9 | 28.9 | 24.8 | |
+| Static phase error, worst of three vctrl points (ps) | 13.0 | 7.9 | 13.2 | 6.7 | 60 max |
+| Reset pulse into the pump (ps) | 270.2 | 211.2 | 297.1 | 161.0 | |
+| up or dn pulses while hold is high | 0 | 0 | 0 | 0 | 0 |
+| Time to 90% of the settled pump current after the supply ramp (us) | 0.84 | 0.70 | 0.73 | 0.74 | |
+| Pump power mid-window, bias power (uW) | 204.4, 101.9 | 249.8, 190.2 | 251.7, 198.7 | 247.5, 118.9 | |
+| Source at vdd - 0.5 V against mid-window, worst code (%) | -0.07 | -0.54 | -1.52 | -0.06 | |
+| Sink at 0.5 V against mid-window, worst code (%) | -0.05 | -0.37 | -0.14 | -0.08 | |
+| Dump minus vctrl at code 0, at 0.5 V, mid and vdd - 0.5 V (mV) | -0.33, -0.41, -1.15 | -0.08, -0.47, -0.88 | -0.20, -0.60, -1.25 | -0.09, -0.26, -0.62 | |
+
+The pump's bias current now runs from 8.81 to 10.81 uA here, against 6.59 to 17.11 uA when it came from the beta multiplier, and the static phase error holds at every crossing. The headroom figures are those of the pump_dc bench at each code, so the worst case is code 7. Run through the same bench with the former bias, the source at vdd - 0.5 V had been 4.1% low at fast_hot and 12.2% low at slow_low_rc, where the pump ran at 40 to 43 uA at code 0, and the dump offset had reached -1.92 mV at slow_cold.
+
+The loop's gain at each crossing comes from `python3 tools/crossings.py run CROSSING loop`, which measures the band table, the pump's slope within 40 ps at code 2 and the filter with the model's own parameter code (venfracsynth/params.py) and then runs the model's sweep over the 401 channels. It leaves out the DTC and the sense flip-flop, which take no part in the loop gain: the model bench's parameter stage characterises both and stops where the DTC's full scale is out of reach, as at slow_cold and fast_high_rc (failure note "DTC: full scale out of reach at three crossings"), and it keeps trim steps for tt, ss and ff alone. The earlier slow_low_rc figures (3.09 to 3.53 MHz) came from a run of the parameter code outside this tool, which no committed command reproduces.
+
+| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
+|---|---|---|---|---|---|
+| Icp at code 2 within 40 ps (uA) | 46.82 | 56.28 | 57.58 | 49.92 | |
+| R (kohm), C1 (pF) | 15.37, 39.28 | 12.76, 30.96 | 12.57, 30.95 | 15.62, 39.28 | |
+| Icp times R (V) | 0.720 | 0.718 | 0.724 | 0.779 | |
+| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.158 (630 MHz), 2.391 (475 MHz) | 1.876 (800 MHz), 2.014 (421 MHz) | 1.695 (800 MHz), 2.001 (405 MHz) | 2.359 (403 MHz), 2.532 (795 MHz) | 1 to 3 |
+| Lowest phase margin (deg) | 60.1 (475 MHz) | 59.3 (800 MHz) | 58.6 (800 MHz) | 59.6 (795 MHz) | 50 min |
+| Channels with vctrl outside the window | 77 | 9 | 0 | 0 | |
+| Wall time of the run on one thread (s) | 186 | 193 | 189 | 224 | |
+
+Icp times R lies 4.5 to 5.3% under its tt value (0.758 V from the model bench at tt) at the three crossings at 1.71 V and 2.8% above it at fast_high_rc, at 1.89 V, as the supply gives. Before the change the model's parameters at slow_low_rc gave Icp times R of 1.148 V and 3.09 to 3.53 MHz. At slow_cold the ring's highest band ends at 723 MHz and at fast_hot its lowest band starts at 409 MHz (Ring and combiner, below), so for those channels the model places vctrl on the band's parabola beyond the window. The figures there show the loop gain that the pump and filter give, not a lock the ring can reach.
 
 ### Ring and combiner
 
@@ -121,9 +143,6 @@ Each miss below stands on signoff/pending under a key of its own.
 | ring | slow_cold | highest band 723.1 MHz, 800 MHz out of reach | doc/failures/ring-crossing-range.md | crossing_ring_range |
 | ring | fast_hot | lowest band 408.8 MHz, 400 MHz out of reach | doc/failures/ring-crossing-range.md | crossing_ring_range |
 | ring, combiner | slow_cold | duty cycle at 800 MHz not measured | no band reaches 800 MHz | crossing_ring_range |
-| bias, pump | slow_low_rc | model bandwidth 3.09 to 3.53 MHz, over 3 MHz | doc/failures/bias-crossing-current.md | crossing_bias_bandwidth |
 | DTC | slow_cold, fast_high_rc | full scale at gain code 0 over 1245 ps, no end edge at the top codes | doc/failures/dtc-crossing-range.md | crossing_dtc_range |
 | DTC | fast_hot | full scale at gain code 511 under 2490 ps | doc/failures/dtc-crossing-range.md | crossing_dtc_range |
 | DTC | slow_cold, fast_high_rc | INL not measured | the fast INL bench's gain search stops | crossing_dtc_range |
-| pfd | fast_high_rc | minimum pulse 147.0 ps, under the 150 ps design floor | doc/failures/pfd-crossing-min-pulse.md | crossing_pfd_min_pulse |
-| pfd bench | slow_cold | the bench as committed stops in its first cycle | doc/failures/pfd-crossing-start-state.md | crossing_pfd_bench_start |

@@ -16,4 +16,13 @@ The model's parameters measured at ss, 125 °C with low R and C (the loop's own 
 
 Cause: a beta multiplier's current goes as 1/(µCox·R²), so Icp·R goes as 1/(µCox·R). Slow devices and heat lower µCox and raise the current, and high R lowers it. The slow corner is hot with high R and the fast corner cold with low R, so the three cancel there. At each crossing one of them is turned round, and the current follows the other two.
 
-Fix: none yet. Icp·R must stay within the bandwidth window at the crossings. A bias current set by a fixed voltage across a res_high_po matched to the filter's R would hold Icp·R. An Icp code chosen at start-up from a measured current would also serve. The same current feeds the DTC's gain DAC, which needs gain code 305 at ss, 125 °C with low R and C against 96 at tt, and whose full scale misses one of the two periods at the other three crossings (doc/failures/dtc-crossing-range.md). It will also feed the monitor's integrators.
+Fix: the pump's current no longer comes from the beta multiplier. An amplifier holds 0.475 vdd across six res_high_po units of the filter resistor's geometry, and a copy of the driving pMOS sources ipump (Charge pump, loop filter and bias, section Bias). Icp times R is then 0.475 vdd times a ratio of resistors of one kind, so it moves with the supply alone. With the same benches at the crossings (tools/crossings.py run CROSSING pfd_pump and loop):
+
+| Crossing | Bias current into the pump (uA) | Icp at code 2 times R, from the model's parameter code (V) | Model bandwidth over the channels (MHz) |
+|---|---|---|---|
+| slow_cold | 8.81 | 0.720 | 2.16 to 2.39 |
+| fast_hot | 10.64 | 0.718 | 1.88 to 2.01 |
+| slow_low_rc | 10.81 | 0.724 | 1.70 to 2.00 |
+| fast_high_rc | 9.60 | 0.779 | 2.36 to 2.53 |
+
+The phase margin is 58.5° or more at every crossing. The DTC and the monitor keep the beta multiplier's current, 10 uA at tt and 6.6 to 17.1 uA at the crossings, because the DTC's full scale is to be made to follow the oscillator period on its own side (failure note "DTC: full scale out of reach at three crossings").
