@@ -78,7 +78,7 @@ These runs are of the bias with the pump's current referred to six units of the 
 | Sink at 0.5 V against mid-window, worst code (%) | -0.05 | -0.37 | -0.14 | -0.08 | |
 | Dump minus vctrl at code 0, at 0.5 V, mid and vdd - 0.5 V (mV) | -0.33, -0.41, -1.15 | -0.08, -0.47, -0.88 | -0.20, -0.60, -1.25 | -0.09, -0.26, -0.62 | |
 
-The pump's bias current now runs from 8.81 to 10.81 uA here, against 6.59 to 17.11 uA when it came from the beta multiplier, and the static phase error holds at every crossing. The headroom figures are those of the pump_dc bench at each code, so the worst case is code 7. Run through the same bench with the former bias, the source at vdd - 0.5 V had been 4.1% low at fast_hot and 12.2% low at slow_low_rc, where the pump ran at 40 to 43 uA at code 0, and the dump offset had reached -1.92 mV at slow_cold.
+The pump's bias current now runs from 8.81 to 10.81 uA here, against 6.59 to 17.11 uA when it came from the beta multiplier, and the static phase error holds at every crossing. The headroom figures are those of the pump_dc bench, worst over the eight codes. Run through the same bench with the former bias, the source at vdd - 0.5 V had been 4.1% low at fast_hot and 12.2% low at slow_low_rc, where the pump ran at 40 to 43 uA at code 0, and the dump offset had reached -1.92 mV at slow_cold.
 
 The loop's gain at each crossing comes from `python3 tools/crossings.py run CROSSING loop`, which measures the band table, the pump's slope within 40 ps at code 2 and the filter with the model's own parameter code (venfracsynth/params.py) and then runs the model's sweep over the 401 channels. It leaves out the DTC and the sense flip-flop, which take no part in the loop gain: the model bench's parameter stage characterises both and stops where the DTC's full scale is out of reach, as at slow_cold and fast_high_rc (failure note "DTC: full scale out of reach at three crossings"), and it keeps trim steps for tt, ss and ff alone. The earlier slow_low_rc figures (3.09 to 3.53 MHz) came from a run of the parameter code outside this tool, which no committed command reproduces.
 
@@ -92,7 +92,7 @@ The loop's gain at each crossing comes from `python3 tools/crossings.py run CROS
 | Channels with vctrl outside the window | 77 | 9 | 0 | 0 | |
 | Wall time of the run on one thread (s) | 186 | 193 | 189 | 224 | |
 
-Icp times R lies 4.5 to 5.3% under its tt value (0.758 V from the model bench at tt) at the three crossings at 1.71 V and 2.8% above it at fast_high_rc, at 1.89 V, as the supply gives. Before the change the model's parameters at slow_low_rc gave Icp times R of 1.148 V and 3.09 to 3.53 MHz. At slow_cold the ring's highest band ends at 723 MHz and at fast_hot its lowest band starts at 409 MHz (Ring and combiner, below), so for those channels the model places vctrl on the band's parabola beyond the window. The figures there show the loop gain that the pump and filter give, not a lock the ring can reach.
+Icp times R lies 4.5 to 5.3% under its tt value (0.758 V from the model bench at tt) at the three crossings at 1.71 V, where the supply alone gives 5%, and 2.8% above it at fast_high_rc, at 1.89 V. Before the change the model's parameters at slow_low_rc gave Icp times R of 1.148 V and 3.09 to 3.53 MHz. At slow_cold the ring's highest band ends at 723 MHz and at fast_hot its lowest band starts at 409 MHz (Ring and combiner, below), so for those channels the model places vctrl on the band's parabola beyond the window. The figures there show the loop gain that the pump and filter give, not a lock the ring can reach.
 
 ### Ring and combiner
 

@@ -54,7 +54,7 @@ While preset is high, a transmission gate ties vctrl to the middle of a res_high
 
 ## Loop gain
 
-The loop's bandwidth follows Icp times R and the oscillator's gain over N. With the pump's current referred to the filter's own resistor, Icp times R moves only with the supply, so the bandwidth over the corners and crossings now spreads with the ring's Kvco/f alone. The figures below come from runs of `signoff sim signoff/venfracsynth.toml model --corner C -j 1` at each corner, with the DTC's extraction as in the clock generator's configuration and every other block from its schematic. The crossings are in Crossings, section Pump, bias and filter path.
+The loop's bandwidth follows Icp times R and the oscillator's gain over N. With the pump's current referred to the filter's own resistor, Icp times R moves only with the supply, so the bandwidth over the corners and crossings now spreads mostly with the ring's Kvco/f. The figures below come from runs of `signoff sim signoff/venfracsynth.toml model --corner C -j 1` at each corner, with the DTC's extraction as in the clock generator's configuration and every other block from its schematic. The crossings are in Crossings, section Pump, bias and filter path.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -147,7 +147,7 @@ Static phase error of each sample (ps) is given below. A negative value means th
 | 7 | +24.1 | +13.7 | +11.5 | +25.4 | +16.3 | +10.5 | +24.6 | +10.5 | +13.0 |
 | 8 | +15.3 | +16.7 | +14.6 | +22.4 | +22.6 | +22.5 | +14.7 | +13.4 | +11.3 |
 
-The static phase error row (60 ps) is met at every corner, with 32 ps of margin at ss, the corner with the lowest Icp, and more elsewhere. Each sample keeps nearly the same error across the corners, and at ss the errors are about 1.2 times those at tt, as the ratio of Icp gives. Across the window a sample moves by up to 19 ps (ss sample 5), under the 41 ps spread between samples at ss, so most of the spread comes from mismatch that does not depend on vctrl. In eight mismatch samples of the pump_dc bench at tt (`signoff sim CONFIG pump_dc --corner tt --samples 8 -j 1`, draws of its own), the dump buffer's offset at mid-window spreads with a standard deviation of 1.4 mV, and the source current differs from the sink's by -0.4% on average with a standard deviation of 2.0%. Times the capacitance of sn and sp (about 0.12 pF) the offset gives about 0.16 fC, or 6 ps at 26 uA, and the current difference over a 215 ps reset pulse about 0.11 fC, or 4 ps. Together they come to about 7 ps, close to the 7 ps standard deviation of the tt samples at mid-window above.
+The static phase error row (60 ps) is met at every corner, with 32 ps of margin at ss, the corner with the lowest Icp, and more elsewhere. Each sample keeps nearly the same error across the corners. At ss the errors over 5 ps are 0.5 to 1.7 times those at tt, 1.29 times at the median, close to the 1.26 by which Icp is lower there. Across the window a sample moves by up to 19 ps (ss sample 5), under the 41 ps spread between samples at ss, so most of the spread comes from mismatch that does not depend on vctrl. In eight mismatch samples of the pump_dc bench at tt (`signoff sim CONFIG pump_dc --corner tt --samples 8 -j 1`, draws of its own), the dump buffer's offset at mid-window spreads with a standard deviation of 1.4 mV, and the source current differs from the sink's by -0.4% on average with a standard deviation of 2.0%. Times the capacitance of sn and sp (about 0.12 pF) the offset gives about 0.16 fC, or 6 ps at 26 uA, and the current difference over a 215 ps reset pulse about 0.11 fC, or 4 ps. Together they come to about 7 ps, close to the 7 ps standard deviation of the tt samples at mid-window above.
 
 ### Testbench
 
@@ -184,5 +184,7 @@ The solver settings of the pfd_pump bench were kept. On the former bench at tt w
 The spread of the static phase error is set mostly by the random offset of the dump buffer, whose folding sinks and top mirror carry more current than the input pairs and so add their own mismatch. The up/down current ratio spreads by 1.6% and 2.0% (one standard deviation) in two sets of eight samples at tt, which is not well under 2%. The reference devices of the two mirrors (four units each) dominate it and were not enlarged in this version.
 
 The pump draws 243 to 253 uW at code 0 at tt, about 70 uW more than the version with the single-stage buffer, because the folded cascode carries 80 uA. Its current follows the bias, so it draws 186 to 192 uW at ss and 318 to 332 uW at ff.
+
+The pump's current follows the supply and the sheet resistance of res_high_po, so at ss it is 21% under that at tt, and the static phase error rises by about the same ratio there (27.8 ps worst over the ss samples against 24.1 ps at tt). Noise on the supply reaches Icp through the divider, and no supply rejection has been measured.
 
 The dump buffer's currents follow the pump's bias as well, so they are 21% lower at ss than at tt. The reset pulse into the pump runs from 289 to 306 ps over the ss samples, so mismatch takes it past the 300 ps end of the phase detector's design window.
