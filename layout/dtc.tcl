@@ -52,7 +52,7 @@ namespace eval chain {
     variable track_pitch 0.60
     variable track_y0 0.16       ;# lowest track on the cell edge, so the box starts at y = 0
     variable tap_h 0.80         ;# tap strip under a rail, licon 0.17 with 0.12 enclosure and room
-    variable riser_via_y 6.50   ;# track riser steps from met1 to met2 between tracks and rail
+    variable riser_via_y 7.10   ;# track riser steps from met1 to met2 between tracks and rail
     variable rail_gap 0.70      ;# rail to a row's diffusion, clears the gate pads and buses
     variable row_gap 0.60       ;# pad to pad between stacked rows
     variable well_gap 0.35      ;# ntap to ptap across the well edge (0.18 + 0.13 and slack)
@@ -286,12 +286,13 @@ proc chain::layout_constants {} {
     variable unit_rows
 
     set g [dict create]
-    # lanes: in, clear, five code lanes, vbp
+    # lanes: in, five code lanes, clear, vbp. No code lane runs beside vbp, because a code change
+    # kicks vbp and the kick is still there at the next firing.
     dict set g in $edge_gap
-    dict set g clear [expr {$edge_gap + $lane_pitch}]
     for {set i 0} {$i < 5} {incr i} {
-        dict set g cb$i [expr {$edge_gap + (2 + $i) * $lane_pitch}]
+        dict set g cb$i [expr {$edge_gap + (1 + $i) * $lane_pitch}]
     }
+    dict set g clear [expr {$edge_gap + 6 * $lane_pitch}]
     dict set g vbp [expr {$edge_gap + 7 * $lane_pitch}]
     set src_x0 [expr {[dict get $g vbp] + 0.40}]
     dict set g src_x0 $src_x0
@@ -827,8 +828,10 @@ proc chain::cell {g x0 name kind bit} {
     }
 }
 
+# bottom up. vbp lies on top behind a vdd shield, so only the risers of the nets that a cell
+# uses cross it, and no code track runs beside it.
 proc chain::track_order {} {
-    return {vbp clear cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0}
+    return {cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 clear shield vbp}
 }
 
 proc chain::track_y {net} {
@@ -892,7 +895,8 @@ proc chain::fb_driver {g x0} {
 }
 
 proc chain::kind_of {name} {
-    if {$name in {fine dum}} {return $name}
+    if {$name eq "fine"} {return fine}
+    if {$name in {lead dum}} {return dum}
     return coarse
 }
 
@@ -916,9 +920,11 @@ proc dtc_chain {} {
     set g [chain::layout_constants]
     set pitch [dict get $g pitch]
     set w [expr {$pitch / $columns}]
-    set order {c7a c6a c7b fine c5 c7c c6b c7d dum}
-    set x_array [expr {2 * $ring + 9 * $pitch}]
-    set x_right [expr {$ring + 9 * $pitch + $::chain::fb_width}]
+    # a dummy cell on each end, so the first and last coded cells are driven and loaded alike
+    set order {lead c7a c6a c7b fine c5 c7c c6b c7d dum}
+    set cells [llength $order]
+    set x_array [expr {2 * $ring + $cells * $pitch}]
+    set x_right [expr {$ring + $cells * $pitch + $::chain::fb_width}]
     set p2 [dict get $g p2]
     set vss_top [dict get $g vss_top]
 
@@ -929,17 +935,12 @@ proc dtc_chain {} {
     set k 0
     foreach name $order {
         set x0 [expr {$ring + $k * $pitch}]
-        if {$name eq "fine"} {
-            chain::cell $g $x0 $name fine 0
-        } elseif {$name eq "dum"} {
-            chain::cell $g $x0 $name dum 0
-        } else {
-            chain::cell $g $x0 $name coarse [string index $name 1]
-        }
+        set kind [chain::kind_of $name]
+        chain::cell $g $x0 $name $kind [expr {$kind eq "coarse" ? [string index $name 1] : 0}]
         incr k
     }
-    set fb_lane [chain::fb_driver $g [expr {$ring + 9 * $pitch}]]
-    for {set k 0} {$k < 8} {incr k} {
+    set fb_lane [chain::fb_driver $g [expr {$ring + $cells * $pitch}]]
+    for {set k 0} {$k < $cells - 1} {incr k} {
         set left [lindex [chain::unit_plan [chain::kind_of [lindex $order $k]]] 0]
         set right [lindex [chain::unit_plan [chain::kind_of [lindex $order [expr {$k + 1}]]]] 0]
         for {set r 0} {$r < $rows} {incr r} {
@@ -956,7 +957,7 @@ proc dtc_chain {} {
         chain::dummy_at $g $x_left $r
         chain::dummy_at $g [expr {$x_array - $x_left}] $r
         if {$r == -1 || $r == $rows} {
-            for {set k 0} {$k < 9} {incr k} {
+            for {set k 0} {$k < $cells} {incr k} {
                 for {set j 0} {$j < $columns} {incr j} {
                     chain::dummy_at $g [chain::unit_x [expr {$ring + $k * $pitch}] $j] $r
                 }
@@ -1010,6 +1011,15 @@ proc dtc_chain {} {
         set y [chain::track_y $net]
         set y1 [expr {$y - $track_w / 2}]
         set y2 [expr {$y + $track_w / 2}]
+        if {$net eq "shield"} {
+            # inside the guard ring at both ends, up to the vdd rail in met1 across vbp
+            chain::rect metal2 $xl $y1 $xr $y2
+            foreach x [list [expr {$xl + $tap_h / 2.0}] [expr {$xr - $tap_h / 2.0}]] {
+                chain::via1 $x $y
+                chain::vwire metal1 $x $y [expr {$vdd_bot + $tap_h / 2.0}]
+            }
+            continue
+        }
         chain::rect metal2 0 $y1 $x_right $y2
         chain::label_rect $net metal2 0 $y1 0.5 $y2 1
         dict set pins $net [list metal2 0 $y1 0.5 $y2]

@@ -24,7 +24,7 @@ bias (beta multiplier) ─► pump, dtc, monitor
 | combiner | leaf | cells/combiner.sch | doc/ring.md |
 | prescaler | leaf | cells/prescaler.sch | doc/divider.md |
 | counters | SPICE of leaves | spice/counters.spice, cells/counter_*.sch | doc/divider.md |
-| dtc | leaf, written by tools/dtc_schematic.py, drawn in Magic and simulated from its extraction | cells/dtc.sch, layout/dtc.tcl | doc/dtc.md |
+| dtc | leaf, drawn in Magic and simulated from its extraction | cells/dtc.sch, layout/dtc.tcl | doc/dtc.md |
 | logic | SystemVerilog | rtl/venfracsynth_logic.sv with registers, sequencer, fb_domain, accumulator, monitor_search, edge_counter, handshake, synchronizer, reset_synchronizer | doc/logic.md |
 | venfracsynth | SPICE top | spice/venfracsynth.spice | |
 | model | Python | venfracsynth/model.py, params.py, jitter.py | doc/model.md, doc/jitter.md |
@@ -146,4 +146,4 @@ The whole transistor deck of the loop takes about 1.2 s of CPU for each nanoseco
 | layout | the DTC's Magic script |
 | signoff | configurations, locked limits, the pending list and the records of attempts |
 | doc | design notes, the design review, failures met, plots |
-| tools | the OpenROAD flow's configuration and constraints (tools/flow), the datasheet generator, the DTC's schematic generator, the extraction's finger merger, synthesis script, crossings runner and bring-up tools |
+| tools | the OpenROAD flow's configuration and constraints (tools/flow), the datasheet generator, the extraction's finger merger, synthesis script, crossings runner and bring-up tools |
