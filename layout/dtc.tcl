@@ -286,14 +286,15 @@ proc chain::layout_constants {} {
     variable unit_rows
 
     set g [dict create]
-    # lanes: in, five code lanes, clear, vbp. No code lane runs beside vbp, because a code change
-    # kicks vbp and the kick is still there at the next firing.
+    # lanes: in, five code lanes, clear, a vdd shield, vbp. No switching lane runs beside vbp,
+    # because its kick is still on vbp at the next firing.
     dict set g in $edge_gap
     for {set i 0} {$i < 5} {incr i} {
         dict set g cb$i [expr {$edge_gap + (1 + $i) * $lane_pitch}]
     }
     dict set g clear [expr {$edge_gap + 6 * $lane_pitch}]
-    dict set g vbp [expr {$edge_gap + 7 * $lane_pitch}]
+    dict set g shield [expr {$edge_gap + 7 * $lane_pitch}]
+    dict set g vbp [expr {$edge_gap + 8 * $lane_pitch}]
     set src_x0 [expr {[dict get $g vbp] + 0.40}]
     dict set g src_x0 $src_x0
     set room_width [width $src_room_nf $src_room_l]
@@ -521,7 +522,7 @@ proc chain::cell {g x0 name kind bit} {
     variable link_hole
 
     set pitch [dict get $g pitch]
-    foreach lane {in clear vbp cb0 cb1 cb2 cb3 cb4 xlane src_x0} {
+    foreach lane {in clear shield vbp cb0 cb1 cb2 cb3 cb4 xlane src_x0} {
         set L($lane) [expr {$x0 + [dict get $g $lane]}]
     }
     set p1 [dict get $g p1]
@@ -826,6 +827,8 @@ proc chain::cell {g x0 name kind bit} {
         }
         vwire metal2 $L($lane) $riser_via_y $top
     }
+    vwire metal2 $L(shield) [expr {$riser_via_y - 0.16}] [dict get $ends vbp]
+    via1 $L(shield) [expr {$vdd_bot + $tap_h / 2.0}]
 }
 
 # bottom up. vbp lies on top behind a vdd shield, so only the risers of the nets that a cell
@@ -1095,6 +1098,17 @@ namespace eval dtc_dac {
     variable pfet_top 0.18      ;# pfet diffusion top lies at w/2 minus this
     variable cap_h 46.4         ;# 2 x 4 MIM array height
     variable cap_top_straps {-7.52 5.54}    ;# met4 straps of the top plates, 0.52 wide
+
+    # more vbp decoupling over the unit array: every firing cell and every wire that switches kicks
+    # vbp, the diode restores it over tens of ns, and the kicks that are left add up with the codes
+    variable decap_nx 10        ;# 10 x 5 units of the Ccdec size, 10.4 pF
+    variable decap_ny 5
+    variable decap_w 129.4      ;# 10 x 5 array size
+    variable decap_h 58.0
+    variable decap_x0 56.4      ;# left edge, just right of the array's dummy column
+    variable decap_gap 1.6      ;# array top to the cell top, room for the met4 bar
+    variable decap_pitch 13.06  ;# column pitch of the kit's array
+    variable decap_strap -0.99  ;# top plate strap of a column from its centre, 0.52 wide
 }
 
 proc dtc_dac::um {v} {
@@ -1234,6 +1248,7 @@ proc dtc_dac::draw_cells {} {
     device dtc_dac_invp pfet_01v8 [dict merge $mos [list w 0.84 l $sw_l nf 1]]
     device dtc_dac_dio pfet_01v8 [dict merge $mos [list w 0.56 l $sw_l nf 1]]
     device dtc_dac_cap cap_mim_m3_1 [list w $cap_w l $cap_w nx 2 ny 4]
+    device dtc_dac_decap cap_mim_m3_1 [list w $cap_w l $cap_w nx $dtc_dac::decap_nx ny $dtc_dac::decap_ny]
 }
 
 proc dtc_dac::draw_array {sites} {
@@ -1558,6 +1573,34 @@ proc dtc_dac::draw_cap {cell_top} {
     rect metal3 [expr {$cap_x - 11.5}] [expr {$top - 1.4}] [expr {$cap_x - 9.5}] $cell_top
 }
 
+# the kit's array joins its units only down each column: a met4 bar over the column straps takes
+# the top plates to the vbp column, and a met3 band under the columns joins the bottom plates,
+# which rise to a vdd pin on the top edge
+proc dtc_dac::draw_decap {cell_top} {
+    variable decap_nx
+    variable decap_w
+    variable decap_h
+    variable decap_x0
+    variable decap_gap
+    variable decap_pitch
+    variable decap_strap
+    variable vbp_bus
+
+    set xc [expr {$decap_x0 + $decap_w / 2.0}]
+    set top [expr {$cell_top - $decap_gap}]
+    set bottom [expr {$top - $decap_h}]
+    place dtc_dac_decap $xc [expr {($top + $bottom) / 2.0}]
+    for {set k 0} {$k < $decap_nx} {incr k} {
+        set x [expr {$xc + ($k - ($decap_nx - 1) / 2.0) * $decap_pitch + $decap_strap}]
+        rect metal4 $x [expr {$top - 0.2}] [expr {$x + 0.52}] [expr {$top + 1.0}]
+    }
+    rect metal4 [lindex $vbp_bus 0] [expr {$top + 0.4}] [expr {$x + 0.52}] [expr {$top + 1.0}]
+    via3 [expr {[lindex $vbp_bus 0] + 0.5}] [expr {$top + 0.7}]
+    rect metal3 $decap_x0 [expr {$bottom - 0.5}] [expr {$decap_x0 + $decap_w}] [expr {$bottom + 1.0}]
+    rect metal3 [expr {$xc - 1.0}] [expr {$top - 1.0}] [expr {$xc + 1.0}] $cell_top
+    return [list metal3 [expr {$xc - 1.0}] [expr {$cell_top - 0.3}] [expr {$xc + 1.0}] $cell_top]
+}
+
 proc dtc_dac {} {
     namespace upvar dtc_dac vbp_bus vbp_bus array_y0 array_y0 ibias_bus ibias_bus \
         cap_x cap_x ibias_y ibias_y level2 level2
@@ -1574,6 +1617,7 @@ proc dtc_dac {} {
     set pins [dtc_dac::draw_lanes $spans]
     set cell_top [expr {$y_top + 1.5}]
     dtc_dac::draw_cap $cell_top
+    set decap_pin [dtc_dac::draw_decap $cell_top]
 
     # ibias along the bottom, vbp and vdd at the top, vss on the right
     lassign $ibias_y y0 y1
@@ -1600,6 +1644,11 @@ proc dtc_dac {} {
         dict set pins $net [list $layer [dtc_dac::um [expr {($x1 + $x2) / 2.0}]] \
             [dtc_dac::um [expr {($y1 + $y2) / 2.0}]]]
     }
+    lassign $decap_pin layer x1 y1 x2 y2
+    box [dtc_dac::um $x1]um [dtc_dac::um $y1]um [dtc_dac::um $x2]um [dtc_dac::um $y2]um
+    label vdd n $layer
+    dict set pins vdd [list [dict get $pins vdd] [list $layer [dtc_dac::um [expr {($x1 + $x2) / 2.0}]] \
+        [dtc_dac::um [expr {($y1 + $y2) / 2.0}]]]]
     set dac_pins $pins
 
     # centroids
