@@ -27,8 +27,12 @@ STEPS_DATA = dtc.ROOT / "venfracsynth" / "data" / "dtc_gain_steps.json"
 # mismatch moves the 799 MHz code by up to about 25 codes from the nominal curve's, so the search first
 # measures a code this far either side of it, which gives the sample's slope as well as its offset
 SEARCH_SPAN = 12
-# the shape through those two codes put the crossing within 0.2 of a code in the five runs tried, so
-# a predicted crossing this close to a code gets the codes either side of that one as well
+# the nominal curve is the tt one; the span is centred this far from its guess at the other corners, by
+# the 799 MHz codes of the extraction without mismatch
+CORNER_SHIFT = {"ss": 15, "ff": -2}
+# the shape through those two codes put the crossing within 0.2 of a code in the five runs tried, so a
+# crossing predicted this close to a code is taken as that code, and the INL run's own full scale then
+# confirms it; one further from every code gets the two codes around it measured first
 SEARCH_MARGIN = 0.3
 
 
@@ -150,48 +154,85 @@ def full_sweep(header, netlist, folder, vdd):
 
 def span_crossing(scales, target):
     """Code, with its fraction, where the unit-count shape through two measured codes meets target."""
+    return span_fit(scales, target)[0]
+
+
+def span_fit(scales, target):
+    """Crossing of the unit-count shape through two measured codes, and that shape's log full scale a code there."""
     low, high = sorted(scales)
-    shape = dtc._dac_shape(np.arange(dtc.GAIN_CODES))
+    codes = np.arange(dtc.GAIN_CODES)
+    shape = dtc._dac_shape(codes)
     slope = np.log(scales[high] / scales[low]) / (shape[high] - shape[low])
     if not (np.isfinite(slope) and slope > 0):
         raise measure.MeasurementError(f"full scale does not rise from gain {low} to gain {high}")
     model = np.log(scales[low]) + slope * (shape - shape[low])
-    return float(np.interp(np.log(target), model, np.arange(dtc.GAIN_CODES)))
+    crossing = float(np.interp(np.log(target), model, codes))
+    per_code = slope * float(np.interp(crossing, codes, np.gradient(shape)))
+    return crossing, per_code
 
 
 def search_window(crossing, top=dtc.GAIN_CODES - 1):
-    """The two codes around a predicted crossing, or three around the nearest code when it lies close to one."""
-    low = int(np.floor(crossing))
-    if SEARCH_MARGIN <= crossing - low <= 1 - SEARCH_MARGIN:
-        window = [low, low + 1]
-    else:
-        centre = int(np.round(crossing))
-        window = [centre - 1, centre, centre + 1]
-    return [gain for gain in window if 0 <= gain <= top]
+    """The two codes around a predicted crossing."""
+    low = min(max(int(np.floor(crossing)), 0), top - 1)
+    return [low, low + 1]
 
 
 def gain_search(folder, header, netlist, tvco_s, vdd):
-    """Gain code whose full scale is closest to 255/256 of tvco_s, in two runs of the gain deck as a rule.
+    """Gain code whose full scale is closest to 255/256 of tvco_s, in one run of the gain deck as a rule.
 
-    The first run takes the codes SEARCH_SPAN either side of the nominal curve's guess, and the second
-    the codes around the crossing that the unit-count shape through those two predicts.
-    dtc.gain_preset goes on from there with pairs of codes when they do not bracket the target.
+    That run takes the codes SEARCH_SPAN either side of the nominal curve's guess. A crossing that the
+    unit-count shape through them predicts within SEARCH_MARGIN of a code gives that code unmeasured,
+    with fullscale_s None, for the INL run to confirm. Any other crossing gets the two codes around it
+    measured, and dtc.gain_preset goes on from there with pairs of codes when they do not bracket the target.
     """
     target = dtc.FULL_CODE / 2**dtc.CODE_BITS * tvco_s
     top = dtc.GAIN_CODES - 1
     nominal, _ = dtc._model_guess({}, target)
+    nominal += CORNER_SHIFT.get(os.environ.get("SIGNOFF_CORNER", ""), 0)
     span = sorted({min(max(nominal + step, 0), top) for step in (-SEARCH_SPAN, SEARCH_SPAN)})
     scales = dtc.fullscales(Path(folder) / "span", header, netlist, span, vdd)
-    window = search_window(span_crossing(scales, target), top)
-    return dtc.gain_preset(folder, header, netlist, tvco_s, vdd, known=scales, anchors=window)
+    crossing, per_code = span_fit(scales, target)
+    nearest = min(max(int(np.round(crossing)), 0), top)
+    if abs(crossing - nearest) < SEARCH_MARGIN and nearest not in scales:
+        return {"gain": nearest, "fullscale_s": None, "lsb_s": None, "scales": scales, "target_s": target,
+                "per_code": per_code}
+    preset = dtc.gain_preset(folder, header, netlist, tvco_s, vdd, known=scales, anchors=search_window(crossing, top))
+    preset.update(target_s=target, per_code=per_code)
+    return preset
+
+
+def code_offset(fullscale, target, per_code):
+    """Codes from the one whose full scale was measured to the target, along the local slope."""
+    if not (fullscale > 0 and per_code > 0):
+        raise measure.MeasurementError("full scale and slope must be positive")
+    return float(np.log(target / fullscale) / per_code)
 
 
 def inl_measurement(folder, header, netlist, vdd, tvco_s=dtc.TVCO_799):
-    """dtc.inl_measurement with the bench's own gain search."""
+    """dtc.inl_measurement with the bench's own gain search.
+
+    When the search gave its code unmeasured, the INL run's full scale confirms it: a target more than
+    half a code from it has the neighbour towards the target measured, and the INL is run again at
+    whichever code the search then returns.
+    """
     folder = Path(folder)
     preset = gain_search(folder / "preset", header, netlist, tvco_s, vdd)
-    delays, power = dtc.inl_run(folder / "inl", header, netlist, preset["gain"], vdd)
-    found = {"preset": preset, "delays": delays, "power_w": power}
+    run = folder / "inl"
+    delays, power = dtc.inl_run(run, header, netlist, preset["gain"], vdd)
+    if preset["fullscale_s"] is None:
+        gain = preset["gain"]
+        fullscale = delays[dtc.FULL_CODE] - delays[0]
+        offset = code_offset(fullscale, preset["target_s"], preset["per_code"])
+        preset.update(fullscale_s=fullscale, lsb_s=fullscale / dtc.FULL_CODE)
+        if abs(offset) > 0.5:
+            known = {**preset["scales"], gain: fullscale}
+            step = 1 if offset > 0 else -1
+            preset = dtc.gain_preset(folder / "preset" / "confirm", header, netlist, tvco_s, vdd, known=known,
+                                     anchors=[min(max(gain + step, 0), dtc.GAIN_CODES - 1)])
+            if preset["gain"] != gain:
+                run = folder / "inl_again"
+                delays, power = dtc.inl_run(run, header, netlist, preset["gain"], vdd)
+    found = {"preset": preset, "delays": delays, "power_w": power, "waves": run / "dtc_sweep.txt"}
     try:
         found.update(dtc.weighted_inl(delays))
     except dtc.AdditivityError as error:
@@ -202,8 +243,8 @@ def inl_measurement(folder, header, netlist, vdd, tvco_s=dtc.TVCO_799):
 
 def fast_inl(header, netlist, folder, vdd):
     failures = []
-    waves = folder / "inl" / "inl" / "dtc_sweep.txt"
-    waves.unlink(missing_ok=True)
+    for old in (folder / "inl").glob("inl*/dtc_sweep.txt"):
+        old.unlink()
     try:
         found = inl_measurement(folder / "inl", header, netlist, vdd, dtc.TVCO_799)
     except dtc.AdditivityError as error:
@@ -232,7 +273,7 @@ def fast_inl(header, netlist, folder, vdd):
     print(f"power_mw = {found['power_w'] * 1e3:.4f}")
 
     # the sense flip-flop samples the level of fb, so its pulse must outlast the largest early error
-    wave = ngspice.read_wrdata(waves)
+    wave = ngspice.read_wrdata(found["waves"])
     print_fb_pulse(wave, vdd)
     check_latch_reset(wave, vdd)
     return failures

@@ -32,58 +32,84 @@ def closest(scale):
 
 
 class GainSearch(unittest.TestCase):
-    def search(self, scale):
+    def search(self, scale, corner="tt"):
+        """The bench's INL measurement on a full-scale curve at a corner, with every gain and INL run faked."""
         bench = bench_module()
-        calls = []
+        calls, runs = [], []
 
         def fake(folder, header, netlist, gains, vdd):
             calls.append(sorted(gains))
             return {gain: scale(gain) for gain in gains}
 
-        with mock.patch.object(dtc, "fullscales", side_effect=fake):
-            result = bench.gain_search(Path("unused"), "header", "netlist", dtc.TVCO_799, 1.8)
-        return result, calls
+        def fake_inl(folder, header, netlist, gain, vdd):
+            runs.append(gain)
+            return {code: 3e-9 + code / dtc.FULL_CODE * scale(gain) for code in dtc.INL_CODES}, 1e-3
 
-    def test_nominal_curve_takes_two_runs(self):
-        result, calls = self.search(nominal)
-        self.assertEqual(result["gain"], closest(nominal))
-        self.assertEqual(calls[0], [GUESS - 12, GUESS + 12])
-        self.assertEqual(len(calls), 2)
-        self.assertIn(len(calls[1]), (2, 3))
+        with mock.patch.object(dtc, "fullscales", side_effect=fake), \
+                mock.patch.object(dtc, "inl_run", side_effect=fake_inl), \
+                mock.patch.dict("os.environ", {"SIGNOFF_CORNER": corner}):
+            found = bench.inl_measurement(Path("unused"), "header", "netlist", 1.8)
+        return found["preset"], calls, runs
 
-    def test_scaled_and_tilted_samples_take_two_runs(self):
-        for factor, tilt, seed in ((0.94, 0.0004, 1), (1.07, -0.0003, 2), (1.0, 0.0, 3), (0.88, -0.0002, 4),
-                                   (0.92, 0.0, 9), (1.05, -0.0004, 10)):
-            scale = sample(factor, tilt, seed)
-            result, calls = self.search(scale)
-            self.assertEqual(result["gain"], closest(scale), (factor, tilt))
-            self.assertEqual(len(calls), 2, (factor, tilt, calls))
-            self.assertLessEqual(sum(map(len, calls)), 5)
+    def crossing(self, scale):
+        bench = bench_module()
+        return bench.span_crossing({GUESS - 12: scale(GUESS - 12), GUESS + 12: scale(GUESS + 12)}, TARGET)
 
-    def test_a_target_far_outside_the_span_is_found(self):
-        for factor, tilt, seed in ((1.15, -0.0003, 12), (1.12, 0.0003, 5), (0.85, 0.0003, 11)):
-            scale = sample(factor, tilt, seed)
-            result, calls = self.search(scale)
-            self.assertEqual(result["gain"], closest(scale))
-            self.assertGreater(abs(closest(scale) - GUESS), 2 * 12)
-            self.assertLessEqual(len(calls), 3)
-
-    def test_a_window_that_misses_goes_on_with_pairs(self):
-        # a step of 1.5 %, twice the largest carry step seen under mismatch, halfway between the first
-        # guess and the lower code of the span bends the curve enough to throw the window off the target
+    def test_a_crossing_near_a_code_takes_one_gain_run(self):
+        # the nominal curve scaled so that the target falls 0.1 code above code 100
         def scale(gain):
-            return nominal(gain) * (1.015 if gain >= GUESS - 6 else 1.0)
+            return nominal(gain) * TARGET / float(np.exp(np.interp(100.1, np.arange(512), np.log(nominal(np.arange(512))))))
 
-        result, calls = self.search(scale)
+        result, calls, runs = self.search(scale)
+        self.assertAlmostEqual(self.crossing(scale), 100.1, places=3)
+        self.assertEqual(calls, [[GUESS - 12, GUESS + 12]])
+        self.assertEqual(runs, [100])
         self.assertEqual(result["gain"], closest(scale))
-        self.assertGreater(len(calls), 2)
-        self.assertTrue(all(len(call) <= 2 for call in calls[2:]))
+        self.assertAlmostEqual(result["fullscale_s"], scale(100))
 
-    def test_full_scale_and_code_agree(self):
-        scale = sample(1.05, 0.0002, 7)
-        result, _ = self.search(scale)
-        self.assertAlmostEqual(result["fullscale_s"], scale(result["gain"]))
-        self.assertAlmostEqual(result["lsb_s"] * 255, result["fullscale_s"])
+    def test_a_crossing_mid_code_has_its_pair_measured(self):
+        def scale(gain):
+            return nominal(gain) * TARGET / float(np.exp(np.interp(100.5, np.arange(512), np.log(nominal(np.arange(512))))))
+
+        result, calls, runs = self.search(scale)
+        self.assertEqual(len(calls), 2)
+        self.assertEqual(calls[1], [100, 101])
+        self.assertEqual(runs, [result["gain"]])
+        self.assertEqual(result["gain"], closest(scale))
+
+    def test_scaled_and_tilted_samples_find_the_closest_code(self):
+        for factor, tilt, seed in ((0.94, 0.0004, 1), (1.07, -0.0003, 2), (1.0, 0.0, 3), (0.88, -0.0002, 4),
+                                   (0.92, 0.0, 9), (1.05, -0.0004, 10), (1.15, -0.0003, 12), (1.12, 0.0003, 5),
+                                   (0.85, 0.0003, 11)):
+            scale = sample(factor, tilt, seed)
+            result, calls, runs = self.search(scale)
+            self.assertEqual(result["gain"], closest(scale), (factor, tilt))
+            self.assertEqual(runs[-1], result["gain"])
+            self.assertLessEqual(len(runs), 2)
+            self.assertAlmostEqual(result["fullscale_s"], scale(result["gain"]))
+
+    def test_a_wrong_prediction_is_caught_by_the_inl_run(self):
+        # the span predicts the target right on one code, whose own full scale sits 0.6 % high, about one
+        # and a half one-code steps, so the code below it is the closest
+        code = GUESS + 1
+
+        def scale(gain):
+            level = float(np.exp(np.interp(code, np.arange(512), np.log(nominal(np.arange(512))))))
+            return nominal(gain) * TARGET / level * (1.006 if gain == code else 1.0)
+
+        result, calls, runs = self.search(scale)
+        self.assertAlmostEqual(self.crossing(scale), code, places=3)
+        self.assertEqual(closest(scale), code - 1)
+        self.assertEqual(runs, [code, code - 1])
+        self.assertEqual(calls[1:], [[code - 1]])
+        self.assertEqual(result["gain"], code - 1)
+        self.assertAlmostEqual(result["fullscale_s"], scale(code - 1))
+
+    def test_the_span_moves_with_the_corner(self):
+        bench = bench_module()
+        for corner, shift in (("ss", bench.CORNER_SHIFT["ss"]), ("ff", bench.CORNER_SHIFT["ff"]), ("tt", 0)):
+            _, calls, _ = self.search(sample(1.0, 0.0, 3), corner)
+            self.assertEqual(calls[0], [GUESS + shift - 12, GUESS + shift + 12], corner)
 
     def test_target_above_every_code_fails(self):
         with self.assertRaises(measure.MeasurementError):
@@ -107,17 +133,30 @@ class Crossing(unittest.TestCase):
         with self.assertRaises(measure.MeasurementError):
             bench_module().span_crossing({90: 1.3e-9, 114: 1.2e-9}, TARGET)
 
-    def test_window_is_a_pair_mid_code_and_three_near_a_code(self):
+    def test_window_is_the_pair_round_the_crossing(self):
         bench = bench_module()
         self.assertEqual(bench.search_window(101.5), [101, 102])
         self.assertEqual(bench.search_window(101.35), [101, 102])
-        self.assertEqual(bench.search_window(101.2), [100, 101, 102])
-        self.assertEqual(bench.search_window(101.85), [101, 102, 103])
+        self.assertEqual(bench.search_window(101.65), [101, 102])
 
     def test_window_stays_inside_the_codes(self):
         bench = bench_module()
         self.assertEqual(bench.search_window(0.1), [0, 1])
         self.assertEqual(bench.search_window(510.9, 511), [510, 511])
+
+    def test_slope_a_code_follows_the_shape(self):
+        bench = bench_module()
+        scales = {90: nominal(90), 114: nominal(114)}
+        _, per_code = bench.span_fit(scales, nominal(100))
+        expected = float(np.log(nominal(101) / nominal(99)) / 2)
+        self.assertAlmostEqual(per_code, expected, delta=0.01 * expected)
+
+    def test_code_offset_has_the_target_side_and_size(self):
+        bench = bench_module()
+        self.assertAlmostEqual(bench.code_offset(1.0e-9, 1.0e-9 * np.exp(0.008), 0.004), 2.0)
+        self.assertAlmostEqual(bench.code_offset(1.0e-9, 1.0e-9 * np.exp(-0.002), 0.004), -0.5)
+        with self.assertRaises(measure.MeasurementError):
+            bench.code_offset(0.0, 1e-9, 0.004)
 
 
 class LatchAtTheOperatingPoint(unittest.TestCase):
