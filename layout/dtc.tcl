@@ -4,9 +4,9 @@ namespace eval chain {
     variable per_um 200
 
     # present sizes (um), as in cells/dtc.sch
-    variable src_w 40.0         ;# starving source, total width (40 x 1)
-    variable src_l 0.15
-    variable src_finger 10.0    ;# 4 fingers, exact width on the grid
+    variable src_w 80.0         ;# starving source, total width (40 x 2)
+    variable src_l 0.30
+    variable src_finger 10.0    ;# 8 fingers, exact width on the grid
     variable psw_w 20.0         ;# fire switch, 4 x 5
     variable psw_finger 5.0
     variable psw_vias {viasrc -30 viadrn +30}  ;# met1 only at the buses, x strips at the top
@@ -1087,6 +1087,9 @@ namespace eval dtc_dac {
     variable cap_x 17.0         ;# cap array centre, left of the vbp column
     variable cap_y0 88.0        ;# cap array bottom, above the Mdio well
     variable dio_top 84.5       ;# Mdio diffusion top, above lane 8
+    variable dio_w 1.2          ;# Mdio from the schematic, at the starving sources' length
+    variable dio_l 0.30
+    variable dio_well 23.5      ;# left edge of the well round Mdio, 0.18 past its diffusion
 
     # geometry of the kit cells, measured from their origin
     variable gate_strip {3.365 3.595}   ;# poly contact strip above a unit's diffusion
@@ -1246,7 +1249,7 @@ proc dtc_dac::draw_cells {} {
         device dtc_dac_sw[string map {. p} $w] nfet_01v8 [dict merge $mos [list w $w l $sw_l nf 1]]
     }
     device dtc_dac_invp pfet_01v8 [dict merge $mos [list w 0.84 l $sw_l nf 1]]
-    device dtc_dac_dio pfet_01v8 [dict merge $mos [list w 0.56 l $sw_l nf 1]]
+    device dtc_dac_dio pfet_01v8 [dict merge $mos [list w $dtc_dac::dio_w l $dtc_dac::dio_l nf 1]]
     device dtc_dac_cap cap_mim_m3_1 [list w $cap_w l $cap_w nx 2 ny 4]
     device dtc_dac_decap cap_mim_m3_1 [list w $cap_w l $cap_w nx $dtc_dac::decap_nx ny $dtc_dac::decap_ny]
 }
@@ -1423,6 +1426,9 @@ proc dtc_dac::draw_lanes {spans} {
     variable array_y0
     variable ring_dx
     variable dio_top
+    variable dio_w
+    variable dio_l
+    variable dio_well
     variable cap_y0
     variable ibias_y
     variable gain_via_x
@@ -1529,15 +1535,19 @@ proc dtc_dac::draw_lanes {spans} {
         [expr {$cap_y0 - 1.4}]
 
     # Mdio, vdd to vbp
-    place dtc_dac_dio $inv_p_x [expr {$dio_top - 0.4 + $pfet_top}]
-    rect metal1 [expr {$inv_p_x + 0.105}] [expr {$dio_top - 0.5}] [expr {$ntap_x + 0.2}] \
+    # the diffusion grows downwards, so the gate pad on top stays where it was
+    place dtc_dac_dio $inv_p_x [expr {$dio_top - 0.12 - $dio_w / 2.0 + $pfet_top}]
+    rect nwell $dio_well [expr {$dio_top - 2.0}] [lindex $well 1] [expr {$dio_top + 1.2}]
+    set strap [expr {$dio_l / 2.0 + 0.145}]
+    rect metal1 [expr {$inv_p_x + $strap - 0.115}] [expr {$dio_top - 0.5}] [expr {$ntap_x + 0.2}] \
         [expr {$dio_top - 0.2}]
-    rect metal1 [expr {$inv_p_x - 0.335}] [expr {$dio_top - 1.3}] [expr {$inv_p_x - 0.105}] \
+    rect metal1 [expr {$inv_p_x - $strap - 0.115}] [expr {$dio_top - 1.3}] [expr {$inv_p_x - $strap + 0.115}] \
         [expr {$dio_top + 0.435}]
-    rect metal1 [expr {$inv_p_x - 0.335}] [expr {$dio_top + 0.205}] [expr {$inv_p_x + 0.145}] \
+    # the drain joins the gate pad, filled down to the pad's foot so no notch is left beside it
+    rect metal1 [expr {$inv_p_x - $strap - 0.115}] [expr {$dio_top + 0.085}] [expr {$inv_p_x + 0.145}] \
         [expr {$dio_top + 0.435}]
-    via1 [expr {$inv_p_x - $sw_strap}] [expr {$dio_top - 1.1}]
-    rect metal2 [expr {$inv_p_x - 0.38}] [expr {$dio_top - 1.26}] [lindex $vbp_bus 1] \
+    via1 [expr {$inv_p_x - $strap}] [expr {$dio_top - 1.1}]
+    rect metal2 [expr {$inv_p_x - $strap - 0.16}] [expr {$dio_top - 1.26}] [lindex $vbp_bus 1] \
         [expr {$dio_top - 0.94}]
     via2 [expr {[lindex $vbp_bus 0] + 0.5}] [expr {$dio_top - 1.1}]
     return $pins
