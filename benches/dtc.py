@@ -29,7 +29,7 @@ STEPS_DATA = dtc.ROOT / "venfracsynth" / "data" / "dtc_gain_steps.json"
 SEARCH_SPAN = 12
 # the nominal curve is the tt one; the span is centred this far from its guess at the other corners, by
 # the 799 MHz codes of the extraction without mismatch
-CORNER_SHIFT = {"ss": 15, "ff": -2}
+CORNER_SHIFT = {"ss": 10, "ff": 3}
 # the shape through those two codes put the crossing within 0.2 of a code in the five runs tried, so a
 # crossing predicted this close to a code is taken as that code, and the INL run's own full scale then
 # confirms it; one further from every code gets the two codes around it measured first
@@ -318,7 +318,7 @@ def collect_gain_steps(folder, output, command):
         samples.sort(key=lambda sample: int(sample["seed"]))
     data = {
         "generator": command,
-        "source": "schematic, mismatch samples of signoff sim signoff/dtc.toml dtc_gain",
+        "source": "extracted layout, mismatch samples of signoff sim signoff/dtc.toml dtc_gain",
         "carries": dtc.GAIN_CARRIES,
         "step_limit": GAIN_STEP_LIMIT,
         "corners": corners,
