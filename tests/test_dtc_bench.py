@@ -12,18 +12,18 @@ GUESS = dtc._model_guess({}, TARGET)[0]
 
 
 def nominal(gain):
-    """Unit-count shape through the extraction's tt full scale at code 102, at the slope measured there."""
+    """Unit-count shape through the extraction's tt full scale at code 106, at about the slope measured there."""
     shape = dtc._dac_shape(np.asarray(gain))
-    return 1.248e-9 * np.exp(0.955 * (shape - dtc._dac_shape(102)))
+    return 1.246e-9 * np.exp(1.0 * (shape - dtc._dac_shape(106)))
 
 
 def sample(factor, tilt, seed):
-    """Nominal curve scaled, tilted about code 102 and given a rising step of its own at every code."""
+    """Nominal curve scaled, tilted about code 106 and given a rising step of its own at every code."""
     steps = np.random.default_rng(seed).uniform(0.6, 1.4, dtc.GAIN_CODES)
     steps[0] = 0.0
     shape = np.log(nominal(np.arange(dtc.GAIN_CODES)))
     rise = np.cumsum(np.append(0.0, np.diff(shape)) * steps)
-    curve = factor * np.exp(shape[0] + rise + tilt * (np.arange(dtc.GAIN_CODES) - 102))
+    curve = factor * np.exp(shape[0] + rise + tilt * (np.arange(dtc.GAIN_CODES) - 106))
     return lambda gain: float(curve[gain])
 
 

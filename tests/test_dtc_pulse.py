@@ -128,7 +128,7 @@ class FastModePulse(unittest.TestCase):
                 wave = wave_with_fb([1.0e-9, 2.3e-9, 2.1e-9])
                 columns = np.column_stack([wave["time"], wave["v(div)"], wave["v(fb)"], np.zeros_like(wave["time"])])
                 np.savetxt(waves, columns, header="time v(div) v(fb) v(xdtc.q)", comments="")
-            return self.found()
+            return dict(self.found(), waves=waves)
 
         output = io.StringIO()
         with mock.patch.object(bench, "inl_measurement", side_effect=measured), contextlib.redirect_stdout(output):

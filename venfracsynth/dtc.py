@@ -43,7 +43,7 @@ COARSE_GAINS = [0, 192, 384]
 GAIN_CARRIES = [64 * step for step in range(1, 8)]
 # full scale of the extracted DTC at tt by gain code (s), which with the unit-count shape gives the
 # search its first guess
-NOMINAL_FULLSCALE = {0: 0.821e-9, 102: 1.248e-9, 384: 4.008e-9}
+NOMINAL_FULLSCALE = {0: 0.766e-9, 106: 1.246e-9, 384: 4.731e-9}
 SEARCH_ROUNDS = 6
 EXTRAPOLATION_SPAN = 8
 # mismatch can reverse the one-code step at a carry, so only codes this far apart must rise
