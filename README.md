@@ -60,15 +60,16 @@ Each figure names the run that made it and says where it comes from: the schemat
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| dtc_inl without mismatch, worst (LSB) | 1.66 | 1.35 | 1.96 | 1 max over 8 samples, extracted | extracted; `signoff sim signoff/dtc.toml dtc --corner C --samples 0`; the row stands on signoff/pending, and CI's run gives its 8 samples |
-| INL without mismatch, schematic (LSB) | 0.65 | 0.55 | 0.69 | | schematic of the same circuit; the same bench with `--schematic` |
-| gain code for 799 MHz, extracted (schematic) | 102 (194) | 117 (194) | 100 (208) | | the same runs |
-| gain range used, full scale at 384 over gain 0, extracted | 4.88 | 4.00 | 4.92 | 5.2 min, design | gain deck on the extraction (doc/dtc.md); signoff/pending |
-| fb pulse width at 799 MHz, extracted (ns) | 5.42 to 5.44 | 7.92 to 7.94 | 3.82 | 2 min at ff, design | the same runs |
-| power at 50 MHz, extracted (mW) | 0.718 | 0.822 | 0.656 | 1 max, design | the same runs |
-| area (um^2), wiring (fF) | 73 681, 6995 | | | | layout; `signoff run signoff/dtc.toml --only drc,lvs,pex,faults` |
+| dtc_inl over 8 mismatch samples, worst (LSB) | 0.95 | 0.98 | 1.06 | 1 max, extracted | extracted; `signoff sim signoff/dtc.toml dtc --corner tt,ss,ff --samples 8 -j 3`; 15 of the 24 runs stop on the bench's check of the fine codes, so the row stands on signoff/pending |
+| dtc_inl without mismatch, worst (LSB) | 0.56 | 0.73 | 0.37 | | extracted; `signoff sim signoff/dtc.toml dtc --corner C --samples 0`; the tt and ss runs stop on the same check |
+| INL without mismatch, schematic (LSB) | 0.65 | 0.67 | 0.92 | | schematic of the same circuit; the same bench with `--schematic` |
+| gain code for 799 MHz, extracted (schematic) | 106 (195) | 116 (184) | 109 (231) | | the same runs |
+| gain range used, full scale at 384 over gain 0, extracted | 6.17 | 4.76 | 7.26 | 5.2 min, design | gain deck on the extraction (doc/dtc.md); signoff/pending |
+| fb pulse width at 799 MHz, extracted (ns) | 5.37 to 5.39 | 7.84 to 7.86 | 3.79 | 2 min at ff, design | the runs without mismatch |
+| power at 50 MHz, extracted (mW) | 0.810 | 0.924 | 0.746 | 2 max, design | the same runs |
+| area (um^2), wiring (fF) | 73 856, 8298 | | | | layout; `signoff run signoff/dtc.toml --only drc,lvs,pex,faults` |
 | DRC errors (Magic full rules, KLayout deck), LVS | 0, 0, match | | | 0, match | the same run |
-| largest one-code step at the carries, 8 samples (% of gain) | +0.73 | +0.62 | | 1 max, design | schematic's DAC; dtc_gain bench (doc/dtc.md) |
+| largest one-code step of the gain DAC, 8 samples (% of gain) | +1.00 (+0.83 up to code 385) | +0.73 | | 1 max, design | extracted; `signoff sim signoff/dtc.toml dtc_gain --corner tt,ss --samples 8 -j 3`, 7 samples at tt (doc/dtc.md) |
 
 ### Loop at 400, 600 and 800 MHz (model)
 

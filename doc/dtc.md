@@ -1,6 +1,6 @@
 # Digital-to-time converter
 
-The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, written by tools/dtc_schematic.py (see Schematic below), and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches still run its schematic, for the reason given under Limits.
+The DTC delays the rising edge of the divider output `div` to `fb` by a fixed base delay plus code times one LSB, where the code is the accumulator residue and one LSB is Tvco/256. The full scale (255 LSB) is set by the gain code, which trims the current that starves every delay cell. It is one xschem leaf, `cells/dtc.sch`, of kit transistors and cap_mim_m3_1 capacitors, and it is the one block of the clock generator that is drawn: layout/dtc.tcl draws it in Magic, and its own row (signoff/dtc.toml) simulates its extraction (see Layout below). The clock generator's benches still run its schematic, for the reason given under Limits.
 
 ## Ports
 
@@ -15,33 +15,34 @@ The DTC delays the rising edge of the divider output `div` to `fb` by a fixed ba
 
 ## Delay chain
 
-The chain has nine identical current-starved cells. Each cell is a pMOS starving source (40 x 1/0.15 um) in series with a pMOS fire switch that charges its node `x` from 0 V. The node `x` carries a fixed load of eight 1 x 1 um MIM units and the code loads, each a MIM unit behind its own 0.84/0.15 um nMOS switch. A small low-threshold inverter watches `x`, and two more inverters sharpen the edge that starts the next cell. The delay of a cell is therefore close to the charge on `x` at the trip point divided by the starving current, and each unit capacitor adds the same delay in every cell.
+The chain has ten identical current-starved cells. Each cell is a pMOS starving source (40 x 2/0.3 um) in series with a pMOS fire switch that charges its node `x` from 0 V. The node `x` carries a fixed load of eight 1 x 1 um MIM units and the code loads, each a MIM unit behind its own 0.84/0.15 um nMOS switch. A small low-threshold inverter watches `x`, and two more inverters sharpen the edge that starts the next cell. The delay of a cell is therefore close to the charge on `x` at the trip point divided by the starving current, and each unit capacitor adds the same delay in every cell.
 
 | Cell | Code load (units) |
 |---|---|
+| lead | none, 32-unit off switch |
 | fine | code0..code4 as 1, 2, 4, 8, 16, plus one off switch so its junctions match the others |
 | c5 | code5, 32 |
 | c6a, c6b | code6, 32 each |
 | c7a..c7d | code7, 32 each |
 | dum | none, 32-unit off switch |
 
-The cells fire in the order c7a c6a c7b fine c5 c7c c6b c7d dum. Every cell that fires moves the shared starving bias by about 1 mV, so a cell's current depends slightly on its place in the chain. The common-centroid order puts the cells of each bit around the middle of the chain, and the dummy cell gives the last coded cell the same load as the others. Three inverters follow each ramp because with one, a loaded cell slowed the start of the next cell and the bits were no longer additive (doc/failures has the cases met).
+The cells fire in the order lead c7a c6a c7b fine c5 c7c c6b c7d dum. The common-centroid order puts the cells of each bit around the middle of the chain. The dummy cell after the last coded cell gives it the same load as the others, and the one ahead of the first coded cell gives c7a a cell's output edge on its fire switch and starts it well after the clear has let go. Without the lead cell, c7a counted about 1 % short in the extraction, where `in0` crosses the block and the clear's track runs along the chain. Three inverters follow each ramp because with one, a loaded cell slowed the start of the next cell and the bits were no longer additive (doc/failures has the cases met).
 
 ## Start and clear
 
-A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through an 8 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the first cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. The clear driver is 6/6 um, because with a weaker one the clear was still partly on while the first cell's ramp began, and the first cell's code load counted about 4 % short (doc/failures/dtc-first-cell-clear-release.md). Three inverters after `fb` (the reset path) reset the latch, which asserts the clear and holds every cell cleared until the next `div` edge.
+A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through an 8 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the lead cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. The clear driver is 6/6 um, because with a weaker one the clear was still partly on while the first cell's ramp began, and the first cell's code load counted about 4 % short (doc/failures/dtc-first-cell-clear-release.md). Three inverters after `fb` (the reset path) reset the latch, which asserts the clear and holds every cell cleared until the next `div` edge.
 
 The reset path sets how long `fb` stays high, and the sense flip-flop samples the level of `fb` with the trim-delayed reference (doc/pfd.md). An `fb` edge that comes earlier than the pulse width before the sampling edge has fallen again when the flip-flop decides, and reads as late. The loop's frequency step drives `fb` up to 1.18 ns early, so the pulse must last at least 2 ns at ff (doc/failures/loop-sense-short-fb-pulse.md). The second and third inverters are therefore slow only in the direction that resets the latch: r2 has a 0.42/2 um pull-up and rst_b a 0.42/3 um pull-down, while their other devices are short.
 
-Every fire switch is still on when the clear rises, so each clear device must pull its `x` below the watching inverter's trip point against the starving source. The clear devices are 8 um wide for that reason. With 2 um devices a cell cleared only after the cell before it had cleared and turned its fire switch off, the clear rippled along the nine cells, and in the extraction `fb` stayed high for 7.1 to 8.0 ns at tt and 10.9 to 11.7 ns at ss, which at the 400 MHz gain code would have run into the next reference period (doc/failures/dtc-clear-ripple.md).
+Every fire switch is still on when the clear rises, so each clear device must pull its `x` below the watching inverter's trip point against the starving source. The clear devices are 8 um wide for that reason. With 2 um devices a cell cleared only after the cell before it had cleared and turned its fire switch off, the clear rippled along the chain, and in the extraction `fb` stayed high for 7.1 to 8.0 ns at tt and 10.9 to 11.7 ns at ss, which at the 400 MHz gain code would have run into the next reference period (doc/failures/dtc-clear-ripple.md).
 
 | Pulse width of `fb` (ns), 799 MHz gain code, no mismatch | tt | ss | ff |
 |---|---|---|---|
-| extraction, narrowest to widest of the INL run | 5.42 to 5.44 | 7.92 to 7.94 | 3.82 |
-| schematic, the same bench | 3.23 to 3.24 | 4.75 to 4.76 | 2.28 |
-| extraction, 2 um clear devices | 7.14 to 8.02 | 10.94 to 11.74 | 4.19 to 4.20 |
+| extraction, narrowest to widest of the INL run | 5.37 to 5.39 | 7.84 to 7.86 | 3.79 |
+| schematic, the same bench | 3.25 to 3.26 | 4.77 to 4.78 | 2.30 |
+| first extraction, 2 um clear devices | 7.14 to 8.02 | 10.94 to 11.74 | 4.19 to 4.20 |
 
-The rows come from `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, with `--schematic` for the schematic, the last row before the clear devices were widened.
+The rows come from `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, with `--schematic` for the schematic, the last row from the first drawing before the clear devices were widened.
 
 With neither input of the latch active, the DC operating point has three solutions, and ngspice can settle on the one halfway between the two states. Every deck therefore lets one `div` edge pass before it measures.
 
@@ -51,53 +52,52 @@ The DAC sets the ratio of one current mirror. Its nMOS units (6.72/3 um) share t
 
     Iout = 10 uA x (230 + 511 - g) / (230 + g)
 
-so the full scale, close to 1/Iout, follows (230 + g)/(741 - g). This curve is close to exponential, so a step of one code changes the full scale by about 0.4 % over the whole range. Every step of the code moves a net one unit from the output side to the diode side, so with matched units the DAC is monotonic. The steering switches are sized per unit so every group sees the same drop. Iout feeds a pMOS diode (0.56/0.15 um) that sets `vbp` for the nine starving sources (1:71, raised from 1:50 for the extraction's heavier loads), and `vbp` is held by 1.6 pF of MIM to vdd against the kick of each firing cell.
+so the full scale, close to 1/Iout, follows (230 + g)/(741 - g). This curve is close to exponential, so a step of one code changes the full scale by about 0.4 % over the whole range. Every step of the code moves a net one unit from the output side to the diode side, so with matched units the DAC is monotonic. The steering switches are sized per unit so every group sees the same drop. Iout feeds a pMOS diode (1.2/0.3 um, the sources' length) that sets `vbp` for the ten starving sources (1:67), and `vbp` is held by 12 pF of MIM to vdd. The diode restores `vbp` only over tens of ns, so every kick that a firing cell or a switching wire gives it is still there at the next firing, and with 1.6 pF the kicks of the code lines made the delay follow the codes fired before (doc/failures/dtc-vbp-code-kicks.md). At 12 pF a change of the gain code settles in about 60 ns at the 799 MHz code and about 150 ns near code 384, a few reference periods, while the LMS moves the code by one step at a time.
 
 At a carry into bit b the DAC swaps a group of 2^b units for the 2^b - 1 units of the lower groups, so the threshold mismatch of about 2^(b+1) units lands on a one-code step. The LMS dithers across one code and leaves a gain error of up to half that step, so the largest step under mismatch must stay within 1 % of the gain. The units run in weak inversion, where threshold mismatch costs most current, and their area is set by this limit. Units of 0.42/3 um stepped by up to 1.37 % (doc/failures/dtc-gain-dac-mismatch.md), and the 6.72/3 um units step by at most 0.73 %. Their gate area, about 15000 um^2 in all, sits on `ibias`.
 
 ## Schematic
 
-tools/dtc_schematic.py writes cells/dtc.sch, with the sizes as constants and loops over the cells, code bits and gain bits. `div` enters on the left and runs through the input buffer, the set pulse and the start latch, with the reset path from `fb` drawn under the latch beside the clear driver. The start delay and the nine cells in firing order follow along one signal row to the `fb` pin on the right. Each cell is drawn the same way: the starving source and fire switch above the row, the idle pull-down below it, the loads hanging from `x` (clear device, fixed capacitor, code switches with their capacitors, and the off switch of the fine and dummy cells), then its three inverters. `vbp` runs as a wire over the sources. The code and gain buffers sit below the start path, and the gain DAC to their right, with `ibias` entering on the left and `vbp` leaving on the right. The supplies, the clear, the buffered code bits and the gain bits reach their gates through labels. A short comment beside each device gives the reason for its size, once for the repeated cells at c7a and once for each column of buffers. The devices are listed in the same order as before the redraw, so the netlist is the same file.
-
-The redraw was checked by netlisting the schematic before it (with the resized reset path) and after it with the project's xschem command (`make build/xschem/dtc.spice`) and comparing the two netlists with `diff`. They are identical apart from the comment line that names the schematic's path.
+cells/dtc.sch is the source of the circuit and is edited as it stands, in xschem or as text. `div` enters on the left and runs through the input buffer, the set pulse and the start latch, with the reset path from `fb` drawn under the latch beside the clear driver. The start delay and the ten cells in firing order follow along one signal row to the `fb` pin on the right. Each cell is drawn the same way: the starving source and fire switch above the row, the idle pull-down below it, the loads hanging from `x` (clear device, fixed capacitor, code switches with their capacitors, and the off switch of the fine and dummy cells), then its three inverters. `vbp` runs as a wire over the sources. The code and gain buffers sit below the start path, and the gain DAC to their right, with `ibias` entering on the left and `vbp` leaving on the right. The supplies, the clear, the buffered code bits and the gain bits reach their gates through labels. A short comment beside each device gives the reason for its size, once for the repeated cells at c7a and once for each column of buffers. `make build/xschem/dtc.spice` netlists it.
 
 ## Layout
 
-layout/dtc.tcl draws the DTC in Magic from the kit's device procedures, with every size and spacing a named constant. `make build/layout/dtc.gds` runs it in batch (about 8 s of CPU) and `make layout` also draws doc/plots/layout.png from the GDS. The block is 292.8 x 251.5 um (73 681 um^2). It holds three parts, each drawn as its own Magic cell and placed by the top cell `dtc`.
+layout/dtc.tcl draws the DTC in Magic from the kit's device procedures, with every size and spacing a named constant. `make build/layout/dtc.gds` runs it in batch (about 3 s of CPU) and `make layout` also draws doc/plots/layout.png from the GDS. The block is 292.9 x 252.2 um (73 856 um^2). It holds three parts, each drawn as its own Magic cell and placed by the top cell `dtc`.
 
 ![DTC layout](plots/layout.png)
 
 | Part | Size (um) | Contents |
 |---|---|---|
-| dtc_chain | 137.1 x 70.2 | the nine delay cells abutted in firing order, the fb driver, the code and fixed MIM units over the cells |
-| dtc_start | 61.2 x 21.0 | input buffer, set pulse, latch, clear driver, start delay, reset path, code buffers |
-| dtc_dac | 279.6 x 160.4 | gain buffers, the 971 DAC units in one common-centroid array, steering switches, Mdio and the vbp decoupling MIM |
+| dtc_chain | 156.2 x 70.8 | the ten delay cells abutted in firing order, the fb driver, the code and fixed MIM units over the cells |
+| dtc_start | 61.2 x 21.5 | input buffer, set pulse, latch, clear driver, start delay, reset path, code buffers |
+| dtc_dac | 279.6 x 160.4 | gain buffers, the 971 DAC units in one common-centroid array, steering switches, Mdio and the vbp decoupling MIM, most of it over the unit array |
 
-The chain lies along the top with the start part to its left, so `div` enters at the left edge and `fb` leaves at the right edge. From the chain's right end `fb` also runs down to a met2 track along the top of the DAC and back across the block to the reset path in the start part. clear, vbp and cb0..cb7 run as met2 tracks along the chain's bottom and each cell taps them. The DAC lies under both and gives vbp at its top edge. gain0..gain8, ibias and the code inputs enter at the left edge. vss runs as a met4 ring and strap and vdd as a met5 ring and strap, and a ptap guard ring surrounds the block. The 22 ports are labelled on metal in the top cell.
+The chain lies along the top with the start part to its left, so `div` enters at the left edge and `fb` leaves at the right edge. From the chain's right end `fb` also runs down to a met2 track along the top of the DAC and back across the block to the reset path in the start part. cb0..cb7, clear, a vdd shield and vbp run as met2 tracks along the chain's bottom, in that order upwards, and each cell taps them. With `vbp` on top, only the risers of the nets that a cell uses cross it, and no code track runs beside it. The DAC lies under both and gives vbp at its top edge. gain0..gain8, ibias and the code inputs enter at the left edge. vss runs as a met4 ring and strap and vdd as a met5 ring and strap, and a ptap guard ring surrounds the block. The 22 ports are labelled on metal in the top cell.
 
-In each delay cell the transistors sit in two rows inside their own tap rings: the starving source, the fire switch and the inverters' pMOS in an n-well, and the idle pull-down, the 8 um clear device (two 4 um fingers) and the inverters' nMOS below them. Over the cell lie 42 places for MIM units, 7 across and 6 up. Every code unit is the same unit cell: one 1 x 1 um MIM unit over its own 0.84/0.15 um switch finger, a via stack straight down from the top plate to the finger through a hole in the met3 vss plate, and one met4 strap segment to its neighbour. A code bit's wiring therefore grows with its unit count, about 1.46 fF a unit on every coarse net and within 0.12 unit of its share on every fine bit, and met4 vss shields between the columns keep the code nets apart (at most 0.054 fF between any two). The first drawing did not do this and made bit 0 weigh about 2.3 LSB (doc/failures/dtc-layout-fine-code-wiring.md). The fine cell keeps each bit's units together. The eight fixed units of each cell join x directly, and shorted dummy units (both plates on vss) fill the spare places and ring the whole array.
+In each delay cell the lanes from the tracks (in, cb0..cb4, clear, a vdd shield, vbp) run up the cell's left side, so no switching lane runs beside `vbp`. The transistors sit in two rows inside their own tap rings: the starving source, the fire switch and the inverters' pMOS in an n-well, and the idle pull-down, the 8 um clear device (two 4 um fingers) and the inverters' nMOS below them. Over the cell lie 42 places for MIM units, 7 across and 6 up. Every code unit is the same unit cell: one 1 x 1 um MIM unit over its own 0.84/0.15 um switch finger, a via stack straight down from the top plate to the finger through a hole in the met3 vss plate, and one met4 strap segment to its neighbour. A code bit's wiring therefore grows with its unit count, about 1.46 fF a unit on every coarse net and within 0.12 unit of its share on every fine bit, and met4 vss shields between the columns keep the code nets apart (at most 0.054 fF between any two). The first drawing did not do this and made bit 0 weigh about 2.3 LSB (doc/failures/dtc-layout-fine-code-wiring.md). The fine cell keeps each bit's units together. The eight fixed units of each cell join x directly, and shorted dummy units (both plates on vss) fill the spare places and ring the whole array.
 
 The fb driver follows the dummy cell in a 4.8 um margin at the chain's right end. It has three fingers each of 4 um (pMOS) and 2 um (nMOS), because `fb` carries about 39 fF of wire across the block. With the 1.5/3 um driver that the first drawing fitted into a 3.3 um margin, the extracted `fb` rose in 297 ps at ss and the loop's sense flip-flop misread the sign (doc/failures/dtc-layout-fb-edge.md). The far gate bar of the fingers blocks a met1 strip to the rail, so the sources reach their rails through met2 buses and the drains join on a met2 bus to the output lane.
 
-The DAC's units are two-finger islands (source, drain, source) of 6.72/3 um, 29 by 17 sites with a ring of shorted dummies. Each site and its point reflection about the centre belong to the same group, the 1-unit group sits at the centre and the 2-unit group and single fingers of the fixed groups around it, so every group's centroid is at the centre (the script prints each offset, all 0.000 um). Each row carries one met2 drain track per group, collected by met1 columns at the array's left edge where the steering switches sit, one lane for each gain bit. The decoupling capacitor (8 units of 10 x 10 um) sits beside the array.
+The DAC's units are two-finger islands (source, drain, source) of 6.72/3 um, 29 by 17 sites with a ring of shorted dummies. Each site and its point reflection about the centre belong to the same group, the 1-unit group sits at the centre and the 2-unit group and single fingers of the fixed groups around it, so every group's centroid is at the centre (the script prints each offset, all 0.000 um). Each row carries one met2 drain track per group, collected by met1 columns at the array's left edge where the steering switches sit, one lane for each gain bit. The decoupling capacitor has 8 units of 10 x 10 um beside the array and 50 more over the array's left half, whose kit cell joins its units only down each column, so a met4 bar takes the ten columns' top plates to `vbp` and a met3 band joins their bottom plates (doc/failures/dtc-layout-decap-columns.md).
 
 | Extracted wiring (Magic, capacitance only) | fF |
 |---|---|
-| whole block, every wire (signoff's dtc.wiring_fF) | 6995 |
-| each coded cell's x | 35.4 to 35.7 |
-| x of the dummy cell | 32.8 |
-| each coarse code net (32 units) | 46.9 |
-| fine code nets, bits 0 and 4 | 1.42, 23.7 |
-| clear | 106.0 |
-| fb | 39.4 |
-| vbp | 995 |
-| ibias | 2809 |
+| whole block, every wire (signoff's dtc.wiring_fF) | 8298 |
+| each coded cell's x | 35.7 to 35.9 |
+| x of the lead and dummy cells | 33.1 |
+| each coarse code net (32 units) | 46.6 |
+| fine code nets, bits 0 and 4 | 1.41, 23.5 |
+| clear | 90.9 |
+| fb | 40.8 |
+| vbp (the decoupling array's plates included) | 1642 |
+| from the code nets to vbp, all eight | 1.3 |
+| ibias | 2991 |
 
-signoff's checks on signoff/dtc.toml pass with the enlarged fb driver: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of all 244 devices and 22 ports, and the extraction (`signoff run signoff/dtc.toml --only drc,lvs,pex`, 2.5 CPU-minutes, after `make build/layout/dtc.spice`). The planted slip tests/faults/dtc_coarse_unit.patch draws each coarse cell with 31 code units, and LVS catches it (`signoff run signoff/dtc.toml --only faults`, 1.7 CPU-minutes).
+signoff's checks on signoff/dtc.toml pass: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of all 256 devices and 22 ports, and the extraction (`signoff run signoff/dtc.toml --only drc,lvs,pex,faults` after `make build`, 1.5 CPU-minutes for the four). The planted slip tests/faults/dtc_coarse_unit.patch draws each coarse cell with 31 code units, and LVS catches it.
 
 ### Simulated netlist
 
-Magic writes every drawn gate as a device, so the extraction holds 1777 transistor fingers where the schematic has 222 transistors, and the simulation time more than doubled (doc/failures/dtc-extracted-simulation-time.md). `make build/layout/dtc.spice` runs `signoff extract` and then tools/merge_fingers.py, which merges fingers that share gate, body and the pair of drain and source nets, at the same model, length and width, into one device with m and mult equal to the count, as the schematic writes them. The wiring capacitors pass through unchanged. signoff/dtc.toml names this file as the DTC's `extracted` netlist, and signoff checks that it matches the schematic and holds Magic's capacitance before it simulates it. signoff/dtc.toml takes it through a [vars] entry, which the make target empties to get Magic's own netlist first.
+Magic writes every drawn gate as a device, so the extraction holds 1870 transistor fingers where the schematic has 233 transistors, and the simulation time more than doubled (doc/failures/dtc-extracted-simulation-time.md). `make build/layout/dtc.spice` runs `signoff extract` and then tools/merge_fingers.py, which merges fingers that share gate, body and the pair of drain and source nets, at the same model, length and width, into one device with m and mult equal to the count, as the schematic writes them. The wiring capacitors pass through unchanged. signoff/dtc.toml names this file as the DTC's `extracted` netlist, and signoff checks that it matches the schematic and holds Magic's capacitance before it simulates it. signoff/dtc.toml takes it through a [vars] entry, which the make target empties to get Magic's own netlist first.
 
 ## Bench
 
@@ -107,15 +107,15 @@ Magic writes every drawn gate as a device, so the extraction holds 1777 transist
 |---|---|---|
 | full sweep (no option) | signoff/venfracsynth.toml, dtc; `make dtc` | full scale at gain 0, 64, 128, 192, 256 and both sides of every carry into bits 6 to 8 up to 256, the gain code for 1.25 ns, then every code 0 to 255 one per 50 MHz period and jumps 255 to 0 to 255 to 0 |
 | `--inl` | signoff/dtc.toml, dtc (row dtc_inl) | the gain code for 799 MHz, then 17 codes in one transient, INL over all 256 codes from bit weights |
-| `--gain-mismatch` | signoff/dtc.toml, dtc_gain (read by no row) | full scale at 63, 64, 65 and likewise around every carry into bits 6 to 8, 21 gain codes in one run; on the extraction the codes above 256 do not fit in a reference period (see Limits) |
+| `--gain-mismatch` | signoff/dtc.toml, dtc_gain (read by no row) | full scale at 63, 64, 65 and likewise around every carry into bits 6 to 8, 21 gain codes in one run; on the extraction the codes above 384 can lose their `fb` edge (see Limits) |
 
 The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit inv_1 cells, takes ibias from the `bias` cell, and loads `fb` with 10 fF of MIM and two kit inv_2 inputs. The configuration of the drawn block (signoff/dtc.toml) gives a netlist that holds the dtc cell alone, so the bench includes build/xschem/bias.spice whenever the netlist it is given has no `bias` subcircuit. The decks run with trtol=1 and reltol=3e-4, which keeps the delays of codes 0 to 8 within 0.4 ps of a run at reltol=1e-4. The INL and gain decks use KLU. Every deck takes its operating point with a nodeset that puts the start latch in its reset state (q low, qb high), because from the latch's middle DC solution the first firing still moved the next two periods by 7 to 12 ps (doc/failures/dtc-latch-operating-point-residue.md). The decks write v(xdtc.q), so a netlist without that node fails the run, and the `--inl` and full-sweep modes fail when q starts above a tenth of vdd.
 
 ### Full scale and gain code
 
-Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. `venfracsynth.dtc.gain_preset` searches for a target full scale. It starts from the unit-count shape fitted to the extraction's tt full scale at gain 0, 102 and 384, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. The loop and power benches and the model's characterisation run it after measuring gain codes 0, 192 and 384 first.
+Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. `venfracsynth.dtc.gain_preset` searches for a target full scale. It starts from the unit-count shape fitted to the extraction's tt full scale at gain 0, 106 and 384, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. The loop and power benches and the model's characterisation run it after measuring gain codes 0, 192 and 384 first.
 
-The `--inl` mode searches in two runs of the gain deck as a rule. Mismatch moves the 799 MHz code by up to about 25 codes, and the model above, corrected at one or two adjacent codes, was still up to two codes off, so that search took two to four runs of four to seven codes. The first run measures the codes 12 either side of the model's guess (90 and 114). The unit-count shape scaled and offset through those two put the crossing within 0.2 of a code in the five runs tried (tt, tt samples 1 and 2, ss and ff sample 3). The second run takes the two codes around the predicted crossing, or three when it lies within 0.3 of a code, and `gain_preset` goes on from there with pairs should they not bracket the target. The bench prints the number of codes measured as `gain_codes_run`.
+The `--inl` mode searches in one run of the gain deck as a rule. Mismatch moves the 799 MHz code by up to about 25 codes. The run measures the codes 12 either side of the model's guess, which at ss is moved up by 10 codes and at ff by 3, the extraction's codes without mismatch (tt 106, ss 116, ff 109). The unit-count shape scaled and offset through those two codes puts the crossing within about 0.2 of a code. When the predicted crossing lies within 0.3 of a code, the INL transient runs at that code unmeasured, and its own full scale (code 255 less code 0) confirms it: when the target lies more than half a code from it along the shape's slope, the neighbour towards the target is measured, `gain_preset` goes on from there, and the INL transient runs again at the code it returns. Any other crossing has the two codes around it measured first, and `gain_preset` goes on with pairs should they not bracket the target. The bench prints the number of full scales that the search used as `gain_codes_run`, and `preset_fullscale_ps` comes from the INL transient when the code was not measured in the gain deck.
 
 ### INL from bit weights
 
@@ -150,26 +150,41 @@ Where the operating point before the change was sound, the gain code and full sc
 
 ### Extraction against schematic
 
-The table compares the extraction with the schematic of the same circuit, without mismatch, at the 799 MHz gain code. Each column comes from one run of `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, with `--schematic` for the schematic, and the full scales from the same gain deck run on their netlists at the codes given.
+The table compares the extraction with the schematic of the same circuit, without mismatch, at the 799 MHz gain code. Each column comes from one run of `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, with `--schematic` for the schematic, and the full scales from the same gain deck run on their netlists at the codes given (outside signoff, on signoff's headers of those runs).
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
 |---|---|---|---|---|---|---|
-| gain code for 799 MHz | 102 | 194 | 117 | 194 | 100 | 208 |
-| LSB (ps) | 4.897 | 4.892 | 4.879 | 4.900 | 4.882 | 4.884 |
-| base delay (ns) | 3.389 | 2.411 | 4.110 | 2.920 | 2.933 | 2.073 |
-| worst INL (LSB, code) | 1.66 (192) | 0.65 (128) | 1.35 (140) | 0.55 (128) | 1.96 (192) | 0.69 (128) |
-| largest check (LSB) | 0.68 | 0.28 | 0.61 | 0.32 | 0.70 | 0.38 |
-| bit 7 over 4 x bit 5 | 0.989 | 1.006 | 0.989 | 1.008 | 0.995 | 1.004 |
-| full scale at gain 0 (ns) | 0.821 | 0.657 | 0.896 | 0.778 | 0.790 | 0.588 |
-| full scale at gain 384 (ns) | 4.008 | 2.410 | 3.587 | 2.354 | 3.883 | 2.263 |
-| gain range, 384 over 0 (511 over 0) | 4.88 | 3.67 (6.09) | 4.00 | 3.03 (5.04) | 4.92 | 3.85 (6.23) |
-| `fb` pulse (ns) | 5.42 to 5.44 | 3.23 to 3.24 | 7.92 to 7.94 | 4.75 to 4.76 | 3.82 | 2.28 |
-| power at 50 MHz (mW) | 0.718 | 0.430 | 0.822 | 0.489 | 0.656 | 0.387 |
-| CPU a run (s) | 345 | 215 | 373 | 237 | 326 | 230 |
+| gain code for 799 MHz | 106 | 195 | 116 | 184 | 109 | 231 |
+| LSB (ps) | 4.892 | 4.894 | 4.902 | 4.896 | 4.899 | 4.903 |
+| base delay (ns) | 3.459 | 2.402 | 4.276 | 3.002 | 2.898 | 1.967 |
+| worst INL (LSB, code) | 0.56 (191) | 0.65 (227) | 0.73 (127) | 0.67 (128) | 0.37 (128) | 0.92 (28) |
+| largest check (LSB) | 0.60 | 1.37 | 0.62 | 0.78 | 0.47 | 1.48 |
+| bit 7 over 4 x bit 5 | 0.996 | 1.001 | 0.989 | 1.005 | 0.998 | 0.997 |
+| full scale at gain 0 (ns) | 0.766 | 0.593 | 0.867 | 0.729 | 0.697 | 0.456 |
+| full scale at gain 384 (ns) | 4.731 | 2.812 | 4.127 | 2.877 | 5.062 | 2.440 |
+| gain range, 384 over 0 (511 over 0) | 6.17 | 4.74 (9.09) | 4.76 | 3.94 (7.48) | 7.26 | 5.35 (10.45) |
+| `fb` pulse (ns) | 5.37 to 5.39 | 3.25 to 3.26 | 7.84 to 7.86 | 4.77 to 4.78 | 3.79 | 2.30 |
+| power at 50 MHz (mW) | 0.810 | 0.494 | 0.924 | 0.561 | 0.746 | 0.446 |
+| CPU a run (s) | 45 | 75 | 52 | 48 | 52 | 77 |
 
-The extraction's loads are heavier than the schematic's. Each code unit carries about 1.46 fF of wiring over its 2.76 fF and each x about 35 fF, so the sources run about 45 % harder for the same LSB. The mirror from the DAC to the sources is therefore 1:71 (Mdio 0.56/0.15 um), which puts the extraction's 799 MHz code near 100 and leaves the schematic's near 200. The first cell still counts about 1 % short in the extraction (bit 7 against four times bit 5), which bows the INL by about 1 LSB at codes 128 to 192, and the fine bits are non-additive by up to 0.7 LSB, over the bench's 0.5 LSB check, so these runs exit with a failure after printing their figures. The CPU figures are from a machine running 8 to 10 simulations on 8 cores, and most of the extraction's runs spent 4 to 5 rounds in the gain search, whose first guess was then the schematic's curve. Under mismatch the row's figures come from CI (signoff/dtc.toml, 8 samples at each corner).
+The extraction's loads are heavier than the schematic's. Each code unit carries about 1.46 fF of wiring over its 2.76 fF and each `x` about 36 fF, so the sources run harder for the same LSB, and the mirror (1:67) puts the extraction's 799 MHz code near 106 and leaves the schematic's near 200. The first cell no longer counts short (bit 7 at 0.989 to 0.998 times four times bit 5, against 0.989 to 0.995 before the lead cell), and the delay no longer follows the codes fired before. Every run but the extraction at ff stops on its check, because the single fine codes lie below the weights of the others, by 0.5 to 0.6 LSB in the extraction and 0.8 to 1.5 LSB in the schematic, whose lighter `x` makes the start's charge from node a count for more (doc/failures/dtc-source-area-drain-charge.md). The INL figures are those printed before the failure. The CPU figures come from a machine with 5 to 9 simulations on its 8 cores.
 
-At 400 MHz (a 2.5 ns full scale) at ss the extraction took gain code 188 before the mirror was raised, with a base delay of 4.86 ns, and `fb` fell 15.2 ns after `div` at code 255, inside the 20 ns reference period (the `--inl` run with the target changed, outside the project). The tables below are the schematic's before the clear devices were widened and the mirror raised.
+The figures before this drawing (the first cell short, the fine codes off by up to 0.96 LSB, the worst INL 1.35, 1.66 and 1.96 LSB at ss, tt and ff without mismatch) are in signoff/attempts/dtc_inl.md. Under mismatch the row's figures come from CI (signoff/dtc.toml, 8 samples at each corner), and the record gives the runs made while drawing.
+
+### Gain range in a reference period
+
+The gain deck run on the extraction at ss, codes 0, 0, 255 and 0 at one gain code each, gave the times below from the `div` edge of the code-255 period to the fall of `fb` (`venfracsynth.dtc.sweep` with signoff's ss header, outside signoff). The first drawing's extraction is the netlist of the runs before the lead cell.
+
+| ss, code 255 | gain 320 | gain 352 | gain 384 | gain 416 |
+|---|---|---|---|---|
+| full scale (ns), this drawing | 3.05 | 3.54 | 4.13 | 4.62 |
+| `fb` falls after `div` (ns), this drawing | 16.00 | 16.70 | 17.56 | 18.38 |
+| full scale (ns), first drawing | 2.73 | 3.12 | 3.58 | 4.13 |
+| `fb` falls after `div` (ns), first drawing | 15.43 | 16.04 | 16.76 | 17.60 |
+
+At a given time of the fall the full scale is the same in both (4.13 ns at 17.6 ns), and at the 2.5 ns of 400 MHz `fb` falls about 15.2 ns after `div` (15.1 ns before), both read between the measured codes. The gain curve of the larger sources is steeper, so the lead cell's delay costs no time at a given full scale, and up to gain 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale where it spanned 4.0 to 4.9.
+
+The subsections that follow record earlier states of the circuit, each named where it is given: the schematic before the clear devices were widened and the mirror raised, and the first drawing with its enlarged fb driver. The gain DAC's steps under mismatch include this drawing's.
 
 ### Gain DAC
 
@@ -179,7 +194,7 @@ At 400 MHz (a 2.5 ns full scale) at ss the extraction took gain code 188 before 
 | full scale at gain 511 (ns) | 5.72 | 5.80 | 4.84 |
 | gain range | 6.80 | 6.25 | 6.38 |
 
-These come from a run of the gain deck at gain 0 and 511 at each corner without mismatch, made before the gain deck gained its first period. Both 1.25 ns and 2.5 ns lie inside the range at every corner. The full sweep at tt, with three periods a gain code, gives 0.841 and 5.72 ns and a range of 6.80, and its one-code steps at the checked carries lie between 0.35 and 0.40 %.
+These come from a run of the gain deck on the schematic at gain 0 and 511 at each corner without mismatch, made before the gain deck gained its first period and before the mirror and the sources changed. Both 1.25 ns and 2.5 ns lie inside the range at every corner. The full sweep at tt, with three periods a gain code, gives 0.841 and 5.72 ns and a range of 6.80, and its one-code steps at the checked carries lie between 0.35 and 0.40 %.
 
 | Mismatch, 8 samples, one-code step (% of gain) | tt | ss |
 |---|---|---|
@@ -190,8 +205,13 @@ These come from a run of the gain deck at gain 0 and 511 at each corner without 
 | units 6.72/3 um: smallest step | +0.08 | +0.14 |
 | units 6.72/3 um: samples with a step over 1 % | 0 | 0 |
 | CPU a sample, units 6.72/3 um (s) | 301 to 331 | 243 to 338 |
+| extraction, this drawing: largest step | +1.00 (code 448) | +0.73 |
+| extraction, this drawing: largest step up to code 385 | +0.83 | +0.73 |
+| extraction, this drawing: smallest step | -0.77 (code 257) | +0.13 |
+| extraction, this drawing: samples with a step over 1 % | 0 of 7 | 0 of 8 |
+| extraction, this drawing: CPU a sample (s) | 104 to 113 | 96 to 115 |
 
-The runs are `signoff sim signoff/dtc.toml dtc_gain --corner tt,ss --samples 8 -j 2`, one ngspice run of 21 gain codes a sample. The first DAC was run with two periods a gain code and the present one with three. The steps of the present DAC are in venfracsynth/data/dtc_gain_steps.json.
+The runs are `signoff sim signoff/dtc.toml dtc_gain --corner tt,ss --samples 8 -j 2`, one ngspice run of 21 gain codes a sample, on the schematic for the first six rows and with `-j 3` on this drawing's extraction for the last five. The first DAC was run with two periods a gain code and the present one with three. On the extraction, tt sample 1 stopped at a code above 384, where `fb` did not rise within the deck's window, so that corner has seven samples. The one step below zero, at code 257 of tt sample 6, lies inside the 1 % that the LMS can take. The steps of the extraction are in venfracsynth/data/dtc_gain_steps.json (`python3 benches/dtc.py --collect-gain-steps build/signoff/dtc.sim.dtc_gain`).
 
 ### INL
 
@@ -323,10 +343,12 @@ The jitter estimate at tt is 11.78 ps, as on the schematic, with the DTC's own p
 
 ## Limits
 
-The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Without mismatch the extraction already reaches 1.35, 1.66 and 1.96 LSB at ss, tt and ff (1.51 LSB at tt after the fb driver was enlarged), because the first delay cell counts about 1 % short and the fine cell's bits are non-additive by up to 0.7 LSB. Under mismatch the schematic reached 1.88 LSB at tt and 2.11 LSB at ff, because the delay per unit capacitance spreads by about 1.2 % from cell to cell: the watching inverter's trip point by about 1.1 %, the starving source's current by 0.9 to 1.2 %, and in simulation each 32-unit MIM group by 0.47 %, since the schematic's m = 32 instance draws a single unit's spread (the extraction has 32 instances and draws about 0.08 %). Three attempts on the cell sizes (the record) lowered the schematic's worst sample to 1.35 to 1.48 LSB at a cost in power that broke the DTC's 1 mW at ss, so the sizes stayed. The ways still open are a starving source matched through a longer mirror diode, and a first cell preceded by a dummy cell as the last one is followed by one.
+The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Over the 24 mismatch samples of the drawing as it stands, the worst INL is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with one sample over 1 LSB at ff, but 15 of the 24 runs stop on the bench's 0.5 LSB check, nearly all because the single fine codes lie 0.5 to 0.9 LSB below the weights of the other codes, so signoff measures no value there. Without mismatch the drawing's systematic error is now small (0.56, 0.73 and 0.37 LSB). The lead cell, the shielded `vbp` and its 12 pF of decoupling removed the first cell's shortfall and the drift of `vbp` with the codes fired, and the starving sources at four times the area halved the spread of the bit weights. The larger sources carry more charge on node a into `x` at each start, which is the likely cause of the fine codes' disagreement (doc/failures/dtc-source-area-drain-charge.md). The watching inverter still spreads its trip point by about 1.1 %. A larger one needs a cut switch that turns the fire path off during the clear at full gate drive (an nMOS on the `x` side with an inverted clear), which was not drawn (doc/failures/dtc-cut-switch-drive.md).
+
+The figures of the clock generator's benches in this section and under Results, In the clock generator's benches, come from the earlier drawings, before the lead cell, the shielded `vbp` and the larger sources.
 
 With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver the sense sign was right at every judged comparison at ss and ff, the model agreed within 11.8 % (ss) and 5.7 % (ff) of the step, and the spur row holds on the extraction's INL at tt, ss and ff with 15 dB or more to spare (Results, In the clock generator's benches). At ff the step run still missed one check, the output over the last 8 cycles (10.6 % of the step below the new channel against the bench's 10 %), so `locked` read 0. The schematic with the same driver lay at 7.9 %, and the model at ff gives 7.7 % with the extraction's INL table and without it, so the INL does not explain the difference. The same bench on the extraction with device bypass off in both loop decks (a copy of the project outside it, `signoff sim` at ff) locked, with the output 6.5 % of the step below the channel, the sense sign right at 52 of 52 comparisons and model_error_pct 4.2, in 84.7 CPU-minutes against 71.5 with bypass. The miss therefore points to the device bypass that doc/loop.md already blames for the ring's frequency wander rather than to the circuit (doc/failures/dtc-extracted-loop-ff-settled.md). The loop bench has not been run on the extraction at tt. While the loop decks keep bypass on, the extraction in the clock generator's configuration would fail lock_corners at ff by that margin, so signoff/venfracsynth.toml keeps the schematic and the spur row is still judged on the schematic's INL. On the extraction the LMS also settles 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % convergence band, because of the INL's bow (Results), where the schematic's runs end within 0.21 %. No row reads that figure and no run raised cal_fail. Both items stand on signoff/pending as dtc_in_loop.
 
-The extraction's code-255 delay and `fb` pulse fit in one 20 ns reference period only up to a gain code of about 384 at ss, because the base delay grows with the full scale (3.4 ns at a 1.25 ns full scale at tt). The gain search and the model's gain curve therefore measure codes 0 to 384, and 400 MHz needs a code near 270 to 300, where `fb` falls about 15 ns after `div` at ss. The DAC still spans 6.8 to 1 in current, but the DTC uses 4.0 (ss) to 4.9 (ff) to 1 of it, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in the extraction that code lies between 100 and 117. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
+The extraction's code-255 delay and `fb` pulse are measured only up to a gain code of about 384, where at ss `fb` falls 17.6 ns after `div`, and above it the gain deck lost its `fb` edge on one tt sample. The gain search and the model's gain curve therefore measure codes 0 to 384. 400 MHz needs a full scale of 2.5 ns, where `fb` falls about 15.2 ns after `div` at ss. Up to code 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale, where the first drawing spanned 4.0 to 4.9, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in this drawing that code lies between 106 and 116. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
 
-The `--inl` run's CPU is given under Bench (CPU of the `--inl` mode). The power is 0.72 mW at tt and 0.82 mW at ss, within the DTC's 1 mW. Random jitter has not been estimated for the DTC alone; the clock generator's estimate includes the DTC's cells (doc/jitter.md).
+The `--inl` run's CPU is given under Bench (CPU of the `--inl` mode). The power is 0.81 mW at tt, 0.92 mW at ss and 0.75 mW at ff, within the 2 mW of the power row's headroom that the DTC may take. Random jitter has not been estimated for the DTC alone; the clock generator's estimate includes the DTC's cells (doc/jitter.md).

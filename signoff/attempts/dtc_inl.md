@@ -1,6 +1,6 @@
 # dtc_inl: delay cell sizes against the INL under mismatch
 
-The row holds the DTC's INL within 1 LSB over all 256 codes at the 799 MHz gain code, for 8 mismatch samples at tt, ss and ff. Every run below is on the schematic, with the bench's `--inl` mode. Only device sizes inside the nine delay cells were changed, through the constants of tools/dtc_schematic.py, followed by `python3 tools/dtc_schematic.py` and `make netlists`. The rms error of a bit weight is the fitted weight divided by the run's LSB, less 2^b, taken rms over the 8 samples. Power is the DTC supply at 50 MHz as the bench prints it. CPU is the bench's own `cpu_s` on a machine running five to six ngspice runs on 8 cores.
+The row holds the DTC's INL within 1 LSB over all 256 codes at the 799 MHz gain code, for 8 mismatch samples at tt, ss and ff. The runs of the first three attempts are on the schematic, with the bench's `--inl` mode. Only device sizes inside the nine delay cells were changed, through the constants of the program that then wrote cells/dtc.sch, followed by `make netlists`. The rms error of a bit weight is the fitted weight divided by the run's LSB, less 2^b, taken rms over the 8 samples. Power is the DTC supply at 50 MHz as the bench prints it. CPU is the bench's own `cpu_s` on a machine running five to six ngspice runs on 8 cores.
 
 ## Starting point
 
@@ -98,3 +98,91 @@ The row is judged on the extraction. The drawing and the circuit changes that it
 The figures are the worst INL in LSB; a check over 0.5 LSB makes the run fail, and the INL is then the figure it printed. The clear and its driver removed the schematic's first-cell error (bit 7 at 4.03 times bit 5 without mismatch), but in the extraction the first cell still counts about 1 % short (bit 7 at 0.988 to 0.995 times four times bit 5), and the fine bits are non-additive by up to 0.9 LSB. Both come from the wiring: the clear track and in0 load the first cell's start, and the fine cell's ramp carries 35 fF of fixed wiring that the schematic did not have.
 
 Result: unmet. The row stays on signoff/pending with these figures. The next attempt would put a dummy cell before the first coded cell, as the dummy cell after the last one already does, and give the fine cell a fixed load that keeps its ramp as the schematic's.
+
+## Attempts on the extraction
+
+Every run below simulates the extraction of the drawn DTC (doc/dtc.md, Simulated netlist) after `make build`, with the bench's `--inl` mode through signoff/dtc.toml. Each attempt changes cells/dtc.sch and layout/dtc.tcl together, and `signoff run signoff/dtc.toml --only drc,lvs` gave zero DRC errors in Magic and KLayout and an LVS match for each. The runs without mismatch are `signoff sim signoff/dtc.toml dtc --corner C --samples 0`, and the mismatch runs `signoff sim signoff/dtc.toml dtc --corner tt,ss,ff --samples 8 -j 3`. A run whose check exceeds 0.5 LSB exits with a failure after printing its figures, and signoff counts it as giving no value. The rms error of a bit weight is the fitted weight divided by the run's LSB, less 2^b, taken rms over the 8 samples. CPU is the bench's own `cpu_s`, with three of these runs and the other work on the machine (load 5 to 9 on 8 cores).
+
+### Attempt 1: the drawing's systematic error
+
+Change: a dummy delay cell (`lead`, drawn as the dummy cell after the last coded cell) fires ahead of c7a, so the first coded cell starts from a cell's output and long after the clear has let go. `vbp` moved to the top track of the chain behind a vdd shield track, a vdd shield lane runs between the clear lane and the `vbp` lane in each cell, and 50 MIM units of 10 x 10 um (10.4 pF) over the gain DAC's unit array raise the decoupling of `vbp` from 1.6 to 12 pF (doc/failures/dtc-vbp-code-kicks.md). The starving sources stay at 40 x 1/0.15 um and the diode at 0.56/0.15 um.
+
+The fine cell's fixed load was left as drawn. Copies of the first extraction outside the project, with the wiring from the code nets to `vbp` moved to vss, made the fine bits additive and took the INL at ff from 1.84 to 0.57 LSB, where moving the clear's wiring alone changed nothing. The fine bits' disagreement came from the code lines' kicks on `vbp`, not from the fine cell's ramp.
+
+| Without mismatch | tt | ss | ff |
+|---|---|---|---|
+| worst INL (LSB, code) | 0.43 (124) | 0.88 (127) | 0.25 (127) |
+| largest check (LSB) | 0.50 | 0.48 | 0.32 |
+| gain code, LSB (ps) | 102, 4.890 | 117, 4.882 | 100, 4.891 |
+| base delay (ns), power (mW), `fb` pulse (ns) | 3.640, 0.785, 5.36 | 4.402, 0.904, 7.84 | 3.156, 0.715, 3.77 |
+
+| 8 samples | tt | ss | ff |
+|---|---|---|---|
+| worst INL over 8 samples (LSB) | 1.78 | 1.81 | 1.82 |
+| samples over 1 LSB | 5 | 4 | 7 |
+| runs stopped on a check (largest check, LSB) | 4 (0.67) | 0 (0.50) | 1 (0.56) |
+| rms error of bit 4, 5, 6, 7 weights (LSB) | 0.22, 0.50, 0.69, 0.79 | 0.23, 0.52, 0.61, 0.87 | 0.22, 0.62, 0.81, 1.07 |
+| gain code for 799 MHz | 84 to 132 | 103 to 142 | 80 to 134 |
+| LSB (ps) | 4.875 to 4.895 | 4.881 to 4.895 | 4.875 to 4.898 |
+| base delay (ns) | 3.608 to 3.640 | 4.360 to 4.403 | 3.129 to 3.156 |
+| power (mW) | 0.783 to 0.788 | 0.901 to 0.906 | 0.713 to 0.719 |
+| `fb_pulse_ns` | 5.26 to 5.43 | 7.69 to 7.93 | 3.71 to 3.81 |
+| CPU a run (s) | 61 to 100, mean 84 | 45 to 109, mean 74 | 72 to 100, mean 84 |
+
+Result: unmet. Without mismatch the INL holds at every corner, with the tt run's largest check at 0.498 LSB, and under mismatch 16 of the 24 samples exceed 1 LSB, because the sources and watching inverters spread as before. The 24 runs took 12.1 minutes of wall time and 33 CPU-minutes. The bench's gain search changed while they ran (doc/dtc.md, Bench), so 11 of them found their code with the later search, which returns the same code.
+
+### Attempt 2: starving source and diode four times larger
+
+Change: every starving source 40 x 2/0.3 um, four times the area of 40 x 1/0.15 um at the same W/L, and the diode Mdio 1.2/0.3 um, at the sources' length and about the same W/L as before. The layout keeps four 10 um fingers a source and the diode's well and gate join were redrawn (doc/failures/dtc-layout-diode-notch.md). The diode went through 1.12 um (799 MHz code 119 at tt) and 1.04 um (132, the wrong way) to 1.2 um, which puts the code back near 102.
+
+| Without mismatch | tt | ss | ff |
+|---|---|---|---|
+| worst INL (LSB, code) | 0.56 (191) | 0.73 (127) | 0.37 (128) |
+| largest check (LSB) | 0.60, stops | 0.62, stops | 0.47 |
+| gain code, LSB (ps) | 106, 4.892 | 116, 4.902 | 109, 4.899 |
+| base delay (ns), power (mW), `fb` pulse (ns) | 3.459, 0.810, 5.37 | 4.276, 0.924, 7.84 | 2.898, 0.746, 3.79 |
+
+| 8 samples | tt | ss | ff |
+|---|---|---|---|
+| worst INL over 8 samples (LSB) | 0.95 | 0.98 | 1.06 |
+| samples over 1 LSB | 0 | 0 | 1 |
+| runs stopped on a check (largest check, LSB) | 7 (0.91) | 5 (0.83) | 3 (0.76) |
+| rms error of bit 4, 5, 6, 7 weights (LSB) | 0.15, 0.26, 0.28, 0.18 | 0.21, 0.31, 0.25, 0.37 | 0.17, 0.27, 0.47, 0.27 |
+| gain code for 799 MHz | 96 to 134 | 107 to 140 | 97 to 140 |
+| LSB (ps) | 4.881 to 4.901 | 4.885 to 4.904 | 4.880 to 4.902 |
+| base delay (ns) | 3.438 to 3.472 | 4.243 to 4.291 | 2.878 to 2.906 |
+| power (mW) | 0.807 to 0.815 | 0.920 to 0.930 | 0.743 to 0.747 |
+| `fb_pulse_ns` | 5.29 to 5.45 | 7.75 to 7.95 | 3.73 to 3.84 |
+| CPU a run (s) | 61 to 88, mean 70 | 55 to 121, mean 73 | 57 to 112, mean 80 |
+
+Result: unmet. The bit weights spread about half as much as in attempt 1 and only one sample exceeds 1 LSB, at 1.06 LSB, but 15 of the 24 runs stop on the check, nearly all with the single fine codes 0.5 to 0.9 LSB below the other codes' weights. A weight fit that far off may also be off at the codes it did not measure. doc/failures/dtc-source-area-drain-charge.md gives the likely cause, the larger source's drain charge.
+
+### Attempt 3: starving source twice as long at the same width
+
+Change: every starving source 40 x 1/0.3 um and the diode 0.6/0.3 um (1:67), so node a keeps the charge of attempt 1 and the source twice its area. An earlier form of this attempt also put a cut switch, gated by the clear, between each source and its fire switch, with the watching inverter at 2/0.5 and 1.2/0.5 um. It starved the cells and was not run under mismatch (doc/failures/dtc-cut-switch-drive.md). The runs without mismatch below are the bench run by hand on signoff's tt, ss and ff headers and the extraction, outside signoff.
+
+| Without mismatch | tt | ss | ff |
+|---|---|---|---|
+| worst INL (LSB, code) | 0.44 (192) | 0.75 (127) | 0.34 (170) |
+| largest check (LSB) | 0.58, stops | 0.34 | 0.38 |
+| gain code | 102 | 74 | 123 |
+| base delay (ns), power (mW), `fb` pulse (ns) | 3.590, 0.787, 5.36 | 4.381, 0.908, 7.85 | 3.109, 0.724, 3.79 |
+
+| 8 samples | tt | ss | ff |
+|---|---|---|---|
+| worst INL over 8 samples (LSB) | 1.55 | 1.28 | 2.19 |
+| samples over 1 LSB | 3 | 3 | 3 |
+| runs stopped on a check (largest check, LSB) | 3 (0.64) | 1 (0.51) | 0 (0.36) |
+| rms error of bit 4, 5, 6, 7 weights (LSB) | 0.17, 0.31, 0.52, 0.66 | 0.14, 0.33, 0.40, 0.46 | 0.22, 0.44, 0.76, 0.91 |
+| gain code for 799 MHz | 87 to 137 | 63 to 100 | 104 to 165 |
+| LSB (ps) | 4.880 to 4.901 | 4.885 to 4.898 | 4.872 to 4.899 |
+| base delay (ns) | 3.537 to 3.610 | 4.322 to 4.419 | 3.002 to 3.060 |
+| power (mW) | 0.782 to 0.790 | 0.902 to 0.913 | 0.720 to 0.726 |
+| `fb_pulse_ns` | 5.32 to 5.46 | 7.77 to 7.96 | 3.75 to 3.85 |
+| CPU a run (s) | 40 to 62, mean 49 | 59 to 88, mean 74 | 48 to 109, mean 90 |
+
+Result: unmet, and worse than attempt 2 at every corner. Four runs stopped on a check, against 15, but the longer source at the same width runs deeper in weak inversion, most of all at ff, and spreads nearly as much as the short one.
+
+### Sizes kept
+
+No attempt met the row. The drawing keeps attempt 2 (40 x 2/0.3 um sources, diode 1.2/0.3 um), whose worst INL over the 24 samples is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with 15 runs stopped on the fine codes' check. Its power stays under 1 mW at every corner, well within the 2 mW that the DTC may take. The watching inverter stays at 1/0.15 and 0.42/0.15 um, because a larger one needs the clear to turn the fire switches off and a switch that does so without starving the cell (an nMOS on the `x` side driven by an inverted clear) was not drawn. That switch with the larger inverter, and a fire path whose node a carries less charge into `x`, are what is left to try.
