@@ -31,8 +31,8 @@ SEARCH_SPAN = 12
 # the 799 MHz codes of the extraction without mismatch
 CORNER_SHIFT = {"ss": 10, "ff": 3}
 # the shape through those two codes put the crossing within 0.2 of a code in the five runs tried, so a
-# crossing predicted this close to a code is taken as that code, and the INL run's own full scale then
-# confirms it; one further from every code gets the two codes around it measured first
+# crossing predicted this close to a code has that code measured alone, and one further from every code
+# has the two codes around it measured
 SEARCH_MARGIN = 0.3
 
 
@@ -178,12 +178,13 @@ def search_window(crossing, top=dtc.GAIN_CODES - 1):
 
 
 def gain_search(folder, header, netlist, tvco_s, vdd):
-    """Gain code whose full scale is closest to 255/256 of tvco_s, in one run of the gain deck as a rule.
+    """Gain code whose full scale is closest to 255/256 of tvco_s, in two runs of the gain deck as a rule.
 
-    That run takes the codes SEARCH_SPAN either side of the nominal curve's guess. A crossing that the
-    unit-count shape through them predicts within SEARCH_MARGIN of a code gives that code unmeasured,
-    with fullscale_s None, for the INL run to confirm. Any other crossing gets the two codes around it
-    measured, and dtc.gain_preset goes on from there with pairs of codes when they do not bracket the target.
+    The first run takes the codes SEARCH_SPAN either side of the nominal curve's guess. A crossing that the
+    unit-count shape through them predicts within SEARCH_MARGIN of a code has that code measured alone,
+    and it is the answer when its full scale lies within SEARCH_MARGIN of a code from the target along the
+    shape's slope. Any other crossing has the two codes around it measured. dtc.gain_preset goes on from
+    there with the neighbour towards the target, or with pairs of codes, until two adjacent codes bracket it.
     """
     target = dtc.FULL_CODE / 2**dtc.CODE_BITS * tvco_s
     top = dtc.GAIN_CODES - 1
@@ -193,12 +194,18 @@ def gain_search(folder, header, netlist, tvco_s, vdd):
     scales = dtc.fullscales(Path(folder) / "span", header, netlist, span, vdd)
     crossing, per_code = span_fit(scales, target)
     nearest = min(max(int(np.round(crossing)), 0), top)
-    if abs(crossing - nearest) < SEARCH_MARGIN and nearest not in scales:
-        return {"gain": nearest, "fullscale_s": None, "lsb_s": None, "scales": scales, "target_s": target,
-                "per_code": per_code}
-    preset = dtc.gain_preset(folder, header, netlist, tvco_s, vdd, known=scales, anchors=search_window(crossing, top))
-    preset.update(target_s=target, per_code=per_code)
-    return preset
+    if abs(crossing - nearest) >= SEARCH_MARGIN:
+        return dtc.gain_preset(folder, header, netlist, tvco_s, vdd, known=scales,
+                               anchors=search_window(crossing, top))
+    if nearest not in scales:
+        scales.update(dtc.fullscales(Path(folder) / "nearest", header, netlist, [nearest], vdd))
+    offset = code_offset(scales[nearest], target, per_code)
+    if abs(offset) <= SEARCH_MARGIN:
+        return {"gain": nearest, "fullscale_s": scales[nearest], "lsb_s": scales[nearest] / dtc.FULL_CODE,
+                "scales": scales}
+    step = 1 if offset > 0 else -1
+    return dtc.gain_preset(folder, header, netlist, tvco_s, vdd, known=scales,
+                           anchors=[min(max(nearest + step, 0), top)])
 
 
 def code_offset(fullscale, target, per_code):
@@ -209,29 +216,11 @@ def code_offset(fullscale, target, per_code):
 
 
 def inl_measurement(folder, header, netlist, vdd, tvco_s=dtc.TVCO_799):
-    """dtc.inl_measurement with the bench's own gain search.
-
-    When the search gave its code unmeasured, the INL run's full scale confirms it: a target more than
-    half a code from it has the neighbour towards the target measured, and the INL is run again at
-    whichever code the search then returns.
-    """
+    """dtc.inl_measurement with the bench's own gain search."""
     folder = Path(folder)
     preset = gain_search(folder / "preset", header, netlist, tvco_s, vdd)
     run = folder / "inl"
     delays, power = dtc.inl_run(run, header, netlist, preset["gain"], vdd)
-    if preset["fullscale_s"] is None:
-        gain = preset["gain"]
-        fullscale = delays[dtc.FULL_CODE] - delays[0]
-        offset = code_offset(fullscale, preset["target_s"], preset["per_code"])
-        preset.update(fullscale_s=fullscale, lsb_s=fullscale / dtc.FULL_CODE)
-        if abs(offset) > 0.5:
-            known = {**preset["scales"], gain: fullscale}
-            step = 1 if offset > 0 else -1
-            preset = dtc.gain_preset(folder / "preset" / "confirm", header, netlist, tvco_s, vdd, known=known,
-                                     anchors=[min(max(gain + step, 0), dtc.GAIN_CODES - 1)])
-            if preset["gain"] != gain:
-                run = folder / "inl_again"
-                delays, power = dtc.inl_run(run, header, netlist, preset["gain"], vdd)
     found = {"preset": preset, "delays": delays, "power_w": power, "waves": run / "dtc_sweep.txt"}
     try:
         found.update(dtc.weighted_inl(delays))

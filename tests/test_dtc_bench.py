@@ -55,14 +55,14 @@ class GainSearch(unittest.TestCase):
         bench = bench_module()
         return bench.span_crossing({GUESS - 12: scale(GUESS - 12), GUESS + 12: scale(GUESS + 12)}, TARGET)
 
-    def test_a_crossing_near_a_code_takes_one_gain_run(self):
+    def test_a_crossing_near_a_code_has_that_code_measured_alone(self):
         # the nominal curve scaled so that the target falls 0.1 code above code 100
         def scale(gain):
             return nominal(gain) * TARGET / float(np.exp(np.interp(100.1, np.arange(512), np.log(nominal(np.arange(512))))))
 
         result, calls, runs = self.search(scale)
         self.assertAlmostEqual(self.crossing(scale), 100.1, places=3)
-        self.assertEqual(calls, [[GUESS - 12, GUESS + 12]])
+        self.assertEqual(calls, [[GUESS - 12, GUESS + 12], [100]])
         self.assertEqual(runs, [100])
         self.assertEqual(result["gain"], closest(scale))
         self.assertAlmostEqual(result["fullscale_s"], scale(100))
@@ -84,11 +84,10 @@ class GainSearch(unittest.TestCase):
             scale = sample(factor, tilt, seed)
             result, calls, runs = self.search(scale)
             self.assertEqual(result["gain"], closest(scale), (factor, tilt))
-            self.assertEqual(runs[-1], result["gain"])
-            self.assertLessEqual(len(runs), 2)
+            self.assertEqual(runs, [result["gain"]])
             self.assertAlmostEqual(result["fullscale_s"], scale(result["gain"]))
 
-    def test_a_wrong_prediction_is_caught_by_the_inl_run(self):
+    def test_a_wrong_prediction_is_caught_by_its_own_full_scale(self):
         # the span predicts the target right on one code, whose own full scale sits 0.6 % high, about one
         # and a half one-code steps, so the code below it is the closest
         code = GUESS + 1
@@ -100,10 +99,24 @@ class GainSearch(unittest.TestCase):
         result, calls, runs = self.search(scale)
         self.assertAlmostEqual(self.crossing(scale), code, places=3)
         self.assertEqual(closest(scale), code - 1)
-        self.assertEqual(runs, [code, code - 1])
-        self.assertEqual(calls[1:], [[code - 1]])
+        self.assertEqual(runs, [code - 1])
+        self.assertEqual(calls[1:], [[code], [code - 1]])
         self.assertEqual(result["gain"], code - 1)
         self.assertAlmostEqual(result["fullscale_s"], scale(code - 1))
+
+    def test_a_close_prediction_is_kept_after_its_neighbour_is_measured(self):
+        # the predicted code sits 0.16 % high, about 0.4 of a step: its neighbour is measured and lies further off
+        code = GUESS + 1
+
+        def scale(gain):
+            level = float(np.exp(np.interp(code, np.arange(512), np.log(nominal(np.arange(512))))))
+            return nominal(gain) * TARGET / level * (1.0016 if gain == code else 1.0)
+
+        result, calls, runs = self.search(scale)
+        self.assertEqual(closest(scale), code)
+        self.assertEqual(runs, [code])
+        self.assertEqual(calls[1:], [[code], [code - 1]])
+        self.assertEqual(result["gain"], code)
 
     def test_the_span_moves_with_the_corner(self):
         bench = bench_module()

@@ -107,7 +107,7 @@ Every run below simulates the extraction of the drawn DTC (doc/dtc.md, Simulated
 
 Change: a dummy delay cell (`lead`, drawn as the dummy cell after the last coded cell) fires ahead of c7a, so the first coded cell starts from a cell's output and long after the clear has let go. `vbp` moved to the top track of the chain behind a vdd shield track, a vdd shield lane runs between the clear lane and the `vbp` lane in each cell, and 50 MIM units of 10 x 10 um (10.4 pF) over the gain DAC's unit array raise the decoupling of `vbp` from 1.6 to 12 pF (doc/failures/dtc-vbp-code-kicks.md). The starving sources stay at 40 x 1/0.15 um and the diode at 0.56/0.15 um.
 
-The fine cell's fixed load was left as drawn. Copies of the first extraction outside the project, with the wiring from the code nets to `vbp` moved to vss, made the fine bits additive and took the INL at ff from 1.84 to 0.57 LSB, where moving the clear's wiring alone changed nothing. The fine bits' disagreement came from the code lines' kicks on `vbp`, not from the fine cell's ramp.
+The fine cell's fixed load was left as drawn. Copies of the first extraction outside the project, with the wiring from the code nets to `vbp` moved to vss and the bench run by hand, made the fine bits additive and took the INL at ff from 1.84 to 0.57 LSB, where moving the clear's wiring alone changed nothing. The fine bits' disagreement came from the code lines' kicks on `vbp`, not from the fine cell's ramp.
 
 | Without mismatch | tt | ss | ff |
 |---|---|---|---|
@@ -159,14 +159,14 @@ Result: unmet. The bit weights spread about half as much as in attempt 1 and onl
 
 ### Attempt 3: starving source twice as long at the same width
 
-Change: every starving source 40 x 1/0.3 um and the diode 0.6/0.3 um (1:67), so node a keeps the charge of attempt 1 and the source twice its area. An earlier form of this attempt also put a cut switch, gated by the clear, between each source and its fire switch, with the watching inverter at 2/0.5 and 1.2/0.5 um. It starved the cells and was not run under mismatch (doc/failures/dtc-cut-switch-drive.md). The runs without mismatch below are the bench run by hand on signoff's tt, ss and ff headers and the extraction, outside signoff.
+Change: every starving source 40 x 1/0.3 um and the diode 0.6/0.3 um (1:67), so node a keeps the charge of attempt 1 and the source twice its area. An earlier form of this attempt also put a cut switch, gated by the clear, between each source and its fire switch, with the watching inverter at 2/0.5 and 1.2/0.5 um. It starved the cells and was not run under mismatch (doc/failures/dtc-cut-switch-drive.md). The runs without mismatch below are the bench run by hand on signoff's tt, ss and ff headers, its ngspice start-up file and this extraction, outside signoff.
 
 | Without mismatch | tt | ss | ff |
 |---|---|---|---|
-| worst INL (LSB, code) | 0.44 (192) | 0.75 (127) | 0.34 (170) |
-| largest check (LSB) | 0.58, stops | 0.34 | 0.38 |
-| gain code | 102 | 74 | 123 |
-| base delay (ns), power (mW), `fb` pulse (ns) | 3.590, 0.787, 5.36 | 4.381, 0.908, 7.85 | 3.109, 0.724, 3.79 |
+| worst INL (LSB, code) | 0.35 (125) | 0.90 (127) | 0.42 (148) |
+| largest check (LSB) | 0.49 | 0.55, stops | 0.27 |
+| gain code | 103 | 74 | 123 |
+| base delay (ns), power (mW), `fb` pulse (ns) | 3.593, 0.786, 5.36 | 4.393, 0.909, 7.84 | 3.043, 0.723, 3.78 |
 
 | 8 samples | tt | ss | ff |
 |---|---|---|---|
