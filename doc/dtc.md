@@ -115,7 +115,7 @@ The bench drives `div` through 50 ohm and a kit inv_4, code and gain through kit
 
 Each gain code is simulated from its own operating point for three reference periods at codes 0, 0 and 255, and the full scale is the delay at code 255 less the one at code 0 before it. The first period only brings the start latch into its reset state. `venfracsynth.dtc.gain_preset` searches for a target full scale. It starts from the unit-count shape fitted to the extraction's tt full scale at gain 0, 106 and 384, and corrects it by every code measured so far. It measures the code that this model predicts and its neighbour towards the target, two codes in one run, until two adjacent codes bracket the target, and returns the closer of the two. The loop and power benches and the model's characterisation run it after measuring gain codes 0, 192 and 384 first.
 
-The `--inl` mode searches in one run of the gain deck as a rule. Mismatch moves the 799 MHz code by up to about 25 codes. The run measures the codes 12 either side of the model's guess, which at ss is moved up by 10 codes and at ff by 3, the extraction's codes without mismatch (tt 106, ss 116, ff 109). The unit-count shape scaled and offset through those two codes puts the crossing within about 0.2 of a code. When the predicted crossing lies within 0.3 of a code, the INL transient runs at that code unmeasured, and its own full scale (code 255 less code 0) confirms it: when the target lies more than half a code from it along the shape's slope, the neighbour towards the target is measured, `gain_preset` goes on from there, and the INL transient runs again at the code it returns. Any other crossing has the two codes around it measured first, and `gain_preset` goes on with pairs should they not bracket the target. The bench prints the number of full scales that the search used as `gain_codes_run`, and `preset_fullscale_ps` comes from the INL transient when the code was not measured in the gain deck.
+The `--inl` mode searches in two runs of the gain deck as a rule. Mismatch moves the 799 MHz code by up to about 25 codes. The first run measures the codes 12 either side of the model's guess, which at ss is moved up by 10 codes and at ff by 3, the extraction's codes without mismatch (tt 106, ss 116, ff 109). The unit-count shape scaled and offset through those two codes puts the crossing within about 0.2 of a code. When the predicted crossing lies within 0.3 of a code, the second run measures that code alone, and it is the answer when its full scale lies within 0.3 of a code from the target along the shape's slope; otherwise the neighbour towards the target is measured as well. Any other crossing has the two codes around it measured in the second run. `gain_preset` goes on from there with pairs should they not bracket the target. The bench prints the number of codes measured as `gain_codes_run`.
 
 ### INL from bit weights
 
@@ -145,6 +145,21 @@ The table compares the bench before and after KLU, the latch nodeset and the two
 | CPU of the pair (s) | 244 / 265 | 394 / 257 | 297 / 254 | 313 / 244 | 400 / 298 |
 
 Where the operating point before the change was sound, the gain code and full scale are unchanged and the worst INL moves by 0.004 to 0.11 LSB. Single delays move by up to 1.2 ps (0.24 LSB) and the checks by up to 0.27 LSB, the time-step scatter described above, which took tt sample 2 over the 0.5 LSB check. On tt sample 1, and at two of the gain codes of ss sample 3, the old operating point had the latch halfway, which the failure note gives. At ss sample 3 the target lay within 0.2 ps of the middle of codes 106 and 107, and the scatter of the full scale at 107 (1248.88 ps measured alone, 1249.21 ps after two other codes) chose the other one. At tt without mismatch the old search's first pair was the answer, because its model is fitted to exactly that run, and the new one measures two codes more. Over the five pairs the bench used 20 % less CPU, and 25 % less over the four mismatch samples, which are what CI runs. Repeated later with 3 to 4 cores busy, tt sample 2 took 306 against 269 s and ff sample 3 383 against 303 s, and a run of tt sample 2 on its own spent 48 and 72 s in its two gain runs and 139 s in the INL transient. CPU on this machine follows its load closely: the same INL deck took 54 s in one run and 134 s in another.
+
+On this drawing the search above replaced the one that always measured a pair or three codes around the predicted crossing in its second run. The two were run side by side on the same inputs outside signoff (signoff's headers and start-up file, this extraction), with 5 to 8 of the machine's 8 cores busy.
+
+| Extraction, 799 MHz | tt | tt sample 2 | tt sample 5 | ss sample 3 | ff sample 3 |
+|---|---|---|---|---|---|
+| gain code, both searches | 106 | 134 | 102 | 119 | 112 |
+| worst INL, both (LSB) | 0.561 | 0.655 | 0.834 | 0.981 | 0.897 |
+| gain codes measured, before / after | 5 / 3 | 5 / 4 | 4 / 4 | 3 / 4 | 5 / 4 |
+| CPU (s), before / after | 56.6 / 48.7 | 63.2 / 55.0 | 53.5 / 53.5 | 45.0 / 48.1 | 67.5 / 61.7 |
+
+Both searches found the same code and so the same INL in every pair, and the new one used 7 % less CPU over the five. A form that took the predicted code unmeasured and confirmed it by the INL transient's own full scale saved 24 to 28 % where the prediction held, but its check had to be as tight to find the closest code, and on tt sample 2 it then ran the INL transient twice (80 s). Under the load at which a run took 3.7 CPU-minutes, the bench would still take about 3.4.
+
+### Fast bench against the full sweep
+
+The full sweep on this drawing's extraction at tt (`python3 benches/dtc.py` by hand on signoff's tt header and start-up file, 640 s of CPU) found the same gain code, 106, and a full scale of 1247.6 ps. Its worst INL over all 256 measured codes is 0.77 LSB at code 188, against 0.56 LSB from the fast bench's 17 codes. The sweep's own 17 codes through the fast bench's fit give 0.63 LSB, with checks up to 0.84 LSB on the single fine codes, and the weighted table lies within 0.57 LSB of the swept delays. Where the checks fail, the fast bench therefore reads up to about 0.2 LSB low, which the check's 0.5 LSB is there to catch. The sweep's gain range (6.17 from gain 0 to 384), DNL (-0.57 LSB) and settling after a 255-code jump (1.05 ps) come from the same run.
 
 ## Results
 
