@@ -30,7 +30,7 @@ namespace eval chain {
     variable l_min 0.15
 
     # room kept for resizing the matched devices, so the footprint and pins stay put
-    variable src_room_w 160.0   ;# four times today's total
+    variable src_room_w 160.0   ;# twice today's total
     variable src_room_l 0.50
     variable src_room_nf 12     ;# 12 fingers of 13.33 um fill the column beside the lanes
     variable o1_room_w 4.0
