@@ -4,9 +4,9 @@ namespace eval chain {
     variable per_um 200
 
     # present sizes (um), as in cells/dtc.sch
-    variable src_w 40.0         ;# starving source, total width (40 x 1)
-    variable src_l 0.15
-    variable src_finger 10.0    ;# 4 fingers, exact width on the grid
+    variable src_w 80.0         ;# starving source, total width (40 x 2)
+    variable src_l 0.30
+    variable src_finger 10.0    ;# 8 fingers, exact width on the grid
     variable psw_w 20.0         ;# fire switch, 4 x 5
     variable psw_finger 5.0
     variable psw_vias {viasrc -30 viadrn +30}  ;# met1 only at the buses, x strips at the top
@@ -30,7 +30,7 @@ namespace eval chain {
     variable l_min 0.15
 
     # room kept for resizing the matched devices, so the footprint and pins stay put
-    variable src_room_w 160.0   ;# four times today's total
+    variable src_room_w 160.0   ;# twice today's total
     variable src_room_l 0.50
     variable src_room_nf 12     ;# 12 fingers of 13.33 um fill the column beside the lanes
     variable o1_room_w 4.0
@@ -52,7 +52,7 @@ namespace eval chain {
     variable track_pitch 0.60
     variable track_y0 0.16       ;# lowest track on the cell edge, so the box starts at y = 0
     variable tap_h 0.80         ;# tap strip under a rail, licon 0.17 with 0.12 enclosure and room
-    variable riser_via_y 6.50   ;# track riser steps from met1 to met2 between tracks and rail
+    variable riser_via_y 7.10   ;# track riser steps from met1 to met2 between tracks and rail
     variable rail_gap 0.70      ;# rail to a row's diffusion, clears the gate pads and buses
     variable row_gap 0.60       ;# pad to pad between stacked rows
     variable well_gap 0.35      ;# ntap to ptap across the well edge (0.18 + 0.13 and slack)
@@ -286,13 +286,15 @@ proc chain::layout_constants {} {
     variable unit_rows
 
     set g [dict create]
-    # lanes: in, clear, five code lanes, vbp
+    # lanes: in, five code lanes, clear, a vdd shield, vbp. No switching lane runs beside vbp,
+    # because its kick is still on vbp at the next firing.
     dict set g in $edge_gap
-    dict set g clear [expr {$edge_gap + $lane_pitch}]
     for {set i 0} {$i < 5} {incr i} {
-        dict set g cb$i [expr {$edge_gap + (2 + $i) * $lane_pitch}]
+        dict set g cb$i [expr {$edge_gap + (1 + $i) * $lane_pitch}]
     }
-    dict set g vbp [expr {$edge_gap + 7 * $lane_pitch}]
+    dict set g clear [expr {$edge_gap + 6 * $lane_pitch}]
+    dict set g shield [expr {$edge_gap + 7 * $lane_pitch}]
+    dict set g vbp [expr {$edge_gap + 8 * $lane_pitch}]
     set src_x0 [expr {[dict get $g vbp] + 0.40}]
     dict set g src_x0 $src_x0
     set room_width [width $src_room_nf $src_room_l]
@@ -520,7 +522,7 @@ proc chain::cell {g x0 name kind bit} {
     variable link_hole
 
     set pitch [dict get $g pitch]
-    foreach lane {in clear vbp cb0 cb1 cb2 cb3 cb4 xlane src_x0} {
+    foreach lane {in clear shield vbp cb0 cb1 cb2 cb3 cb4 xlane src_x0} {
         set L($lane) [expr {$x0 + [dict get $g $lane]}]
     }
     set p1 [dict get $g p1]
@@ -825,10 +827,14 @@ proc chain::cell {g x0 name kind bit} {
         }
         vwire metal2 $L($lane) $riser_via_y $top
     }
+    vwire metal2 $L(shield) [expr {$riser_via_y - 0.16}] [dict get $ends vbp]
+    via1 $L(shield) [expr {$vdd_bot + $tap_h / 2.0}]
 }
 
+# bottom up. vbp lies on top behind a vdd shield, so only the risers of the nets that a cell
+# uses cross it, and no code track runs beside it.
 proc chain::track_order {} {
-    return {vbp clear cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0}
+    return {cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 clear shield vbp}
 }
 
 proc chain::track_y {net} {
@@ -892,7 +898,8 @@ proc chain::fb_driver {g x0} {
 }
 
 proc chain::kind_of {name} {
-    if {$name in {fine dum}} {return $name}
+    if {$name eq "fine"} {return fine}
+    if {$name in {lead dum}} {return dum}
     return coarse
 }
 
@@ -916,9 +923,11 @@ proc dtc_chain {} {
     set g [chain::layout_constants]
     set pitch [dict get $g pitch]
     set w [expr {$pitch / $columns}]
-    set order {c7a c6a c7b fine c5 c7c c6b c7d dum}
-    set x_array [expr {2 * $ring + 9 * $pitch}]
-    set x_right [expr {$ring + 9 * $pitch + $::chain::fb_width}]
+    # a dummy cell on each end, so the first and last coded cells are driven and loaded alike
+    set order {lead c7a c6a c7b fine c5 c7c c6b c7d dum}
+    set cells [llength $order]
+    set x_array [expr {2 * $ring + $cells * $pitch}]
+    set x_right [expr {$ring + $cells * $pitch + $::chain::fb_width}]
     set p2 [dict get $g p2]
     set vss_top [dict get $g vss_top]
 
@@ -929,17 +938,12 @@ proc dtc_chain {} {
     set k 0
     foreach name $order {
         set x0 [expr {$ring + $k * $pitch}]
-        if {$name eq "fine"} {
-            chain::cell $g $x0 $name fine 0
-        } elseif {$name eq "dum"} {
-            chain::cell $g $x0 $name dum 0
-        } else {
-            chain::cell $g $x0 $name coarse [string index $name 1]
-        }
+        set kind [chain::kind_of $name]
+        chain::cell $g $x0 $name $kind [expr {$kind eq "coarse" ? [string index $name 1] : 0}]
         incr k
     }
-    set fb_lane [chain::fb_driver $g [expr {$ring + 9 * $pitch}]]
-    for {set k 0} {$k < 8} {incr k} {
+    set fb_lane [chain::fb_driver $g [expr {$ring + $cells * $pitch}]]
+    for {set k 0} {$k < $cells - 1} {incr k} {
         set left [lindex [chain::unit_plan [chain::kind_of [lindex $order $k]]] 0]
         set right [lindex [chain::unit_plan [chain::kind_of [lindex $order [expr {$k + 1}]]]] 0]
         for {set r 0} {$r < $rows} {incr r} {
@@ -956,7 +960,7 @@ proc dtc_chain {} {
         chain::dummy_at $g $x_left $r
         chain::dummy_at $g [expr {$x_array - $x_left}] $r
         if {$r == -1 || $r == $rows} {
-            for {set k 0} {$k < 9} {incr k} {
+            for {set k 0} {$k < $cells} {incr k} {
                 for {set j 0} {$j < $columns} {incr j} {
                     chain::dummy_at $g [chain::unit_x [expr {$ring + $k * $pitch}] $j] $r
                 }
@@ -1010,6 +1014,15 @@ proc dtc_chain {} {
         set y [chain::track_y $net]
         set y1 [expr {$y - $track_w / 2}]
         set y2 [expr {$y + $track_w / 2}]
+        if {$net eq "shield"} {
+            # inside the guard ring at both ends, up to the vdd rail in met1 across vbp
+            chain::rect metal2 $xl $y1 $xr $y2
+            foreach x [list [expr {$xl + $tap_h / 2.0}] [expr {$xr - $tap_h / 2.0}]] {
+                chain::via1 $x $y
+                chain::vwire metal1 $x $y [expr {$vdd_bot + $tap_h / 2.0}]
+            }
+            continue
+        }
         chain::rect metal2 0 $y1 $x_right $y2
         chain::label_rect $net metal2 0 $y1 0.5 $y2 1
         dict set pins $net [list metal2 0 $y1 0.5 $y2]
@@ -1074,6 +1087,9 @@ namespace eval dtc_dac {
     variable cap_x 17.0         ;# cap array centre, left of the vbp column
     variable cap_y0 88.0        ;# cap array bottom, above the Mdio well
     variable dio_top 84.5       ;# Mdio diffusion top, above lane 8
+    variable dio_w 1.2          ;# Mdio from the schematic, at the starving sources' length
+    variable dio_l 0.30
+    variable dio_well 23.5      ;# left edge of the well round Mdio, 0.18 past its diffusion
 
     # geometry of the kit cells, measured from their origin
     variable gate_strip {3.365 3.595}   ;# poly contact strip above a unit's diffusion
@@ -1085,6 +1101,17 @@ namespace eval dtc_dac {
     variable pfet_top 0.18      ;# pfet diffusion top lies at w/2 minus this
     variable cap_h 46.4         ;# 2 x 4 MIM array height
     variable cap_top_straps {-7.52 5.54}    ;# met4 straps of the top plates, 0.52 wide
+
+    # more vbp decoupling over the unit array: every firing cell and every wire that switches kicks
+    # vbp, the diode restores it over tens of ns, and the kicks that are left add up with the codes
+    variable decap_nx 10        ;# 10 x 5 units of the Ccdec size, 10.4 pF
+    variable decap_ny 5
+    variable decap_w 129.4      ;# 10 x 5 array size
+    variable decap_h 58.0
+    variable decap_x0 56.4      ;# left edge, just right of the array's dummy column
+    variable decap_gap 1.6      ;# array top to the cell top, room for the met4 bar
+    variable decap_pitch 13.06  ;# column pitch of the kit's array
+    variable decap_strap -0.99  ;# top plate strap of a column from its centre, 0.52 wide
 }
 
 proc dtc_dac::um {v} {
@@ -1222,8 +1249,9 @@ proc dtc_dac::draw_cells {} {
         device dtc_dac_sw[string map {. p} $w] nfet_01v8 [dict merge $mos [list w $w l $sw_l nf 1]]
     }
     device dtc_dac_invp pfet_01v8 [dict merge $mos [list w 0.84 l $sw_l nf 1]]
-    device dtc_dac_dio pfet_01v8 [dict merge $mos [list w 0.56 l $sw_l nf 1]]
+    device dtc_dac_dio pfet_01v8 [dict merge $mos [list w $dtc_dac::dio_w l $dtc_dac::dio_l nf 1]]
     device dtc_dac_cap cap_mim_m3_1 [list w $cap_w l $cap_w nx 2 ny 4]
+    device dtc_dac_decap cap_mim_m3_1 [list w $cap_w l $cap_w nx $dtc_dac::decap_nx ny $dtc_dac::decap_ny]
 }
 
 proc dtc_dac::draw_array {sites} {
@@ -1398,6 +1426,9 @@ proc dtc_dac::draw_lanes {spans} {
     variable array_y0
     variable ring_dx
     variable dio_top
+    variable dio_w
+    variable dio_l
+    variable dio_well
     variable cap_y0
     variable ibias_y
     variable gain_via_x
@@ -1504,15 +1535,19 @@ proc dtc_dac::draw_lanes {spans} {
         [expr {$cap_y0 - 1.4}]
 
     # Mdio, vdd to vbp
-    place dtc_dac_dio $inv_p_x [expr {$dio_top - 0.4 + $pfet_top}]
-    rect metal1 [expr {$inv_p_x + 0.105}] [expr {$dio_top - 0.5}] [expr {$ntap_x + 0.2}] \
+    # the diffusion grows downwards, so the gate pad on top stays where it was
+    place dtc_dac_dio $inv_p_x [expr {$dio_top - 0.12 - $dio_w / 2.0 + $pfet_top}]
+    rect nwell $dio_well [expr {$dio_top - 2.0}] [lindex $well 1] [expr {$dio_top + 1.2}]
+    set strap [expr {$dio_l / 2.0 + 0.145}]
+    rect metal1 [expr {$inv_p_x + $strap - 0.115}] [expr {$dio_top - 0.5}] [expr {$ntap_x + 0.2}] \
         [expr {$dio_top - 0.2}]
-    rect metal1 [expr {$inv_p_x - 0.335}] [expr {$dio_top - 1.3}] [expr {$inv_p_x - 0.105}] \
+    rect metal1 [expr {$inv_p_x - $strap - 0.115}] [expr {$dio_top - 1.3}] [expr {$inv_p_x - $strap + 0.115}] \
         [expr {$dio_top + 0.435}]
-    rect metal1 [expr {$inv_p_x - 0.335}] [expr {$dio_top + 0.205}] [expr {$inv_p_x + 0.145}] \
+    # the drain joins the gate pad, filled down to the pad's foot so no notch is left beside it
+    rect metal1 [expr {$inv_p_x - $strap - 0.115}] [expr {$dio_top + 0.085}] [expr {$inv_p_x + 0.145}] \
         [expr {$dio_top + 0.435}]
-    via1 [expr {$inv_p_x - $sw_strap}] [expr {$dio_top - 1.1}]
-    rect metal2 [expr {$inv_p_x - 0.38}] [expr {$dio_top - 1.26}] [lindex $vbp_bus 1] \
+    via1 [expr {$inv_p_x - $strap}] [expr {$dio_top - 1.1}]
+    rect metal2 [expr {$inv_p_x - $strap - 0.16}] [expr {$dio_top - 1.26}] [lindex $vbp_bus 1] \
         [expr {$dio_top - 0.94}]
     via2 [expr {[lindex $vbp_bus 0] + 0.5}] [expr {$dio_top - 1.1}]
     return $pins
@@ -1548,6 +1583,34 @@ proc dtc_dac::draw_cap {cell_top} {
     rect metal3 [expr {$cap_x - 11.5}] [expr {$top - 1.4}] [expr {$cap_x - 9.5}] $cell_top
 }
 
+# the kit's array joins its units only down each column: a met4 bar over the column straps takes
+# the top plates to the vbp column, and a met3 band under the columns joins the bottom plates,
+# which rise to a vdd pin on the top edge
+proc dtc_dac::draw_decap {cell_top} {
+    variable decap_nx
+    variable decap_w
+    variable decap_h
+    variable decap_x0
+    variable decap_gap
+    variable decap_pitch
+    variable decap_strap
+    variable vbp_bus
+
+    set xc [expr {$decap_x0 + $decap_w / 2.0}]
+    set top [expr {$cell_top - $decap_gap}]
+    set bottom [expr {$top - $decap_h}]
+    place dtc_dac_decap $xc [expr {($top + $bottom) / 2.0}]
+    for {set k 0} {$k < $decap_nx} {incr k} {
+        set x [expr {$xc + ($k - ($decap_nx - 1) / 2.0) * $decap_pitch + $decap_strap}]
+        rect metal4 $x [expr {$top - 0.2}] [expr {$x + 0.52}] [expr {$top + 1.0}]
+    }
+    rect metal4 [lindex $vbp_bus 0] [expr {$top + 0.4}] [expr {$x + 0.52}] [expr {$top + 1.0}]
+    via3 [expr {[lindex $vbp_bus 0] + 0.5}] [expr {$top + 0.7}]
+    rect metal3 $decap_x0 [expr {$bottom - 0.5}] [expr {$decap_x0 + $decap_w}] [expr {$bottom + 1.0}]
+    rect metal3 [expr {$xc - 1.0}] [expr {$top - 1.0}] [expr {$xc + 1.0}] $cell_top
+    return [list metal3 [expr {$xc - 1.0}] [expr {$cell_top - 0.3}] [expr {$xc + 1.0}] $cell_top]
+}
+
 proc dtc_dac {} {
     namespace upvar dtc_dac vbp_bus vbp_bus array_y0 array_y0 ibias_bus ibias_bus \
         cap_x cap_x ibias_y ibias_y level2 level2
@@ -1564,6 +1627,7 @@ proc dtc_dac {} {
     set pins [dtc_dac::draw_lanes $spans]
     set cell_top [expr {$y_top + 1.5}]
     dtc_dac::draw_cap $cell_top
+    set decap_pin [dtc_dac::draw_decap $cell_top]
 
     # ibias along the bottom, vbp and vdd at the top, vss on the right
     lassign $ibias_y y0 y1
@@ -1590,6 +1654,11 @@ proc dtc_dac {} {
         dict set pins $net [list $layer [dtc_dac::um [expr {($x1 + $x2) / 2.0}]] \
             [dtc_dac::um [expr {($y1 + $y2) / 2.0}]]]
     }
+    lassign $decap_pin layer x1 y1 x2 y2
+    box [dtc_dac::um $x1]um [dtc_dac::um $y1]um [dtc_dac::um $x2]um [dtc_dac::um $y2]um
+    label vdd n $layer
+    dict set pins vdd [list [dict get $pins vdd] [list $layer [dtc_dac::um [expr {($x1 + $x2) / 2.0}]] \
+        [dtc_dac::um [expr {($y1 + $y2) / 2.0}]]]]
     set dac_pins $pins
 
     # centroids
