@@ -150,3 +150,16 @@ clean:
 datasheet:
 	$(PYTHON) tools/datasheet.py
 
+# one reading of the duty-cycle monitor at tt, without mismatch, on a clock of DUTY percent: prints the
+# measured duty, the code, the duty the code gives and the flag. The corner header is the corner test's.
+DUTY ?= 47
+BIST := build/bist
+MONITOR_CELLS := bias monitor_bias monitor_reset monitor_input monitor_swap monitor_integrator monitor_dac monitor_latch
+.PHONY: bist
+bist: build/setup.stamp $(MONITOR_CELLS:%=build/xschem/%.spice)
+	@mkdir -p $(BIST)
+	@for cell in $(MONITOR_CELLS); do echo ".include \"$(CURDIR)/build/xschem/$$cell.spice\""; done > $(BIST)/cells.spice
+	SIGNOFF_HEADER=$(CURDIR)/tests/cases/header_tt.spice SIGNOFF_NETLIST=$(CURDIR)/$(BIST)/cells.spice \
+	  SIGNOFF_DIR=$(CURDIR)/$(BIST) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_DUTY=$(DUTY) \
+	  $(PYTHON) benches/monitor.py > $(BIST)/bist.log
+	@grep -E '^(duty_pct|code|code_duty_pct|flag) = ' $(BIST)/bist.log

@@ -23,6 +23,10 @@ xcounters prescaled p0 p1 p2 p3 s mc div vdd vss counters
 xdtc div code0 code1 code2 code3 code4 code5 code6 code7
 + gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 gain8 idtc fb vdd vss dtc
 
+* duty-cycle monitor on the output, fed by the bias block. The deck has no monitor logic, so en is
+* held low: no bias current flows, and only the slicer's two inverters follow clk_out.
+xmonitor clk_out vss vss vss vss vss vss vss vss vss mon_cmp imon vdd vss monitor
+
 * estimated wire loads, about 0.1 fF/um of route plus vias
 cw_ref ref vss 8f
 cw_fb fb vss 15f
@@ -39,4 +43,6 @@ cw_mc mc vss 4f
 cw_div div vss 10f
 cw_ipump ipump vss 20f
 cw_idtc idtc vss 20f
+cw_imon imon vss 20f
+cw_mon_cmp mon_cmp vss 3f
 .ends venfracsynth

@@ -352,3 +352,43 @@ def repeat_difference(errors, lag):
     if errors.ndim != 1 or errors.size < lag + 2 or not np.all(np.isfinite(errors)):
         raise MeasurementError("need a finite record longer than the lag by two")
     return float(np.sqrt(np.mean((errors[lag:] - errors[:-lag]) ** 2)))
+
+
+MONITOR_STEPS = 64
+MONITOR_LOW_PCT = 34.0
+MONITOR_STEP_PCT = 0.25
+
+
+def _monitor_search_code(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise MeasurementError(f"{name} must be a whole number")
+    if not 0 <= value < MONITOR_STEPS:
+        raise MeasurementError(f"{name} {value} outside 0 to {MONITOR_STEPS - 1}")
+    return int(value)
+
+
+def monitor_code(first, second):
+    """mon_code of a swapped double reading: the search with swap low minus the one with swap high, plus 64."""
+    return _monitor_search_code(first, "first search") - _monitor_search_code(second, "second search") + MONITOR_STEPS
+
+
+def monitor_duty_pct(code):
+    """Duty cycle that a mon_code stands for, in percent: 34 % + 0.25 % per code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise MeasurementError("mon_code must be a whole number")
+    if not 0 < code < 2 * MONITOR_STEPS:
+        raise MeasurementError(f"mon_code {code} outside 1 to {2 * MONITOR_STEPS - 1}")
+    return MONITOR_LOW_PCT + MONITOR_STEP_PCT * int(code)
+
+
+def monitor_flag(code, low, high):
+    """The logic's flag: mon_code outside the window from low to high, both ends inside."""
+    values = []
+    for value, name in ((code, "mon_code"), (low, "window low"), (high, "window high")):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 * MONITOR_STEPS:
+            raise MeasurementError(f"{name} must be a whole number from 0 to {2 * MONITOR_STEPS - 1}")
+        values.append(int(value))
+    code, low, high = values
+    if low > high:
+        raise MeasurementError("window low above window high")
+    return code < low or code > high

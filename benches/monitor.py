@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from venfracsynth.measure import (  # noqa: E402
+    MeasurementError, duty_cycle, monitor_code, monitor_duty_pct, monitor_flag)
+from venfracsynth.ngspice import SimulationError, corner_vdd, read_wrdata, signoff_paths, write_setup  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ["spice/monitor.spice"]
+
+CLOCK_HZ = 800e6
+REFERENCE_PERIOD = 20e-9
+INTEGRATE_CYCLES = 2
+WINDOW_LOW, WINDOW_HIGH = 48, 80
+
+# the logic's outputs switch with 100 ps edges; the first comparison follows one reference cycle
+# of reset after en rises, as the search's RESET state holds it
+EN_RISE = 1e-9
+FIRST_START_FALL = EN_RISE + REFERENCE_PERIOD
+START_FALL = 1e-9
+EDGE = 100e-12
+# the latch's decision is read this long after start rises; the output latch holds it by then at ss
+READ_DELAY = 5.5e-9
+
+CLOCK_RUN = 8e-9
+CLOCK_STEPS = 3
+CLOCK_TOLERANCE = 0.1
+CLOCK_LIMIT = 0.5
+CLOCK_SETTLE = 2e-9
+IMON_RANGE = (7e-6, 14e-6)
+
+FATAL = re.compile(r"(^error|\berror:|could not find a valid modelname|unknown subckt|timestep too small|"
+                   r"singular matrix|no such vector|fatal|failed!|unable to open)", re.IGNORECASE | re.MULTILINE)
+
+
+class Search:
+    """The monitor search of the logic, one latch decision at a time.
+
+    It keeps the logic's registers: the DAC code under trial, the bit mask, swap and the first
+    search's result. A high cmp keeps the bit under trial.
+    """
+
+    def __init__(self):
+        self.swap = 0
+        self.mask = 32
+        self.dac = 32
+        self.first = None
+        self.second = None
+
+    @property
+    def done(self):
+        return self.second is not None
+
+    def decide(self, cmp):
+        if self.done:
+            raise MeasurementError("the search has already ended")
+        if cmp not in (0, 1):
+            raise MeasurementError(f"latch decision {cmp!r} is not 0 or 1")
+        decided = self.dac if cmp else self.dac & ~self.mask
+        if self.mask != 1:
+            self.mask >>= 1
+            self.dac = decided | self.mask
+        elif not self.swap:
+            self.first = decided
+            self.swap = 1
+            self.mask = 32
+            self.dac = 32
+        else:
+            self.second = decided
+
+    def code(self):
+        if not self.done:
+            raise MeasurementError("the search has not ended")
+        return monitor_code(self.first, self.second)
+
+
+class Session:
+    """ngspice in pipe mode: one circuit, several transients."""
+
+    def __init__(self, folder, deck):
+        self.folder = Path(folder)
+        self.log = open(self.folder / (Path(deck).stem + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", Path(deck).name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+    def run(self, commands):
+        self.process.stdin.write("\n".join(commands) + "\necho @@end@@\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice ended, see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == "@@end@@":
+                break
+            lines.append(line)
+        text = "".join(lines)
+        match = FATAL.search(text)
+        if match:
+            self.log.flush()
+            raise SimulationError(f"ngspice reported '{match.group(0)}', see {self.log.name}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def value(text, name):
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0] == name and parts[1] == "=":
+            try:
+                return float(parts[2])
+            except ValueError:
+                break
+    raise SimulationError(f"no value for {name}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def target_duty():
+    text = os.environ.get("SIGNOFF_DUTY")
+    if text is None:
+        raise MeasurementError("SIGNOFF_DUTY unset: the row gives the duty to read with at = {duty = [...]}")
+    duty = float(text)
+    if not 40 <= duty <= 60:
+        raise MeasurementError(f"duty {duty} % outside the 40 to 60 % this bench drives")
+    return duty
+
+
+def clock_duty(folder, header, netlist, vdd, target):
+    """Offset of the sine that gives the target duty at clk, and the duty it gives.
+
+    The duty follows the arcsine of the offset over the amplitude, roughly, so secant steps on that
+    phase reach the target in two or three runs after the first two.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_delay": 0, "clock_offset": 0}
+    write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
+    (folder / "monitor_clock.sp").write_text((ROOT / "benches/monitor_clock.sp").read_text())
+    amplitude = vdd / 2
+    session = Session(folder, "monitor_clock.sp")
+    try:
+        session.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+
+        def measure(offset, run):
+            session.run([f"alter vclock sin = [ {vdd / 2 + offset:.6g} {amplitude:.6g} {CLOCK_HZ:.6g} 0 ]",
+                         f"tran 1p {CLOCK_RUN:.4g} 0 3p", f"wrdata clock{run}.txt v(clk)"])
+            wave = read_wrdata(folder / f"clock{run}.txt")
+            return duty_cycle(wave["time"], wave["v(clk)"], vdd / 2, start=CLOCK_SETTLE)
+
+        phases = [0.0, 0.1]
+        duties = [measure(amplitude * math.sin(phase), run) for run, phase in enumerate(phases)]
+        for run in range(2, 2 + CLOCK_STEPS):
+            slope = (duties[-1] - duties[-2]) / (phases[-1] - phases[-2])
+            if not slope > 0:
+                raise MeasurementError("the clock's duty does not rise with the sine's offset")
+            phase = phases[-1] + (target - duties[-1]) / slope
+            if not -1.2 < phase < 1.2:
+                raise MeasurementError(f"duty {target} % is out of the clock's reach")
+            phases.append(phase)
+            duties.append(measure(amplitude * math.sin(phase), run))
+            if abs(duties[-1] - target) < CLOCK_TOLERANCE:
+                break
+        offset, duty = amplitude * math.sin(phases[-1]), duties[-1]
+        if abs(duty - target) > CLOCK_LIMIT:
+            raise MeasurementError(f"the clock reached {duty:.2f} %, not the {target} % asked for")
+    finally:
+        session.close()
+    return offset, duty
+
+
+def comparison(session, vdd, search, previous, first):
+    """One comparison as the logic makes it; returns cmp, the integrators' voltages at the latch and imon."""
+    level = {0: vdd, 1: 0.0}
+    start_fall = FIRST_START_FALL if first else START_FALL
+    start_rise = start_fall + INTEGRATE_CYCLES * REFERENCE_PERIOD
+    stop = start_rise + READ_DELAY
+
+    def step(old, new):
+        return f"[ 0 {level[old]:g} {start_fall:.4g} {level[old]:g} {start_fall + EDGE:.4g} {level[new]:g} ]"
+
+    commands = []
+    if first:
+        commands.append(f"alter ven pwl = [ 0 {vdd:g} {EN_RISE:.4g} {vdd:g} {EN_RISE + EDGE:.4g} 0 ]")
+    else:
+        commands.append("alter ven pwl = [ 0 0 ]")
+    commands.append(f"alter vstart pwl = [ 0 0 {start_fall:.4g} 0 {start_fall + EDGE:.4g} {vdd:g} "
+                    f"{start_rise:.4g} {vdd:g} {start_rise + EDGE:.4g} 0 ]")
+    commands.append(f"alter vswap pwl = {step(previous['swap'], search.swap)}")
+    for bit in range(6):
+        commands.append(f"alter vdac{bit} pwl = {step((previous['dac'] >> bit) & 1, (search.dac >> bit) & 1)}")
+    commands += [
+        f"tran 5p {stop:.4g} 0 1n",
+        f"meas tran fire when v(xmonitor.lclk)={vdd / 2:g} rise=1 from={start_rise:.4g}",
+        "meas tran node_a find v(xmonitor.int_a) at=fire",
+        "meas tran node_b find v(xmonitor.int_b) at=fire",
+        f"meas tran decision find v(cmp) at={stop - 0.05e-9:.4g}",
+        f"meas tran imon avg i(vimon) from={start_fall + 5e-9:.4g} to={start_rise - 1e-9:.4g}",
+    ]
+    text = session.run(commands)
+    decision = value(text, "decision")
+    if 0.1 * vdd < decision < 0.9 * vdd:
+        raise MeasurementError(f"cmp at {decision:.3f} V, neither 0 nor 1")
+    return int(decision > vdd / 2), value(text, "node_a"), value(text, "node_b"), value(text, "imon")
+
+
+def reading(folder, header, netlist, vdd, offset):
+    folder.mkdir(parents=True, exist_ok=True)
+    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_delay": 0, "clock_offset": offset}
+    write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
+    (folder / "monitor.sp").write_text((ROOT / "benches/monitor.sp").read_text())
+    session = Session(folder, "monitor.sp")
+    search = Search()
+    # the logic sets the DAC to mid-scale with en, a reference cycle before the first comparison
+    previous = {"dac": search.dac, "swap": search.swap}
+    records = []
+    try:
+        session.run(["set num_threads=1"])
+        while not search.done:
+            decision, node_a, node_b, imon = comparison(session, vdd, search, previous, not records)
+            # the first window comes while the bias still settles from en, so only its floor is checked
+            if imon < IMON_RANGE[0] or (records and imon > IMON_RANGE[1]):
+                raise MeasurementError(f"imon {imon * 1e6:.2f} uA in comparison {len(records) + 1}, outside "
+                                       f"{IMON_RANGE[0] * 1e6:g} to {IMON_RANGE[1] * 1e6:g} uA")
+            records.append({"dac": search.dac, "swap": search.swap, "cmp": decision, "node_a": node_a,
+                            "node_b": node_b, "imon": imon})
+            previous = {"dac": search.dac, "swap": search.swap}
+            search.decide(decision)
+    finally:
+        session.close()
+    return search, records
+
+
+def main():
+    header, netlist, folder = signoff_paths()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner_vdd()
+    target = target_duty()
+
+    offset, measured = clock_duty(folder / "clock", header, netlist, vdd, target)
+    search, records = reading(folder / "reading", header, netlist, vdd, offset)
+
+    code = search.code()
+    reading_pct = monitor_duty_pct(code)
+    with open(folder / "comparisons.csv", "w") as handle:
+        handle.write("dac,swap,cmp,node_a_v,node_b_v,imon_a\n")
+        for record in records:
+            handle.write(f"{record['dac']},{record['swap']},{record['cmp']},{record['node_a']:.6f},"
+                         f"{record['node_b']:.6f},{record['imon']:.4e}\n")
+
+    print(f"clock_offset_mv = {offset * 1e3:.2f}")
+    print(f"duty_pct = {measured:.3f}")
+    print(f"first_search = {search.first}")
+    print(f"second_search = {search.second}")
+    print(f"code = {code}")
+    print(f"code_duty_pct = {reading_pct:.2f}")
+    print(f"flag = {int(monitor_flag(code, WINDOW_LOW, WINDOW_HIGH))}")
+    # integrators at the first comparison (DAC at mid-scale, swap low): B above A when the duty is above the DAC point
+    print(f"difference_mv = {(records[0]['node_b'] - records[0]['node_a']) * 1e3:.3f}")
+    print(f"imon_ua = {sum(record['imon'] for record in records) / len(records) * 1e6:.3f}")
+    print(f"error_pct = {abs(reading_pct - measured):.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, OSError, ValueError) as error:
+        print(f"monitor failed: {error}", file=sys.stderr)
+        sys.exit(1)
