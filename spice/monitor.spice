@@ -1,23 +1,25 @@
-* duty-cycle monitor: slicer, swap crossbar, two integrators, offset DAC, latch and timing
+* duty-cycle monitor: clock split, swap, two integrators with their offset DAC, latch and timing
 .subckt monitor clk en swap dac0 dac1 dac2 dac3 dac4 dac5 start cmp imon vdd vss
-xbias imon en ng vdd vss monitor_bias
-xreset start en window_b lclk rst_b vdd vss monitor_reset
-xinput clk window_b clk_t clk_b vdd vss monitor_input
-xswap clk_t clk_b swap phase_a phase_b vdd vss monitor_swap
-xinta phase_a rst_b ng int_a vdd vss monitor_integrator
-xintb phase_b rst_b ng int_b vdd vss monitor_integrator
-xdac dac0 dac1 dac2 dac3 dac4 dac5 swap int_a int_b vdd vss monitor_dac
-xlatch int_a int_b lclk cmp vdd vss monitor_latch
+xbias imon en ng en_b vdd vss monitor_bias
+xinput clk en_b clk_n clk_p ck vdd vss monitor_input
+xswap clk_n clk_p swap sel_a sel_b vdd vss monitor_swap
+xinta sel_a window_b rst_b ng int_a vdd vss monitor_integrator
+xintb sel_b window_b rst_b ng int_b vdd vss monitor_integrator
+xdac dac0 dac1 dac2 dac3 dac4 dac5 window window_b ng int_a int_b vdd vss monitor_dac
+xlatch int_a int_b lclk out_a_b out_b_b cmp vdd vss monitor_latch
+xtiming ck start en_b out_a_b out_b_b window window_b lclk rst_b vdd vss monitor_timing
 
 * estimated wire loads, about 0.1 fF/um of route plus vias
-cw_clk_t clk_t vss 3f
-cw_clk_b clk_b vss 3f
-cw_phase_a phase_a vss 4f
-cw_phase_b phase_b vss 4f
-cw_window_b window_b vss 4f
+cw_clk_n clk_n vss 3f
+cw_clk_p clk_p vss 3f
+cw_sel_a sel_a vss 4f
+cw_sel_b sel_b vss 4f
+cw_ck ck vss 3f
+cw_window window vss 4f
+cw_window_b window_b vss 6f
 cw_rst_b rst_b vss 6f
 cw_lclk lclk vss 3f
-cw_ng ng vss 8f
+cw_ng ng vss 10f
 cw_int_a int_a vss 8f
 cw_int_b int_b vss 8f
 .ends monitor
