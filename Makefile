@@ -154,7 +154,7 @@ datasheet:
 # measured duty, the code, the duty the code gives and the flag. The corner header is the corner test's.
 DUTY ?= 47
 BIST := build/bist
-MONITOR_CELLS := bias monitor_bias monitor_reset monitor_input monitor_swap monitor_integrator monitor_dac monitor_latch
+MONITOR_CELLS := bias monitor_bias monitor_input monitor_swap monitor_integrator monitor_dac monitor_latch monitor_timing
 .PHONY: bist
 bist: build/setup.stamp $(MONITOR_CELLS:%=build/xschem/%.spice)
 	@mkdir -p $(BIST)

@@ -11,25 +11,35 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from venfracsynth.measure import (  # noqa: E402
-    MeasurementError, duty_cycle, monitor_code, monitor_duty_pct, monitor_flag)
+    MeasurementError, crossings, duty_cycle, monitor_code, monitor_duty_pct, monitor_flag)
 from venfracsynth.ngspice import SimulationError, corner_vdd, read_wrdata, signoff_paths, write_setup  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["spice/monitor.spice"]
 
 CLOCK_HZ = 800e6
+CLOCK_PERIOD = 1 / CLOCK_HZ
 REFERENCE_PERIOD = 20e-9
 INTEGRATE_CYCLES = 2
+WINDOW_PERIODS = round(INTEGRATE_CYCLES * REFERENCE_PERIOD / CLOCK_PERIOD)
 WINDOW_LOW, WINDOW_HIGH = 48, 80
 
 # the logic's outputs switch with 100 ps edges; the first comparison follows one reference cycle
 # of reset after en rises, as the search's RESET state holds it
 EN_RISE = 1e-9
-FIRST_START_FALL = EN_RISE + REFERENCE_PERIOD
-START_FALL = 1e-9
+FIRST_START = EN_RISE + REFERENCE_PERIOD
+START = 1e-9
 EDGE = 100e-12
-# the latch's decision is read this long after start rises; the output latch holds it by then at ss
-READ_DELAY = 5.5e-9
+# the kit inverter between each source and its pin delays the edge by about this much
+DRIVER_DELAY = 30e-12
+# the reference edges reach start this long before a clk rise, the case of the design review that a
+# latch fired on the reference edge gets wrong; MONITOR_EDGE_NS moves them
+EDGE_BEFORE_RISE = float(os.environ.get("MONITOR_EDGE_NS", "0.66")) * 1e-9
+# the latch fires one clk period after the window closes; cmp is read this long after start rises
+READ_DELAY = 4.5e-9
+WINDOW_TOLERANCE = 0.05
+# breakpoints every 10 ps from 0.1 ns before to 1 ns after the clk rise that fires the latch
+GRID_START, GRID_STEP, GRID_POINTS = -0.1e-9, 10e-12, 110
 
 CLOCK_RUN = 8e-9
 CLOCK_STEPS = 3
@@ -154,7 +164,7 @@ def clock_duty(folder, header, netlist, vdd, target):
     phase reach the target in two or three runs after the first two.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_delay": 0, "clock_offset": 0}
+    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_offset": 0}
     write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
     (folder / "monitor_clock.sp").write_text((ROOT / "benches/monitor_clock.sp").read_text())
     amplitude = vdd / 2
@@ -162,10 +172,13 @@ def clock_duty(folder, header, netlist, vdd, target):
     try:
         session.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
 
+        rises = {}
+
         def measure(offset, run):
             session.run([f"alter vclock sin = [ {vdd / 2 + offset:.6g} {amplitude:.6g} {CLOCK_HZ:.6g} 0 ]",
                          f"tran 1p {CLOCK_RUN:.4g} 0 3p", f"wrdata clock{run}.txt v(clk)"])
             wave = read_wrdata(folder / f"clock{run}.txt")
+            rises[run] = crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
             return duty_cycle(wave["time"], wave["v(clk)"], vdd / 2, start=CLOCK_SETTLE)
 
         phases = [0.0, 0.1]
@@ -184,51 +197,79 @@ def clock_duty(folder, header, netlist, vdd, target):
         offset, duty = amplitude * math.sin(phases[-1]), duties[-1]
         if abs(duty - target) > CLOCK_LIMIT:
             raise MeasurementError(f"the clock reached {duty:.2f} %, not the {target} % asked for")
+        late = [time for time in rises[len(phases) - 1] if time > CLOCK_SETTLE]
+        if not late:
+            raise MeasurementError("the clock run shows no rising edge at clk")
     finally:
         session.close()
-    return offset, duty
+    return offset, duty, late[0] % CLOCK_PERIOD
 
 
-def comparison(session, vdd, search, previous, first):
-    """One comparison as the logic makes it; returns cmp, the integrators' voltages at the latch and imon."""
+def start_edge(after, rise_phase):
+    """Time of start's falling edge: EDGE_BEFORE_RISE ahead of the first clk rise that leaves room."""
+    cycles = math.ceil((after + EDGE_BEFORE_RISE - rise_phase) / CLOCK_PERIOD)
+    return rise_phase + cycles * CLOCK_PERIOD - EDGE_BEFORE_RISE
+
+
+def comparison(session, vdd, search, previous, first, rise_phase):
+    """One comparison as the logic makes it.
+
+    Returns cmp, the integrators' voltages when the latch fires, imon over the window, and the edge
+    and window timing that the first comparison checks.
+    """
     level = {0: vdd, 1: 0.0}
-    start_fall = FIRST_START_FALL if first else START_FALL
+    start_fall = start_edge(FIRST_START if first else START, rise_phase)
     start_rise = start_fall + INTEGRATE_CYCLES * REFERENCE_PERIOD
     stop = start_rise + READ_DELAY
+    source_fall = start_fall - DRIVER_DELAY - EDGE / 2
+    source_rise = start_rise - DRIVER_DELAY - EDGE / 2
 
     def step(old, new):
-        return f"[ 0 {level[old]:g} {start_fall:.4g} {level[old]:g} {start_fall + EDGE:.4g} {level[new]:g} ]"
+        return f"[ 0 {level[old]:g} {source_fall:.6g} {level[old]:g} {source_fall + EDGE:.6g} {level[new]:g} ]"
 
     commands = []
     if first:
         commands.append(f"alter ven pwl = [ 0 {vdd:g} {EN_RISE:.4g} {vdd:g} {EN_RISE + EDGE:.4g} 0 ]")
     else:
         commands.append("alter ven pwl = [ 0 0 ]")
-    commands.append(f"alter vstart pwl = [ 0 0 {start_fall:.4g} 0 {start_fall + EDGE:.4g} {vdd:g} "
-                    f"{start_rise:.4g} {vdd:g} {start_rise + EDGE:.4g} 0 ]")
+    commands.append(f"alter vstart pwl = [ 0 0 {source_fall:.6g} 0 {source_fall + EDGE:.6g} {vdd:g} "
+                    f"{source_rise:.6g} {vdd:g} {source_rise + EDGE:.6g} 0 ]")
     commands.append(f"alter vswap pwl = {step(previous['swap'], search.swap)}")
     for bit in range(6):
         commands.append(f"alter vdac{bit} pwl = {step((previous['dac'] >> bit) & 1, (search.dac >> bit) & 1)}")
+    fire = start_rise + EDGE_BEFORE_RISE + CLOCK_PERIOD
+    grid = " ".join(f"{fire + GRID_START + index * GRID_STEP:.6g} {index % 2}" for index in range(GRID_POINTS))
+    commands.append(f"alter vgrid pwl = [ 0 0 {grid} ]")
     commands += [
-        f"tran 5p {stop:.4g} 0 1n",
-        f"meas tran fire when v(xmonitor.lclk)={vdd / 2:g} rise=1 from={start_rise:.4g}",
+        f"tran 5p {stop:.6g} 0 1n",
+        f"meas tran fire when v(xmonitor.lclk)={vdd / 2:g} rise=1 from={start_rise:.6g}",
         "meas tran node_a find v(xmonitor.int_a) at=fire",
         "meas tran node_b find v(xmonitor.int_b) at=fire",
-        f"meas tran decision find v(cmp) at={stop - 0.05e-9:.4g}",
-        f"meas tran imon avg i(vimon) from={start_fall + 5e-9:.4g} to={start_rise - 1e-9:.4g}",
+        f"meas tran decision find v(cmp) at={stop - 0.05e-9:.6g}",
+        f"meas tran imon avg i(vimon) from={start_fall + 5e-9:.6g} to={start_rise - 1e-9:.6g}",
+        f"meas tran start_up when v(start)={vdd / 2:g} rise=1 from={start_rise - 1e-9:.6g}",
+        f"meas tran clk_up when v(clk)={vdd / 2:g} rise=1 from=start_up",
+        f"meas tran window_open when v(xmonitor.window_b)={vdd / 2:g} fall=1 from={start_fall - 1e-9:.6g}",
+        f"meas tran window_shut when v(xmonitor.window_b)={vdd / 2:g} rise=1 from=window_open",
     ]
     text = session.run(commands)
     decision = value(text, "decision")
     if 0.1 * vdd < decision < 0.9 * vdd:
         raise MeasurementError(f"cmp at {decision:.3f} V, neither 0 nor 1")
-    return int(decision > vdd / 2), value(text, "node_a"), value(text, "node_b"), value(text, "imon")
+    timing = {"edge": value(text, "clk_up") - value(text, "start_up"),
+              "window": value(text, "window_shut") - value(text, "window_open"),
+              "fire": value(text, "fire") - value(text, "window_shut")}
+    return int(decision > vdd / 2), value(text, "node_a"), value(text, "node_b"), value(text, "imon"), timing
 
 
-def reading(folder, header, netlist, vdd, offset):
+def reading(folder, header, netlist, vdd, offset, rise_phase):
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_delay": 0, "clock_offset": offset}
+    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_offset": offset}
     write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
-    (folder / "monitor.sp").write_text((ROOT / "benches/monitor.sp").read_text())
+    # each comparison starts from the integrators' reset, where the logic's reference cycle of reset leaves them
+    deck = (ROOT / "benches/monitor.sp").read_text().replace(
+        "\n.end", f"\n.ic v(xmonitor.int_a)={vdd:g} v(xmonitor.int_b)={vdd:g}\n.end")
+    (folder / "monitor.sp").write_text(deck)
     session = Session(folder, "monitor.sp")
     search = Search()
     # the logic sets the DAC to mid-scale with en, a reference cycle before the first comparison
@@ -237,13 +278,18 @@ def reading(folder, header, netlist, vdd, offset):
     try:
         session.run(["set num_threads=1"])
         while not search.done:
-            decision, node_a, node_b, imon = comparison(session, vdd, search, previous, not records)
+            decision, node_a, node_b, imon, timing = comparison(session, vdd, search, previous, not records,
+                                                                rise_phase)
+            periods = timing["window"] / CLOCK_PERIOD
+            if abs(periods - WINDOW_PERIODS) > WINDOW_TOLERANCE:
+                raise MeasurementError(f"window of {periods:.3f} clk periods in comparison {len(records) + 1}, "
+                                       f"not {WINDOW_PERIODS}")
             # the first window comes while the bias still settles from en, so only its floor is checked
             if imon < IMON_RANGE[0] or (records and imon > IMON_RANGE[1]):
                 raise MeasurementError(f"imon {imon * 1e6:.2f} uA in comparison {len(records) + 1}, outside "
                                        f"{IMON_RANGE[0] * 1e6:g} to {IMON_RANGE[1] * 1e6:g} uA")
             records.append({"dac": search.dac, "swap": search.swap, "cmp": decision, "node_a": node_a,
-                            "node_b": node_b, "imon": imon})
+                            "node_b": node_b, "imon": imon, **timing})
             previous = {"dac": search.dac, "swap": search.swap}
             search.decide(decision)
     finally:
@@ -257,16 +303,17 @@ def main():
     vdd = corner_vdd()
     target = target_duty()
 
-    offset, measured = clock_duty(folder / "clock", header, netlist, vdd, target)
-    search, records = reading(folder / "reading", header, netlist, vdd, offset)
+    offset, measured, rise_phase = clock_duty(folder / "clock", header, netlist, vdd, target)
+    search, records = reading(folder / "reading", header, netlist, vdd, offset, rise_phase)
 
     code = search.code()
     reading_pct = monitor_duty_pct(code)
     with open(folder / "comparisons.csv", "w") as handle:
-        handle.write("dac,swap,cmp,node_a_v,node_b_v,imon_a\n")
+        handle.write("dac,swap,cmp,node_a_v,node_b_v,imon_a,edge_s,window_s,fire_s\n")
         for record in records:
             handle.write(f"{record['dac']},{record['swap']},{record['cmp']},{record['node_a']:.6f},"
-                         f"{record['node_b']:.6f},{record['imon']:.4e}\n")
+                         f"{record['node_b']:.6f},{record['imon']:.4e},{record['edge']:.4e},"
+                         f"{record['window']:.5e},{record['fire']:.4e}\n")
 
     print(f"clock_offset_mv = {offset * 1e3:.2f}")
     print(f"duty_pct = {measured:.3f}")
@@ -278,6 +325,10 @@ def main():
     # integrators at the first comparison (DAC at mid-scale, swap low): B above A when the duty is above the DAC point
     print(f"difference_mv = {(records[0]['node_b'] - records[0]['node_a']) * 1e3:.3f}")
     print(f"imon_ua = {sum(record['imon'] for record in records) / len(records) * 1e6:.3f}")
+    # closing reference edge ahead of the next clk rise, window length and latch firing after it
+    print(f"edge_ns = {records[0]['edge'] * 1e9:.3f}")
+    print(f"window_periods = {max((record['window'] for record in records), key=lambda w: abs(w / CLOCK_PERIOD - WINDOW_PERIODS)) / CLOCK_PERIOD:.3f}")
+    print(f"fire_ns = {records[0]['fire'] * 1e9:.3f}")
     print(f"error_pct = {abs(reading_pct - measured):.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -41,7 +41,9 @@ N 420 -100 420 -30 {lab=ng}
 N 380 0 380 -100 {lab=ng}
 N 380 -100 420 -100 {lab=ng}
 N 420 -100 600 -100 {lab=ng}
-N 600 -100 800 -100 {lab=ng}
+N 600 -100 700 -100 {lab=ng}
+N 700 -100 800 -100 {lab=ng}
+N 700 -170 700 -100 {lab=ng}
 N 600 -100 600 0 {lab=ng}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mdiode W=0.5 L=2 nf=1 mult=100 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {diode, 100 units of 0.5/2: the same unit as every} 250 200 0 0 0.2 0.2 {}
@@ -52,3 +54,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 30 0 0 {name=Mpd W=0.42 L=0.15 nf=1 mult=1 ad
 T {pull-down, minimum: holds ng at vss while en is low} 630 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 60 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Ckick W=17 L=17 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -230 0 1 {name=l11 lab=en}
+T {kick 17 x 17 um, about 0.6 pF: en's rise lifts ng near its working point,} 740 -290 0 0 0.2 0.2 {}
+T {so the source gates settle within the reference cycle before the first comparison} 740 -265 0 0 0.2 0.2 {}
