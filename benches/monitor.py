@@ -37,7 +37,8 @@ DRIVER_DELAY = 30e-12
 EDGE_BEFORE_RISE = float(os.environ.get("MONITOR_EDGE_NS", "0.66")) * 1e-9
 # the latch fires one clk period after the window closes; cmp is read this long after start rises
 READ_DELAY = 4.5e-9
-WINDOW_TOLERANCE = 0.05
+# the window may differ from whole periods by its gate's rise and fall delays, tens of ps, but never by a period
+WINDOW_TOLERANCE = 0.2
 # breakpoints every 10 ps from 0.1 ns before to 1 ns after the clk rise that fires the latch
 GRID_START, GRID_STEP, GRID_POINTS = -0.1e-9, 10e-12, 110
 
