@@ -20,7 +20,7 @@ LEVELS = ["spice/monitor.spice"]
 CLOCK_HZ = 800e6
 CLOCK_PERIOD = 1 / CLOCK_HZ
 REFERENCE_PERIOD = 20e-9
-INTEGRATE_CYCLES = 2
+INTEGRATE_CYCLES = 1
 WINDOW_PERIODS = round(INTEGRATE_CYCLES * REFERENCE_PERIOD / CLOCK_PERIOD)
 WINDOW_LOW, WINDOW_HIGH = 48, 80
 
@@ -36,11 +36,11 @@ DRIVER_DELAY = 30e-12
 # latch fired on the reference edge gets wrong; MONITOR_EDGE_NS moves them
 EDGE_BEFORE_RISE = float(os.environ.get("MONITOR_EDGE_NS", "0.66")) * 1e-9
 # the latch fires one clk period after the window closes; cmp is read this long after start rises
-READ_DELAY = 4.5e-9
+READ_DELAY = 3.5e-9
 # the window may differ from whole periods by its gate's rise and fall delays, tens of ps, but never by a period
 WINDOW_TOLERANCE = 0.2
-# breakpoints every 10 ps from 0.1 ns before to 1 ns after the clk rise that fires the latch
-GRID_START, GRID_STEP, GRID_POINTS = -0.1e-9, 10e-12, 110
+# breakpoints every 10 ps from 0.1 ns before to 0.6 ns after the clk rise that fires the latch
+GRID_START, GRID_STEP, GRID_POINTS = -0.1e-9, 10e-12, 70
 
 CLOCK_RUN = 8e-9
 CLOCK_STEPS = 3
@@ -219,14 +219,15 @@ def comparison(session, vdd, search, previous, first, rise_phase):
     and window timing that the first comparison checks.
     """
     level = {0: vdd, 1: 0.0}
+    bit_level = {0: 0.0, 1: vdd}
     start_fall = start_edge(FIRST_START if first else START, rise_phase)
     start_rise = start_fall + INTEGRATE_CYCLES * REFERENCE_PERIOD
     stop = start_rise + READ_DELAY
     source_fall = start_fall - DRIVER_DELAY - EDGE / 2
     source_rise = start_rise - DRIVER_DELAY - EDGE / 2
 
-    def step(old, new):
-        return f"[ 0 {level[old]:g} {source_fall:.6g} {level[old]:g} {source_fall + EDGE:.6g} {level[new]:g} ]"
+    def step(old, new, levels=level):
+        return f"[ 0 {levels[old]:g} {source_fall:.6g} {levels[old]:g} {source_fall + EDGE:.6g} {levels[new]:g} ]"
 
     commands = []
     if first:
@@ -237,7 +238,7 @@ def comparison(session, vdd, search, previous, first, rise_phase):
                     f"{source_rise:.6g} {vdd:g} {source_rise + EDGE:.6g} 0 ]")
     commands.append(f"alter vswap pwl = {step(previous['swap'], search.swap)}")
     for bit in range(6):
-        commands.append(f"alter vdac{bit} pwl = {step((previous['dac'] >> bit) & 1, (search.dac >> bit) & 1)}")
+        commands.append(f"alter vdac{bit} pwl = {step((previous['dac'] >> bit) & 1, (search.dac >> bit) & 1, bit_level)}")
     fire = start_rise + EDGE_BEFORE_RISE + CLOCK_PERIOD
     grid = " ".join(f"{fire + GRID_START + index * GRID_STEP:.6g} {index % 2}" for index in range(GRID_POINTS))
     commands.append(f"alter vgrid pwl = [ 0 0 {grid} ]")
@@ -267,9 +268,12 @@ def reading(folder, header, netlist, vdd, offset, rise_phase):
     folder.mkdir(parents=True, exist_ok=True)
     params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_offset": offset}
     write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
-    # each comparison starts from the integrators' reset, where the logic's reference cycle of reset leaves them
-    deck = (ROOT / "benches/monitor.sp").read_text().replace(
-        "\n.end", f"\n.ic v(xmonitor.int_a)={vdd:g} v(xmonitor.int_b)={vdd:g}\n.end")
+    # each comparison starts where the logic's reference cycle of reset leaves the monitor: the window shut,
+    # the latch decided and the integrators held at vdd
+    state = {"xmonitor.int_a": vdd, "xmonitor.int_b": vdd, "xmonitor.xtiming.q1": 0, "xmonitor.xtiming.q2": 0,
+             "xmonitor.xtiming.q3": 0, "xmonitor.out_a_b": vdd, "xmonitor.out_b_b": 0}
+    initial = " ".join(f"v({node})={level:g}" for node, level in state.items())
+    deck = (ROOT / "benches/monitor.sp").read_text().replace("\n.end", f"\n.ic {initial}\n.end")
     (folder / "monitor.sp").write_text(deck)
     session = Session(folder, "monitor.sp")
     search = Search()

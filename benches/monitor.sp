@@ -16,29 +16,30 @@ cw_imon imon 0 20f
 * breakpoint at every edge.
 vclock clock_source 0 sin({vdd/2 + clock_offset} {vdd/2} {clock_frequency} 0)
 rclock clock_source clock_in 50
-xclock_first clock_in 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_4
-xclock clock_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_16
+xclock_first clock_in 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
+xclock clock_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_8
 cw_clk clk 0 15f
 
-* logic outputs through kit inverters; each source holds the inverse of its signal
+* en, start and swap through kit inverters, each source holding the inverse of its signal; the DAC
+* bits, which stand still through a comparison, through 2 kohm, about an inv_1's output resistance
 ven en_in 0 dc 0
 vstart start_in 0 dc 0
 vswap swap_in 0 dc {vdd}
-vdac0 dac0_in 0 dc {vdd}
-vdac1 dac1_in 0 dc {vdd}
-vdac2 dac2_in 0 dc {vdd}
-vdac3 dac3_in 0 dc {vdd}
-vdac4 dac4_in 0 dc {vdd}
-vdac5 dac5_in 0 dc {vdd}
 xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__inv_1
 xswap swap_in 0 0 vdd vdd swap sky130_fd_sc_hd__inv_1
-xdac0 dac0_in 0 0 vdd vdd dac0 sky130_fd_sc_hd__inv_1
-xdac1 dac1_in 0 0 vdd vdd dac1 sky130_fd_sc_hd__inv_1
-xdac2 dac2_in 0 0 vdd vdd dac2 sky130_fd_sc_hd__inv_1
-xdac3 dac3_in 0 0 vdd vdd dac3 sky130_fd_sc_hd__inv_1
-xdac4 dac4_in 0 0 vdd vdd dac4 sky130_fd_sc_hd__inv_1
-xdac5 dac5_in 0 0 vdd vdd dac5 sky130_fd_sc_hd__inv_1
+vdac0 dac0_in 0 dc 0
+vdac1 dac1_in 0 dc 0
+vdac2 dac2_in 0 dc 0
+vdac3 dac3_in 0 dc 0
+vdac4 dac4_in 0 dc 0
+vdac5 dac5_in 0 dc 0
+rdac0 dac0_in dac0 2k
+rdac1 dac1_in dac1 2k
+rdac2 dac2_in dac2 2k
+rdac3 dac3_in dac3 2k
+rdac4 dac4_in dac4 2k
+rdac5 dac5_in dac5 2k
 
 xmonitor clk en swap dac0 dac1 dac2 dac3 dac4 dac5 start cmp imon vdd_monitor 0 monitor
 
@@ -50,8 +51,8 @@ rgrid grid 0 1k
 * the logic's input cell on cmp
 xcmpload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__inv_1
 
-* The integrators' difference at trtol=7 agreed with a 3 ps, reltol=1e-4 run within 0.4 mV (0.05 % of
-* duty), because the two nodes carry equal capacitance and every common error cancels between them.
-* Device bypass stays off: with it an operating point can end away from a solution.
-.option method=trap reltol=1e-3 klu bypass=0
+* chgtol=1e-15: at the default 10 fC the step control let the integrators' difference stray by up to
+* 8 mV from a trtol=1, reltol=1e-4 run, while one DAC code is 4 mV. Device bypass stays off: with it an
+* operating point can end away from a solution.
+.option method=trap reltol=1e-3 chgtol=1e-15 klu bypass=0
 .end

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -200 600 0 0 {name=p2 lab=en_b}
 C {devices/opin.sym} 200 -200 0 0 {name=p3 lab=clk_n}
 C {devices/opin.sym} 500 -200 0 0 {name=p4 lab=clk_p}
 C {devices/opin.sym} 560 400 0 0 {name=p5 lab=ck}
+C {devices/opin.sym} 860 800 0 0 {name=p8 lab=ckb}
 C {devices/iopin.sym} -200 -400 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -200 -360 0 0 {name=p7 lab=vss}
 T {clk_n and clk_p carry equal loads, so both phases reach the crossbar with the same edges} -200 -480 0 0 0.3 0.3 {}
@@ -89,22 +90,23 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 650 0 0 {name=Mepa W=1 L=0.15 nf=1 mult=1 ad=
 C {sky130_fd_pr/pfet_01v8.sym} 640 740 0 0 {name=Mepb W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=Mena W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 720 860 0 0 {name=Menb W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {dummy load on clk_p, equal to the ck gate on clk_n} 560 940 0 0 0.2 0.2 {}
+T {ckb, clk low while en is high: the falling-edge flip-flop, equal to the ck gate} 560 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 660 740 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 620 740 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 620 740 0 0 {name=l27 lab=en_b}
 C {devices/lab_pin.sym} 620 890 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 620 860 0 1 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 700 860 0 0 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 700 860 0 0 {name=l30 lab=en_b}
 C {devices/lab_pin.sym} 740 890 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 740 860 0 1 {name=l32 lab=vss}
 N 580 650 580 800 {lab=clk_p}
 N 580 800 580 860 {lab=clk_p}
-N 620 680 660 680 {lab=dummy_m}
-N 660 680 660 710 {lab=dummy_m}
-N 660 770 660 800 {lab=dummy_nor}
-N 620 800 660 800 {lab=dummy_nor}
-N 620 800 620 830 {lab=dummy_nor}
-N 660 800 740 800 {lab=dummy_nor}
-N 740 800 740 830 {lab=dummy_nor}
+N 620 680 660 680 {lab=ckb_m}
+N 660 680 660 710 {lab=ckb_m}
+N 660 770 660 800 {lab=ckb}
+N 620 800 660 800 {lab=ckb}
+N 620 800 620 830 {lab=ckb}
+N 660 800 740 800 {lab=ckb}
+N 740 800 740 830 {lab=ckb}
+N 740 800 860 800 {lab=ckb}

@@ -71,10 +71,10 @@ N 450 0 450 -150 {lab=phase_n}
 N 450 -150 860 -150 {lab=phase_n}
 N 860 -150 860 100 {lab=phase_n}
 N 860 100 880 100 {lab=phase_n}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=Mdump W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mint W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {steering pair 0.5/0.15: small gates, and the source's} 700 330 0 0 0.2 0.2 {}
-T {current leaves it in saturation at every node voltage} 700 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=Mdump W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=Mint W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steering pair 2/0.15: wide enough that the tail settles within} 700 330 0 0 0.2 0.2 {}
+T {each edge, small beside the 1 pF node} 700 355 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l21 lab=vss}

@@ -7,12 +7,17 @@ E {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=clk_n}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=clk_p}
 C {devices/ipin.sym} -200 600 0 0 {name=p3 lab=swap}
+C {devices/ipin.sym} -200 800 0 0 {name=p8 lab=window_b}
+C {devices/ipin.sym} -200 700 0 0 {name=p9 lab=window_f_b}
 C {devices/opin.sym} 1200 300 0 0 {name=p4 lab=sel_a}
 C {devices/opin.sym} 1200 400 0 0 {name=p5 lab=sel_b}
+C {devices/opin.sym} 1200 1300 0 0 {name=p10 lab=win_a_b}
+C {devices/opin.sym} 1200 1400 0 0 {name=p11 lab=win_b_b}
 C {devices/iopin.sym} -200 -500 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -200 -460 0 0 {name=p7 lab=vss}
 T {swap low: sel_a = clk_n, sel_b = clk_p. swap high: the other way round} -200 -580 0 0 0.3 0.3 {}
 T {four equal transmission gates 1/2 um: each phase meets the same gates in both states} -200 -550 0 0 0.3 0.3 {}
+T {the window follows its phase: the integrator on clk_n takes window_f_b, which moves only while clk is low} -200 -520 0 0 0.3 0.3 {}
 N -200 -300 70 -300 {lab=clk_n}
 N 70 -300 970 -300 {lab=clk_n}
 N -200 -200 370 -200 {lab=clk_p}
@@ -99,3 +104,76 @@ N 20 570 20 600 {lab=swap_b}
 N 20 600 20 630 {lab=swap_b}
 N 20 600 200 600 {lab=swap_b}
 C {devices/lab_pin.sym} 200 600 0 1 {name=l21 lab=swap_b}
+N -200 700 70 700 {lab=window_f_b}
+N 70 700 970 700 {lab=window_f_b}
+N -200 800 370 800 {lab=window_b}
+N 370 800 670 800 {lab=window_b}
+N 70 700 70 940 {lab=window_f_b}
+N 370 800 370 940 {lab=window_b}
+N 670 800 670 940 {lab=window_b}
+N 970 700 970 940 {lab=window_f_b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Mwen W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=Mwep W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l30 lab=swap_b}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l32 lab=swap}
+C {devices/lab_pin.sym} 120 1000 0 1 {name=l33 lab=vdd}
+N 20 970 20 940 {lab=window_f_b}
+N 20 940 70 940 {lab=window_f_b}
+N 70 940 120 940 {lab=window_f_b}
+N 120 940 120 970 {lab=window_f_b}
+N 20 1030 20 1060 {lab=win_a_b}
+N 20 1060 70 1060 {lab=win_a_b}
+N 70 1060 120 1060 {lab=win_a_b}
+N 120 1060 120 1030 {lab=win_a_b}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mwfn W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=Mwfp W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l34 lab=swap}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l36 lab=swap_b}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l37 lab=vdd}
+N 320 970 320 940 {lab=window_b}
+N 320 940 370 940 {lab=window_b}
+N 370 940 420 940 {lab=window_b}
+N 420 940 420 970 {lab=window_b}
+N 320 1030 320 1060 {lab=win_a_b}
+N 320 1060 370 1060 {lab=win_a_b}
+N 370 1060 420 1060 {lab=win_a_b}
+N 420 1060 420 1030 {lab=win_a_b}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=Mwgn W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=Mwgp W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l38 lab=swap_b}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l40 lab=swap}
+C {devices/lab_pin.sym} 720 1000 0 1 {name=l41 lab=vdd}
+N 620 970 620 940 {lab=window_b}
+N 620 940 670 940 {lab=window_b}
+N 670 940 720 940 {lab=window_b}
+N 720 940 720 970 {lab=window_b}
+N 620 1030 620 1060 {lab=win_b_b}
+N 620 1060 670 1060 {lab=win_b_b}
+N 670 1060 720 1060 {lab=win_b_b}
+N 720 1060 720 1030 {lab=win_b_b}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Mwhn W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=Mwhp W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l42 lab=swap}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l44 lab=swap_b}
+C {devices/lab_pin.sym} 1020 1000 0 1 {name=l45 lab=vdd}
+N 920 970 920 940 {lab=window_f_b}
+N 920 940 970 940 {lab=window_f_b}
+N 970 940 1020 940 {lab=window_f_b}
+N 1020 940 1020 970 {lab=window_f_b}
+N 920 1030 920 1060 {lab=win_b_b}
+N 920 1060 970 1060 {lab=win_b_b}
+N 970 1060 1020 1060 {lab=win_b_b}
+N 1020 1060 1020 1030 {lab=win_b_b}
+T {window gates 0.42/0.84 um: they switch only outside the window} 0 1120 0 0 0.2 0.2 {}
+N 70 1060 70 1300 {lab=win_a_b}
+N 370 1060 370 1300 {lab=win_a_b}
+N 70 1300 370 1300 {lab=win_a_b}
+N 370 1300 1200 1300 {lab=win_a_b}
+N 670 1060 670 1400 {lab=win_b_b}
+N 970 1060 970 1400 {lab=win_b_b}
+N 670 1400 970 1400 {lab=win_b_b}
+N 970 1400 1200 1400 {lab=win_b_b}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=ck}
+C {devices/ipin.sym} -200 -360 0 0 {name=p12 lab=ckb}
 C {devices/ipin.sym} -200 0 0 0 {name=p2 lab=start}
 C {devices/ipin.sym} -200 -240 0 0 {name=p3 lab=en_b}
 C {devices/ipin.sym} -200 1500 0 0 {name=p4 lab=out_a_b}
@@ -13,10 +14,12 @@ C {devices/opin.sym} 1400 0 0 0 {name=p6 lab=window}
 C {devices/opin.sym} 1000 -200 0 0 {name=p7 lab=window_b}
 C {devices/opin.sym} 1200 800 0 0 {name=p8 lab=lclk}
 C {devices/opin.sym} 1000 1500 0 0 {name=p9 lab=rst_b}
+C {devices/opin.sym} 1000 1900 0 0 {name=p13 lab=window_f_b}
 C {devices/iopin.sym} -200 -500 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -200 -460 0 0 {name=p11 lab=vss}
 T {window opens and closes on the first rise of ck after each edge of start; lclk rises one ck period after the window closes,} -200 -640 0 0 0.3 0.3 {}
 T {and rst_b falls once the latch has decided (done) while start is high. en low holds the window shut, lclk low and the reset on.} -200 -610 0 0 0.3 0.3 {}
+T {window_f_b is window_b taken again on the next fall of clk (ckb), so it changes only while clk is low.} -200 -580 0 0 0.3 0.3 {}
 N -200 -300 -100 -300 {lab=ck}
 C {devices/lab_pin.sym} -100 -300 0 1 {name=l1 lab=ck}
 N -200 -240 -100 -240 {lab=en_b}
@@ -73,6 +76,7 @@ N 460 0 460 30 {lab=q1}
 N 460 90 460 150 {lab=f1_m3}
 N 460 0 600 0 {lab=q1}
 N 600 0 780 0 {lab=q1}
+C {devices/lab_wire.sym} 600 0 0 0 {name=l136 lab=q1}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=Mwpa W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 920 -60 0 0 {name=Mwpb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=Mwna W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -284,3 +288,80 @@ N 680 1500 820 1500 {lab=rst_b}
 N 820 1500 820 1530 {lab=rst_b}
 N 820 1500 1000 1500 {lab=rst_b}
 N 680 1590 680 1620 {lab=r_n}
+N -200 2100 -20 2100 {lab=window_b}
+C {devices/lab_pin.sym} -200 2100 0 0 {name=l107 lab=window_b}
+T {falling-edge flip-flop: the window for the integrator that takes clk's high phase, so its gate never cuts a pulse} -60 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1950 0 0 {name=M3p1 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2040 0 0 {name=M3p2 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2160 0 0 {name=M3n1 W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1920 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 20 2040 0 0 {name=l110 lab=ckb}
+C {devices/lab_pin.sym} 60 2040 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 20 2190 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 20 2160 0 1 {name=l113 lab=vss}
+N -20 1950 -20 2100 {lab=window_b}
+N -20 2100 -20 2160 {lab=window_b}
+N 20 1980 60 1980 {lab=f3_m1}
+N 60 1980 60 2010 {lab=f3_m1}
+N 60 2070 60 2100 {lab=f3_x}
+N 20 2100 60 2100 {lab=f3_x}
+N 20 2100 20 2130 {lab=f3_x}
+N 60 2100 180 2100 {lab=f3_x}
+N 180 2100 180 2160 {lab=f3_x}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2040 0 0 {name=M3p3 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2160 0 0 {name=M3n2 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2280 0 0 {name=M3n3 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2010 0 1 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 220 2040 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 180 2040 0 0 {name=l116 lab=ckb}
+C {devices/lab_pin.sym} 220 2160 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 180 2280 0 0 {name=l118 lab=ckb}
+C {devices/lab_pin.sym} 220 2280 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 220 2310 0 1 {name=l120 lab=vss}
+N 220 2070 220 2100 {lab=f3_y}
+N 220 2100 220 2130 {lab=f3_y}
+N 220 2190 220 2250 {lab=f3_m2}
+N 220 2100 380 2100 {lab=f3_y}
+N 380 2040 380 2100 {lab=f3_y}
+N 380 2100 380 2280 {lab=f3_y}
+N 380 2280 420 2280 {lab=f3_y}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2040 0 0 {name=M3p4 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2160 0 0 {name=M3n4 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2280 0 0 {name=M3n5 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2010 0 1 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 420 2040 0 1 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 420 2160 0 0 {name=l123 lab=ckb}
+C {devices/lab_pin.sym} 460 2160 0 1 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 460 2280 0 1 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 460 2310 0 1 {name=l126 lab=vss}
+N 420 2070 420 2100 {lab=q3}
+N 420 2100 460 2100 {lab=q3}
+N 460 2100 460 2130 {lab=q3}
+N 460 2190 460 2250 {lab=f3_m3}
+N 460 2100 600 2100 {lab=q3}
+N 600 2100 780 2100 {lab=q3}
+C {devices/lab_wire.sym} 600 2100 0 0 {name=l137 lab=q3}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2040 0 0 {name=Mfpa W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2040 0 0 {name=Mfpb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2160 0 0 {name=Mfna W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2280 0 0 {name=Mfnb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window_f_b, as window_b} 740 2360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 2010 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 820 2040 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 900 2040 0 0 {name=l129 lab=en}
+C {devices/lab_pin.sym} 940 2010 0 1 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 940 2040 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 820 2160 0 1 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 780 2280 0 0 {name=l133 lab=en}
+C {devices/lab_pin.sym} 820 2280 0 1 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 820 2310 0 1 {name=l135 lab=vss}
+N 780 2040 780 2100 {lab=q3}
+N 780 2100 780 2160 {lab=q3}
+N 820 2070 820 2100 {lab=window_f_b}
+N 820 2100 940 2100 {lab=window_f_b}
+N 940 2100 940 2070 {lab=window_f_b}
+N 820 2100 820 2130 {lab=window_f_b}
+N 820 2190 820 2250 {lab=wf_m}
+N 940 2100 1000 2100 {lab=window_f_b}
+N 1000 2100 1000 1900 {lab=window_f_b}

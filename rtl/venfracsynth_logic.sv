@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module venfracsynth_logic #(
-    parameter int MON_INTEGRATE_CYCLES = 2
+    parameter int MON_INTEGRATE_CYCLES = 1
 ) (
     input  logic        clk_ref,
     input  logic        reset_n,

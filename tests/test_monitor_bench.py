@@ -28,7 +28,7 @@ class StartEdge(unittest.TestCase):
 
     def test_window_is_whole_clk_periods(self):
         bench = bench_module()
-        self.assertEqual(bench.WINDOW_PERIODS, 32)
+        self.assertEqual(bench.WINDOW_PERIODS, 16)
         self.assertAlmostEqual(bench.EDGE_BEFORE_RISE, 0.66e-9)
 
 

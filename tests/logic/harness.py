@@ -254,7 +254,7 @@ class MonitorResponder:
     expected number of reference cycles with dac and swap held.
     """
 
-    def __init__(self, dut, monitor, integrate_cycles=2):
+    def __init__(self, dut, monitor, integrate_cycles=1):
         self.dut = dut
         self.monitor = monitor
         self.integrate_cycles = integrate_cycles
