@@ -1,8 +1,8 @@
 # Duty-cycle monitor
 
-The monitor reads the duty cycle of `clk_out` for the chip's self-test. Two integrators, each a 1 pF MIM capacitor reset to vdd and discharged by its own 10 uA source from the integrators' mirror, share the clock: with swap low, integrator A takes its source's current while `clk` is high and integrator B while it is low, and each source runs into vdd otherwise. An offset DAC of the same mirror's units feeds k units of 1 % of a source into B over the window, and 32 fixed units feed A, so the two nodes balance at a duty of 34 % + 0.5 % x k. A StrongARM latch then reports which node has fallen further. The logic (monitor_search in rtl/) searches the six DAC bits with swap low (c1) and again with swap high (c2), and reads mon_code = c1 - c2 + 64, duty = 34 % + 0.25 % x mon_code (doc/logic.md, Monitor search). swap exchanges the clock phases at the integrators, so the offsets of the sources, the capacitors, the DAC and the latch cancel to first order.
+The monitor measures the duty cycle of `clk_out` for the chip's self-test. Two integrators, each a 1 pF MIM capacitor reset to vdd and discharged by its own 10 uA source from the integrators' mirror, share the clock: with swap low, integrator A takes its source's current while `clk` is high and integrator B while it is low, and each source runs into vdd otherwise. An offset DAC of the same mirror's units feeds k units of 1 % of a source into B over the window, and node A takes the matching fixed units, so the two nodes balance at a duty of 34 % + 0.5 % x k. A StrongARM latch then reports which node has fallen further. The logic (monitor_search in rtl/) searches the six DAC bits with swap low (c1) and again with swap high (c2), and reads mon_code = c1 - c2 + 64, duty = 34 % + 0.25 % x mon_code (doc/logic.md, Monitor search). swap exchanges the clock phases at the integrators, so the offsets of the sources, the capacitors, the DAC and the latch cancel to first order.
 
-Both the DAC step and the signal are shares of the same mirror's current integrated over the same window, so the step holds at every corner and clock frequency. The monitor is off while en is low: the diode of the mirror takes no current, the window is held shut, the latch is precharged and the integrators are held in reset.
+The DAC step and the signal are both shares of one mirror's current over one window, so the step holds at every clock frequency. The monitor is off while en is low: the mirror's diode takes no current, the window is held shut, the latch is precharged and the integrators are held in reset.
 
 The leaves are xschem schematics drawn with wires (cells/monitor_*.sch), and spice/monitor.spice joins them with estimated wire loads. spice/venfracsynth.spice places the monitor on `clk_out`, fed by the bias block's `imon`, with en held low, since that deck has no monitor logic.
 
@@ -21,33 +21,33 @@ The leaves are xschem schematics drawn with wires (cells/monitor_*.sch), and spi
 
 ## Operation
 
-The window opens on the first rise of `clk` after start falls and closes on the first rise after start rises, so it holds whole clock periods (32 at 800 MHz for two reference cycles) wherever the reference edges fall. Two true single-phase flip-flops clocked by `clk` (monitor_timing) make the window and a copy one period later. lclk, which fires the latch, rises when that copy falls, one clock period after the window has closed, and falls when the next window opens. The integrators are reset once either latch output has fallen while start is high, and the reset lets go on start's falling edge, before the window opens.
+A comparison lasts one reference cycle (MON_INTEGRATE_CYCLES = 1). The window opens on the first rise of `clk` after start falls and closes on the first rise after start rises, so it holds whole clock periods (16 at 800 MHz) wherever the reference edges fall. Flip-flops clocked by `clk` make this window, a copy one period later, and a copy taken on the falling edge. The integrator that holds the clk-high phase is gated by the falling-edge copy and the other by the window itself, so each gate moves only while its own phase is idle and each integrator takes 16 whole pulses. lclk, which fires the latch, rises when the one-period copy falls, one clock period after the window has closed, and falls when the next window opens. The integrators are reset once either latch output has fallen while start is high, and the reset lets go on start's falling edge, before the window opens. The DAC and its fixed units are gated by the window itself.
 
-With en rising, a 0.6 pF capacitor from en lifts the mirror's gate line close to its working point, and the diode settles the rest within the reference cycle that the logic waits before the first comparison.
+When en rises, a 0.6 pF capacitor from en lifts the mirror's gate line close to its working point, and the diode settles the rest within the reference cycle that the logic waits before the first comparison.
 
 ## Leaves
 
 | Leaf | Contents |
 |---|---|
 | monitor_bias | en switch into the 100-unit diode of the mirror (units of 0.5/2 um), pull-down and kick capacitor on the gate line ng, en inverter |
-| monitor_input | slicer inverter on clk (clk_n) and an equal inverter after it (clk_p), a dummy inverter and gate so that both carry equal loads, and the flip-flops' clock ck |
-| monitor_swap | four equal transmission gates: sel_a = clk_n and sel_b = clk_p with swap low, the other way round with swap high |
-| monitor_integrator | NOR of sel and window_b, two inverters to the steering pair, the 100-unit source, the reset switch and the 1 pF capacitor |
-| monitor_dac | six binary groups of units with their switches onto dac_out, a window pair from dac_out into node B or vdd, and the 32 fixed units with their own window pair into node A |
+| monitor_input | slicer inverter on clk (clk_n), an equal inverter after it (clk_p) with a dummy so both carry equal loads, and the flip-flops' clocks ck and ckb |
+| monitor_swap | four equal transmission gates for the phases (sel_a = clk_n, sel_b = clk_p with swap low, the other way round with swap high) and four for the windows (win_a_b, win_b_b) |
+| monitor_integrator | NOR of sel and its window, two inverters to the steering pair, the 100-unit source, the reset switch and the 1 pF capacitor |
+| monitor_dac | six binary groups of units, each steered onto dac_out or into vdd, 32 units always on dac_out, a window pair from dac_out into node B or vdd, and 64 fixed units with their own window pair into node A |
 | monitor_latch | StrongARM latch with a 2/0.3 um input pair, equal output inverters and a NOR latch |
-| monitor_timing | two flip-flops, window and window_b, lclk, done and the integrators' reset |
+| monitor_timing | three flip-flops (window, its one-period copy, its falling-edge copy), window_b and window_f_b, lclk, done and the integrators' reset |
 
-Each integrator gates its own phase with the window, so the gate's delays belong to one integrator and cancel in the swapped reading. Ahead of the crossbar only the slicer and the inverter after it count in full: a CMOS slicer switches near 0.88 V at every corner while vdd/2 moves from 0.855 to 0.945 V, and its rise and fall delays differ with the corner (doc/failures/monitor-phase-split.md).
+Each integrator gates its own phase, so the gate's delays belong to one integrator and cancel in the swapped reading. Ahead of the crossbar only the slicer and the inverter after it count in full, and they set most of the error that is left (doc/failures/monitor-phase-split.md).
 
 ## Bench
 
 benches/monitor.py is the command bench monitor of signoff/venfracsynth.toml. It reads the corner's header, the netlist and vdd from signoff and the duty to read from SIGNOFF_DUTY, which the row's at = {duty = [45, 50, 55]} sets.
 
-The clock is a sine generator at 800 MHz through 50 ohm, a sky130_fd_sc_hd__inv_4 and an inv_16 (as strong as the combiner's output stage), with 15 fF of wire and the monitor's input leaf on `clk`. The bench first runs the clock path alone (benches/monitor_clock.sp, 3 ps maximum step) and moves the sine's offset by secant steps until the duty at `clk`, measured at vdd/2 over whole periods by venfracsynth/measure.py, is within 0.1 % of the target. That duty is the bench value.
+The clock is a sine generator at 800 MHz through 50 ohm, a sky130_fd_sc_hd__inv_2 and an inv_8, with 15 fF of wire and the monitor's input leaf on `clk` (edges of 61 and 45 ps, 20 to 80 %, at ss). The bench first runs the clock path alone (benches/monitor_clock.sp, 3 ps maximum step) and moves the sine's offset by secant steps until the duty at `clk`, measured at vdd/2 over whole periods by venfracsynth/measure.py, is within 0.1 % of the target. That duty is the bench value.
 
-The reading runs benches/monitor.sp in one ngspice session: one transient for each of the twelve comparisons, in the logic's order (en rising a reference cycle before the first, the DAC code and swap changing as start falls, all through sky130_fd_sc_hd__inv_1 drivers, and the logic's input cell on cmp). The search is the logic's, decision by decision; tests/test_monitor_search.py holds it against rtl/monitor_search.sv in Icarus. Each transient starts with the integrators at vdd, where the logic's reset cycle leaves them. Both reference edges of every comparison reach start 0.66 ns before a clk rise (MONITOR_EDGE_NS moves them), the case in which a latch fired on the reference edge would see a window cut mid-period, so every reading of the row is that case.
+The reading runs benches/monitor.sp in one ngspice session: one transient for each of the twelve comparisons, in the logic's order (en rising a reference cycle before the first, the DAC code and swap changing as start falls). en, start and swap come through sky130_fd_sc_hd__inv_1 drivers and the DAC bits, which stand still through a comparison, through 2 kohm; the logic's input cell loads cmp. The search is the logic's, decision by decision; tests/test_monitor_search.py holds it against rtl/monitor_search.sv in Icarus. Each transient starts from the state in which the logic's reset cycle leaves the monitor (integrators at vdd, window shut, latch decided), set by .ic. Both reference edges of every comparison reach start 0.66 ns before a clk rise (MONITOR_EDGE_NS moves them), the case in which a latch fired on the reference edge would see a window cut mid-period, so every reading of the row is that case.
 
-Every comparison checks that the window lasts 32 clock periods within 0.2 of a period and that cmp is a logic level when read. The bench stops with an error when ngspice fails, when a check fails, when imon is outside 7 to 14 uA after the first comparison, or when the clock cannot be brought within 0.5 % of the target.
+Every comparison checks that the window lasts 16 clock periods within 0.2 of a period and that cmp is a logic level when read. The bench stops with an error when ngspice fails, when a check fails, when imon is outside 7 to 14 uA after the first comparison, or when the clock cannot be brought within 0.5 % of the target.
 
 | Figure | Meaning |
 |---|---|
@@ -58,35 +58,23 @@ Every comparison checks that the window lasts 32 clock periods within 0.2 of a p
 | difference_mv | node B less node A when the latch fires in the first comparison (DAC at mid-scale, swap low) |
 | imon_ua | imon averaged over the windows |
 | edge_ns | closing reference edge to the next clk rise, first comparison |
-| window_periods | the window length in clk periods farthest from 32 |
+| window_periods | the window length in clk periods farthest from 16 |
 | fire_ns | window closing to lclk rising, first comparison |
 | error_pct | the row's figure, abs(code_duty_pct - duty_pct) |
 | cpu_s | CPU of the whole run |
 
-The deck runs with the default trtol and reltol=1e-3. The integrators' difference agreed with a 3 ps, reltol=1e-4 run within 0.4 mV (0.05 % of duty) in one comparison at tt, because both nodes carry equal capacitance and errors common to them cancel. The latch, however, regenerates within one of the solver's steps at that tolerance and could settle the wrong way, so each comparison forces time points every 10 ps from 0.1 ns before to 1 ns after the clk rise that fires it (doc/failures/monitor-latch-timestep.md). Device bypass is off.
+The deck runs with reltol=1e-3 and chgtol=1e-15: at the default charge tolerance the integrators' difference strayed by up to 8 mV, two DAC codes (doc/failures/monitor-charge-tolerance.md). The latch regenerates within one of the solver's steps, so each comparison forces time points every 10 ps from 0.1 ns before to 0.6 ns after the clk rise that fires it (doc/failures/monitor-latch-timestep.md). Device bypass is off.
 
 `make bist DUTY=47` makes one reading at tt without mismatch, with the corner test's header (tests/cases/header_tt.spice), and prints the bench value, the code, the duty it gives and the flag.
 
 ## Results
 
-All figures are from the schematics (transistors, no layout).
-
-Readings without mismatch at tt (`make bist DUTY=D BIST=build/bistD`, two runs at once beside other designers' runs):
-
-| Clock (%) | c1, c2 | code, reading (%) | error (%) | difference_mv | CPU (s) |
-|---|---|---|---|---|---|
-| 45.013 | 23, 41 | 46, 45.50 | 0.49 | -23.3 | 62.8 |
-| 50.006 | | 61, 49.25 | 0.76 | -0.6 | 60.9 |
-
-RESULTS_ROW
+RESULTS
 
 ## Planted fault
 
-tests/faults/monitor_swap.patch wires the crossbar so that sel_a takes clk_n and sel_b takes clk_p whatever swap says, so both searches integrate the same phase and c1 - c2 no longer follows the duty. The patched leaf was netlisted in a copy of the tree and shows the two gates of each output on the same phase. The fault entry in signoff/venfracsynth.toml (fails = "spec:monitor_error") reruns the whole row, 72 readings. `signoff help project` gives fails as CHECK or CHECK:ITEM and names no narrower selection; whether an item below the row (one corner or one duty) is accepted was not tried on a scratch configuration.
+tests/faults/monitor_swap.patch wires the crossbar so that sel_a takes clk_n and sel_b takes clk_p whatever swap says, so both searches integrate the same phase and c1 - c2 no longer follows the duty. The patched leaf was netlisted in a copy of the tree and shows the two gates of each output on the same phase. FAULT
 
 ## Limits
 
-- The reading's error at tt without mismatch is +0.5 % at 45 % and -0.75 % at 50 %, which points at a gain error of the DAC step against the integrators' signal as well as an offset; neither is traced yet.
-- The slicer's threshold and its rise and fall delays count in full, and the clock-split variants tried here left 0.1 to 1.9 % of corner spread in the charge each phase delivers (doc/failures/monitor-phase-split.md). A comparator against a resistive vdd/2 was tried and left too little headroom for its tail at ss.
-- A reading takes 45 to 63 s of CPU on this machine with other runs beside it, at the edge of the 60 s that the CI budget allows (doc/failures/monitor-bench-cpu.md).
-- The mirror's gate line settles through the kick capacitor and the diode; at tt it is within 3 % of its final value when the first window opens, and the slow rest is common to both integrators.
+LIMITS

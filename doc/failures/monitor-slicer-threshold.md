@@ -7,3 +7,5 @@ Cause: a CMOS gate's switching point stays near 0.81 to 0.91 V at all three corn
 Tried: a differential pair against a resistive vdd/2, alone and behind a resistive mix of clk. The side that clk drives pulls the common source with it, so the two outputs swing unequally, the tail left saturation in one state, and the mix's RC delayed the rising and falling edges by different amounts. None reached a usable symmetry in the time given to it.
 
 Fix: the first inverter has a weak pull-up (1.5/1.5 um), the complement is an equal copy of it, and both phases leave through equal NOR gates. At that ratio the first stage's error stays within 0.1 % over the three corners but sits at +2 % (front-end deck, 53 % clock). Nine DAC units that move with swap (on A while swap is low, on B while it is high) shift the two searches' thresholds apart by about 4 % and take the +2 % out. The trim is a capacitor ratio, so it holds over the corners, but it holds only for clock edges like the bench's (doc/monitor.md, Limits).
+
+This note belongs to the capacitor-DAC monitor, whose leaves the current design replaced.
