@@ -12,10 +12,10 @@ from venfracsynth.ngspice import ROOT, SimulationError  # noqa: E402
 
 DECK = ROOT / "benches" / "power.sp"
 TOP = ROOT / "spice" / "venfracsynth.spice"
-LEVELS = ["spice/ring.spice", "spice/counters.spice"]
+LEVELS = ["spice/ring.spice", "spice/counters.spice", "spice/monitor.spice"]
 
 # the top level's blocks, in the order of the deck's supply pins
-BLOCKS = ["refbuf", "pfd", "bias", "pump", "filter", "ring", "combiner", "prescaler", "counters", "dtc"]
+BLOCKS = ["refbuf", "pfd", "bias", "pump", "filter", "ring", "combiner", "prescaler", "counters", "dtc", "monitor"]
 BUDGET_GROUPS = {
     "ring_combiner": ["ring", "combiner"],
     "divider": ["prescaler", "counters"],
@@ -325,7 +325,7 @@ def main():
     for group, members in BUDGET_GROUPS.items():
         print(f"group_{group}_mw = {sum(powers[block] for block in members) * 1e3:.4f}")
     print("logic power not included: the flow bench prints it as flow.power_mw")
-    print("monitor absent: not built")
+    print("monitor off: en held low in the top level")
     print(f"total_mw = {powers['total'] * 1e3:.4f}")
     print(f"run_cpu_s = {cpu_seconds() - before:.1f}")
     print(f"cpu_s = {cpu_seconds() - started:.1f}")

@@ -16,13 +16,14 @@ vmeter_combiner vdd vdd_combiner 0
 vmeter_prescaler vdd vdd_prescaler 0
 vmeter_counters vdd vdd_counters 0
 vmeter_dtc vdd vdd_dtc 0
+vmeter_monitor vdd vdd_monitor 0
 
 * the top level with its supply pin split per block (venfracsynth_metered, written by benches/power.py)
 xdut ref_in clk_out en hold preset band0 band1 band2 band3 icp0 icp1 icp2
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 gain8
 + code0 code1 code2 code3 code4 code5 code6 code7 p0 p1 p2 p3 s fb sign
-+ vdd_refbuf vdd_pfd vdd_bias vdd_pump vdd_filter vdd_ring vdd_combiner vdd_prescaler vdd_counters vdd_dtc
++ vdd_refbuf vdd_pfd vdd_bias vdd_pump vdd_filter vdd_ring vdd_combiner vdd_prescaler vdd_counters vdd_dtc vdd_monitor
 + vss venfracsynth_metered
 
 * reference through 50 ohm and a kit inverter, ref_in rising at reference_delay + k*20 ns
@@ -45,14 +46,14 @@ xsign sign vss vss bench_vdd bench_vdd sign_load sky130_fd_sc_hd__inv_1
 .option method=trap bypass=1 klu
 .save v(xdut.ref) v(fb) v(clk_out) v(xdut.div) v(xdut.vctrl) v(hold) i(vsupply)
 + i(vmeter_refbuf) i(vmeter_pfd) i(vmeter_bias) i(vmeter_pump) i(vmeter_filter) i(vmeter_ring)
-+ i(vmeter_combiner) i(vmeter_prescaler) i(vmeter_counters) i(vmeter_dtc)
++ i(vmeter_combiner) i(vmeter_prescaler) i(vmeter_counters) i(vmeter_dtc) i(vmeter_monitor)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&step_value $&stop_value 0 $&step_value
-wrdata power_waves.txt v(xdut.ref) v(fb) v(clk_out) v(xdut.div) v(xdut.vctrl) v(hold) i(vsupply) i(vmeter_refbuf) i(vmeter_pfd) i(vmeter_bias) i(vmeter_pump) i(vmeter_filter) i(vmeter_ring) i(vmeter_combiner) i(vmeter_prescaler) i(vmeter_counters) i(vmeter_dtc)
+wrdata power_waves.txt v(xdut.ref) v(fb) v(clk_out) v(xdut.div) v(xdut.vctrl) v(hold) i(vsupply) i(vmeter_refbuf) i(vmeter_pfd) i(vmeter_bias) i(vmeter_pump) i(vmeter_filter) i(vmeter_ring) i(vmeter_combiner) i(vmeter_prescaler) i(vmeter_counters) i(vmeter_dtc) i(vmeter_monitor)
 rusage totiter
 quit
 .endc
