@@ -20,14 +20,15 @@ LEVELS = ["spice/monitor.spice"]
 CLOCK_HZ = 800e6
 CLOCK_PERIOD = 1 / CLOCK_HZ
 REFERENCE_PERIOD = 20e-9
+SETTLE_CYCLES = 3
 INTEGRATE_CYCLES = 1
 WINDOW_PERIODS = round(INTEGRATE_CYCLES * REFERENCE_PERIOD / CLOCK_PERIOD)
 WINDOW_LOW, WINDOW_HIGH = 48, 80
 
-# the logic's outputs switch with 100 ps edges; the first comparison follows one reference cycle
-# of reset after en rises, as the search's RESET state holds it
+# the logic's outputs switch with 100 ps edges; the first comparison follows SETTLE_CYCLES reference
+# cycles of reset after en rises, as the search's RESET state holds it
 EN_RISE = 1e-9
-FIRST_START = EN_RISE + REFERENCE_PERIOD
+FIRST_START = EN_RISE + SETTLE_CYCLES * REFERENCE_PERIOD
 START = 1e-9
 EDGE = 100e-12
 # the kit inverter between each source and its pin delays the edge by about this much
@@ -39,9 +40,10 @@ EDGE_BEFORE_RISE = float(os.environ.get("MONITOR_EDGE_NS", "0.66")) * 1e-9
 READ_DELAY = 3.5e-9
 # the window may differ from whole periods by its gate's rise and fall delays, tens of ps, but never by a period
 WINDOW_TOLERANCE = 0.2
-# breakpoints every 10 ps from 0.1 ns before to 0.6 ns after the clk rise that fires the latch
-GRID_START, GRID_STEP, GRID_POINTS = -0.1e-9, 10e-12, 70
+# breakpoints every 15 ps from 0.1 ns before to 0.5 ns after the clk rise that fires the latch
+GRID_START, GRID_STEP, GRID_POINTS = -0.1e-9, 15e-12, 40
 
+CLOCK_EDGE = 100e-12
 CLOCK_RUN = 8e-9
 CLOCK_STEPS = 3
 CLOCK_TOLERANCE = 0.1
@@ -159,51 +161,51 @@ def target_duty():
 
 
 def clock_duty(folder, header, netlist, vdd, target):
-    """Offset of the sine that gives the target duty at clk, and the duty it gives.
-
-    The duty follows the arcsine of the offset over the amplitude, roughly, so secant steps on that
-    phase reach the target in two or three runs after the first two.
+    """Width of the source's pulse that gives the target duty at clk, the duty it gives and the phase
+    of clk's rising edges. The duty follows the width, so secant steps reach the target in one or two
+    runs after the first two.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_offset": 0}
+    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_edge": CLOCK_EDGE, "clock_width": CLOCK_PERIOD / 2}
     write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
     (folder / "monitor_clock.sp").write_text((ROOT / "benches/monitor_clock.sp").read_text())
-    amplitude = vdd / 2
     session = Session(folder, "monitor_clock.sp")
     try:
         session.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
 
         rises = {}
 
-        def measure(offset, run):
-            session.run([f"alter vclock sin = [ {vdd / 2 + offset:.6g} {amplitude:.6g} {CLOCK_HZ:.6g} 0 ]",
+        def measure(width, run):
+            session.run([f"alter vclock pulse = [ 0 {vdd:g} 0 {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {width:.6g} "
+                         f"{CLOCK_PERIOD:.6g} ]",
                          f"tran 1p {CLOCK_RUN:.4g} 0 3p", f"wrdata clock{run}.txt v(clk)"])
             wave = read_wrdata(folder / f"clock{run}.txt")
             rises[run] = crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
             return duty_cycle(wave["time"], wave["v(clk)"], vdd / 2, start=CLOCK_SETTLE)
 
-        phases = [0.0, 0.1]
-        duties = [measure(amplitude * math.sin(phase), run) for run, phase in enumerate(phases)]
+        first = CLOCK_PERIOD * target / 100 - CLOCK_EDGE
+        widths = [first, first + 20e-12]
+        duties = [measure(width, run) for run, width in enumerate(widths)]
         for run in range(2, 2 + CLOCK_STEPS):
-            slope = (duties[-1] - duties[-2]) / (phases[-1] - phases[-2])
+            slope = (duties[-1] - duties[-2]) / (widths[-1] - widths[-2])
             if not slope > 0:
-                raise MeasurementError("the clock's duty does not rise with the sine's offset")
-            phase = phases[-1] + (target - duties[-1]) / slope
-            if not -1.2 < phase < 1.2:
+                raise MeasurementError("the clock's duty does not rise with the pulse's width")
+            width = widths[-1] + (target - duties[-1]) / slope
+            if not 0.2 * CLOCK_PERIOD < width < 0.8 * CLOCK_PERIOD - 2 * CLOCK_EDGE:
                 raise MeasurementError(f"duty {target} % is out of the clock's reach")
-            phases.append(phase)
-            duties.append(measure(amplitude * math.sin(phase), run))
+            widths.append(width)
+            duties.append(measure(width, run))
             if abs(duties[-1] - target) < CLOCK_TOLERANCE:
                 break
-        offset, duty = amplitude * math.sin(phases[-1]), duties[-1]
+        width, duty = widths[-1], duties[-1]
         if abs(duty - target) > CLOCK_LIMIT:
             raise MeasurementError(f"the clock reached {duty:.2f} %, not the {target} % asked for")
-        late = [time for time in rises[len(phases) - 1] if time > CLOCK_SETTLE]
+        late = [time for time in rises[len(widths) - 1] if time > CLOCK_SETTLE]
         if not late:
             raise MeasurementError("the clock run shows no rising edge at clk")
     finally:
         session.close()
-    return offset, duty, late[0] % CLOCK_PERIOD
+    return width, duty, late[0] % CLOCK_PERIOD
 
 
 def start_edge(after, rise_phase):
@@ -264,9 +266,9 @@ def comparison(session, vdd, search, previous, first, rise_phase):
     return int(decision > vdd / 2), value(text, "node_a"), value(text, "node_b"), value(text, "imon"), timing
 
 
-def reading(folder, header, netlist, vdd, offset, rise_phase):
+def reading(folder, header, netlist, vdd, width, rise_phase):
     folder.mkdir(parents=True, exist_ok=True)
-    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_offset": offset}
+    params = {"vdd": vdd, "clock_frequency": CLOCK_HZ, "clock_edge": CLOCK_EDGE, "clock_width": width}
     write_setup(folder, header, netlist, LEVELS, params, [f'.include "{STDCELLS}"'])
     # each comparison starts where the logic's reference cycle of reset leaves the monitor: the window shut,
     # the latch decided and the integrators held at vdd
@@ -308,8 +310,8 @@ def main():
     vdd = corner_vdd()
     target = target_duty()
 
-    offset, measured, rise_phase = clock_duty(folder / "clock", header, netlist, vdd, target)
-    search, records = reading(folder / "reading", header, netlist, vdd, offset, rise_phase)
+    width, measured, rise_phase = clock_duty(folder / "clock", header, netlist, vdd, target)
+    search, records = reading(folder / "reading", header, netlist, vdd, width, rise_phase)
 
     code = search.code()
     reading_pct = monitor_duty_pct(code)
@@ -320,7 +322,7 @@ def main():
                          f"{record['node_b']:.6f},{record['imon']:.4e},{record['edge']:.4e},"
                          f"{record['window']:.5e},{record['fire']:.4e}\n")
 
-    print(f"clock_offset_mv = {offset * 1e3:.2f}")
+    print(f"clock_width_ps = {width * 1e12:.1f}")
     print(f"duty_pct = {measured:.3f}")
     print(f"first_search = {search.first}")
     print(f"second_search = {search.second}")

@@ -11,10 +11,9 @@ xpumpdiode ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 
 xdtcdiode idtc idtc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1 m=1
 cw_imon imon 0 20f
 
-* clock of known duty: a sine generator through 50 ohm and kit inverters, the last as strong as the
-* combiner's output stage, with the wire of clk_out. The sine has no corners, so the transient needs no
-* breakpoint at every edge.
-vclock clock_source 0 sin({vdd/2 + clock_offset} {vdd/2} {clock_frequency} 0)
+* clock of known duty: a pulse generator with 100 ps edges through 50 ohm and two kit inverters, with the
+* wire of clk_out. Its width sets the duty, so clk has the same edges at every duty.
+vclock clock_source 0 pulse(0 {vdd} 0 {clock_edge} {clock_edge} {clock_width} {1/clock_frequency})
 rclock clock_source clock_in 50
 xclock_first clock_in 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
 xclock clock_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_8

@@ -2,7 +2,7 @@ duty-cycle monitor bench clock, measured at the monitor's input
 .include setup.spice
 
 vsupply vdd 0 {vdd}
-vclock clock_source 0 sin({vdd/2 + clock_offset} {vdd/2} {clock_frequency} 0)
+vclock clock_source 0 pulse(0 {vdd} 0 {clock_edge} {clock_edge} {clock_width} {1/clock_frequency})
 rclock clock_source clock_in 50
 xclock_first clock_in 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_2
 xclock clock_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_8

@@ -245,9 +245,9 @@ N 1720 -30 1720 -100 {lab=dac_out}
 N 1820 -100 2020 -100 {lab=dac_out}
 N 1820 -100 1820 -170 {lab=dac_out}
 N 2020 -100 2020 -170 {lab=dac_out}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=Mwin W=1.5 L=0.15 nf=1 mult=1 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=Mwd W=1.5 L=0.15 nf=1 mult=1 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {window pair 1.5/0.15: followers at the same gate voltage, so dac_out holds its level,} 1740 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=Mwin W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=Mwd W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window pair 4/0.15: followers at the same gate voltage, so dac_out holds its level,} 1740 -30 0 0 0.2 0.2 {}
 T {and wide enough that the DAC's units see about the sources' own drain voltage} 1740 -5 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l70 lab=window}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l71 lab=vss}
@@ -256,8 +256,8 @@ C {devices/lab_pin.sym} 2020 -200 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l74 lab=vdd}
 N 1820 -230 1820 -300 {lab=node_b}
 N 1820 -300 2200 -300 {lab=node_b}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=Mfwin W=1.5 L=0.15 nf=1 mult=1 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Mfwd W=1.5 L=0.15 nf=1 mult=1 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=Mfwin W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Mfwd W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=Mbleed W=0.5 L=2 nf=1 mult=32 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {32 units always on dac_out: its followers stay fast, so a bit switched at the} 1560 330 0 0 0.2 0.2 {}
 T {reference edge has settled before the window opens; 32 more fixed units on node_a match them} 1560 355 0 0 0.2 0.2 {}

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module monitor_search #(
+    parameter int SETTLE_CYCLES = 1,
     parameter int INTEGRATE_CYCLES = 2
 ) (
     input  logic       clk,
@@ -59,6 +60,7 @@ module monitor_search #(
                 IDLE: begin
                     if (go) begin
                         state    <= RESET;
+                        timer    <= '0;
                         done     <= 1'b0;
                         mon_en   <= 1'b1;
                         mon_swap <= 1'b0;
@@ -67,10 +69,14 @@ module monitor_search #(
                     end
                 end
 
+                // the monitor's bias settles while mon_start holds the integrators in reset
                 RESET: begin
-                    state     <= INTEGRATE;
-                    timer     <= '0;
-                    mon_start <= 1'b0;
+                    timer <= timer + 3'd1;
+                    if (timer == 3'(SETTLE_CYCLES - 1)) begin
+                        state     <= INTEGRATE;
+                        timer     <= '0;
+                        mon_start <= 1'b0;
+                    end
                 end
 
                 INTEGRATE: begin

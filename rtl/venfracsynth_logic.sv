@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module venfracsynth_logic #(
+    parameter int MON_SETTLE_CYCLES = 3,
     parameter int MON_INTEGRATE_CYCLES = 1
 ) (
     input  logic        clk_ref,
@@ -106,7 +107,7 @@ module venfracsynth_logic #(
         .locked(locked), .lost(lost), .acq_fail(acq_fail)
     );
 
-    monitor_search #(.INTEGRATE_CYCLES(MON_INTEGRATE_CYCLES)) monitor (
+    monitor_search #(.SETTLE_CYCLES(MON_SETTLE_CYCLES), .INTEGRATE_CYCLES(MON_INTEGRATE_CYCLES)) monitor (
         .clk(clk_ref), .reset_n(reset_ref_n), .allow(allow_monitor), .go(mon_go),
         .window_low(window_low), .window_high(window_high), .mon_cmp(mon_cmp), .busy(mon_busy),
         .done(mon_done), .flag(mon_flag), .mon_code(mon_code), .mon_en(mon_en), .mon_swap(mon_swap),

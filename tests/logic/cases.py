@@ -550,6 +550,9 @@ async def presets_written_in_lock(dut):
 
 # duty-cycle monitor (DR-9)
 
+# the logic's MON_SETTLE_CYCLES, then twelve comparisons of MON_INTEGRATE_CYCLES and one decision cycle each
+READING_CYCLES = 3 + 12 * (1 + 1)
+
 async def monitor_reading(dut, monitor, window=None):
     await harness.reset(dut)
     port = harness.Port(dut)
@@ -565,7 +568,8 @@ async def monitor_reading(dut, monitor, window=None):
     assert not responder.faults, "; ".join(responder.faults)
     assert waited is not None, "no mon_done"
     assert len(responder.decisions) == 12, f"{len(responder.decisions)} latch decisions, 12 expected"
-    assert responder.biased == [37], f"monitor biased for {responder.biased} cycles, one reading of 37 expected"
+    assert responder.biased == [READING_CYCLES], \
+        f"monitor biased for {responder.biased} cycles, one reading of {READING_CYCLES} expected"
     code = (status >> 7) & 0x7F
     return code, bool(status & MON_FLAG), waited
 

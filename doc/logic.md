@@ -127,7 +127,7 @@ The fb_domain module is also the logic of the transistor loop's d_cosim.
 
 ## Monitor search
 
-A reading starts from a ctrl write with mon_en and mon_start set. mon_en rises, and mon_start stays high for one cycle to reset the integrators. Each comparison then integrates for one reference cycle with mon_start low (the parameter MON_INTEGRATE_CYCLES, 1 to 4; one, because the monitor's transistor bench could not read with two within its CPU budget, DR-30), and the monitor fires its latch one clk period after the first clk rise that follows the rising edge of mon_start. The logic takes mon_cmp at the end of that cycle, while the integrators reset again. A high mon_cmp means that the duty seen by the integrators lies above the offset DAC's point, and the bit under trial is kept. Six comparisons with mon_swap low give c1 and six with mon_swap high give c2. mon_code = c1 - c2 + 64, the duty is 34 % + 0.25 % × mon_code, and mon_flag is set when mon_code lies outside mon_window (DR-9). A reading takes 25 reference cycles (0.5 us), and mon_en falls with mon_done.
+A reading starts from a ctrl write with mon_en and mon_start set. mon_en rises, and mon_start stays high for three cycles (MON_SETTLE_CYCLES) while the monitor's bias settles and its integrators are held in reset. Each comparison then integrates for one reference cycle with mon_start low (the parameter MON_INTEGRATE_CYCLES, 1 to 4; one, because the monitor's transistor bench could not read with two within its CPU budget, DR-30), and the monitor fires its latch one clk period after the first clk rise that follows the rising edge of mon_start. The logic takes mon_cmp at the end of that cycle, while the integrators reset again. A high mon_cmp means that the duty seen by the integrators lies above the offset DAC's point, and the bit under trial is kept. Six comparisons with mon_swap low give c1 and six with mon_swap high give c2. mon_code = c1 - c2 + 64, the duty is 34 % + 0.25 % × mon_code, and mon_flag is set when mon_code lies outside mon_window (DR-9). A reading takes 27 reference cycles (0.54 us), and mon_en falls with mon_done.
 
 ## Clock-domain crossings
 
