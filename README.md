@@ -25,6 +25,7 @@ bias (beta multiplier) ─► pump, dtc, monitor
 | prescaler | leaf | cells/prescaler.sch | doc/divider.md |
 | counters | SPICE of leaves | spice/counters.spice, cells/counter_*.sch | doc/divider.md |
 | dtc | leaf, written by tools/dtc_schematic.py, drawn in Magic and simulated from its extraction | cells/dtc.sch, layout/dtc.tcl | doc/dtc.md |
+| monitor | SPICE of leaves | spice/monitor.spice, cells/monitor_*.sch | doc/monitor.md |
 | logic | SystemVerilog | rtl/venfracsynth_logic.sv with registers, sequencer, fb_domain, accumulator, monitor_search, edge_counter, handshake, synchronizer, reset_synchronizer | doc/logic.md |
 | venfracsynth | SPICE top | spice/venfracsynth.spice | |
 | model | Python | venfracsynth/model.py, params.py, jitter.py | doc/model.md, doc/jitter.md |
@@ -43,7 +44,7 @@ Each figure names the run that made it and says where it comes from: the schemat
 | phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model; same runs |
 | spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -52.9 | -53.2 | -58.5 | -32 max | model; same runs, with the DTC's measured INL and the gain DAC's mismatch samples at tt and ss |
 | jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics; model run at tt (doc/jitter.md) |
-| power at 800 MHz, N = 16 (mW) | 3.694 | | | 22 max, tt | schematic; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| power at 800 MHz, N = 16 (mW) | 3.674 | | | 22 max, tt | schematic; `signoff sim signoff/venfracsynth.toml power --corner tt`, monitor in with en low (0.188 mW); no logic |
 | range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
 | range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
 | band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
@@ -54,7 +55,7 @@ Each figure names the run that made it and says where it comes from: the schemat
 | logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.405 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `signoff sim signoff/venfracsynth.toml flow` (doc/flow.md) |
 | logic_hold_slack, worse of the two corners (ns) | 0.101 | | | 0 min | the same run |
 | logic_route: routing DRC and antenna violations | 0 | | | 0 | the same run |
-| monitor_error | not in CI | | | 1 max | signoff/pending |
+| monitor_error: largest reading error, 45, 50 and 55 %, 8 mismatch samples (%) | 0.75 | 1.50 | 1.00 | 1 max | schematic; `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2`; misses at ss, 3 of 72 readings over 1 % (signoff/pending) |
 
 ### DTC (signoff/dtc.toml)
 

@@ -23,7 +23,7 @@ The leaves are xschem schematics drawn with wires (cells/monitor_*.sch), and spi
 
 A comparison lasts one reference cycle (MON_INTEGRATE_CYCLES = 1). The window opens on the first rise of `clk` after start falls and closes on the first rise after start rises, so it holds whole clock periods (16 at 800 MHz) wherever the reference edges fall. Flip-flops clocked by `clk` make this window, a copy one period later, and a copy taken on the falling edge. The integrator that holds the clk-high phase is gated by the falling-edge copy and the other by the window itself, so each gate moves only while its own phase is idle and each integrator takes 16 whole pulses. lclk, which fires the latch, rises when the one-period copy falls, one clock period after the window has closed, and falls when the next window opens. The integrators are reset once either latch output has fallen while start is high, and the reset lets go on start's falling edge, before the window opens. The DAC and its fixed units are gated by the window itself.
 
-When en rises, a 0.6 pF capacitor from en lifts the mirror's gate line close to its working point, and the diode settles the rest within the reference cycle that the logic waits before the first comparison.
+When en rises, a 0.6 pF capacitor from en lifts the mirror's gate line towards its working point, and the diode settles the rest while the logic holds start high for three reference cycles (MON_SETTLE_CYCLES). The line carries the gates of about 460 units, and in weak inversion a few millivolts short of its working point cost tens of percent of the current (doc/failures/monitor-bias-settling.md).
 
 ## Leaves
 
@@ -43,14 +43,15 @@ Each integrator gates its own phase, so the gate's delays belong to one integrat
 
 benches/monitor.py is the command bench monitor of signoff/venfracsynth.toml. It reads the corner's header, the netlist and vdd from signoff and the duty to read from SIGNOFF_DUTY, which the row's at = {duty = [45, 50, 55]} sets.
 
-The clock is a sine generator at 800 MHz through 50 ohm, a sky130_fd_sc_hd__inv_2 and an inv_8, with 15 fF of wire and the monitor's input leaf on `clk` (edges of 61 and 45 ps, 20 to 80 %, at ss). The bench first runs the clock path alone (benches/monitor_clock.sp, 3 ps maximum step) and moves the sine's offset by secant steps until the duty at `clk`, measured at vdd/2 over whole periods by venfracsynth/measure.py, is within 0.1 % of the target. That duty is the bench value.
+The clock is a pulse generator at 800 MHz with 100 ps edges, through 50 ohm, a sky130_fd_sc_hd__inv_2 and an inv_8, with 15 fF of wire and the monitor's input leaf on `clk`. The pulse's width sets the duty, so `clk` has the same edges at every duty; a sine with a moved offset changed them, and with them the slicer's error. The bench first runs the clock path alone (benches/monitor_clock.sp, 3 ps maximum step) and sets the width by secant steps until the duty at `clk`, measured at vdd/2 over whole periods by venfracsynth/measure.py, is within 0.1 % of the target. That duty is the bench value.
 
-The reading runs benches/monitor.sp in one ngspice session: one transient for each of the twelve comparisons, in the logic's order (en rising a reference cycle before the first, the DAC code and swap changing as start falls). en, start and swap come through sky130_fd_sc_hd__inv_1 drivers and the DAC bits, which stand still through a comparison, through 2 kohm; the logic's input cell loads cmp. The search is the logic's, decision by decision; tests/test_monitor_search.py holds it against rtl/monitor_search.sv in Icarus. Each transient starts from the state in which the logic's reset cycle leaves the monitor (integrators at vdd, window shut, latch decided), set by .ic. Both reference edges of every comparison reach start 0.66 ns before a clk rise (MONITOR_EDGE_NS moves them), the case in which a latch fired on the reference edge would see a window cut mid-period, so every reading of the row is that case.
+The reading runs benches/monitor.sp in one ngspice session: one transient for each of the twelve comparisons, in the logic's order (en rising three reference cycles before the first, the DAC code and swap changing as start falls). en, start and swap come through sky130_fd_sc_hd__inv_1 drivers and the DAC bits, which stand still through a comparison, through 2 kohm; the logic's input cell loads cmp. The search is the logic's, decision by decision; tests/test_monitor_search.py holds it against rtl/monitor_search.sv in Icarus. Each transient starts from the state in which the logic's reset cycle leaves the monitor (integrators at vdd, window shut, latch decided), set by .ic. Both reference edges of every comparison reach start 0.66 ns before a clk rise (MONITOR_EDGE_NS moves them), the case in which a latch fired on the reference edge would see a window cut mid-period, so every reading of the row is that case.
 
 Every comparison checks that the window lasts 16 clock periods within 0.2 of a period and that cmp is a logic level when read. The bench stops with an error when ngspice fails, when a check fails, when imon is outside 7 to 14 uA after the first comparison, or when the clock cannot be brought within 0.5 % of the target.
 
 | Figure | Meaning |
 |---|---|
+| clock_width_ps | width of the source's pulse |
 | duty_pct | bench value of the clock's duty |
 | first_search, second_search | c1 and c2 |
 | code, code_duty_pct | mon_code and the duty it gives |
@@ -63,18 +64,47 @@ Every comparison checks that the window lasts 16 clock periods within 0.2 of a p
 | error_pct | the row's figure, abs(code_duty_pct - duty_pct) |
 | cpu_s | CPU of the whole run |
 
-The deck runs with reltol=1e-3 and chgtol=1e-15: at the default charge tolerance the integrators' difference strayed by up to 8 mV, two DAC codes (doc/failures/monitor-charge-tolerance.md). The latch regenerates within one of the solver's steps, so each comparison forces time points every 10 ps from 0.1 ns before to 0.6 ns after the clk rise that fires it (doc/failures/monitor-latch-timestep.md). Device bypass is off.
+The deck runs with reltol=1e-3 and chgtol=1e-15: at the default charge tolerance the integrators' difference strayed by up to 8 mV, two DAC codes (doc/failures/monitor-charge-tolerance.md). The latch regenerates within one of the solver's steps, so each comparison forces time points every 15 ps from 0.1 ns before to 0.5 ns after the clk rise that fires it (doc/failures/monitor-latch-timestep.md). Device bypass is off.
 
 `make bist DUTY=47` makes one reading at tt without mismatch, with the corner test's header (tests/cases/header_tt.spice), and prints the bench value, the code, the duty it gives and the flag.
 
 ## Results
 
-RESULTS
+All figures are from the schematics (transistors, no layout).
+
+Readings without mismatch, from runs of benches/monitor.py with corner headers in the form of tests/cases/header_tt.spice (no mismatch, the corner's models, temperature and vdd), one at a time or two at once beside other designers' runs. The sub-code figure fits each search's node differences against the DAC code and takes the code at which they cross zero.
+
+| Corner | 45 %: reading, sub-code | 55 %: reading, sub-code | CPU a reading (s) |
+|---|---|---|---|
+| tt | 44.50, 44.63 | 55.00, 55.14 | 45 |
+| ss | 44.25, 44.24 | 54.75, 54.73 | 41 |
+| ff | 45.50, 45.41 | 55.00, 55.20 | 49 to 52 |
+
+`make bist DUTY=47` read code 51, 46.75 %, flag 0, for a 47.000 % clock (c1 = 26, c2 = 39), in 46.7 s of CPU.
+
+The row, `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2 --out build/signoff/monitor_row3` (8 mismatch samples at each corner and duty):
+
+| Corner | 45 % | 50 % | 55 % | readings over 1 % | CPU a reading (s) |
+|---|---|---|---|---|---|
+| tt | 44.25 to 45.25 (0.75) | 49.75 to 50.50 (0.50) | 54.50 to 55.50 (0.50) | 0 of 24 | 45 to 50 |
+| ss | 43.50 to 44.75 (1.50) | 49.25 to 50.00 (0.75) | 54.25 to 55.25 (0.75) | 3 of 24 | 41 to 45 |
+| ff | 44.75 to 46.00 (1.00) | 49.75 to 50.50 (0.50) | 55.00 to 56.00 (1.00) | 0 of 24 | 50 to 55 |
+
+Readings are in %, the largest error in brackets. The row misses at ss, 45 %, where samples 4, 5 and 6 read 43.75, 43.50 and 43.75 %: the corner's own offset of about -0.5 % (the slicer) adds to the quantization of a quarter percent and to each sample's part that the swap does not cancel. The record of the three attempts is signoff/attempts/monitor_error.md.
+
+The power row's bench (`signoff sim signoff/venfracsynth.toml power --corner tt`, schematics, run once) measured 0.188 mW in the monitor with en low, all of it the clock split following `clk_out`, within a total of 3.674 mW.
 
 ## Planted fault
 
-tests/faults/monitor_swap.patch wires the crossbar so that sel_a takes clk_n and sel_b takes clk_p whatever swap says, so both searches integrate the same phase and c1 - c2 no longer follows the duty. The patched leaf was netlisted in a copy of the tree and shows the two gates of each output on the same phase. FAULT
+tests/faults/monitor_swap.patch wires the crossbar so that sel_a takes clk_n and sel_b takes clk_p whatever swap says, so both searches integrate the same phase and c1 - c2 no longer follows the duty. In a copy of the tree with the patch applied and the leaves netlisted, one reading without mismatch at tt read 49.75 % for a 45 % clock (c1 = 21, c2 = 22) and 50.00 % for a 55 % clock (c1 = c2 = 43), errors of 4.75 and 5 %, so every reading at 45 and 55 % misses the row.
+
+The fault entry in signoff/venfracsynth.toml (fails = "spec:monitor_error") reruns the whole row, 72 readings. `signoff help project` gives fails as CHECK or CHECK:ITEM; a scratch configuration in build/ with fails = "spec:monitor_error:tt duty=45 sample 1" was started with `signoff run ... --only faults -j 2`, but signoff began with a clean reference run of every spec row, the loop benches included, so it was stopped after a minute, before it showed whether the item narrows the fault's own rerun. A fault can only be caught on an item that passes, and the row still misses at ss, so the entry cannot show the catch in CI until the row is met.
 
 ## Limits
 
-LIMITS
+- The slicer's threshold (about 0.88 V at every corner against a vdd/2 of 0.855 to 0.945 V) and its rise and fall delays count in full ahead of the crossbar, and leave an offset of about -0.5 % at ss and +0.3 % at ff (sub-code figures above). A comparator whose threshold is vdd/2 by construction is the change to make (doc/failures/monitor-phase-split.md).
+- The DAC's units run at a lower drain voltage than the integrators' sources and carry about 4 % less than 1 % of a source at tt and ss, a reading gain of about 1.05 there and 0.98 at ff.
+- A comparison lasts one reference cycle, so 1 % of duty is about 3.8 mV on the nodes and one DAC code 1.9 mV. Readings with two reference cycles took 87 s of CPU (doc/failures/monitor-bench-cpu.md).
+- The readings depend on the clock's edges at the slicer. The bench's inv_8 gave edges of 61 and 45 ps (20 to 80 %, ss, measured with the earlier sine source); `clk_out` comes from the combiner's own driver, whose edges were not measured with the monitor on it.
+- Each integrator's window moves about 0.4 ns after its clk edge (0.42 ns from a clk rise to window_b in the first deck at tt; not measured at ss), and must move inside the idle half-period, 0.56 ns at 45 or 55 %.
+- The monitor draws 0.19 mW with en low, from the slicer and the inverter after it following `clk_out`.

@@ -1,7 +1,9 @@
 # Monitor's first comparison read while its mirror settled
 
-Seen: in the first reading on the current DAC (`make bist DUTY=45` at tt), the integrators had not moved at all when the latch fired in the first comparison, and the gate line ng of the mirror was at 0.30 V 19 ns after en rose and 0.38 V after 29 ns, against 0.59 V in steady state.
+Seen: in the first readings on the current DAC the integrators had not moved in the first comparison. With a 0.6 pF kick from en the gate line ng was, at tt, 0.542 V 20 ns after en rose and 0.577 V after 40 ns, against 0.592 V in steady state, and the row's first comparisons carried 30 to 65 % of the signal of the later ones. In one ff sample the latch's offset of about 6 mV then kept the MSB at a 45 % clock, and the reading came out 2.5 % high.
 
-Cause: ng carries the gates of about 400 units of 0.5/2 um (the diode, both sources, the DAC and the fixed units). imon, 10 uA, charges them alone once en closes the switch, and the logic starts the first window one reference cycle (20 ns) after en rises.
+Cause: ng carries the gates of about 460 units of 0.5/2 um (the diode, both sources, the DAC, its 32 units always on and the 64 fixed units). The diode settles it with a time constant of its capacitance over the diode's transconductance, about 14 ns at 10 uA, and in weak inversion a line 16 mV short of its working point leaves the sources about 36 % short of their current. The logic started the first window one reference cycle after en.
 
-Fix: a 0.6 pF MIM capacitor from en to ng lifts the line near its working point as en rises, and the diode settles the rest. At tt ng reached 0.568 V after 20 ns and 0.581 V after 30 ns. The remaining slow rise is common to both integrators and the DAC, which share ng, so it scales the signal and the step together.
+Tried: a 1.6 pF kick. The inv_1 that drives en in the bench took about 15 ns to charge it, and ng overshot its working point by 70 mV at tt, 20 ns after en.
+
+Fix: the 0.6 pF kick, and the logic holds start high for three reference cycles (MON_SETTLE_CYCLES = 3) before the first window. The first comparison's node difference then matched the later comparisons' (-19.3 mV at ff and -19.6 mV at tt for a 45 % clock at mid-scale).

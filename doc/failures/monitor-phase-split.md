@@ -1,6 +1,6 @@
 # Monitor reading moved with the corner by the clock split
 
-Seen: without mismatch, the reading's error at a 45 % clock was -0.3 % at tt, -1.0 % at ss and +0.6 % at ff, and at 55 % +0.45, 0.0 and +0.25 % (sub-code estimates from the comparisons, one reference cycle). The duty of every node of the clock path at ss, 44.8 % clock, put -0.96 % of it in the slicer alone: its output's low time was 43.85 % against 44.80 % at `clk`, while the inverter after it added +0.36 % to the other phase.
+Seen: without mismatch, the reading's error at a 45 % clock was -0.3 % at tt, -1.0 % at ss and +0.6 % at ff, and at 55 % +0.45, 0.0 and +0.25 % (sub-code estimates from the comparisons, one reference cycle, sine source). With the pulse source, which keeps the clock's edges at every duty, the errors were -0.37, -0.77 and +0.41 % at 45 % and +0.14, -0.27 and +0.20 % at 55 %: offsets of about -0.1, -0.5 and +0.3 % at tt, ss and ff. The duty of every node of the clock path at ss, 44.8 % clock, put -0.96 % of it in the slicer alone: its output's low time was 43.85 % against 44.80 % at `clk`, while the inverter after it added +0.36 % to the other phase.
 
 Cause: a CMOS inverter switches near 0.88 V at every corner while vdd/2 moves from 0.855 to 0.945 V, so its threshold error runs from about +36 mV at ss to -49 mV at ff (3.75/1.5 um), and its rise and fall delays differ with the corner as well. Ahead of the crossbar the swap cannot cancel either: they shift the instant at which each phase begins and ends, not an integrator.
 
