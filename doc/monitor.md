@@ -37,6 +37,8 @@ When en rises, a 0.6 pF capacitor from en lifts the mirror's gate line towards i
 | monitor_latch | StrongARM latch with a 2/0.3 um input pair, equal output inverters and a NOR latch |
 | monitor_timing | three flip-flops (window, its one-period copy, its falling-edge copy), window_b and window_f_b, lclk, done and the integrators' reset |
 
+The DAC differs from the plan's form in one point: node A takes 64 fixed units and dac_out carries 32 units that are always on, so the net offset is the plan's 32 units, and dac_out's followers stay fast when a bit switches at the reference edge. That change came with two others (dumps for the bits, and the bench's start state), and its own share of the improvement was not separated (doc/failures/monitor-dac-settling.md).
+
 Each integrator gates its own phase, so the gate's delays belong to one integrator and cancel in the swapped reading. Ahead of the crossbar only the slicer and the inverter after it count in full, and they set most of the error that is left (doc/failures/monitor-phase-split.md).
 
 ## Bench
@@ -92,7 +94,7 @@ The row, `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samp
 
 Readings are in %, the largest error in brackets. The row misses at ss, 45 %, where samples 4, 5 and 6 read 43.75, 43.50 and 43.75 %: the corner's own offset of about -0.5 % (the slicer) adds to the quantization of a quarter percent and to each sample's part that the swap does not cancel. The record of the three attempts is signoff/attempts/monitor_error.md.
 
-The power row's bench (`signoff sim signoff/venfracsynth.toml power --corner tt`, schematics, run once) measured 0.188 mW in the monitor with en low, all of it the clock split following `clk_out`, within a total of 3.674 mW.
+The power row's bench (`signoff sim signoff/venfracsynth.toml power --corner tt`, schematics, run once) measured 0.188 mW in the monitor with en low, within a total of 3.674 mW. With en low only the slicer, the inverter after it and the gates they drive follow `clk_out`.
 
 ## Planted fault
 
@@ -103,7 +105,7 @@ The fault entry in signoff/venfracsynth.toml (fails = "spec:monitor_error") reru
 ## Limits
 
 - The slicer's threshold (about 0.88 V at every corner against a vdd/2 of 0.855 to 0.945 V) and its rise and fall delays count in full ahead of the crossbar, and leave an offset of about -0.5 % at ss and +0.3 % at ff (sub-code figures above). A comparator whose threshold is vdd/2 by construction is the change to make (doc/failures/monitor-phase-split.md).
-- The DAC's units run at a lower drain voltage than the integrators' sources and carry about 4 % less than 1 % of a source at tt and ss, a reading gain of about 1.05 there and 0.98 at ff.
+- The reading's gain is about 1.05 at tt and ss and 0.98 at ff (sub-code figures above). At ss the DAC's units carried 4.7 % less than 1 % of a source, because their drains sit lower than the sources'; at tt the ratio was within 0.3 % (measured before the 32 always-on units were added), so most of the gain at tt is not traced.
 - A comparison lasts one reference cycle, so 1 % of duty is about 3.8 mV on the nodes and one DAC code 1.9 mV. Readings with two reference cycles took 87 s of CPU (doc/failures/monitor-bench-cpu.md).
 - The readings depend on the clock's edges at the slicer. The bench's inv_8 gave edges of 61 and 45 ps (20 to 80 %, ss, measured with the earlier sine source); `clk_out` comes from the combiner's own driver, whose edges were not measured with the monitor on it.
 - Each integrator's window moves about 0.4 ns after its clk edge (0.42 ns from a clk rise to window_b in the first deck at tt; not measured at ss), and must move inside the idle half-period, 0.56 ns at 45 or 55 %.
