@@ -103,6 +103,7 @@ N 1000 0 1180 0 {lab=window_b}
 N 1000 0 1000 -200 {lab=window_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=Mwip W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=Mwin W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window, 2/1 um: drives the DAC's four window gates} 1140 120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1220 -60 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1220 90 0 1 {name=l33 lab=vss}
@@ -114,6 +115,7 @@ N 1220 0 1220 30 {lab=window}
 N 1220 0 1400 0 {lab=window}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 340 0 0 {name=Menp W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 460 0 0 {name=Menn W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {en for the window gates, minimum} 1140 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 310 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1220 340 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l37 lab=vss}
