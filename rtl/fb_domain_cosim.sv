@@ -47,6 +47,7 @@ module fb_domain_cosim (
         .reset_n     (preroll ? preroll_reset_n : control[2]),
         .sign        (control[3]),
         .load        (control[4]),
+        .arrived     (1'b0),
         .lms_en      (control[5]),
         .offset_en   (control[6]),
         .nint        (control[10:7]),

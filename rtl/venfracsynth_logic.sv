@@ -65,6 +65,7 @@ module venfracsynth_logic #(
 
     logic [3:0]  nint_fb;
     logic [16:0] frac_fb;
+    logic        channel_arrived;
     logic [18:0] preset_word_fb;
     logic        preset_arrived;
     logic [8:0]  gain_preset_fb;
@@ -128,7 +129,7 @@ module venfracsynth_logic #(
         .source_clk(clk_ref), .source_reset_n(reset_ref_n), .send(channel_send),
         .source_data({nint_shadow, frac_shadow}), .busy(channel_busy),
         .destination_clk(fb), .destination_reset_n(reset_fb_n),
-        .destination_data({nint_fb, frac_fb}), .destination_valid()
+        .destination_data({nint_fb, frac_fb}), .destination_valid(channel_arrived)
     );
 
     handshake #(.WIDTH(19), .RESET_VALUE({2'b00, GAIN_RESET, TRIM_RESET})) preset_crossing (
@@ -167,8 +168,8 @@ module venfracsynth_logic #(
     fb_domain loop_logic (
         .fb(fb), .clk_ref(clk_ref), .reset_n(reset_n && enable), .nint(nint_fb), .frac(frac_fb),
         .sign(sign), .lms_en(calibrate), .offset_en(calibrate), .gain_preset(gain_preset_fb),
-        .trim_preset(trim_preset_fb), .load(load_fb), .p(p), .s(s), .code(code), .gain(gain),
-        .trim(trim), .cal_fail(cal_fail_fb)
+        .trim_preset(trim_preset_fb), .load(load_fb), .arrived(channel_arrived), .p(p), .s(s), .code(code),
+        .gain(gain), .trim(trim), .cal_fail(cal_fail_fb)
     );
 
 endmodule

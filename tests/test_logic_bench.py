@@ -14,18 +14,20 @@ module replica_tb;
     logic        clk_ref = 1'b1;
     logic        reset_n = 1'b1;
     logic        sign = 1'b0;
+    logic        arrived = 1'b0;
+    logic [3:0]  nint = 4'd15;
     logic [16:0] frac = '0;
     logic [3:0]  p;
     logic        s;
     logic [7:0]  code, trim;
     logic [8:0]  gain;
     logic        cal_fail;
-    integer      stimulus, response, next_frac, next_sign;
+    integer      stimulus, response, next_nint, next_frac, next_sign, next_arrived;
 
     fb_domain dut (
-        .fb(fb), .clk_ref(clk_ref), .reset_n(reset_n), .nint(4'd15), .frac(frac), .sign(sign),
+        .fb(fb), .clk_ref(clk_ref), .reset_n(reset_n), .nint(nint), .frac(frac), .sign(sign),
         .lms_en(1'b1), .offset_en(1'b1), .gain_preset(9'd200), .trim_preset(8'd128), .load(1'b0),
-        .p(p), .s(s), .code(code), .gain(gain), .trim(trim), .cal_fail(cal_fail)
+        .arrived(arrived), .p(p), .s(s), .code(code), .gain(gain), .trim(trim), .cal_fail(cal_fail)
     );
 
     initial begin
@@ -33,9 +35,11 @@ module replica_tb;
         response = $fopen("response.txt", "w");
         #1 reset_n = 1'b0;
         #4 reset_n = 1'b1;
-        while ($fscanf(stimulus, "%d %d", next_frac, next_sign) == 2) begin
+        while ($fscanf(stimulus, "%d %d %d %d", next_nint, next_frac, next_sign, next_arrived) == 4) begin
+            nint = next_nint;
             frac = next_frac;
             sign = next_sign;
+            arrived = next_arrived;
             #2 clk_ref = 1'b0;
             #2 clk_ref = 1'b1;
             #2 fb = 1'b1;
@@ -129,29 +133,51 @@ class FbDomainReplica(unittest.TestCase):
     """rtl/fb_domain.sv against venfracsynth.model.FbLogic, edge by edge, on the same captured signs."""
 
     def stimulus(self):
-        """(frac, sign) of every fb edge and the replica's outputs after it, from the edge that loads the presets."""
+        """(nint, frac, sign, arrived) of every fb edge and the replica's outputs after it, from the edge
+        that loads the presets."""
         chooser = random.Random(7)
-        segments = [(512, 0.5, 3000), (1536, 0.5, 2000), (1792, 0.5, 1000), (64225, 0.6, 3000), (0, 0.7, 500),
-                    (65536, 0.7, 500), (65024, 0.35, 3000), (32768, None, 30000), (19661, 0.5, 1000)]
-        logic = model.FbLogic(15, segments[0][0], 200, 128, lms=False, offset=False)
+
+        # (nint, frac, share of signs high, edges, a channel arriving on the first edge). The first
+        # arrival after reset keeps the preset, and every later one moves the gain, also into both rails.
+        segments = [(15, 512, 0.5, 3000, False), (8, 3277, 0.5, 1000, True), (15, 1536, 0.5, 2000, True),
+                    (15, 64225, 0.6, 3000, True), (15, 0, 0.7, 500, False), (15, 65536, 0.7, 500, False),
+                    (12, 40000, 0.5, 300, True), (9, 65536, 0.5, 300, True), (11, 0, 0.5, 300, True),
+                    (13, 21000, 0.5, 300, True), (14, 50000, 0.5, 300, True), (10, 1, 0.5, 300, True),
+                    (15, 65024, 0.35, 3000, True), (15, 32768, "up", 40000, False), (8, 655, 0.5, 300, True),
+                    (15, 65536, 0.5, 300, True), (8, 32768, "down", 12000, True), (15, 65536, 0.5, 300, True),
+                    (8, 0, 0.5, 300, True), (15, 19661, 0.5, 1000, True)]
+        logic = model.FbLogic(15, segments[0][1], 200, 128, lms=False, offset=False)
         edges, expected = [], []
+        self.retunes = []
 
         # two edges of the reset synchroniser, then the preset edge and one of enable synchronisation
         for index in range(4):
-            edges.append((segments[0][0], 0))
+            edges.append((15, segments[0][1], 0, 0))
             if index >= 2:
                 logic.edge(None)
                 expected.append(self.outputs(logic))
             else:
                 expected.append(None)
         logic.lms, logic.offset = True, True
-        for frac, share, count in segments:
-            for _ in range(count):
-                # share None drives the gain up on every update, into the rail and cal_fail
-                sign = int(logic.highpass > 0) if share is None else int(chooser.random() < share)
-                logic.frac = frac
+        first = True
+        for nint, frac, share, count, arrival in segments:
+            for index in range(count):
+                # "up" and "down" drive the gain that way on every update, into a rail
+                if share in ("up", "down"):
+                    sign = int((logic.highpass > 0) == (share == "up"))
+                else:
+                    sign = int(chooser.random() < share)
+                arrived = arrival and index == 0
+                if arrived:
+                    logic.change(nint, frac, retune=not first)
+                    first = False
+                    before = logic.weight
+                else:
+                    logic.nint, logic.frac = nint, frac
                 logic.edge(sign)
-                edges.append((frac, sign))
+                if arrived:
+                    self.retunes.append((before, logic.weight))
+                edges.append((nint, frac, sign, int(arrived)))
                 expected.append(self.outputs(logic))
         return edges, expected, logic
 
@@ -169,7 +195,7 @@ class FbDomainReplica(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             (folder / "replica_tb.sv").write_text(REPLICA_BENCH)
-            (folder / "stimulus.txt").write_text("".join(f"{frac} {sign}\n" for frac, sign in edges))
+            (folder / "stimulus.txt").write_text("".join(" ".join(map(str, edge)) + "\n" for edge in edges))
             build = subprocess.run([bench.tool("iverilog"), "-g2012", "-s", "replica_tb", "-o", "replica.vvp",
                                     "replica_tb.sv", *map(str, sources)], cwd=folder, capture_output=True, text=True)
             self.assertEqual(build.returncode, 0, build.stdout + build.stderr)
@@ -182,6 +208,29 @@ class FbDomainReplica(unittest.TestCase):
 
     def test_rtl_follows_the_replica_bit_for_bit(self):
         self.assertEqual(self.mismatches(bench.RTL)[:5], [])
+
+    def test_stimulus_moves_the_gain_into_both_rails(self):
+        self.stimulus()
+        after = [weight for _, weight in self.retunes]
+        self.assertEqual(self.retunes[0][0], self.retunes[0][1])
+        self.assertNotEqual(self.retunes[1][0], self.retunes[1][1])
+        self.assertIn(0, after)
+        self.assertIn((1 << 23) - 1, after)
+        self.assertGreater(sum(before != weight for before, weight in self.retunes), 10)
+
+    def test_gain_moved_the_wrong_way_differs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sources = planted_copy(folder, "fb_domain.sv",
+                                   "$signed({1'b0, log_before}) - $signed({1'b0, log_now})",
+                                   "$signed({1'b0, log_now}) - $signed({1'b0, log_before})",
+                                   "gain moved against the period at a channel change")
+            self.assertGreater(len(self.mismatches(sources)), 100)
+
+    def test_gain_moved_on_the_first_channel_differs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            sources = planted_copy(folder, "fb_domain.sv", "assign retune      = arrived && channel_held;",
+                                   "assign retune      = arrived;", "first channel after reset moves the gain")
+            self.assertGreater(len(self.mismatches(sources)), 100)
 
     def test_lms_on_every_nonzero_highpass_differs(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -510,6 +510,117 @@ class LmsBalance(unittest.TestCase):
         self.assertAlmostEqual(offset, 1e6, delta=0.02e6)
 
 
+class ChannelChange(unittest.TestCase):
+    """The gain moved with the period at a channel write, and the run and spur window of a change."""
+
+    def test_log_of_the_ratio(self):
+        self.assertEqual(model.channel_log(8, 0), 34070)
+        self.assertEqual(model.channel_log(15, 65536), 45426)
+        self.assertEqual(model.channel_log(8, 65536), model.channel_log(9, 0))
+        # 512 of 1024 steps from ln 12 to ln 13: 40713 + (512 x 1311 >> 10)
+        self.assertEqual(model.channel_log(12, 32768), 41368)
+        values = [model.channel_log(nint, frac) for nint in range(8, 16) for frac in range(0, 65536, 997)]
+        self.assertTrue(all(later > earlier for earlier, later in zip(values, values[1:])))
+        for nint in range(8, 16):
+            for frac in (0, 3277, 21845, 32768, 64225, 65536):
+                exact = 64 * model.CODES_PER_NEPER * math.log(nint + frac / 65536)
+                self.assertLess(abs(model.channel_log(nint, frac) - exact), 32, (nint, frac))
+        for nint, frac in ((7, 0), (16, 0), (8, 65537), (8, -1)):
+            with self.assertRaises(model.PlantError):
+                model.channel_log(nint, frac)
+
+    def test_weight_follows_the_period_and_saturates(self):
+        weight = 102 << 14
+        low = model.retuned_weight(weight, model.channel_log(15, 64225), model.channel_log(8, 3277))
+        self.assertAlmostEqual(low / 2**14 - 102, 256 * math.log(15.98 / 8.05), delta=0.5)
+        back = model.retuned_weight(low, model.channel_log(8, 3277), model.channel_log(15, 64225))
+        self.assertEqual(back, weight)
+        self.assertEqual(model.retuned_weight(400 << 14, model.channel_log(15, 65536), model.channel_log(8, 0)),
+                         (1 << 23) - 1)
+        self.assertEqual(model.retuned_weight(100 << 14, model.channel_log(8, 0), model.channel_log(15, 65536)), 0)
+
+    def test_logic_moves_the_gain_on_the_next_edge_only(self):
+        logic = model.FbLogic(15, 64225, 102, 128, lms=False, offset=False)
+        for _ in range(10):
+            logic.edge(1)
+        logic.change(8, 3277)
+        self.assertEqual(logic.weight, 102 << 14)
+        logic.edge(1)
+        self.assertAlmostEqual(logic.weight / 2**14, 102 + 256 * math.log(15.98 / 8.05), delta=0.1)
+        moved = logic.weight
+        logic.edge(1)
+        self.assertEqual(logic.weight, moved)
+        logic.change(15, 64225, retune=False)
+        logic.edge(1)
+        self.assertEqual(logic.weight, moved)
+
+    def test_law_and_table_rules(self):
+        weight = model.law_weight(102 << 14, 15.98, 8.05)
+        ratio = lambda gain: (230 + gain) / (741 - gain)
+        self.assertAlmostEqual(ratio(weight / 2**14) / ratio(102), 15.98 / 8.05, delta=1e-4)
+        self.assertEqual(model.law_weight(102 << 14, 8.05, 8.05), 102 << 14)
+        plant = model.Plant(synthetic_params())
+        weight = model.table_weight(plant, 128 << 14, 2.0, 1.0)
+        gain = weight / 2**14
+        fullscale = math.exp(np.interp(gain, np.arange(512), np.log(plant.fullscales)))
+        self.assertAlmostEqual(fullscale / plant.fullscales[128], 2.0, delta=1e-3)
+
+    def test_lock_after_three_full_windows(self):
+        period = 20e-9
+        edges = period * np.arange(1, 1000) + 30e-12
+        self.assertAlmostEqual(model.lock_time(edges, period / 2, period), period / 2 + 192 * period, delta=1e-15)
+        for broken in (np.delete(edges, 100), np.sort(np.append(edges, 100.3 * period))):
+            # an edge missing from or added to the second window restarts the count
+            self.assertAlmostEqual(model.lock_time(broken, period / 2, period), period / 2 + 320 * period,
+                                   delta=1e-15)
+        self.assertIsNone(model.lock_time(edges[:150], period / 2, period))
+        for garbled in ([np.nan, 1e-9], [2e-9, 1e-9], np.zeros((2, 2))):
+            with self.assertRaises(model.PlantError):
+                model.lock_time(garbled, 0.0, period)
+
+    def test_spur_window_ends_at_the_time_given(self):
+        rate, ratio, size = 50e6, 8.05, 4096
+        counts = np.cumsum(np.full(3 * size, ratio))
+        divs = counts / (ratio * rate)
+        shift = np.zeros_like(divs)
+        early, late = 2e-12, 0.5e-12
+        shift[:size + 100] = early * np.sin(2 * np.pi * 2.5e6 * divs[:size + 100])
+        shift[2 * size:] = late * np.sin(2 * np.pi * 1.0e6 * divs[2 * size:])
+        record = {"div_s": divs + shift, "count": counts}
+        expected = lambda amplitude: 20 * math.log10(2 * math.pi * ratio * rate * amplitude / 2)
+        level, where = model.window_spur(record, divs[size - 1], ratio, rate, size)
+        self.assertAlmostEqual(level, expected(early), delta=0.1)
+        self.assertAlmostEqual(where, 2.5e6, delta=0.05e6)
+        level, where = model.window_spur(record, divs[-1], ratio, rate, size)
+        self.assertAlmostEqual(level, expected(late), delta=0.1)
+        self.assertAlmostEqual(where, 1.0e6, delta=0.05e6)
+        self.assertLess(model.window_spur(record, divs[2 * size - 1] + 1e-12, ratio, rate, size - 200)[0], -100)
+        with self.assertRaises(model.PlantError):
+            model.window_spur(record, divs[size - 2], ratio, rate, size)
+
+    def test_gain_moved_with_the_period_clears_the_spur_sooner(self):
+        measured = synthetic_params()
+        start, moved = model.channel_change_run(measured, settle_cycles=4000, rule="period")
+        _, kept = model.channel_change_run(measured, settle_cycles=4000, rule="none")
+        self.assertEqual(len(moved), 2)
+        down, up = moved
+        self.assertAlmostEqual(down["gain_after"], start["gain"] + 256 * math.log(15.98 / 8.05), delta=1)
+        self.assertAlmostEqual(up["gain_after"], down["gain_end"] - 256 * math.log(15.98 / 8.05), delta=1)
+        for change, other in zip(moved, kept):
+            self.assertFalse(change["cal_fail"])
+            self.assertLess(change["locked_s"] - change["written_s"], 30e-6)
+            self.assertLess(change["spur_end"][0], -40)
+            self.assertGreater(other["spur_end"][0] - change["spur_end"][0], 6)
+        with self.assertRaises(model.PlantError):
+            model.channel_change_run(measured, settle_cycles=100, rule="halve")
+
+    def test_channel_command_fails_on_a_missing_file(self):
+        result = subprocess.run([sys.executable, "-m", "venfracsynth.model", "channel", str(CASES / "absent.json")],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("absent.json", result.stderr)
+
+
 class Corners(unittest.TestCase):
     def test_loop_locks_where_the_pump_charge_is_zero(self):
         for corner in ("tt", "ss", "ff"):

@@ -29,6 +29,12 @@ DAC_FIXED_UNITS = 230
 # the LMS updates only where |h| exceeds this, above the h of a slow residue ramp
 LMS_THRESHOLD = 24
 
+# a channel change moves the gain code by CODES_PER_NEPER ln(N_before / N), because the DTC's full
+# scale must follow the period and rises by close to 1/256 a code. ln N is held in 1/64 of a code
+# at every integer ratio from 8 to 16 and interpolated over the top ten bits of frac.
+CODES_PER_NEPER = 256
+CHANNEL_LOG = tuple(round(64 * CODES_PER_NEPER * math.log(n)) for n in range(8, 17))
+
 # the control window lies this far inside each rail
 WINDOW_MARGIN_V = 0.5
 
@@ -49,6 +55,24 @@ NAMED_CHANNELS = (400e6, 600e6, 800e6)
 # the LMS's balance point: votes counted over the last 6000 of 8000 cycles with the gain held
 BALANCE_CYCLES = 8000
 BALANCE_SKIP = 2000
+
+# a channel write as the sequencer makes it, in reference cycles: the channel reaches the fb domain
+# a few edges after the write, preset and hold stay high through LOAD and the five counts of the
+# band search, and the LMS and offset loop start a few edges after three windows of 64 fb edges
+ARRIVAL_EDGES = 5
+HOLD_CYCLES = 192 + 5 * (8 + 128) + 8
+LOCK_WINDOW = 64
+LOCK_WINDOWS = 3
+ACQUIRE_LIMIT = 4096
+CALIBRATE_EDGES = 3
+
+# from 799 MHz to 402.5 MHz and back, each change's spur read over the 4096 cycles after lock and
+# over the 4096 cycles before 200 us from the write
+CHANGE_RATIOS = (SPUR_RATIO, 8.05, SPUR_RATIO)
+CHANGE_SETTLE_CYCLES = 20000
+CHANGE_TIME = 200e-6
+CHANGE_WINDOW = 4096
+RETUNE_RULES = ("period", "none", "law", "table")
 
 
 class PlantError(RuntimeError):
@@ -486,13 +510,28 @@ class Plant:
         return 1 if error < self.decision_point() else 0
 
 
+def channel_log(nint, frac):
+    """64 x CODES_PER_NEPER x ln(nint + frac / 2^16), as rtl/fb_domain.sv interpolates it."""
+    if not 8 <= nint <= 15 or not 0 <= frac <= FRAC_ONE:
+        raise PlantError(f"channel {nint} + {frac}/65536 outside the register ranges")
+    if frac == FRAC_ONE:
+        return CHANNEL_LOG[nint - 7]
+    base, top = CHANNEL_LOG[nint - 8], CHANNEL_LOG[nint - 7]
+    return base + (((frac >> 6) * (top - base)) >> 10)
+
+
+def retuned_weight(weight, log_before, log_after):
+    """The LMS weight moved by the change of 64 x CODES_PER_NEPER x ln N, saturating."""
+    return min(max(weight + ((log_before - log_after) << 8), 0), (1 << 23) - 1)
+
+
 class FbLogic:
     """Replica of the fb-domain logic (rtl/fb_domain.sv) from the edge after its presets are loaded."""
 
     def __init__(self, nint, frac, gain_preset, trim_preset, lms=True, offset=True):
-        if not 8 <= nint <= 15 or not 0 <= frac <= FRAC_ONE:
-            raise PlantError(f"channel {nint} + {frac}/65536 outside the register ranges")
         self.nint, self.frac = nint, frac
+        self.log_before = channel_log(nint, frac)
+        self.retune = False
         self.lms, self.offset = lms, offset
         self.acc, self.carry, self.code = 0, 0, 0
         self.weight = int(gain_preset) << 14
@@ -513,12 +552,27 @@ class FbLogic:
     def modulus(self):
         return self.nint + self.carry
 
+    def change(self, nint, frac, retune=True):
+        """A new channel from the next edge on; with retune, that edge also moves the gain with the period."""
+        channel_log(nint, frac)
+        self.nint, self.frac = nint, frac
+        self.retune = retune
+
+    def retuned(self):
+        """Weight after the gain is moved from the channel of the edge before to the present one."""
+        return retuned_weight(self.weight, self.log_before, channel_log(self.nint, self.frac))
+
     def edge(self, sign):
         """One rising fb edge; sign is the captured decision of the edge before (None before the first)."""
         captured = 0 if sign is None else sign
 
-        # lms on the highpass value of the edge whose sign was captured
-        if self.lms and self.frac not in (0, FRAC_ONE) and abs(self.highpass) > LMS_THRESHOLD:
+        # gain moved with the period at a new channel, otherwise the lms on the highpass value of the
+        # edge whose sign was captured
+        if self.retune:
+            self.weight = self.retuned()
+            self.rail_count = 0
+            self.retune = False
+        elif self.lms and self.frac not in (0, FRAC_ONE) and abs(self.highpass) > LMS_THRESHOLD:
             if captured == (self.highpass > 0):
                 weight = min(self.weight + 512, (1 << 23) - 1)
             else:
@@ -548,6 +602,7 @@ class FbLogic:
             self.window, self.tally = 0, 0
 
         # high-pass of the residue applied to this edge, then the accumulator
+        self.log_before = channel_log(self.nint, self.frac)
         residue = self.code - 128
         self.highpass = (residue - self.residue_previous) + self.highpass - (self.highpass >> 2)
         self.residue_previous = residue
@@ -650,11 +705,23 @@ class LoopRun:
         self.first_reference = self.fb - start_error
         self.index = 0
 
-    def run(self, cycles):
+    def reference(self, index=None):
+        """Time of reference edge `index`, by default the one that the next fb edge is compared with."""
+        return self.first_reference + (self.index if index is None else index) * self.plant.reference_period
+
+    def release(self, time):
+        """Pairs the next fb edge with the first reference edge after time, as a phase detector
+        released from hold pairs the first edge of each input."""
+        self.index = math.floor((time - self.first_reference) / self.plant.reference_period + 1e-9) + 1
+
+    def run(self, cycles, until=None):
+        """Up to `cycles` comparisons, stopping before an fb edge later than until."""
         plant, logic = self.plant, self.logic
         period = plant.reference_period
-        divs, counts, errors, gains, trims = [], [], [], [], []
+        divs, counts, errors, gains, trims, fbs = [], [], [], [], [], []
         for _ in range(cycles):
+            if until is not None and self.fb > until:
+                break
             reference = self.first_reference + self.index * period
             sign = plant.compare(reference, self.fb)
             logic.edge(self.sign_before)
@@ -668,10 +735,12 @@ class LoopRun:
             errors.append(self.fb - reference)
             gains.append(logic.gain)
             trims.append(logic.trim)
+            fbs.append(self.fb)
             self.fb = div + plant.dtc_delay(logic.code)
             self.index += 1
         return {"div_s": np.asarray(divs), "count": np.asarray(counts, dtype=float),
-                "error_s": np.asarray(errors), "gain": np.asarray(gains), "trim": np.asarray(trims)}
+                "error_s": np.asarray(errors), "gain": np.asarray(gains, dtype=int),
+                "trim": np.asarray(trims, dtype=int), "fb_s": np.asarray(fbs)}
 
 
 def run_loop(plant, logic, cycles, start_error=0.0):
@@ -947,6 +1016,140 @@ def spur_run(params, nint, frac, cycles, fft_cycles, gain_steps=None, code_error
     return {"spur_dbc": spur, "offset_hz": offset, "record": record, "logic": logic, "plant": plant}
 
 
+def lock_time(fb_s, start, period, window=LOCK_WINDOW, windows=LOCK_WINDOWS):
+    """End of the first `windows` windows in a row, each of `window` reference periods from start on,
+    that hold exactly `window` fb edges, as the sequencer declares lock; None if the edges end first."""
+    fb = np.asarray(fb_s, dtype=float)
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)) or np.any(np.diff(fb) <= 0):
+        raise PlantError("need finite fb edge times in rising order")
+    if not (period > 0 and window > 0 and windows > 0):
+        raise PlantError("period, window and count must be positive")
+    span = window * period
+    good, begin = 0, start
+    while fb.size and begin + span <= fb[-1]:
+        end = begin + span
+        edges = int(np.count_nonzero((fb >= begin) & (fb < end)))
+        good = good + 1 if edges == window else 0
+        if good == windows:
+            return end
+        begin = end
+    return None
+
+
+def merged(records):
+    return {key: np.concatenate([record[key] for record in records]) for key in records[0]}
+
+
+def law_weight(weight, ratio_before, ratio_after):
+    """Weight whose code follows the DAC's unit-count law, (230 + g)/(741 - g), to the new period."""
+    gain = weight / (1 << 14)
+    fixed, top = DAC_FIXED_UNITS, DAC_FIXED_UNITS + GAIN_CODES - 1
+    scale = (fixed + gain) / (top - gain) * ratio_before / ratio_after
+    gain = (top * scale - fixed) / (1 + scale)
+    return int(min(max(round(gain * (1 << 14)), 0), (1 << 23) - 1))
+
+
+def table_weight(plant, weight, ratio_before, ratio_after):
+    """Weight whose code gives the plant's own full scale, scaled to the new period."""
+    logs = np.log(plant.fullscales)
+    codes = np.arange(GAIN_CODES)
+    gain = float(np.interp(np.interp(weight / (1 << 14), codes, logs) + math.log(ratio_before / ratio_after),
+                           logs, codes))
+    return int(min(max(round(gain * (1 << 14)), 0), (1 << 23) - 1))
+
+
+def change_channel(run, params, nint, frac, time=CHANGE_TIME, rule="period"):
+    """A channel write in the middle of a LoopRun, as the logic makes it, run until `time` after the write.
+
+    The LMS and offset loop stop at the write. ARRIVAL_EDGES later the fb domain takes the new
+    channel and, under rule "period", moves the gain as rtl/fb_domain.sv does. "none" keeps the
+    gain, and "law" and "table" move it along the DAC's unit-count law or the plant's own full
+    scale, for comparison. The plant then holds its pump with vctrl pulled to the preset until
+    HOLD_CYCLES after the write, in the band that the search keeps (its trials are not replayed),
+    and the phase detector pairs the first edges after the release. Lock follows the sequencer's
+    windows, which the count captured on the falling reference edge sets half a period after the
+    rising edges that fb locks to, and the LMS and offset loop start CALIBRATE_EDGES after it.
+    """
+    if rule not in RETUNE_RULES:
+        raise PlantError(f"unknown retune rule {rule}")
+    plant, logic = run.plant, run.logic
+    period = plant.reference_period
+    ratio_before, ratio_after = logic.nint + logic.frac / FRAC_ONE, nint + frac / FRAC_ONE
+    written = run.reference()
+    result = {"written_s": written, "gain_before": logic.gain, "cal_fail_before": logic.cal_fail}
+    logic.lms = logic.offset = False
+    records = [run.run(ARRIVAL_EDGES)]
+
+    logic.change(nint, frac, retune=rule == "period")
+    if rule == "law":
+        logic.weight = law_weight(logic.weight, ratio_before, ratio_after)
+    elif rule == "table":
+        logic.weight = table_weight(plant, logic.weight, ratio_before, ratio_after)
+    plant.hold = plant.preset = True
+    plant.band = band_search(plant.curves, params["vpreset_v"], ratio_after * params["fref_hz"])
+    records.append(run.run(1))
+    result["gain_after"] = logic.gain
+    released = written + HOLD_CYCLES * period
+    while run.fb <= released:
+        records.append(run.run(HOLD_CYCLES, until=released))
+    plant.hold = plant.preset = False
+    run.release(released)
+
+    # acquisition, one lock window at a time
+    begin = len(records)
+    locked = None
+    while locked is None:
+        if run.reference() - released > ACQUIRE_LIMIT * period:
+            raise PlantError(f"no lock within {ACQUIRE_LIMIT} cycles at {ratio_after:.4f}")
+        records.append(run.run(2 * LOCK_WINDOW, until=run.reference() + LOCK_WINDOW * period))
+        locked = lock_time(merged(records[begin:])["fb_s"], released + period / 2, period)
+    records.append(run.run(CALIBRATE_EDGES))
+    logic.lms = logic.offset = True
+    end = written + time
+    if locked + CHANGE_WINDOW * period > end:
+        raise PlantError(f"lock {(locked - written) * 1e6:.1f} us after the write leaves no window before "
+                         f"{time * 1e6:.0f} us")
+    while run.fb <= end:
+        records.append(run.run(1 << 14, until=end))
+
+    record = merged(records)
+    fref = params["fref_hz"]
+    result.update({"record": record, "locked_s": locked, "ratio": ratio_after,
+                   "spur_lock": window_spur(record, locked + CHANGE_WINDOW * period, ratio_after, fref),
+                   "spur_end": window_spur(record, end, ratio_after, fref),
+                   "gain_end": logic.gain, "cal_fail": logic.cal_fail,
+                   "gain_needed": gain_for_error(plant, nint, frac, 0.0),
+                   "error_after": gain_error(plant, nint, frac, result["gain_after"]),
+                   "error_end": gain_error(plant, nint, frac, logic.gain)})
+    return result
+
+
+def window_spur(record, end_s, ratio, fref_hz, cycles=CHANGE_WINDOW):
+    """Worst spur (dBc) and its offset (Hz) over the last `cycles` divider edges up to end_s."""
+    divs = np.asarray(record["div_s"], dtype=float)
+    last = int(np.searchsorted(divs, end_s, side="right"))
+    if last < cycles:
+        raise PlantError(f"{last} divider edges before {end_s * 1e6:.1f} us, {cycles} needed")
+    phase = output_phase(divs[last - cycles:last], record["count"][last - cycles:last], ratio, fref_hz)
+    return spur_dbc(phase, fref_hz)
+
+
+def channel_change_run(params, ratios=CHANGE_RATIOS, settle_cycles=CHANGE_SETTLE_CYCLES, time=CHANGE_TIME,
+                       rule="period", gain_steps=None):
+    """Lock and LMS at the first ratio from the preset gain, then a write of each later ratio in turn."""
+    fref = params["fref_hz"]
+    nint, frac = channel(ratios[0] * fref, fref)
+    plant = start_plant(params, nint, frac, gain_steps=gain_steps)
+    logic = FbLogic(nint, frac, params["dtc"]["preset_gain"], TRIM_MID)
+    run = LoopRun(plant, logic)
+    settled = run.run(settle_cycles)
+    start = {"gain": logic.gain, "error": gain_error(plant, nint, frac),
+             "spur": spur_dbc(output_phase(settled["div_s"][-CHANGE_WINDOW:], settled["count"][-CHANGE_WINDOW:],
+                                           nint + frac / FRAC_ONE, fref), fref)}
+    changes = [change_channel(run, params, *channel(ratio * fref, fref), time, rule) for ratio in ratios[1:]]
+    return start, changes
+
+
 def step_run(params, nint, frac_before, frac_after, cycles_before, cycles_after, vctrl0, band=None, gain=None,
              trim=TRIM_MID, start_error=0.0, zero=None, held_cycles=0, lms=False, offset=False, drift=0.0):
     """Output frequency (Hz) of the model over each division cycle of a channel step through the accumulator.
@@ -1122,6 +1325,39 @@ def report_spur(params, ratio, code_error=None, steps_path=None):
     return result
 
 
+def report_channel_change(params, rule="period", steps_path=None):
+    """The channel changes of CHANGE_RATIOS, with each DAC mismatch sample in turn where there are
+    samples, and each figure of a change from the sample with the worst spur at CHANGE_TIME."""
+    samples = gain_step_samples(params["corner"], steps_path) or [None]
+    runs = [channel_change_run(params, rule=rule, gain_steps=steps) for steps in samples]
+    fref = params["fref_hz"]
+    print(f"channel_change_rule = {rule}")
+    print(f"channel_change_dac_samples = {len(samples) if samples != [None] else 0}")
+    start = max((start for start, _ in runs), key=lambda item: item["spur"][0])
+    print(f"channel_change_start_gain = {start['gain']}")
+    print(f"channel_change_start_spur_dbc = {start['spur'][0]:.3f}")
+    label = f"{CHANGE_TIME * 1e6:.0f}us"
+    worst = -math.inf
+    for index in range(len(CHANGE_RATIOS) - 1):
+        found = max((changes[index] for _, changes in runs), key=lambda item: item["spur_end"][0])
+        name = f"channel_change{index + 1}"
+        print(f"{name}_mhz = {found['ratio'] * fref / 1e6:.4f}")
+        print(f"{name}_gain_before = {found['gain_before']}")
+        print(f"{name}_gain_after = {found['gain_after']}")
+        print(f"{name}_gain_needed = {found['gain_needed']}")
+        print(f"{name}_error_after_pct = {100 * found['error_after']:.3f}")
+        print(f"{name}_lock_us = {(found['locked_s'] - found['written_s']) * 1e6:.2f}")
+        print(f"{name}_spur_lock_dbc = {found['spur_lock'][0]:.3f}")
+        print(f"{name}_spur_{label}_dbc = {found['spur_end'][0]:.3f}")
+        print(f"{name}_spur_{label}_offset_mhz = {found['spur_end'][1] / 1e6:.4f}")
+        print(f"{name}_gain_{label} = {found['gain_end']}")
+        print(f"{name}_error_{label}_pct = {100 * found['error_end']:.3f}")
+        print(f"{name}_cal_fail = {int(found['cal_fail'])}")
+        worst = max(worst, found["spur_end"][0])
+    print(f"channel_change_spur_dbc = {worst:.3f}")
+    return runs
+
+
 def jitter_transfer(params, ratio, kvco_hz_per_v):
     """Closed-loop shapes of the sampled loop for the jitter estimate, as venfracsynth.jitter.integrate takes them."""
     loop = open_loop(params, kvco_hz_per_v, ratio)
@@ -1187,6 +1423,7 @@ def bench():
             report_loop(params, folder)
             report_lms(params)
             report_spur(params, ratio)
+            report_channel_change(params)
             print(f"model_cpu_s = {cpu() - started:.1f}")
             if noise is not None:
                 sources, seconds = noise.result()
@@ -1266,10 +1503,17 @@ def main(argv):
             return compare_step(argv[2])
         if len(argv) == 3 and argv[1] == "balance":
             return report_balance(parameters.load(argv[2]))
+        if len(argv) in (3, 4) and argv[1] == "channel":
+            started = resource.getrusage(resource.RUSAGE_SELF)
+            report_channel_change(parameters.load(argv[2]), *argv[3:])
+            used = resource.getrusage(resource.RUSAGE_SELF)
+            print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
+            return 0
     except (PlantError, parameters.ParameterError, ValueError, OSError) as error:
         print(f"{argv[1]} failed: {error}", file=sys.stderr)
         return 1
-    print("usage: python3 -m venfracsynth.model step STEP_FREQUENCY_CSV | balance PARAMS_JSON", file=sys.stderr)
+    print("usage: python3 -m venfracsynth.model step STEP_FREQUENCY_CSV | balance PARAMS_JSON | "
+          f"channel PARAMS_JSON [{' | '.join(RETUNE_RULES)}]", file=sys.stderr)
     return 2
 
 

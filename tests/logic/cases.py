@@ -479,6 +479,70 @@ async def dtc_short_of_period(dut):
     assert RAIL_UPDATES <= held <= RAIL_UPDATES * 1.01, f"cal_fail seen {held} updates after the gain reached 511"
 
 
+# channel change with the gain moved to the new period (DR-28)
+
+CHANGE_SETTLED = 8000
+
+
+def retune_checks(arrivals, count):
+    """Every arrival after the first moves the weight exactly as the model's replica does; the
+    first keeps the preset. Returns the weights before the first and after the last of the newest
+    `count` arrivals."""
+    assert arrivals, "no channel reached the fb domain"
+    assert arrivals[0]["weight_after"] == arrivals[0]["weight_before"], "the first channel moved the preset"
+    for arrival in arrivals[1:]:
+        expected = model.retuned_weight(arrival["weight_before"], model.channel_log(*arrival["channel_before"]),
+                                        model.channel_log(*arrival["channel"]))
+        assert arrival["weight_after"] == expected, (
+            f"{arrival['channel_before']} to {arrival['channel']}: weight {arrival['weight_after']}, "
+            f"the replica gives {expected}")
+    newest = arrivals[-count:]
+    return newest[0]["weight_before"], newest[-1]["weight_after"]
+
+
+@cocotb.test()
+async def channel_change_799_402(dut):
+    params = corner("tt")
+    view = model.Plant(params)
+    channels = [(15, 64225), (8, 3277), (15, 64225)]
+    frequency = channel_frequency(*channels[0])
+    port, loop = await start(dut, params, *channels[0], lms=True, gain=gain_for_error(view, frequency, 0.0))
+    watch = harness.ArrivalWatch(dut)
+    await lock(port, loop)
+    await harness.cycles(CHANGE_SETTLED)
+    notes = []
+    for before, after in zip(channels, channels[1:]):
+        frequency = channel_frequency(*after)
+        seen = len(watch.arrivals)
+        gain_before = loop.trace.gains[-1]
+        await port.write(NINT, after[0])
+        await port.write(FRAC, after[1])
+        relocked = await lock(port, loop)
+        moved = len(watch.arrivals) - seen
+        assert moved >= 1, "no channel reached the fb domain after the writes"
+        weight_before, weight_after = retune_checks(watch.arrivals, moved)
+        ratio = math.log(channel_frequency(*before) / frequency)
+        scaled = weight_before / 2 ** 14 + model.CODES_PER_NEPER * ratio
+        start_error = gain_error(loop.plant, weight_after >> 14, frequency)
+        start_edge = len(loop.trace.gains)
+        await harness.cycles(CHANGE_SETTLED)
+        loop.check()
+        status = await port.status()
+        mean, settled_at, _ = converged_checks(loop, frequency, start_edge)
+        errors = loop.trace.errors(SETTLED)
+        notes.append(f"{channel_frequency(*before) / 1e6:.1f} to {frequency / 1e6:.1f} MHz: gain {gain_before} to "
+                     f"{weight_after >> 14} ({start_error * 100:+.2f} %), relocked {relocked} cycles after the writes, "
+                     f"{mean * 100:+.3f} % over the last 2048 edges, within 0.5 % from edge {settled_at}, "
+                     f"spread {(max(errors) - min(errors)) * 1e12:.1f} ps")
+        assert abs(weight_after / 2 ** 14 - scaled) < 1, (
+            f"gain {weight_after / 2 ** 14:.2f} after the change, {scaled:.2f} scaled from {weight_before / 2 ** 14:.2f}")
+        assert not status & CAL_FAIL, "cal_fail raised"
+        assert status & LOCKED, "lock lost"
+        settled_checks(loop, frequency)
+        assert abs(mean) < GAIN_TOLERANCE, f"gain error {mean * 100:+.3f} % {CHANGE_SETTLED} cycles after the change"
+    summary(dut, "channel_change_799_402", "; ".join(notes))
+
+
 # register writes (DR-20)
 
 @cocotb.test()

@@ -247,6 +247,36 @@ class ClosedLoop:
                     next_ref += 1
 
 
+class ArrivalWatch:
+    """Each channel that reaches the fb domain: the channel before and after, and the LMS weight
+    before and after the edge that follows its arrival, read just after each fb edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.arrivals = []
+        self.task = cocotb.start_soon(self._run())
+
+    def _channel(self):
+        logic = self.dut.dut
+        return int(logic.nint_fb.value), int(logic.frac_fb.value)
+
+    async def _run(self):
+        logic = self.dut.dut
+        before = None
+        pending = None
+        while True:
+            await FallingEdge(self.dut.fb)
+            weight = int(logic.loop_logic.weight.value)
+            if pending is not None:
+                pending["weight_after"] = weight
+                self.arrivals.append(pending)
+                pending = None
+            now = self._channel()
+            if int(logic.channel_arrived.value):
+                pending = {"channel_before": before, "channel": now, "weight_before": weight}
+            before = now
+
+
 class MonitorResponder:
     """Answers each latch decision of the monitor search from a monitor model.
 
