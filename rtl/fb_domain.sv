@@ -95,29 +95,29 @@ module fb_domain (
     assign gain    = weight[22:14];
 
     // the DTC's full scale must follow the period, and it rises by close to 1/256 a gain code, so a
-    // new channel moves the code by 256 ln(N_before / N). ln N is held in 1/64 of a code,
-    // round(16384 ln n) at n = 8 to 16, and interpolated over the top ten bits of frac.
-    function automatic logic [15:0] integer_log(input logic [4:0] ratio);
+    // new channel moves the code by 256 ln(N_before / N). ln N is held in 1/16 of a code,
+    // round(4096 ln n) at n = 8 to 16, and interpolated over the top eight bits of frac.
+    function automatic logic [13:0] integer_log(input logic [4:0] ratio);
         case (ratio)
-            5'd9:    return 16'd35999;
-            5'd10:   return 16'd37726;
-            5'd11:   return 16'd39287;
-            5'd12:   return 16'd40713;
-            5'd13:   return 16'd42024;
-            5'd14:   return 16'd43238;
-            5'd15:   return 16'd44369;
-            5'd16:   return 16'd45426;
-            default: return 16'd34070;
+            5'd9:    return 14'd9000;
+            5'd10:   return 14'd9431;
+            5'd11:   return 14'd9822;
+            5'd12:   return 14'd10178;
+            5'd13:   return 14'd10506;
+            5'd14:   return 14'd10810;
+            5'd15:   return 14'd11092;
+            5'd16:   return 14'd11357;
+            default: return 14'd8517;
         endcase
     endfunction
 
     logic [4:0]         ratio_floor;
-    logic [15:0]        log_base;
-    logic [15:0]        log_top;
-    logic [20:0]        log_share;
-    logic [15:0]        log_now;
-    logic [15:0]        log_before;
-    logic signed [16:0] log_change;
+    logic [13:0]        log_base;
+    logic [13:0]        log_top;
+    logic [16:0]        log_share;
+    logic [13:0]        log_now;
+    logic [13:0]        log_before;
+    logic signed [14:0] log_change;
     logic signed [24:0] retuned_sum;
     logic [22:0]        weight_retuned;
     logic               channel_held;
@@ -126,8 +126,8 @@ module fb_domain (
     assign ratio_floor = {1'b0, nint} + {4'd0, frac[16]};
     assign log_base    = integer_log(ratio_floor);
     assign log_top     = integer_log(ratio_floor + 5'd1);
-    assign log_share   = frac[15:6] * 11'(log_top - log_base);
-    assign log_now     = log_base + 16'(log_share[20:10]);
+    assign log_share   = frac[15:8] * 9'(log_top - log_base);
+    assign log_now     = log_base + 14'(log_share[16:8]);
 
     always_ff @(posedge fb or negedge reset_fb_n) begin
         if (!reset_fb_n) log_before <= '0;
@@ -142,7 +142,7 @@ module fb_domain (
 
     assign retune      = arrived && channel_held;
     assign log_change  = $signed({1'b0, log_before}) - $signed({1'b0, log_now});
-    assign retuned_sum = $signed({2'b00, weight}) + $signed({log_change, 8'd0});
+    assign retuned_sum = $signed({2'b00, weight}) + $signed({log_change, 10'd0});
     assign weight_retuned = retuned_sum < 0 ? '0
                           : retuned_sum > $signed({2'b00, GAIN_MAX}) ? GAIN_MAX : retuned_sum[22:0];
 

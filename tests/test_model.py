@@ -514,17 +514,18 @@ class ChannelChange(unittest.TestCase):
     """The gain moved with the period at a channel write, and the run and spur window of a change."""
 
     def test_log_of_the_ratio(self):
-        self.assertEqual(model.channel_log(8, 0), 34070)
-        self.assertEqual(model.channel_log(15, 65536), 45426)
+        self.assertEqual(model.channel_log(8, 0), 8517)
+        self.assertEqual(model.channel_log(15, 65536), 11357)
         self.assertEqual(model.channel_log(8, 65536), model.channel_log(9, 0))
-        # 512 of 1024 steps from ln 12 to ln 13: 40713 + (512 x 1311 >> 10)
-        self.assertEqual(model.channel_log(12, 32768), 41368)
+        # 128 of 256 steps from ln 12 to ln 13: 10178 + (128 x 328 >> 8)
+        self.assertEqual(model.channel_log(12, 32768), 10342)
         values = [model.channel_log(nint, frac) for nint in range(8, 16) for frac in range(0, 65536, 997)]
         self.assertTrue(all(later > earlier for earlier, later in zip(values, values[1:])))
         for nint in range(8, 16):
             for frac in (0, 3277, 21845, 32768, 64225, 65536):
-                exact = 64 * model.CODES_PER_NEPER * math.log(nint + frac / 65536)
-                self.assertLess(abs(model.channel_log(nint, frac) - exact), 32, (nint, frac))
+                # within half a code, the chord's sag at n = 8
+                exact = 16 * model.CODES_PER_NEPER * math.log(nint + frac / 65536)
+                self.assertLess(abs(model.channel_log(nint, frac) - exact), 8, (nint, frac))
         for nint, frac in ((7, 0), (16, 0), (8, 65537), (8, -1)):
             with self.assertRaises(model.PlantError):
                 model.channel_log(nint, frac)
@@ -546,7 +547,7 @@ class ChannelChange(unittest.TestCase):
         logic.change(8, 3277)
         self.assertEqual(logic.weight, 102 << 14)
         logic.edge(1)
-        self.assertAlmostEqual(logic.weight / 2**14, 102 + 256 * math.log(15.98 / 8.05), delta=0.1)
+        self.assertAlmostEqual(logic.weight / 2**14, 102 + 256 * math.log(15.98 / 8.05), delta=0.25)
         moved = logic.weight
         logic.edge(1)
         self.assertEqual(logic.weight, moved)

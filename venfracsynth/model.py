@@ -30,10 +30,10 @@ DAC_FIXED_UNITS = 230
 LMS_THRESHOLD = 24
 
 # a channel change moves the gain code by CODES_PER_NEPER ln(N_before / N), because the DTC's full
-# scale must follow the period and rises by close to 1/256 a code. ln N is held in 1/64 of a code
-# at every integer ratio from 8 to 16 and interpolated over the top ten bits of frac.
+# scale must follow the period and rises by close to 1/256 a code. ln N is held in 1/16 of a code
+# at every integer ratio from 8 to 16 and interpolated over the top eight bits of frac.
 CODES_PER_NEPER = 256
-CHANNEL_LOG = tuple(round(64 * CODES_PER_NEPER * math.log(n)) for n in range(8, 17))
+CHANNEL_LOG = tuple(round(16 * CODES_PER_NEPER * math.log(n)) for n in range(8, 17))
 
 # the control window lies this far inside each rail
 WINDOW_MARGIN_V = 0.5
@@ -511,18 +511,18 @@ class Plant:
 
 
 def channel_log(nint, frac):
-    """64 x CODES_PER_NEPER x ln(nint + frac / 2^16), as rtl/fb_domain.sv interpolates it."""
+    """16 x CODES_PER_NEPER x ln(nint + frac / 2^16), as rtl/fb_domain.sv interpolates it."""
     if not 8 <= nint <= 15 or not 0 <= frac <= FRAC_ONE:
         raise PlantError(f"channel {nint} + {frac}/65536 outside the register ranges")
     if frac == FRAC_ONE:
         return CHANNEL_LOG[nint - 7]
     base, top = CHANNEL_LOG[nint - 8], CHANNEL_LOG[nint - 7]
-    return base + (((frac >> 6) * (top - base)) >> 10)
+    return base + (((frac >> 8) * (top - base)) >> 8)
 
 
 def retuned_weight(weight, log_before, log_after):
-    """The LMS weight moved by the change of 64 x CODES_PER_NEPER x ln N, saturating."""
-    return min(max(weight + ((log_before - log_after) << 8), 0), (1 << 23) - 1)
+    """The LMS weight moved by the change of 16 x CODES_PER_NEPER x ln N, saturating."""
+    return min(max(weight + ((log_before - log_after) << 10), 0), (1 << 23) - 1)
 
 
 class FbLogic:
