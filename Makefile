@@ -85,6 +85,13 @@ model: build
 	MODEL_RATIO=$(RATIO) signoff sim $(CONFIG) model --corner $(CORNER); status=$$?; \
 	$(PYTHON) -m venfracsynth.model step $(SIM).loop/spec/loop/$(CORNER)/step_frequency.csv && exit $$status
 
+# the model's channel change from 799 to 402.5 MHz and back at the corner, on the parameters that
+# make blocks wrote there (or PARAMS=path), with the spur 200 us after each write
+PARAMS ?= build/params/$(CORNER).json
+.PHONY: channel-change
+channel-change:
+	$(PYTHON) -m venfracsynth.model channel $(PARAMS)
+
 # the whole transistor deck until it settles, 44 to 51 minutes of CPU at tt in the runs so far;
 # LOOP_MODE=wander runs it in lock for the settled error against the DTC code, into its own folder
 LOOP_MODE ?= whole

@@ -1331,7 +1331,6 @@ def report_channel_change(params, rule="period", steps_path=None):
     samples = gain_step_samples(params["corner"], steps_path) or [None]
     runs = [channel_change_run(params, rule=rule, gain_steps=steps) for steps in samples]
     fref = params["fref_hz"]
-    print(f"channel_change_rule = {rule}")
     print(f"channel_change_dac_samples = {len(samples) if samples != [None] else 0}")
     start = max((start for start, _ in runs), key=lambda item: item["spur"][0])
     print(f"channel_change_start_gain = {start['gain']}")
@@ -1505,6 +1504,7 @@ def main(argv):
             return report_balance(parameters.load(argv[2]))
         if len(argv) in (3, 4) and argv[1] == "channel":
             started = resource.getrusage(resource.RUSAGE_SELF)
+            print(f"# gain at the write: {'period' if len(argv) == 3 else argv[3]}")
             report_channel_change(parameters.load(argv[2]), *argv[3:])
             used = resource.getrusage(resource.RUSAGE_SELF)
             print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
