@@ -68,7 +68,7 @@ A write takes effect at the rising edge of clk_ref on which reg_write is high. R
 | 6 | mon_flag | mon_code of the last reading lies outside mon_window |
 | 13:7 | mon_code | result of the last reading |
 
-The whole write word is checked, so nint must lie between 8 and 15 and frac must not exceed 2^16. A refused write keeps the old value, sets bad_setting and does not disturb the loop. The next accepted write of nint or frac clears bad_setting. Any accepted write of nint or frac while enable is set restarts the sequence from any state. The ctrl bit mon_start reads back as busy while a reading runs, and a write of mon_start starts a reading only if mon_en is set in the same write. lms_en enables the LMS and the offset loop together, and both run only while locked. Clearing enable resets the fb domain, so gain and trim return to their last presets.
+The whole write word is checked, so nint must lie between 8 and 15 and frac must not exceed 2^16. A refused write keeps the old value, sets bad_setting and does not disturb the loop. The next accepted write of nint or frac clears bad_setting. Any accepted write of nint or frac while enable is set restarts the sequence from any state, and the gain in use moves with the oscillator period when the new channel reaches the fb domain (fb domain, below). A gain preset applies at the channel that is enabled, and a gain written after a channel write replaces the moved gain. The ctrl bit mon_start reads back as busy while a reading runs, and a write of mon_start starts a reading only if mon_en is set in the same write. lms_en enables the LMS and the offset loop together, and both run only while locked. Clearing enable resets the fb domain, so gain and trim return to their last presets.
 
 A write of gain or trim sends one preset word across to the fb domain with a select bit for each field. The fb domain loads the selected field and reloads the other with its present code, so a trim write drops the LMS fraction below one gain code and nothing more. gain and trim read back the codes in use through a second handshake that runs continuously.
 
@@ -103,13 +103,34 @@ The other rules are shared exactly with the model's replica (venfracsynth.model.
 - The sign s(k) of edge k is captured on the falling reference edge after it and used at fb edge k+1 together with h(k).
 - The sign-LMS updates only on fractional channels (frac other than 0 and 2^16), with the LMS enabled and |h(k)| above 24. The 23-bit weight g rises by 2^9 when s(k) equals (h(k) > 0) and falls by 2^9 otherwise, saturating at 0 and 2^23 - 1, and the gain code is g[22:14].
 - cal_fail is set on the 2^14-th consecutive LMS update whose new gain code is 0 or 511, and stays set until reset or a preset load.
+- A channel that arrives from the clk_ref domain (arrived high) moves the weight on that edge by 2^10 (L(N') - L(N)), saturating at 0 and 2^23 - 1, where N' is the channel of the edge before and N the new one. L is round(4096 ln n) at the integer ratios n = 8 to 16, interpolated linearly over frac[15:8], so the gain code moves by 256 ln(N'/N) within half a code. The move clears the count of updates at a rail, leaves cal_fail as it is and takes the place of that edge's LMS update. The first channel after reset or enable leaves the preset alone.
 - The offset loop sums s as +1 or -1 over windows of 256 fb edges. At the end of a window a sum of +16 or more lowers trim by one (an earlier sampling edge), and a sum of -16 or less raises it, saturating at 0 and 255.
 
 After reset the high-pass starts from r = -128 and h = 0, and gain and trim take their presets on the first fb edge. While load is high they take the presets on every edge. Integer channels leave the gain untouched, so the static sense offset cannot drive it into a rail (DR-3).
 
 The threshold of 24 on |h| matters when F lies within 6/256 of 0 or 1, F = 0.98 included. The residue then ramps by 6 codes an edge or less and wraps every 43 edges or more, a pattern of 1.2 MHz or less, which the 2 MHz loop follows. Along the ramp h settles at four times the step or less and the phase error carries only the offset loop's dither, so those edges are left out and the gain is trimmed on the edges just after each wrap, where |h| is large. At F = 1/128 one edge in sixteen updates, at F = 0.98 one in seven, at F = 0.30 seven in ten and at F = 0.5 every edge. cal_fail counts updates, so it follows 2^14 updates after the gain reaches a rail, about 117 000 edges at F = 0.98 and 2^18 at F = 1/128. doc/failures/logic-lms-slow-residue.md gives the rules tried.
 
-The fb_domain module is also the logic of the transistor loop's d_cosim.
+### Gain at a channel change
+
+The DTC's full scale must follow the oscillator period, so a channel change from 799 to 402.5 MHz needs 15.98/8.05 = 1.985 times the full scale, and the way back its inverse. Left where the LMS had it, the gain is 49 % short at 402.5 MHz, where the LMS moves it by 1/32 of a code an update, and the spur stays at -29 to -37 dBc 200 us after the write (DR-28). Back at 799 MHz it is 95 to 97 % long, the LMS updates only after each wrap, and the spur stays near -2 dBc (model runs on the extracted DTC, table below). The fb domain therefore moves the gain with the period when a channel arrives. It works in the log of the full scale, because the gain DAC's full scale is close to exponential in the code.
+
+The DAC's unit-count law, (230 + g)/(741 - g), rises by 0.41 to 0.57 % a code, and most steeply at the ends. The measured full scale rises more evenly, by 0.35 to 0.40 % a code between codes 0 and 511 on the schematic (tests/cases/params_tt.json), and the extracted DTC's own full scale moves by 169 codes at tt, 178 at ss and 171 at ff for the change of period between 799 and 402.5 MHz, 246 to 260 codes a neper (the schematic's, 277 at tt). A constant 256 codes a neper lies inside that spread and needs a table of nine logs and one 8 by 9 bit product, where the law needs a division. In the model runs below it left the gain 3.8 % off at most on the extraction and 10.2 % on the schematic, against 5.9 % and 14.5 % for the law, and it met -40 dBc 200 us after every write, where the law missed it on the schematic at ss and ff.
+
+| Model, 799 to 402.5 MHz and back (worst DAC sample at tt and ss) | tt | ss | ff |
+|---|---|---|---|
+| Extracted DTC: gain error after the write, down and up (%) | +3.8, -2.6 | -0.6, +1.2 | +2.9, -1.1 |
+| Extracted DTC: spur over the 4096 cycles before 200 us, down and up (dBc) | -57.1, -49.6 | -54.9, -46.1 | -55.3, -58.3 |
+| Extracted DTC, the law: gain error after the write (%) | -1.6, +3.6 | -5.6, +5.9 | -2.9, +4.9 |
+| Extracted DTC, the law: spur before 200 us (dBc) | -54.0, -49.7 | -55.8, -46.4 | -56.0, -56.7 |
+| Extracted DTC, gain left alone: spur before 200 us (dBc) | -35.0, -2.2 | -29.1, -2.3 | -37.1, -1.8 |
+| Schematic DTC: gain error after the write (%) | -4.6, +5.8 | -7.3, +7.4 | -8.5, +10.2 |
+| Schematic DTC: spur before 200 us (dBc) | -56.6, -51.0 | -58.3, -52.7 | -60.2, -54.4 |
+| Schematic DTC, the law: gain error after the write (%) | -10.0, +11.6 | -11.7, +12.2 | -12.2, +14.5 |
+| Schematic DTC, the law: spur before 200 us (dBc) | -56.8, -48.2 | -57.2, -35.9 | -60.2, -29.2 |
+
+The runs are `python3 -m venfracsynth.model channel PARAMS [period | law | none]` (doc/model.md, Channel change), on the params.json of `MODEL_STAGE=params signoff sim signoff/venfracsynth.toml model --corner C --out build/signoff/params.C` (extracted DTC) and on tests/cases/params_C.json (schematic DTC), one process at a time. Each figure is from the model, not the RTL, though the model's replica moves the weight bit for bit as the RTL does. The way up to 799 MHz sets the worst figures at tt and ss, because there the LMS updates only after each wrap and a gain error shows as a spur at 1 MHz inside the loop's bandwidth. Its spur at ss, -46.1 dBc, is also what the same run gives with the gain moved along the plant's own full scale (`table`), so it is the spur that the LMS settles to at 799 MHz on that DAC sample. A larger LMS step that shrinks as the gain converges was not built, because the moved gain meets the spur limit at every corner and the LMS step also sets the dither of the gain code at 799 MHz (doc/failures/model-lms-dither.md).
+
+The fb_domain module is also the logic of the transistor loop's d_cosim, which ties arrived low and steps frac directly.
 
 | fb_domain port | Direction | Bits | Function |
 |---|---|---|---|
@@ -121,6 +142,7 @@ The fb_domain module is also the logic of the transistor loop's d_cosim.
 | lms_en, offset_en | in | 1, 1 | synchronised inside, two fb edges of latency |
 | gain_preset, trim_preset | in | 9, 8 | presets |
 | load | in | 1 | synchronous to fb; high makes gain and trim take the presets |
+| arrived | in | 1 | synchronous to fb; high for the edge after nint and frac took a new channel, which moves the gain with the period |
 | p, s, code | out | 4, 1, 8 | divider counts and DTC code |
 | gain, trim | out | 9, 8 | DTC gain code and sense trim code |
 | cal_fail | out | 1 | calibration failure |
@@ -134,7 +156,7 @@ A reading starts from a ctrl write with mon_en and mon_start set. mon_en rises, 
 | Signal | From, to | Crossing |
 |---|---|---|
 | reset_n | pin, both | reset synchroniser in each domain, asynchronous assertion |
-| nint, frac shadows | clk_ref, fb | toggle handshake, loaded at each restart |
+| nint, frac shadows | clk_ref, fb | toggle handshake, loaded at each restart; its valid strobe is arrived |
 | gain and trim presets | clk_ref, fb | toggle handshake with a select bit for each field |
 | gain and trim in use | fb, clk_ref | toggle handshake, repeated continuously |
 | lms_en and offset_en (lms_en and locked, registered) | clk_ref, fb | two-stage synchroniser |
@@ -174,19 +196,20 @@ The cocotb bench (tests/logic/cases.py, tests/logic/harness.py) closes the logic
 | drift_lost_relock | lock in manual mode 20 mV under the top of a band's window, manual cleared. Every band is then slowed over 2048 cycles until the band reaches only 1 % above the channel at the highest vctrl that the pump holds: lock held in the same band within 10 ppm, with vctrl between the window's top and that vctrl. A further 2 % over 2048 cycles: lost, a new search and lock in another band (DR-8) |
 | acquisition_fails | every band too slow for 16.0: acq_fail after three released attempts, hold high afterwards (DR-8) |
 | dtc_short_of_period | DTC full scale scaled so that gain 511 falls 30 % short of one period: the gain reaches 511 and cal_fail follows 2^14 to 1.01 × 2^14 LMS updates later, counted on the fb domain's update signal |
+| channel_change_799_402 | from lock at 799 MHz with the LMS on, nint = 8 and frac = 3277 (402.5 MHz), then back: every channel that reaches the fb domain after the first moves the weight exactly as the model's replica does, the gain after the writes lies within one code of the old gain plus 256 ln(N'/N), lock follows with no cal_fail, and 8000 cycles later the output is within 10 ppm, the phase error spread under 40 ps and the mean gain error of the last 2048 edges within 0.5 % (DR-28) |
 | refused_writes | nint 7 and 16 and frac 2^16 + 1 while locked: refused, flagged, registers unchanged, no restart |
 | channel_written_twice | from lock at 15.98, nint = 8 and 250 cycles (5 us) later frac = 32768, the second write landing in the band search: lock at 425.0 MHz (DR-20) |
 | presets_written_in_lock | gain and trim writes while locked take effect without a restart |
 | monitor_47, monitor_53 | swapped reading of 47 % and 53 % with latch offsets of +0.4 % and -0.6 %: the model's code exactly, no flag, 37 cycles of bias (DR-9) |
 | monitor_outside_window, monitor_narrow_window | 56.6 % with the default window, and 47 % with a window of 48 to 52 %: flag set |
 
-tests/test_logic_bench.py checks that the reset test passes, that a flip-flop left out of the reset is caught, that RTL which does not build fails the bench, that a case missing from or failing in the results counts as failed, that an unreadable results file fails, the monitor model's known answers, and that adding the two readings in place of c1 - c2 + 64 fails monitor_47. It also runs rtl/fb_domain.sv in Icarus against the model's replica (venfracsynth.model.FbLogic) on the same captured signs over 43 000 fb edges of nine channels, with random and steered signs that reach the threshold's edges, the integer channels and cal_fail, and requires the same p, s, code, gain, trim and cal_fail after every edge. The fb domain with the LMS on every nonzero h, as before the threshold, must fail that comparison.
+tests/test_logic_bench.py checks that the reset test passes, that a flip-flop left out of the reset is caught, that RTL which does not build fails the bench, that a case missing from or failing in the results counts as failed, that an unreadable results file fails, the monitor model's known answers, and that adding the two readings in place of c1 - c2 + 64 fails monitor_47. It also runs rtl/fb_domain.sv in Icarus against the model's replica (venfracsynth.model.FbLogic) on the same captured signs over 69 000 fb edges of twenty channels, with random and steered signs that reach the threshold's edges, the integer channels and cal_fail, and channels arriving at every nint from 8 to 15 and at frac = 2^16, which move the gain into both rails. It requires the same p, s, code, gain, trim and cal_fail after every edge. The fb domain with the LMS on every nonzero h, as before the threshold, with the gain moved against the period, or with the first channel after reset moving the preset, must fail that comparison.
 
-Slips were planted on copies of the RTL, each copy marked as a deliberate test bug, and the cases named below were run on each with the committed parameters. The first row is `make logic` in a copy of the project with the patch applied, run on the present RTL and parameter files, while the same command in the project reports no failure. The other rows come from runs made before the LMS threshold and the plant's limits. The cases that caught them:
+Slips were planted on copies of the RTL, each copy marked as a deliberate test bug, and the cases named below were run on each with the committed parameters. The first row is `python3 benches/logic.py` in a copy of the committed project with the patch applied, run on the present RTL and parameter files, while the same command in the project reports no failure. The other rows come from runs made before the LMS threshold and the plant's limits. The cases that caught them:
 
 | Slip | Cases run | Caught by |
 |---|---|---|
-| DTC code taken from the residue after the update (no one-stage delay), tests/faults/dtc_code_stage.patch | all 26 | 13: cold_start_tt, _ss, _ff (spread 1409 to 1421 ps), the seven LMS cases and sign_delay_ss, _ff (spread 1058 to 1611 ps), and refused_writes (799.0143 MHz against 798.9998 MHz) |
+| DTC code taken from the residue after the update (no one-stage delay), tests/faults/dtc_code_stage.patch | all 27 | 14: cold_start_tt, _ss, _ff (spread 1409 to 1421 ps), the seven LMS cases and sign_delay_ss, _ff (spread 1058 to 1611 ps), channel_change_799_402 (spread 2785 ps) and refused_writes (799.0143 MHz against 798.9998 MHz) |
 | LMS correlating with the raw residue instead of h | lms_098_gain_high_offset_high, lms_1_64_gain_high_offset_high | lms_1_64_gain_high_offset_high (+67.6 % gain error); at F = 0.98 it converges as the high-pass does |
 | sign captured by the fb edge | sign_delay_ss, sign_delay_ff | both (gain error +249 % and +175 %) |
 | last trial kept without counting the neighbour | band_edges_ss, band_edges_ff | both |
@@ -199,11 +222,11 @@ The bench figures below come from the model's plant with the block parameters of
 | Figure | Value | Run |
 |---|---|---|
 | reset_unknowns | 0 of 642 bits | benches/logic.py |
-| cases | 26 | benches/logic.py |
+| cases | 27 | benches/logic.py |
 | failures | 0 | benches/logic.py |
-| CPU, reset test and all cases | 195 s | benches/logic.py |
-| Cells after synthesis | 2239, of which 540 flip-flops (9 on the falling clk_ref edge) | make synth |
-| Area after synthesis | 24814 um^2 | make synth |
+| CPU, reset test and all cases | 86 s | benches/logic.py |
+| Cells after synthesis | 2793, of which 555 flip-flops (9 on the falling clk_ref edge) | make synth |
+| Area after synthesis | 28688 um^2 | make synth |
 
 | Case | Result | Figures |
 |---|---|---|
@@ -226,6 +249,7 @@ The bench figures below come from the model's plant with the block parameters of
 | drift_lost_relock | pass | 760.99 MHz locked in band 11 at 1.280 V, the pump holds up to 1.728 V, where band 11 runs 9.7 % above the channel. Drift -7.9 %: 760.9894 MHz at 1.676 V, still locked. A further -2 %: lost, relocked 650 cycles later in band 13 at 1.014 V, 760.9892 MHz |
 | acquisition_fails | pass | every band 37.6 % slow, acq_fail 14624 cycles after enable, three releases |
 | dtc_short_of_period | pass | DTC scaled by 0.152, gain 511 from edge 15404, cal_fail seen 16384 updates (117006 edges) later |
+| channel_change_799_402 | pass | 799.0 to 402.5 MHz: gain 96 to 272 (-5.41 %), relock 1104 cycles after the writes, -0.18 % mean gain error, within 0.5 % from edge 561 after lock, spread 21.7 ps. 402.5 to 799.0 MHz: gain 288 to 112 (+6.09 %), relock 1104 cycles after the writes, -0.01 %, within 0.5 % from edge 3262, spread 11.0 ps |
 | refused_writes | pass | status 0x11 (locked, bad_setting) after each write, channel unchanged |
 | channel_written_twice | pass | second write during the search, lock 1169 cycles later at 425.0000 MHz |
 | presets_written_in_lock | pass | gain 120 and trim 140 read back, no restart |

@@ -112,6 +112,7 @@ The plant leaves out the pump's current mismatch beyond its offset, the ripple t
 | LMS | on fb edge k + 1, with sign s_k and h_k: the 23-bit weight moves by 2^9, up when s_k equals (h_k > 0), only on fractional channels and when \|h_k\| exceeds LMS_THRESHOLD (THRESHOLD_VALUE); gain = weight[22:14] |
 | cal_fail | the gain at 0 or 511 for 2^14 consecutive updates |
 | offset loop | sum of +1 (fb early) and -1 over 256 edges; +16 or more steps trim down, -16 or less steps it up |
+| channel change | `FbLogic.change(nint, frac)` gives the next edge the new channel and moves the weight on it by 2^10 (L(N') - L(N)), L = 256 x 16 ln N held at the integer ratios and interpolated over frac[15:8] (CHANNEL_LOG, `channel_log`, `retuned_weight`) |
 
 `model.LoopRun` closes the plant and the logic edge by edge. At fb edge k the plant compares it with reference edge k, the logic updates with the sign of edge k - 1, the next divider edge is placed with the modulus read after fb edge k - 1, and fb edge k + 1 follows it by the DTC delay of the new code.
 
@@ -125,13 +126,62 @@ The spur run starts at 799 MHz (15 + 64225/65536) from the preset gain and trim 
 
 Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest ±10 % and a sense offset moved by ±60 ps, with the offset loop on, for 60 000 cycles. The gain error is the DTC LSB at the gain code over Tvco/256, less one. Convergence is the first cycle from which the error averaged over 1024 cycles stays within 0.5 %, because the sign-LMS dithers its code across one or two steps for good (doc/failures/model-lms-dither.md). The final error is the mean over the last 8192 cycles. The runs cover F = 0.98 and 0.30 with the four combinations of start error and offset (DR-1, DR-2), and the fractional channels nearest the ends (400.5 and 799.5 MHz) from the 799 MHz preset gain, for cal_fail (DR-7). Those two run for 120 000 cycles, because at 400.5 MHz (F = 0.01) only the edges after each wrap update the gain and the pull-in from a preset 46 % low takes about 80 000. The same runs over 38 fractions from 1/256 to 1 - 1/256 at each corner are recorded in doc/failures/logic-lms-slow-residue.md. They are not part of the bench.
 
+## Channel change
+
+`model.channel_change_run(params, ratios, settle_cycles, time, rule, gain_steps)` locks at the first ratio with the LMS and offset loop on from the preset gain, runs settle_cycles (20 000), and then writes each later ratio in turn through `model.change_channel`, which follows the logic's sequence after a channel write:
+
+| Step | Model |
+|---|---|
+| write | the LMS and offset loop stop, as lms_en and locked fall |
+| channel in the fb domain | 5 fb edges after the write; with rule `period` the weight moves as rtl/fb_domain.sv moves it |
+| LOAD and band search | the pump held and vctrl pulled to the preset for 192 + 5 x (8 + 128) + 8 cycles, in the band that the search keeps (the trials themselves are not replayed) |
+| release | the first fb edge and the first reference edge after the release are paired |
+| lock | three windows of 64 reference periods in a row hold exactly 64 fb edges, the windows starting on the falling reference edge as the logic's count does (`model.lock_time`) |
+| calibration | the LMS and offset loop start 3 fb edges after lock |
+
+The rules `none`, `law` and `table` keep the gain, move it along the DAC's unit-count law (230 + g)/(741 - g) or along the plant's own full scale, and serve only as comparisons. Each change is run until `time` (200 us) after its write. `model.window_spur` reads the worst spur within 25 MHz, as the spur run does, over the 4096 divider edges that end at a given time, and each change reports it over the 4096 cycles after lock and over the 4096 cycles before 200 us. The known-answer tests hold the lock windows on edge trains that lock after three windows and that lose or gain an edge in the second, the spur window on a record whose tone changes at a known edge (each tone read within 0.1 dB in its own window), the logs and the weight's move and saturation, and, on round parameters, a run in which the moved gain clears the spur by 200 us at least 6 dB below the gain left alone.
+
+`python3 -m venfracsynth.model channel PARAMS_JSON [period | law | table | none]` (`make channel-change CORNER=C`, on build/params/C.json, or with PARAMS=path) runs the change from 799 MHz to 402.5 MHz (N = 8.05) and back, with each of the gain DAC's mismatch samples in turn where the corner has them, and prints each change's figures from the sample with the worst spur before 200 us. The model bench runs the same with rule `period` after its spur run.
+
+| Figure | Meaning |
+|---|---|
+| channel_change_start_gain, channel_change_start_spur_dbc | gain code and spur at 799 MHz before the first write |
+| channel_changeK_gain_before, _gain_after, _gain_needed | gain code before the write, after the channel arrives, and at the endpoint gain of the new channel |
+| channel_changeK_error_after_pct | gain error after the channel arrives |
+| channel_changeK_lock_us | lock after the write |
+| channel_changeK_spur_lock_dbc | spur over the 4096 cycles after lock |
+| channel_changeK_spur_200us_dbc, _offset_mhz | spur over the 4096 cycles before 200 us, and where it lies |
+| channel_changeK_gain_200us, _error_200us_pct, _cal_fail | gain code, gain error and cal_fail at 200 us |
+| channel_change_spur_dbc | the worse of the two spurs before 200 us |
+
+The runs below are the command at each corner on the params.json of `MODEL_STAGE=params signoff sim signoff/venfracsynth.toml model --corner C --out build/signoff/params.C` (extracted DTC, parameter CPU 269, 273 and 363 s), one process at a time. Every figure is from the model.
+
+| Extracted DTC, rule `period` | tt | ss | ff |
+|---|---|---|---|
+| DAC samples | 8 | 8 | none |
+| 799 MHz before the first write: gain code, spur over its last 4096 cycles (dBc) | 103, -49.5 | 117, -46.4 | 102, -54.8 |
+| To 402.5 MHz: gain code before, after, endpoint | 103, 279, 270 | 118, 293, 294 | 102, 278, 271 |
+| To 402.5 MHz: gain error after the write (%) | +3.82 | -0.59 | +2.90 |
+| To 402.5 MHz: lock after the write (us) | 21.45 | 21.45 | 22.73 |
+| To 402.5 MHz: spur after lock, before 200 us (dBc) | -58.7, -57.1 | -58.2, -54.9 | -57.1, -55.3 |
+| To 402.5 MHz: gain error at 200 us (%) | +0.90 | +0.62 | +0.53 |
+| Back to 799 MHz: gain code before, after, endpoint | 271, 95, 102 | 296, 120, 117 | 272, 97, 100 |
+| Back to 799 MHz: gain error after the write (%) | -2.61 | +1.22 | -1.15 |
+| Back to 799 MHz: spur after lock, before 200 us (dBc) | -44.8, -49.6 | -47.2, -46.1 | -57.2, -58.3 |
+| Back to 799 MHz: gain error at 200 us (%) | +0.40 | +0.44 | +0.83 |
+| cal_fail | 0 | 0 | 0 |
+| Worst spur before 200 us (dBc) | -49.6 | -46.1 | -55.3 |
+| CPU of the command (s) | 13.5 | 13.7 | 1.6 |
+
+With the gain left where the LMS had it (rule `none`) the same runs give -35.0, -29.1 and -37.1 dBc at 402.5 MHz and -2.2, -2.3 and -1.8 dBc back at 799 MHz before 200 us, with the gain still 69, 67 and 70 % long there. doc/logic.md (Gain at a channel change) compares the rules on the extracted and the schematic DTC. The gain errors at 200 us of 0.4 to 0.9 % are where the LMS balances against the extraction's INL (LMS against the DTC's INL, below). The lock time is the sequencer's LOAD and band search (880 cycles) and the three lock windows, which the logic bench's channel_change_799_402 case gives as 1104 cycles on the RTL.
+
 ## Step response
 
 `model.step_run(params, nint, frac_before, frac_after, cycles_before, cycles_after, vctrl0, ...)` starts the logic from reset at a divider edge with the filter at vctrl0, lets held_cycles division cycles pass with the pump held, places the next reference edge start_error before its fb edge, and steps frac after cycles_before comparisons. It returns the output frequency averaged over each division cycle, which is what the loop bench measures on transistors. `params.loop_parameters` builds its parameters from the loop bench's own presets, one pump run and the filter run, with a straight-line curve for the preset band alone.
 
 ## Bench
 
-`python3 benches/loop.py --model` is the model bench (`signoff sim signoff/venfracsynth.toml model --corner C`). It measures the parameters and writes params.json in its run folder, then prints the loop sweep (and writes loop_sweep.csv), the LMS runs, the spur and, at tt, the jitter estimate. It exits non-zero when a simulation or a measurement fails. MODEL_STAGE=params stops it after the parameters, and MODEL_RATIO moves the spur run to another ratio.
+`python3 benches/loop.py --model` is the model bench (`signoff sim signoff/venfracsynth.toml model --corner C`). It measures the parameters and writes params.json in its run folder, then prints the loop sweep (and writes loop_sweep.csv), the LMS runs, the spur, the channel change and, at tt, the jitter estimate. It exits non-zero when a simulation or a measurement fails. MODEL_STAGE=params stops it after the parameters, and MODEL_RATIO moves the spur run to another ratio.
 
 The bench runs two processes at a time. The band table runs beside the pump, DTC and filter stages, and at tt the jitter estimate's runs go beside the loop sweep, LMS and spur runs. Each stage's CPU is measured in its own process, and cpu_s holds them all. A tt run with this split took 12.2 minutes of wall time for 18.8 minutes of CPU (`signoff sim signoff/venfracsynth.toml model --corner tt`, on a machine running about 20 simulations on 8 cores), with every figure as in the results below, against 21 minutes of wall time one stage after another.
 
@@ -143,6 +193,7 @@ The bench runs two processes at a time. The band table runs beside the pump, DTC
 | spur_dbc, spur_offset_mhz | worst spur within 25 MHz at 799 MHz after the LMS, and where it lies |
 | lms_cycles, lms_convergence_us, lms_final_error_pct | slowest convergence and largest final error over the eight LMS runs |
 | lms_cal_fail | runs near 400 and 800 MHz that raised cal_fail |
+| channel_change_* | the channel change from 799 to 402.5 MHz and back (Channel change, above) |
 | jitter_ps, jitter_SOURCE_ps | integrated jitter estimate, 10 kHz to 25 MHz, and each source's part (tt only) |
 
 `make blocks CORNER=c` runs the osc, duty, pfd_pump and dtc benches and then the bench's parameter stage, and copies its params.json to build/params/c.json. signoff sim reports the model rows as not measured in that stage and exits non-zero, so the target checks for the fresh params.json instead. `make model RATIO=15.98 CORNER=c` runs the whole bench and then prints the model against the last transistor step run, from the step_frequency.csv of the loop bench's run folder at that corner, and fails when there is none. doc/plots/step.py draws doc/plots/step.png from that file.
