@@ -173,7 +173,7 @@ The runs below are the command at each corner on the params.json of `MODEL_STAGE
 | Worst spur before 200 us (dBc) | -49.6 | -46.1 | -55.3 |
 | CPU of the command (s) | 13.5 | 13.7 | 1.6 |
 
-With the gain left where the LMS had it (rule `none`) the same runs give -35.0, -29.1 and -37.1 dBc at 402.5 MHz and -2.2, -2.3 and -1.8 dBc back at 799 MHz before 200 us, with the gain still 69, 67 and 70 % long there. doc/logic.md (Gain at a channel change) compares the rules on the extracted and the schematic DTC. The gain errors at 200 us of 0.4 to 0.9 % are where the LMS balances against the extraction's INL (LMS against the DTC's INL, below). The lock time is the sequencer's LOAD and band search (880 cycles) and the three lock windows, which the logic bench's channel_change_799_402 case gives as 1104 cycles on the RTL.
+With the gain left where the LMS had it (rule `none`) the same runs give -35.0, -29.1 and -37.1 dBc at 402.5 MHz and -2.2, -2.3 and -1.8 dBc back at 799 MHz before 200 us, with the gain still 69, 67 and 70 % long there. doc/logic.md (Gain at a channel change) compares the rules on the extracted and the schematic DTC. The gain errors at 200 us of 0.4 to 0.9 % are where the LMS balances against the extraction's INL (LMS against the DTC's INL, below). The lock time is the sequencer's LOAD and band search (880 cycles) and the three lock windows, which the logic bench's channel_change_799_402 case gives as 1104 cycles on the RTL. In the model bench the channel change adds about 14 s of CPU at tt and ss and 2 s at ff. A model bench run at ff with it (`signoff sim signoff/venfracsynth.toml model --corner ff --out build/signoff/channel_model_ff`, 384 s of CPU on one core) printed the same channel-change figures as the command, and signoff sim judged its bandwidth, phase margin and spur rows met (1.839 MHz, 58.4 deg, -52.3 dBc).
 
 ## Step response
 
