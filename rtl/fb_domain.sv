@@ -111,12 +111,24 @@ module fb_domain (
         endcase
     endfunction
 
+    function automatic logic [8:0] log_step(input logic [4:0] ratio);
+        case (ratio)
+            5'd9:    return 9'd431;
+            5'd10:   return 9'd391;
+            5'd11:   return 9'd356;
+            5'd12:   return 9'd328;
+            5'd13:   return 9'd304;
+            5'd14:   return 9'd282;
+            5'd15:   return 9'd265;
+            5'd16:   return 9'd0;
+            default: return 9'd483;
+        endcase
+    endfunction
+
     logic [4:0]         ratio_floor;
-    logic [13:0]        log_base;
-    logic [13:0]        log_top;
     logic [16:0]        log_share;
-    logic [13:0]        log_now;
-    logic [13:0]        log_before;
+    logic [13:0]        log_channel;
+    logic [13:0]        log_previous;
     logic signed [14:0] log_change;
     logic signed [24:0] retuned_sum;
     logic [22:0]        weight_retuned;
@@ -124,24 +136,27 @@ module fb_domain (
     logic               retune;
 
     assign ratio_floor = {1'b0, nint} + {4'd0, frac[16]};
-    assign log_base    = integer_log(ratio_floor);
-    assign log_top     = integer_log(ratio_floor + 5'd1);
-    assign log_share   = frac[15:8] * 9'(log_top - log_base);
-    assign log_now     = log_base + 14'(log_share[16:8]);
+    assign log_share   = frac[15:8] * log_step(ratio_floor);
 
+    // the log is registered, and the gain moves on the edge after the channel's arrival, because
+    // the table, the product and the move do not fit one fb period at the slow corner
     always_ff @(posedge fb or negedge reset_fb_n) begin
-        if (!reset_fb_n) log_before <= '0;
-        else             log_before <= log_now;
+        if (!reset_fb_n) begin
+            log_channel  <= '0;
+            log_previous <= '0;
+            channel_held <= 1'b0;
+            retune       <= 1'b0;
+        end else begin
+            log_channel  <= integer_log(ratio_floor) + 14'(log_share[16:8]);
+            log_previous <= log_channel;
+            channel_held <= channel_held || arrived;
+
+            // the first channel after reset is the one that the presets belong to
+            retune <= arrived && channel_held;
+        end
     end
 
-    // the first channel after reset is the one that the presets belong to
-    always_ff @(posedge fb or negedge reset_fb_n) begin
-        if (!reset_fb_n)  channel_held <= 1'b0;
-        else if (arrived) channel_held <= 1'b1;
-    end
-
-    assign retune      = arrived && channel_held;
-    assign log_change  = $signed({1'b0, log_before}) - $signed({1'b0, log_now});
+    assign log_change  = $signed({1'b0, log_previous}) - $signed({1'b0, log_channel});
     assign retuned_sum = $signed({2'b00, weight}) + $signed({log_change, 10'd0});
     assign weight_retuned = retuned_sum < 0 ? '0
                           : retuned_sum > $signed({2'b00, GAIN_MAX}) ? GAIN_MAX : retuned_sum[22:0];

@@ -171,11 +171,12 @@ class FbDomainReplica(unittest.TestCase):
                 if arrived:
                     logic.change(nint, frac, retune=not first)
                     first = False
-                    before = logic.weight
                 else:
                     logic.nint, logic.frac = nint, frac
+                moving = index == 1 and arrival
+                before = logic.weight
                 logic.edge(sign)
-                if arrived:
+                if moving:
                     self.retunes.append((before, logic.weight))
                 edges.append((nint, frac, sign, int(arrived)))
                 expected.append(self.outputs(logic))
@@ -221,15 +222,15 @@ class FbDomainReplica(unittest.TestCase):
     def test_gain_moved_the_wrong_way_differs(self):
         with tempfile.TemporaryDirectory() as folder:
             sources = planted_copy(folder, "fb_domain.sv",
-                                   "$signed({1'b0, log_before}) - $signed({1'b0, log_now})",
-                                   "$signed({1'b0, log_now}) - $signed({1'b0, log_before})",
+                                   "$signed({1'b0, log_previous}) - $signed({1'b0, log_channel})",
+                                   "$signed({1'b0, log_channel}) - $signed({1'b0, log_previous})",
                                    "gain moved against the period at a channel change")
             self.assertGreater(len(self.mismatches(sources)), 100)
 
     def test_gain_moved_on_the_first_channel_differs(self):
         with tempfile.TemporaryDirectory() as folder:
-            sources = planted_copy(folder, "fb_domain.sv", "assign retune      = arrived && channel_held;",
-                                   "assign retune      = arrived;", "first channel after reset moves the gain")
+            sources = planted_copy(folder, "fb_domain.sv", "retune <= arrived && channel_held;",
+                                   "retune <= arrived;", "first channel after reset moves the gain")
             self.assertGreater(len(self.mismatches(sources)), 100)
 
     def test_lms_on_every_nonzero_highpass_differs(self):

@@ -540,11 +540,14 @@ class ChannelChange(unittest.TestCase):
                          (1 << 23) - 1)
         self.assertEqual(model.retuned_weight(100 << 14, model.channel_log(8, 0), model.channel_log(15, 65536)), 0)
 
-    def test_logic_moves_the_gain_on_the_next_edge_only(self):
+    def test_logic_moves_the_gain_on_the_edge_after_the_channel_only(self):
         logic = model.FbLogic(15, 64225, 102, 128, lms=False, offset=False)
         for _ in range(10):
             logic.edge(1)
         logic.change(8, 3277)
+        self.assertEqual(logic.weight, 102 << 14)
+        logic.edge(1)
+        self.assertEqual(logic.modulus, 8)
         self.assertEqual(logic.weight, 102 << 14)
         logic.edge(1)
         self.assertAlmostEqual(logic.weight / 2**14, 102 + 256 * math.log(15.98 / 8.05), delta=0.25)
@@ -552,6 +555,7 @@ class ChannelChange(unittest.TestCase):
         logic.edge(1)
         self.assertEqual(logic.weight, moved)
         logic.change(15, 64225, retune=False)
+        logic.edge(1)
         logic.edge(1)
         self.assertEqual(logic.weight, moved)
 

@@ -530,8 +530,8 @@ class FbLogic:
 
     def __init__(self, nint, frac, gain_preset, trim_preset, lms=True, offset=True):
         self.nint, self.frac = nint, frac
-        self.log_before = channel_log(nint, frac)
-        self.retune = False
+        self.log_channel = self.log_previous = channel_log(nint, frac)
+        self.arrived = self.retune = False
         self.lms, self.offset = lms, offset
         self.acc, self.carry, self.code = 0, 0, 0
         self.weight = int(gain_preset) << 14
@@ -553,14 +553,10 @@ class FbLogic:
         return self.nint + self.carry
 
     def change(self, nint, frac, retune=True):
-        """A new channel from the next edge on; with retune, that edge also moves the gain with the period."""
+        """A new channel from the next edge on; with retune, the edge after it moves the gain with the period."""
         channel_log(nint, frac)
         self.nint, self.frac = nint, frac
-        self.retune = retune
-
-    def retuned(self):
-        """Weight after the gain is moved from the channel of the edge before to the present one."""
-        return retuned_weight(self.weight, self.log_before, channel_log(self.nint, self.frac))
+        self.arrived = retune
 
     def edge(self, sign):
         """One rising fb edge; sign is the captured decision of the edge before (None before the first)."""
@@ -569,9 +565,8 @@ class FbLogic:
         # gain moved with the period at a new channel, otherwise the lms on the highpass value of the
         # edge whose sign was captured
         if self.retune:
-            self.weight = self.retuned()
+            self.weight = retuned_weight(self.weight, self.log_previous, self.log_channel)
             self.rail_count = 0
-            self.retune = False
         elif self.lms and self.frac not in (0, FRAC_ONE) and abs(self.highpass) > LMS_THRESHOLD:
             if captured == (self.highpass > 0):
                 weight = min(self.weight + 512, (1 << 23) - 1)
@@ -601,8 +596,11 @@ class FbLogic:
         else:
             self.window, self.tally = 0, 0
 
+        # log of the channel, registered, and a move of the gain for the next edge
+        self.log_previous, self.log_channel = self.log_channel, channel_log(self.nint, self.frac)
+        self.retune, self.arrived = self.arrived, False
+
         # high-pass of the residue applied to this edge, then the accumulator
-        self.log_before = channel_log(self.nint, self.frac)
         residue = self.code - 128
         self.highpass = (residue - self.residue_previous) + self.highpass - (self.highpass >> 2)
         self.residue_previous = residue
@@ -1062,7 +1060,7 @@ def change_channel(run, params, nint, frac, time=CHANGE_TIME, rule="period"):
     """A channel write in the middle of a LoopRun, as the logic makes it, run until `time` after the write.
 
     The LMS and offset loop stop at the write. ARRIVAL_EDGES later the fb domain takes the new
-    channel and, under rule "period", moves the gain as rtl/fb_domain.sv does. "none" keeps the
+    channel and, under rule "period", moves the gain on the edge after, as rtl/fb_domain.sv does. "none" keeps the
     gain, and "law" and "table" move it along the DAC's unit-count law or the plant's own full
     scale, for comparison. The plant then holds its pump with vctrl pulled to the preset until
     HOLD_CYCLES after the write, in the band that the search keeps (its trials are not replayed),
@@ -1087,7 +1085,7 @@ def change_channel(run, params, nint, frac, time=CHANGE_TIME, rule="period"):
         logic.weight = table_weight(plant, logic.weight, ratio_before, ratio_after)
     plant.hold = plant.preset = True
     plant.band = band_search(plant.curves, params["vpreset_v"], ratio_after * params["fref_hz"])
-    records.append(run.run(1))
+    records.append(run.run(2))
     result["gain_after"] = logic.gain
     released = written + HOLD_CYCLES * period
     while run.fb <= released:

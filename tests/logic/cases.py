@@ -485,12 +485,13 @@ CHANGE_SETTLED = 8000
 
 
 def retune_checks(arrivals, count):
-    """Every arrival after the first moves the weight exactly as the model's replica does; the
-    first keeps the preset. Returns the weights before the first and after the last of the newest
+    """Every arrival after the first moves the weight exactly as the model's replica does, and the
+    first leaves the preset alone. Returns the weights before the first and after the last of the newest
     `count` arrivals."""
     assert arrivals, "no channel reached the fb domain"
-    assert arrivals[0]["weight_after"] == arrivals[0]["weight_before"], "the first channel moved the preset"
+    assert not arrivals[0]["moves"], "the first channel moved the preset"
     for arrival in arrivals[1:]:
+        assert arrival["moves"], f"{arrival['channel_before']} to {arrival['channel']} left the gain alone"
         expected = model.retuned_weight(arrival["weight_before"], model.channel_log(*arrival["channel_before"]),
                                         model.channel_log(*arrival["channel"]))
         assert arrival["weight_after"] == expected, (

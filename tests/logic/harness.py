@@ -248,8 +248,9 @@ class ClosedLoop:
 
 
 class ArrivalWatch:
-    """Each channel that reaches the fb domain: the channel before and after, and the LMS weight
-    before and after the edge that follows its arrival, read just after each fb edge."""
+    """Each channel that reaches the fb domain: the channel before and after, whether the fb domain
+    moves the gain for it, and the LMS weight before and after the second edge after its arrival,
+    which moves it, read just after each fb edge."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -268,12 +269,16 @@ class ArrivalWatch:
             await FallingEdge(self.dut.fb)
             weight = int(logic.loop_logic.weight.value)
             if pending is not None:
-                pending["weight_after"] = weight
-                self.arrivals.append(pending)
-                pending = None
+                if "weight_before" not in pending:
+                    pending["weight_before"] = weight
+                    pending["moves"] = int(logic.loop_logic.retune.value)
+                else:
+                    pending["weight_after"] = weight
+                    self.arrivals.append(pending)
+                    pending = None
             now = self._channel()
             if int(logic.channel_arrived.value):
-                pending = {"channel_before": before, "channel": now, "weight_before": weight}
+                pending = {"channel_before": before, "channel": now}
             before = now
 
 
