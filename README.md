@@ -49,10 +49,10 @@ Each figure names the run that made it and says where it comes from: the schemat
 | band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
 | duty_cycle at 800 MHz, 8 mismatch samples (%) | 48.93 to 49.94 | 49.43 to 50.51 | 48.28 to 49.26 | 46 to 54 (48 to 52 stretch) | schematic; duty bench in `signoff run signoff/venfracsynth.toml` on these cells |
 | static_phase_error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | schematic; pfd_pump bench runs in doc/pump.md |
-| logic_bench, logic_cases: failures of the cases | 0 of 26 | | | 0, at least 8 cases | model plant with parameters of the schematics; `make logic` (doc/logic.md) |
-| logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `make logic` |
-| logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.405 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `signoff sim signoff/venfracsynth.toml flow` (doc/flow.md) |
-| logic_hold_slack, worse of the two corners (ns) | 0.101 | | | 0 min | the same run |
+| logic_bench, logic_cases: failures of the cases | 0 of 27 | | | 0, at least 8 cases | model plant with parameters of the schematics; `python3 benches/logic.py` (doc/logic.md) |
+| logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `python3 benches/logic.py` |
+| logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.559 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `python3 benches/flow.py` (doc/flow.md) |
+| logic_hold_slack, worse of the two corners (ns) | 0.076 | | | 0 min | the same run |
 | logic_route: routing DRC and antenna violations | 0 | | | 0 | the same run |
 | monitor_error | not in CI | | | 1 max | signoff/pending |
 
@@ -78,7 +78,7 @@ Each figure names the run that made it and says where it comes from: the schemat
 | 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
 | 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
 
-In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.64 to 0.80 % from the endpoint gain at tt and ff and 0.33 to 0.55 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. Each run ends within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.60 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps.
+In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.64 to 0.80 % from the endpoint gain at tt and ff and 0.33 to 0.55 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. Each run ends within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.60 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. A channel write moves the gain with the period (doc/logic.md, Gain at a channel change), and in the model's change from 799 to 402.5 MHz and back the worst spur over the 4096 cycles before 200 us after each write is -49.6, -46.1 and -55.3 dBc at tt, ss and ff, against -2 dBc with the gain left where the LMS had it (`python3 -m venfracsynth.model channel` on the extracted DTC's parameters, doc/model.md, Channel change). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps.
 
 ### Closed-loop runs (schematics with the extracted DTC)
 
@@ -108,6 +108,7 @@ Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png
 | `make osc`, `make duty`, `make pfd_pump`, `make dtc`, `make power` | one bench at `CORNER` |
 | `make blocks CORNER=tt` | the block benches, then the model's parameters at the corner in build/params/tt.json |
 | `make model CORNER=tt RATIO=15.98` | the model bench: bandwidth and phase margin of every channel, LMS convergence, spur, jitter estimate at tt, and the step response against the last loop run at the corner |
+| `make channel-change CORNER=tt` | the model's channel change from 799 to 402.5 MHz and back on build/params/tt.json (or PARAMS=path), with the spur 200 us after each write |
 | `make logic` | the logic's reset test and cocotb bench in Icarus, then the OpenROAD flow |
 | `make flow` | the logic through the kit's stock OpenROAD flow on sky130hd into build/flow, with its slack, violations and power (doc/flow.md) |
 | `make datasheet` | doc/datasheet.md from the last `make signoff` (tools/datasheet.py); no PDF is made, because the machine has no stock Markdown-to-PDF tool |

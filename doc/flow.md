@@ -60,32 +60,32 @@ The sign path is timed as a synchronous path because the LMS and the offset loop
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/venfracsynth.toml flow --corner tt` on the present RTL, on one thread. Timing is OpenSTA's in the flow's final stage, on the routed layout with OpenRCX parasitics, one corner at a time within the one session. Power is OpenSTA's report_power at 50 MHz on both clocks, with no simulated activity (its default activity at the inputs).
+The figures come from one run of `python3 benches/flow.py` on the present RTL, with the gain's move at a channel change (doc/logic.md), on one thread pinned to one core. Timing is OpenSTA's in the flow's final stage, on the routed layout with OpenRCX parasitics, one corner at a time within the one session. Power is OpenSTA's report_power at 50 MHz on both clocks, with no simulated activity (its default activity at the inputs).
 
 | Figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.4046 | 5.8513 |
-| worst hold slack (ns) | 0.4775 | 0.1014 |
-| power (mW) | 3.270 | 4.750 |
+| worst setup slack (ns) | 0.5591 | 5.8425 |
+| worst hold slack (ns) | 0.2997 | 0.0763 |
+| power (mW) | 4.100 | 5.950 |
 
 | Figure | Value |
 |---|---|
-| flow.setup_slack_ns | 0.4046 |
-| flow.hold_slack_ns | 0.1014 |
+| flow.setup_slack_ns | 0.5591 |
+| flow.hold_slack_ns | 0.0763 |
 | routing DRC violations | 0 |
 | antenna violations (nets) | 0 |
 | flow.violations | 0 |
-| flow.power_mw (the larger corner) | 4.750 |
-| cells, without fill and tap cells | 2918: 540 flip-flops, 1828 gates, 187 inverters, 250 buffers from timing repair (142 of them hold delay cells), 78 clock buffers, 35 clock inverters |
-| cell area | 31 921 um^2 in a core of 69 907 um^2 (die 267.8 um square) |
-| CPU | 1173 s |
-| wall time | 1193 s |
+| flow.power_mw (the larger corner) | 5.950 |
+| cells, without fill and tap cells | 3493: 571 flip-flops, 2302 gates, 218 inverters, 280 buffers from timing repair (58 of them hold delay cells), 86 clock buffers, 35 clock inverters, 1 antenna diode |
+| cell area | 36 999 um^2 in a core of 82 110 um^2 (die 289.9 um square) |
+| CPU | 541 s |
+| wall time | 542 s |
 
-The tightest setup path is the half-period path from sign_captured through the offset loop's tally to trim[7] at the slow corner. Its data take 7.88 ns from the capture register's clock pin, and the fb edge reaches trim[7] 9.88 ns after the falling clk_ref edge reaches sign_captured, from which 1.3 ns of uncertainty and 0.29 ns of setup are taken. Hold is tightest at the fast corner, where the repair stops near its 0.1 ns margin. Of the 142 hold delay cells, 67 sit on paths from the input ports, which the SDC lets change right at the clk_ref edge while the registers take their clock about 1.3 ns later through the tree. The others are on paths between registers. The bench prints the worse corner of each slack, the sum of the routing DRC entries and the antenna nets, and the larger power.
+The tightest setup path is the half-period path from sign_captured through the offset loop's tally to trim[6] at the slow corner. Its data take 7.97 ns from the capture register's clock pin, and the fb edge reaches trim[6] 10.13 ns after the falling clk_ref edge reaches sign_captured, from which 1.3 ns of uncertainty and 0.30 ns of setup are taken. The registered log of the channel and the gain's move have more slack than that path. Hold is tightest at the fast corner, on the removal check from the fb-side reset synchroniser (fb_reset_sync) to the edge counter's binary register, which the repair leaves under its 0.1 ns margin. The bench prints the worse corner of each slack, the sum of the routing DRC entries and the antenna nets, and the larger power.
 
-The machine ran six to seven other jobs on its eight cores during that run. The same flow, which gives the same layout and figures, took 844 s of CPU with four other jobs running, and a later `make flow` at a load of about six gave the same figures in 1256 s of CPU and 1371 s of wall time, so the CPU time of a run depends on the load by up to half.
+In the run before the channel change's logic (2918 cells, setup 0.4046 ns and hold 0.1014 ns), the repair placed 142 hold delay cells, 67 of them on paths from the input ports, which the SDC lets change right at the clk_ref edge while the registers take their clock about 1.3 ns later through the tree. That run took 1173 s of CPU with six to seven other jobs on the machine's eight cores, 844 s with four, and a later `make flow` at a load of about six took 1256 s, so the CPU time of a run depends on the load by up to half. A first run with the gain's move in one fb period missed setup by 2.26 ns (doc/failures/logic-retune-setup.md).
 
-The logic's power exceeds the 1 mW that the architecture budgets for it. At either corner the flip-flops take 37 to 38 % of it and the clock tree 27 %, and the flip-flops' share is mostly spent on the clock edges, which come at 50 MHz whatever the data do. The typical corner was not run, and its power should lie between the two.
+The logic's power exceeds the 1 mW that the architecture budgets for it. At either corner the flip-flops take 31 to 32 % of it, the clock tree 22 to 23 % and the gates 46 %. The flip-flops' share is mostly spent on the clock edges, which come at 50 MHz whatever the data do, and the default activity also toggles the log of the channel, whose inputs change only at a channel write. The typical corner was not run, and its power should lie between the two.
 
 ## Bench
 
@@ -96,4 +96,4 @@ benches/flow.py exits non-zero when the flow stops, when a report is missing, or
 - The logic has no signoff configuration of kind block, so the flow's own timing is the only timing of the layout. It was run at the slow and fast kit views and not at the typical one.
 - The flow's `make lvs` fails as installed, so the routed layout has no LVS. KLayout's DRC of the GDS is not run either, and the violations count only the detailed router's DRC and the antenna checker.
 - Power uses OpenSTA's default activity. No simulation of the logic annotates it.
-- The half-period path from sign_captured is the tightest in the logic, with 0.40 ns at the slow corner. It runs through the offset loop's 10-bit tally, its threshold compare and the 8-bit trim step in one fb cycle, and the RTL was left as it is.
+- The half-period path from sign_captured is the tightest in the logic, with 0.56 ns at the slow corner. It runs through the offset loop's 10-bit tally, its threshold compare and the 8-bit trim step in one fb cycle, and the RTL was left as it is.

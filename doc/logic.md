@@ -103,7 +103,7 @@ The other rules are shared exactly with the model's replica (venfracsynth.model.
 - The sign s(k) of edge k is captured on the falling reference edge after it and used at fb edge k+1 together with h(k).
 - The sign-LMS updates only on fractional channels (frac other than 0 and 2^16), with the LMS enabled and |h(k)| above 24. The 23-bit weight g rises by 2^9 when s(k) equals (h(k) > 0) and falls by 2^9 otherwise, saturating at 0 and 2^23 - 1, and the gain code is g[22:14].
 - cal_fail is set on the 2^14-th consecutive LMS update whose new gain code is 0 or 511, and stays set until reset or a preset load.
-- A channel that arrives from the clk_ref domain (arrived high) moves the weight on that edge by 2^10 (L(N') - L(N)), saturating at 0 and 2^23 - 1, where N' is the channel of the edge before and N the new one. L is round(4096 ln n) at the integer ratios n = 8 to 16, interpolated linearly over frac[15:8], so the gain code moves by 256 ln(N'/N) within half a code. The move clears the count of updates at a rail, leaves cal_fail as it is and takes the place of that edge's LMS update. The first channel after reset or enable leaves the preset alone.
+- A channel that arrives from the clk_ref domain (arrived high on its first edge) moves the weight on the edge after by 2^10 (L(N') - L(N)), saturating at 0 and 2^23 - 1, where N' is the channel before and N the new one. L is round(4096 ln n) at the integer ratios n = 8 to 16, interpolated linearly over frac[15:8] and registered on every edge, so the gain code moves by 256 ln(N'/N) within half a code. The move clears the count of updates at a rail, leaves cal_fail as it is and takes the place of that edge's LMS update. The first channel after reset or enable leaves the preset alone. The log is registered because the table, the product and the move missed setup by 2.26 ns at the slow corner in one period (doc/failures/logic-retune-setup.md).
 - The offset loop sums s as +1 or -1 over windows of 256 fb edges. At the end of a window a sum of +16 or more lowers trim by one (an earlier sampling edge), and a sum of -16 or less raises it, saturating at 0 and 255.
 
 After reset the high-pass starts from r = -128 and h = 0, and gain and trim take their presets on the first fb edge. While load is high they take the presets on every edge. Integer channels leave the gain untouched, so the static sense offset cannot drive it into a rail (DR-3).
@@ -142,7 +142,7 @@ The fb_domain module is also the logic of the transistor loop's d_cosim, which t
 | lms_en, offset_en | in | 1, 1 | synchronised inside, two fb edges of latency |
 | gain_preset, trim_preset | in | 9, 8 | presets |
 | load | in | 1 | synchronous to fb; high makes gain and trim take the presets |
-| arrived | in | 1 | synchronous to fb; high for the edge after nint and frac took a new channel, which moves the gain with the period |
+| arrived | in | 1 | synchronous to fb; high for the first edge of a new channel on nint and frac, and the edge after it moves the gain with the period |
 | p, s, code | out | 4, 1, 8 | divider counts and DTC code |
 | gain, trim | out | 9, 8 | DTC gain code and sense trim code |
 | cal_fail | out | 1 | calibration failure |
@@ -217,16 +217,16 @@ Slips were planted on copies of the RTL, each copy marked as a deliberate test b
 
 ## Results
 
-The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json, which the model bench measured on the schematics of the present ring, with the pump's rail currents and the ring beyond the window added. They are from one run of `make logic` (benches/logic.py) from the project's root on one core. The cell count is from one run of `make synth` on the same RTL.
+The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json, which the model bench measured on the schematics of the present ring, with the pump's rail currents and the ring beyond the window added. They are from one run of `python3 benches/logic.py` from the project's root on one core, on the RTL with the gain's move at a channel change. The cell count is from one run of `make synth` on the same RTL.
 
 | Figure | Value | Run |
 |---|---|---|
 | reset_unknowns | 0 of 642 bits | benches/logic.py |
 | cases | 27 | benches/logic.py |
 | failures | 0 | benches/logic.py |
-| CPU, reset test and all cases | 86 s | benches/logic.py |
-| Cells after synthesis | 2793, of which 555 flip-flops (9 on the falling clk_ref edge) | make synth |
-| Area after synthesis | 28688 um^2 | make synth |
+| CPU, reset test and all cases | 90 s | benches/logic.py |
+| Cells after synthesis | 2842, of which 569 flip-flops (9 on the falling clk_ref edge) | make synth |
+| Area after synthesis | 29163 um^2 | make synth |
 
 | Case | Result | Figures |
 |---|---|---|

@@ -112,7 +112,7 @@ The plant leaves out the pump's current mismatch beyond its offset, the ripple t
 | LMS | on fb edge k + 1, with sign s_k and h_k: the 23-bit weight moves by 2^9, up when s_k equals (h_k > 0), only on fractional channels and when \|h_k\| exceeds LMS_THRESHOLD (THRESHOLD_VALUE); gain = weight[22:14] |
 | cal_fail | the gain at 0 or 511 for 2^14 consecutive updates |
 | offset loop | sum of +1 (fb early) and -1 over 256 edges; +16 or more steps trim down, -16 or less steps it up |
-| channel change | `FbLogic.change(nint, frac)` gives the next edge the new channel and moves the weight on it by 2^10 (L(N') - L(N)), L = 256 x 16 ln N held at the integer ratios and interpolated over frac[15:8] (CHANNEL_LOG, `channel_log`, `retuned_weight`) |
+| channel change | `FbLogic.change(nint, frac)` gives the next edge the new channel and moves the weight on the edge after by 2^10 (L(N') - L(N)), L = 256 x 16 ln N held at the integer ratios and interpolated over frac[15:8] (CHANNEL_LOG, `channel_log`, `retuned_weight`) |
 
 `model.LoopRun` closes the plant and the logic edge by edge. At fb edge k the plant compares it with reference edge k, the logic updates with the sign of edge k - 1, the next divider edge is placed with the modulus read after fb edge k - 1, and fb edge k + 1 follows it by the DTC delay of the new code.
 
