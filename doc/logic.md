@@ -128,7 +128,7 @@ The DAC's unit-count law, (230 + g)/(741 - g), rises by 0.41 to 0.57 % a code, a
 | Schematic DTC, the law: gain error after the write (%) | -10.0, +11.6 | -11.7, +12.2 | -12.2, +14.5 |
 | Schematic DTC, the law: spur before 200 us (dBc) | -56.8, -48.2 | -57.2, -35.9 | -60.2, -29.2 |
 
-The runs are `python3 -m venfracsynth.model channel PARAMS [period | law | none]` (doc/model.md, Channel change), on the params.json of `MODEL_STAGE=params signoff sim signoff/venfracsynth.toml model --corner C --out build/signoff/params.C` (extracted DTC) and on tests/cases/params_C.json (schematic DTC), one process at a time. Each figure is from the model, not the RTL, though the model's replica moves the weight bit for bit as the RTL does. The way up to 799 MHz sets the worst figures at tt and ss, because there the LMS updates only after each wrap and a gain error shows as a spur at 1 MHz inside the loop's bandwidth. Its spur at ss, -46.1 dBc, is also what the same run gives with the gain moved along the plant's own full scale (`table`), so it is the spur that the LMS settles to at 799 MHz on that DAC sample. A larger LMS step that shrinks as the gain converges was not built, because the moved gain meets the spur limit at every corner and the LMS step also sets the dither of the gain code at 799 MHz (doc/failures/model-lms-dither.md).
+The runs are `python3 -m venfracsynth.model channel PARAMS [period | law | table | none]` (doc/model.md, Channel change), on the params.json of `MODEL_STAGE=params signoff sim signoff/venfracsynth.toml model --corner C --out build/signoff/params.C` (extracted DTC) and on tests/cases/params_C.json (schematic DTC), one process at a time. Each figure is from the model, not the RTL, though the model's replica moves the weight bit for bit as the RTL does. The way up to 799 MHz sets the worst figures at tt and ss, because there the LMS updates only after each wrap and a gain error shows as a spur at 1 MHz inside the loop's bandwidth. Its spur at ss, -46.1 dBc, is also what the same run gives with the gain moved along the plant's own full scale (`table`), so it is the spur that the LMS settles to at 799 MHz on that DAC sample. A larger LMS step that shrinks as the gain converges was not built, because the moved gain meets the spur limit at every corner and the LMS step also sets the dither of the gain code at 799 MHz (doc/failures/model-lms-dither.md).
 
 The fb_domain module is also the logic of the transistor loop's d_cosim, which ties arrived low and steps frac directly.
 
