@@ -12,6 +12,7 @@ module fb_domain (
     input  logic [8:0]  gain_preset,
     input  logic [7:0]  trim_preset,
     input  logic        load,
+    input  logic        arrived,
     output logic [3:0]  p,
     output logic        s,
     output logic [7:0]  code,
@@ -93,6 +94,73 @@ module fb_domain (
     assign at_rail = weight_next[22:14] == 9'd0 || weight_next[22:14] == 9'd511;
     assign gain    = weight[22:14];
 
+    // the DTC's full scale must follow the period, and it rises by close to 1/256 a gain code, so a
+    // new channel moves the code by 256 ln(N_before / N). ln N is held in 1/16 of a code,
+    // round(4096 ln n) at n = 8 to 16, and interpolated over the top eight bits of frac.
+    function automatic logic [13:0] integer_log(input logic [4:0] ratio);
+        case (ratio)
+            5'd9:    return 14'd9000;
+            5'd10:   return 14'd9431;
+            5'd11:   return 14'd9822;
+            5'd12:   return 14'd10178;
+            5'd13:   return 14'd10506;
+            5'd14:   return 14'd10810;
+            5'd15:   return 14'd11092;
+            5'd16:   return 14'd11357;
+            default: return 14'd8517;
+        endcase
+    endfunction
+
+    function automatic logic [8:0] log_step(input logic [4:0] ratio);
+        case (ratio)
+            5'd9:    return 9'd431;
+            5'd10:   return 9'd391;
+            5'd11:   return 9'd356;
+            5'd12:   return 9'd328;
+            5'd13:   return 9'd304;
+            5'd14:   return 9'd282;
+            5'd15:   return 9'd265;
+            5'd16:   return 9'd0;
+            default: return 9'd483;
+        endcase
+    endfunction
+
+    logic [4:0]         ratio_floor;
+    logic [16:0]        log_share;
+    logic [13:0]        log_channel;
+    logic [13:0]        log_previous;
+    logic signed [14:0] log_change;
+    logic signed [24:0] retuned_sum;
+    logic [22:0]        weight_retuned;
+    logic               channel_held;
+    logic               retune;
+
+    assign ratio_floor = {1'b0, nint} + {4'd0, frac[16]};
+    assign log_share   = frac[15:8] * log_step(ratio_floor);
+
+    // the log is registered, and the gain moves on the edge after the channel's arrival, because
+    // the table, the product and the move do not fit one fb period at the slow corner
+    always_ff @(posedge fb or negedge reset_fb_n) begin
+        if (!reset_fb_n) begin
+            log_channel  <= '0;
+            log_previous <= '0;
+            channel_held <= 1'b0;
+            retune       <= 1'b0;
+        end else begin
+            log_channel  <= integer_log(ratio_floor) + 14'(log_share[16:8]);
+            log_previous <= log_channel;
+            channel_held <= channel_held || arrived;
+
+            // the first channel after reset is the one that the presets belong to
+            retune <= arrived && channel_held;
+        end
+    end
+
+    assign log_change  = $signed({1'b0, log_previous}) - $signed({1'b0, log_channel});
+    assign retuned_sum = $signed({2'b00, weight}) + $signed({log_change, 10'd0});
+    assign weight_retuned = retuned_sum < 0 ? '0
+                          : retuned_sum > $signed({2'b00, GAIN_MAX}) ? GAIN_MAX : retuned_sum[22:0];
+
     // the presets are taken on the first edge after reset, since a reset value must be a constant
     always_ff @(posedge fb or negedge reset_fb_n) begin
         if (!reset_fb_n) take_presets <= 1'b1;
@@ -108,6 +176,9 @@ module fb_domain (
             weight     <= {gain_preset, 14'd0};
             rail_count <= '0;
             cal_fail   <= 1'b0;
+        end else if (retune) begin
+            weight     <= weight_retuned;
+            rail_count <= '0;
         end else if (update) begin
             weight <= weight_next;
             if (!at_rail)
