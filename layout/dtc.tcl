@@ -899,7 +899,7 @@ proc chain::fb_driver {g x0} {
 
 proc chain::kind_of {name} {
     if {$name eq "fine"} {return fine}
-    if {$name in {lead dum}} {return dum}
+    if {$name in {head dum}} {return dum}
     return coarse
 }
 
@@ -924,7 +924,7 @@ proc dtc_chain {} {
     set pitch [dict get $g pitch]
     set w [expr {$pitch / $columns}]
     # a dummy cell on each end, so the first and last coded cells are driven and loaded alike
-    set order {lead c7a c6a c7b fine c5 c7c c6b c7d dum}
+    set order {head c7a c6a c7b fine c5 c7c c6b c7d dum}
     set cells [llength $order]
     set x_array [expr {2 * $ring + $cells * $pitch}]
     set x_right [expr {$ring + $cells * $pitch + $::chain::fb_width}]

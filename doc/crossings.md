@@ -74,7 +74,7 @@ The static phase error holds at every crossing. The bench's start-up figure, the
 
 ### Ring and combiner
 
-These runs are of the ring as redrawn for flicker noise (resistor-fed fixed current and degenerated mirrors, commit 8c7a759), with the lead's runs of `python3 tools/crossings.py run CROSSING osc` and `duty`.
+These runs are of the ring as redrawn for flicker noise (resistor-fed fixed current and degenerated mirrors, commit 8c7a759), with runs of `python3 tools/crossings.py run CROSSING osc` and `duty`.
 
 | Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
 |---|---|---|---|---|---|

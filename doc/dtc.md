@@ -19,18 +19,18 @@ The chain has ten identical current-starved cells. Each cell is a pMOS starving 
 
 | Cell | Code load (units) |
 |---|---|
-| lead | none, 32-unit off switch |
+| head | none, 32-unit off switch |
 | fine | code0..code4 as 1, 2, 4, 8, 16, plus one off switch so its junctions match the others |
 | c5 | code5, 32 |
 | c6a, c6b | code6, 32 each |
 | c7a..c7d | code7, 32 each |
 | dum | none, 32-unit off switch |
 
-The cells fire in the order lead c7a c6a c7b fine c5 c7c c6b c7d dum. The common-centroid order puts the cells of each bit around the middle of the chain. The dummy cell after the last coded cell gives it the same load as the others, and the one ahead of the first coded cell gives c7a a cell's output edge on its fire switch and starts it well after the clear has let go. Without the lead cell, c7a counted about 1 % short in the extraction, where `in0` crosses the block and the clear's track runs along the chain. Three inverters follow each ramp because with one, a loaded cell slowed the start of the next cell and the bits were no longer additive (doc/failures has the cases met).
+The cells fire in the order head c7a c6a c7b fine c5 c7c c6b c7d dum. The common-centroid order puts the cells of each bit around the middle of the chain. The dummy cell after the last coded cell gives it the same load as the others, and the one ahead of the first coded cell gives c7a a cell's output edge on its fire switch and starts it well after the clear has let go. Without the head cell, c7a counted about 1 % short in the extraction, where `in0` crosses the block and the clear's track runs along the chain. Three inverters follow each ramp because with one, a loaded cell slowed the start of the next cell and the bits were no longer additive (doc/failures has the cases met).
 
 ## Start and clear
 
-A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through an 8 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the lead cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. The clear driver is 6/6 um, because with a weaker one the clear was still partly on while the first cell's ramp began, and the first cell's code load counted about 4 % short (doc/failures/dtc-first-cell-clear-release.md). Three inverters after `fb` (the reset path) reset the latch, which asserts the clear and holds every cell cleared until the next `div` edge.
+A rising edge of `div` makes a short pulse (three long-channel inverters and a NAND) that sets a NAND latch. While the latch is reset, a clear signal holds every `x` at ground through an 8 um nMOS in each cell. Setting the latch releases the clear through one inverter and starts the head cell through three, so the clear lets go first, and the chain then runs to the end whatever the width of the `div` pulse. The clear driver is 6/6 um, because with a weaker one the clear was still partly on while the first cell's ramp began, and the first cell's code load counted about 4 % short (doc/failures/dtc-first-cell-clear-release.md). Three inverters after `fb` (the reset path) reset the latch, which asserts the clear and holds every cell cleared until the next `div` edge.
 
 The reset path sets how long `fb` stays high, and the sense flip-flop samples the level of `fb` with the trim-delayed reference (doc/pfd.md). An `fb` edge that comes earlier than the pulse width before the sampling edge has fallen again when the flip-flop decides, and reads as late. The loop's frequency step drives `fb` up to 1.18 ns early, so the pulse must last at least 2 ns at ff (doc/failures/loop-sense-short-fb-pulse.md). The second and third inverters are therefore slow only in the direction that resets the latch: r2 has a 0.42/2 um pull-up and rst_b a 0.42/3 um pull-down, while their other devices are short.
 
@@ -84,7 +84,7 @@ The DAC's units are two-finger islands (source, drain, source) of 6.72/3 um, 29 
 |---|---|
 | whole block, every wire (signoff's dtc.wiring_fF) | 8298 |
 | each coded cell's x | 35.7 to 35.9 |
-| x of the lead and dummy cells | 33.1 |
+| x of the head and dummy cells | 33.1 |
 | each coarse code net (32 units) | 46.6 |
 | fine code nets, bits 0 and 4 | 1.41, 23.5 |
 | clear | 90.9 |
@@ -182,13 +182,13 @@ The table compares the extraction with the schematic of the same circuit, withou
 | power at 50 MHz (mW) | 0.810 | 0.494 | 0.924 | 0.561 | 0.746 | 0.446 |
 | CPU a run (s) | 45 | 75 | 52 | 48 | 52 | 77 |
 
-The extraction's loads are heavier than the schematic's. Each code unit carries about 1.46 fF of wiring over its 2.76 fF and each `x` about 36 fF, so the sources run harder for the same LSB, and the mirror (1:67) puts the extraction's 799 MHz code near 106 and leaves the schematic's near 200. The first cell no longer counts short (bit 7 at 0.989 to 0.998 times four times bit 5, against 0.989 to 0.995 before the lead cell), and the delay no longer follows the codes fired before. Every run but the extraction at ff stops on its check, because the single fine codes lie below the weights of the others, by 0.5 to 0.6 LSB in the extraction and 0.8 to 1.5 LSB in the schematic, whose lighter `x` makes the start's charge from node a count for more (doc/failures/dtc-source-area-drain-charge.md). The INL figures are those printed before the failure. The CPU figures come from a machine with 5 to 9 simulations on its 8 cores.
+The extraction's loads are heavier than the schematic's. Each code unit carries about 1.46 fF of wiring over its 2.76 fF and each `x` about 36 fF, so the sources run harder for the same LSB, and the mirror (1:67) puts the extraction's 799 MHz code near 106 and leaves the schematic's near 200. The first cell no longer counts short (bit 7 at 0.989 to 0.998 times four times bit 5, against 0.989 to 0.995 before the head cell), and the delay no longer follows the codes fired before. Every run but the extraction at ff stops on its check, because the single fine codes lie below the weights of the others, by 0.5 to 0.6 LSB in the extraction and 0.8 to 1.5 LSB in the schematic, whose lighter `x` makes the start's charge from node a count for more (doc/failures/dtc-source-area-drain-charge.md). The INL figures are those printed before the failure. The CPU figures come from a machine with 5 to 9 simulations on its 8 cores.
 
 The figures before this drawing (the first cell short, the fine codes off by up to 0.96 LSB, the worst INL 1.35, 1.66 and 1.96 LSB at ss, tt and ff without mismatch) are in signoff/attempts/dtc_inl.md. Under mismatch the row's figures come from CI (signoff/dtc.toml, 8 samples at each corner), and the record gives the runs made while drawing.
 
 ### Gain range in a reference period
 
-The gain deck run on the extraction at ss, codes 0, 0, 255 and 0 at one gain code each, gave the times below from the `div` edge of the code-255 period to the fall of `fb` (`venfracsynth.dtc.sweep` with signoff's ss header, outside signoff). The first drawing's extraction is the netlist of the runs before the lead cell.
+The gain deck run on the extraction at ss, codes 0, 0, 255 and 0 at one gain code each, gave the times below from the `div` edge of the code-255 period to the fall of `fb` (`venfracsynth.dtc.sweep` with signoff's ss header, outside signoff). The first drawing's extraction is the netlist of the runs before the head cell.
 
 | ss, code 255 | gain 320 | gain 352 | gain 384 | gain 416 |
 |---|---|---|---|---|
@@ -197,7 +197,7 @@ The gain deck run on the extraction at ss, codes 0, 0, 255 and 0 at one gain cod
 | full scale (ns), first drawing | 2.73 | 3.12 | 3.58 | 4.13 |
 | `fb` falls after `div` (ns), first drawing | 15.43 | 16.04 | 16.76 | 17.60 |
 
-At a given time of the fall the full scale is the same in both (4.13 ns at 17.6 ns), and at the 2.5 ns of 400 MHz `fb` falls about 15.2 ns after `div` (15.1 ns before), both read between the measured codes. The gain curve of the larger sources is steeper, so the lead cell's delay costs no time at a given full scale, and up to gain 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale where it spanned 4.0 to 4.9.
+At a given time of the fall the full scale is the same in both (4.13 ns at 17.6 ns), and at the 2.5 ns of 400 MHz `fb` falls about 15.2 ns after `div` (15.1 ns before), both read between the measured codes. The gain curve of the larger sources is steeper, so the head cell's delay costs no time at a given full scale, and up to gain 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale where it spanned 4.0 to 4.9.
 
 The subsections that follow record earlier states of the circuit, each named where it is given: the schematic before the clear devices were widened and the mirror raised, and the first drawing with its enlarged fb driver. The gain DAC's steps under mismatch include this drawing's.
 
@@ -355,9 +355,9 @@ Earlier runs on the same extraction with device bypass on in both loop decks, ma
 
 ## Limits
 
-The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Over the 24 mismatch samples of the drawing as it stands, the worst INL is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with one sample over 1 LSB at ff, but 15 of the 24 runs stop on the bench's 0.5 LSB check, nearly all because the single fine codes lie 0.5 to 0.9 LSB below the weights of the other codes, so signoff measures no value there. Without mismatch the drawing's systematic error is now small (0.56, 0.73 and 0.37 LSB). The lead cell, the shielded `vbp` and its 12 pF of decoupling removed the first cell's shortfall and the drift of `vbp` with the codes fired, and the starving sources at four times the area halved the spread of the bit weights. The larger sources carry more charge on node a into `x` at each start, which is the likely cause of the fine codes' disagreement (doc/failures/dtc-source-area-drain-charge.md). The watching inverter still spreads its trip point by about 1.1 %. A larger one needs a cut switch that turns the fire path off during the clear at full gate drive (an nMOS on the `x` side with an inverted clear), which was not drawn (doc/failures/dtc-cut-switch-drive.md).
+The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Over the 24 mismatch samples of the drawing as it stands, the worst INL is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with one sample over 1 LSB at ff, but 15 of the 24 runs stop on the bench's 0.5 LSB check, nearly all because the single fine codes lie 0.5 to 0.9 LSB below the weights of the other codes, so signoff measures no value there. Without mismatch the drawing's systematic error is now small (0.56, 0.73 and 0.37 LSB). The head cell, the shielded `vbp` and its 12 pF of decoupling removed the first cell's shortfall and the drift of `vbp` with the codes fired, and the starving sources at four times the area halved the spread of the bit weights. The larger sources carry more charge on node a into `x` at each start, which is the likely cause of the fine codes' disagreement (doc/failures/dtc-source-area-drain-charge.md). The watching inverter still spreads its trip point by about 1.1 %. A larger one needs a cut switch that turns the fire path off during the clear at full gate drive (an nMOS on the `x` side with an inverted clear), which was not drawn (doc/failures/dtc-cut-switch-drive.md).
 
-The figures of the clock generator's benches in this section and under Results, In the clock generator's benches, come from the earlier drawings, before the lead cell, the shielded `vbp` and the larger sources.
+The figures of the clock generator's benches in this section and under Results, In the clock generator's benches, come from the earlier drawings, before the head cell, the shielded `vbp` and the larger sources.
 
 With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve and INL with 15 dB or more to spare (Results, In the clock generator's benches). Two items of the extraction in the loop remain on signoff/pending as dtc_in_loop. The spur runs still take the gain DAC's one-code steps under mismatch from the schematic (tt and ss, measured before the mirror went to 1:71), because the `--gain-mismatch` mode cannot measure the extraction's gain codes above 256 (below). And the model's LMS ends 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, where the schematic's runs ended within 0.21 %. That is the gain at which the sign-LMS balances with the extraction's INL, so the figure follows the INL and not the calibration's convergence. No row reads it and no run raised cal_fail.
 

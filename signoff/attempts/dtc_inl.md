@@ -105,7 +105,7 @@ Every run below simulates the extraction of the drawn DTC (doc/dtc.md, Simulated
 
 ### Attempt 1: the drawing's systematic error
 
-Change: a dummy delay cell (`lead`, drawn as the dummy cell after the last coded cell) fires ahead of c7a, so the first coded cell starts from a cell's output and long after the clear has let go. `vbp` moved to the top track of the chain behind a vdd shield track, a vdd shield lane runs between the clear lane and the `vbp` lane in each cell, and 50 MIM units of 10 x 10 um (10.4 pF) over the gain DAC's unit array raise the decoupling of `vbp` from 1.6 to 12 pF (doc/failures/dtc-vbp-code-kicks.md). The starving sources stay at 40 x 1/0.15 um and the diode at 0.56/0.15 um.
+Change: a dummy delay cell (`head`, drawn as the dummy cell after the last coded cell) fires ahead of c7a, so the first coded cell starts from a cell's output and long after the clear has let go. `vbp` moved to the top track of the chain behind a vdd shield track, a vdd shield lane runs between the clear lane and the `vbp` lane in each cell, and 50 MIM units of 10 x 10 um (10.4 pF) over the gain DAC's unit array raise the decoupling of `vbp` from 1.6 to 12 pF (doc/failures/dtc-vbp-code-kicks.md). The starving sources stay at 40 x 1/0.15 um and the diode at 0.56/0.15 um.
 
 The fine cell's fixed load was left as drawn. Copies of the first extraction outside the project, with the wiring from the code nets to `vbp` moved to vss and the bench run by hand, made the fine bits additive and took the INL at ff from 1.84 to 0.57 LSB, where moving the clear's wiring alone changed nothing. The fine bits' disagreement came from the code lines' kicks on `vbp`, not from the fine cell's ramp.
 
