@@ -24,7 +24,7 @@ Taking the operating point with the ring and dividers left free, and bypass on, 
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` (out folder build/signoff/ext_power_tt) with the DTC's extraction and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads). The second held pass ran at 799.89 MHz (vctrl 0.7765 V, band 13, gain code 101). Over the window the largest phase error was 2.5 ps, every division cycle counted 16 and the output averaged 800.01 MHz.
+The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` (out folder build/signoff/power_tt) with the extraction of the DTC as it is now drawn (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources) and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads). The second held pass ran at 800.10 MHz (vctrl 0.7777 V, band 13, gain code 106). Over the window the largest phase error was 22.5 ps, every division cycle counted 16 and the output averaged 800.10 MHz.
 
 | Block | Power (mW) | Budget (mW) |
 |---|---|---|
@@ -34,24 +34,24 @@ The figures come from one run of `signoff sim signoff/venfracsynth.toml power --
 | prescaler | 0.069 | |
 | counters | 0.073 | |
 | divider | 0.142 | 0.2 |
-| DTC, extracted (code 0, gain code 101) | 0.645 | 0.8 |
+| DTC, extracted (code 0, gain code 106) | 0.732 | 0.8 |
 | pump | 0.290 | |
-| PFD and sense flip-flop | 0.092 | |
+| PFD and sense flip-flop | 0.089 | |
 | bias | 0.077 | |
 | refbuf | 0.007 | |
 | filter (preset off) | 0.000 | |
-| pump, PFD, buffer and bias | 0.466 | 0.5 |
+| pump, PFD, buffer and bias | 0.462 | 0.5 |
 | monitor | absent | off |
 | logic, from the flow (slow, fast kit corners) | 3.270, 4.750 | 1 |
-| total | 3.729 | 22 (limit) |
+| total | 3.812 | 22 (limit) |
 
-Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 258 s of CPU by its own count, of which 62 s went to the presets and 196 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns, and signoff sim took 280 s of CPU and 4.7 minutes of wall time on a machine running about 5 simulations on its 8 cores. The same bench on the DTC's schematic, before its clear devices were widened and its mirror raised to 1:71, gave 3.694 mW with 0.613 mW in the DTC, and on the ring before its redraw 3.752 mW.
+Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 161 s of CPU by its own count, of which 63 s went to the presets and 98 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns, and signoff sim took 182 s of CPU and 3.0 minutes of wall time on a machine running 4 to 6 simulations on its 8 cores. On the earlier drawing's extraction (out folder build/signoff/ext_power_tt, gain code 101) the same bench gave 3.729 mW in all with 0.645 mW in the DTC, and its second held pass ran at 799.89 MHz with a largest phase error of 2.5 ps in the window. The same bench on the DTC's schematic, before its clear devices were widened and its mirror raised to 1:71, gave 3.694 mW with 0.613 mW in the DTC, and on the ring before its redraw 3.752 mW.
 
 From the second held pass on, the operating point starts from every node of the pass before, because at tt the DTC's lengthened reset left dynamic gmin stepping failing from the bias guesses alone on the second pass.
 
 ## Not included
 
-- The logic's power comes from the OpenROAD flow's report (OpenSTA's report_power at 50 MHz on both clocks, with its default input activity, on the routed layout), 3.270 mW at the slow kit corner and 4.750 mW at the fast one in the flow bench's run (doc/flow.md). The power bench's total holds no logic, and the row is judged on that total. With the logic added the sum is about 8.4 mW at the fast corner's figure, within the 22 mW limit, but over the architecture's 1 mW share for the logic: 37 % of it is flip-flops and 27 % the clock tree.
+- The logic's power comes from the OpenROAD flow's report (OpenSTA's report_power at 50 MHz on both clocks, with its default input activity, on the routed layout), 3.270 mW at the slow kit corner and 4.750 mW at the fast one in the flow bench's run (doc/flow.md). The power bench's total holds no logic, and the row is judged on that total. With the logic added the sum is about 8.6 mW at the fast corner's figure, within the 22 mW limit, but over the architecture's 1 mW share for the logic: 37 % of it is flip-flops and 27 % the clock tree.
 - The monitor is not built and is absent from the deck. The bias's imon output drives no load.
 - The bench cells are outside the figure: the reference inverter, the output clock buffer's own supply, the tie cells, and the hold and sign inverters.
 - The DTC sits at code 0, which the 800 MHz channel holds. On a fractional channel the code sweeps and the DTC's power changes with it.
