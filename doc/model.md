@@ -24,7 +24,7 @@ venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, 
 
 The gain curve between the measured codes follows the DAC's unit-count shape, log((230 + g)/(741 - g)), with the measured residue interpolated. `venfracsynth/data/dtc_gain_steps.json`, when present, holds the DAC's one-code steps under mismatch at its carries, and each sample's steps replace the shape's there.
 
-tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of runs of the bench's parameter stage (MODEL_STAGE=params) on the present ring, with the limits below added, and each names its commands in its generator key. They serve the cocotb bench and the unit tests. Their DTC section was measured before the DTC's latch reset was lengthened. The model bench's runs below, on the lengthened DTC, give the same LSB within 0.02 % and an INL that differs by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff.
+tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of runs of the bench's parameter stage (MODEL_STAGE=params) on the present ring, with the limits below added, and each names its commands in its generator key. They serve the cocotb bench and the unit tests. Their DTC section was measured before the DTC's latch reset was lengthened. Runs of the model bench on the lengthened DTC's schematic gave the same LSB within 0.02 % and an INL that differed by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff.
 
 pump_rails and ring_outside are not part of `params.measure`, because only the logic bench's drift case needs them and they take 11 to 14 minutes of CPU a corner. `python3 -m venfracsynth.params --limits FILE` adds them to a parameter file at the corner of the signoff variables, taken from the run that wrote the file, and the generator key says so. When the files are measured again, the limits must be added again.
 
@@ -149,7 +149,7 @@ The bench runs two processes at a time. The band table runs beside the pump, DTC
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/ext_model_C), one corner at a time, each measuring its own parameters. The DTC is its extraction, with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's eight mismatch samples at tt and ss (the worst sample is given), whose steps were measured on the DTC's schematic (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt.
+Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/model_C), one corner at a time, each measuring its own parameters. The DTC is the extraction of its present drawing (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's one-code steps under mismatch measured on the same extraction, seven samples at tt and eight at ss (the worst sample is given), and the nominal DAC at ff, where none were measured (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt. At ss and ff it also listed the two jitter rows, which the limits set at tt only, as not measured, and so exited 1, although the bench printed every figure and ended normally.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -159,49 +159,53 @@ Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders bu
 | 600 MHz: bandwidth (MHz), margin (deg), band | 2.125, 60.7, 9 | 2.518, 59.3, 12 | 1.859, 58.4, 5 |
 | 800 MHz: bandwidth (MHz), margin (deg), band | 2.067, 60.8, 13 | 2.379, 59.8, 15 | 1.864, 58.5, 9 |
 | Channels with vctrl outside the window | 0 | 0 | 0 |
-| DTC preset gain, LSB (ps), base delay (ns) | 102, 4.891, 3.333 | 117, 4.894, 4.043 | 100, 4.882, 2.882 |
-| DTC INL, worst (LSB, code) | -1.38 (192) | -1.09 (192) | -1.84 (192) |
-| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | not within 60 000 | 59 579 (F = 0.30), 421 before the end | not within 60 000 |
-| LMS: final gain error, F = 0.98 and F = 0.30 (%) | 0.64 to 0.67, 0.67 | 0.33, 0.55 | 0.78 to 0.80, 0.65 to 0.66 |
-| LMS runs counted as not converged | 8 of 8 | 0 of 8 | 8 of 8 |
-| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 76 920, 271, 0.38 | 81 732, 295, 0.17 | not within 120 000, 273, 0.60 |
-| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 102, 0.41 | 1024, 117, 0.18 | not within 120 000, 102, 0.65 |
+| DTC preset gain, LSB (ps), base delay (ns) | 106, 4.892, 3.459 | 116, 4.902, 4.276 | 109, 4.899, 2.898 |
+| DTC INL, lowest and highest (LSB, code), largest check (LSB) | -0.12 (192), +0.56 (191), 0.60 | -0.50 (130), +0.73 (127), 0.62 | -0.12 (192), +0.37 (128), 0.47 |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | 14 978 (F = 0.98) | 11 697 (F = 0.98) | 18 901 (F = 0.98) |
+| LMS: final gain error, F = 0.98 and F = 0.30 (%) | +0.003 to +0.027, +0.000 to +0.004 | +0.014, +0.125 | -0.081 to -0.076, -0.033 to -0.025 |
+| LMS runs counted as not converged | 0 of 8 | 0 of 8 | 0 of 8 |
+| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 66 974, 252, -0.06 | 72 159, 273, -0.11 | 63 021, 246, -0.11 |
+| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 105, -0.13 | 1024, 115, -0.10 | 1024, 109, -0.06 |
 | cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
-| Worst spur within 25 MHz at 799 MHz (dBc) | -50.2 at 0.049 MHz (DAC sample 6) | -47.1 at 1.001 MHz (DAC sample 7) | -52.3 at 0.018 MHz (nominal DAC) |
-| Spur over the DAC samples, best to worst (dBc) | -52.1 to -50.2 | -49.2 to -47.1 | no samples |
-| Gain error and trim at the end of the spur run | +0.96 %, 130 | +0.41 %, 129 | +0.83 %, 128 |
+| Worst spur within 25 MHz at 799 MHz (dBc) | -47.9 at 0.501 MHz (DAC sample 3) | -49.9 at 0.998 MHz (DAC sample 5) | -47.9 at 0.501 MHz (nominal DAC) |
+| Spur over the DAC samples, best to worst (dBc) | -62.8 to -47.9 | -51.7 to -49.9 | no samples |
+| Gain error and trim at the end of the spur run | +0.27 %, 131 | +0.27 %, 129 | +0.13 %, 131 |
 | Jitter estimate, 10 kHz to 25 MHz (ps rms) | 11.78 | not run | not run |
-| CPU: parameters, model, jitter, whole bench (s) | 317, 67, 293, 677 | 327, 72, none, 399 | 493, 53, none, 546 |
-| CPU and wall time of signoff sim (min) | 11.8, 8.9 | 7.0, 4.6 | 9.4, 6.3 |
+| CPU: parameters, model, jitter, whole bench (s) | 238, 43, 178, 460 | 240, 45, none, 285 | 354, 35, none, 388 |
+| CPU and wall time of signoff sim (min) | 8.0, 7.3 | 5.1, 3.6 | 6.8, 4.5 |
 
-The convergence time in microseconds is the cycle count over 50 MHz (76 920 cycles are 1.54 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine running 4 to 6 simulations on its 8 cores.
+The convergence time in microseconds is the cycle count over 50 MHz (14 978 cycles are 300 us, and 72 159 cycles at 400.5 MHz are 1.44 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine with a load average of 4 to 8 on its 8 cores, the tt run beside the loop bench at tt.
 
-The spur at every corner lies 15 to 20 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run ends within 0.14 % of the gain at which its votes balance (below). The runs that the bench counts as not converged are those whose balance lies 0.59 % or more from the endpoint gain, and at ss the F = 0.30 runs, whose balance lies at +0.54 %, entered the 0.5 % band only 421 cycles before their end. On the DTC's schematic, whose INL stays within 0.7 LSB, the same bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
+The spur at every corner lies 16 to 18 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run converged within the 0.5 % band, and each ends within 0.08 % of the gain at which its votes balance (below). The loop sweep does not depend on the DTC, and its figures are those of the earlier drawing's runs to the last digit given.
+
+On the earlier drawing's extraction (out folders build/signoff/ext_model_C), whose INL bowed 1.1 to 1.8 LSB below its endpoint line at code 192, the same bench counted the eight LMS runs at tt and ff as not converged, with final errors of 0.64 to 0.80 %, and gave spurs of -50.2, -47.1 and -52.3 dBc with the schematic's gain DAC steps (doc/failures/model-lms-extracted-inl.md). On the DTC's schematic, whose INL stays within 0.7 LSB, the bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
 
 `MODEL_RATIO` (`make model RATIO=R`) moves only the spur run to the channel of ratio R, and the spur run starts from the 799 MHz preset gain whatever the channel. The LMS runs stay at the channels above. The 400.5 MHz end channel, from the same preset, is what DR-7 asks of the LMS at the bottom of the range.
 
 ### LMS against the DTC's INL
 
-The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from about 250 down to 225, where the extraction's INL lies 0.5 to 1.2 LSB below its endpoint line at tt (1.4 LSB at code 192), while the codes just before each wrap, near 0, lie on it. At the endpoint gain the delays after the wrap therefore fall short of their share of the period, and the LMS raises the gain until their errors are early as often as late.
+The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from about 250 down to 225. Where the INL lies below its endpoint line at those codes, while the codes just before each wrap, near 0, lie on it, the delays after the wrap fall short of their share of the period at the endpoint gain, and the LMS raises the gain until their errors are early as often as late. The earlier drawing's extraction lay 0.5 to 1.2 LSB below the line there at tt. The present drawing's lies 0.04 to 0.30 LSB above it at tt and ff, and between -0.08 and +0.28 LSB at ss.
 
-`model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above.
+`model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above, and its end-channel row from `model.lms_balance` on the same files at the bench's END_CHANNELS.
 
-| Extracted DTC | tt | ss | ff |
+| Extracted DTC, present drawing | tt | ss | ff |
 |---|---|---|---|
-| F = 0.98: balance with the INL, without it, with twice it (%) | +0.59, -0.04, +1.10 | +0.30, -0.01, +0.66 | +0.73, -0.02, +1.45 |
-| F = 0.98: final error of the LMS runs (%) | 0.64 to 0.67 | 0.33 | 0.78 to 0.80 |
-| F = 0.30: balance with the INL, without it, with twice it (%) | +0.66, +0.01, +1.51 | +0.54, -0.01, +1.16 | +0.79, -0.01, +1.59 |
-| F = 0.30: final error of the LMS runs (%) | 0.67 | 0.55 | 0.65 to 0.66 |
-| 400.5 and 799.5 MHz: balance, final error (%) | +0.38, 0.38; +0.40, 0.41 | +0.20, 0.17; +0.15, 0.18 | +0.60, 0.60; +0.62, 0.65 |
-| F = 0.98: spur with the gain held at the endpoint gain, at the balance (dBc) | -40.8, -50.8 | -42.3, -47.2 | -42.3, -57.3 |
-| F = 0.30: the same (dBc) | -61.6, -59.5 | -61.8, -62.1 | -61.4, -59.7 |
+| F = 0.98: balance with the INL, without it, with twice it (%) | +0.02, -0.04, +0.01 | -0.04, -0.01, -0.05 | -0.04, -0.02, -0.12 |
+| F = 0.98: final error of the LMS runs (%) | +0.003 to +0.027 | +0.014 | -0.081 to -0.076 |
+| F = 0.30: balance with the INL, without it, with twice it (%) | +0.07, +0.01, +0.05 | +0.13, -0.01, +0.26 | -0.07, -0.01, -0.12 |
+| F = 0.30: final error of the LMS runs (%) | +0.000 to +0.004 | +0.125 | -0.033 to -0.025 |
+| 400.5 and 799.5 MHz: balance, final error (%) | -0.02, -0.06; -0.06, -0.13 | -0.06, -0.11; -0.12, -0.10 | -0.06, -0.11; -0.10, -0.06 |
+| F = 0.98: spur with the gain held at the endpoint gain, at the balance (dBc) | -63.0, -63.0 | -50.9, -49.7 | -63.1, -63.1 |
+| F = 0.30: the same (dBc) | -61.6, -61.6 | -61.8, -61.9 | -61.6, -61.5 |
 
-The INL moves the gain that the sign-LMS settles on, in proportion: without it the balance lies within 0.04 % of the endpoint gain, and with twice it about twice as far. The LMS converges to its balance at every corner and channel, and the final errors of 0.6 to 0.8 % at tt and ff are the INL's bow, not a slow or failed convergence. The balance is also the better gain for the fractional spur: at 799 MHz the spur with the gain held there lies 5 to 15 dB under the spur at the endpoint gain, and at F = 0.30 both lie under -59 dBc. The 0.5 % band is therefore measured against a reference that only a linear DTC shares with the LMS. The band is left as it is, and the runs at tt and ff stay counted as not converged. Measuring the convergence against the balance point, or by the spur, would judge what the calibration is for. The known-answer tests hold the balance of a linear DTC at the endpoint gain and a DTC whose delay runs 1.01 and 0.98 LSB a code at -0.99 and +2.04 %.
+With the present drawing's INL the balance lies within 0.13 % of the endpoint gain at every corner and channel, and each run ends within 0.08 % of its balance, of the size of the bisection's 0.02 % and the LMS's dither across one code. The 0.5 % band against the endpoint gain holds every run. The held-gain spur at F = 0.98 is the same at both gains within 1.2 dB, because they lie so close.
+
+On the earlier drawing's extraction the balance at F = 0.98 lay at +0.59, +0.30 and +0.73 % at tt, ss and ff (+0.66, +0.54 and +0.79 % at F = 0.30), within 0.04 % of the endpoint gain with the INL removed and about twice as far with it doubled, and the runs at tt and ff ended 0.6 to 0.8 % off, outside the band, although each ended within 0.14 % of its balance. The spur with the gain held at that balance lay 5 to 15 dB under the spur at the endpoint gain (doc/failures/model-lms-extracted-inl.md). The band and its reference, the endpoint gain, are unchanged. The known-answer tests hold the balance of a linear DTC at the endpoint gain and a DTC whose delay runs 1.01 and 0.98 LSB a code at -0.99 and +2.04 %.
 
 On the DTC's schematic (tests/cases/params_C.json) the balance at F = 0.98 and 0.30 lies at -0.07 and -0.16 % (tt), -0.15 and -0.20 % (ss) and -0.12 and -0.15 % (ff), where those runs ended within 0.21 %.
 
 ## Limits
 
-The spur row asks for the extracted DTC's gain and nonlinearity. The gain curve and INL above are the extraction's, but the gain DAC's steps under mismatch come from the DTC's schematic, measured at tt and ss only before its mirror went to 1:71, because the DTC's gain-mismatch bench cannot reach the extraction's codes above 256 (doc/dtc.md, Limits). The ff spur uses the nominal DAC. The model bench fails at a corner whenever the DTC's INL measurement stops on its additivity check, as it did at ss and ff in earlier runs. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
+The spur row asks for the extracted DTC's gain and nonlinearity. The gain curve, the INL and the gain DAC's steps under mismatch above are all the extraction's, the steps at tt and ss only, so the ff spur uses the nominal DAC. At tt there are seven samples, because sample 1 lost its `fb` edge above gain code 384 (doc/dtc.md, Gain DAC). A check code off its bit weights does not stop the parameters' INL measurement. The table is then off by about that much at the codes not measured, and `dtc_check_lsb` carries the largest check (0.60, 0.62 and 0.47 LSB at tt, ss and ff in the runs above). The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
 
-The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. No measurement of its part that follows the DTC code had been recorded in the closed-loop notes when these runs were made, so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.
+The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. Its part that follows the DTC code, measured with the DTC's schematic, is a few picoseconds peak to peak, which the model's INL and gain steps already cover (doc/loop.md, The model), so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.
