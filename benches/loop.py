@@ -156,6 +156,18 @@ def bias_guess(prefix, vdd):
     return {f"{prefix}xbias.nb": 0.75, f"{prefix}xbias.pb": vdd - 1.15, f"{prefix}idtc": 0.55, f"{prefix}ipump": 0.65}
 
 
+DTC_CELLS = ("lead", "c7a", "c6a", "c7b", "fine", "c5", "c7c", "c6b", "c7d", "dum")
+
+
+def chain_guess(prefix, vdd):
+    """Operating-point guess for the DTC's delay chain in its cleared state, every cell's output high.
+
+    At ff on the DTC's extraction with its lead cell, gmin stepping failed from the bias guess
+    alone, and source stepping then left the sense flip-flop halfway between its states.
+    """
+    return {f"{prefix}xdtc.o_{cell}": vdd for cell in DTC_CELLS}
+
+
 def simulate(deck, folder, header, netlist, levels, presets, timing, initial, params=None, vvp="accumulator.vvp",
              guess=None, waves=True, tied=SETTLE_TIES):
     """One transient; returns its waveforms and CPU seconds.
@@ -335,8 +347,9 @@ def settle_parameters(presets):
 def snapshot_at(folder, header, netlist, presets, vdd, vctrl):
     """The settling deck's operating point with vctrl, the filter and the dump node held at vctrl."""
     initial = {"vctrl": vctrl, "xfilter.zero": vctrl, "xpump.dump": vctrl, "phase": -4}
-    return operating_point_snapshot(folder, header, netlist, presets, settle_parameters(presets), initial,
-                                    bias_guess("", vdd), vdd)
+    guess = bias_guess("", vdd) | chain_guess("", vdd)
+    return operating_point_snapshot(folder, header, netlist, presets, settle_parameters(presets), initial, guess,
+                                    vdd)
 
 
 # nets of the whole deck that sources or bridges drive, besides those the settling deck shares

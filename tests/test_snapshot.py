@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 import tempfile
@@ -107,6 +108,24 @@ class SnapshotNames(unittest.TestCase):
             self.assertIsNone(self.loop.whole_node(name), name)
         self.assertEqual(self.loop.whole_node("tie_band2_low"), "tie_band2_low")
         self.assertEqual(self.loop.whole_node("gain3"), "gain3")
+
+
+class ChainGuess(unittest.TestCase):
+    """The settling deck's guess puts every DTC cell's output high, as the clear leaves it."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.loop = loop_bench()
+
+    def test_every_cell_output_is_a_net_of_the_dtc_at_vdd(self):
+        guess = self.loop.chain_guess("", 1.71)
+        labels = set(re.findall(r"lab=(o_\w+)", (ROOT / "cells" / "dtc.sch").read_text()))
+        self.assertEqual(len(guess), 10)
+        self.assertEqual({node.split(".", 1)[1] for node in guess}, labels)
+        self.assertTrue(all(node.startswith("xdtc.") and value == 1.71 for node, value in guess.items()))
+
+    def test_prefix_moves_the_guess_under_the_top_level(self):
+        self.assertEqual(self.loop.chain_guess("xdut.", 1.8)["xdut.xdtc.o_lead"], 1.8)
 
 
 class NoBypass(unittest.TestCase):
