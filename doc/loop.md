@@ -19,7 +19,7 @@ The oscillator is a phase integrator whose rate is the frequency that `osc.prese
 
 `settle_locked` is 1 when, over the last 32 reference edges, each has exactly one fb edge within half a period, every phase error lies within 100 ps, and the mean error of the last 16 edges differs from that of the first 16 by less than 25 ps (`measure.lock_state`).
 
-The run was 150 reference cycles long and is now 100. In a 150-cycle run at tt, `measure.lock_state` over the 32 cycles that end at cycle 60, 65, 70 and 75 found no lock, and from cycle 80 on it found lock at every 5-cycle step to cycle 150. In the 100-cycle runs of the results below, on the extracted DTC without device bypass, it holds for the cycles up to every end from 70 on at tt, 68 at ff and 42 at ss (83, 80 and 41 in earlier runs on the schematic with bypass). At tt the 150-cycle run took 999 s of CPU (an earlier ring, a lighter machine load), and the 100-cycle run of the results took 606 s.
+The run was 150 reference cycles long and is now 100. In a 150-cycle run at tt, `measure.lock_state` over the 32 cycles that end at cycle 60, 65, 70 and 75 found no lock, and from cycle 80 on it found lock at every 5-cycle step to cycle 150. In the 100-cycle runs of the results below, on the extracted DTC without device bypass, it holds for the cycles up to every end from 70 on at tt, 61 at ff and 42 at ss (70, 68 and 42 on the DTC's earlier drawing, 83, 80 and 41 on the schematic with bypass). At tt the 150-cycle run took 999 s of CPU (an earlier ring, a lighter machine load), and the 100-cycle run of the results took 360 s.
 
 ## Step run
 
@@ -27,7 +27,7 @@ The run was 150 reference cycles long and is now 100. In a 150-cycle run at tt, 
 
 The step run starts from held first passes of 50 ns, in which the phase detector is held and nothing corrects. The output frequency over the last 40 ns of a pass is compared with 799 MHz, vctrl is corrected by the oscillator gain that `osc.preset` measured, and the pass is repeated, up to four passes, until the frequency lies within 0.05 % (a drift of 10 ps a reference cycle). A run that cannot get there fails. Under device bypass the whole deck's ring ran 0.09 to 0.20 % faster than the oscillator bench at the same vctrl. Without it, on the extracted DTC, the first pass ran 0.11 % slow at tt and within 0.02 % at ss and ff, so one or two passes are the rule.
 
-The real run then places a reference edge on the first fb edge after 25 ns of the last pass, with zero phase error, and releases hold and the logic's preset load 5 ns before it. Up to the release both runs are the same circuit from the same starting point. The chosen error is not met exactly: moving the reference source moves ngspice's time points, and the ring's edges then drift apart by up to 25 ps within 40 ns (the first error was -0.9 ps at tt).
+The real run then places a reference edge on the first fb edge after 25 ns of the last pass, with zero phase error, and releases hold and the logic's preset load 5 ns before it. Up to the release both runs are the same circuit from the same starting point. The chosen error is not met exactly: moving the reference source moves ngspice's time points, and the ring's edges then drift apart by up to 25 ps within 40 ns (the first error was +1.2 ps at tt).
 
 frac changes from 64225 to 53740 halfway between compared fb edges 4 and 5, so fb edge 5 adds the new value. The division cycle that ends at div edge 7 takes its modulus from that carry (doc/logic.md), so the output frequency steps from the division cycle after fb edge 7. The run stops 5 ns after the 55th compared edge.
 
@@ -50,7 +50,7 @@ The fb-domain logic is rtl/fb_domain.sv as built, inside the d_cosim wrapper rtl
 | sense sign | at every comparison whose error exceeds 10 ps, the sense flip-flop's sign read at the next falling reference edge, where the logic captures it, is 1 when fb was early and 0 when late (`measure.sign_agreement`); the untrimmed decision point lies within 5.3 ps of the pump's zero at every corner (doc/pfd.md) |
 | settled | the mean output frequency over the last 8 division cycles lies within 10 % of the step from the new channel's 791.0 MHz (`measure.step_settled`) |
 
-The settled band is 10 % because the filter's zero leaves a tail of about 25 reference cycles a time constant. At tt on the extracted DTC the output undershoots by 18.6 % of the step (5-cycle mean, 25 cycles after the step), and over the last 8 cycles it is still 8.0 % of the step below the new channel. The model's output is 7.5 % below there.
+The settled band is 10 % because the filter's zero leaves a tail of about 25 reference cycles a time constant. At tt on the extracted DTC the output undershoots by 19.2 % of the step (the lowest 5-cycle mean, cycles 27 to 31), and over the last 8 cycles it is still 8.1 % of the step below the new channel. The model's output is 7.5 % below there.
 
 ### Output frequency and the model
 
@@ -60,9 +60,9 @@ The model's figures come from `model.step_run` with the parameters measured at t
 
 ## Operating point
 
-Under ngspice's device bypass neither deck had a reliable operating point: gmin stepping failed at some corners, and its last step ended on a point that was not a solution (doc/failures/loop-bias-operating-point.md). Both decks now run without bypass (below), and `require_no_bypass` fails the bench before either deck's operating point is taken unless its options set bypass=0. The bench first takes the settling deck's operating point in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. The settling run pins all its nodes to it by `.ic`.
+Under ngspice's device bypass neither deck had a reliable operating point: gmin stepping failed at some corners, and its last step ended on a point that was not a solution (doc/failures/loop-bias-operating-point.md). Both decks now run without bypass (below), and `require_no_bypass` fails the bench before either deck's operating point is taken unless its options set bypass=0. The bench first takes the settling deck's operating point in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. Its `.nodeset` guesses the beta multiplier's nodes and the output of every DTC delay cell at vdd, the state in which the clear holds the chain. Without the chain's guess the point at ff on the DTC with its lead cell failed gmin stepping, and source stepping left the sense flip-flop halfway between its states (doc/failures/loop-ff-chain-operating-point.md). The settling run pins all its nodes to it by `.ic`.
 
-Left to each run, the whole deck's operating point took 110 s of CPU at tt with true gmin stepping. The step run therefore takes it once, from the settling deck's nodes (110 s at tt and 7 s at ss on the extraction), and every whole-deck run then pins all its nodes by `.ic`, leaving about 5 s of operating point. The nodes shared with the settling deck (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes) come from a settling-deck operating point taken again at each pass's vctrl, so that the ring's V-to-I starts at its own vctrl. Left to the whole deck's operating point under bypass instead, the V-to-I started away from a solution and the ring's frequency fell by 0.18 % over a 50 ns pass.
+Left to each run, the whole deck's operating point took 110 s of CPU at tt with true gmin stepping. The step run therefore takes it once, from the settling deck's nodes (115 s of wall time at tt, 5 s at ss and 86 s at ff in the runs of the results), and every whole-deck run then pins all its nodes by `.ic`, leaving about 5 s of operating point. The nodes shared with the settling deck (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes) come from a settling-deck operating point taken again at each pass's vctrl, so that the ring's V-to-I starts at its own vctrl. Left to the whole deck's operating point under bypass instead, the V-to-I started away from a solution and the ring's frequency fell by 0.18 % over a 50 ns pass.
 
 ## Simulator settings
 
@@ -76,9 +76,9 @@ ngspice lowers trtol to 1 when XSPICE devices are present. Over 40 cycles of the
 | 25 ps | 7 | 3.9 ps | 418 s |
 | 100 ps | 1 | 3.4 ps | 360 s |
 
-The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU is on in both, and device bypass is off in both (DR-24). Bypass scattered the DTC's edges by a few picoseconds at any step and made the ring's frequency wander, and with the settling deck's step it shortened the DTC's full scale by up to 5 %, as the section on the settled error shows. On the extracted DTC at ff it left the step run's last 8 cycles 10.6 % of the step from the new channel, past the settled check, where a run without it gave 6.5 % (doc/failures/dtc-extracted-loop-ff-settled.md). Bypass costs about 30 % of CPU. The tt runs of the results, repeated by hand from their own folders with and without it, side by side under the same machine load, took 314 s against 240 s (settling run) and 564 s against 442 s (step run), with the same time points and Newton iterations within 0.1 %. Earlier pairs on the schematic, under loads that differed, gave 2043 s against 1904 s (a 70-cycle whole-deck run) and 856 s against 865 s (settling run).
+The settling deck runs at 100 ps and trtol 2. The whole deck keeps 25 ps (50 steps a cycle at 800 MHz) with trtol 7. KLU is on in both, and device bypass is off in both (DR-24). Bypass scattered the DTC's edges by a few picoseconds at any step and made the ring's frequency wander, and with the settling deck's step it shortened the DTC's full scale by up to 5 %, as the section on the settled error shows. On the DTC's earlier drawing at ff it left the step run's last 8 cycles 10.6 % of the step from the new channel, past the settled check, where a run without it gave 6.5 % (doc/failures/dtc-extracted-loop-ff-settled.md). Bypass costs about 30 % of CPU. The tt runs on that drawing's extraction, repeated by hand from their own folders with and without it, side by side under the same machine load, took 314 s against 240 s (settling run) and 564 s against 442 s (step run), with the same time points and Newton iterations within 0.1 %. Earlier pairs on the schematic, under loads that differed, gave 2043 s against 1904 s (a 70-cycle whole-deck run) and 856 s against 865 s (settling run).
 
-The same bench at tt on the extraction with bypass on in both decks, from a copy of the project outside it, locked with model_error_pct 13.4 against 4.6, a settling spread of 59.1 ps over the last 32 cycles against 20.8 ps, and the step run's last 8 cycles 9.1 % of the step from the new channel against 8.0 %.
+The same bench at tt on the earlier drawing's extraction with bypass on in both decks, from a copy of the project outside it, locked with model_error_pct 13.4 against 4.6 without bypass, a settling spread of 59.1 ps over the last 32 cycles against 20.8 ps, and the step run's last 8 cycles 9.1 % of the step from the new channel against 8.0 %.
 
 The whole deck's ring frequency depends on the time step. A held pass at tt from the same operating point and vctrl (0.8515 V) ran at 798.77 MHz with 25 ps and trtol 7, and at 800.73 MHz with 10 ps and trtol 1, 0.25 % faster. At 25 ps its period also varies by about 0.2 % from cycle to cycle, and frequencies measured over different windows of 20 to 45 ns in one held pass differed by up to 0.06 %.
 
@@ -159,38 +159,40 @@ The spreads of the runs with behavioural blocks come mostly from the XSPICE brid
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, one corner at a time, each into its own folder (build/signoff/ext_loop_C), after `make build` drew and extracted the DTC with its 12/6 um fb driver. The DTC is its extraction with its fingers merged, through its layout key in signoff/venfracsynth.toml, and every other block is its schematic. Both decks ran without device bypass. The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 4 to 6 simulations on its 8 cores.
+Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, one corner at a time, each into its own folder (build/signoff/loop_C), after `make build` drew and extracted the DTC as it is now drawn (lead cell, `vbp` shielded with 12 pF of decoupling, 40 x 2/0.3 um starving sources, 12/6 um fb driver). The DTC is its extraction with its fingers merged, through its layout key in signoff/venfracsynth.toml, and every other block is its schematic. Both decks ran without device bypass, with the chain's operating-point guess. The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9), this bench's two among them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
+| Preset band, vctrl (V), gain code | 13, 0.775, 106 | 15, 0.773, 116 | 9, 0.959, 109 |
 | Oscillator gain at the preset (MHz/V) | 185.6 | 169.3 | 195.9 |
 | locked | 1 | 1 | 1 |
-| Settling run: error after 10, 25, 50, 100 cycles (ps) | -25, +96, +15, -4 | -89, +31, +15, +8 | -111, +64, +21, +12 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
-| Step run: output of the last held pass (MHz), passes | 799.01, 2 | 798.83, 1 | 798.88, 1 |
-| Step run: first error, peak error, last error (ps) | -0.9, -1158, -172 | +0.3, -1110, -285 | +6.8, -1167, +3.4 |
+| Settling run: error after 10, 25, 50, 100 cycles (ps) | -13, +85, +27, -9 | -86, +35, +8, +1 | -93, +67, +20, -2 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +1.3, 23.7 | +1.8, 26.9 | +0.8, 30.9 |
+| Step run: output of the last held pass (MHz), passes | 799.01, 2 | 798.83, 1 | 798.89, 1 |
+| Step run: first error, peak error, last error (ps) | +1.2, -1155, -164 | -1.4, -1113, -285 | +3.3, -1143, -17 |
 | Step run: count errors in division cycles, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
 | Step run: comparisons judged for the correction, all the right way | 49, yes | 49, yes | 45, yes |
 | Step run: comparisons judged for the sense sign, wrong | 48, 0 | 51, 0 | 51, 0 |
-| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.36, -8.0 | 790.44, -7.0 | 790.50, -6.4 |
-| Step run: duty cycle (%) | 49.32 | 49.85 | 48.66 |
-| Step run: gain and trim codes at the end | 102, 128 | 116, 128 | 99, 128 |
-| Step run: `fb` rise, 10 to 90 %, on every edge (ps), `fb` pulse (ns) | 80 to 86, 5.37 | 96 to 101, 7.84 | 67 to 75, 3.78 to 3.79 |
-| model_error_pct, limit 20 (cycle of the largest difference) | 4.6 (10) | 6.3 (10) | 3.6 (30) |
-| CPU: characterise, snapshot, settling, parameters, step run (s) | 67, 3, 599, 79, 1283 | 68, 3, 514, 68, 975 | 127, 4, 655, 65, 1484 |
-| CPU of signoff sim (min), wall time (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
+| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.35, -8.1 | 790.45, -6.9 | 790.36, -8.0 |
+| Step run: duty cycle (%) | 49.32 | 49.85 | 48.65 |
+| Step run: gain and trim codes at the end | 105, 128 | 115, 128 | 108, 128 |
+| Step run: `fb` rise, 10 to 90 %, on every edge (ps), `fb` pulse (ns) | 82 to 87, 5.38 | 97 to 102, 7.85 | 70 to 76, 3.79 |
+| model_error_pct, limit 20 (cycle of the largest difference) | 4.9 (10) | 5.9 (10) | 4.0 (10) |
+| CPU: characterise, snapshot, settling, parameters, step run (s) | 59, 2, 360, 44, 669 | 58, 8, 301, 38, 507 | 89, 5, 384, 51, 1008 |
+| CPU of signoff sim (min), wall time (min) | 19.3, 12.2 | 15.6, 9.6 | 26.0, 18.2 |
 
-Every check held at every corner, so lock_typical and lock_corners hold on the extracted DTC. The `fb` edges come from the step runs' waveforms, measured after the runs. At ff the output over the last 8 cycles now lies 6.4 % of the step below the new channel, where the same extraction under device bypass lay at 10.6 % and missed the settled check (doc/failures/dtc-extracted-loop-ff-settled.md).
+Every check held at every corner, so lock_typical and lock_corners hold on the extracted DTC. The `fb` edges and the lowest 5-cycle means below come from the step runs' waveforms and step_frequency.csv, measured after the runs. The output over the last 8 cycles lies 6.9 to 8.1 % of the step below the new channel, inside the 10 % of the settled check.
 
-The model agrees within 6.3 % of the step at every corner, against 4.8 to 13.0 % on the DTC's schematic under bypass. Over all 50 cycles after the step the two differ by 0.14, 0.17 and 0.16 MHz rms at tt, ss and ff, with means within 0.02 MHz, where the schematic's runs under bypass differed by 0.34, 0.35 and 0.18 MHz. The transistors undershoot a little more than the model (by 18.6, 15.4 and 23.7 % of the step at tt, ss and ff against 17.5, 14.0 and 21.3 %, 5-cycle means). doc/plots/step.png shows the tt run against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL`).
+The first runs at tt and ss on this drawing, made before the chain's guess was added, gave the same figures within 0.1 % of the step in model_error_pct (4.85 and 5.93) and within 0.2 % in the last 8 cycles (-7.9 and -6.9 %), with settling spreads of 25.8 and 32.0 ps. The first run at ff stopped on the settling deck's operating point (doc/failures/loop-ff-chain-operating-point.md).
 
-The runs before these, on the DTC's schematic with bypass in both decks, locked at every corner with model_error_pct 11.3, 13.0 and 4.8 %, settled 8.2, 6.8 and 9.4 % of the step below the new channel, and took 49.0, 39.1 and 55.8 CPU-minutes on a machine running 10 to 17 simulations. Earlier runs still, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
+The model agrees within 5.9 % of the step at every corner. Over all 50 cycles after the step the two differ by 0.14, 0.17 and 0.14 MHz rms at tt, ss and ff, with means within 0.03 MHz. The transistors undershoot a little more than the model (by 19.2, 15.3 and 22.2 % of the step at tt, ss and ff against 17.5, 14.0 and 21.3 %, the lowest 5-cycle means). doc/plots/step.png shows the tt run against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL`).
+
+On the DTC's earlier drawing (out folders build/signoff/ext_loop_C, gain codes 102, 117 and 100) the same bench locked at every corner with model_error_pct 4.6, 6.3 and 3.6 %, settled 8.0, 7.0 and 6.4 % of the step below the new channel, and took 34.3, 27.5 and 39.4 CPU-minutes on a machine running 4 to 6 simulations. The runs before those, on the DTC's schematic with bypass in both decks, locked at every corner with model_error_pct 11.3, 13.0 and 4.8 %, settled 8.2, 6.8 and 9.4 % of the step below the new channel, and took 49.0, 39.1 and 55.8 CPU-minutes on a machine running 10 to 17 simulations. Earlier runs still, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
 
 ### Run time
 
-The bench took 34.3, 27.5 and 39.4 minutes of CPU at tt, ss and ff, 101 CPU-minutes for the three corners against the 210 that the CI budget gives the row, and 17.5 to 27.5 minutes of wall time a corner. CPU on this machine follows its load closely, beyond what the load average shows. The tt step run's transient ran for 1096 s of wall time inside the bench and 570 s when repeated by hand from its folder at a similar load average, the same bench on the extraction took 84.7 CPU-minutes at ff while 5 to 9 simulations ran, and the schematic's runs with bypass above 39 to 56 minutes under 10 to 17. The bench with bypass on at tt, from the copy above, took 14.5 CPU-minutes and 9.4 minutes of wall time.
+The bench took 19.3, 15.6 and 26.0 minutes of CPU at tt, ss and ff, 60.9 CPU-minutes for the three corners against the 210 that the CI budget gives the row, and 9.6 to 18.2 minutes of wall time a corner. CPU on this machine follows its load closely, beyond what the load average shows. The same bench on the earlier drawing took 101 CPU-minutes for the three corners while 4 to 6 simulations ran, and 84.7 CPU-minutes at ff alone while 5 to 9 ran.
 
-The wall time follows one chain. At tt it was 1.2 minutes of characterisation, 1.8 minutes for the whole deck's operating point, two held passes of about one minute each and 18.3 minutes for the step run (22.9 minutes at ff, with 1.7 for the operating point and one held pass). The settling run (8.6 to 11.7 minutes of wall time with its first pass) and the parameters finished on the other core 7 to 13 minutes before the step run. Of the CPU, the step run with its operating point and held passes takes 60 to 64 % and the settling run 28 to 32 %.
+The wall time follows one chain. At tt it was 0.6 minutes of characterisation, 1.9 minutes for the whole deck's operating point, two held passes of about 0.5 minutes each and 8.3 minutes for the step run (14.8 minutes at ff, with 1.0 for characterisation, 1.4 for the operating point and one held pass). The settling run (5.2 to 6.5 minutes of wall time with its first pass) and the parameters finished on the other core 3 to 10 minutes before the step run. Of the CPU, the step run with its operating point and held passes takes 55 to 66 % and the settling run 25 to 33 %.
 
-No part of that chain can be shortened without weakening a check. The step run is 5 cycles at 15.98 and the 50 cycles after the step that the model comparison and the settled check need, and its lead-in of 25 to 45 ns is about 3 % of it. The held passes measure the frequency over 40 ns to the 0.05 % that the start needs, and frequencies over windows of 20 to 45 ns in one pass differ by up to 0.06 %. The operating point is taken once and every later run starts from it in about 5 s. The settling run needs 70 cycles at tt and 68 at ff, and runs 100 on the core that is not on the chain, so a shorter one would save 5 to 6 s of CPU a cycle and no wall time. It stays at 100 for margin, which the row's budget allows.
+No part of that chain can be shortened without weakening a check. The step run is 5 cycles at 15.98 and the 50 cycles after the step that the model comparison and the settled check need, and its lead-in of 25 to 45 ns is about 3 % of it. The held passes measure the frequency over 40 ns to the 0.05 % that the start needs, and frequencies over windows of 20 to 45 ns in one pass differ by up to 0.06 %. The operating point is taken once and every later run starts from it in about 5 s. The settling run needs 70 cycles at tt and 61 at ff, and runs 100 on the core that is not on the chain, so a shorter one would save 3 to 4 s of CPU a cycle and no wall time. It stays at 100 for margin, which the row's budget allows.
