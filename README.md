@@ -31,19 +31,19 @@ bias (beta multiplier) ─► pump, dtc, monitor
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own. Every other block runs from its schematic. The loop, model and power rows below were measured on the extracted DTC, with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own. Every other block runs from its schematic. The loop, model and power rows below were measured on the extraction of the DTC as it is now drawn (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
 
 ### Rows of the specification
 
 | Row | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml loop --corner C` |
-| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 4.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
+| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 4.9 | 5.9 | 4.0 | 20 max | model against schematics with the extracted DTC; same loop runs |
 | bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
 | phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model with the extracted DTC; same runs |
-| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.2 | -47.1 | -52.3 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
+| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -47.9 | -49.9 | -47.9 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and its gain DAC's mismatch samples at tt (7) and ss (8), the nominal DAC at ff |
 | jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
-| power at 800 MHz, N = 16 (mW) | 3.729 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| power at 800 MHz, N = 16 (mW) | 3.812 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
 | range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
 | range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
 | band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
@@ -79,22 +79,22 @@ Each figure names the run that made it and says where it comes from: the schemat
 | 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
 | 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
 
-In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.64 to 0.80 % from the endpoint gain at tt and ff and 0.33 to 0.55 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. Each run ends within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.60 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps.
+In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, converges within 0.5 % of the endpoint gain at every corner, the slowest of the eight runs in 14 978, 11 697 and 18 901 cycles (300, 234 and 378 us) at tt, ss and ff, and ends within 0.13 % of it. Each run ends within 0.08 % of the gain at which the sign-LMS's votes balance with the extraction's INL, which now lies within 0.13 % of the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 66 974, 72 159 and 63 021 cycles (1.34, 1.44 and 1.26 ms) at tt, ss and ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps.
 
 ### Closed-loop runs (schematics with the extracted DTC)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), DTC gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
-| Step run: output of the last held pass (MHz) | 799.01 | 798.83 | 798.88 |
-| Step run: peak error after the step (ps) | -1158 | -1110 | -1167 |
+| Preset band, vctrl (V), DTC gain code | 13, 0.775, 106 | 15, 0.773, 116 | 9, 0.959, 109 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +1.3, 23.7 | +1.8, 26.9 | +0.8, 30.9 |
+| Step run: output of the last held pass (MHz) | 799.01 | 798.83 | 798.89 |
+| Step run: peak error after the step (ps) | -1155 | -1113 | -1143 |
 | Step run: count errors, slips | 0, 0 | 0, 0 | 0, 0 |
 | Step run: sense-sign comparisons judged, wrong | 48, 0 | 51, 0 | 51, 0 |
-| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.0 | -7.0 | -6.4 |
-| CPU, wall time of the bench (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
+| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.1 | -6.9 | -8.0 |
+| CPU, wall time of the bench (min) | 19.3, 12.2 | 15.6, 9.6 | 26.0, 18.2 |
 
-Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the extracted DTC's step run at ff settled 10.6 % of the step from the new channel, past the bench's 10 % (doc/loop.md). The loop runs were made on a machine running 4 to 6 simulations on 8 cores.
+Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the earlier drawing's extraction settled 10.6 % of the step from the new channel at ff, past the bench's 10 % (doc/loop.md). The settling deck's operating point guesses every DTC delay cell's output high, without which it failed at ff on the present drawing (doc/failures/loop-ff-chain-operating-point.md). The loop runs were made on a machine running 1 to 7 simulations on 8 cores.
 
 The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
 

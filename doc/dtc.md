@@ -300,7 +300,7 @@ The fb driver grew from 1.5/3 um to 12/6 um (see Layout). The edges below come f
 | schematic, 1.5/3 um driver | 123 / 75 | 142 / 106 | 108 / 57 |
 | schematic, 12/6 um driver | 46 / 43 | 57 / 57 | 38 / 35 |
 
-In the extraction the larger driver shortened the delay from `div` to `fb` by 54 to 59 ps and the `fb` pulse by 46 to 88 ps (to 7.85 ns at ss and 3.79 ns at ff). In the schematic the delay fell by 11 to 14 ps and the pulse by 2 to 12 ps. The deck's supply current (the DTC, the bias block and the phase detector) rose by 1.3 to 2.8 uA. The loop bench's step runs below measured the same edges on every `fb` edge of their waveforms: 96 to 101 ps at ss and 67 to 74 ps at ff on the extraction, and 40 to 50 ps at ff on the schematic.
+In the extraction the larger driver shortened the delay from `div` to `fb` by 54 to 59 ps and the `fb` pulse by 46 to 88 ps (to 7.85 ns at ss and 3.79 ns at ff). In the schematic the delay fell by 11 to 14 ps and the pulse by 2 to 12 ps. The deck's supply current (the DTC, the bias block and the phase detector) rose by 1.3 to 2.8 uA. The loop bench's step runs on that drawing measured the same edges on every `fb` edge of their waveforms, 96 to 101 ps at ss and 67 to 74 ps at ff on the extraction, and 40 to 50 ps at ff on the schematic.
 
 The fast bench was run once on the new extraction (`signoff sim signoff/dtc.toml dtc --corner tt --samples 0`, with benches/dtc.py as it stood before the changes under CPU of the `--inl` mode). The first column repeats the tt extraction column of the table under Extraction against schematic.
 
@@ -321,45 +321,44 @@ The gain code and LSB are unchanged. The worst INL fell by 0.15 LSB and the larg
 
 signoff/venfracsynth.toml gives the DTC its layout, schematic and extracted keys in a [[cell]] entry with `netlist = ""`, so every bench of the clock generator that holds the DTC (loop, loop_whole, model, power and the full sweep of the dtc bench) simulates build/layout/dtc.spice, the extraction with its fingers merged. Every other cell runs from its schematic. The top level keeps its estimated wire loads on `fb`, `div` and `idtc`, because they stand for the routes between the DTC's pins and the blocks around it, which no layout draws yet, while the extraction carries the DTC's own wiring up to its pins (39.4 fF on `fb`). The DTC's schematic holds no estimated wire loads of its own, so none were removed.
 
-The runs below are `signoff sim signoff/venfracsynth.toml BENCH --corner C`, one corner at a time, with both loop decks running without device bypass (doc/loop.md, Results, has the whole loop table). The machine ran 4 to 6 simulations on its 8 cores.
+The runs below are `signoff sim signoff/venfracsynth.toml BENCH --corner C`, one corner at a time, each into its own folder (build/signoff/BENCH_C), on the extraction of the present drawing (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass (doc/loop.md, Results, has the whole loop table, and doc/model.md, Results, the model's). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9).
 
 | Loop bench, extraction | tt | ss | ff |
 |---|---|---|---|
-| preset band, vctrl (V), gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
+| preset band, vctrl (V), gain code | 13, 0.775, 106 | 15, 0.773, 116 | 9, 0.959, 109 |
 | locked | 1 | 1 | 1 |
-| settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
+| settling run: settled error, spread over the last 32 cycles (ps) | +1.3, 23.7 | +1.8, 26.9 | +0.8, 30.9 |
 | step run: count errors, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
 | step run: sense sign judged, wrong | 48, 0 | 51, 0 | 51, 0 |
-| step run: output over the last 8 cycles, departure (% of the step, limit 10) | -8.0 | -7.0 | -6.4 |
-| model_error_pct, limit 20 | 4.6 | 6.3 | 3.6 |
-| `fb` rise on every edge of the step run (ps), pulse (ns) | 80 to 86, 5.37 | 96 to 101, 7.84 | 67 to 75, 3.78 to 3.79 |
-| CPU (min), wall time (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
+| step run: output over the last 8 cycles, departure (% of the step, limit 10) | -8.1 | -6.9 | -8.0 |
+| model_error_pct, limit 20 | 4.9 | 5.9 | 4.0 |
+| `fb` rise on every edge of the step run (ps), pulse (ns) | 82 to 87, 5.38 | 97 to 102, 7.85 | 70 to 76, 3.79 |
+| CPU (min), wall time (min) | 19.3, 12.2 | 15.6, 9.6 | 26.0, 18.2 |
 
 | Model bench, extraction | tt | ss | ff |
 |---|---|---|---|
 | bandwidth over the 401 channels, lowest and highest (MHz) | 2.064, 2.177 | 2.379, 2.638 | 1.839, 1.875 |
 | lowest phase margin (deg) | 60.7 | 58.9 | 58.4 |
-| DTC INL in the model's table, worst (LSB, code) | -1.38 (192) | -1.09 (192) | -1.84 (192) |
-| worst spur within 25 MHz at 799 MHz (dBc) | -50.2 at 0.049 MHz (DAC sample 6) | -47.1 at 1.001 MHz (DAC sample 7) | -52.3 at 0.018 MHz (nominal DAC) |
-| LMS from ±10 % with ±60 ps: largest final gain error (%), runs counted as not converged | 0.67, 8 of 8 | 0.55, 0 of 8 | 0.80, 8 of 8 |
-| 400.5 MHz and 799.5 MHz: gain code, final error (%) | 271, 0.38; 102, 0.41 | 295, 0.17; 117, 0.18 | 273, 0.60; 102, 0.65 |
+| DTC INL in the model's table, lowest and highest (LSB, code) | -0.12 (192), +0.56 (191) | -0.50 (130), +0.73 (127) | -0.12 (192), +0.37 (128) |
+| worst spur within 25 MHz at 799 MHz (dBc) | -47.9 at 0.501 MHz (DAC sample 3 of 7) | -49.9 at 0.998 MHz (DAC sample 5 of 8) | -47.9 at 0.501 MHz (nominal DAC) |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles), largest final gain error (%), runs counted as not converged | 14 978, 0.027, 0 of 8 | 11 697, 0.125, 0 of 8 | 18 901, 0.081, 0 of 8 |
+| 400.5 MHz and 799.5 MHz: gain code, final error (%) | 252, -0.06; 105, -0.13 | 273, -0.11; 115, -0.10 | 246, -0.11; 109, -0.06 |
+| LMS balance against the endpoint gain, F = 0.98 and 0.30 (%) | +0.02, +0.07 | -0.04, +0.13 | -0.04, -0.07 |
 | cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
 | jitter estimate (ps rms) | 11.78 | not run | not run |
-| CPU (min), wall time (min) | 11.8, 8.9 | 7.0, 4.6 | 9.4, 6.3 |
+| CPU (min), wall time (min) | 8.0, 7.3 | 5.1, 3.6 | 6.8, 4.5 |
 
-Every check of the loop bench held at every corner, so lock_typical and lock_corners hold on the extraction. The spur, bandwidth and phase margin rows held at every corner and both jitter rows at tt, with the DTC's own jitter at 0.38 ps and its bias at 0.76 ps. The power bench at tt (`signoff sim signoff/venfracsynth.toml power --corner tt`) gave 3.729 mW in all, with 0.645 mW in the DTC at code 0 and gain code 101 (doc/power.md). The spur runs take the gain DAC's mismatch steps from the schematic's DAC, because the `--gain-mismatch` mode does not reach the extraction's codes above 256 (see Limits).
+Every check of the loop bench held at every corner, so lock_typical and lock_corners hold on the extraction. The loop bench at ff first stopped on the settling deck's operating point, and now guesses the delay cells' outputs there (doc/failures/loop-ff-chain-operating-point.md). The spur, bandwidth and phase margin rows held at every corner and both jitter rows at tt, with the DTC's own jitter at 0.35 ps and its bias at 0.78 ps. The spur runs take the gain DAC's one-code steps under mismatch measured on this extraction (venfracsynth/data/dtc_gain_steps.json, Results, Gain DAC), and the nominal DAC at ff. The power bench at tt (`signoff sim signoff/venfracsynth.toml power --corner tt`) gave 3.812 mW in all, with 0.732 mW in the DTC at code 0 and gain code 106 (doc/power.md).
 
-No LMS run raised cal_fail. At tt and ff the runs end 0.6 to 0.8 % from the endpoint gain, outside the 0.5 % band in which the model bench counts a run as converged. That is where the sign-LMS balances with the extraction's INL, which lies 1.1 to 1.8 LSB below the endpoint line at code 192: the runs end within 0.14 % of the balance, which moves to within 0.04 % of the endpoint gain with the INL removed, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL; doc/failures/model-lms-extracted-inl.md).
+No LMS run raised cal_fail, and every run converged within the model bench's 0.5 % band. The extraction's INL near the codes after the residue's wrap lies within 0.3 LSB of its endpoint line, so the gain at which the sign-LMS's votes balance lies within 0.13 % of the endpoint gain, and each run ends within 0.08 % of its balance (doc/model.md, LMS against the DTC's INL).
 
-Earlier runs on the same extraction with device bypass on in both loop decks, made while the machine ran 5 to 9 simulations, locked at ss but read `locked = 0` at ff, where the step run's last 8 cycles lay 10.6 % of the step below the new channel. The schematic with the same driver lay at 7.9 % under bypass, and the extraction at 6.5 % with bypass off, in 84.7 CPU-minutes against 71.5 with bypass (doc/failures/dtc-extracted-loop-ff-settled.md). Both loop decks have run without bypass since.
+On the earlier drawing (gain codes 102, 117 and 100) the loop locked at every corner with model_error_pct 4.6, 6.3 and 3.6 %, and the spur runs, with the schematic's gain DAC steps, gave -50.2, -47.1 and -52.3 dBc. Its INL bowed 1.1 to 1.8 LSB below the endpoint line at code 192, the balance at F = 0.98 and 0.30 lay 0.30 to 0.79 % above the endpoint gain, and the LMS runs at tt and ff ended 0.6 to 0.8 % off, outside the band (doc/failures/model-lms-extracted-inl.md). The power bench gave 3.729 mW with 0.645 mW in the DTC. Runs on that extraction with device bypass on in both loop decks, made while the machine ran 5 to 9 simulations, locked at ss but read `locked = 0` at ff, where the step run's last 8 cycles lay 10.6 % of the step below the new channel. The schematic with the same driver lay at 7.9 % under bypass, and the extraction at 6.5 % with bypass off, in 84.7 CPU-minutes against 71.5 with bypass (doc/failures/dtc-extracted-loop-ff-settled.md). Both loop decks have run without bypass since.
 
 ## Limits
 
 The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Over the 24 mismatch samples of the drawing as it stands, the worst INL is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with one sample over 1 LSB at ff, but 15 of the 24 runs stop on the bench's 0.5 LSB check, nearly all because the single fine codes lie 0.5 to 0.9 LSB below the weights of the other codes, so signoff measures no value there. Without mismatch the drawing's systematic error is now small (0.56, 0.73 and 0.37 LSB). The lead cell, the shielded `vbp` and its 12 pF of decoupling removed the first cell's shortfall and the drift of `vbp` with the codes fired, and the starving sources at four times the area halved the spread of the bit weights. The larger sources carry more charge on node a into `x` at each start, which is the likely cause of the fine codes' disagreement (doc/failures/dtc-source-area-drain-charge.md). The watching inverter still spreads its trip point by about 1.1 %. A larger one needs a cut switch that turns the fire path off during the clear at full gate drive (an nMOS on the `x` side with an inverted clear), which was not drawn (doc/failures/dtc-cut-switch-drive.md).
 
-The figures of the clock generator's benches in this section and under Results, In the clock generator's benches, come from the earlier drawings, before the lead cell, the shielded `vbp` and the larger sources.
-
-With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve and INL with 15 dB or more to spare (Results, In the clock generator's benches). Two items of the extraction in the loop remain on signoff/pending as dtc_in_loop. The spur runs still take the gain DAC's one-code steps under mismatch from the schematic (tt and ss, measured before the mirror went to 1:71), because the `--gain-mismatch` mode cannot measure the extraction's gain codes above 256 (below). And the model's LMS ends 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, where the schematic's runs ended within 0.21 %. That is the gain at which the sign-LMS balances with the extraction's INL, so the figure follows the INL and not the calibration's convergence. No row reads it and no run raised cal_fail.
+With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve, INL and gain DAC steps with 16 dB or more to spare (Results, In the clock generator's benches). On the earlier drawing the model's LMS ended 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, because the sign-LMS balanced there with that extraction's INL bow. On the present drawing every LMS run ends within 0.13 % of the endpoint gain, and the loop, model and power rows hold on the extraction at each of their corners.
 
 The extraction's code-255 delay and `fb` pulse are measured only up to a gain code of about 384, where at ss `fb` falls 17.6 ns after `div`, and above it the gain deck lost its `fb` edge on one tt sample. The gain search and the model's gain curve therefore measure codes 0 to 384. 400 MHz needs a full scale of 2.5 ns, where `fb` falls about 15.2 ns after `div` at ss. Up to code 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale, where the first drawing spanned 4.0 to 4.9, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in this drawing that code lies between 106 and 116. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
 

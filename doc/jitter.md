@@ -71,7 +71,7 @@ Run: the model bench at tt, `signoff sim signoff/venfracsynth.toml model --corne
 | refbuf | 0.04 |
 | Total | 11.78 |
 
-The estimate meets the specification's 15 ps and the 12 ps stretch row at tt, the latter by 0.22 ps. The ring bias still gives most of it, referred to vctrl 1.39 µV/√Hz at 10 kHz and 0.23 µV/√Hz at 1 MHz. Because it drives all six starved halves at once, its noise is not averaged over the stages. doc/plots/noise.png shows L(f) of each shaped source and the total, drawn by doc/plots/noise.py from the noise.csv of this run.
+The estimate meets the specification's 15 ps and the 12 ps stretch row at tt, the latter by 0.22 ps. The model bench on the extraction of the DTC's present drawing (doc/model.md, Results) gives the same total and the same figures for every source but the DTC's, bias_dtc 0.78 ps and dtc 0.35 ps. The ring bias still gives most of it, referred to vctrl 1.39 µV/√Hz at 10 kHz and 0.23 µV/√Hz at 1 MHz. Because it drives all six starved halves at once, its noise is not averaged over the stages. doc/plots/noise.png shows L(f) of each shaped source and the total, drawn by doc/plots/noise.py from the noise.csv of this run.
 
 The figures below come from `python3 -m venfracsynth.jitter` with the signoff variables set to the header, netlist and params.json of that run, outside signoff, one thread. It runs the same decks at the same points, so its spectra are the model bench's, and its closed-form loop gives 12.08 ps in total.
 
