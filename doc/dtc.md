@@ -358,7 +358,7 @@ On the earlier drawing (gain codes 102, 117 and 100) the loop locked at every co
 
 The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extraction) is not met, and it stays on signoff/pending with its record in signoff/attempts/dtc_inl.md. Over the 24 mismatch samples of the drawing as it stands, the worst INL is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with one sample over 1 LSB at ff, but 15 of the 24 runs stop on the bench's 0.5 LSB check, nearly all because the single fine codes lie 0.5 to 0.9 LSB below the weights of the other codes, so signoff measures no value there. Without mismatch the drawing's systematic error is now small (0.56, 0.73 and 0.37 LSB). The lead cell, the shielded `vbp` and its 12 pF of decoupling removed the first cell's shortfall and the drift of `vbp` with the codes fired, and the starving sources at four times the area halved the spread of the bit weights. The larger sources carry more charge on node a into `x` at each start, which is the likely cause of the fine codes' disagreement (doc/failures/dtc-source-area-drain-charge.md). The watching inverter still spreads its trip point by about 1.1 %. A larger one needs a cut switch that turns the fire path off during the clear at full gate drive (an nMOS on the `x` side with an inverted clear), which was not drawn (doc/failures/dtc-cut-switch-drive.md).
 
-With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve, INL and gain DAC steps with 16 dB or more to spare (Results, In the clock generator's benches). On the earlier drawing the model's LMS ended 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, because the sign-LMS balanced there with that extraction's INL bow. On the present drawing every LMS run ends within 0.13 % of the endpoint gain, and the loop, model and power rows hold on the extraction at each of their corners.
+With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve, INL and gain DAC steps with 15.9 dB or more to spare (Results, In the clock generator's benches). On the earlier drawing the model's LMS ended 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, because the sign-LMS balanced there with that extraction's INL bow. On the present drawing every LMS run ends within 0.13 % of the endpoint gain, and the loop, model and power rows hold on the extraction at each of their corners.
 
 The extraction's code-255 delay and `fb` pulse are measured only up to a gain code of about 384, where at ss `fb` falls 17.6 ns after `div`, and above it the gain deck lost its `fb` edge on one tt sample. The gain search and the model's gain curve therefore measure codes 0 to 384. 400 MHz needs a full scale of 2.5 ns, where `fb` falls about 15.2 ns after `div` at ss. Up to code 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale, where the first drawing spanned 4.0 to 4.9, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in this drawing that code lies between 106 and 116. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
 

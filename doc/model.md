@@ -176,7 +176,7 @@ Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders bu
 
 The convergence time in microseconds is the cycle count over 50 MHz (14 978 cycles are 300 us, and 72 159 cycles at 400.5 MHz are 1.44 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine with a load average of 4 to 8 on its 8 cores, the tt run beside the loop bench at tt.
 
-The spur at every corner lies 16 to 18 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run converged within the 0.5 % band, and each ends within 0.08 % of the gain at which its votes balance (below). The loop sweep does not depend on the DTC, and its figures are those of the earlier drawing's runs to the last digit given.
+The spur at every corner lies 15.9 to 17.9 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run converged within the 0.5 % band, and each ends within 0.08 % of the gain at which its votes balance (below). The loop sweep does not depend on the DTC, and its figures are those of the earlier drawing's runs to the last digit given.
 
 On the earlier drawing's extraction (out folders build/signoff/ext_model_C), whose INL bowed 1.1 to 1.8 LSB below its endpoint line at code 192, the same bench counted the eight LMS runs at tt and ff as not converged, with final errors of 0.64 to 0.80 %, and gave spurs of -50.2, -47.1 and -52.3 dBc with the schematic's gain DAC steps (doc/failures/model-lms-extracted-inl.md). On the DTC's schematic, whose INL stays within 0.7 LSB, the bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
 
