@@ -20,8 +20,9 @@ cw_clk clk_out 0 100f
 cw_tree tree 0 100f
 
 * start the ring from a full swing, not from its balanced operating point, so that the first
-* segment is read after the same settling time as the others
-.ic v(ph)=0
+* segment is read after the same settling time as the others. Both halves are set, because from
+* ph alone the two rings take about two cycles to fall into antiphase in band 0 when slow and cold.
+.ic v(ph)=0 v(ph_b)={vdd}
 
 .option method=trap
 .control

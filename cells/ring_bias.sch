@@ -148,33 +148,33 @@ N 2460 -40 2520 -40 {lab=vn}
 N 2200 -480 2400 -480 {lab=vdd}
 N 2400 -480 2600 -480 {lab=vdd}
 N 2600 -480 2920 -480 {lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MC W=10 L=0.5 nf=1 mult=4 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 220 240 0 0 {name=RC W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -380 0 0 {name=MQ W=1 L=0.5 nf=1 mult=13 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 300 60 0 0 {name=RFQ W=0.35 L=134 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=ML W=1 L=0.5 nf=1 mult=16 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -380 0 0 {name=ML0 W=1 L=0.5 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MW0 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -380 0 0 {name=ML1 W=1 L=0.5 nf=1 mult=2 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MW1 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -380 0 0 {name=ML2 W=1 L=0.5 nf=1 mult=4 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MW2 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -380 0 0 {name=ML3 W=1 L=0.5 nf=1 mult=8 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MW3 W=8 L=0.15 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 -240 0 0 {name=RF W=0.35 L=23.06 model=res_xhigh_po spiceprefix=X mult=16}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -380 0 0 {name=MS0 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 2000 -240 0 0 {name=RF0 W=0.35 L=23.06 model=res_xhigh_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -380 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 2200 -240 0 0 {name=RF1 W=0.35 L=23.06 model=res_xhigh_po spiceprefix=X mult=2}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 -380 0 0 {name=MS2 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 2400 -240 0 0 {name=RF2 W=0.35 L=23.06 model=res_xhigh_po spiceprefix=X mult=4}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 -380 0 0 {name=MS3 W=8 L=0.15 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po.sym} 2600 -240 0 0 {name=RF3 W=0.35 L=23.06 model=res_xhigh_po spiceprefix=X mult=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 120 0 0 {name=MDN W=22.1 L=1 nf=1 mult=1 ad="'22.1*0.29'" as="'22.1*0.29'" pd="'2*(22.1+0.29)'" ps="'2*(22.1+0.29)'" nrd="'0.29/22.1'" nrs="'0.29/22.1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2520 240 0 0 {name=RDN W=1.41 L=2.7 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 120 0 0 {name=MMP W=14.5 L=1 nf=1 mult=1 ad="'14.5*0.29'" as="'14.5*0.29'" pd="'2*(14.5+0.29)'" ps="'2*(14.5+0.29)'" nrd="'0.29/14.5'" nrs="'0.29/14.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2720 240 0 0 {name=RMP W=1.41 L=4.94 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -380 0 0 {name=MDP W=14.3 L=0.3 nf=1 mult=1 ad="'14.3*0.29'" as="'14.3*0.29'" pd="'2*(14.3+0.29)'" ps="'2*(14.3+0.29)'" nrd="'0.29/14.3'" nrs="'0.29/14.3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MC W=10 L=0.5 nf=1 mult=16 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 220 240 0 0 {name=RC W=0.35 L=30 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -380 0 0 {name=MQ W=1 L=0.5 nf=1 mult=52 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 300 60 0 0 {name=RFQ W=0.35 L=134 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=ML W=1.15 L=0.5 nf=1 mult=48 ad="'1.15*0.29'" as="'1.15*0.29'" pd="'2*(1.15+0.29)'" ps="'2*(1.15+0.29)'" nrd="'0.29/1.15'" nrs="'0.29/1.15'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -380 0 0 {name=ML0 W=1.38 L=0.5 nf=1 mult=4 ad="'1.38*0.29'" as="'1.38*0.29'" pd="'2*(1.38+0.29)'" ps="'2*(1.38+0.29)'" nrd="'0.29/1.38'" nrs="'0.29/1.38'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MW0 W=1 L=0.15 nf=1 mult=4 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -380 0 0 {name=ML1 W=1.26 L=0.5 nf=1 mult=8 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd="'0.29/1.26'" nrs="'0.29/1.26'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MW1 W=2 L=0.15 nf=1 mult=4 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -380 0 0 {name=ML2 W=1.2 L=0.5 nf=1 mult=16 ad="'1.2*0.29'" as="'1.2*0.29'" pd="'2*(1.2+0.29)'" ps="'2*(1.2+0.29)'" nrd="'0.29/1.2'" nrs="'0.29/1.2'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MW2 W=4 L=0.15 nf=1 mult=4 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -380 0 0 {name=ML3 W=1.18 L=0.5 nf=1 mult=32 ad="'1.18*0.29'" as="'1.18*0.29'" pd="'2*(1.18+0.29)'" ps="'2*(1.18+0.29)'" nrd="'0.29/1.18'" nrs="'0.29/1.18'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MW3 W=8 L=0.15 nf=1 mult=4 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 1800 -240 0 0 {name=RF W=0.35 L=20.1 model=res_xhigh_po spiceprefix=X mult=48}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -380 0 0 {name=MS0 W=1 L=0.15 nf=1 mult=4 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 2000 -240 0 0 {name=RF0 W=0.35 L=16.7 model=res_xhigh_po spiceprefix=X mult=4}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -380 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=4 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 2200 -240 0 0 {name=RF1 W=0.35 L=18.3 model=res_xhigh_po spiceprefix=X mult=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -380 0 0 {name=MS2 W=4 L=0.15 nf=1 mult=4 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 -240 0 0 {name=RF2 W=0.35 L=19.1 model=res_xhigh_po spiceprefix=X mult=16}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -380 0 0 {name=MS3 W=8 L=0.15 nf=1 mult=4 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 2600 -240 0 0 {name=RF3 W=0.35 L=19.6 model=res_xhigh_po spiceprefix=X mult=32}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 120 0 0 {name=MDN W=22.1 L=1 nf=1 mult=4 ad="'22.1*0.29'" as="'22.1*0.29'" pd="'2*(22.1+0.29)'" ps="'2*(22.1+0.29)'" nrd="'0.29/22.1'" nrs="'0.29/22.1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2520 240 0 0 {name=RDN W=1.41 L=2.7 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 120 0 0 {name=MMP W=14.5 L=1 nf=1 mult=4 ad="'14.5*0.29'" as="'14.5*0.29'" pd="'2*(14.5+0.29)'" ps="'2*(14.5+0.29)'" nrd="'0.29/14.5'" nrs="'0.29/14.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2720 240 0 0 {name=RMP W=1.41 L=4.94 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -380 0 0 {name=MDP W=14.3 L=0.3 nf=1 mult=4 ad="'14.3*0.29'" as="'14.3*0.29'" pd="'2*(14.3+0.29)'" ps="'2*(14.3+0.29)'" nrd="'0.29/14.3'" nrs="'0.29/14.3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MIP0 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MIN0 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MIP1 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -246,24 +246,24 @@ C {devices/lab_pin.sym} 1560 170 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 1560 200 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1560 300 0 1 {name=l62 lab=vss}
 T {lvt, conducts at the bottom of the window} 60 160 0 0 0.2 0.2 {}
-T {31k, sets kvco/f against the fixed legs} 60 300 0 0 0.2 0.2 {}
-T {reference diode, 13 units for 16 in the copy} 440 -500 0 0 0.2 0.2 {}
-T {134k, 10 ua standing current keeps vq fast near the bottom of the window} 320 20 0 0 0.2 0.2 {}
-T {control copy, 16 units} 640 -460 0 0 0.2 0.2 {}
-T {band leg, 1 unit} 840 -460 0 0 0.2 0.2 {}
-T {band leg, 2 units} 1040 -460 0 0 0.2 0.2 {}
-T {band leg, 4 units} 1240 -460 0 0 0.2 0.2 {}
-T {band leg, 8 units} 1440 -460 0 0 0.2 0.2 {}
-T {leg switches, 1 um a unit} 840 -140 0 0 0.2 0.2 {}
-T {fixed, 16 units of 170k} 1820 -300 0 0 0.2 0.2 {}
-T {leg switches, 1 um a unit} 2000 -440 0 0 0.2 0.2 {}
-T {1 unit} 2020 -300 0 0 0.2 0.2 {}
-T {2 units} 2220 -300 0 0 0.2 0.2 {}
-T {4 units} 2420 -300 0 0 0.2 0.2 {}
-T {8 units} 2620 -300 0 0 0.2 0.2 {}
-T {vn diode, l=1 for flicker} 2540 170 0 0 0.2 0.2 {}
+T {4 x 31k, sets kvco/f against the fixed legs} 60 300 0 0 0.2 0.2 {}
+T {reference diode, 52 units for 55 in the copy} 440 -500 0 0 0.2 0.2 {}
+T {4 x 134k, 40 ua standing keeps vq fast near the bottom of the window} 320 20 0 0 0.2 0.2 {}
+T {control copy, 12 units of 4 x 1.15 um} 640 -460 0 0 0.2 0.2 {}
+T {band leg, 1.2 units: every bit 0.2 over binary for the bank keeper} 840 -460 0 0 0.2 0.2 {}
+T {band leg, 2.2 units} 1040 -460 0 0 0.2 0.2 {}
+T {band leg, 4.2 units} 1240 -460 0 0 0.2 0.2 {}
+T {band leg, 8.2 units} 1440 -460 0 0 0.2 0.2 {}
+T {leg switches, 4 um a unit} 840 -140 0 0 0.2 0.2 {}
+T {fixed, 12 units of 4 x 148k} 1820 -300 0 0 0.2 0.2 {}
+T {leg switches, 4 um a unit} 2000 -440 0 0 0.2 0.2 {}
+T {1.2 units, 4 x 123k} 2020 -300 0 0 0.2 0.2 {}
+T {2.2 units} 2220 -300 0 0 0.2 0.2 {}
+T {4.2 units} 2420 -300 0 0 0.2 0.2 {}
+T {8.2 units} 2620 -300 0 0 0.2 0.2 {}
+T {vn diode, 4 x 22.1/1: area and current for flicker} 2540 170 0 0 0.2 0.2 {}
 T {0.16 v, as in the starving legs} 2540 300 0 0 0.2 0.2 {}
 T {feeds the vp diode} 2740 160 0 0 0.2 0.2 {}
 T {0.16 v} 2740 250 0 0 0.2 0.2 {}
-T {vp diode, 1/2.8 of the starving pmos} 2940 -460 0 0 0.2 0.2 {}
+T {vp diode, 4 x 14.3/0.3, 1.4 times a starving pmos} 2940 -460 0 0 0.2 0.2 {}
 T {band inverters} 640 140 0 0 0.2 0.2 {}

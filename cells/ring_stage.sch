@@ -63,8 +63,8 @@ N 600 360 1320 360 {lab=vss}
 N 1320 -400 1600 -400 {lab=vdd}
 N 1320 360 1600 360 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPSa W=10 L=0.3 nf=1 mult=4 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=MPIa W=12 L=0.15 nf=1 mult=1 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=MNIa W=6 L=0.15 nf=1 mult=1 ad="'6*0.29'" as="'6*0.29'" pd="'2*(6+0.29)'" ps="'2*(6+0.29)'" nrd="'0.29/6'" nrs="'0.29/6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -180 0 0 {name=MPIa W=6 L=0.35 nf=1 mult=1 ad="'6*0.29'" as="'6*0.29'" pd="'2*(6+0.29)'" ps="'2*(6+0.29)'" nrd="'0.29/6'" nrs="'0.29/6'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 20 0 0 {name=MNIa W=6 L=0.15 nf=1 mult=1 ad="'6*0.29'" as="'6*0.29'" pd="'2*(6+0.29)'" ps="'2*(6+0.29)'" nrd="'0.29/6'" nrs="'0.29/6'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=MNSa W=10 L=0.3 nf=1 mult=2 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 320 240 0 0 {name=RNa W=1.41 L=3.48 model=res_high_po spiceprefix=X mult=2}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -300 0 1 {name=MPCSa W=14 L=0.3 nf=1 mult=1 ad="'14*0.29'" as="'14*0.29'" pd="'2*(14+0.29)'" ps="'2*(14+0.29)'" nrd="'0.29/14'" nrs="'0.29/14'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -73,8 +73,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 620 20 0 1 {name=MNCa W=1.5 L=0.15 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 620 140 0 1 {name=MNCSa W=7 L=0.3 nf=1 mult=1 ad="'7*0.29'" as="'7*0.29'" pd="'2*(7+0.29)'" ps="'2*(7+0.29)'" nrd="'0.29/7'" nrs="'0.29/7'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 600 240 0 0 {name=RNCa W=1.41 L=3.48 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPSb W=10 L=0.3 nf=1 mult=4 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -180 0 0 {name=MPIb W=12 L=0.15 nf=1 mult=1 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=MNIb W=6 L=0.15 nf=1 mult=1 ad="'6*0.29'" as="'6*0.29'" pd="'2*(6+0.29)'" ps="'2*(6+0.29)'" nrd="'0.29/6'" nrs="'0.29/6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -180 0 0 {name=MPIb W=6 L=0.35 nf=1 mult=1 ad="'6*0.29'" as="'6*0.29'" pd="'2*(6+0.29)'" ps="'2*(6+0.29)'" nrd="'0.29/6'" nrs="'0.29/6'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 20 0 0 {name=MNIb W=6 L=0.15 nf=1 mult=1 ad="'6*0.29'" as="'6*0.29'" pd="'2*(6+0.29)'" ps="'2*(6+0.29)'" nrd="'0.29/6'" nrs="'0.29/6'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 140 0 0 {name=MNSb W=10 L=0.3 nf=1 mult=2 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1320 240 0 0 {name=RNb W=1.41 L=3.48 model=res_high_po spiceprefix=X mult=2}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -300 0 1 {name=MPCSb W=14 L=0.3 nf=1 mult=1 ad="'14*0.29'" as="'14*0.29'" pd="'2*(14+0.29)'" ps="'2*(14+0.29)'" nrd="'0.29/14'" nrs="'0.29/14'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -120,17 +120,19 @@ C {devices/lab_pin.sym} 1600 140 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1640 -300 0 1 {name=l37 lab=vp}
 C {devices/lab_pin.sym} 1640 140 0 1 {name=l38 lab=vn}
-T {starving, 2.8 times the vp diode} 340 -350 0 0 0.2 0.2 {}
-T {switch, wide so the starving device sets the current} 340 -230 0 0 0.2 0.2 {}
-T {starving, 1.7 times the vn diode, l=0.3 for flicker} 340 100 0 0 0.2 0.2 {}
+T {starving, 0.7 of the vp diode's current} 340 -350 0 0 0.2 0.2 {}
+T {lvt switch, turns on early enough at -40 c} 340 -230 0 0 0.2 0.2 {}
+T {lvt switch} 340 -10 0 0 0.2 0.2 {}
+T {starving, 0.42 of the vn diode's current, l=0.3 for flicker} 340 100 0 0 0.2 0.2 {}
 T {0.16 v divides the flicker of vn and of this device} 340 300 0 0 0.2 0.2 {}
 T {coupling leg, 0.35 of the main leg in width} 660 -350 0 0 0.2 0.2 {}
-T {cross coupling, a quarter of the switch} 700 -230 0 0 0.2 0.2 {}
+T {cross coupling, weak, holds the halves in antiphase} 700 -230 0 0 0.2 0.2 {}
 T {one unit of 1.08k} 660 250 0 0 0.2 0.2 {}
-T {starving, 2.8 times the vp diode} 1340 -350 0 0 0.2 0.2 {}
-T {switch, wide so the starving device sets the current} 1340 -230 0 0 0.2 0.2 {}
-T {starving, 1.7 times the vn diode, l=0.3 for flicker} 1340 100 0 0 0.2 0.2 {}
+T {starving, 0.7 of the vp diode's current} 1340 -350 0 0 0.2 0.2 {}
+T {lvt switch, turns on early enough at -40 c} 1340 -230 0 0 0.2 0.2 {}
+T {lvt switch} 1340 -10 0 0 0.2 0.2 {}
+T {starving, 0.42 of the vn diode's current, l=0.3 for flicker} 1340 100 0 0 0.2 0.2 {}
 T {0.16 v divides the flicker of vn and of this device} 1340 300 0 0 0.2 0.2 {}
 T {coupling leg, 0.35 of the main leg in width} 1660 -350 0 0 0.2 0.2 {}
-T {cross coupling, a quarter of the switch} 1700 -230 0 0 0.2 0.2 {}
+T {cross coupling, weak, holds the halves in antiphase} 1700 -230 0 0 0.2 0.2 {}
 T {one unit of 1.08k} 1660 250 0 0 0.2 0.2 {}

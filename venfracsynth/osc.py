@@ -18,7 +18,7 @@ STEPS_PER_CYCLE = 50
 TOLERANCE = 1e-3
 SPREAD = 0.01
 KVCO_STEP_V = 0.1
-BAND_STEP = 1.08
+BAND_STEP = 1.09
 PLAN_MARGIN = 1.15
 # trap's crossing scatter at a 41.7 ps step reached 1 % of a band-0 period at ff, so no band runs coarser
 MAX_STEP_S = 25e-12
@@ -57,9 +57,9 @@ def band_code(band):
 
 def run_plan(band, settle=SETTLE_S):
     """Time step and segment length of a run, from the fastest and slowest frequency the band reaches at any corner."""
-    # envelope of the tt, ss and ff sweeps with about 10 % margin; refit it when the ring changes
-    fastest = 480e6 * 1.088**band
-    slowest = 200e6 * 1.086**band
+    # envelope of the sweeps at tt, ss, ff and the four crossings with about 10 % margin; refit it when the ring changes
+    fastest = 460e6 * 1.085**band
+    slowest = 160e6 * 1.10**band
     return min(1 / (STEPS_PER_CYCLE * fastest), MAX_STEP_S), settle + (CYCLES + 1) / slowest
 
 
