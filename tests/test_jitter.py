@@ -240,6 +240,32 @@ class ImpulseSensitivity(unittest.TestCase):
                 slots = (time - partner[0]) / period
                 self.assertAlmostEqual(slots, round(slots), delta=1e-6)
 
+    def test_deck_period_cancels_the_alternating_load(self):
+        period = 1.25e-9
+        count = np.arange(40)
+        edges = jitter.WARMUP_S + 0.3e-9 + count * period + 7e-12 * (-1.0) ** count
+        before = np.array([1e-9, 5e-9])
+        self.assertAlmostEqual(jitter.deck_period(np.concatenate([before, edges])) / period, 1.0, delta=1e-9)
+        self.assertAlmostEqual(jitter.deck_period(edges * 1.003) / period, 1.003, delta=1e-6)
+
+    def test_deck_period_needs_edges_after_the_warmup(self):
+        edges = jitter.WARMUP_S + np.arange(40) * 1.25e-9
+        with self.assertRaises(JitterError):
+            jitter.deck_period(edges[:8])
+        with self.assertRaises(JitterError):
+            jitter.deck_period(np.arange(9) * 1.25e-9)
+        with self.assertRaises(JitterError):
+            jitter.deck_period(np.where(np.arange(40) == 20, np.nan, edges))
+        with self.assertRaises(JitterError):
+            jitter.deck_period(edges[::-1])
+
+    def test_golden_phases_stay_apart_at_the_deck_period(self):
+        period = 1.2515e-9
+        kicks = jitter.kick_schedule(period)
+        times = np.array([kick[0] for kick in kicks if kick[1] == "output" and kick[2] == jitter.KICK_CHARGE_C])
+        phases = np.sort(np.mod((times - times[0]) / period, 1.0))
+        self.assertGreater(np.min(np.diff(np.append(phases, phases[0] + 1))), 0.02)
+
     def test_pulse_area_is_the_charge(self):
         line = jitter.kick_sources([(1e-9, "internal", 1e-15)])[0]
         values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]

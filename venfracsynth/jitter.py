@@ -155,20 +155,47 @@ def kick_phases(kick_times, node_rises, period):
     return 2 * math.pi * np.mod(delay / period, 1.0)
 
 
+def deck_period(edges, after=WARMUP_S):
+    """Mean period of an edge train after a time, over an even number of periods so that the
+    prescaler's load on every other edge cancels."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise JitterError("edge times must be a finite vector")
+    edges = edges[edges > after]
+    count = (edges.size - 1) // 2 * 2
+    if count < 8:
+        raise JitterError("need nine edges or more after the warm-up to measure the period")
+    if np.any(np.diff(edges) <= 0):
+        raise JitterError("edge times are not increasing")
+    return float((edges[count] - edges[0]) / count)
+
+
 def isf_run(folder, header, netlist, band, vctrl, period, steps_per_cycle=ISF_STEPS_PER_CYCLE):
-    """One transient of ring, combiner and loads with every kick; returns the waveforms and the kicks."""
+    """One transient of ring, combiner and loads with every kick; returns the waveforms and the kicks.
+
+    The kicks are placed by the period that this deck itself gives, from a first run without kicks
+    at the same time step. With the preset's period, which may lie up to 0.1 % away, the golden-ratio
+    steps between kick phases can come out near 3/8, and the kicks then bunch at eight phases.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kicks = kick_schedule(period)
-    stop = kicks[-1][0] + (KICK_SPACING_CYCLES + 1) * period
-    extra = [f'.include "{osc.cell_library()}"', f".csparam run_step={period / steps_per_cycle:.4g}",
-             f".csparam run_stop={stop:.6g}"]
-    extra += osc.band_code(band)
-    write_setup(folder, header, netlist, levels=osc.LEVELS, params={"vctrl": f"{vctrl:.6f}"}, extra=extra)
-    (folder / "stimulus.spice").write_text("\n".join(kick_sources(kicks)) + "\n")
-    (folder / "isf.dat").unlink(missing_ok=True)
-    run_deck(ISF_DECK, folder)
-    return read_wrdata(folder / "isf.dat"), kicks
+    step = period / steps_per_cycle
+
+    def run(kicks, stop):
+        extra = [f'.include "{osc.cell_library()}"', f".csparam run_step={step:.4g}", f".csparam run_stop={stop:.6g}"]
+        extra += osc.band_code(band)
+        write_setup(folder, header, netlist, levels=osc.LEVELS, params={"vctrl": f"{vctrl:.6f}"}, extra=extra)
+        (folder / "stimulus.spice").write_text("\n".join(kick_sources(kicks)) + "\n")
+        (folder / "isf.dat").unlink(missing_ok=True)
+        run_deck(ISF_DECK, folder)
+        return read_wrdata(folder / "isf.dat")
+
+    free = run([], WARMUP_S + (LEAD_CYCLES + 12) * period)
+    own = deck_period(measure.crossings(free["time"], free["v(clk_out)"], osc.header_vdd(header) / 2, "rise"))
+    if abs(own / period - 1) > CARRIER_TOLERANCE:
+        raise JitterError(f"the kick deck rings at {1e-6 / own:.2f} MHz, away from the preset")
+    kicks = kick_schedule(own)
+    return run(kicks, kicks[-1][0] + (KICK_SPACING_CYCLES + 1) * own), kicks
 
 
 def read_noise_raw(path):
