@@ -38,16 +38,16 @@ Each figure names the run that made it and says where it comes from: the schemat
 | Row | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml loop --corner C` |
-| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 4.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
-| bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
-| phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model with the extracted DTC; same runs |
-| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.2 | -47.1 | -52.3 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
-| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
-| power at 800 MHz, N = 16 (mW) | 3.729 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
-| range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
-| range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
-| band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
-| duty_cycle at 800 MHz, 8 mismatch samples (%) | 48.93 to 49.94 | 49.43 to 50.51 | 48.28 to 49.26 | 46 to 54 (48 to 52 stretch) | schematic; duty bench in `signoff run signoff/venfracsynth.toml` on these cells |
+| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 5.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
+| bandwidth over the 401 channels (MHz) | 2.140 to 2.335 | 2.235 to 2.705 | 1.955 to 1.982 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
+| phase_margin, lowest over the channels (deg) | 60.5 | 58.6 | 58.7 | 50 min | model with the extracted DTC; same runs |
+| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.4 | -47.1 | -52.1 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
+| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 7.39, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
+| power at 800 MHz, N = 16 (mW) | 5.428 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| range_low: lowest band, bottom of the window (MHz) | 257.4 | 200.1 | 333.2 | 400 max | schematic; osc bench runs in doc/ring.md, which also gives the four crossings |
+| range_high: highest band, top of the window (MHz) | 1105.0 | 875.0 | 1380.5 | 800 min | schematic; same runs |
+| band_overlap, worst adjacent pair (%) | 9.73 | 5.86 | 12.60 | 5 min | schematic; same runs |
+| duty_cycle at 800 MHz, 8 mismatch samples (%) | 49.16 to 50.48 | 49.83 to 50.93 | 48.33 to 49.89 | 46 to 54 (48 to 52 stretch) | schematic; `signoff sim signoff/venfracsynth.toml duty --corner C --samples 8 -j 2` |
 | static_phase_error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | schematic; pfd_pump bench runs in doc/pump.md |
 | logic_bench, logic_cases: failures of the cases | 0 of 26 | | | 0, at least 8 cases | model plant with parameters of the schematics; `make logic` (doc/logic.md) |
 | logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `make logic` |
@@ -74,26 +74,26 @@ Each figure names the run that made it and says where it comes from: the schemat
 
 | Channel | tt: bandwidth (MHz), margin (deg) | ss | ff |
 |---|---|---|---|
-| 400 MHz | 2.174, 60.7 | 2.638, 58.9 | 1.839, 58.4 |
-| 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
-| 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
+| 400 MHz | 2.335, 60.5 | 2.705, 58.6 | 1.964, 58.8 |
+| 600 MHz | 2.250, 60.6 | 2.460, 59.6 | 1.974, 58.8 |
+| 800 MHz | 2.141, 60.7 | 2.242, 60.3 | 1.971, 58.8 |
 
-In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.64 to 0.80 % from the endpoint gain at tt and ff and 0.33 to 0.55 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. Each run ends within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.60 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps.
+In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.60 to 0.81 % from the endpoint gain at tt and ff and 0.33 to 0.54 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. On the ring before its switches and bias were changed, each run ended within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.59 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 5.34, ring_white 3.88, ring_flicker 2.96, pump 1.01, bias_dtc 0.76, filter 0.63, bias_pump 0.53, dtc 0.38 and refbuf 0.04 ps.
 
 ### Closed-loop runs (schematics with the extracted DTC)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), DTC gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
-| Step run: output of the last held pass (MHz) | 799.01 | 798.83 | 798.88 |
-| Step run: peak error after the step (ps) | -1158 | -1110 | -1167 |
+| Preset band, vctrl (V), DTC gain code | 12, 0.846, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +7.1, 26.8 | +3.6, 22.9 | +2.8, 30.9 |
+| Step run: output of the last held pass (MHz) | 799.02 | 798.83 | 798.88 |
+| Step run: peak error after the step (ps) | -1139 | -1110 | -1167 |
 | Step run: count errors, slips | 0, 0 | 0, 0 | 0, 0 |
-| Step run: sense-sign comparisons judged, wrong | 48, 0 | 51, 0 | 51, 0 |
-| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.0 | -7.0 | -6.4 |
-| CPU, wall time of the bench (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
+| Step run: sense-sign comparisons judged, wrong | 51, 0 | 51, 0 | 51, 0 |
+| Step run: output over the last 8 cycles, from the new channel (% of the step) | -7.3 | -7.0 | -6.4 |
+| CPU, wall time of the bench (min) | 17.3, about 17 | 27.5, 17.5 | 39.4, 27.5 |
 
-Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the extracted DTC's step run at ff settled 10.6 % of the step from the new channel, past the bench's 10 % (doc/loop.md). The loop runs were made on a machine running 4 to 6 simulations on 8 cores.
+Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the extracted DTC's step run at ff settled 10.6 % of the step from the new channel, past the bench's 10 % (doc/loop.md). The loop runs were made on a machine running 4 to 6 simulations on 8 cores. The tt column and the lock and model_agreement figures at tt are of the ring with lvt switches and the wider bias (doc/ring.md); the ss and ff columns are of the ring before, whose loop runs were not repeated.
 
 The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
 

@@ -10,7 +10,7 @@ venfracsynth/jitter.py holds the runs and the arithmetic. `sources()` runs every
 
 benches/isf.sp runs the ring with its combiner and real loads (prescaler with mc low, one sky130_fd_sc_hd__clkbuf_16 input and 100 fF), at the band and vctrl that `osc.preset` finds for 799 MHz at the corner. Ideal current sources, which are bench stimuli and not part of the circuit, inject 48 triangular kicks of 10 ps into two node types: an inner ring node (n1, loaded by the next stage) and an output node (ph, also loaded by the combiner). The other four nodes repeat these two types half a cycle or a stage later.
 
-Each node type gets 20 kicks of 1 fC whose phases step through the cycle by the golden ratio, and four of them are repeated with 2 fC at the same phase two slots later. The slots are six cycles apart. One least-squares fit over all clk_out edges holds the start, the period, an alternating term for the prescaler's load on every other edge, and one step for each kick. Edges within 3.5 cycles after a kick are left out, because the ring's amplitude takes three to four cycles to recover. The sensitivity h(θ) = Δφ/Δq (rad/C) is read at the kick's phase after the last rising crossing of the kicked node, and a periodic cubic spline joins the 20 single-charge points. The run fails when the 2 fC kicks give a sensitivity more than 10 % away from their 1 fC partners. The normalised ISF is Γ = h·qmax, with qmax = C·VDD and the node capacitance C taken as the current that the held stage drives into the node at its rising crossing over the node's slope there.
+Each node type gets 20 kicks of 1 fC whose phases step through the cycle by the golden ratio, and four of them are repeated with 2 fC at the same phase two slots later. The slots are six cycles apart. The kicks are placed by the period of the kick deck itself, which a first run of the same deck without kicks gives over an even number of clk_out periods. The preset's period may lie up to 0.1 % away, and a 0.05 % error once turned the golden-ratio steps into about 3/8 of a cycle and bunched the kicks at eight phases (doc/failures/jitter-kick-phase-bunching.md). One least-squares fit over all clk_out edges holds the start, the period, an alternating term for the prescaler's load on every other edge, and one step for each kick. Edges within 3.5 cycles after a kick are left out, because the ring's amplitude takes three to four cycles to recover. The sensitivity h(θ) = Δφ/Δq (rad/C) is read at the kick's phase after the last rising crossing of the kicked node, and a periodic cubic spline joins the 20 single-charge points. The run fails when the 2 fC kicks give a sensitivity more than 10 % away from their 1 fC partners. The normalised ISF is Γ = h·qmax, with qmax = C·VDD and the node capacitance C taken as the current that the held stage drives into the node at its rising crossing over the node's slope there.
 
 The run uses trap with 100 steps a cycle. A trial of an earlier schedule with 200 steps a cycle gave the same rms sensitivity within 1 %, while the small mean of h moved by 4 % of its rms.
 
@@ -56,58 +56,57 @@ The model bench applies its own sampled loop to the same sources at tt. `loop_tr
 
 ## Results
 
-Run: the model bench at tt, `signoff sim signoff/venfracsynth.toml model --corner tt`, on the present ring and DTC. Its jitter stage runs `sources()` with the parameters that the same run measured, shapes them with the model's sampled loop at 15 + 64225/65536 (doc/model.md) and integrates them. Every figure is an estimate from the schematic.
+Run: the model bench at tt, `signoff sim signoff/venfracsynth.toml model --corner tt`, on the ring with lvt switches and a bias chain four times wider (doc/ring.md) and the extracted DTC. Its jitter stage runs `sources()` with the parameters that the same run measured, shapes them with the model's sampled loop at 15 + 64225/65536 (doc/model.md) and integrates them. Every figure is an estimate.
 
-| Source | Jitter, 10 kHz to 25 MHz (ps rms) |
-|---|---|
-| ring_bias (flicker of the bias chain) | 10.59 |
-| ring_white | 3.72 |
-| ring_flicker | 3.23 |
-| pump | 0.99 |
-| bias_dtc | 0.66 |
-| filter | 0.62 |
-| bias_pump | 0.52 |
-| dtc | 0.34 |
-| refbuf | 0.04 |
-| Total | 11.78 |
+| Source | Jitter, 10 kHz to 25 MHz (ps rms) | Ring before |
+|---|---|---|
+| ring_bias (flicker of the bias chain) | 5.34 | 10.59 |
+| ring_white | 3.88 | 3.72 |
+| ring_flicker | 2.96 | 3.23 |
+| pump | 1.01 | 0.99 |
+| bias_dtc | 0.76 | 0.66 |
+| filter | 0.63 | 0.62 |
+| bias_pump | 0.53 | 0.52 |
+| dtc | 0.38 | 0.34 |
+| refbuf | 0.04 | 0.04 |
+| Total | 7.39 | 11.78 |
 
-The estimate meets the specification's 15 ps and the 12 ps stretch row at tt, the latter by 0.22 ps. The ring bias still gives most of it, referred to vctrl 1.39 µV/√Hz at 10 kHz and 0.23 µV/√Hz at 1 MHz. Because it drives all six starved halves at once, its noise is not averaged over the stages. doc/plots/noise.png shows L(f) of each shaped source and the total, drawn by doc/plots/noise.py from the noise.csv of this run.
+The estimate meets the specification's 15 ps and the 12 ps stretch row at tt, the latter by 4.6 ps. The ring bias still gives the largest part, referred to vctrl 0.65 µV/√Hz at 10 kHz and 0.11 µV/√Hz at 1 MHz (1.39 and 0.23 before). Because it drives all six starved halves at once, its noise is not averaged over the stages. Within it the vn diode gives 3.30 ps, the vp diode 2.37 ps, the vp copy 2.26 ps, the reference diode 1.89 ps and the control copy 1.00 ps. doc/plots/noise.png shows L(f) of each shaped source and the total, drawn by doc/plots/noise.py from the noise.csv of this run.
 
-The figures below come from `python3 -m venfracsynth.jitter` with the signoff variables set to the header, netlist and params.json of that run, outside signoff, one thread. It runs the same decks at the same points, so its spectra are the model bench's, and its closed-form loop gives 12.08 ps in total.
+The figures below come from `python3 -m venfracsynth.jitter` with the signoff variables set to the header, netlist and params.json of that run, outside signoff, one thread. It runs the same decks at the same points, so its spectra are the model bench's, and its closed-form loop gives 7.62 ps in total.
 
 | ISF figure | Inner node (n1) | Output node (ph) |
 |---|---|---|
 | Kicks at 1 fC, at 2 fC | 20, 4 | 20, 4 |
-| Node capacitance (fF) | 54.4 | 69.0 |
-| qmax = C·VDD (fC) | 97.9 | 124.2 |
-| Kick charge over qmax | 1.0 % | 0.8 % |
-| Γ rms, Γ mean, largest Γ | 0.684, 0.026, 1.33 | 0.879, -0.037, 1.69 |
-| 2 fC sensitivity over 1 fC at the same phase | 0.986 | 0.974 |
-| Largest difference between the pairs, over the largest h | 5.4 % | 3.7 % |
+| Node capacitance (fF) | 61.4 | 77.5 |
+| qmax = C·VDD (fC) | 110.4 | 139.6 |
+| Kick charge over qmax | 0.9 % | 0.7 % |
+| Γ rms, Γ mean, largest Γ | 0.799, 0.007, 1.65 | 1.027, 0.008, 1.92 |
+| 2 fC sensitivity over 1 fC at the same phase | 1.020 | 1.010 |
+| Largest difference between the pairs, over the largest h | 3.3 % | 3.0 % |
 
 | Run figure | tt |
 |---|---|
-| Band, vctrl (V) | 13, 0.772 |
-| Ring frequency in the kick run (MHz) | 798.97 |
-| Fit residual of the clk_out edges (fs rms) | 27 |
-| Oscillator gain from the ISF and held stages (MHz/V) | 184.4 |
-| Oscillator gain from osc.preset (MHz/V) | 185.7 |
-| DTC trip threshold (V), cell current (µA) | 0.772, 740 |
-| DTC ramps, loaded and unloaded cells, sum at code 128 (ps) | 185, 58, 1033 |
+| Band, vctrl (V) | 12, 0.845 |
+| Ring frequency in the kick run (MHz) | 799.01 |
+| Fit residual of the clk_out edges (fs rms) | 28 |
+| Oscillator gain from the ISF and held stages (MHz/V) | 210.8 |
+| Oscillator gain from osc.preset (MHz/V) | 191.9 |
+| DTC trip threshold (V), cell current (µA) | 0.773, 947 |
+| DTC ramps, loaded and unloaded cells, sum at code 128 (ps) | 189 to 194, 74 to 76, 1145 |
 
-The ISF predicts an oscillator gain within 1 % of the measured one.
+The ISF predicts an oscillator gain 10 % above the measured one.
 
 | Step | CPU (s) |
 |---|---|
-| osc.preset | 47.2 |
-| kick run | 142.7 |
-| held ring stage, 64 points | 1.6 |
-| ring bias | 1.1 |
-| pump, bias and filter | 1.8 |
-| refbuf and DTC edges | 33.3 |
-| Whole estimate, with Python | 228 |
+| osc.preset | 24.9 |
+| kick deck's period and kick run | 99.7 |
+| held ring stage, 64 points | 0.7 |
+| ring bias | 0.5 |
+| pump, bias and filter | 0.9 |
+| refbuf and DTC edges | 66.8 |
 
-The model bench's jitter stage took 428 s of CPU in its run, on a machine loaded well beyond its cores, so the same steps cost more there. The split of the ring bias's noise between its devices and the free-running ring's L(f) were not taken out of these runs.
+The model bench's jitter stage took 195 s of CPU in its run. The run on the ring before (the model bench at tt before these changes) is the right-hand column of the first table, with the kicks placed by the preset's period.
 
 ## Not included
 
@@ -120,4 +119,4 @@ The model bench's jitter stage took 428 s of CPU in its run, on a machine loaded
 
 ## Tests
 
-tests/test_jitter.py holds known-answer tests of the integration (white phase noise within 1 %, twice the spectrum giving √2, each kind through its entry, unequal parts in both orders), of the ISF extraction on synthetic edge trains with a known sensitivity, of the cyclostationary sum, of the edge noise, of the rawfile reader and its garbled cases, and one short ngspice run in which a kit resistor gives 4kT/R within 2 %.
+tests/test_jitter.py holds known-answer tests of the integration (white phase noise within 1 %, twice the spectrum giving √2, each kind through its entry, unequal parts in both orders), of the ISF extraction on synthetic edge trains with a known sensitivity, of the kick deck's period over an even number of edges with an alternating load, of the cyclostationary sum, of the edge noise, of the rawfile reader and its garbled cases, and one short ngspice run in which a kit resistor gives 4kT/R within 2 %.

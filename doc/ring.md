@@ -74,7 +74,7 @@ Over all seven the highest band ends at 874.97 MHz or above (ss) and the lowest 
 
 Kvco/f falls towards the top bands at the hot corners (to 0.192 at ss and 0.146 at ss with low R and C), where the top bands' current is largest and the stage's frequency grows more slowly than its current. It exceeds 0.25 per volt by up to 0.004 at tt and ff and reaches 0.28 at the cold crossings. The model bench's loop figures at the corners are under Noise and loop below.
 
-The ring and combiner take 4.15 mW near 800 MHz at tt against 2.44 mW before. The 1.7 mW more is the bias chain's fourfold width at the same current density, spent on flicker noise. The stages draw about what they drew before at the same frequency.
+The ring and combiner take 4.15 mW near 800 MHz at tt against 2.44 mW before. The 1.7 mW more is the bias chain's fourfold width at the same current density, spent on flicker noise. The stages draw about what they drew before at the same frequency. In the power bench's whole deck, locked at 800 MHz with N = 16 at tt, the ring takes 3.548 mW and the combiner 0.631 mW, and the total rises from 3.729 to 5.428 mW against the row's 22 mW (`signoff sim signoff/venfracsynth.toml power --corner tt`, 154 s of CPU).
 
 ## Noise and loop
 
@@ -95,7 +95,19 @@ The ring's random jitter is estimated as the Random-jitter estimate describes in
 
 The figures come from `python3 -m venfracsynth.jitter tests/cases/params_tt.json` on the same cells, with the signoff variables set to the tt header of tools/crossings.py, one thread and the module's closed-form loop, which gives 7.58 ps in total and 5.50 ps for the bias. Within ring_bias the vn diode gives 3.30 ps, the vp diode 2.37 ps, the vp copy 2.26 ps, the reference diode 1.89 ps and the control copy 1.00 ps, each half of its part before. The impulse sensitivity predicts an oscillator gain of 210.8 MHz/V against the 191.9 MHz/V that osc.preset measures, and Γ rms is 0.80 at the inner node and 1.03 at ph. The attempts are in signoff/attempts/jitter.md.
 
-The same model run gives the loop at tt: closed-loop bandwidth 2.140 to 2.335 MHz over the 401 channels, phase margin 60.5° or more, and a worst spur of -50.4 dBc at 799 MHz after the LMS. The 400, 600 and 800 MHz channels sit in bands 3, 8 and 12 at 1.054, 0.972 and 0.850 V.
+The model bench reads the band table, Kvco and the presets from the osc bench's code at its own corner, so its loop figures follow the new ring. Runs: `signoff sim signoff/venfracsynth.toml model --corner C` at tt, ss and ff, one at a time, model with the extracted DTC.
+
+| Figure | tt | ss | ff | Before (tt, ss, ff) |
+|---|---|---|---|---|
+| Closed-loop bandwidth over the 401 channels (MHz) | 2.140 to 2.335 | 2.235 to 2.705 | 1.955 to 1.982 | 2.064 to 2.177, 2.379 to 2.638, 1.839 to 1.875 |
+| Lowest phase margin (deg) | 60.5 | 58.6 | 58.7 | 60.7, 58.9, 58.4 |
+| Worst spur within 25 MHz at 799 MHz after the LMS (dBc) | -50.4 | -47.1 | -52.1 | -50.2, -47.1, -52.3 |
+| Bands of the 400, 600 and 800 MHz channels | 3, 8, 12 | 6, 11, 15 | 1, 5, 9 | |
+| CPU of the bench (s) | 514 | 282 | 378 | |
+
+The widest bandwidth is at 400 MHz at ss, where Kvco/f is highest among the bands that the loop uses there. From ±10 % of gain with ±60 ps of sense offset the LMS ends 0.60 to 0.67 % (tt), 0.33 to 0.54 % (ss) and 0.63 to 0.81 % (ff) from the endpoint gain, as on the ring before, with no cal_fail at 400.5 or 799.5 MHz.
+
+The loop bench at tt (`signoff sim signoff/venfracsynth.toml loop --corner tt`, 17.3 minutes of CPU) preset the ring to band 12 at 0.846 V (191.9 MHz/V) and the DTC to gain code 102, and the whole transistor deck locked. The settling run ended at +7.1 ps of phase error with 26.8 ps of spread over its last 32 cycles (+4.9 and 20.8 ps on the ring before), and the step run counted no errors or slips, judged 51 sense signs with none wrong, settled 7.3 % of the step short of the new channel and agreed with the model within 5.6 % of the step (4.6 % before). doc/plots/step.png is drawn from this run.
 
 ## Start-up
 
