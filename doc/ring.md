@@ -51,7 +51,7 @@ Each of ph and ph_b drives an input inverter, and a cross-coupled pair of a thir
 
 ## Results
 
-The oscillator bench (benches/osc.py) was run on the schematics at the three corners with `signoff sim signoff/venfracsynth.toml osc --corner C`, with the prescaler schematic as the clk_out load, and at the four crossings with `python3 tools/crossings.py run CROSSING osc` (doc/crossings.md). Power covers ring and combiner at the band and vctrl nearest 800 MHz. CPU time is for the whole bench on one thread, two runs at a time on a machine with 5 to 7 of its 8 cores busy.
+The oscillator bench (benches/osc.py) was run on the schematics at the three corners with `signoff sim signoff/venfracsynth.toml osc --corner C`, with the prescaler schematic as the clk_out load, and at the four crossings with `python3 tools/crossings.py run CROSSING osc` (doc/crossings.md). Power covers ring and combiner at the band and vctrl nearest 800 MHz. CPU time is for the whole bench on one thread, two runs at a time on a shared machine.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The ring's random jitter is estimated as the Random-jitter estimate describes in
 | refbuf | 0.04 | 0.04 |
 | Total | 7.39 | 11.78 |
 
-The figures come from `python3 -m venfracsynth.jitter tests/cases/params_tt.json` on the same cells, with the signoff variables set to the tt header of tools/crossings.py, one thread and the module's closed-form loop, which gives 7.58 ps in total and 5.50 ps for the bias. Within ring_bias the vn diode gives 3.30 ps, the vp diode 2.37 ps, the vp copy 2.26 ps, the reference diode 1.89 ps and the control copy 1.00 ps, each half of its part before. The impulse sensitivity predicts an oscillator gain of 210.8 MHz/V against the 191.9 MHz/V that osc.preset measures, and Γ rms is 0.80 at the inner node and 1.03 at ph. The attempts are in signoff/attempts/jitter.md.
+`python3 -m venfracsynth.jitter` with the signoff variables set to the header, netlist and params.json of that run, one thread, runs the same decks and integrates with the module's closed-form loop, which gives 7.62 ps in total and 5.50 ps for the bias. Within ring_bias the vn diode gives 3.30 ps, the vp diode 2.37 ps, the vp copy 2.26 ps, the reference diode 1.89 ps and the control copy 1.00 ps, each half of its part before. The impulse sensitivity predicts an oscillator gain of 210.8 MHz/V against the 191.9 MHz/V that osc.preset measures, and Γ rms is 0.80 at the inner node and 1.03 at ph. The same command with tests/cases/params_tt.json and the tt header of tools/crossings.py gives 11.78 ps in total and 10.65 ps for the bias on the ring before, with the kicks placed the same way, and 7.58 and 5.50 ps on this ring. The attempts are in signoff/attempts/jitter.md.
 
 The model bench reads the band table, Kvco and the presets from the osc bench's code at its own corner, so its loop figures follow the new ring. Runs: `signoff sim signoff/venfracsynth.toml model --corner C` at tt, ss and ff, one at a time, model with the extracted DTC.
 
@@ -109,11 +109,13 @@ The widest bandwidth is at 400 MHz at ss, where Kvco/f is highest among the band
 
 The loop bench at tt (`signoff sim signoff/venfracsynth.toml loop --corner tt`, 17.3 minutes of CPU) preset the ring to band 12 at 0.846 V (191.9 MHz/V) and the DTC to gain code 102, and the whole transistor deck locked. The settling run ended at +7.1 ps of phase error with 26.8 ps of spread over its last 32 cycles (+4.9 and 20.8 ps on the ring before), and the step run counted no errors or slips, judged 51 sense signs with none wrong, settled 7.3 % of the step short of the new channel and agreed with the model within 5.6 % of the step (4.6 % before). doc/plots/step.png is drawn from this run.
 
+The parameter files in tests/cases, which the logic bench and the unit tests read, still hold the bands and ring_outside of the ring before. Measured again on this ring they put the logic bench's band_edges_ss case 2 % past its frequency check, and the other 25 cases pass (doc/failures/ring-params-band-edges.md).
+
 ## Start-up
 
-The ring needs no initial condition. These runs were made on the ring before its switches and bias were changed, at tt in band 15 with vctrl at 0.5 V, on a copy of the oscillator bench's deck with a 5 ps step. From the DC operating point the first clk_out edge came at 2.3 ns, and after one period 11 % short the period was steady. From an all-zero state (transient with uic) the bias first charged the starving gates, so regular edges began at 5.4 ns and the period was within 1 % of its final value three cycles later. From a state with all six ring nodes high, edges began at once and the period was within 1 % from the fourth cycle. In every case the two rings ended in antiphase.
+The ring needs no initial condition. These runs were made at tt in band 15 with vctrl at 0.5 V (927 MHz), on copies of the oscillator bench's deck with a 5 ps step and its loads. From the DC operating point the first clk_out edge comes at 2.8 ns, and every period is within 1 % of the steady one. From an all-zero state (transient with uic) the bias first charges the starving gates, and after one period of 3.3 ns the period is within 1 % of its final value from the edge at 3.4 ns. From a state with all six ring nodes high, edges begin at 0.9 ns and the period is within 1 % from the edge at 3.5 ns. In every case the two rings end in antiphase, with the rising edge of ph 41 ps from the falling edge of ph_b.
 
-From a state with only ph held low, the rings take about two cycles to fall into antiphase, which in band 0 at ss and -40 °C reaches past the oscillator bench's 4 ns of settling (doc/failures/ring-osc-start-antiphase.md).
+From a state with only ph held low, the rings take about two cycles to fall into antiphase, which in band 0 at ss and -40 °C reaches past the oscillator bench's 4 ns of settling (doc/failures/ring-osc-start-antiphase.md). The bench therefore holds ph low and ph_b high, from which the first edge comes at 0.5 ns and every period is steady.
 
 ## Oscillator bench
 

@@ -11,5 +11,6 @@ The attempts were estimated with `python3 -m venfracsynth.jitter tests/cases/par
 | attempt 1 | four times the gate area by length at the same currents: vn diode 44.2/2 um, vp copy 29/2 um, vp diode 28.6/0.6 um, reference diode and control legs at L = 1 um | not estimated | | | | the preset stopped with periods spread by 1.39 % in band 8, because the bias followed vctrl too slowly (doc/failures/ring-bias-length-settling.md) |
 | attempt 2 | every device and resistor four times wider at the same current density | 7.87 | 5.64 | 4.32 | 3.06 | kept |
 | attempt 2, kicks by the deck's period | the committed cells | 7.58 | 5.50 | 3.96 | 3.07 | |
+| ring before, kicks by the deck's period | | 11.78 | 10.65 | 3.64 | 3.19 | the same estimate on the old cells, for comparison |
 
 Within ring_bias of the range design the vn diode gave 6.6 ps, the vp diode 4.6 ps, the vp copy 4.3 ps, the reference diode 3.8 ps and the control copy 2.0 ps. Attempt 2 halves the flicker voltage of each of them and costs 0.9 mA of bias current at the 800 MHz setting at tt. The model bench's run on the committed ring is in doc/ring.md.
