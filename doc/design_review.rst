@@ -67,9 +67,8 @@ it. "Pending" means the case stands on signoff/pending until that work lands.
      - Kvco/f of 0.20 to 0.25 per volt, so each band spans at least 15 % of the window, and a degenerated
        V-to-I if the spread exceeds 2.2 to 1. The bank stays 4-bit.
      - osc rows range_low, range_high and band_overlap at every corner. The band code switches the
-       MIM bank and matching fixed-current legs, so the bands step evenly (doc/ring.md). At the crossings
-       the ring misses 800 MHz at slow_cold and 400 MHz at fast_hot (doc/crossings.md, listed on
-       signoff/pending).
+       MIM bank and matching fixed-current legs, so the bands step evenly (doc/ring.md). The osc bench at
+       the four crossings holds the range too, with lvt switches in the stages (doc/crossings.md).
    * - DR-7
      - ss at 800 MHz and ff at 400 MHz. The DTC gain DAC must span 4.7 to 1, where an 8-bit DAC steps
        0.59 %, and an INL of 2 LSB gives -31 to -29 dBc.
