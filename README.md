@@ -122,7 +122,7 @@ The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Ic
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the jitter row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
+The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the phase_margin row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
 
 ## Closed-loop bench
 

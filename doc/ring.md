@@ -109,6 +109,8 @@ The widest bandwidth is at 400 MHz at ss, where Kvco/f is highest among the band
 
 The loop bench at tt (`signoff sim signoff/venfracsynth.toml loop --corner tt`, 17.3 minutes of CPU) preset the ring to band 12 at 0.846 V (191.9 MHz/V) and the DTC to gain code 102, and the whole transistor deck locked. The settling run ended at +7.1 ps of phase error with 26.8 ps of spread over its last 32 cycles (+4.9 and 20.8 ps on the ring before), and the step run counted no errors or slips, judged 51 sense signs with none wrong, settled 7.3 % of the step short of the new channel and agreed with the model within 5.6 % of the step (4.6 % before). doc/plots/step.png is drawn from this run.
 
+The planted slip of the filter's C1 (tests/faults/filter_c1_units.patch) no longer lifts the jitter over its row: on this ring the model bench at tt in a copy of the project with the patch applied gave 11.20 ps, with the phase margin at 12.3° and the bandwidth at 3.01 to 3.16 MHz, so the fault now names the phase_margin row, which reruns the model at tt, ss and ff instead of tt alone.
+
 The parameter files in tests/cases, which the logic bench and the unit tests read, still hold the bands and ring_outside of the ring before. Measured again on this ring they put the logic bench's band_edges_ss case 2 % past its frequency check, and the other 25 cases pass (doc/failures/ring-params-band-edges.md).
 
 ## Start-up
