@@ -39,16 +39,16 @@ Each figure names the run that made it and says where it comes from: the schemat
 | Row | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml loop --corner C` |
-| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 4.9 | 5.9 | 4.0 | 20 max | model against schematics with the extracted DTC; same loop runs |
-| bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
-| phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model with the extracted DTC; same runs |
-| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -47.9 | -49.9 | -47.9 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and its gain DAC's mismatch samples at tt (7) and ss (8), the nominal DAC at ff |
-| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
-| power at 800 MHz, N = 16 (mW) | 3.812 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
-| range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
-| range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
-| band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
-| duty_cycle at 800 MHz, 8 mismatch samples (%) | 48.93 to 49.94 | 49.43 to 50.51 | 48.28 to 49.26 | 46 to 54 (48 to 52 stretch) | schematic; duty bench in `signoff run signoff/venfracsynth.toml` on these cells |
+| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 5.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
+| bandwidth over the 401 channels (MHz) | 2.140 to 2.335 | 2.235 to 2.705 | 1.955 to 1.982 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
+| phase_margin, lowest over the channels (deg) | 60.5 | 58.6 | 58.7 | 50 min | model with the extracted DTC; same runs |
+| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.4 | -47.1 | -52.1 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
+| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 7.39, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
+| power at 800 MHz, N = 16 (mW) | 5.428 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| range_low: lowest band, bottom of the window (MHz) | 257.4 | 200.1 | 333.2 | 400 max | schematic; osc bench runs in doc/ring.md, which also gives the four crossings |
+| range_high: highest band, top of the window (MHz) | 1105.0 | 875.0 | 1380.5 | 800 min | schematic; same runs |
+| band_overlap, worst adjacent pair (%) | 9.73 | 5.86 | 12.60 | 5 min | schematic; same runs |
+| duty_cycle at 800 MHz, 8 mismatch samples (%) | 49.16 to 50.48 | 49.83 to 50.93 | 48.33 to 49.89 | 46 to 54 (48 to 52 stretch) | schematic; `signoff sim signoff/venfracsynth.toml duty --corner C --samples 8 -j 2` |
 | static_phase_error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | schematic; pfd_pump bench runs in doc/pump.md |
 | logic_bench, logic_cases: failures of the cases | 0 of 27 | | | 0, at least 8 cases | model plant with parameters of the schematics; `python3 benches/logic.py` (doc/logic.md) |
 | logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `python3 benches/logic.py` |
@@ -76,9 +76,9 @@ Each figure names the run that made it and says where it comes from: the schemat
 
 | Channel | tt: bandwidth (MHz), margin (deg) | ss | ff |
 |---|---|---|---|
-| 400 MHz | 2.174, 60.7 | 2.638, 58.9 | 1.839, 58.4 |
-| 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
-| 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
+| 400 MHz | 2.335, 60.5 | 2.705, 58.6 | 1.964, 58.8 |
+| 600 MHz | 2.250, 60.6 | 2.460, 59.6 | 1.974, 58.8 |
+| 800 MHz | 2.141, 60.7 | 2.242, 60.3 | 1.971, 58.8 |
 
 In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, converges within 0.5 % of the endpoint gain at every corner, the slowest of the eight runs in 14 978, 11 697 and 18 901 cycles (300, 234 and 378 us) at tt, ss and ff, and ends within 0.13 % of it. Each run ends within 0.08 % of the gain at which the sign-LMS's votes balance with the extraction's INL, which now lies within 0.13 % of the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 66 974, 72 159 and 63 021 cycles (1.34, 1.44 and 1.26 ms) at tt, ss and ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps.
 
@@ -125,7 +125,7 @@ The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Ic
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the jitter row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
+The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the phase_margin row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
 
 ## Closed-loop bench
 
