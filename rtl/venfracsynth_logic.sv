@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module venfracsynth_logic #(
-    parameter int MON_INTEGRATE_CYCLES = 2
+    parameter int MON_SETTLE_CYCLES = 3,
+    parameter int MON_INTEGRATE_CYCLES = 1
 ) (
     input  logic        clk_ref,
     input  logic        reset_n,
@@ -65,6 +66,7 @@ module venfracsynth_logic #(
 
     logic [3:0]  nint_fb;
     logic [16:0] frac_fb;
+    logic        channel_arrived;
     logic [18:0] preset_word_fb;
     logic        preset_arrived;
     logic [8:0]  gain_preset_fb;
@@ -106,7 +108,7 @@ module venfracsynth_logic #(
         .locked(locked), .lost(lost), .acq_fail(acq_fail)
     );
 
-    monitor_search #(.INTEGRATE_CYCLES(MON_INTEGRATE_CYCLES)) monitor (
+    monitor_search #(.SETTLE_CYCLES(MON_SETTLE_CYCLES), .INTEGRATE_CYCLES(MON_INTEGRATE_CYCLES)) monitor (
         .clk(clk_ref), .reset_n(reset_ref_n), .allow(allow_monitor), .go(mon_go),
         .window_low(window_low), .window_high(window_high), .mon_cmp(mon_cmp), .busy(mon_busy),
         .done(mon_done), .flag(mon_flag), .mon_code(mon_code), .mon_en(mon_en), .mon_swap(mon_swap),
@@ -128,7 +130,7 @@ module venfracsynth_logic #(
         .source_clk(clk_ref), .source_reset_n(reset_ref_n), .send(channel_send),
         .source_data({nint_shadow, frac_shadow}), .busy(channel_busy),
         .destination_clk(fb), .destination_reset_n(reset_fb_n),
-        .destination_data({nint_fb, frac_fb}), .destination_valid()
+        .destination_data({nint_fb, frac_fb}), .destination_valid(channel_arrived)
     );
 
     handshake #(.WIDTH(19), .RESET_VALUE({2'b00, GAIN_RESET, TRIM_RESET})) preset_crossing (
@@ -167,8 +169,8 @@ module venfracsynth_logic #(
     fb_domain loop_logic (
         .fb(fb), .clk_ref(clk_ref), .reset_n(reset_n && enable), .nint(nint_fb), .frac(frac_fb),
         .sign(sign), .lms_en(calibrate), .offset_en(calibrate), .gain_preset(gain_preset_fb),
-        .trim_preset(trim_preset_fb), .load(load_fb), .p(p), .s(s), .code(code), .gain(gain),
-        .trim(trim), .cal_fail(cal_fail_fb)
+        .trim_preset(trim_preset_fb), .load(load_fb), .arrived(channel_arrived), .p(p), .s(s), .code(code),
+        .gain(gain), .trim(trim), .cal_fail(cal_fail_fb)
     );
 
 endmodule
