@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work against the specification alone. Concrete cases were worked
 through it by reading and calculation, and only faults with a failing case were kept. Every finding was
 accepted and the architecture carries its fix. A second reading of the plan and the specification later
-added DR-13. The first closed loop and a reading of the revised plan added DR-14 to DR-20. No
+added DR-13. The first closed loop and a reading of the revised plan added DR-14 to DR-20, and the
+review of the calibrated loop, with the crossings of corner and passives, added DR-21 to DR-31. No
 requirement was eased.
 
 The last column names the test or run that covers each case now, or the later work that will cover
@@ -189,8 +190,8 @@ it. "Pending" means the case stands on signoff/pending until that work lands.
      - blocker
      - Integrate over two to four reference cycles a comparison, so that a reading is under 1 µs and
        40 s of CPU. CI budget of 450 CPU-minutes with the faults and 75 minutes of wall time.
-     - Pending: the monitor cell and its bench, with its CPU a reading. CI wall time and CPU with each
-       landing.
+     - Superseded by DR-25 and DR-30: one reference cycle a comparison, the monitor bench's CPU a
+       reading, and CI wall time and CPU with each landing.
    * - DR-20
      - Locked at 15.98, nint = 8 is written and, 5 µs later during the band search, frac = 32768. The
        second write neither restarts nor transfers, and the loop locks at 449.0 MHz instead of
@@ -199,6 +200,86 @@ it. "Pending" means the case stands on signoff/pending until that work lands.
      - Shadow registers loaded at each restart, and any write to nint or frac restarts the sequence in
        any state after enable; gain and trim cross by a handshake.
      - Logic bench cases channel_written_twice (locks at 425.0 MHz) and presets_written_in_lock.
+   * - DR-21
+     - The beta multiplier's current goes as 1/(µR²), which the sign-off corners cancel and the
+       crossings do not: 6.6 to 17.1 µA, the model's bandwidth 3.09 to 3.53 MHz at slow_low_rc, the
+       DTC's full scale out of its gain range at three crossings, the PFD's shortest pulse 147 ps.
+     - serious
+     - The pump's current is 0.475 vdd over six units of the filter's resistor, so Icp·R moves with
+       the supply alone; the PFD's reset delay lengthened. The DTC's current still follows the beta
+       multiplier.
+     - Crossings rerun (doc/crossings.md): the model's bandwidth and phase margin over the channels
+       and the PFD's shortest pulse at the four crossings. Pending: crossing_dtc_range.
+   * - DR-22
+     - The highest band ends at 723 MHz at slow_cold and the lowest starts at 409 MHz at fast_hot, and
+       at ss the top band clears 800 MHz by 9 % on the schematic, with no margin for layout.
+     - serious
+     - lvt band switches, a wider bias and 1.0 µm bank units: the top band at least 840 MHz and the
+       bottom at most 380 MHz at every corner and crossing.
+     - osc rows range_low, range_high and band_overlap at tt, ss and ff, and the osc runs at the four
+       crossings (doc/ring.md, doc/crossings.md). Pending: ring_layout, the ring is not drawn yet.
+   * - DR-23
+     - The drawn DTC's INL of 0.50 to 3.56 LSB over 8 samples at 3 corners, 1.35 to 1.96 LSB without
+       mismatch, from the first cell counting short and the fine bits non-additive.
+     - serious
+     - A dummy cell ahead of the first coded cell, the fine cell's fixed load as the schematic's, then
+       larger sources and diodes.
+     - dtc row, 8 samples at tt, ss and ff on the extraction, with three attempts recorded
+       (signoff/attempts/dtc_inl.md). Pending: dtc:spec:dtc_inl.
+   * - DR-24
+     - The loop on the extracted DTC at ff misses the step run's settling with device bypass on, whose
+       edge scatter is not the circuit's.
+     - serious
+     - Device bypass off in both loop decks, checked by the bench, and the DTC's extraction in the
+       clock generator's configuration.
+     - loop and loop_whole benches at tt, ss and ff on the extraction: rows lock_typical,
+       lock_corners and model_agreement.
+   * - DR-25
+     - CI would pass 100 minutes with the monitor's row, its fault and the extracted DTC in the loop.
+     - serious
+     - Shorter pfd_pump and DTC INL runs, a monitor reading within 60 CPU-seconds, the last fault on a
+       short bench, and a budget of 90 minutes and 600 CPU-minutes with the faults.
+     - CI wall time and every bench's CPU a corner in each landing's closing note.
+   * - DR-26
+     - 11.78 ps rms at 799 MHz, tt, 10.59 ps of it from the ring's bias chain, so the stretch row held
+       by 0.2 ps.
+     - moderate
+     - Larger gate area in the ring bias's V-to-I and mirrors, and the band table and Kvco/f measured
+       again.
+     - jitter and jitter_stretch rows at tt, with the phase noise by source (doc/ring.md).
+   * - DR-27
+     - The DTC's schematic was written by a program, and its layout script ran to 2,600 lines with
+       four sets of drawing primitives.
+     - moderate
+     - cells/dtc.sch is the source and the program is gone; the layout script keeps one set of
+       primitives and the floorplan.
+     - make layout with DRC clean and LVS matching in signoff/dtc.toml.
+   * - DR-28
+     - From 799 MHz to 402.5 MHz (N = 8.05) with the gain left at the LMS's code, the LMS takes over
+       1 ms to arrive and the spur stays at -28 to -35 dBc.
+     - moderate
+     - At each channel's arrival the gain moves by 256·ln(N_old/N_new) codes, from a table of logs.
+     - Model runs `make channel-change` at tt, ss and ff (doc/logic.md, Channel change) and the logic
+       bench case channel_change_799_402.
+   * - DR-29
+     - A latch fired on the closing reference edge sees a window cut mid-period: 45.78 % for a 45 %
+       clock, 0.75 % off from timing alone.
+     - serious
+     - The latch fires one clk period after the window's closing clk edge, and the integrators reset
+       only once the latch's output is held.
+     - monitor bench: every reading has its reference edges 0.66 ns before a clk rise; monitor row.
+   * - DR-30
+     - Two reference cycles a comparison at the ring's time step cost about 220 CPU-seconds a reading.
+     - blocker
+     - One reference cycle a comparison, the first comparison timed before the rest was built.
+     - monitor bench's CPU a reading (doc/monitor.md) and the CI wall time.
+   * - DR-31
+     - A DAC into one integrator moves the threshold only one way from 50 %, so a 45 % clock clips.
+     - moderate
+     - A fixed current from the same mirror into the other integrator, so code k trips at
+       34 % + 0.5 % × k.
+     - monitor row at 45 and 55 % (and make bist at 47 %) at tt, ss and ff. Pending:
+       venfracsynth:spec:monitor_error.
 
 The same reading found that the leaf schematics were grids of devices joined only by net labels.
 New leaves are drawn with wires in signal flow, and a grid leaf is redrawn when it is next changed:

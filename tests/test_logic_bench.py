@@ -277,3 +277,35 @@ class PlantedMonitorSlip(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FrequencyErrorTest(unittest.TestCase):
+    """The logic bench's output frequency from the slope of the phase error."""
+
+    PERIOD = 20e-9
+
+    def pairs(self, error, ripple, count=1024, start=100):
+        # fb drifts by `error` of a reference period later each cycle when the output is slow,
+        # plus a sawtooth of `ripple` seconds that repeats every 7 cycles
+        return [(index, -error * self.PERIOD * (index - start) + ripple * ((index % 7) / 7 - 0.5))
+                for index in range(start, start + count)]
+
+    def test_slow_output_reads_negative(self):
+        from tests.logic.harness import frequency_error
+        self.assertAlmostEqual(frequency_error(self.pairs(2e-5, 0.0), self.PERIOD) / 2e-5, 1.0, places=6)
+        self.assertAlmostEqual(frequency_error(self.pairs(-3e-5, 0.0), self.PERIOD) / -3e-5, 1.0, places=6)
+
+    def test_sawtooth_of_an_oscillator_period_stays_under_the_limit(self):
+        from tests.logic.harness import frequency_error
+        # a 2.4 ns sawtooth moves the end-to-end count by up to 2.4 ns / 20.5 us = 1.2e-4
+        measured = frequency_error(self.pairs(0.0, 2.4e-9), self.PERIOD)
+        self.assertLess(abs(measured), 1e-6)
+        measured = frequency_error(self.pairs(4e-6, 2.4e-9), self.PERIOD)
+        self.assertLess(abs(measured / 4e-6 - 1), 0.25)
+
+    def test_too_few_or_one_edge_fails(self):
+        from tests.logic.harness import frequency_error
+        with self.assertRaises(ValueError):
+            frequency_error([(1, 0.0), (2, 0.0)], self.PERIOD)
+        with self.assertRaises(ValueError):
+            frequency_error([(5, 0.0), (5, 1e-12), (5, 2e-12)], self.PERIOD)

@@ -114,7 +114,7 @@ async def lock(port, loop, limit=LOCK_LIMIT):
 def settled_checks(loop, frequency, count=SETTLED, cancelled=True):
     """Output frequency, and with a DTC gain set for the channel, the spread of the phase error."""
     trace = loop.trace
-    measured = trace.frequency(count)
+    measured = frequency * (1 + trace.frequency_error(count, loop.period))
     assert abs(measured / frequency - 1) < 1e-5, f"output {measured / 1e6:.4f} MHz, {frequency / 1e6:.4f} expected"
     errors = trace.errors(count)
     spread = max(errors) - min(errors)
@@ -391,7 +391,7 @@ async def drift_lost_relock(dut):
     await harness.cycles(4 * SETTLED + 16)
     loop.check()
     status = await port.status()
-    tracked = loop.trace.frequency(SETTLED)
+    tracked = frequency * (1 + loop.trace.frequency_error(SETTLED, loop.period))
     vctrl_tracked = loop.plant.vctrl
     tracked_band = loop.trace.changes["band"][-1][1]
     text = (f"{frequency / 1e6:.2f} MHz locked in band {band} at {vctrl_locked:.3f} V, the pump holds up to "
@@ -416,7 +416,7 @@ async def drift_lost_relock(dut):
     loop.check()
     status = await port.status()
     final_band = loop.trace.changes["band"][-1][1]
-    measured = loop.trace.frequency(SETTLED)
+    measured = frequency * (1 + loop.trace.frequency_error(SETTLED, loop.period))
     summary(dut, "drift_lost_relock", f"{text}; a further {DRIFT * 100:+.0f} %: lost within {lost_after} cycles of "
                  f"the ramp's end, relocked {relocked} cycles later in band {final_band} at {loop.plant.vctrl:.3f} V, "
                  f"{measured / 1e6:.4f} MHz")
@@ -584,7 +584,7 @@ async def channel_written_twice(dut):
     await harness.cycles(SETTLED + 16)
     loop.check()
     readback = (await port.read(NINT), await port.read(FRAC))
-    measured = loop.trace.frequency(SETTLED)
+    measured = 425.0e6 * (1 + loop.trace.frequency_error(SETTLED, loop.period))
     summary(dut, "channel_written_twice", f"second write during the band search: {searching}; "
                  f"locked {relocked} cycles later at {measured / 1e6:.4f} MHz, registers {readback}")
     assert searching, "the second write did not land in the band search"

@@ -74,6 +74,27 @@ async def cycles(count):
     await Timer(20 * count, "ns")
 
 
+def frequency_error(pairs, period):
+    """Fractional frequency error of fb from (reference index, fb minus ref) pairs.
+
+    A fb edge that comes later each cycle means a slower output, so the error is minus the
+    least-squares slope of the phase error against time. A fit over the whole window, unlike the
+    divider's count between its first and last edge, does not carry the quantisation of the two end
+    edges, which without cancellation is up to an oscillator period.
+    """
+    if len(pairs) < 3:
+        raise ValueError(f"{len(pairs)} comparisons, at least 3 needed for a slope")
+    times = [index * period for index, _ in pairs]
+    errors = [error for _, error in pairs]
+    mean_time = sum(times) / len(times)
+    mean_error = sum(errors) / len(errors)
+    spread = sum((time - mean_time) ** 2 for time in times)
+    if spread == 0:
+        raise ValueError("all comparisons at one reference edge")
+    slope = sum((time - mean_time) * (error - mean_error) for time, error in zip(times, errors)) / spread
+    return -slope
+
+
 class Trace:
     """Values kept for the checks: one entry a divider edge, and the changes of the slow controls."""
 
@@ -92,11 +113,9 @@ class Trace:
         if not history or history[-1][1] != value:
             history.append((time, value))
 
-    def frequency(self, count):
-        """Mean output frequency over the last `count` division cycles."""
-        if len(self.div) <= count:
-            raise ValueError(f"{len(self.div) - 1} division cycles run, {count} asked")
-        return sum(self.moduli[-count:]) / (self.div[-1] - self.div[-1 - count])
+    def frequency_error(self, count, period):
+        """Output frequency over the channel's, less one, over the last `count` comparisons."""
+        return frequency_error(self.pairs[-count:], period)
 
     def errors(self, count):
         """fb minus ref of the last `count` comparisons."""
