@@ -70,7 +70,7 @@ WANDER_FINE_TRTOL = 1
 
 WHOLE_DECK = ROOT / "benches" / "loop.sp"
 SETTLE_DECK = ROOT / "benches" / "loop_settle.sp"
-WHOLE_LEVELS = ["spice/ring.spice", "spice/counters.spice", "spice/venfracsynth.spice"]
+WHOLE_LEVELS = ["spice/ring.spice", "spice/counters.spice", "spice/monitor.spice", "spice/venfracsynth.spice"]
 WHOLE_NAMES = {"ref": "v(xdut.ref)", "fb": "v(fb)", "vctrl": "v(xdut.vctrl)", "zero": "v(xdut.xfilter.zero)"}
 SETTLE_NAMES = {"ref": "v(ref)", "fb": "v(fb)", "vctrl": "v(vctrl)", "zero": "v(xfilter.zero)"}
 SETTLE_TIES = ("band", "icp", "trim", "gain", "en", "preset")
@@ -162,7 +162,7 @@ DTC_CELLS = ("lead", "c7a", "c6a", "c7b", "fine", "c5", "c7c", "c6b", "c7d", "du
 def chain_guess(prefix, vdd):
     """Operating-point guess for the DTC's delay chain in its cleared state, every cell's output high.
 
-    At ff on the DTC's extraction with its lead cell, gmin stepping failed from the bias guess
+    At ff on the DTC's extraction with its head cell, gmin stepping failed from the bias guess
     alone, and source stepping then left the sense flip-flop halfway between its states.
     """
     return {f"{prefix}xdtc.o_{cell}": vdd for cell in DTC_CELLS}

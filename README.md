@@ -32,7 +32,7 @@ bias (beta multiplier) ─► pump, dtc, monitor
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own. Every other block runs from its schematic. The loop, model and power rows below were measured on the extraction of the DTC as it is now drawn (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own. Every other block runs from its schematic. The loop, model and power rows below were measured on the extraction of the DTC as it is now drawn (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
 
 ### Rows of the specification
 
@@ -125,7 +125,7 @@ The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Ic
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the phase_margin row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
+The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Four planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the phase_margin row catches through the model, the pump's always-on source segment drawn with 5 units instead of 10, which the static_phase_error row catches on the pfd_pump bench, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
 
 ## Closed-loop bench
 

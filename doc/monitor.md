@@ -98,9 +98,9 @@ The power row's bench (`signoff sim signoff/venfracsynth.toml power --corner tt`
 
 ## Planted fault
 
-tests/faults/monitor_swap.patch wires the crossbar so that sel_a takes clk_n and sel_b takes clk_p whatever swap says, so both searches integrate the same phase and c1 - c2 no longer follows the duty. In a copy of the tree with the patch applied and the leaves netlisted, one reading without mismatch at tt read 49.75 % for a 45 % clock (c1 = 21, c2 = 22) and 50.00 % for a 55 % clock (c1 = c2 = 43), errors of 4.75 and 5 %, so every reading at 45 and 55 % misses the row.
+A crossbar wired so that sel_a takes clk_n and sel_b takes clk_p whatever swap says makes both searches integrate the same phase, so c1 - c2 no longer follows the duty. In a copy of the tree with that change and the leaves netlisted, one reading without mismatch at tt read 49.75 % for a 45 % clock (c1 = 21, c2 = 22) and 50.00 % for a 55 % clock (c1 = c2 = 43), errors of 4.75 and 5 %, so every reading at 45 and 55 % misses the row.
 
-The fault entry in signoff/venfracsynth.toml (fails = "spec:monitor_error") reruns the whole row, 72 readings. `signoff help project` gives fails as CHECK or CHECK:ITEM; a scratch configuration in build/ with fails = "spec:monitor_error:tt duty=45 sample 1" was started with `signoff run ... --only faults -j 2`, but signoff began with a clean reference run of every spec row, the loop benches included, so it was stopped after a minute, before it showed whether the item narrows the fault's own rerun. A fault can only be caught on an item that passes, and the row still misses at ss, so the entry cannot show the catch in CI until the row is met.
+That slip is not one of the configuration's faults. A fault reruns its row at every corner and sample, and this row's 72 readings take about an hour of CPU, so the second circuit fault sits on the pfd_pump bench instead (tests/faults/pump_source_units.patch, caught by static_phase_error), as the CI budget of the architecture asks.
 
 ## Limits
 

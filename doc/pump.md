@@ -188,3 +188,7 @@ The pump draws 243 to 253 uW at code 0 at tt, about 70 uW more than the version 
 The pump's current follows the supply and the sheet resistance of res_high_po, so at ss it is 21% under that at tt, and the static phase error rises by about the same ratio there (27.8 ps worst over the ss samples against 24.1 ps at tt). Noise on the supply reaches Icp through the divider, and no supply rejection has been measured.
 
 The dump buffer's currents follow the pump's bias as well, so they are 21% lower at ss than at tt. The reset pulse into the pump runs from 289 to 306 ps over the ss samples, so mismatch takes it past the 300 ps end of the phase detector's design window.
+
+### Planted fault
+
+tests/faults/pump_source_units.patch draws the always-on 25 uA source segment (M21) with 5 units instead of 10, as if copied from the 12.5 uA segment. In a copy of the tree with the patch applied, one run of `signoff sim signoff/venfracsynth.toml pfd_pump --corner tt --samples 0` gave a static phase error of 317.6 to 410 ps over the three control voltages, against the row's 60 ps. The fault entry in signoff/venfracsynth.toml (fails = "spec:static_phase_error") reruns the row with the patch at every corner and sample in each sign-off run.
