@@ -94,34 +94,34 @@ module fb_domain (
     assign at_rail = weight_next[22:14] == 9'd0 || weight_next[22:14] == 9'd511;
     assign gain    = weight[22:14];
 
-    // the DTC's full scale must follow the period, and it rises by close to 1/256 a gain code, so a
-    // new channel moves the code by 256 ln(N_before / N). ln N is held in 1/16 of a code,
-    // round(4096 ln n) at n = 8 to 16, and interpolated over the top eight bits of frac.
+    // the DTC's full scale must follow the period, and on the drawn DTC it rises by about 1/212 a
+    // gain code, so a new channel moves the code by 212 ln(N_before / N). ln N is held in 1/16 of a
+    // code, round(3392 ln n) at n = 8 to 16, and interpolated over the top eight bits of frac.
     function automatic logic [13:0] integer_log(input logic [4:0] ratio);
         case (ratio)
-            5'd9:    return 14'd9000;
-            5'd10:   return 14'd9431;
-            5'd11:   return 14'd9822;
-            5'd12:   return 14'd10178;
-            5'd13:   return 14'd10506;
-            5'd14:   return 14'd10810;
-            5'd15:   return 14'd11092;
-            5'd16:   return 14'd11357;
-            default: return 14'd8517;
+            5'd9:    return 14'd7453;
+            5'd10:   return 14'd7810;
+            5'd11:   return 14'd8134;
+            5'd12:   return 14'd8429;
+            5'd13:   return 14'd8700;
+            5'd14:   return 14'd8952;
+            5'd15:   return 14'd9186;
+            5'd16:   return 14'd9405;
+            default: return 14'd7053;
         endcase
     endfunction
 
     function automatic logic [8:0] log_step(input logic [4:0] ratio);
         case (ratio)
-            5'd9:    return 9'd431;
-            5'd10:   return 9'd391;
-            5'd11:   return 9'd356;
-            5'd12:   return 9'd328;
-            5'd13:   return 9'd304;
-            5'd14:   return 9'd282;
-            5'd15:   return 9'd265;
+            5'd9:    return 9'd357;
+            5'd10:   return 9'd324;
+            5'd11:   return 9'd295;
+            5'd12:   return 9'd271;
+            5'd13:   return 9'd252;
+            5'd14:   return 9'd234;
+            5'd15:   return 9'd219;
             5'd16:   return 9'd0;
-            default: return 9'd483;
+            default: return 9'd400;
         endcase
     endfunction
 

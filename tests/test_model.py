@@ -514,11 +514,11 @@ class ChannelChange(unittest.TestCase):
     """The gain moved with the period at a channel write, and the run and spur window of a change."""
 
     def test_log_of_the_ratio(self):
-        self.assertEqual(model.channel_log(8, 0), 8517)
-        self.assertEqual(model.channel_log(15, 65536), 11357)
+        self.assertEqual(model.channel_log(8, 0), 7053)
+        self.assertEqual(model.channel_log(15, 65536), 9405)
         self.assertEqual(model.channel_log(8, 65536), model.channel_log(9, 0))
-        # 128 of 256 steps from ln 12 to ln 13: 10178 + (128 x 328 >> 8)
-        self.assertEqual(model.channel_log(12, 32768), 10342)
+        # 128 of 256 steps from ln 12 to ln 13: 8429 + (128 x 271 >> 8)
+        self.assertEqual(model.channel_log(12, 32768), 8564)
         values = [model.channel_log(nint, frac) for nint in range(8, 16) for frac in range(0, 65536, 997)]
         self.assertTrue(all(later > earlier for earlier, later in zip(values, values[1:])))
         for nint in range(8, 16):
@@ -533,7 +533,7 @@ class ChannelChange(unittest.TestCase):
     def test_weight_follows_the_period_and_saturates(self):
         weight = 102 << 14
         low = model.retuned_weight(weight, model.channel_log(15, 64225), model.channel_log(8, 3277))
-        self.assertAlmostEqual(low / 2**14 - 102, 256 * math.log(15.98 / 8.05), delta=0.5)
+        self.assertAlmostEqual(low / 2**14 - 102, model.CODES_PER_NEPER * math.log(15.98 / 8.05), delta=0.5)
         back = model.retuned_weight(low, model.channel_log(8, 3277), model.channel_log(15, 64225))
         self.assertEqual(back, weight)
         self.assertEqual(model.retuned_weight(400 << 14, model.channel_log(15, 65536), model.channel_log(8, 0)),
@@ -550,7 +550,7 @@ class ChannelChange(unittest.TestCase):
         self.assertEqual(logic.modulus, 8)
         self.assertEqual(logic.weight, 102 << 14)
         logic.edge(1)
-        self.assertAlmostEqual(logic.weight / 2**14, 102 + 256 * math.log(15.98 / 8.05), delta=0.25)
+        self.assertAlmostEqual(logic.weight / 2**14, 102 + model.CODES_PER_NEPER * math.log(15.98 / 8.05), delta=0.25)
         moved = logic.weight
         logic.edge(1)
         self.assertEqual(logic.weight, moved)
@@ -609,8 +609,8 @@ class ChannelChange(unittest.TestCase):
         _, kept = model.channel_change_run(measured, settle_cycles=4000, rule="none")
         self.assertEqual(len(moved), 2)
         down, up = moved
-        self.assertAlmostEqual(down["gain_after"], start["gain"] + 256 * math.log(15.98 / 8.05), delta=1)
-        self.assertAlmostEqual(up["gain_after"], down["gain_end"] - 256 * math.log(15.98 / 8.05), delta=1)
+        self.assertAlmostEqual(down["gain_after"], start["gain"] + model.CODES_PER_NEPER * math.log(15.98 / 8.05), delta=1)
+        self.assertAlmostEqual(up["gain_after"], down["gain_end"] - model.CODES_PER_NEPER * math.log(15.98 / 8.05), delta=1)
         for change, other in zip(moved, kept):
             self.assertFalse(change["cal_fail"])
             self.assertLess(change["locked_s"] - change["written_s"], 30e-6)

@@ -30,9 +30,9 @@ DAC_FIXED_UNITS = 230
 LMS_THRESHOLD = 24
 
 # a channel change moves the gain code by CODES_PER_NEPER ln(N_before / N), because the DTC's full
-# scale must follow the period and rises by close to 1/256 a code. ln N is held in 1/16 of a code
-# at every integer ratio from 8 to 16 and interpolated over the top eight bits of frac.
-CODES_PER_NEPER = 256
+# scale must follow the period and on the drawn DTC rises by about 1/212 a code. ln N is held in
+# 1/16 of a code at every integer ratio from 8 to 16 and interpolated over the top eight bits of frac.
+CODES_PER_NEPER = 212
 CHANNEL_LOG = tuple(round(16 * CODES_PER_NEPER * math.log(n)) for n in range(8, 17))
 
 # the control window lies this far inside each rail

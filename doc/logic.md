@@ -114,21 +114,19 @@ The threshold of 24 on |h| matters when F lies within 6/256 of 0 or 1, F = 0.98 
 
 The DTC's full scale must follow the oscillator period, so a channel change from 799 to 402.5 MHz needs 15.98/8.05 = 1.985 times the full scale, and the way back its inverse. Left where the LMS had it, the gain is 49 % short at 402.5 MHz, where the LMS moves it by 1/32 of a code an update, and the spur stays at -29 to -37 dBc 200 us after the write (DR-28). Back at 799 MHz it is 95 to 97 % long, the LMS updates only after each wrap, and the spur stays near -2 dBc (model runs on the extracted DTC, table below). The fb domain therefore moves the gain with the period when a channel arrives. It works in the log of the full scale, because the gain DAC's full scale is close to exponential in the code.
 
-The DAC's unit-count law, (230 + g)/(741 - g), rises by 0.41 to 0.57 % a code, and most steeply at the ends. The measured full scale rises more evenly, by 0.35 to 0.40 % a code between codes 0 and 511 on the schematic (tests/cases/params_tt.json), and the extracted DTC's own full scale moves by 169 codes at tt, 178 at ss and 171 at ff for the change of period between 799 and 402.5 MHz, 246 to 260 codes a neper (the schematic's, 277 at tt). A constant 256 codes a neper lies inside that spread and needs a table of nine logs and one 8 by 9 bit product, where the law needs a division. In the model runs below it left the gain 3.8 % off at most on the extraction and 10.2 % on the schematic, against 5.9 % and 14.5 % for the law, and it met -40 dBc 200 us after every write, where the law missed it on the schematic at ss and ff.
+The DAC's unit-count law, (230 + g)/(741 - g), rises by 0.41 to 0.57 % a code, and most steeply at the ends. The extracted DTC's own full scale moves by 145 codes at tt, 156 at ss and 136 at ff for the change of period between 799 and 402.5 MHz, 211, 228 and 198 codes a neper. A constant 212 codes a neper lies inside that spread and needs a table of nine logs and one 8 by 9 bit product, where the law needs a division. In the model runs below it left the gain within 4.9 % after every write, and it met -40 dBc 200 us after every write at every corner.
 
-| Model, 799 to 402.5 MHz and back (worst DAC sample at tt and ss) | tt | ss | ff |
+| Model, 799 to 402.5 MHz and back, extracted DTC (worst DAC sample at tt and ss) | tt | ss | ff |
 |---|---|---|---|
-| Extracted DTC: gain error after the write, down and up (%) | +3.8, -2.6 | -0.6, +1.2 | +2.9, -1.1 |
-| Extracted DTC: spur over the 4096 cycles before 200 us, down and up (dBc) | -57.1, -49.6 | -54.9, -46.1 | -55.3, -58.3 |
-| Extracted DTC, the law: gain error after the write (%) | -1.6, +3.6 | -5.6, +5.9 | -2.9, +4.9 |
-| Extracted DTC, the law: spur before 200 us (dBc) | -54.0, -49.7 | -55.8, -46.4 | -56.0, -56.7 |
-| Extracted DTC, gain left alone: spur before 200 us (dBc) | -35.0, -2.2 | -29.1, -2.3 | -37.1, -1.8 |
-| Schematic DTC: gain error after the write (%) | -4.6, +5.8 | -7.3, +7.4 | -8.5, +10.2 |
-| Schematic DTC: spur before 200 us (dBc) | -56.6, -51.0 | -58.3, -52.7 | -60.2, -54.4 |
-| Schematic DTC, the law: gain error after the write (%) | -10.0, +11.6 | -11.7, +12.2 | -12.2, +14.5 |
-| Schematic DTC, the law: spur before 200 us (dBc) | -56.8, -48.2 | -57.2, -35.9 | -60.2, -29.2 |
+| Gain error after the write, down and up (%) | +0.3, -0.2 | -4.9, +4.3 | +4.7, -4.6 |
+| Spur over the 4096 cycles before 200 us, down and up (dBc) | -49.5, -47.0 | -54.2, -50.3 | -54.4, -49.1 |
+| The law: gain error after the write (%) | +8.5, -5.8 | +2.6, -2.5 | +13.5, -10.6 |
+| The law: spur before 200 us (dBc) | -49.5, -47.0 | -51.8, -50.3 | -55.6, -52.2 |
+| Gain left alone: spur before 200 us (dBc) | -36.0, -2.3 | -34.2, -3.4 | -39.6, -1.7 |
 
-The runs are `python3 -m venfracsynth.model channel PARAMS [period | law | table | none]` (doc/model.md, Channel change), on the params.json of `MODEL_STAGE=params signoff sim signoff/venfracsynth.toml model --corner C --out build/signoff/params.C` (extracted DTC) and on tests/cases/params_C.json (schematic DTC), one process at a time. Each figure is from the model, not the RTL, though the model's replica moves the weight bit for bit as the RTL does. The way up to 799 MHz sets the worst figures at tt and ss, because there the LMS updates only after each wrap and a gain error shows as a spur at 1 MHz inside the loop's bandwidth. Its spur at ss, -46.1 dBc, is also what the same run gives with the gain moved along the plant's own full scale (`table`), so it is the spur that the LMS settles to at 799 MHz on that DAC sample. A larger LMS step that shrinks as the gain converges was not built, because the moved gain meets the spur limit at every corner and the LMS step also sets the dither of the gain code at 799 MHz (doc/failures/model-lms-dither.md).
+The runs are `python3 -m venfracsynth.model channel PARAMS [period | law | none]` (doc/model.md, Channel change), one process a run, on the params.json of the model bench's runs at tt, ss and ff in a whole sign-off run of signoff/venfracsynth.toml (extracted DTC, the present ring and pump). Each figure is from the model, not the RTL, though the model's replica moves the weight bit for bit as the RTL does. The way up to 799 MHz sets the worst figures, because there the LMS updates only after each wrap and a gain error shows as a spur near 1 MHz inside the loop's bandwidth. A larger LMS step that shrinks as the gain converges was not built, because the moved gain meets the spur limit at every corner and the LMS step also sets the dither of the gain code at 799 MHz (doc/failures/model-lms-dither.md).
+
+The constant follows the drawn DTC. It was 256 codes a neper while the DTC's starving sources were 2/0.3 um, whose extraction moved by 246 to 260 codes a neper. The larger sources of the present drawing follow the gain DAC's current more closely, and a whole sign-off run left the gain 12 to 22 % off after the writes with 256 and the spur at -25.6 dBc 200 us after the way back at ff (doc/failures/logic-channel-gain-constant.md).
 
 The fb_domain module is also the logic of the transistor loop's d_cosim, which ties arrived low and steps frac directly.
 
