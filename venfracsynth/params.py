@@ -36,6 +36,7 @@ SIGN_READ_BEFORE_EDGE = 2e-9
 RAIL_LEVELS_V = (0.1, 0.2, 0.3, 0.4, 0.5)
 RAIL_OFFSET_S = 800e-12
 RAIL_SETTLE = 2
+RAIL_RETURN_SETTLE = 6
 RAIL_CYCLES = 2
 RAIL_AGREEMENT = 0.1
 RING_OUTSIDE_V = (0.1, 0.3)
@@ -196,7 +197,7 @@ def rail_plan(vdd):
 
     The levels go out from the middle towards each rail in turn, because the pump recovers slowly
     from a large step near the bottom rail. Each level takes RAIL_SETTLE cycles at zero offset after
-    vctrl steps, then RAIL_CYCLES at zero offset, RAIL_CYCLES with fb late by RAIL_OFFSET_S and
+    vctrl steps (RAIL_RETURN_SETTLE after the step from the bottom rail to the top side), then RAIL_CYCLES at zero offset, RAIL_CYCLES with fb late by RAIL_OFFSET_S and
     RAIL_CYCLES with fb early by it. Returns the levels in run order, the offsets, the vctrl of each
     cycle and, for each level, its cycles at zero, late and early.
     """
@@ -205,9 +206,10 @@ def rail_plan(vdd):
     offsets = [0.0] * SETTLE_CYCLES
     volts = [vdd / 2] * SETTLE_CYCLES
     groups = []
-    for level in levels:
-        offsets += [0.0] * RAIL_SETTLE
-        volts += [level] * RAIL_SETTLE
+    for index, level in enumerate(levels):
+        settle = RAIL_RETURN_SETTLE if index == len(outwards) + 1 else RAIL_SETTLE
+        offsets += [0.0] * settle
+        volts += [level] * settle
         cycles = []
         for offset in (0.0, RAIL_OFFSET_S, -RAIL_OFFSET_S):
             cycles.append(list(range(len(offsets), len(offsets) + RAIL_CYCLES)))
