@@ -321,7 +321,7 @@ The gain code and LSB are unchanged. The worst INL fell by 0.15 LSB and the larg
 
 signoff/venfracsynth.toml gives the DTC its layout, schematic and extracted keys in a [[cell]] entry with `netlist = ""`, so every bench of the clock generator that holds the DTC (loop, loop_whole, model, power and the full sweep of the dtc bench) simulates build/layout/dtc.spice, the extraction with its fingers merged. Every other cell runs from its schematic. The top level keeps its estimated wire loads on `fb`, `div` and `idtc`, because they stand for the routes between the DTC's pins and the blocks around it, which no layout draws yet, while the extraction carries the DTC's own wiring up to its pins (39.4 fF on `fb`). The DTC's schematic holds no estimated wire loads of its own, so none were removed.
 
-The runs below are `signoff sim signoff/venfracsynth.toml BENCH --corner C`, one corner at a time, each into its own folder (build/signoff/BENCH_C), on the extraction of the present drawing (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass (doc/loop.md, Results, has the whole loop table, and doc/model.md, Results, the model's). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9).
+The runs below are `signoff sim signoff/venfracsynth.toml BENCH --corner C`, one corner at a time, each into its own folder (build/signoff/BENCH_C), on the extraction of the present drawing (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass (doc/loop.md, Results, has the whole loop table, and doc/model.md, Results, the model's). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9).
 
 | Loop bench, extraction | tt | ss | ff |
 |---|---|---|---|

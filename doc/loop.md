@@ -60,7 +60,7 @@ The model's figures come from `model.step_run` with the parameters measured at t
 
 ## Operating point
 
-Under ngspice's device bypass neither deck had a reliable operating point: gmin stepping failed at some corners, and its last step ended on a point that was not a solution (doc/failures/loop-bias-operating-point.md). Both decks now run without bypass (below), and `require_no_bypass` fails the bench before either deck's operating point is taken unless its options set bypass=0. The bench first takes the settling deck's operating point in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. Its `.nodeset` guesses the beta multiplier's nodes and the output of every DTC delay cell at vdd, the state in which the clear holds the chain. Without the chain's guess the point at ff on the DTC with its lead cell failed gmin stepping, and source stepping left the sense flip-flop halfway between its states (doc/failures/loop-ff-chain-operating-point.md). The settling run pins all its nodes to it by `.ic`.
+Under ngspice's device bypass neither deck had a reliable operating point: gmin stepping failed at some corners, and its last step ended on a point that was not a solution (doc/failures/loop-bias-operating-point.md). Both decks now run without bypass (below), and `require_no_bypass` fails the bench before either deck's operating point is taken unless its options set bypass=0. The bench first takes the settling deck's operating point in a one-step run that writes every node, and checks that dynamic gmin stepping converged, that hold reads vdd and that the bias is on. Its `.nodeset` guesses the beta multiplier's nodes and the output of every DTC delay cell at vdd, the state in which the clear holds the chain. Without the chain's guess the point at ff on the DTC with its head cell failed gmin stepping, and source stepping left the sense flip-flop halfway between its states (doc/failures/loop-ff-chain-operating-point.md). The settling run pins all its nodes to it by `.ic`.
 
 Left to each run, the whole deck's operating point took 110 s of CPU at tt with true gmin stepping. The step run therefore takes it once, from the settling deck's nodes (115 s of wall time at tt, 5 s at ss and 86 s at ff in the runs of the results), and every whole-deck run then pins all its nodes by `.ic`, leaving about 5 s of operating point. The nodes shared with the settling deck (bias, pump, filter, DTC, reference path, PFD, the ring's V-to-I and the static codes) come from a settling-deck operating point taken again at each pass's vctrl, so that the ring's V-to-I starts at its own vctrl. Left to the whole deck's operating point under bypass instead, the V-to-I started away from a solution and the ring's frequency fell by 0.18 % over a 50 ns pass.
 
@@ -159,7 +159,7 @@ The spreads of the runs with behavioural blocks come mostly from the XSPICE brid
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, one corner at a time, each into its own folder (build/signoff/loop_C), after `make build` drew and extracted the DTC as it is now drawn (lead cell, `vbp` shielded with 12 pF of decoupling, 40 x 2/0.3 um starving sources, 12/6 um fb driver). The DTC is its extraction with its fingers merged, through its layout key in signoff/venfracsynth.toml, and every other block is its schematic. Both decks ran without device bypass, with the chain's operating-point guess. The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9), this bench's two among them.
+Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, one corner at a time, each into its own folder (build/signoff/loop_C), after `make build` drew and extracted the DTC as it is now drawn (head cell, `vbp` shielded with 12 pF of decoupling, 40 x 2/0.3 um starving sources, 12/6 um fb driver). The DTC is its extraction with its fingers merged, through its layout key in signoff/venfracsynth.toml, and every other block is its schematic. Both decks ran without device bypass, with the chain's operating-point guess. The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9), this bench's two among them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -200,7 +200,7 @@ The bench runs two processes at a time. The band table runs beside the pump, DTC
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/model_C), one corner at a time, each measuring its own parameters. The DTC is the extraction of its present drawing (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's one-code steps under mismatch measured on the same extraction, seven samples at tt and eight at ss (the worst sample is given), and the nominal DAC at ff, where none were measured (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt. At ss and ff it also listed the two jitter rows, which the limits set at tt only, as not measured, and so exited 1, although the bench printed every figure and ended normally.
+Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/model_C), one corner at a time, each measuring its own parameters. The DTC is the extraction of its present drawing (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's one-code steps under mismatch measured on the same extraction, seven samples at tt and eight at ss (the worst sample is given), and the nominal DAC at ff, where none were measured (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt. At ss and ff it also listed the two jitter rows, which the limits set at tt only, as not measured, and so exited 1, although the bench printed every figure and ended normally.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

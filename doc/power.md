@@ -24,7 +24,7 @@ Taking the operating point with the ring and dividers left free, and bypass on, 
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` (out folder build/signoff/power_tt) with the extraction of the DTC as it is now drawn (lead cell, shielded `vbp`, 40 x 2/0.3 um starving sources) and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads). The second held pass ran at 800.10 MHz (vctrl 0.7777 V, band 13, gain code 106). Over the window the largest phase error was 22.5 ps, every division cycle counted 16 and the output averaged 800.10 MHz.
+The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` (out folder build/signoff/power_tt) with the extraction of the DTC as it is now drawn (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources) and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads). The second held pass ran at 800.10 MHz (vctrl 0.7777 V, band 13, gain code 106). Over the window the largest phase error was 22.5 ps, every division cycle counted 16 and the output averaged 800.10 MHz.
 
 | Block | Power (mW) | Budget (mW) |
 |---|---|---|

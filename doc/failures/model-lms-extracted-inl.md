@@ -6,4 +6,4 @@ Cause: the gain error is measured against the endpoint gain, the LSB from code 0
 
 Fix: none in the design or the bench. The LMS converges, and to the gain that the spur wants; the band's reference is the endpoint gain, which only a linear DTC shares with the LMS. The band stays at 0.5 % against the endpoint gain until the team decides on its reference, and the runs at tt and ff stay counted as not converged. A flatter INL, which the DTC's own row asks for, brings the balance towards the endpoint gain (doc/model.md, LMS against the DTC's INL).
 
-The DTC was then redrawn with a lead cell, a shielded `vbp` and larger starving sources, and its extraction's INL no longer bows (0.56, 0.73 and 0.37 LSB at tt, ss and ff without mismatch). On it the balance lies within 0.13 % of the endpoint gain and every LMS run of the model bench ends within the 0.5 % band, with the band and its reference unchanged (doc/model.md, Results).
+The DTC was then redrawn with a head cell, a shielded `vbp` and larger starving sources, and its extraction's INL no longer bows (0.56, 0.73 and 0.37 LSB at tt, ss and ff without mismatch). On it the balance lies within 0.13 % of the endpoint gain and every LMS run of the model bench ends within the 0.5 % band, with the band and its reference unchanged (doc/model.md, Results).
