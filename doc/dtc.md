@@ -62,7 +62,9 @@ cells/dtc.sch is the source of the circuit and is edited as it stands, in xschem
 
 ## Layout
 
-layout/dtc.tcl draws the DTC in Magic from the kit's device procedures, with every size and spacing a named constant. `make build/layout/dtc.gds` runs it in batch (about 3 s of CPU) and `make layout` also draws doc/plots/layout.png from the GDS. The block is 292.9 x 252.2 um (73 856 um^2). It holds three parts, each drawn as its own Magic cell and placed by the top cell `dtc`.
+layout/dtc.tcl draws the DTC in Magic from the kit's device procedures, with every size and spacing a named constant. `make build/layout/dtc.gds` runs it in batch (about 4 s of CPU) and `make layout` also draws doc/plots/layout.png from the GDS. The script has one set of drawing procedures in um on the 5 nm grid (rectangles, wires, vias and via stacks, tap strips, labels, and kit devices drawn once in their own cell and placed), and one namespace of constants and drawing steps for each part and for the top. The start part's channel tracks and the order of the wires between the start part and the chain are fixed tables, chosen so that no two nets share a track within 0.5 um and no wire to the start part crosses one to the chain. The block is 292.9 x 252.2 um (73 856 um^2). It holds three parts, each drawn as its own Magic cell and placed by the top cell `dtc`.
+
+The script was rewritten into this form from one with a set of primitives for each part, a track assigner and a search for the start part's height. The GDS of the two scripts, built with `make build/layout/dtc.gds`, was compared with a KLayout XOR on every layer of the cells dtc, dtc_chain, dtc_start and dtc_dac: no layer differs and the labels match, and Magic's extraction and the merged netlist are the same to the byte. Every figure below and under Bench therefore holds for the present script, and `signoff run signoff/dtc.toml --only drc,lvs,pex,faults` passed again on it (1.6 CPU-minutes).
 
 ![DTC layout](plots/layout.png)
 
