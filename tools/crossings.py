@@ -34,8 +34,11 @@ BENCHES = {
     "loop": ("python3 tools/crossings.py loop-gain", list(CROSSINGS)),
 }
 
-# full scales that the DTC must reach: one oscillator period at each end of the range
+# full scales that the DTC must reach: one oscillator period at each end of the range, each at least
+# 10 % inside the full scales of the gain codes that keep their end edge
 DTC_PERIODS = {"800mhz": 1.25e-9, "400mhz": 2.5e-9}
+DTC_RANGE_GAINS = [0, 256, 384, 511]
+DTC_RANGE_SPARE = 0.10
 
 PASSIVES = {"typ": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 
@@ -86,13 +89,15 @@ def header(name, process, vdd, temp, res, cap, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def cell_netlists():
-    config = tomllib.loads(CONFIG.read_text())
+def cell_netlists(config=None):
+    """Every library cell's netlist, the extraction of a cell that signoff simulates from its layout."""
+    config = config or tomllib.loads(CONFIG.read_text())
     library = config["library"]
-    paths = [ROOT / library["netlist"].format(cell=cell) for cell in library["cells"]]
+    extracted = {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if entry.get("extracted")}
+    paths = [ROOT / extracted.get(cell, library["netlist"]).format(cell=cell) for cell in library["cells"]]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
-        raise SystemExit("netlists missing, run make netlists: " + ", ".join(missing))
+        raise SystemExit("netlists missing, run make build: " + ", ".join(missing))
     return paths
 
 
@@ -138,25 +143,54 @@ def run(crossing, bench, folder=FOLDER):
     return result.returncode
 
 
+def range_spares(scales, share):
+    """Highest gain code that keeps its end edge, and for each period the spare of its full scale share
+    (a fraction) inside the DAC's range: the smaller of target over the full scale at gain 0 and the full
+    scale at that code over target, less one. scales maps a gain code to its full scale (s), or to None
+    where the code lost its end edge."""
+    if scales.get(0) is None:
+        raise ValueError("gain 0 gave no full scale")
+    gains = sorted(scales)
+    kept = [gain for gain in gains if scales[gain] is not None]
+    if kept != gains[:len(kept)]:
+        raise ValueError(f"a gain code keeps its end edge above one that lost it: {scales}")
+    values = [scales[gain] for gain in kept]
+    if any(not 0 < value < 1e-6 for value in values) or any(b <= a for a, b in zip(values, values[1:])):
+        raise ValueError(f"full scales not positive and rising with the gain code: {scales}")
+    top = kept[-1]
+    spares = {name: min(share * period / scales[0], scales[top] / (share * period)) - 1
+              for name, period in DTC_PERIODS.items()}
+    return top, spares
+
+
 def dtc_range():
-    """Full scale at the lowest and highest gain code, at the corner that the SIGNOFF variables give."""
+    """Full scale at gain codes from 0 to 511, each in its own run, at the corner that the SIGNOFF variables give.
+    A code whose delay at code 255 runs past the reference period loses its end edge and bounds the range."""
     sys.path.insert(0, str(ROOT))
     from venfracsynth import dtc, measure, ngspice
 
-    highest = dtc.GAIN_CODES - 1
+    scales = {}
     try:
         header, netlist, folder = ngspice.signoff_paths()
         vdd = ngspice.corner_vdd()
-        scales = dtc.fullscales(folder / "range", header, netlist, [0, highest], vdd)
-    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        for gain in DTC_RANGE_GAINS:
+            try:
+                scales[gain] = dtc.fullscales(folder / f"range_{gain}", header, netlist, [gain], vdd)[gain]
+            except measure.MeasurementError as error:
+                if gain == 0 or str(error) != "a start edge has no end edge after it":
+                    raise
+                scales[gain] = None
+        top, spares = range_spares(scales, dtc.FULL_CODE / 2**dtc.CODE_BITS)
+    except (ngspice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"dtc-range failed: {error}", file=sys.stderr)
         return 1
-    share = dtc.FULL_CODE / 2**dtc.CODE_BITS
-    print(f"fullscale_ps_gain0 = {scales[0] * 1e12:.1f}")
-    print(f"fullscale_ps_gain{highest} = {scales[highest] * 1e12:.1f}")
-    print(f"gain_range = {scales[highest] / scales[0]:.3f}")
-    for name, period in DTC_PERIODS.items():
-        print(f"reaches_{name} = {int(scales[0] <= share * period <= scales[highest])}")
+    for gain, scale in scales.items():
+        print(f"fullscale_ps_gain{gain} = " + ("no end edge" if scale is None else f"{scale * 1e12:.1f}"))
+    print(f"top_gain = {top}")
+    print(f"gain_range = {scales[top] / scales[0]:.3f}")
+    for name, spare in spares.items():
+        print(f"spare_{name}_pct = {spare * 100:.1f}")
+    print(f"margin_met = {int(min(spares.values()) >= DTC_RANGE_SPARE)}")
     return 0
 
 
@@ -204,7 +238,7 @@ def main():
     one.add_argument("crossing", choices=CROSSINGS)
     one.add_argument("bench", choices=BENCHES)
     every = commands.add_parser("all", help="run every bench at its crossings, one at a time")
-    commands.add_parser("dtc-range", help="DTC full scale at gain codes 0 and 511, under SIGNOFF variables")
+    commands.add_parser("dtc-range", help="DTC full scale at gain codes 0 to 511, under SIGNOFF variables")
     commands.add_parser("loop-gain", help="the model's bandwidth and phase margin, under SIGNOFF variables")
     for command in (one, every):
         command.add_argument("--folder", type=Path, default=FOLDER, help="where the runs go")

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair the slow devices with high R and C, 1.71 V and 125 °C, and the fast devices with low R and C, 1.89 V and -40 °C. The specification's ranges also allow the combinations between them. Each block's shortest bench is run once, outside signoff, at four of these crossings. Every figure below comes from the schematics (xschem netlists with junction areas and estimated wire loads) without mismatch.
+The sign-off corners pair the slow devices with high R and C, 1.71 V and 125 °C, and the fast devices with low R and C, 1.89 V and -40 °C. The specification's ranges also allow the combinations between them. Each block's shortest bench is run once, outside signoff, at four of these crossings. Every figure below comes from the schematics (xschem netlists with junction areas and estimated wire loads) without mismatch, except the DTC's, which come from its extraction as in every signoff bench.
 
 | Crossing | Process | Supply (V) | Temperature (°C) | R and C |
 |---|---|---|---|---|
@@ -13,7 +13,7 @@ The two crossings of passives against transistors keep the supply and temperatur
 
 ## Running the benches
 
-tools/crossings.py writes a crossing's corner header in the form that signoff writes for a command bench: the kit's combined continuous parameter files for fet, res and cap, the model files, corners/<process>.spice with its specialized cells, the rescap pair, `.option seed=1`, `.temp` and `.param vdd`. For tt it writes the same bytes as signoff. Beside the header it writes a netlist that includes every library cell of signoff/venfracsynth.toml from build/xschem, signoff's .spiceinit, and the SIGNOFF_* variables with SPICE_USERINIT_DIR, and then runs the bench from the project's root.
+tools/crossings.py writes a crossing's corner header in the form that signoff writes for a command bench: the kit's combined continuous parameter files for fet, res and cap, the model files, corners/<process>.spice with its specialized cells, the rescap pair, `.option seed=1`, `.temp` and `.param vdd`. For tt it writes the same bytes as signoff. Beside the header it writes a netlist that includes every library cell of signoff/venfracsynth.toml from build/xschem, or from the extraction where the configuration's cell entry names one (the DTC, build/layout/dtc.spice), signoff's .spiceinit, and the SIGNOFF_* variables with SPICE_USERINIT_DIR, and then runs the bench from the project's root.
 
 | Command | What it does |
 |---|---|
@@ -31,7 +31,7 @@ tools/crossings.py writes a crossing's corner header in the form that signoff wr
 | dtc_range | bias, dtc | tools/crossings.py dtc-range | all four |
 | dtc_inl | bias, dtc | benches/dtc.py --inl | all four |
 
-The fast INL bench finds only the gain code for 799 MHz, so `dtc-range` measures the full scale at gain codes 0 and 511 in one run of benches/dtc_gain.sp (`dtc.fullscales`) and prints whether 255/256 of 1.25 ns and of 2.5 ns lies between them. The divider ran at slow_cold and fast_hot earlier, with every count right (doc/divider.md).
+The fast INL bench finds only the gain code for 799 MHz, so `dtc-range` measures the full scale at gain codes 0, 256, 384 and 511, each in its own run of benches/dtc_gain.sp (`dtc.fullscales`). A code whose delay at code 255 runs past the 20 ns reference period has no end edge, and the highest code that keeps one bounds the range. For each of 255/256 of 1.25 ns and of 2.5 ns it prints the spare inside the range, the smaller of the target over the full scale at gain code 0 and the full scale at the top code over the target, less one, and `margin_met` is 1 when both spares are at least 10 %. The divider ran at slow_cold and fast_hot earlier, with every count right (doc/divider.md).
 
 ## Results
 
@@ -121,18 +121,33 @@ The range holds at every crossing with 5 % or more to spare on the design review
 
 ### DTC
 
-These runs are of the DTC with the gain DAC's units at 6.72/3 um (commit 41312d0), before fb's pulse was lengthened.
+These runs are of the drawn DTC as it stands, from its extraction, with `python3 tools/crossings.py run CROSSING dtc_range`. The tt, ss and ff columns were run by a helper outside the repository that adds signoff's three corners to the tool's table of crossings and calls its `run`, so their headers have the tool's form.
 
-| Figure | slow_cold | fast_hot | slow_low_rc | fast_high_rc | Limit |
-|---|---|---|---|---|---|
-| Full scale at gain code 0 (ps) | no end edge | 474.7 | 562.7 | no end edge | 1245 max |
-| Full scale at gain code 511 (ps) | - | 2283.2 | 2798.4 | - | 2490 min |
-| Gain range | - | 4.81 | 4.97 | - | 5.2, design |
-| Gain code and INL over all 256 codes at 799 MHz (LSB) | - | 128, 0.529 | 134, 0.371 | - | 1 max |
-| DTC power in the INL run (mW) | - | 0.468 | 0.747 | - | |
-| CPU of the INL run (s) | - | 172 | 213 | - | |
+| Full scale (ps) at gain code | slow_cold | fast_hot | slow_low_rc | fast_high_rc | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| 0 | 1312.5 | 489.9 | 579.5 | 1456.0 | 767.0 | 869.0 | 698.0 |
+| 256 | 5141.1 | 1159.0 | 1057.5 | 5844.6 | 2526.3 | 2286.6 | 2597.1 |
+| 384 | no end edge | 2063.5 | 1852.4 | no end edge | 4730.7 | 4135.2 | 5062.2 |
+| 511 | no end edge | 4068.1 | 3683.1 | no end edge | no end edge | no end edge | no end edge |
+| Spare at 1.25 ns (%), 10 min | -5.1 | 154.2 | 114.8 | -14.5 | 62.3 | 43.3 | 78.4 |
+| Spare at 2.5 ns (%), 10 min | 89.7 | 63.4 | 47.9 | 71.0 | 90.0 | 66.1 | 103.3 |
+| CPU of the run (s) | 36 | 34 | 25 | 29 | 28 | 25 | 31 |
 
-At slow_cold and fast_high_rc the range run found a start edge with no end edge within the period, and the INL bench's gain search stopped because 1247 ps lies below the full scale at gain code 0 (doc/failures/dtc-crossing-range.md). Both crossings that fail have high R and C, where the bias current falls to 6.6 uA, and the gain DAC's current with it (doc/failures/bias-crossing-current.md). The ring and DAC changes since the first crossing runs left these figures within 3 % of those runs.
+At slow_cold and fast_high_rc the full scale at gain code 0 lies above 1245 ps, so the DTC cannot reach the 800 MHz period there. Both crossings have high R and C, where the bias current falls to 6.6 uA and the gain DAC's current with it (failure note "Bias: current spread at the crossings takes the loop bandwidth over 3 MHz"). The 400 MHz period lies inside the range with 48 % or more to spare everywhere, at the two cold crossings below gain code 256. The INL bench's gain search cannot find 1247 ps at those two crossings, because it lies below the full scale at gain code 0, so the bench was not run there.
+
+The INL bench ran on the extraction at the two crossings where 1247 ps lies inside the range, with `python3 tools/crossings.py run CROSSING dtc_inl`. Both runs stop on the bench's 0.5 LSB check of the single fine codes, as the runs at tt and ss do (doc/dtc.md, Limits), so the INL is the figure printed before the failure.
+
+| Figure | fast_hot | slow_low_rc |
+|---|---|---|
+| Gain code for 799 MHz, gain codes measured | 273, 8 | 296, 10 |
+| Worst INL over the 17 codes (LSB), code | 0.264, 191 | 0.721, 127 |
+| Largest check (LSB) | -0.666 (codes 1, 4, 16) | -0.605 (code 255) |
+| fb pulse (ns), DTC power (mW) | 5.75, 0.702 | 7.80, 0.775 |
+| CPU of the run (s) | 95 | 103 |
+
+The DTC's schematic, run the same way before the tool took the extraction, gave 380 to 1019 ps at gain code 0 over the same seven conditions and 2316 ps at gain code 511 at fast_hot and slow_low_rc, so on the schematic the miss is at the top, at 400 MHz. The extraction's wiring loads every cell more and moves the miss to the bottom.
+
+A range with 10 % to spare at every crossing and corner was found on the extraction by moving the whole range to shorter full scales by about 1.3, with the vbp diode at 0.88/0.3 um in place of 1.2/0.3 um (14.6 % at 1.25 ns at fast_high_rc, 15.4 % at 2.5 ns at slow_low_rc), or with 166 fixed diode units in the DAC in place of 230. Each raised the worst INL without mismatch at ff on the extraction from 0.375 to between 0.43 and 0.45 LSB, and the diode change also raised it at ss from 0.73 to 0.75 LSB, so neither is drawn. The runs are in the failure note "DTC: full scale out of reach at three crossings" and in the attempts record of crossing_dtc_range.
 
 ## Misses
 
@@ -140,6 +155,5 @@ Each miss below stands on signoff/pending under a key of its own.
 
 | Block | Crossing | Figure | Reason | Pending key |
 |---|---|---|---|---|
-| DTC | slow_cold, fast_high_rc | full scale at gain code 0 over 1245 ps, no end edge at the top codes | doc/failures/dtc-crossing-range.md | crossing_dtc_range |
-| DTC | fast_hot | full scale at gain code 511 under 2490 ps | doc/failures/dtc-crossing-range.md | crossing_dtc_range |
+| DTC | slow_cold, fast_high_rc | full scale at gain code 0 of 1312 and 1456 ps, over 1245 ps | failure note "DTC: full scale out of reach at three crossings" | crossing_dtc_range |
 | DTC | slow_cold, fast_high_rc | INL not measured | the fast INL bench's gain search stops | crossing_dtc_range |

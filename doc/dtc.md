@@ -362,6 +362,6 @@ The row dtc_inl (INL within 1 LSB over 8 samples at tt, ss and ff, on the extrac
 
 With the first drawing's extraction in the loop bench (`signoff sim signoff/venfracsynth.toml loop --corner C` with the DTC's layout key, before the mirror went to 1:71), both step runs failed their sense-sign check, because `fb` crossed the block behind a 1.5/3 um driver and rose in 297 ps at ss (doc/failures/dtc-layout-fb-edge.md). With the 12/6 um driver, and both loop decks without device bypass, the loop locks on the extraction at tt, ss and ff, and the spur row holds on the extraction's gain curve, INL and gain DAC steps with 15.9 dB or more to spare (Results, In the clock generator's benches). On the earlier drawing the model's LMS ended 0.6 to 0.8 % from the endpoint gain at tt and ff, outside the model bench's 0.5 % band, because the sign-LMS balanced there with that extraction's INL bow. On the present drawing every LMS run ends within 0.13 % of the endpoint gain, and the loop, model and power rows hold on the extraction at each of their corners.
 
-The extraction's code-255 delay and `fb` pulse are measured only up to a gain code of about 384, where at ss `fb` falls 17.6 ns after `div`, and above it the gain deck lost its `fb` edge on one tt sample. The gain search and the model's gain curve therefore measure codes 0 to 384. 400 MHz needs a full scale of 2.5 ns, where `fb` falls about 15.2 ns after `div` at ss. Up to code 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale, where the first drawing spanned 4.0 to 4.9, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in this drawing that code lies between 106 and 116. At the crossings of the specification's ranges the full scale was measured on the schematic's first DAC only (doc/failures/dtc-crossing-range.md).
+The extraction's code-255 delay and `fb` pulse are measured only up to a gain code of about 384, where at ss `fb` falls 17.6 ns after `div`, and above it the gain deck lost its `fb` edge on one tt sample. The gain search and the model's gain curve therefore measure codes 0 to 384. 400 MHz needs a full scale of 2.5 ns, where `fb` falls about 15.2 ns after `div` at ss. Up to code 384 the drawing spans 4.8 (ss) to 7.3 (ff) to 1 of full scale, where the first drawing spanned 4.0 to 4.9, against the 5.2 to 1 that the design review asked for when the corners spread the 799 MHz code from 93 to 121; in this drawing that code lies between 106 and 116. At the crossings of the specification's ranges the extraction's full scale at gain code 0 is 1312 ps at slow_cold and 1456 ps at fast_high_rc, over the 1245 ps of 800 MHz, and a shift of the range that cures it raised the INL at ff (Crossings, DTC).
 
 The `--inl` run's CPU is given under Bench (CPU of the `--inl` mode). The power is 0.81 mW at tt, 0.92 mW at ss and 0.75 mW at ff, within the 2 mW of the power row's headroom that the DTC may take. Random jitter has not been estimated for the DTC alone; the clock generator's estimate includes the DTC's cells (doc/jitter.md).
