@@ -215,41 +215,41 @@ Slips were planted on copies of the RTL, each copy marked as a deliberate test b
 
 ## Results
 
-The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json, which the model bench measured on the schematics of the present ring, with the pump's rail currents and the ring beyond the window added. They are from one run of `python3 benches/logic.py` from the project's root on one core, on the RTL with the gain's move at a channel change. The cell count is from one run of `make synth` on the same RTL.
+The bench figures below come from the model's plant with the block parameters of tests/cases/params_tt.json, params_ss.json and params_ff.json (the present ring and pump from their schematics, the DTC from its extraction, doc/model.md). They are from one run of `python3 benches/logic.py` from the project's root on one core, on the RTL with the gain's move of 212 codes a neper at a channel change. The cell count is from one run of `make synth` on the same RTL.
 
 | Figure | Value | Run |
 |---|---|---|
 | reset_unknowns | 0 of 642 bits | benches/logic.py |
 | cases | 27 | benches/logic.py |
 | failures | 0 | benches/logic.py |
-| CPU, reset test and all cases | 90 s | benches/logic.py |
-| Cells after synthesis | 2842, of which 569 flip-flops (9 on the falling clk_ref edge) | make synth |
-| Area after synthesis | 29163 um^2 | make synth |
+| CPU, reset test and all cases | 91 s | benches/logic.py |
+| Cells after synthesis | 2827, of which 569 flip-flops (9 on the falling clk_ref edge) | make synth |
+| Area after synthesis | 29357 um^2 | make synth |
 
 | Case | Result | Figures |
 |---|---|---|
-| cold_start_tt | pass | lock 1234 cycles after enable in band 13 (trials 8, 12, 14, 13, neighbour 12), vctrl 0.774 V, 798.9999 MHz, spread 10.1 ps |
-| cold_start_ss | pass | band 15 (8, 12, 14, 15, neighbour 14), vctrl 0.771 V, spread 10.8 ps |
-| cold_start_ff | pass | band 9 (8, 12, 10, 9, neighbour 10), vctrl 0.959 V, spread 7.9 ps |
-| band_edges_ss | pass | 470.21 MHz in band 9 at 0.770 V, 449.90 MHz in band 8 at 0.915 V |
-| band_edges_ff | pass | 465.99 MHz in band 2 at 0.850 V, 444.77 MHz in band 1 at 1.004 V |
-| lms_098_gain_high_offset_high | pass | +10.18 % to -0.08 %, within 0.5 % after 13116 edges, trim 76, decision -0.45 ps from the pump's zero |
-| lms_098_gain_low_offset_low | pass | -10.43 % to -0.05 %, after 14814 edges, trim 186, +0.55 ps |
-| lms_030_gain_high_offset_low | pass | +9.52 % to -0.12 %, after 14069 edges, trim 186, +0.55 ps |
-| lms_030_gain_low_offset_high | pass | -9.91 % to -0.10 %, after 12328 edges, trim 76, -0.45 ps |
-| lms_1_64_gain_high_offset_high | pass | +9.92 % to -0.13 %, after 12756 edges, trim 77, +0.65 ps |
-| lms_1_128_gain_low_offset_low | pass | -9.97 % to -0.06 %, after 13724 edges, trim 185, -0.55 ps, spread 6.0 ps |
-| lms_127_128_gain_high_offset_high | pass | +9.85 % to +0.03 %, after 16315 edges, trim 77, +0.65 ps |
-| sign_delay_ss | pass | +4.62 % to -0.18 %, after 355 edges |
-| sign_delay_ff | pass | +4.59 % to -0.38 %, after 11995 edges |
-| integer_8_0 | pass | gain code 290 throughout, trim 76 |
-| integer_16_0 | pass | gain code 96 throughout, trim 76 |
-| drift_lost_relock | pass | 760.99 MHz locked in band 11 at 1.280 V, the pump holds up to 1.728 V, where band 11 runs 9.7 % above the channel. Drift -7.9 %: 760.9894 MHz at 1.676 V, still locked. A further -2 %: lost, relocked 650 cycles later in band 13 at 1.014 V, 760.9892 MHz |
-| acquisition_fails | pass | every band 37.6 % slow, acq_fail 14624 cycles after enable, three releases |
-| dtc_short_of_period | pass | DTC scaled by 0.152, gain 511 from edge 15404, cal_fail seen 16384 updates (117006 edges) later |
-| channel_change_799_402 | pass | 799.0 to 402.5 MHz: gain 96 to 272 (-5.41 %), relock 1104 cycles after the writes, -0.18 % mean gain error, within 0.5 % from edge 561 after lock, spread 21.7 ps. 402.5 to 799.0 MHz: gain 288 to 112 (+6.09 %), relock 1104 cycles after the writes, -0.01 %, within 0.5 % from edge 3262, spread 11.0 ps |
+| cold_start_tt | pass | lock 1234 cycles after enable in band 12 (trials 8, 12, 10, 11, 12), vctrl 0.845 V, 798.9998 MHz, spread 7.8 ps |
+| cold_start_ss | pass | band 15 (8, 12, 14, 15, 14, 15), vctrl 0.730 V, spread 11.0 ps |
+| cold_start_ff | pass | band 9 (8, 12, 10, 9, 8, 9), lock after 1169 cycles, vctrl 0.888 V, spread 8.1 ps |
+| band_edges_ss | pass | 448.97 MHz in band 8 at 0.768 V, 426.33 MHz in band 7 at 0.922 V |
+| band_edges_ff | pass | 444.49 MHz in band 2 at 0.850 V, 420.75 MHz in band 1 at 1.004 V |
+| lms_098_gain_high_offset_high | pass | +10.14 % to +0.12 %, within 0.5 % after 12804 edges, trim 76, decision -0.13 ps from the pump's zero |
+| lms_098_gain_low_offset_low | pass | -9.98 % to +0.14 %, after 14253 edges, trim 185, -0.23 ps |
+| lms_030_gain_high_offset_low | pass | +9.57 % to +0.04 %, after 19970 edges, trim 185, -0.23 ps |
+| lms_030_gain_low_offset_high | pass | -10.08 % to +0.06 %, after 19970 edges, trim 76, -0.13 ps |
+| lms_1_64_gain_high_offset_high | pass | +9.60 % to -0.13 %, after 12535 edges, trim 76, -0.13 ps |
+| lms_1_128_gain_low_offset_low | pass | -9.93 % to -0.14 %, after 13942 edges, trim 185, -0.23 ps, spread 8.0 ps |
+| lms_127_128_gain_high_offset_high | pass | +10.22 % to +0.16 %, after 29660 edges, trim 77, +0.97 ps |
+| sign_delay_ss | pass | +4.68 % to +0.18 %, after 1232 edges |
+| sign_delay_ff | pass | +4.44 % to -0.12 %, after 236 edges |
+| integer_8_0 | pass | gain code 252 throughout, trim 76 |
+| integer_16_0 | pass | gain code 106 throughout, trim 76 |
+| drift_lost_relock | pass | 755.09 MHz locked in band 10 at 1.280 V, the pump holds up to 1.729 V, where band 10 runs 10.1 % above the channel. Drift -8.3 %: 755.0919 MHz at 1.679 V, still locked. A further -2 %: lost within 17 cycles, relocked 715 cycles later in band 13 at 0.744 V, 755.0918 MHz |
+| acquisition_fails | pass | every band 40.6 % slow, acq_fail 14624 cycles after enable, three releases |
+| dtc_short_of_period | pass | DTC scaled by 0.098, gain 511 from edge 15357, cal_fail seen 16388 updates (117053 edges) later |
+| channel_change_799_402 | pass | 799.0 to 402.5 MHz: gain 106 to 252 (+0.65 %), relock 1169 cycles after the writes, +0.060 % mean gain error, within 0.5 % from the first edge after lock, spread 26.4 ps. 402.5 to 799.0 MHz: gain 251 to 105 (-0.46 %), relock 1169 cycles after the writes, +0.077 %, within 0.5 % from the first edge, spread 11.9 ps |
 | refused_writes | pass | status 0x11 (locked, bad_setting) after each write, channel unchanged |
-| channel_written_twice | pass | second write during the search, lock 1169 cycles later at 425.0000 MHz |
+| channel_written_twice | pass | second write during the search, lock 1104 cycles later at 425.0000 MHz |
 | presets_written_in_lock | pass | gain 120 and trim 140 read back, no restart |
 | monitor_47, monitor_53 | pass | mon_code 52 and 76 (47.00 and 53.00 %), no flag |
 | monitor_outside_window, monitor_narrow_window | pass | mon_code 90 and 52, flag set |
@@ -258,6 +258,4 @@ The spread is the peak-to-peak phase error of the last 1024 comparisons. The gai
 
 ## Limits
 
-The DTC section of the parameter files was measured on the DTC before its latch reset was lengthened. Against the model bench's runs on the lengthened DTC its INL differs by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff and its LSB by less than 0.02 %. The logic bench was not run again on parameters of the lengthened DTC.
-
-The monitor circuit is not built, so the reading's timing (reset cycle, latch fired by mon_start, output held until the next decision) is an assumption that the monitor bench must confirm.
+The monitor cases answer the search from a model of the integrators and latch, not from the circuit. The circuit's timing (a reference cycle a comparison, three settling cycles after en, the latch fired one clk period after the window closes) is the monitor bench's, which runs the same search decision by decision against rtl/monitor_search.sv (doc/monitor.md).

@@ -24,7 +24,7 @@ venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, 
 
 The gain curve between the measured codes follows the DAC's unit-count shape, log((230 + g)/(741 - g)), with the measured residue interpolated. `venfracsynth/data/dtc_gain_steps.json`, when present, holds the DAC's one-code steps under mismatch at its carries, and each sample's steps replace the shape's there.
 
-tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of runs of the bench's parameter stage (MODEL_STAGE=params) on the present ring, with the limits below added, and each names its commands in its generator key. They serve the cocotb bench and the unit tests. Their DTC section was measured before the DTC's latch reset was lengthened. Runs of the model bench on the lengthened DTC's schematic gave the same LSB within 0.02 % and an INL that differed by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff.
+tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of the model bench's runs at tt, ss and ff in one whole sign-off run of signoff/venfracsynth.toml, with the limits below added, and each names its commands in its generator key. They hold the present ring and pump from their schematics and the DTC from its extraction, and serve the cocotb bench and the unit tests.
 
 pump_rails and ring_outside are not part of `params.measure`, because only the logic bench's drift case needs them and they take 11 to 14 minutes of CPU a corner. `python3 -m venfracsynth.params --limits FILE` adds them to a parameter file at the corner of the signoff variables, taken from the run that wrote the file, and the generator key says so. When the files are measured again, the limits must be added again.
 

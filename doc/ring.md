@@ -111,7 +111,7 @@ The loop bench at tt (`signoff sim signoff/venfracsynth.toml loop --corner tt`, 
 
 The planted slip of the filter's C1 (tests/faults/filter_c1_units.patch) no longer lifts the jitter over its row: on this ring the model bench at tt in a copy of the project with the patch applied gave 11.20 ps, with the phase margin at 12.3° and the bandwidth at 3.01 to 3.16 MHz, so the fault now names the phase_margin row, which reruns the model at tt, ss and ff instead of tt alone.
 
-The parameter files in tests/cases, which the logic bench and the unit tests read, still hold the bands and ring_outside of the ring before. Measured again on this ring they put the logic bench's band_edges_ss case 2 % past its frequency check, and the other 25 cases pass (doc/failures/ring-params-band-edges.md).
+The parameter files in tests/cases, which the logic bench and the unit tests read, hold the bands and ring_outside of this ring (doc/model.md). On them the logic bench's band_edges_ss case first missed its frequency check, which read the output over a window that was not a whole number of residue patterns (doc/failures/ring-params-band-edges.md).
 
 ## Start-up
 
