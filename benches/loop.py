@@ -43,7 +43,7 @@ FIRST_REFERENCE_EDGE = 4e-9
 
 # step run: 5 compared cycles at 15.98, then 15.82; frac changes half a cycle before fb edge 5
 CYCLES_BEFORE_STEP = 5
-CYCLES_AFTER_STEP = 50
+CYCLES_AFTER_STEP = 70
 # the first pass must run within 0.05 % of 799 MHz, a drift of 10 ps a cycle
 START_TOLERANCE = 0.0005
 START_PASSES = 4
