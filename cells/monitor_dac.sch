@@ -25,7 +25,9 @@ C {devices/lab_pin.sym} -100 -700 0 1 {name=l1 lab=window}
 N -200 -640 -100 -640 {lab=window_b}
 C {devices/lab_pin.sym} -100 -640 0 1 {name=l2 lab=window_b}
 T {sources: units of 0.5/2 um, the integrators' own: 100 nA each, 1 % of a source} 0 260 0 0 0.2 0.2 {}
-T {switches and dumps 0.42/0.15, inverters 0.84/0.42: all static during a comparison} 0 285 0 0 0.2 0.2 {}
+T {switch and dump of bit b 0.42 x 2^b / 0.15: each carries its units at the same drop, so every unit sits at the same drain voltage} 0 285 0 0 0.2 0.2 {}
+T {(one 0.42 um switch for every bit left the MSB's units 2.6 % short of the LSB's at tt and 3.1 % at ss)} 0 310 0 0 0.2 0.2 {}
+T {inverters 0.84/0.42, twice that for bit 4 and four times for bit 5, whose dumps are wide: all static during a comparison} 0 335 0 0 0.2 0.2 {}
 N -120 0 -70 0 {lab=dac0}
 N -70 0 -20 0 {lab=dac0}
 N -70 0 -70 -350 {lab=dac0}
@@ -78,8 +80,8 @@ N 460 -350 460 -60 {lab=dac1_b}
 N 460 -60 360 -60 {lab=dac1_b}
 N 360 -60 360 0 {lab=dac1_b}
 N 360 0 380 0 {lab=dac1_b}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Msw1 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mdd1 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Msw1 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mdd1 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=Msrc1 W=0.5 L=2 nf=1 mult=2 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l25 lab=vss}
@@ -111,8 +113,8 @@ N 760 -350 760 -60 {lab=dac2_b}
 N 760 -60 660 -60 {lab=dac2_b}
 N 660 -60 660 0 {lab=dac2_b}
 N 660 0 680 0 {lab=dac2_b}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msw2 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mdd2 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msw2 W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mdd2 W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=Msrc2 W=0.5 L=2 nf=1 mult=4 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l35 lab=vss}
@@ -144,8 +146,8 @@ N 1060 -350 1060 -60 {lab=dac3_b}
 N 1060 -60 960 -60 {lab=dac3_b}
 N 960 -60 960 0 {lab=dac3_b}
 N 960 0 980 0 {lab=dac3_b}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw3 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mdd3 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw3 W=3.36 L=0.15 nf=1 mult=1 ad="'3.36*0.29'" as="'3.36*0.29'" pd="'2*(3.36+0.29)'" ps="'2*(3.36+0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mdd3 W=3.36 L=0.15 nf=1 mult=1 ad="'3.36*0.29'" as="'3.36*0.29'" pd="'2*(3.36+0.29)'" ps="'2*(3.36+0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=Msrc3 W=0.5 L=2 nf=1 mult=8 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l45 lab=vss}
@@ -164,8 +166,8 @@ N 1130 0 1130 -350 {lab=dac4}
 N 1130 -350 1240 -350 {lab=dac4}
 N 1240 -410 1240 -350 {lab=dac4}
 N 1240 -350 1240 -290 {lab=dac4}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -410 0 0 {name=Mip4 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -290 0 0 {name=Min4 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -410 0 0 {name=Mip4 W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -290 0 0 {name=Min4 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -440 0 1 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1280 -410 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1280 -260 0 1 {name=l52 lab=vss}
@@ -177,8 +179,8 @@ N 1360 -350 1360 -60 {lab=dac4_b}
 N 1360 -60 1260 -60 {lab=dac4_b}
 N 1260 -60 1260 0 {lab=dac4_b}
 N 1260 0 1280 0 {lab=dac4_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Msw4 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mdd4 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Msw4 W=6.72 L=0.15 nf=1 mult=1 ad="'6.72*0.29'" as="'6.72*0.29'" pd="'2*(6.72+0.29)'" ps="'2*(6.72+0.29)'" nrd="'0.29 / 6.72'" nrs="'0.29 / 6.72'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mdd4 W=6.72 L=0.15 nf=1 mult=1 ad="'6.72*0.29'" as="'6.72*0.29'" pd="'2*(6.72+0.29)'" ps="'2*(6.72+0.29)'" nrd="'0.29 / 6.72'" nrs="'0.29 / 6.72'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=Msrc4 W=0.5 L=2 nf=1 mult=16 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l55 lab=vss}
@@ -197,8 +199,8 @@ N 1430 0 1430 -350 {lab=dac5}
 N 1430 -350 1540 -350 {lab=dac5}
 N 1540 -410 1540 -350 {lab=dac5}
 N 1540 -350 1540 -290 {lab=dac5}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -410 0 0 {name=Mip5 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -290 0 0 {name=Min5 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -410 0 0 {name=Mip5 W=3.36 L=0.15 nf=1 mult=1 ad="'3.36*0.29'" as="'3.36*0.29'" pd="'2*(3.36+0.29)'" ps="'2*(3.36+0.29)'" nrd="'0.29 / 3.36'" nrs="'0.29 / 3.36'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -290 0 0 {name=Min5 W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -440 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 1580 -410 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1580 -260 0 1 {name=l62 lab=vss}
@@ -210,8 +212,8 @@ N 1660 -350 1660 -60 {lab=dac5_b}
 N 1660 -60 1560 -60 {lab=dac5_b}
 N 1560 -60 1560 0 {lab=dac5_b}
 N 1560 0 1580 0 {lab=dac5_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Msw5 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mdd5 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Msw5 W=13.44 L=0.15 nf=1 mult=1 ad="'13.44*0.29'" as="'13.44*0.29'" pd="'2*(13.44+0.29)'" ps="'2*(13.44+0.29)'" nrd="'0.29 / 13.44'" nrs="'0.29 / 13.44'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mdd5 W=13.44 L=0.15 nf=1 mult=1 ad="'13.44*0.29'" as="'13.44*0.29'" pd="'2*(13.44+0.29)'" ps="'2*(13.44+0.29)'" nrd="'0.29 / 13.44'" nrs="'0.29 / 13.44'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=Msrc5 W=0.5 L=2 nf=1 mult=32 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l65 lab=vss}
