@@ -13,10 +13,11 @@ C {devices/opin.sym} 860 800 0 0 {name=p8 lab=ckb}
 C {devices/iopin.sym} -200 -400 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -200 -360 0 0 {name=p7 lab=vss}
 T {clk_n and clk_p carry equal loads, so both phases reach the crossbar with the same edges} -200 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=Msp W=3.75 L=0.15 nf=1 mult=1 ad="'3.75*0.29'" as="'3.75*0.29'" pd="'2*(3.75+0.29)'" ps="'2*(3.75+0.29)'" nrd="'0.29 / 3.75'" nrs="'0.29 / 3.75'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=Msp W=3.5 L=0.15 nf=1 mult=1 ad="'3.5*0.29'" as="'3.5*0.29'" pd="'2*(3.5+0.29)'" ps="'2*(3.5+0.29)'" nrd="'0.29 / 3.5'" nrs="'0.29 / 3.5'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=Msn W=1.5 L=0.15 nf=1 mult=1 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {slicer 3.75/1.5: the ratio that kept the swapped reading's} -200 150 0 0 0.2 0.2 {}
-T {duty error flattest over tt, ss and ff} -200 175 0 0 0.2 0.2 {}
+T {slicer 3.5/1.5: its weaker pull-up lifts the reading at every corner,} -200 -320 0 0 0.2 0.2 {}
+T {about 0.55 % at ss and 0.4 % at ff against 3.75/1.5, which} -200 -295 0 0 0.2 0.2 {}
+T {leaves ss and ff about equally far from the duty} -200 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l3 lab=vss}
@@ -33,8 +34,8 @@ N 200 0 200 400 {lab=clk_n}
 N 200 400 280 400 {lab=clk_n}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=Mip W=3.75 L=0.15 nf=1 mult=1 ad="'3.75*0.29'" as="'3.75*0.29'" pd="'2*(3.75+0.29)'" ps="'2*(3.75+0.29)'" nrd="'0.29 / 3.75'" nrs="'0.29 / 3.75'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=Min W=1.5 L=0.15 nf=1 mult=1 ad="'1.5*0.29'" as="'1.5*0.29'" pd="'2*(1.5+0.29)'" ps="'2*(1.5+0.29)'" nrd="'0.29 / 1.5'" nrs="'0.29 / 1.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {equal to the slicer, so it adds no} 260 150 0 0 0.2 0.2 {}
-T {duty error of its own at any corner} 260 175 0 0 0.2 0.2 {}
+T {inverter 3.75/1.5: the split's second half, sized with} 260 150 0 0 0.2 0.2 {}
+T {the dummy so clk_n and clk_p carry equal loads} 260 175 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 320 90 0 1 {name=l7 lab=vss}
@@ -60,11 +61,12 @@ N 580 0 580 60 {lab=clk_p}
 N 620 -30 620 0 {lab=dummy_inv}
 N 620 0 620 30 {lab=dummy_inv}
 C {devices/lab_wire.sym} 620 0 0 0 {name=l13 lab=dummy_inv}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=Mkpa W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 340 340 0 0 {name=Mkpb W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=Mkna W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 420 460 0 0 {name=Mknb W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ck, clk while en is high: the flip-flops' clock, small} 260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=Mkpa W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 340 0 0 {name=Mkpb W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=Mkna W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 460 0 0 {name=Mknb W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ck, clk while en is high, 3/1 um: the window flip-flop must switch and its window pass} 260 540 0 0 0.2 0.2 {}
+T {the crossbar within the half-period after a clk rise (0.56 ns at 45 %), 0.53 ns at ss; 1/0.5 took 0.69} 260 565 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 220 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 360 340 0 1 {name=l16 lab=vdd}
@@ -86,11 +88,11 @@ N 440 400 440 430 {lab=ck}
 N 440 400 560 400 {lab=ck}
 N -200 600 0 600 {lab=en_b}
 C {devices/lab_pin.sym} 0 600 0 1 {name=l23 lab=en_b}
-C {sky130_fd_pr/pfet_01v8.sym} 600 650 0 0 {name=Mepa W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 640 740 0 0 {name=Mepb W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=Mena W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 860 0 0 {name=Menb W=0.5 L=0.15 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29 / 0.5'" nrs="'0.29 / 0.5'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ckb, clk low while en is high: the falling-edge flip-flop, equal to the ck gate} 560 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 650 0 0 {name=Mepa W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 740 0 0 {name=Mepb W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 860 0 0 {name=Mena W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 860 0 0 {name=Menb W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29 / 1'" nrs="'0.29 / 1'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ckb, clk low while en is high: the falling-edge flip-flop, equal to the ck gate, and to keep clk_p's load equal to clk_n's} 560 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 620 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 620 650 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 660 740 0 1 {name=l26 lab=vdd}

@@ -112,8 +112,8 @@ N 70 700 70 940 {lab=window_f_b}
 N 370 800 370 940 {lab=window_b}
 N 670 800 670 940 {lab=window_b}
 N 970 700 970 940 {lab=window_f_b}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Mwen W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=Mwep W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=Mwen W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1000 0 0 {name=Mwep W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l30 lab=swap_b}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l32 lab=swap}
@@ -126,8 +126,8 @@ N 20 1030 20 1060 {lab=win_a_b}
 N 20 1060 70 1060 {lab=win_a_b}
 N 70 1060 120 1060 {lab=win_a_b}
 N 120 1060 120 1030 {lab=win_a_b}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mwfn W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=Mwfp W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mwfn W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=Mwfp W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l34 lab=swap}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l36 lab=swap_b}
@@ -140,8 +140,8 @@ N 320 1030 320 1060 {lab=win_a_b}
 N 320 1060 370 1060 {lab=win_a_b}
 N 370 1060 420 1060 {lab=win_a_b}
 N 420 1060 420 1030 {lab=win_a_b}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=Mwgn W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=Mwgp W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=Mwgn W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=Mwgp W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l38 lab=swap_b}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l40 lab=swap}
@@ -154,8 +154,8 @@ N 620 1030 620 1060 {lab=win_b_b}
 N 620 1060 670 1060 {lab=win_b_b}
 N 670 1060 720 1060 {lab=win_b_b}
 N 720 1060 720 1030 {lab=win_b_b}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Mwhn W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29 / 0.42'" nrs="'0.29 / 0.42'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=Mwhp W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=Mwhn W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd="'0.29 / 0.84'" nrs="'0.29 / 0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=Mwhp W=1.68 L=0.15 nf=1 mult=1 ad="'1.68*0.29'" as="'1.68*0.29'" pd="'2*(1.68+0.29)'" ps="'2*(1.68+0.29)'" nrd="'0.29 / 1.68'" nrs="'0.29 / 1.68'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l42 lab=swap}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l44 lab=swap_b}
@@ -168,7 +168,7 @@ N 920 1030 920 1060 {lab=win_b_b}
 N 920 1060 970 1060 {lab=win_b_b}
 N 970 1060 1020 1060 {lab=win_b_b}
 N 1020 1060 1020 1030 {lab=win_b_b}
-T {window gates 0.42/0.84 um: they switch only outside the window} 0 1120 0 0 0.2 0.2 {}
+T {window gates 0.84/1.68 um: each window must pass them within the half-period in which its integrator is idle} 0 1120 0 0 0.2 0.2 {}
 N 70 1060 70 1300 {lab=win_a_b}
 N 370 1060 370 1300 {lab=win_a_b}
 N 70 1300 370 1300 {lab=win_a_b}

@@ -77,11 +77,12 @@ N 460 90 460 150 {lab=f1_m3}
 N 460 0 600 0 {lab=q1}
 N 600 0 780 0 {lab=q1}
 C {devices/lab_wire.sym} 600 0 0 0 {name=l136 lab=q1}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=Mwpa W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -60 0 0 {name=Mwpb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=Mwna W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=Mwnb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {window_b, 2 um: it gates both integrators and the DAC, and opens and closes with equal delays} 740 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=Mwpa W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -60 0 0 {name=Mwpb W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=Mwna W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=Mwnb W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window_b, 3 um pull-ups and 4 um series pull-downs: it gates both integrators and the DAC, and opens and closes with} 740 260 0 0 0.2 0.2 {}
+T {equal delays; at 2 um the window reached the integrator 0.69 ns after a clk rise at ss, later than the 0.56 ns half-period} 740 285 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 900 -60 0 0 {name=l24 lab=en}
@@ -344,11 +345,11 @@ N 460 2190 460 2250 {lab=f3_m3}
 N 460 2100 600 2100 {lab=q3}
 N 600 2100 780 2100 {lab=q3}
 C {devices/lab_wire.sym} 600 2100 0 0 {name=l137 lab=q3}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2040 0 0 {name=Mfpa W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2040 0 0 {name=Mfpb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2160 0 0 {name=Mfna W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2280 0 0 {name=Mfnb W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29 / 2'" nrs="'0.29 / 2'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {window_f_b, as window_b} 740 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2040 0 0 {name=Mfpa W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2040 0 0 {name=Mfpb W=3 L=0.15 nf=1 mult=1 ad="'3*0.29'" as="'3*0.29'" pd="'2*(3+0.29)'" ps="'2*(3+0.29)'" nrd="'0.29 / 3'" nrs="'0.29 / 3'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2160 0 0 {name=Mfna W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2280 0 0 {name=Mfnb W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29 / 4'" nrs="'0.29 / 4'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window_f_b, as window_b: it must reach its integrator within the half-period after a clk fall} 740 2360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 2010 0 1 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 820 2040 0 1 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 900 2040 0 0 {name=l129 lab=en}
