@@ -30,16 +30,16 @@ When en rises, a 0.6 pF capacitor from en lifts the mirror's gate line towards i
 | Leaf | Contents |
 |---|---|
 | monitor_bias | en switch into the 100-unit diode of the mirror (units of 0.5/2 um), pull-down and kick capacitor on the gate line ng, en inverter |
-| monitor_input | slicer inverter on clk (clk_n), an equal inverter after it (clk_p) with a dummy so both carry equal loads, and the flip-flops' clocks ck and ckb |
-| monitor_swap | four equal transmission gates for the phases (sel_a = clk_n, sel_b = clk_p with swap low, the other way round with swap high) and four for the windows (win_a_b, win_b_b) |
+| monitor_input | slicer inverter on clk (3.5/1.5 um, clk_n), a 3.75/1.5 um inverter after it (clk_p) with a dummy so both carry equal loads, and the flip-flops' clocks ck and ckb (3/1 um gates) |
+| monitor_swap | four equal transmission gates for the phases (sel_a = clk_n, sel_b = clk_p with swap low, the other way round with swap high) and four for the windows (win_a_b, win_b_b, 0.84/1.68 um) |
 | monitor_integrator | NOR of sel and its window, two inverters to the steering pair, the 100-unit source, the reset switch and the 1 pF capacitor |
-| monitor_dac | six binary groups of units, each steered onto dac_out or into vdd, 32 units always on dac_out, a window pair from dac_out into node B or vdd, and 64 fixed units with their own window pair into node A |
+| monitor_dac | six binary groups of units, each steered onto dac_out or into vdd through a switch and dump whose width follows the group's weight, 32 units always on dac_out, a window pair from dac_out into node B or vdd, and 64 fixed units with their own window pair into node A |
 | monitor_latch | StrongARM latch with a 2/0.3 um input pair, equal output inverters and a NOR latch |
 | monitor_timing | three flip-flops (window, its one-period copy, its falling-edge copy), window_b and window_f_b, lclk, done and the integrators' reset |
 
-The DAC differs from the plan's form in one point: node A takes 64 fixed units and dac_out carries 32 units that are always on, so the net offset is the plan's 32 units, and dac_out's followers stay fast when a bit switches at the reference edge. That change came with two others (dumps for the bits, and the bench's start state), and its own share of the improvement was not separated (doc/failures/monitor-dac-settling.md).
+The DAC differs from the plan's form in one point: node A takes 64 fixed units and dac_out carries 32 units that are always on, so the net offset is the plan's 32 units, and dac_out's followers stay fast when a bit switches at the reference edge. That change came with two others (dumps for the bits, and the bench's start state), and its own share of the improvement was not separated (doc/failures/monitor-dac-settling.md). The switch and dump of bit b are 0.42 x 2^b um wide, so every unit of every bit sits at the same drain voltage and carries 1 % of a source within 0.6 % at tt, ss and ff; one width for all bits left the MSB's units 3 % short, which read as a gain of 1.03 to 1.055 (doc/failures/monitor-dac-bit-weights.md).
 
-Each integrator gates its own phase, so the gate's delays belong to one integrator and cancel in the swapped reading. Ahead of the crossbar only the slicer and the inverter after it count in full, and they set most of the error that is left (doc/failures/monitor-phase-split.md).
+Each integrator gates its own phase, so the gate's delays belong to one integrator and cancel in the swapped reading. The window must reach the integrator's gate while that integrator's phase is idle, within the half-period after the clk edge that set it (0.56 ns at 45 or 55 %). At ss it arrives 0.51 ns after a clk rise and 0.53 to 0.56 ns after a clk fall, and the integrator's phase lags clk by the slicer's delay, about 0.08 ns (doc/failures/monitor-window-late-at-ss.md). Ahead of the crossbar only the slicer and the inverter after it count in full, and they set most of the error that is left (doc/failures/monitor-phase-split.md). The slicer's pull-up is narrower than the inverter's so that the readings at ss and ff lie about equally far from the duty, which centres the error over the corners without reducing its spread.
 
 ## Bench
 

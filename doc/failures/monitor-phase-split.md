@@ -11,4 +11,7 @@ Tried, each judged by the charge the steering pairs passed, or by readings, at t
 - an lvt pull-up, whose threshold moved least over the corners (about 50 mV against 85 mV): its weak rise cost 4 % of duty;
 - a comparator of clk against a resistive vdd/2 (lvt pair, resistor loads, one inverter on each output): the common source followed clk up and took about 0.7 ns to come down again, so the reference side hardly conducted in the low phase.
 
-Open: a slicer whose threshold is vdd/2 by construction, a comparator whose common source cannot follow clk (for example with clk attenuated around vdd/2 by a divider that does not load vdd/2 with the clock's average), is the change to make.
+- a slicer whose input is shifted to its own threshold by a servo on a replica, with a longer chain after it: within 0.05 % over tt, ss and ff with an ideal shift, within 0.1 % with the servo built, but with the replica's mismatch it did not lower the worst reading expected over eight samples (doc/failures/monitor-threshold-servo.md);
+- a narrower slicer pull-up (3.5 instead of 3.75 um): the offsets of the readings without mismatch (sub-code means of 45 and 55 %) moved from -0.16, -0.77 and -0.10 % at tt, ss and ff to +0.15, -0.11 and +0.16 %, adopted.
+
+Open: the spread of the front end over the corners is still about 0.6 % ahead of the swap. A servoed slicer whose input keeps clk's edges (a coupling capacitor beside the shifting resistor) and whose replica is large enough to match it, or a comparator whose threshold is vdd/2 by construction, is the change to make.
