@@ -36,6 +36,7 @@ SIGN_READ_BEFORE_EDGE = 2e-9
 RAIL_LEVELS_V = (0.1, 0.2, 0.3, 0.4, 0.5)
 RAIL_OFFSET_S = 800e-12
 RAIL_SETTLE = 2
+RAIL_RETURN_SETTLE = 6
 RAIL_CYCLES = 2
 RAIL_AGREEMENT = 0.1
 RING_OUTSIDE_V = (0.1, 0.3)
@@ -124,15 +125,33 @@ def decisions(time, sign, vdd, cycles):
 
 def pump_and_sense(folder, header, netlist, vdd):
     """Icp at code 2, the zero-charge offset, the minimum pulse and the sense decision point, from one run."""
+    return pump_figures(pump_run(folder, header, netlist, vdd), vdd)
+
+
+def pump_run(folder, header, netlist, vdd):
+    """Waveforms of the pump and sense run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    offsets, charged, sensed = pump_plan()
+    offsets, _, _ = pump_plan()
     pump_stimulus(folder, vdd, offsets)
     extra = [f'.include "{dtc.standard_cells()}"', f".csparam run_stop={edge(len(offsets)) + 0.5e-9:.6g}"]
     write_setup(folder, header, netlist, params={"period": PERIOD, "start": START}, extra=extra)
     (folder / "pump_icp.txt").unlink(missing_ok=True)
     run_deck(ROOT / "benches" / "pump_icp.sp", folder)
-    return pump_figures(read_wrdata(folder / "pump_icp.txt"), vdd)
+    return read_wrdata(folder / "pump_icp.txt")
+
+
+def pump_slope(wave):
+    """Net charge of every charge cycle, their offsets, and the zero and slope of the line within 40 ps."""
+    offsets, charged, _ = pump_plan()
+    if "i(vctrl)" not in wave:
+        raise SimulationError("pump run wrote no i(vctrl)")
+    charges = np.array([charge.net_charge(wave["time"], wave["i(vctrl)"], edge(cycle), edge(cycle + 1))
+                        for cycle in charged])
+    applied = np.array([offsets[cycle] for cycle in charged])
+    small = np.abs(applied) <= SMALL_SIGNAL_S + 1e-15
+    zero, slope = charge.zero_offset(applied[small], charges[small])
+    return charges, applied, zero, slope
 
 
 def pump_figures(wave, vdd):
@@ -143,10 +162,7 @@ def pump_figures(wave, vdd):
             raise SimulationError(f"pump run wrote no {name}")
     time = wave["time"]
 
-    charges = np.array([charge.net_charge(time, wave["i(vctrl)"], edge(cycle), edge(cycle + 1)) for cycle in charged])
-    applied = np.array([offsets[cycle] for cycle in charged])
-    small = np.abs(applied) <= SMALL_SIGNAL_S + 1e-15
-    zero, slope = charge.zero_offset(applied[small], charges[small])
+    charges, applied, zero, slope = pump_slope(wave)
     # the curve takes the fitted line near zero, so that its zero and slope there are those of Icp
     curve = [float(slope * (offset - zero)) if abs(offset) <= SMALL_SIGNAL_S + 1e-15
              else float(np.mean(charges[applied == offset])) for offset in CHARGE_OFFSETS]
@@ -181,7 +197,7 @@ def rail_plan(vdd):
 
     The levels go out from the middle towards each rail in turn, because the pump recovers slowly
     from a large step near the bottom rail. Each level takes RAIL_SETTLE cycles at zero offset after
-    vctrl steps, then RAIL_CYCLES at zero offset, RAIL_CYCLES with fb late by RAIL_OFFSET_S and
+    vctrl steps (RAIL_RETURN_SETTLE after the step from the bottom rail to the top side), then RAIL_CYCLES at zero offset, RAIL_CYCLES with fb late by RAIL_OFFSET_S and
     RAIL_CYCLES with fb early by it. Returns the levels in run order, the offsets, the vctrl of each
     cycle and, for each level, its cycles at zero, late and early.
     """
@@ -190,9 +206,10 @@ def rail_plan(vdd):
     offsets = [0.0] * SETTLE_CYCLES
     volts = [vdd / 2] * SETTLE_CYCLES
     groups = []
-    for level in levels:
-        offsets += [0.0] * RAIL_SETTLE
-        volts += [level] * RAIL_SETTLE
+    for index, level in enumerate(levels):
+        settle = RAIL_RETURN_SETTLE if index == len(outwards) + 1 else RAIL_SETTLE
+        offsets += [0.0] * settle
+        volts += [level] * settle
         cycles = []
         for offset in (0.0, RAIL_OFFSET_S, -RAIL_OFFSET_S):
             cycles.append(list(range(len(offsets), len(offsets) + RAIL_CYCLES)))

@@ -32,28 +32,28 @@ bias (beta multiplier) ─► pump, dtc, monitor
 
 ## Results
 
-Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own. Every other block runs from its schematic. The loop, model and power rows below were measured on the extracted DTC, with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
+Each figure names the run that made it and says where it comes from: the schematics (transistor netlists written by xschem, with junction areas and estimated wire loads), the extracted layout (the DTC, from Magic through signoff, see doc/dtc.md) or the model (venfracsynth/model.py with parameters measured at the same corner). The DTC is the one drawn block, and every bench that holds it simulates its extraction, in the clock generator's configuration as in its own. Every other block runs from its schematic. The loop, model and power rows below were measured on the extraction of the DTC as it is now drawn (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with both loop decks running without device bypass. CI's `signoff run` judges every row again, and its table (build/signoff/venfracsynth/spec/table.md) holds those figures. Runs named `signoff sim CONFIG BENCH` were made one corner at a time unless the row says otherwise.
 
 ### Rows of the specification
 
 | Row | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: locked | 1 | 1 | 1 | 1 | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml loop --corner C` |
-| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 4.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
-| bandwidth over the 401 channels (MHz) | 2.064 to 2.177 | 2.379 to 2.638 | 1.839 to 1.875 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
-| phase_margin, lowest over the channels (deg) | 60.7 | 58.9 | 58.4 | 50 min | model with the extracted DTC; same runs |
-| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.2 | -47.1 | -52.3 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
-| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 11.78, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
-| power at 800 MHz, N = 16 (mW) | 3.729 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
-| range_low: lowest band, bottom of the window (MHz) | 270.1 | 208.4 | 367.0 | 400 max | schematic; osc bench runs in doc/ring.md |
-| range_high: highest band, top of the window (MHz) | 1049.9 | 873.9 | 1347.7 | 800 min | schematic; same runs |
-| band_overlap, worst adjacent pair (%) | 9.37 | 5.42 | 12.76 | 5 min | schematic; same runs |
-| duty_cycle at 800 MHz, 8 mismatch samples (%) | 48.93 to 49.94 | 49.43 to 50.51 | 48.28 to 49.26 | 46 to 54 (48 to 52 stretch) | schematic; duty bench in `signoff run signoff/venfracsynth.toml` on these cells |
+| model_agreement: largest per-cycle difference after the 1 % step (% of the step) | 5.6 | 6.3 | 3.6 | 20 max | model against schematics with the extracted DTC; same loop runs |
+| bandwidth over the 401 channels (MHz) | 2.140 to 2.335 | 2.235 to 2.705 | 1.955 to 1.982 | 1 to 3 | model with the extracted DTC; `signoff sim signoff/venfracsynth.toml model --corner C` |
+| phase_margin, lowest over the channels (deg) | 60.5 | 58.6 | 58.7 | 50 min | model with the extracted DTC; same runs |
+| spur, worst within 25 MHz at 799 MHz after the LMS (dBc) | -50.4 | -47.1 | -52.1 | -32 max | model; same runs, with the extracted DTC's gain curve and INL and the schematic's gain DAC mismatch samples at tt and ss |
+| jitter, 10 kHz to 25 MHz at 799 MHz (ps rms) | 7.39, an estimate | | | 15 max (12 stretch), tt | model with device noise and sensitivities of the schematics and the extracted DTC; model run at tt (doc/jitter.md) |
+| power at 800 MHz, N = 16 (mW) | 5.428 | | | 22 max, tt | schematics with the extracted DTC; `signoff sim signoff/venfracsynth.toml power --corner tt`; no logic, no monitor |
+| range_low: lowest band, bottom of the window (MHz) | 257.4 | 200.1 | 333.2 | 400 max | schematic; osc bench runs in doc/ring.md, which also gives the four crossings |
+| range_high: highest band, top of the window (MHz) | 1105.0 | 875.0 | 1380.5 | 800 min | schematic; same runs |
+| band_overlap, worst adjacent pair (%) | 9.73 | 5.86 | 12.60 | 5 min | schematic; same runs |
+| duty_cycle at 800 MHz, 8 mismatch samples (%) | 49.16 to 50.48 | 49.83 to 50.93 | 48.33 to 49.89 | 46 to 54 (48 to 52 stretch) | schematic; `signoff sim signoff/venfracsynth.toml duty --corner C --samples 8 -j 2` |
 | static_phase_error, code 0, three vctrl points, 8 mismatch samples, worst (ps) | 33.0 | 40.3 | 27.1 | 60 max | schematic; pfd_pump bench runs in doc/pump.md |
-| logic_bench, logic_cases: failures of the cases | 0 of 26 | | | 0, at least 8 cases | model plant with parameters of the schematics; `make logic` (doc/logic.md) |
-| logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `make logic` |
-| logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.405 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `signoff sim signoff/venfracsynth.toml flow` (doc/flow.md) |
-| logic_hold_slack, worse of the two corners (ns) | 0.101 | | | 0 min | the same run |
+| logic_bench, logic_cases: failures of the cases | 0 of 27 | | | 0, at least 8 cases | model plant with parameters of the schematics; `python3 benches/logic.py` (doc/logic.md) |
+| logic_reset: output bits X or Z after reset | 0 of 642 | | | 0 | Icarus; `python3 benches/logic.py` |
+| logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.559 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `python3 benches/flow.py` (doc/flow.md) |
+| logic_hold_slack, worse of the two corners (ns) | 0.076 | | | 0 min | the same run |
 | logic_route: routing DRC and antenna violations | 0 | | | 0 | the same run |
 | monitor_error: largest reading error, 45, 50 and 55 %, 8 mismatch samples (%) | 0.75 | 1.50 | 1.00 | 1 max | schematic; `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2`; misses at ss, 3 of 72 readings over 1 % (signoff/pending) |
 
@@ -76,26 +76,26 @@ Each figure names the run that made it and says where it comes from: the schemat
 
 | Channel | tt: bandwidth (MHz), margin (deg) | ss | ff |
 |---|---|---|---|
-| 400 MHz | 2.174, 60.7 | 2.638, 58.9 | 1.839, 58.4 |
-| 600 MHz | 2.125, 60.7 | 2.518, 59.3 | 1.859, 58.4 |
-| 800 MHz | 2.067, 60.8 | 2.379, 59.8 | 1.864, 58.5 |
+| 400 MHz | 2.335, 60.5 | 2.705, 58.6 | 1.964, 58.8 |
+| 600 MHz | 2.250, 60.6 | 2.460, 59.6 | 1.974, 58.8 |
+| 800 MHz | 2.141, 60.7 | 2.242, 60.3 | 1.971, 58.8 |
 
-In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, ends 0.64 to 0.80 % from the endpoint gain at tt and ff and 0.33 to 0.55 % at ss, so the bench counts the eight runs at tt and ff as not converged within its 0.5 % band. Each run ends within 0.14 % of the gain at which the sign-LMS's votes balance with the extraction's INL, and the 799 MHz spur is 5 to 15 dB lower there than at the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 76 920 and 81 732 cycles (1.54 and 1.63 ms) at tt and ss, and ends 0.60 % off at ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps.
+In the same model runs on the extracted DTC the LMS, from ±10 % of gain with ±60 ps of sense offset, converges within 0.5 % of the endpoint gain at every corner, the slowest of the eight runs in 14 978, 11 697 and 18 901 cycles (300, 234 and 378 us) at tt, ss and ff, and ends within 0.13 % of it. Each run ends within 0.08 % of the gain at which the sign-LMS's votes balance with the extraction's INL, which now lies within 0.13 % of the endpoint gain (doc/model.md, LMS against the DTC's INL). From the 799 MHz preset it reaches 400.5 MHz in 66 974, 72 159 and 63 021 cycles (1.34, 1.44 and 1.26 ms) at tt, ss and ff, with no cal_fail at 400.5 or 799.5 MHz at any corner. The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps.
 
 ### Closed-loop runs (schematics with the extracted DTC)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), DTC gain code | 13, 0.775, 102 | 15, 0.773, 117 | 9, 0.959, 100 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | +4.9, 20.8 | +3.6, 22.9 | +2.8, 30.9 |
-| Step run: output of the last held pass (MHz) | 799.01 | 798.83 | 798.88 |
-| Step run: peak error after the step (ps) | -1158 | -1110 | -1167 |
+| Preset band, vctrl (V), DTC gain code | 13, 0.775, 106 | 15, 0.773, 116 | 9, 0.959, 109 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +1.3, 23.7 | +1.8, 26.9 | +0.8, 30.9 |
+| Step run: output of the last held pass (MHz) | 799.01 | 798.83 | 798.89 |
+| Step run: peak error after the step (ps) | -1155 | -1113 | -1143 |
 | Step run: count errors, slips | 0, 0 | 0, 0 | 0, 0 |
 | Step run: sense-sign comparisons judged, wrong | 48, 0 | 51, 0 | 51, 0 |
-| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.0 | -7.0 | -6.4 |
-| CPU, wall time of the bench (min) | 34.3, 23.3 | 27.5, 17.5 | 39.4, 27.5 |
+| Step run: output over the last 8 cycles, from the new channel (% of the step) | -8.1 | -6.9 | -8.0 |
+| CPU, wall time of the bench (min) | 19.3, 12.2 | 15.6, 9.6 | 26.0, 18.2 |
 
-Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the extracted DTC's step run at ff settled 10.6 % of the step from the new channel, past the bench's 10 % (doc/loop.md). The loop runs were made on a machine running 4 to 6 simulations on 8 cores.
+Both decks run without ngspice's device bypass, which had scattered the DTC's edges by a few picoseconds a period and made the ring's frequency wander. Under bypass the earlier drawing's extraction settled 10.6 % of the step from the new channel at ff, past the bench's 10 % (doc/loop.md). The settling deck's operating point guesses every DTC delay cell's output high, without which it failed at ff on the present drawing (doc/failures/loop-ff-chain-operating-point.md). The loop runs were made on a machine running 1 to 7 simulations on 8 cores.
 
 The rows of the specification that are not met yet, the parts not built yet and the misses at the crossings are listed with their reasons in signoff/pending, which CI prints.
 
@@ -110,6 +110,7 @@ Plots: doc/plots/layout.png (the drawn DTC, `make layout`), doc/plots/tuning.png
 | `make osc`, `make duty`, `make pfd_pump`, `make dtc`, `make power` | one bench at `CORNER` |
 | `make blocks CORNER=tt` | the block benches, then the model's parameters at the corner in build/params/tt.json |
 | `make model CORNER=tt RATIO=15.98` | the model bench: bandwidth and phase margin of every channel, LMS convergence, spur, jitter estimate at tt, and the step response against the last loop run at the corner |
+| `make channel-change CORNER=tt` | the model's channel change from 799 to 402.5 MHz and back on build/params/tt.json (or PARAMS=path), with the spur 200 us after each write |
 | `make logic` | the logic's reset test and cocotb bench in Icarus, then the OpenROAD flow |
 | `make flow` | the logic through the kit's stock OpenROAD flow on sky130hd into build/flow, with its slack, violations and power (doc/flow.md) |
 | `make datasheet` | doc/datasheet.md from the last `make signoff` (tools/datasheet.py); no PDF is made, because the machine has no stock Markdown-to-PDF tool |
@@ -124,7 +125,7 @@ The machine needs ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Ic
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Three planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the jitter row catches through the model, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
+The project needs the `signoff` command, which is installed on the machine (`signoff help`). It runs the project's benches at the corners of the locked limits (signoff/venfracsynth.limits.toml for the clock generator, signoff/dtc.limits.toml for the DTC as a drawn block) and holds every figure to them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is on signoff/pending. Four planted slips, each a patch applied to a copy (tests/faults), must be caught: the filter's C1 drawn with 2 units instead of 20, which the phase_margin row catches through the model, the pump's always-on source segment drawn with 5 units instead of 10, which the static_phase_error row catches on the pfd_pump bench, the DTC code taken after the accumulator's update, which the logic bench catches, and each coarse DTC cell drawn with 31 code units instead of 32, which LVS catches in signoff/dtc.toml.
 
 ## Closed-loop bench
 

@@ -24,7 +24,7 @@ venfracsynth/model.py is a sampled z-domain model of the loop in Python (numpy, 
 
 The gain curve between the measured codes follows the DAC's unit-count shape, log((230 + g)/(741 - g)), with the measured residue interpolated. `venfracsynth/data/dtc_gain_steps.json`, when present, holds the DAC's one-code steps under mismatch at its carries, and each sample's steps replace the shape's there.
 
-tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of runs of the bench's parameter stage (MODEL_STAGE=params) on the present ring, with the limits below added, and each names its commands in its generator key. They serve the cocotb bench and the unit tests. Their DTC section was measured before the DTC's latch reset was lengthened. The model bench's runs below, on the lengthened DTC, give the same LSB within 0.02 % and an INL that differs by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff.
+tests/cases/params_tt.json, params_ss.json and params_ff.json are the params.json of runs of the bench's parameter stage (MODEL_STAGE=params) on the present ring, with the limits below added, and each names its commands in its generator key. They serve the cocotb bench and the unit tests. Their DTC section was measured before the DTC's latch reset was lengthened. Runs of the model bench on the lengthened DTC's schematic gave the same LSB within 0.02 % and an INL that differed by up to 0.15, 0.12 and 0.10 LSB at tt, ss and ff.
 
 pump_rails and ring_outside are not part of `params.measure`, because only the logic bench's drift case needs them and they take 11 to 14 minutes of CPU a corner. `python3 -m venfracsynth.params --limits FILE` adds them to a parameter file at the corner of the signoff variables, taken from the run that wrote the file, and the generator key says so. When the files are measured again, the limits must be added again.
 
@@ -112,6 +112,7 @@ The plant leaves out the pump's current mismatch beyond its offset, the ripple t
 | LMS | on fb edge k + 1, with sign s_k and h_k: the 23-bit weight moves by 2^9, up when s_k equals (h_k > 0), only on fractional channels and when \|h_k\| exceeds LMS_THRESHOLD (THRESHOLD_VALUE); gain = weight[22:14] |
 | cal_fail | the gain at 0 or 511 for 2^14 consecutive updates |
 | offset loop | sum of +1 (fb early) and -1 over 256 edges; +16 or more steps trim down, -16 or less steps it up |
+| channel change | `FbLogic.change(nint, frac)` gives the next edge the new channel and moves the weight on the edge after by 2^10 (L(N') - L(N)), L = 256 x 16 ln N held at the integer ratios and interpolated over frac[15:8] (CHANNEL_LOG, `channel_log`, `retuned_weight`) |
 
 `model.LoopRun` closes the plant and the logic edge by edge. At fb edge k the plant compares it with reference edge k, the logic updates with the sign of edge k - 1, the next divider edge is placed with the modulus read after fb edge k - 1, and fb edge k + 1 follows it by the DTC delay of the new code.
 
@@ -125,13 +126,62 @@ The spur run starts at 799 MHz (15 + 64225/65536) from the preset gain and trim 
 
 Each LMS run starts in lock at Nint = 15 from a gain code whose error is nearest ±10 % and a sense offset moved by ±60 ps, with the offset loop on, for 60 000 cycles. The gain error is the DTC LSB at the gain code over Tvco/256, less one. Convergence is the first cycle from which the error averaged over 1024 cycles stays within 0.5 %, because the sign-LMS dithers its code across one or two steps for good (doc/failures/model-lms-dither.md). The final error is the mean over the last 8192 cycles. The runs cover F = 0.98 and 0.30 with the four combinations of start error and offset (DR-1, DR-2), and the fractional channels nearest the ends (400.5 and 799.5 MHz) from the 799 MHz preset gain, for cal_fail (DR-7). Those two run for 120 000 cycles, because at 400.5 MHz (F = 0.01) only the edges after each wrap update the gain and the pull-in from a preset 46 % low takes about 80 000. The same runs over 38 fractions from 1/256 to 1 - 1/256 at each corner are recorded in doc/failures/logic-lms-slow-residue.md. They are not part of the bench.
 
+## Channel change
+
+`model.channel_change_run(params, ratios, settle_cycles, time, rule, gain_steps)` locks at the first ratio with the LMS and offset loop on from the preset gain, runs settle_cycles (20 000), and then writes each later ratio in turn through `model.change_channel`, which follows the logic's sequence after a channel write:
+
+| Step | Model |
+|---|---|
+| write | the LMS and offset loop stop, as lms_en and locked fall |
+| channel in the fb domain | 5 fb edges after the write; with rule `period` the weight moves as rtl/fb_domain.sv moves it |
+| LOAD and band search | the pump held and vctrl pulled to the preset for 192 + 5 x (8 + 128) + 8 cycles, in the band that the search keeps (the trials themselves are not replayed) |
+| release | the first fb edge and the first reference edge after the release are paired |
+| lock | three windows of 64 reference periods in a row hold exactly 64 fb edges, the windows starting on the falling reference edge as the logic's count does (`model.lock_time`) |
+| calibration | the LMS and offset loop start 3 fb edges after lock |
+
+The rules `none`, `law` and `table` keep the gain, move it along the DAC's unit-count law (230 + g)/(741 - g) or along the plant's own full scale, and serve only as comparisons. Each change is run until `time` (200 us) after its write. `model.window_spur` reads the worst spur within 25 MHz, as the spur run does, over the 4096 divider edges that end at a given time, and each change reports it over the 4096 cycles after lock and over the 4096 cycles before 200 us. The known-answer tests hold the lock windows on edge trains that lock after three windows and that lose or gain an edge in the second, the spur window on a record whose tone changes at a known edge (each tone read within 0.1 dB in its own window), the logs and the weight's move and saturation, and, on round parameters, a run in which the moved gain clears the spur by 200 us at least 6 dB below the gain left alone.
+
+`python3 -m venfracsynth.model channel PARAMS_JSON [period | law | table | none]` (`make channel-change CORNER=C`, on build/params/C.json, or with PARAMS=path) runs the change from 799 MHz to 402.5 MHz (N = 8.05) and back, with each of the gain DAC's mismatch samples in turn where the corner has them, and prints each change's figures from the sample with the worst spur before 200 us. The model bench runs the same with rule `period` after its spur run.
+
+| Figure | Meaning |
+|---|---|
+| channel_change_start_gain, channel_change_start_spur_dbc | gain code and spur at 799 MHz before the first write |
+| channel_changeK_gain_before, _gain_after, _gain_needed | gain code before the write, after the channel arrives, and at the endpoint gain of the new channel |
+| channel_changeK_error_after_pct | gain error after the channel arrives |
+| channel_changeK_lock_us | lock after the write |
+| channel_changeK_spur_lock_dbc | spur over the 4096 cycles after lock |
+| channel_changeK_spur_200us_dbc, _offset_mhz | spur over the 4096 cycles before 200 us, and where it lies |
+| channel_changeK_gain_200us, _error_200us_pct, _cal_fail | gain code, gain error and cal_fail at 200 us |
+| channel_change_spur_dbc | the worse of the two spurs before 200 us |
+
+The runs below are the command at each corner on the params.json of `MODEL_STAGE=params signoff sim signoff/venfracsynth.toml model --corner C --out build/signoff/params.C` (extracted DTC, parameter CPU 269, 273 and 363 s), one process at a time. Every figure is from the model.
+
+| Extracted DTC, rule `period` | tt | ss | ff |
+|---|---|---|---|
+| DAC samples | 8 | 8 | none |
+| 799 MHz before the first write: gain code, spur over its last 4096 cycles (dBc) | 103, -49.5 | 117, -46.4 | 102, -54.8 |
+| To 402.5 MHz: gain code before, after, endpoint | 103, 279, 270 | 118, 293, 294 | 102, 278, 271 |
+| To 402.5 MHz: gain error after the write (%) | +3.82 | -0.59 | +2.90 |
+| To 402.5 MHz: lock after the write (us) | 21.45 | 21.45 | 22.73 |
+| To 402.5 MHz: spur after lock, before 200 us (dBc) | -58.7, -57.1 | -58.2, -54.9 | -57.1, -55.3 |
+| To 402.5 MHz: gain error at 200 us (%) | +0.90 | +0.62 | +0.53 |
+| Back to 799 MHz: gain code before, after, endpoint | 271, 95, 102 | 296, 120, 117 | 272, 97, 100 |
+| Back to 799 MHz: gain error after the write (%) | -2.61 | +1.22 | -1.15 |
+| Back to 799 MHz: spur after lock, before 200 us (dBc) | -44.8, -49.6 | -47.2, -46.1 | -57.2, -58.3 |
+| Back to 799 MHz: gain error at 200 us (%) | +0.40 | +0.44 | +0.83 |
+| cal_fail | 0 | 0 | 0 |
+| Worst spur before 200 us (dBc) | -49.6 | -46.1 | -55.3 |
+| CPU of the command (s) | 13.5 | 13.7 | 1.6 |
+
+With the gain left where the LMS had it (rule `none`) the same runs give -35.0, -29.1 and -37.1 dBc at 402.5 MHz and -2.2, -2.3 and -1.8 dBc back at 799 MHz before 200 us, with the gain still 69, 67 and 70 % long there. doc/logic.md (Gain at a channel change) compares the rules on the extracted and the schematic DTC. The gain errors at 200 us of 0.4 to 0.9 % are where the LMS balances against the extraction's INL (LMS against the DTC's INL, below). The lock time is the sequencer's LOAD and band search (880 cycles) and the three lock windows, which the logic bench's channel_change_799_402 case gives as 1104 cycles on the RTL. In the model bench the channel change adds about 14 s of CPU at tt and ss and 2 s at ff. A model bench run at ff with it (`signoff sim signoff/venfracsynth.toml model --corner ff --out build/signoff/channel_model_ff`, 384 s of CPU on one core) printed the same channel-change figures as the command, and signoff sim judged its bandwidth, phase margin and spur rows met (1.839 MHz, 58.4 deg, -52.3 dBc).
+
 ## Step response
 
 `model.step_run(params, nint, frac_before, frac_after, cycles_before, cycles_after, vctrl0, ...)` starts the logic from reset at a divider edge with the filter at vctrl0, lets held_cycles division cycles pass with the pump held, places the next reference edge start_error before its fb edge, and steps frac after cycles_before comparisons. It returns the output frequency averaged over each division cycle, which is what the loop bench measures on transistors. `params.loop_parameters` builds its parameters from the loop bench's own presets, one pump run and the filter run, with a straight-line curve for the preset band alone.
 
 ## Bench
 
-`python3 benches/loop.py --model` is the model bench (`signoff sim signoff/venfracsynth.toml model --corner C`). It measures the parameters and writes params.json in its run folder, then prints the loop sweep (and writes loop_sweep.csv), the LMS runs, the spur and, at tt, the jitter estimate. It exits non-zero when a simulation or a measurement fails. MODEL_STAGE=params stops it after the parameters, and MODEL_RATIO moves the spur run to another ratio.
+`python3 benches/loop.py --model` is the model bench (`signoff sim signoff/venfracsynth.toml model --corner C`). It measures the parameters and writes params.json in its run folder, then prints the loop sweep (and writes loop_sweep.csv), the LMS runs, the spur, the channel change and, at tt, the jitter estimate. It exits non-zero when a simulation or a measurement fails. MODEL_STAGE=params stops it after the parameters, and MODEL_RATIO moves the spur run to another ratio.
 
 The bench runs two processes at a time. The band table runs beside the pump, DTC and filter stages, and at tt the jitter estimate's runs go beside the loop sweep, LMS and spur runs. Each stage's CPU is measured in its own process, and cpu_s holds them all. A tt run with this split took 12.2 minutes of wall time for 18.8 minutes of CPU (`signoff sim signoff/venfracsynth.toml model --corner tt`, on a machine running about 20 simulations on 8 cores), with every figure as in the results below, against 21 minutes of wall time one stage after another.
 
@@ -143,13 +193,14 @@ The bench runs two processes at a time. The band table runs beside the pump, DTC
 | spur_dbc, spur_offset_mhz | worst spur within 25 MHz at 799 MHz after the LMS, and where it lies |
 | lms_cycles, lms_convergence_us, lms_final_error_pct | slowest convergence and largest final error over the eight LMS runs |
 | lms_cal_fail | runs near 400 and 800 MHz that raised cal_fail |
+| channel_change_* | the channel change from 799 to 402.5 MHz and back (Channel change, above) |
 | jitter_ps, jitter_SOURCE_ps | integrated jitter estimate, 10 kHz to 25 MHz, and each source's part (tt only) |
 
 `make blocks CORNER=c` runs the osc, duty, pfd_pump and dtc benches and then the bench's parameter stage, and copies its params.json to build/params/c.json. signoff sim reports the model rows as not measured in that stage and exits non-zero, so the target checks for the fresh params.json instead. `make model RATIO=15.98 CORNER=c` runs the whole bench and then prints the model against the last transistor step run, from the step_frequency.csv of the loop bench's run folder at that corner, and fails when there is none. doc/plots/step.py draws doc/plots/step.png from that file.
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/ext_model_C), one corner at a time, each measuring its own parameters. The DTC is its extraction, with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's eight mismatch samples at tt and ss (the worst sample is given), whose steps were measured on the DTC's schematic (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt.
+Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/model_C), one corner at a time, each measuring its own parameters. The DTC is the extraction of its present drawing (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's one-code steps under mismatch measured on the same extraction, seven samples at tt and eight at ss (the worst sample is given), and the nominal DAC at ff, where none were measured (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt. At ss and ff it also listed the two jitter rows, which the limits set at tt only, as not measured, and so exited 1, although the bench printed every figure and ended normally.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -159,49 +210,53 @@ Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders bu
 | 600 MHz: bandwidth (MHz), margin (deg), band | 2.125, 60.7, 9 | 2.518, 59.3, 12 | 1.859, 58.4, 5 |
 | 800 MHz: bandwidth (MHz), margin (deg), band | 2.067, 60.8, 13 | 2.379, 59.8, 15 | 1.864, 58.5, 9 |
 | Channels with vctrl outside the window | 0 | 0 | 0 |
-| DTC preset gain, LSB (ps), base delay (ns) | 102, 4.891, 3.333 | 117, 4.894, 4.043 | 100, 4.882, 2.882 |
-| DTC INL, worst (LSB, code) | -1.38 (192) | -1.09 (192) | -1.84 (192) |
-| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | not within 60 000 | 59 579 (F = 0.30), 421 before the end | not within 60 000 |
-| LMS: final gain error, F = 0.98 and F = 0.30 (%) | 0.64 to 0.67, 0.67 | 0.33, 0.55 | 0.78 to 0.80, 0.65 to 0.66 |
-| LMS runs counted as not converged | 8 of 8 | 0 of 8 | 8 of 8 |
-| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 76 920, 271, 0.38 | 81 732, 295, 0.17 | not within 120 000, 273, 0.60 |
-| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 102, 0.41 | 1024, 117, 0.18 | not within 120 000, 102, 0.65 |
+| DTC preset gain, LSB (ps), base delay (ns) | 106, 4.892, 3.459 | 116, 4.902, 4.276 | 109, 4.899, 2.898 |
+| DTC INL, lowest and highest (LSB, code), largest check (LSB) | -0.12 (192), +0.56 (191), 0.60 | -0.50 (130), +0.73 (127), 0.62 | -0.12 (192), +0.37 (128), 0.47 |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | 14 978 (F = 0.98) | 11 697 (F = 0.98) | 18 901 (F = 0.98) |
+| LMS: final gain error, F = 0.98 and F = 0.30 (%) | +0.003 to +0.027, +0.000 to +0.004 | +0.014, +0.125 | -0.081 to -0.076, -0.033 to -0.025 |
+| LMS runs counted as not converged | 0 of 8 | 0 of 8 | 0 of 8 |
+| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 66 974, 252, -0.06 | 72 159, 273, -0.11 | 63 021, 246, -0.11 |
+| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 105, -0.13 | 1024, 115, -0.10 | 1024, 109, -0.06 |
 | cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
-| Worst spur within 25 MHz at 799 MHz (dBc) | -50.2 at 0.049 MHz (DAC sample 6) | -47.1 at 1.001 MHz (DAC sample 7) | -52.3 at 0.018 MHz (nominal DAC) |
-| Spur over the DAC samples, best to worst (dBc) | -52.1 to -50.2 | -49.2 to -47.1 | no samples |
-| Gain error and trim at the end of the spur run | +0.96 %, 130 | +0.41 %, 129 | +0.83 %, 128 |
+| Worst spur within 25 MHz at 799 MHz (dBc) | -47.9 at 0.501 MHz (DAC sample 3) | -49.9 at 0.998 MHz (DAC sample 5) | -47.9 at 0.501 MHz (nominal DAC) |
+| Spur over the DAC samples, best to worst (dBc) | -62.8 to -47.9 | -51.7 to -49.9 | no samples |
+| Gain error and trim at the end of the spur run | +0.27 %, 131 | +0.27 %, 129 | +0.13 %, 131 |
 | Jitter estimate, 10 kHz to 25 MHz (ps rms) | 11.78 | not run | not run |
-| CPU: parameters, model, jitter, whole bench (s) | 317, 67, 293, 677 | 327, 72, none, 399 | 493, 53, none, 546 |
-| CPU and wall time of signoff sim (min) | 11.8, 8.9 | 7.0, 4.6 | 9.4, 6.3 |
+| CPU: parameters, model, jitter, whole bench (s) | 238, 43, 178, 460 | 240, 45, none, 285 | 354, 35, none, 388 |
+| CPU and wall time of signoff sim (min) | 8.0, 7.3 | 5.1, 3.6 | 6.8, 4.5 |
 
-The convergence time in microseconds is the cycle count over 50 MHz (76 920 cycles are 1.54 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.76, filter 0.62, bias_pump 0.52, dtc 0.38 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine running 4 to 6 simulations on its 8 cores.
+The convergence time in microseconds is the cycle count over 50 MHz (14 978 cycles are 300 us, and 72 159 cycles at 400.5 MHz are 1.44 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine with a load average of 4 to 8 on its 8 cores, the tt run beside the loop bench at tt.
 
-The spur at every corner lies 15 to 20 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run ends within 0.14 % of the gain at which its votes balance (below). The runs that the bench counts as not converged are those whose balance lies 0.59 % or more from the endpoint gain, and at ss the F = 0.30 runs, whose balance lies at +0.54 %, entered the 0.5 % band only 421 cycles before their end. On the DTC's schematic, whose INL stays within 0.7 LSB, the same bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
+The spur at every corner lies 15.9 to 17.9 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run converged within the 0.5 % band, and each ends within 0.08 % of the gain at which its votes balance (below). The loop sweep does not depend on the DTC, and its figures are those of the earlier drawing's runs to the last digit given.
+
+On the earlier drawing's extraction (out folders build/signoff/ext_model_C), whose INL bowed 1.1 to 1.8 LSB below its endpoint line at code 192, the same bench counted the eight LMS runs at tt and ff as not converged, with final errors of 0.64 to 0.80 %, and gave spurs of -50.2, -47.1 and -52.3 dBc with the schematic's gain DAC steps (doc/failures/model-lms-extracted-inl.md). On the DTC's schematic, whose INL stays within 0.7 LSB, the bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
 
 `MODEL_RATIO` (`make model RATIO=R`) moves only the spur run to the channel of ratio R, and the spur run starts from the 799 MHz preset gain whatever the channel. The LMS runs stay at the channels above. The 400.5 MHz end channel, from the same preset, is what DR-7 asks of the LMS at the bottom of the range.
 
 ### LMS against the DTC's INL
 
-The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from about 250 down to 225, where the extraction's INL lies 0.5 to 1.2 LSB below its endpoint line at tt (1.4 LSB at code 192), while the codes just before each wrap, near 0, lie on it. At the endpoint gain the delays after the wrap therefore fall short of their share of the period, and the LMS raises the gain until their errors are early as often as late.
+The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from about 250 down to 225. Where the INL lies below its endpoint line at those codes, while the codes just before each wrap, near 0, lie on it, the delays after the wrap fall short of their share of the period at the endpoint gain, and the LMS raises the gain until their errors are early as often as late. The earlier drawing's extraction lay 0.5 to 1.2 LSB below the line there at tt. The present drawing's lies 0.04 to 0.30 LSB above it at tt and ff, and between -0.08 and +0.28 LSB at ss.
 
-`model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above.
+`model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above, and its end-channel row from `model.lms_balance` on the same files at the bench's END_CHANNELS.
 
-| Extracted DTC | tt | ss | ff |
+| Extracted DTC, present drawing | tt | ss | ff |
 |---|---|---|---|
-| F = 0.98: balance with the INL, without it, with twice it (%) | +0.59, -0.04, +1.10 | +0.30, -0.01, +0.66 | +0.73, -0.02, +1.45 |
-| F = 0.98: final error of the LMS runs (%) | 0.64 to 0.67 | 0.33 | 0.78 to 0.80 |
-| F = 0.30: balance with the INL, without it, with twice it (%) | +0.66, +0.01, +1.51 | +0.54, -0.01, +1.16 | +0.79, -0.01, +1.59 |
-| F = 0.30: final error of the LMS runs (%) | 0.67 | 0.55 | 0.65 to 0.66 |
-| 400.5 and 799.5 MHz: balance, final error (%) | +0.38, 0.38; +0.40, 0.41 | +0.20, 0.17; +0.15, 0.18 | +0.60, 0.60; +0.62, 0.65 |
-| F = 0.98: spur with the gain held at the endpoint gain, at the balance (dBc) | -40.8, -50.8 | -42.3, -47.2 | -42.3, -57.3 |
-| F = 0.30: the same (dBc) | -61.6, -59.5 | -61.8, -62.1 | -61.4, -59.7 |
+| F = 0.98: balance with the INL, without it, with twice it (%) | +0.02, -0.04, +0.01 | -0.04, -0.01, -0.05 | -0.04, -0.02, -0.12 |
+| F = 0.98: final error of the LMS runs (%) | +0.003 to +0.027 | +0.014 | -0.081 to -0.076 |
+| F = 0.30: balance with the INL, without it, with twice it (%) | +0.07, +0.01, +0.05 | +0.13, -0.01, +0.26 | -0.07, -0.01, -0.12 |
+| F = 0.30: final error of the LMS runs (%) | +0.000 to +0.004 | +0.125 | -0.033 to -0.025 |
+| 400.5 and 799.5 MHz: balance, final error (%) | -0.02, -0.06; -0.06, -0.13 | -0.06, -0.11; -0.12, -0.10 | -0.06, -0.11; -0.10, -0.06 |
+| F = 0.98: spur with the gain held at the endpoint gain, at the balance (dBc) | -63.0, -63.0 | -50.9, -49.7 | -63.1, -63.1 |
+| F = 0.30: the same (dBc) | -61.6, -61.6 | -61.8, -61.9 | -61.6, -61.5 |
 
-The INL moves the gain that the sign-LMS settles on, in proportion: without it the balance lies within 0.04 % of the endpoint gain, and with twice it about twice as far. The LMS converges to its balance at every corner and channel, and the final errors of 0.6 to 0.8 % at tt and ff are the INL's bow, not a slow or failed convergence. The balance is also the better gain for the fractional spur: at 799 MHz the spur with the gain held there lies 5 to 15 dB under the spur at the endpoint gain, and at F = 0.30 both lie under -59 dBc. The 0.5 % band is therefore measured against a reference that only a linear DTC shares with the LMS. The band is left as it is, and the runs at tt and ff stay counted as not converged. Measuring the convergence against the balance point, or by the spur, would judge what the calibration is for. The known-answer tests hold the balance of a linear DTC at the endpoint gain and a DTC whose delay runs 1.01 and 0.98 LSB a code at -0.99 and +2.04 %.
+With the present drawing's INL the balance lies within 0.13 % of the endpoint gain at every corner and channel, and each run ends within 0.08 % of its balance, of the size of the bisection's 0.02 % and the LMS's dither across one code. The 0.5 % band against the endpoint gain holds every run. The held-gain spur at F = 0.98 is the same at both gains within 1.2 dB, because they lie so close.
+
+On the earlier drawing's extraction the balance at F = 0.98 lay at +0.59, +0.30 and +0.73 % at tt, ss and ff (+0.66, +0.54 and +0.79 % at F = 0.30), within 0.04 % of the endpoint gain with the INL removed and about twice as far with it doubled, and the runs at tt and ff ended 0.6 to 0.8 % off, outside the band, although each ended within 0.14 % of its balance. The spur with the gain held at that balance lay 5 to 15 dB under the spur at the endpoint gain (doc/failures/model-lms-extracted-inl.md). The band and its reference, the endpoint gain, are unchanged. The known-answer tests hold the balance of a linear DTC at the endpoint gain and a DTC whose delay runs 1.01 and 0.98 LSB a code at -0.99 and +2.04 %.
 
 On the DTC's schematic (tests/cases/params_C.json) the balance at F = 0.98 and 0.30 lies at -0.07 and -0.16 % (tt), -0.15 and -0.20 % (ss) and -0.12 and -0.15 % (ff), where those runs ended within 0.21 %.
 
 ## Limits
 
-The spur row asks for the extracted DTC's gain and nonlinearity. The gain curve and INL above are the extraction's, but the gain DAC's steps under mismatch come from the DTC's schematic, measured at tt and ss only before its mirror went to 1:71, because the DTC's gain-mismatch bench cannot reach the extraction's codes above 256 (doc/dtc.md, Limits). The ff spur uses the nominal DAC. The model bench fails at a corner whenever the DTC's INL measurement stops on its additivity check, as it did at ss and ff in earlier runs. The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
+The spur row asks for the extracted DTC's gain and nonlinearity. The gain curve, the INL and the gain DAC's steps under mismatch above are all the extraction's, the steps at tt and ss only, so the ff spur uses the nominal DAC. At tt there are seven samples, because sample 1 lost its `fb` edge above gain code 384 (doc/dtc.md, Gain DAC). A check code off its bit weights does not stop the parameters' INL measurement. The table is then off by about that much at the codes not measured, and `dtc_check_lsb` carries the largest check (0.60, 0.62 and 0.47 LSB at tt, ss and ff in the runs above). The trim step comes from the pfd bench and is not measured at the corner. The per-edge plant is noiseless, so the spur is the deterministic one and the jitter comes from the estimate alone.
 
-The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. No measurement of its part that follows the DTC code had been recorded in the closed-loop notes when these runs were made, so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.
+The transistor loop's settled phase error wanders by 32 to 35 ps peak to peak at 15.98. Its part that follows the DTC code, measured with the DTC's schematic, is a few picoseconds peak to peak, which the model's INL and gain steps already cover (doc/loop.md, The model), so the runs above set `code_error` to zero. A correlated error of e(code) seconds is carried into the spur by setting `plant.code_error` (or the code_error argument of `spur_run` and `report_spur`) to the measured error against the code. An error that follows the code linearly is a gain error, which the LMS removes, and only the rest stays in the spur.
