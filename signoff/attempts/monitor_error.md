@@ -43,3 +43,17 @@ Command: `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samp
 | ff | 1.00 (0) | 0.50 (0) | 1.00 (0) | 50 to 55 |
 
 Missed: 3 of 72 readings over 1 %, all at ss and 45 % (samples 4, 5 and 6 read 43.75, 43.50 and 43.75 %). Without mismatch the same corner read 44.25 % (44.24 % from the comparisons' zero crossings), an offset that the slicer's threshold and delays leave at ss (doc/failures/monitor-phase-split.md); quantization and each sample's uncancelled part add the rest. The row stays on signoff/pending with this run as its best figure.
+
+## Attempt 4: DAC switches scaled with their bits, windows inside the idle half-period
+
+Change: each DAC bit's switch and dump scaled with the bit's weight (0.42 x 2^b um), so every unit sits at the same drain voltage (doc/failures/monitor-dac-bit-weights.md); stronger ck and ckb gates, window NAND gates and crossbar window gates, so each window reaches its integrator within the idle half-period at ss (doc/failures/monitor-window-late-at-ss.md); the slicer's pull-up narrowed from 3.75 to 3.5 um, which centres the readings without mismatch over the corners. A servo on the slicer's threshold was tried on the front end alone and not built (doc/failures/monitor-threshold-servo.md).
+
+Command: `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2` (out folder build/signoff/venfracsynth.sim.monitor), two runs at a time beside other designers' runs on the 8 cores.
+
+| Corner | 45 % | 50 % | 55 % | CPU a reading (s) |
+|---|---|---|---|---|
+| tt | 0.75 (0) | 0.50 (0) | 1.00 (0) | 48 to 60 |
+| ss | 0.50 (0) | 0.75 (0) | 0.75 (0) | 47 to 63 |
+| ff | 0.75 (0) | 0.75 (0) | 1.00 (0) | 53 to 66 |
+
+Met: no reading over 1 %, and the worst, 1.00 % at tt and ff with a 55 % clock (sample 7 at both), lies on the limit. Every error is a whole number of the DAC's quarter-percent codes, so the row has no margin below one code. The readings took 47 to 66 s of CPU on a loaded machine, against 41 to 55 s for attempt 3's leaves; the stronger gates add switching at 800 MHz.
