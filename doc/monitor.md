@@ -74,25 +74,25 @@ The deck runs with reltol=1e-3 and chgtol=1e-15: at the default charge tolerance
 
 All figures are from the schematics (transistors, no layout).
 
-Readings without mismatch, from runs of benches/monitor.py with corner headers in the form of tests/cases/header_tt.spice (no mismatch, the corner's models, temperature and vdd), one at a time or two at once beside other designers' runs. The sub-code figure fits each search's node differences against the DAC code and takes the code at which they cross zero.
+Readings without mismatch, from one run of `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 0` with 45 and 55 % clocks, two readings at a time beside other designers' runs.
 
-| Corner | 45 %: reading, sub-code | 55 %: reading, sub-code | CPU a reading (s) |
+| Corner | 45 % | 55 % | CPU a reading (s) |
 |---|---|---|---|
-| tt | 44.50, 44.63 | 55.00, 55.14 | 45 |
-| ss | 44.25, 44.24 | 54.75, 54.73 | 41 |
-| ff | 45.50, 45.41 | 55.00, 55.20 | 49 to 52 |
+| tt | 45.50 | 54.75 | 45 |
+| ss | 45.00 | 54.75 | 42 |
+| ff | 45.50 | 55.00 | 50 |
 
-`make bist DUTY=47` read code 51, 46.75 %, flag 0, for a 47.000 % clock (c1 = 26, c2 = 39), in 46.7 s of CPU.
+`make bist DUTY=47` read code 53, 47.25 %, flag 0, for a 47.000 % clock (c1 = 26, c2 = 37), in 58.7 s of CPU.
 
-The row, `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2 --out build/signoff/monitor_row3` (8 mismatch samples at each corner and duty):
+The row, `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2` (8 mismatch samples at each corner and duty):
 
-| Corner | 45 % | 50 % | 55 % | readings over 1 % | CPU a reading (s) |
+| Corner | 45 %, largest error | 50 % | 55 % | readings over 1 % | CPU a reading (s) |
 |---|---|---|---|---|---|
-| tt | 44.25 to 45.25 (0.75) | 49.75 to 50.50 (0.50) | 54.50 to 55.50 (0.50) | 0 of 24 | 45 to 50 |
-| ss | 43.50 to 44.75 (1.50) | 49.25 to 50.00 (0.75) | 54.25 to 55.25 (0.75) | 3 of 24 | 41 to 45 |
-| ff | 44.75 to 46.00 (1.00) | 49.75 to 50.50 (0.50) | 55.00 to 56.00 (1.00) | 0 of 24 | 50 to 55 |
+| tt | 0.75 | 0.50 | 1.00 | 0 of 24 | 48 to 60 |
+| ss | 0.50 | 0.75 | 0.75 | 0 of 24 | 47 to 63 |
+| ff | 0.75 | 0.75 | 1.00 | 0 of 24 | 53 to 66 |
 
-Readings are in %, the largest error in brackets. The row misses at ss, 45 %, where samples 4, 5 and 6 read 43.75, 43.50 and 43.75 %: the corner's own offset of about -0.5 % (the slicer) adds to the quantization of a quarter percent and to each sample's part that the swap does not cancel. The record of the three attempts is signoff/attempts/monitor_error.md.
+The row is met. Its worst readings, 1.00 % at tt and ff with a 55 % clock (sample 7 at both), lie on the limit, and every error is a whole number of quarter-percent codes, so the row has no margin below one code. The record of the four attempts is signoff/attempts/monitor_error.md. The machine ran 4 to 16 simulations at once during the row, so the CPU figures are high by up to about a fifth against a quiet machine.
 
 The power row's bench (`signoff sim signoff/venfracsynth.toml power --corner tt`, schematics, run once) measured 0.188 mW in the monitor with en low, within a total of 3.674 mW. With en low only the slicer, the inverter after it and the gates they drive follow `clk_out`.
 
@@ -104,9 +104,9 @@ That slip is not one of the configuration's faults. A fault reruns its row at ev
 
 ## Limits
 
-- The slicer's threshold (about 0.88 V at every corner against a vdd/2 of 0.855 to 0.945 V) and its rise and fall delays count in full ahead of the crossbar, and leave an offset of about -0.5 % at ss and +0.3 % at ff (sub-code figures above). A comparator whose threshold is vdd/2 by construction is the change to make (doc/failures/monitor-phase-split.md).
-- The reading's gain is about 1.05 at tt and ss and 0.98 at ff (sub-code figures above). At ss the DAC's units carried 4.7 % less than 1 % of a source, because their drains sit lower than the sources'; at tt the ratio was within 0.3 % (measured before the 32 always-on units were added), so most of the gain at tt is not traced.
+- The slicer's threshold (about 0.88 V at every corner against a vdd/2 of 0.855 to 0.945 V) and its rise and fall delays count in full ahead of the crossbar. With the narrower pull-up the readings' offsets without mismatch are about +0.15, -0.11 and +0.16 % at tt, ss and ff, and the front end still spreads by about 0.6 % over the corners (doc/failures/monitor-phase-split.md). A comparator whose threshold is vdd/2 by construction is the change to make.
+- Part of the scatter between readings is the transient's time-step control, up to about 0.15 % of duty, which tighter options cut to about a fifth at about 1.5 times the CPU (doc/failures/monitor-bench-tolerance.md).
 - A comparison lasts one reference cycle, so 1 % of duty is about 3.8 mV on the nodes and one DAC code 1.9 mV. Readings with two reference cycles took 87 s of CPU (doc/failures/monitor-bench-cpu.md).
 - The readings depend on the clock's edges at the slicer. The bench's inv_8 gave edges of 61 and 45 ps (20 to 80 %, ss, measured with the earlier sine source); `clk_out` comes from the combiner's own driver, whose edges were not measured with the monitor on it.
-- Each integrator's window moves about 0.4 ns after its clk edge (0.42 ns from a clk rise to window_b in the first deck at tt; not measured at ss), and must move inside the idle half-period, 0.56 ns at 45 or 55 %.
+- Each integrator's window must move inside the idle half-period, 0.56 ns at 45 or 55 %. At ss it arrives 0.51 to 0.56 ns after its clk edge (doc/failures/monitor-window-late-at-ss.md), so a duty outside 45 to 55 % at 800 MHz leaves it no margin.
 - The monitor draws 0.19 mW with en low, from the slicer and the inverter after it following `clk_out`.
