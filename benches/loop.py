@@ -357,6 +357,18 @@ WHOLE_DRIVEN = {"load_analog", "lms_analog", "offset_analog"}
 WHOLE_DRIVEN_PREFIXES = ("nint_a", "frac_a", "gain_preset_a", "trim_preset_a")
 
 
+def monitor_guess(prefix, vdd):
+    """Operating-point guess for the monitor, off in the top level.
+
+    With en low both flip-flop clocks stand low, so the timing's flip-flop outputs hang on leakage,
+    and the output latch is a NOR pair with nothing to decide it. Without a guess gmin stepping left
+    them halfway (q at 1.13 V, cmp at 0.86 V at ff) and dynamic gmin stepping failed. The guess is the
+    state in which the logic's reset cycle leaves the monitor, as the monitor bench starts it.
+    """
+    timing = {f"{prefix}xmonitor.xtiming.q{index}": 0.0 for index in (1, 2, 3)}
+    return timing | {f"{prefix}mon_cmp": 0.0, f"{prefix}xmonitor.xlatch.cmp_b": vdd}
+
+
 def whole_operating_point(folder, header, netlist, presets, start, vdd):
     """Every node voltage of the whole deck's operating point, taken once.
 
@@ -375,11 +387,16 @@ def whole_operating_point(folder, header, netlist, presets, start, vdd):
     deck = folder / "loop_operating_point.sp"
     deck.write_text(text)
     timing = {"reference_delay": 5e-9, "hold_release": 2 * START_PASS, "stop": STEP, "step": STEP}
-    simulate(deck, folder, header, netlist, WHOLE_LEVELS, presets, timing, start, vvp=WHOLE_VVP, tied=WHOLE_TIES,
-             waves=False)
+    simulate(deck, folder, header, netlist, WHOLE_LEVELS, presets, timing, start | monitor_guess("xdut.", vdd),
+             vvp=WHOLE_VVP, tied=WHOLE_TIES, waves=False)
     log = (folder / "loop_operating_point.log").read_text(errors="replace")
-    if "True gmin stepping" in log or "source stepping" in log:
-        raise measure.MeasurementError("dynamic gmin stepping failed on the whole deck's operating point")
+    # every shared node is pinned to the settling deck's point, which must converge by dynamic gmin
+    # stepping; the ring, combiner and dividers left here sit at their symmetric points, where at ff
+    # only true gmin stepping converges, and hold at vdd tells a solution from the halfway state
+    if "True gmin stepping completed" not in log and "Dynamic gmin stepping completed" not in log:
+        raise measure.MeasurementError("gmin stepping failed on the whole deck's operating point")
+    if "source stepping" in log:
+        raise measure.MeasurementError("the whole deck's operating point needed source stepping")
     values = ngspice.read_ascii_raw(folder / "whole_op.raw")
     if values.get("hold", 0.0) < 0.9 * vdd:
         raise measure.MeasurementError("the whole deck's operating point has hold low")
