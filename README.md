@@ -55,7 +55,7 @@ Each figure names the run that made it and says where it comes from: the schemat
 | logic_setup_slack, worse of the slow and fast kit corners, 5 % derate (ns) | 0.559 | | | 0 min | routed layout with OpenRCX parasitics; flow bench, `python3 benches/flow.py` (doc/flow.md) |
 | logic_hold_slack, worse of the two corners (ns) | 0.076 | | | 0 min | the same run |
 | logic_route: routing DRC and antenna violations | 0 | | | 0 | the same run |
-| monitor_error: largest reading error, 45, 50 and 55 %, 8 mismatch samples (%) | 1.00 | 0.75 | 1.00 | 1 max | schematic; `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samples 8 -j 2`; met on the limit, errors come in quarter-percent codes |
+| monitor_error: largest reading error, 45, 50 and 55 %, 8 mismatch samples (%) | 1.00 | 1.00 | 1.25 | 1 max | schematic; monitor bench in the whole sign-off run; misses at ff, 1 of 72 readings over 1 %, after four recorded attempts (signoff/pending) |
 
 ### DTC (signoff/dtc.toml)
 

@@ -92,7 +92,7 @@ The row, `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samp
 | ss | 0.50 | 0.75 | 0.75 | 0 of 24 | 47 to 63 |
 | ff | 0.75 | 0.75 | 1.00 | 0 of 24 | 53 to 66 |
 
-The row is met. Its worst readings, 1.00 % at tt and ff with a 55 % clock (sample 7 at both), lie on the limit, and every error is a whole number of quarter-percent codes, so the row has no margin below one code. The record of the four attempts is signoff/attempts/monitor_error.md. The machine ran 4 to 16 simulations at once during the row, so the CPU figures are high by up to about a fifth against a quiet machine.
+In that run the row was met, with its worst readings, 1.00 % at tt and ff with a 55 % clock (sample 7 at both), on the limit. Every error is a whole number of quarter-percent codes, so the row has no margin below one code. The run was made before the bias block's redraw joined the monitor. In the whole sign-off run of the merged design one reading of 72 read 1.25 % (ff, 55 %, sample 7), and the worst at tt and ss was 1.00 %, so the row stands on signoff/pending. The record of the four attempts is signoff/attempts/monitor_error.md. The machine ran 4 to 16 simulations at once during the row, so the CPU figures are high by up to about a fifth against a quiet machine.
 
 The power row's bench (`signoff sim signoff/venfracsynth.toml power --corner tt`, schematics, run once) measured 0.188 mW in the monitor with en low, within a total of 3.674 mW. With en low only the slicer, the inverter after it and the gates they drive follow `clk_out`.
 

@@ -57,3 +57,15 @@ Command: `signoff sim signoff/venfracsynth.toml monitor --corner tt,ss,ff --samp
 | ff | 0.75 (0) | 0.75 (0) | 1.00 (0) | 53 to 66 |
 
 Met: no reading over 1 %, and the worst, 1.00 % at tt and ff with a 55 % clock (sample 7 at both), lies on the limit. Every error is a whole number of the DAC's quarter-percent codes, so the row has no margin below one code. The readings took 47 to 66 s of CPU on a loaded machine, against 41 to 55 s for attempt 3's leaves; the stronger gates add switching at 800 MHz.
+
+### Attempt 4 in the merged design
+
+The same leaves, after the bias block's redraw (the pump's current referred to the filter's resistor, doc/pump.md) joined them, in the whole sign-off run of signoff/venfracsynth.toml (monitor bench, 8 samples at tt, ss and ff): one reading of 72 over 1 %, 1.25 % at ff with a 55 % clock, sample 7. The worst at tt and ss was 1.00 %. The bias block feeds imon, and its redraw changes both imon and the devices that the mismatch samples draw over.
+
+| Corner | 45 % | 50 % | 55 % |
+|---|---|---|---|
+| tt | 0.75 (0) | 0.75 (0) | 1.00 (0) |
+| ss | 1.00 (0) | 0.75 (0) | 0.50 (0) |
+| ff | 1.00 (0) | 1.00 (0) | 1.25 (1) |
+
+Missed: 1 of 72 readings over 1 %. With four recorded attempts the row stays on signoff/pending with this figure. The analysis in doc/monitor.md (Limits) gives what is left: the slicer's offset over the corners, the DAC's quarter-percent code and the transient's scatter.
