@@ -46,3 +46,20 @@ class ValuesTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StatusTest(unittest.TestCase):
+    REPORT = {"checks": {"spec": {
+        "items": [{"name": "jitter", "status": "pass"}, {"name": "monitor_error", "status": "fail"}],
+        "notes": ["stretch row jitter_stretch, met: 7.3 ps (at most 12) at tt",
+                  "stretch row duty_cycle_stretch, missed: 47.9 % (at least 48, at most 52) at ff sample 1"]}}}
+
+    def test_items_and_stretch_notes(self):
+        self.assertEqual(datasheet.row_status(self.REPORT, "jitter"), "pass")
+        self.assertEqual(datasheet.row_status(self.REPORT, "monitor_error"), "fail")
+        self.assertEqual(datasheet.row_status(self.REPORT, "jitter_stretch"), "met (stretch)")
+        self.assertEqual(datasheet.row_status(self.REPORT, "duty_cycle_stretch"), "missed (stretch)")
+
+    def test_row_in_neither_is_not_run(self):
+        self.assertEqual(datasheet.row_status(self.REPORT, "power"), "not run")
+        self.assertEqual(datasheet.row_status({}, "jitter"), "not run")

@@ -94,10 +94,16 @@ def limit_text(row):
 
 
 def row_status(report, name):
-    items = report.get("checks", {}).get("spec", {}).get("items", [])
-    for item in items:
+    spec = report.get("checks", {}).get("spec", {})
+    for item in spec.get("items", []):
         if item.get("name") == name:
             return item.get("status", "")
+
+    # signoff judges a stretch row in a note of its own, not as an item
+    for note in spec.get("notes", []):
+        found = re.match(rf"stretch row {re.escape(name)}, (\w+):", note)
+        if found:
+            return f"{found.group(1)} (stretch)"
     return "not run"
 
 
