@@ -186,3 +186,7 @@ Result: unmet, and worse than attempt 2 at every corner. Four runs stopped on a 
 ### Sizes kept
 
 No attempt met the row. The drawing keeps attempt 2 (40 x 2/0.3 um sources, diode 1.2/0.3 um), whose worst INL over the 24 samples is 0.95, 0.98 and 1.06 LSB at tt, ss and ff, with 15 runs stopped on the fine codes' check. Its power stays under 1 mW at every corner, well within the 2 mW that the DTC may take. The watching inverter stays at 1/0.15 and 0.42/0.15 um, because a larger one needs the clear to turn the fire switches off and a switch that does so without starving the cell (an nMOS on the `x` side driven by an inverted clear) was not drawn. That switch with the larger inverter, and a fire path whose node a carries less charge into `x`, are what is left to try.
+
+## The drawing of the second attempt in the merged design
+
+The same drawing, after the bias block's redraw (the pump's current referred to the filter's resistor) joined the dtc bench's cells, in the whole sign-off run of signoff/dtc.toml (8 samples at tt, ss and ff): 16 of the 24 runs stopped on the bench's 0.5 LSB check of the fine codes, which lay 0.51 to 0.86 LSB off the weights of the others (code 128 at +0.58 LSB at one ff sample). The eight that finished gave 0.65 LSB at tt (one run), 1.23 at ss (one run) and 0.76 to 1.78 at ff (six runs). idtc itself stayed within 10.0 to 10.35 uA at the corners (doc/pump.md, Bias), so the move is most likely the mismatch draws, which follow the devices of the bench's netlist, the bias block's among them. This was not traced device by device.
