@@ -87,12 +87,12 @@ The loop's gain at each crossing comes from `python3 tools/crossings.py run CROS
 | Icp at code 2 within 40 ps (uA) | 46.82 | 56.28 | 57.58 | 49.92 | |
 | R (kohm), C1 (pF) | 15.37, 39.28 | 12.76, 30.96 | 12.57, 30.95 | 15.62, 39.28 | |
 | Icp times R (V) | 0.720 | 0.718 | 0.724 | 0.779 | |
-| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.158 (630 MHz), 2.391 (475 MHz) | 1.876 (800 MHz), 2.014 (421 MHz) | 1.695 (800 MHz), 2.001 (405 MHz) | 2.359 (403 MHz), 2.532 (795 MHz) | 1 to 3 |
-| Lowest phase margin (deg) | 60.1 (475 MHz) | 59.3 (800 MHz) | 58.6 (800 MHz) | 59.6 (795 MHz) | 50 min |
-| Channels with vctrl outside the window | 77 | 9 | 0 | 0 | |
-| Wall time of the run on one thread (s) | 186 | 193 | 189 | 224 | |
+| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.015 (776 MHz), 2.431 (403 MHz) | 1.904 (800 MHz), 2.138 (400 MHz) | 1.569 (800 MHz), 2.048 (430 MHz) | 2.511 (407 MHz), 2.655 (781 MHz) | 1 to 3 |
+| Lowest phase margin (deg) | 60.0 (403 MHz) | 59.4 (800 MHz) | 57.9 (800 MHz) | 59.2 (781 MHz) | 50 min |
+| Channels with vctrl outside the window | 0 | 0 | 0 | 0 | |
+| CPU of the run on one thread (s) | 251 | 234 | 222 | 253 | |
 
-Icp times R lies 4.5 to 5.3% under its tt value (0.758 V from the model bench at tt) at the three crossings at 1.71 V, where the supply alone gives 5%, and 2.8% above it at fast_high_rc, at 1.89 V. Before the change the model's parameters at slow_low_rc gave Icp times R of 1.148 V and 3.09 to 3.53 MHz. At slow_cold the ring's highest band ends at 723 MHz and at fast_hot its lowest band starts at 409 MHz (Ring and combiner, below), so for those channels the model places vctrl on the band's parabola beyond the window. The figures there show the loop gain that the pump and filter give, not a lock the ring can reach.
+These runs are of the present ring and bias (the sign-off run's commit bcc3bd9), made one at a time at low priority beside a sign-off run. Icp times R lies 4.5 to 5.3 % under its tt value (0.758 V from the model bench at tt) at the three crossings at 1.71 V, where the supply alone gives 5 %, and 2.8 % above it at fast_high_rc, at 1.89 V. Before the pump's change the model's parameters at slow_low_rc gave Icp times R of 1.148 V and 3.09 to 3.53 MHz. Every channel's vctrl now lies inside the control window at every crossing; on the ring before its re-centring 77 channels at slow_cold and 9 at fast_hot did not. The bandwidth spreads from 1.57 to 2.66 MHz over the crossings, and the phase margin stays at 57.9 degrees or more.
 
 ### Ring and combiner
 

@@ -159,40 +159,31 @@ The spreads of the runs with behavioural blocks come mostly from the XSPICE brid
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml loop --corner C` on this bench, one corner at a time, each into its own folder (build/signoff/loop_C), after `make build` drew and extracted the DTC as it is now drawn (head cell, `vbp` shielded with 12 pF of decoupling, 40 x 2/0.3 um starving sources, 12/6 um fb driver). The DTC is its extraction with its fingers merged, through its layout key in signoff/venfracsynth.toml, and every other block is its schematic. Both decks ran without device bypass, with the chain's operating-point guess. The logic was rtl/fb_domain.sv with the LMS updating only where the high-pass value exceeds 24 in magnitude (LMS_THRESHOLD). The machine ran 1 to 7 simulations on its 8 cores (load average 2 to 9), this bench's two among them.
+The loop bench's runs at tt, ss and ff in the whole sign-off run of `.ci/run` on a clean clone of commit bcc3bd9. The DTC is its extraction with its fingers merged (head cell, `vbp` shielded with 12 pF of decoupling, 40 x 2/0.3 um starving sources), and every other block is its schematic: the ring with lvt switches, the pump's current referred to the filter's resistor, and the monitor with en low in the whole deck. Both decks ran without device bypass, and the logic was rtl/fb_domain.sv.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, vctrl (V), gain code | 13, 0.775, 106 | 15, 0.773, 116 | 9, 0.959, 109 |
-| Oscillator gain at the preset (MHz/V) | 185.6 | 169.3 | 195.9 |
+| Preset band, vctrl (V), gain code | 12, 0.846, 106 | 15, 0.732, 116 | 9, 0.888, 109 |
+| Oscillator gain at the preset (MHz/V) | 191.9 | 159.6 | 208.8 |
 | locked | 1 | 1 | 1 |
-| Settling run: error after 10, 25, 50, 100 cycles (ps) | -13, +85, +27, -9 | -86, +35, +8, +1 | -93, +67, +20, -2 |
-| Settling run: settled error, spread over the last 32 cycles (ps) | +1.3, 23.7 | +1.8, 26.9 | +0.8, 30.9 |
-| Step run: output of the last held pass (MHz), passes | 799.01, 2 | 798.83, 1 | 798.89, 1 |
-| Step run: first error, peak error, last error (ps) | +1.2, -1155, -164 | -1.4, -1113, -285 | +3.3, -1143, -17 |
-| Step run: count errors in division cycles, slips | 0 in 56, 0 | 0 in 56, 0 | 0 in 56, 0 |
-| Step run: comparisons judged for the correction, all the right way | 49, yes | 49, yes | 45, yes |
-| Step run: comparisons judged for the sense sign, wrong | 48, 0 | 51, 0 | 51, 0 |
-| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.35, -8.1 | 790.45, -6.9 | 790.36, -8.0 |
-| Step run: duty cycle (%) | 49.32 | 49.85 | 48.65 |
-| Step run: gain and trim codes at the end | 105, 128 | 115, 128 | 108, 128 |
-| Step run: `fb` rise, 10 to 90 %, on every edge (ps), `fb` pulse (ns) | 82 to 87, 5.38 | 97 to 102, 7.85 | 70 to 76, 3.79 |
-| model_error_pct, limit 20 (cycle of the largest difference) | 4.9 (10) | 5.9 (10) | 4.0 (10) |
-| CPU: characterise, snapshot, settling, parameters, step run (s) | 59, 2, 360, 44, 669 | 58, 8, 301, 38, 507 | 89, 5, 384, 51, 1008 |
-| CPU of signoff sim (min), wall time (min) | 19.3, 12.2 | 15.6, 9.6 | 26.0, 18.2 |
+| Settling run: error after 10, 25, 50, 100 cycles (ps) | -29, +83, +17, -4 | -37, +107, +49, +9 | 0, +91, +10, -1 |
+| Settling run: settled error, spread over the last 32 cycles (ps) | +2.6, 29.2 | +7.8, 35.4 | -2.6, 30.6 |
+| Step run: output of the last held pass (MHz), passes | 798.99, 2 | 799.01, 2 | 798.98, 2 |
+| Step run: first error, peak error, last error (ps) | +4.5, -1121, -39 | +0.2, -1421, -181 | -1.9, -939, -15 |
+| Step run: count errors in division cycles, slips | 0 in 76, 0 | 0 in 76, 0 | 0 in 76, 0 |
+| Step run: comparisons judged for the correction, all the right way | 63, yes | 69, yes | 44, yes |
+| Step run: comparisons judged for the sense sign, wrong | 68, 0 | 68, 0 | 60, 0 |
+| Step run: output over the last 8 cycles (MHz), departure from 791.0 MHz (% of the step) | 790.87, -1.7 | 790.52, -6.0 | 791.00, -0.05 |
+| Step run: duty cycle (%) | 49.59 | 50.29 | 48.85 |
+| Step run: gain and trim codes at the end | 105, 128 | 116, 128 | 108, 128 |
+| model_error_pct, limit 20 | 5.0 | 5.3 | 4.6 |
+| CPU: characterise, snapshot, settling, parameters, step run (s) | 132, 5, 777, 74, 2171 | 155, 11, 716, 74, 1985 | 177, 8, 830, 68, 2945 |
+| CPU of the bench (min) | 52.7 | 49.1 | 67.2 |
 
-Every check held at every corner, so lock_typical and lock_corners hold on the extracted DTC. The `fb` edges and the lowest 5-cycle means below come from the step runs' waveforms and step_frequency.csv, measured after the runs. The output over the last 8 cycles lies 6.9 to 8.1 % of the step below the new channel, inside the 10 % of the settled check.
+Every check held at every corner, so lock_typical and lock_corners hold on the extracted DTC, and the model agrees within 5.3 % of the step. The step run goes on for 70 cycles after the step: with the pump's current referred to the filter's resistor the bandwidth at ss fell from about 2.2 to 1.7 MHz, and 50 cycles left the output 12.8 % of the step from the new channel there (doc/failures/loop-step-settling-at-ss.md). doc/plots/step.png shows the tt run against the model.
 
-The first runs at tt and ss on this drawing, made before the chain's guess was added, gave the same figures within 0.1 % of the step in model_error_pct (4.85 and 5.93) and within 0.2 % in the last 8 cycles (-7.9 and -6.9 %), with settling spreads of 25.8 and 32.0 ps. The first run at ff stopped on the settling deck's operating point (doc/failures/loop-ff-chain-operating-point.md).
-
-The model agrees within 5.9 % of the step at every corner. Over all 50 cycles after the step the two differ by 0.14, 0.17 and 0.14 MHz rms at tt, ss and ff, with means within 0.03 MHz. The transistors undershoot a little more than the model (by 19.2, 15.3 and 22.2 % of the step at tt, ss and ff against 17.5, 14.0 and 21.3 %, the lowest 5-cycle means). doc/plots/step.png shows the tt run against the model (`python3 doc/plots/step.py RUN/step_frequency.csv LABEL`).
-
-On the DTC's earlier drawing (out folders build/signoff/ext_loop_C, gain codes 102, 117 and 100) the same bench locked at every corner with model_error_pct 4.6, 6.3 and 3.6 %, settled 8.0, 7.0 and 6.4 % of the step below the new channel, and took 34.3, 27.5 and 39.4 CPU-minutes on a machine running 4 to 6 simulations. The runs before those, on the DTC's schematic with bypass in both decks, locked at every corner with model_error_pct 11.3, 13.0 and 4.8 %, settled 8.2, 6.8 and 9.4 % of the step below the new channel, and took 49.0, 39.1 and 55.8 CPU-minutes on a machine running 10 to 17 simulations. Earlier runs still, before the ring was redrawn and the fb pulse lengthened, gave model_error_pct 17.9, 13.1 and 7.3 % at tt, ss and ff, with locked = 0 at ff on the sense sign alone.
+At ff the whole deck's operating point is reached only by true gmin stepping since the ring's change, with hold at vdd (doc/failures/loop-whole-deck-ff-operating-point.md). A separate run of the bench at ff (`signoff sim signoff/venfracsynth.toml loop --corner ff`, out folder build/signoff/loop_ff) beside the sign-off run locked with model_error_pct 4.61 % and the output 0.05 % of the step from the new channel.
 
 ### Run time
 
-The bench took 19.3, 15.6 and 26.0 minutes of CPU at tt, ss and ff, 60.9 CPU-minutes for the three corners against the 210 that the CI budget gives the row, and 9.6 to 18.2 minutes of wall time a corner. CPU on this machine follows its load closely, beyond what the load average shows. The same bench on the earlier drawing took 101 CPU-minutes for the three corners while 4 to 6 simulations ran, and 84.7 CPU-minutes at ff alone while 5 to 9 ran.
-
-The wall time follows one chain. At tt it was 0.6 minutes of characterisation, 1.9 minutes for the whole deck's operating point, two held passes of about 0.5 minutes each and 8.3 minutes for the step run (14.8 minutes at ff, with 1.0 for characterisation, 1.4 for the operating point and one held pass). The settling run (5.2 to 6.5 minutes of wall time with its first pass) and the parameters finished on the other core 3 to 10 minutes before the step run. Of the CPU, the step run with its operating point and held passes takes 55 to 66 % and the settling run 25 to 33 %.
-
-No part of that chain can be shortened without weakening a check. The step run is 5 cycles at 15.98 and the 50 cycles after the step that the model comparison and the settled check need, and its lead-in of 25 to 45 ns is about 3 % of it. The held passes measure the frequency over 40 ns to the 0.05 % that the start needs, and frequencies over windows of 20 to 45 ns in one pass differ by up to 0.06 %. The operating point is taken once and every later run starts from it in about 5 s. The settling run needs 70 cycles at tt and 61 at ff, and runs 100 on the core that is not on the chain, so a shorter one would save 3 to 4 s of CPU a cycle and no wall time. It stays at 100 for margin, which the row's budget allows.
+The bench took 52.7, 49.1 and 67.2 minutes of CPU at tt, ss and ff, 169 CPU-minutes for the three corners against the 210 that the CI budget gives the row, while the sign-off run kept 8 to 20 simulations running on 8 cores. The step run takes 63 to 73 % of it. Its CPU a cycle has about doubled since the runs before the ring's change and the monitor's joining the whole deck (tt 12 to 29 s a cycle, ff 18 to 39 s), and at ff it sets the sign-off run's wall time. The settling run stays at 100 cycles on the core that is not on the chain.

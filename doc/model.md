@@ -200,34 +200,34 @@ The bench runs two processes at a time. The band table runs beside the pump, DTC
 
 ## Results
 
-Runs of `signoff sim signoff/venfracsynth.toml model --corner C` (out folders build/signoff/model_C), one corner at a time, each measuring its own parameters. The DTC is the extraction of its present drawing (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with its fingers merged, and every other block its schematic, so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's one-code steps under mismatch measured on the same extraction, seven samples at tt and eight at ss (the worst sample is given), and the nominal DAC at ff, where none were measured (doc/dtc.md). signoff sim judged the bandwidth, phase margin and spur rows met at every corner and both jitter rows met at tt. At ss and ff it also listed the two jitter rows, which the limits set at tt only, as not measured, and so exited 1, although the bench printed every figure and ended normally.
+The model bench's runs at tt, ss and ff in the whole sign-off run of `.ci/run` on a clean clone of commit bcc3bd9, each measuring its own parameters. The DTC is the extraction of its present drawing (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources), with its fingers merged, and every other block its schematic (the ring with lvt switches, the pump's current referred to the filter's resistor), so the DTC's gain curve, base delay and INL come from the extracted layout. The spur runs take the gain DAC's one-code steps under mismatch measured on the same extraction, seven samples at tt and eight at ss (the worst sample is given), and the nominal DAC at ff, where none were measured (doc/dtc.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.064 (791 MHz), 2.177 | 2.379 (800 MHz), 2.638 | 1.839 (400 MHz), 1.875 |
-| Lowest phase margin (deg) | 60.7 (422 MHz) | 58.9 (406 MHz) | 58.4 (400 MHz) |
-| 400 MHz: bandwidth (MHz), margin (deg), band | 2.174, 60.7, 4 | 2.638, 58.9, 7 | 1.839, 58.4, 0 |
-| 600 MHz: bandwidth (MHz), margin (deg), band | 2.125, 60.7, 9 | 2.518, 59.3, 12 | 1.859, 58.4, 5 |
-| 800 MHz: bandwidth (MHz), margin (deg), band | 2.067, 60.8, 13 | 2.379, 59.8, 15 | 1.864, 58.5, 9 |
+| Bandwidth over the 401 channels, lowest and highest (MHz) | 2.175 (773 MHz), 2.374 (400 MHz) | 1.699 (785 MHz), 2.058 (400 MHz) | 2.441 (520 MHz), 2.477 (433 MHz) |
+| Lowest phase margin (deg) | 60.5 (400 MHz) | 60.9 (400 MHz) | 59.5 (520 MHz) |
+| 400 MHz: bandwidth (MHz), margin (deg), band | 2.374, 60.5, 3 | 2.058, 60.9, 6 | 2.453, 59.5, 1 |
+| 600 MHz: bandwidth (MHz), margin (deg), band | 2.287, 60.6, 8 | 1.869, 61.4, 11 | 2.467, 59.5, 5 |
+| 800 MHz: bandwidth (MHz), margin (deg), band | 2.176, 60.7, 12 | 1.704, 61.7, 15 | 2.462, 59.5, 9 |
 | Channels with vctrl outside the window | 0 | 0 | 0 |
-| DTC preset gain, LSB (ps), base delay (ns) | 106, 4.892, 3.459 | 116, 4.902, 4.276 | 109, 4.899, 2.898 |
-| DTC INL, lowest and highest (LSB, code), largest check (LSB) | -0.12 (192), +0.56 (191), 0.60 | -0.50 (130), +0.73 (127), 0.62 | -0.12 (192), +0.37 (128), 0.47 |
-| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | 14 978 (F = 0.98) | 11 697 (F = 0.98) | 18 901 (F = 0.98) |
-| LMS: final gain error, F = 0.98 and F = 0.30 (%) | +0.003 to +0.027, +0.000 to +0.004 | +0.014, +0.125 | -0.081 to -0.076, -0.033 to -0.025 |
+| DTC preset gain, LSB (ps), base delay (ns) | 106, 4.893, 3.459 | 116, 4.901, 4.276 | 109, 4.899, 2.898 |
+| DTC INL check, largest (LSB) | 0.72 | 0.68 | 0.51 |
+| LMS from ±10 % with ±60 ps: slowest convergence (cycles) | 14 883 (F = 0.98) | 10 720 (F = 0.98) | 19 497 (F = 0.98) |
+| LMS: final gain error, F = 0.98 and F = 0.30 (%) | +0.112 to +0.138, -0.005 to +0.000 | +0.024, +0.099 | -0.050 to -0.046, -0.076 to -0.058 |
 | LMS runs counted as not converged | 0 of 8 | 0 of 8 | 0 of 8 |
-| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 66 974, 252, -0.06 | 72 159, 273, -0.11 | 63 021, 246, -0.11 |
-| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 105, -0.13 | 1024, 115, -0.10 | 1024, 109, -0.06 |
-| cal_fail at 400.5 and 799.5 MHz | 0, 0 | 0, 0 | 0, 0 |
-| Worst spur within 25 MHz at 799 MHz (dBc) | -47.9 at 0.501 MHz (DAC sample 3) | -49.9 at 0.998 MHz (DAC sample 5) | -47.9 at 0.501 MHz (nominal DAC) |
-| Spur over the DAC samples, best to worst (dBc) | -62.8 to -47.9 | -51.7 to -49.9 | no samples |
-| Gain error and trim at the end of the spur run | +0.27 %, 131 | +0.27 %, 129 | +0.13 %, 131 |
-| Jitter estimate, 10 kHz to 25 MHz (ps rms) | 11.78 | not run | not run |
-| CPU: parameters, model, jitter, whole bench (s) | 238, 43, 178, 460 | 240, 45, none, 285 | 354, 35, none, 388 |
-| CPU and wall time of signoff sim (min) | 8.0, 7.3 | 5.1, 3.6 | 6.8, 4.5 |
+| 400.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 66 993, 252, -0.01 | 72 167, 273, -0.14 | 63 023, 245, -0.13 |
+| 799.5 MHz from the 799 MHz preset: convergence (cycles), gain code, final error (%) | 1024, 106, -0.07 | 1024, 115, -0.14 | 1024, 108, -0.05 |
+| cal_fail at 400.5 and 799.5 MHz, and in the channel change | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Worst spur within 25 MHz at 799 MHz (dBc) | -46.7 at 0.501 MHz (DAC sample 3) | -51.4 at 1.001 MHz (DAC sample 3) | -52.7 at 0.501 MHz (nominal DAC) |
+| Spur over the DAC samples, best to worst (dBc) | -60.4 to -46.7 | -52.3 to -51.4 | no samples |
+| Gain error and trim at the end of the spur run | +0.32 %, 131 | +0.05 %, 129 | +0.11 %, 130 |
+| Channel change 799 to 402.5 MHz and back: worst spur before 200 us (dBc) | -47.0 | -50.3 | -49.1 |
+| Jitter estimate, 10 kHz to 25 MHz (ps rms) | 7.32 | not run | not run |
+| CPU: parameters, model, jitter, whole bench (s) | 372, 69, 476, 917 | 356, 71, none, 427 | 500, 40, none, 539 |
 
-The convergence time in microseconds is the cycle count over 50 MHz (14 978 cycles are 300 us, and 72 159 cycles at 400.5 MHz are 1.44 ms). The jitter estimate at tt splits into ring_bias 10.59, ring_white 3.72, ring_flicker 3.23, pump 0.99, bias_dtc 0.78, filter 0.62, bias_pump 0.52, dtc 0.35 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The last row's figures are those of /usr/bin/time around signoff sim, on a machine with a load average of 4 to 8 on its 8 cores, the tt run beside the loop bench at tt.
+The convergence time in microseconds is the cycle count over 50 MHz (14 883 cycles are 298 us, and 72 167 cycles at 400.5 MHz are 1.44 ms). The jitter estimate at tt splits into ring_bias 5.29, ring_white 3.85, ring_flicker 2.93, pump 1.02, bias_dtc 0.78, filter 0.62, dtc 0.36, bias_pump 0.22 and refbuf 0.04 ps (doc/jitter.md). It is an estimate from device noise and simulated sensitivities, shaped by this model's sampled loop, and not a transient's jitter. The channel change's figures come from the model bench with the gain moved by 212 codes a neper (doc/logic.md, Gain at a channel change).
 
-The spur at every corner lies 15.9 to 17.9 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run converged within the 0.5 % band, and each ends within 0.08 % of the gain at which its votes balance (below). The loop sweep does not depend on the DTC, and its figures are those of the earlier drawing's runs to the last digit given.
+The spur at every corner lies 14.7 to 20.7 dB under the specification's -32 dBc. No run raised cal_fail, at 400.5 MHz or at 799.5 MHz. Every LMS run converged within the 0.5 % band, and each ends within 0.08 % of the gain at which its votes balance (below).
 
 On the earlier drawing's extraction (out folders build/signoff/ext_model_C), whose INL bowed 1.1 to 1.8 LSB below its endpoint line at code 192, the same bench counted the eight LMS runs at tt and ff as not converged, with final errors of 0.64 to 0.80 %, and gave spurs of -50.2, -47.1 and -52.3 dBc with the schematic's gain DAC steps (doc/failures/model-lms-extracted-inl.md). On the DTC's schematic, whose INL stays within 0.7 LSB, the bench ended every run within 0.21 % and counted all as converged, with spurs of -52.9, -53.2 and -58.5 dBc.
 
@@ -238,6 +238,8 @@ On the earlier drawing's extraction (out folders build/signoff/ext_model_C), who
 The bench's gain error is the DTC's endpoint LSB at the gain code (the full scale from code 0 to code 255, over 255) against Tvco/256. The sign-LMS does not aim at that gain. It updates only on the edges after each wrap of the residue, where the high-pass value exceeds the threshold, and it settles where the phase errors of those edges are early as often as late. At F = 0.98 those edges carry codes from about 250 down to 225. Where the INL lies below its endpoint line at those codes, while the codes just before each wrap, near 0, lie on it, the delays after the wrap fall short of their share of the period at the endpoint gain, and the LMS raises the gain until their errors are early as often as late. The earlier drawing's extraction lay 0.5 to 1.2 LSB below the line there at tt. The present drawing's lies 0.04 to 0.30 LSB above it at tt and ff, and between -0.08 and +0.28 LSB at ss.
 
 `model.lms_balance(params, nint, frac)` finds that gain. It holds the gain at a chosen error by scaling the DTC's full scale, runs the loop for 8000 cycles with the offset loop on, averages the votes that the LMS would cast over the last 6000, and bisects to the error at which their mean changes sign, within 0.02 %. `python3 -m venfracsynth.model balance PARAMS_JSON` prints it at F = 0.98 and 0.30 with the measured INL, with the INL removed and with the INL doubled, and the spur with the gain held at the endpoint gain and at the balance point (`model.held_gain_spur`, 40 000 cycles as in the spur run). The table comes from that command on the params.json of each run above, and its end-channel row from `model.lms_balance` on the same files at the bench's END_CHANNELS.
+
+The table below was made on the parameters of earlier model bench runs on the same DTC drawing, before the ring's and the pump's changes, and its final errors are those runs' (the LMS figures above are from the sign-off run).
 
 | Extracted DTC, present drawing | tt | ss | ff |
 |---|---|---|---|

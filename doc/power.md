@@ -24,35 +24,33 @@ Taking the operating point with the ring and dividers left free, and bypass on, 
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/venfracsynth.toml power --corner tt` (out folder build/signoff/power_tt) with the extraction of the DTC as it is now drawn (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources) and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads). The second held pass ran at 800.10 MHz (vctrl 0.7777 V, band 13, gain code 106). Over the window the largest phase error was 22.5 ps, every division cycle counted 16 and the output averaged 800.10 MHz.
+The figures come from the power bench in the whole sign-off run of `.ci/run` on a clean clone of commit bcc3bd9, with the extraction of the DTC (head cell, shielded `vbp`, 40 x 2/0.3 um starving sources) and every other block's schematic (xschem netlists with junction areas and the top's estimated wire loads), the monitor with en low among them. The held passes started at 799.65 MHz (vctrl 0.8446 V, band 12, gain code 106). Over the window the largest phase error was 32.9 ps, every division cycle counted 16 and the output averaged 799.81 MHz.
 
 | Block | Power (mW) | Budget (mW) |
 |---|---|---|
-| ring | 1.850 | |
-| combiner (with the output load) | 0.626 | |
-| ring and combiner | 2.476 | 2.5 |
+| ring | 3.547 | |
+| combiner (with the output load) | 0.646 | |
+| ring and combiner | 4.194 | 2.5 |
 | prescaler | 0.069 | |
 | counters | 0.073 | |
-| divider | 0.142 | 0.2 |
-| DTC, extracted (code 0, gain code 106) | 0.732 | 0.8 |
-| pump | 0.290 | |
-| PFD and sense flip-flop | 0.089 | |
-| bias | 0.077 | |
+| divider | 0.141 | 0.2 |
+| DTC, extracted (code 0, gain code 106) | 0.731 | 0.8 |
+| pump | 0.295 | |
+| PFD and sense flip-flop | 0.088 | |
+| bias | 0.128 | |
 | refbuf | 0.007 | |
 | filter (preset off) | 0.000 | |
-| pump, PFD, buffer and bias | 0.462 | 0.5 |
-| monitor | absent | off |
-| logic, from the flow (slow, fast kit corners) | 3.270, 4.750 | 1 |
-| total | 3.812 | 22 (limit) |
+| pump, PFD, buffer and bias | 0.518 | 0.5 |
+| monitor, en low | 0.202 | off |
+| logic, from the flow (slow, fast kit corners) | 4.130, 6.020 | 1 |
+| total, without the logic | 5.786 | 22 (limit) |
 
-Every group lies within its share of the budget. For comparison, the oscillator bench gave 2.44 mW for the ring and combiner near 800 MHz at tt (doc/ring.md) and the divider bench 0.136 mW (doc/divider.md). The bench took 161 s of CPU by its own count, of which 63 s went to the presets and 98 s to the two operating points, the two held passes of 30 ns and the locked run of 173 ns, and signoff sim took 182 s of CPU and 3.0 minutes of wall time on a machine running 4 to 6 simulations on its 8 cores. On the earlier drawing's extraction (out folder build/signoff/ext_power_tt, gain code 101) the same bench gave 3.729 mW in all with 0.645 mW in the DTC, and its second held pass ran at 799.89 MHz with a largest phase error of 2.5 ps in the window. The same bench on the DTC's schematic, before its clear devices were widened and its mirror raised to 1:71, gave 3.694 mW with 0.613 mW in the DTC, and on the ring before its redraw 3.752 mW.
-
-From the second held pass on, the operating point starts from every node of the pass before, because at tt the DTC's lengthened reset left dynamic gmin stepping failing from the bias guesses alone on the second pass.
+The total meets the row with 16 mW to spare, and with the logic's 6.02 mW at the fast kit corner added it would be 11.8 mW. Three groups exceed their shares of the design budget. The ring and combiner take 4.19 mW against 2.5, because the ring's bias chain was made four times wider and its switches lvt for range and jitter at the crossings (doc/ring.md). The pump's group takes 0.52 mW against 0.5, from the pump's resistor-referred reference (doc/pump.md, Bias). The logic's figure is the flow's estimate with its default activity (doc/flow.md). The bench took 276 s of CPU by its own count, 86 s of it for the presets.
 
 ## Not included
 
-- The logic's power comes from the OpenROAD flow's report (OpenSTA's report_power at 50 MHz on both clocks, with its default input activity, on the routed layout), 3.270 mW at the slow kit corner and 4.750 mW at the fast one in the flow bench's run (doc/flow.md). The power bench's total holds no logic, and the row is judged on that total. With the logic added the sum is about 8.6 mW at the fast corner's figure, within the 22 mW limit, but over the architecture's 1 mW share for the logic: 37 % of it is flip-flops and 27 % the clock tree.
-- The monitor is not built and is absent from the deck. The bias's imon output drives no load.
+- The logic's power comes from the OpenROAD flow's report (OpenSTA's report_power at 50 MHz on both clocks, with its default input activity, on the routed layout), 4.130 mW at the slow kit corner and 6.020 mW at the fast one in the flow bench's run of the same sign-off run (doc/flow.md). The power bench's total holds no logic, and the row is judged on that total. With the logic added the sum is about 11.8 mW at the fast corner's figure, within the 22 mW limit, but over the architecture's 1 mW share for the logic: 37 % of it is flip-flops and 27 % the clock tree.
+- The monitor is in the deck with en low, as the top level holds it, so only its slicer and the gates that follow clk_out draw power.
 - The bench cells are outside the figure: the reference inverter, the output clock buffer's own supply, the tie cells, and the hold and sign inverters.
 - The DTC sits at code 0, which the 800 MHz channel holds. On a fractional channel the code sweeps and the DTC's power changes with it.
 - The row is set at tt only, and the bench has not been run at ss or ff.
