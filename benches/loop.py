@@ -358,12 +358,12 @@ WHOLE_DRIVEN_PREFIXES = ("nint_a", "frac_a", "gain_preset_a", "trim_preset_a")
 
 
 def monitor_guess(prefix, vdd):
-    """Operating-point guess for the monitor, off in the top level.
+    """Initial state of the monitor, off in the top level, for the whole deck's operating point.
 
     With en low both flip-flop clocks stand low, so the timing's flip-flop outputs hang on leakage,
-    and the output latch is a NOR pair with nothing to decide it. Without a guess gmin stepping left
-    them halfway (q at 1.13 V, cmp at 0.86 V at ff) and dynamic gmin stepping failed. The guess is the
-    state in which the logic's reset cycle leaves the monitor, as the monitor bench starts it.
+    and the output latch is a NOR pair with nothing to decide it; left free, gmin stepping put them
+    halfway (q at 1.13 V, cmp at 0.86 V at ff). They start in the state in which the logic's reset
+    cycle leaves the monitor, as the monitor bench starts it.
     """
     timing = {f"{prefix}xmonitor.xtiming.q{index}": 0.0 for index in (1, 2, 3)}
     return timing | {f"{prefix}mon_cmp": 0.0, f"{prefix}xmonitor.xlatch.cmp_b": vdd}
