@@ -103,7 +103,7 @@ The other rules are shared exactly with the model's replica (venfracsynth.model.
 - The sign s(k) of edge k is captured on the falling reference edge after it and used at fb edge k+1 together with h(k).
 - The sign-LMS updates only on fractional channels (frac other than 0 and 2^16), with the LMS enabled and |h(k)| above 24. The 23-bit weight g rises by 2^9 when s(k) equals (h(k) > 0) and falls by 2^9 otherwise, saturating at 0 and 2^23 - 1, and the gain code is g[22:14].
 - cal_fail is set on the 2^14-th consecutive LMS update whose new gain code is 0 or 511, and stays set until reset or a preset load.
-- A channel that arrives from the clk_ref domain (arrived high on its first edge) moves the weight on the edge after by 2^10 (L(N') - L(N)), saturating at 0 and 2^23 - 1, where N' is the channel before and N the new one. L is round(4096 ln n) at the integer ratios n = 8 to 16, interpolated linearly over frac[15:8] and registered on every edge, so the gain code moves by 256 ln(N'/N) within half a code. The move clears the count of updates at a rail, leaves cal_fail as it is and takes the place of that edge's LMS update. The first channel after reset or enable leaves the preset alone. The log is registered because the table, the product and the move missed setup by 2.26 ns at the slow corner in one period (doc/failures/logic-retune-setup.md).
+- A channel that arrives from the clk_ref domain (arrived high on its first edge) moves the weight on the edge after by 2^10 (L(N') - L(N)), saturating at 0 and 2^23 - 1, where N' is the channel before and N the new one. L is round(3392 ln n) at the integer ratios n = 8 to 16, interpolated linearly over frac[15:8] and registered on every edge, so the gain code moves by 212 ln(N'/N) within half a code. The move clears the count of updates at a rail, leaves cal_fail as it is and takes the place of that edge's LMS update. The first channel after reset or enable leaves the preset alone. The log is registered because the table, the product and the move missed setup by 2.26 ns at the slow corner in one period (doc/failures/logic-retune-setup.md).
 - The offset loop sums s as +1 or -1 over windows of 256 fb edges. At the end of a window a sum of +16 or more lowers trim by one (an earlier sampling edge), and a sum of -16 or less raises it, saturating at 0 and 255.
 
 After reset the high-pass starts from r = -128 and h = 0, and gain and trim take their presets on the first fb edge. While load is high they take the presets on every edge. Integer channels leave the gain untouched, so the static sense offset cannot drive it into a rail (DR-3).
@@ -194,7 +194,7 @@ The cocotb bench (tests/logic/cases.py, tests/logic/harness.py) closes the logic
 | drift_lost_relock | lock in manual mode 20 mV under the top of a band's window, manual cleared. Every band is then slowed over 2048 cycles until the band reaches only 1 % above the channel at the highest vctrl that the pump holds: lock held in the same band within 10 ppm, with vctrl between the window's top and that vctrl. A further 2 % over 2048 cycles: lost, a new search and lock in another band (DR-8) |
 | acquisition_fails | every band too slow for 16.0: acq_fail after three released attempts, hold high afterwards (DR-8) |
 | dtc_short_of_period | DTC full scale scaled so that gain 511 falls 30 % short of one period: the gain reaches 511 and cal_fail follows 2^14 to 1.01 × 2^14 LMS updates later, counted on the fb domain's update signal |
-| channel_change_799_402 | from lock at 799 MHz with the LMS on, nint = 8 and frac = 3277 (402.5 MHz), then back: every channel that reaches the fb domain after the first moves the weight exactly as the model's replica does, the gain after the writes lies within one code of the old gain plus 256 ln(N'/N), lock follows with no cal_fail, and 8000 cycles later the output is within 10 ppm, the phase error spread under 40 ps and the mean gain error of the last 2048 edges within 0.5 % (DR-28) |
+| channel_change_799_402 | from lock at 799 MHz with the LMS on, nint = 8 and frac = 3277 (402.5 MHz), then back: every channel that reaches the fb domain after the first moves the weight exactly as the model's replica does, the gain after the writes lies within one code of the old gain plus 212 ln(N'/N), lock follows with no cal_fail, and 8000 cycles later the output is within 10 ppm, the phase error spread under 40 ps and the mean gain error of the last 2048 edges within 0.5 % (DR-28) |
 | refused_writes | nint 7 and 16 and frac 2^16 + 1 while locked: refused, flagged, registers unchanged, no restart |
 | channel_written_twice | from lock at 15.98, nint = 8 and 250 cycles (5 us) later frac = 32768, the second write landing in the band search: lock at 425.0 MHz (DR-20) |
 | presets_written_in_lock | gain and trim writes while locked take effect without a restart |
